@@ -1,0 +1,104 @@
+"""Design point and sizing files"""
+
+import os
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class DesignError(Exception):
+    """A design point or sizing file that can't be used."""
+
+
+def load_toml(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"{path}: no such file")
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path}: not readable as TOML ({error})") from None
+
+
+def require(table, dotted, path, kind=float):
+    """Return the value at a dotted key, or fail naming the key and the file."""
+    value = table
+    for part in dotted.split("."):
+        if not isinstance(value, dict) or part not in value:
+            raise DesignError(f"{path}: missing key '{dotted}'")
+        value = value[part]
+    if kind is float and isinstance(value, int) and not isinstance(value, bool):
+        value = float(value)
+    if not isinstance(value, kind) or isinstance(value, bool):
+        raise DesignError(f"{path}: key '{dotted}' must be {kind.__name__}, not {value!r}")
+    return value
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise DesignError("PDK_ROOT is not set")
+    return Path(root)
+
+
+def check_kit(kit, path):
+    """Fail unless the kit lies under PDK_ROOT with its ngspice models."""
+    models = pdk_root() / kit / "libs.tech" / "ngspice" / "models"
+    if not models.is_dir():
+        raise DesignError(f"{path}: kit '{kit}' is not installed under PDK_ROOT ({pdk_root()})")
+    return kit
+
+
+class Design:
+    """The design point of a band with the sizing chosen for it."""
+
+    def __init__(self, sizing_path):
+        self.sizing_path = Path(sizing_path)
+        self.sizing = load_toml(self.sizing_path)
+        band_name = require(self.sizing, "band", self.sizing_path, str)
+        self.band_path = (ROOT / band_name) if not Path(band_name).is_absolute() else Path(band_name)
+        self.band = load_toml(self.band_path)
+
+        self.kit = check_kit(require(self.sizing, "kit", self.sizing_path, str), self.sizing_path)
+        band_kit = require(self.band, "kit", self.band_path, str)
+        if band_kit != self.kit:
+            raise DesignError(f"{self.sizing_path}: kit '{self.kit}' differs from '{band_kit}' of {self.band_path}")
+
+        self.f_rf = require(self.band, "frequency.rf_ghz", self.band_path) * 1e9
+        self.f_lo = require(self.band, "frequency.lo_ghz", self.band_path) * 1e9
+        self.f_if = require(self.band, "frequency.if_ghz", self.band_path) * 1e9
+        self.harmonic = require(self.band, "frequency.harmonic", self.band_path, int)
+        self.v_cm = require(self.band, "bias.v_cm", self.band_path)
+        self.rf_source_ohm = require(self.band, "rf.source_ohm", self.band_path)
+        if abs(self.harmonic * self.f_lo + self.f_if - self.f_rf) > 1e3:
+            raise DesignError(f"{self.band_path}: rf_ghz is not harmonic * lo_ghz + if_ghz")
+
+        path = self.sizing_path
+        self.switch_width = require(self.sizing, "quad.switch_width_um", path)
+        self.halves = require(self.sizing, "quad.halves", path, int)
+        self.fingers = require(self.sizing, "quad.fingers_per_half", path, int)
+        self.length = require(self.sizing, "quad.length_um", path)
+        self.hold_cap = require(self.sizing, "hold.cap_ff", path) * 1e-15
+        self.duty = require(self.sizing, "quad_bench.duty", path)
+        self.rise = require(self.sizing, "quad_bench.rise_ps", path) * 1e-12
+        self.gate_low = require(self.sizing, "quad_bench.gate_low_v", path)
+        self.gate_high = require(self.sizing, "quad_bench.gate_high_v", path)
+
+        if self.halves < 2 or self.halves % 2:
+            raise DesignError(f"{path}: quad.halves must be an even number of at least 2, not {self.halves}")
+        if self.fingers < 1:
+            raise DesignError(f"{path}: quad.fingers_per_half must be at least 1")
+        if self.switch_width <= 0 or self.length < 0.13:
+            raise DesignError(f"{path}: quad width must be positive and length at least 0.13 um")
+        if not 0 < self.duty < 1 or self.rise < 0:
+            raise DesignError(f"{path}: quad_bench duty must lie in (0, 1) and rise_ps must not be negative")
+
+    @property
+    def half_width(self):
+        return self.switch_width / self.halves
+
+    @property
+    def finger_width(self):
+        return self.half_width / self.fingers

@@ -1,0 +1,83 @@
+"""Cell netlists and bench parameters"""
+
+from pathlib import Path
+
+import jinja2
+
+from .design import ROOT, Design, DesignError
+
+TEMPLATES = ROOT / "templates"
+
+
+def _number(value):
+    return f"{value:.6g}"
+
+
+def quad_context(design):
+    finger = design.finger_width
+    if abs(round(finger * 100) - finger * 100) > 1e-6:
+        raise DesignError(f"{design.sizing_path}: finger width {finger:.4f} um is not a multiple of 10 nm")
+    return {
+        "sizing_path": design.sizing_path.relative_to(ROOT) if design.sizing_path.is_relative_to(ROOT) else design.sizing_path,
+        "halves": [chr(ord("a") + index) for index in range(design.halves)],
+        "half_width": _number(design.half_width),
+        "length": _number(design.length),
+        "fingers": design.fingers,
+        "dummy_width": _number(finger),
+        "dummy_ends": ["L", "R"],
+    }
+
+
+def render(template_name, context):
+    environment = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(TEMPLATES),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+    )
+    try:
+        return environment.get_template(template_name).render(**context)
+    except jinja2.TemplateError as error:
+        raise DesignError(f"{template_name}: {error}") from None
+
+
+def bench_parameters(design):
+    """Return the .param lines that every bench loads."""
+    values = {
+        "f_rf": design.f_rf,
+        "f_lo": design.f_lo,
+        "f_if": design.f_if,
+        "harmonic": design.harmonic,
+        "v_cm": design.v_cm,
+        "r_source": design.rf_source_ohm,
+        "c_hold": design.hold_cap,
+        "quad_duty": design.duty,
+        "quad_rise": design.rise,
+        "gate_low": design.gate_low,
+        "gate_high": design.gate_high,
+    }
+    lines = [
+        "* Bench parameters of the sizing",
+        f"* Rendered by gismixsizer.netlist from {design.sizing_path.name} and {design.band_path.name}; do not edit.",
+    ]
+    lines += [f".param {name} = {_number(value)}" for name, value in values.items()]
+    return "\n".join(lines) + "\n"
+
+
+def write_all(sizing_path, build):
+    """Render every cell netlist and the parameter file into build/."""
+    design = Design(sizing_path)
+    build = Path(build)
+    written = []
+
+    netlists = build / "netlist"
+    netlists.mkdir(parents=True, exist_ok=True)
+    quad = netlists / "vband_switch_quad.spice"
+    quad.write_text(render("vband_switch_quad.spice.j2", quad_context(design)))
+    written.append(quad)
+
+    params = build / "params"
+    params.mkdir(parents=True, exist_ok=True)
+    parameter_file = params / "vband.spice"
+    parameter_file.write_text(bench_parameters(design))
+    written.append(parameter_file)
+    return written
