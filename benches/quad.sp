@@ -1,13 +1,14 @@
 * quad: switch quad under ideal trapezoid gates
-* The RF is a 100 ohm differential source at f_rf around v_cm. Both gates are ideal trapezoids
-* of duty quad_duty (full width at half height times f_lo) and ramp quad_rise, half an LO period apart.
+* The RF is a 100 ohm differential source of EMF amplitude e_rf at f_rf around v_cm. Both gates are
+* ideal trapezoids of duty quad_duty (full width at half height times f_lo) and ramp quad_rise, half
+* an LO period apart. Holding capacitors are ideal. The post script reads quad.raw.
 
-.param e_rf = 0.02
 .param t_lo = {1/f_lo}
 .param t_flat = {quad_duty*t_lo - quad_rise}
-.param t_window = 1n
+* The 0.2 ps step comes from the step study and the 1 ns warm-up before three 1 ns windows from the
+* warm-up study, both in runs/.
+.param t_max = 0.2p
 .param t_stop = 4n
-.param t_step = 0.2p
 
 xdut rfp rfn ifp ifn lop lon 0 vband_switch_quad
 
@@ -23,13 +24,11 @@ choldp ifp 0 {c_hold}
 choldn ifn 0 {c_hold}
 
 .options method=gear maxord=2
-.tran {t_step} {t_stop} 0 {t_step}
+.tran {t_max} {t_stop} 0 {t_max}
 
 .control
+set filetype=binary
 run
-let ifd = v(ifp) - v(ifn)
-let rfd = v(rfp) - v(rfn)
-wrdata quad.txt v(ifp) v(ifn) v(rfp) v(rfn)
-echo "e_rf = 0.02"
+write quad.raw v(ifp) v(ifn) v(rfp) v(rfn) v(lop) v(lon)
 .endc
 .end

@@ -13,6 +13,12 @@ def build(arguments):
         print(f"wrote {path}")
 
 
+def study(arguments):
+    from . import studies
+
+    getattr(studies, arguments.study)(arguments.sizing)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gismixsizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -21,6 +27,15 @@ def main(argv=None):
     command.add_argument("--sizing", default=str(ROOT / "sizing" / "vband.toml"))
     command.add_argument("--build", default=str(ROOT / "build"))
     command.set_defaults(run=build)
+
+    for name, study_name, text in (
+        ("quad-step", "step", "find the quad bench's maximum time step"),
+        ("quad-warmup", "warmup", "record the quad bench's warm-up over 30 ns"),
+        ("quad-sweep", "sweep", "sweep switch width and hold capacitance on the schematic"),
+    ):
+        command = commands.add_parser(name, help=text)
+        command.add_argument("--sizing", default=str(ROOT / "sizing" / "vband.toml"))
+        command.set_defaults(run=study, study=study_name)
 
     arguments = parser.parse_args(argv)
     try:

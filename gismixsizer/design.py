@@ -72,6 +72,7 @@ class Design:
         self.harmonic = require(self.band, "frequency.harmonic", self.band_path, int)
         self.v_cm = require(self.band, "bias.v_cm", self.band_path)
         self.rf_source_ohm = require(self.band, "rf.source_ohm", self.band_path)
+        self.rf_emf = require(self.band, "rf.emf_mv", self.band_path) * 1e-3
         if abs(self.harmonic * self.f_lo + self.f_if - self.f_rf) > 1e3:
             raise DesignError(f"{self.band_path}: rf_ghz is not harmonic * lo_ghz + if_ghz")
 

@@ -49,6 +49,7 @@ def bench_parameters(design):
         "harmonic": design.harmonic,
         "v_cm": design.v_cm,
         "r_source": design.rf_source_ohm,
+        "e_rf": design.rf_emf,
         "c_hold": design.hold_cap,
         "quad_duty": design.duty,
         "quad_rise": design.rise,

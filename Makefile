@@ -1,0 +1,45 @@
+# gismixsizer
+
+PYTHON ?= python3
+KLAYOUT ?= klayout
+SIZING ?= sizing/vband.toml
+CONFIG := signoff/vband_mixer.toml
+
+export PDK_ROOT ?= /opt/pdk
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+CELLS_DRAWN := vband_switch_quad
+
+.PHONY: all build netlists layout signoff test pytest studies clean
+
+all: signoff
+
+build: netlists layout
+
+netlists:
+	$(PYTHON) -m gismixsizer.cli build --sizing $(SIZING)
+
+layout: $(CELLS_DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py $(SIZING) bands/vband.toml gismixsizer/design.py
+	mkdir -p build/gds
+	$(KLAYOUT) -zz -rd sizing=$(SIZING) -rd out=$@ -r $<
+
+signoff: build
+	signoff run $(CONFIG)
+
+# pytest exits 5 when it collects nothing, which must fail too
+pytest: build
+	$(PYTHON) -m pytest -q tests; status=$$?; \
+	if [ $$status -eq 5 ]; then echo "pytest collected no tests"; exit 1; fi; exit $$status
+
+test: pytest
+	signoff run $(CONFIG)
+
+studies: netlists
+	$(PYTHON) -m gismixsizer.cli quad-step
+	$(PYTHON) -m gismixsizer.cli quad-warmup
+	$(PYTHON) -m gismixsizer.cli quad-sweep
+
+clean:
+	rm -rf build

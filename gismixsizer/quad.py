@@ -1,0 +1,57 @@
+"""Studies on the quad bench"""
+
+import copy
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from . import netlist, quadpost, spice
+from .design import ROOT
+
+BENCH = ROOT / "benches" / "quad.sp"
+
+
+def run(design, corner_name, folder, t_max=None, t_stop=None):
+    """Run the quad bench for one sizing at one corner; return its figures and settling."""
+    folder = Path(folder)
+    parameters = netlist.bench_parameters(design)
+    cells = netlist.render("vband_switch_quad.spice.j2", netlist.quad_context(design))
+    body = spice.deck_body(BENCH)
+    if t_max is not None:
+        body = spice.set_parameter(body, "t_max", f"{t_max:.6g}")
+    if t_stop is not None:
+        body = spice.set_parameter(body, "t_stop", f"{t_stop:.6g}")
+
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "params.spice").write_text(parameters)
+    deck = "\n".join([
+        f"* quad bench, corner {corner_name}",
+        spice.header(design.kit, spice.corner(corner_name)),
+        parameters,
+        cells,
+        body,
+        ".end",
+    ]) + "\n"
+    spice.run(deck, folder, design.kit, outputs=["quad.raw"])
+    return quadpost.figures(folder / "quad.raw", quadpost.read_parameters(folder / "params.spice"))
+
+
+def variant(design, **changes):
+    """Return a copy of a sizing with some values changed."""
+    changed = copy.copy(design)
+    for name, value in changes.items():
+        if not hasattr(changed, name):
+            raise AttributeError(f"sizing has no value '{name}'")
+        setattr(changed, name, value)
+    return changed
+
+
+def _job(arguments):
+    design, corner_name, folder, options = arguments
+    values, judged = run(design, corner_name, folder, **options)
+    return values, {name: result.ok for name, result in judged.items()}
+
+
+def run_many(jobs, workers):
+    """Run (design, corner, folder, options) jobs on a fixed number of workers, in order."""
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        yield from pool.map(_job, jobs)

@@ -1,0 +1,121 @@
+"""ngspice runs"""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from .design import ROOT, DesignError, load_toml, pdk_root
+
+LIMITS = ROOT / "signoff" / "vband_mixer.limits.toml"
+
+LIBRARIES = (
+    ("cornerMOSlv.lib", "mos_{process}"),
+    ("cornerMOShv.lib", "mos_{process}"),
+    ("cornerRES.lib", "res_{res}"),
+    ("cornerCAP.lib", "cap_{cap}"),
+    ("cornerHBT.lib", "hbt_{hbt}"),
+    ("cornerDIO.lib", "dio_{diode}"),
+)
+DIODE_SECTION = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "tt", "fs": "tt"}
+
+
+class SpiceError(Exception):
+    """An ngspice run that failed or left no usable output."""
+
+
+def corners(path=LIMITS):
+    """Return the corners of the locked limits file, in its order."""
+    table = load_toml(path)
+    found = table.get("corner")
+    if not found:
+        raise DesignError(f"{path}: no [[corner]] tables")
+    result = []
+    for entry in found:
+        for key in ("name", "process", "vdd", "temp"):
+            if key not in entry:
+                raise DesignError(f"{path}: corner {entry.get('name', '?')} lacks '{key}'")
+        result.append({
+            "name": entry["name"],
+            "process": entry["process"],
+            "res": entry.get("res", "typ"),
+            "cap": entry.get("cap", "typ"),
+            "hbt": entry.get("hbt", "typ"),
+            "vdd": float(entry["vdd"]),
+            "temp": float(entry["temp"]),
+            "params": dict(entry.get("params", {})),
+        })
+    return result
+
+
+def corner(name, path=LIMITS):
+    for entry in corners(path):
+        if entry["name"] == name:
+            return entry
+    raise DesignError(f"{path}: no corner named '{name}'")
+
+
+def header(kit, entry):
+    """Return the model and condition lines of one corner."""
+    models = pdk_root() / kit / "libs.tech" / "ngspice" / "models"
+    if not models.is_dir():
+        raise DesignError(f"kit '{kit}' is not installed under PDK_ROOT ({pdk_root()})")
+    values = dict(entry, diode=DIODE_SECTION[entry["process"]])
+    lines = [f"* corner {entry['name']}"]
+    for library, section in LIBRARIES:
+        lines.append(f".lib {models / library} {section.format(**values)}")
+    lines.append(f".temp {entry['temp']:g}")
+    lines.append(f".param vdd = {entry['vdd']:g}")
+    lines += [f".param {name} = {value:g}" for name, value in entry["params"].items()]
+    return "\n".join(lines) + "\n"
+
+
+def deck_body(path):
+    """Return a bench deck without its title line and .end, for wrapping."""
+    lines = Path(path).read_text().splitlines()
+    if not lines:
+        raise SpiceError(f"{path}: empty deck")
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    return "\n".join(body) + "\n"
+
+
+def set_parameter(text, name, value):
+    """Replace the value of one .param line of a deck."""
+    pattern = re.compile(rf"^(\.param\s+{re.escape(name)}\s*=\s*)\S+", re.IGNORECASE | re.MULTILINE)
+    text, count = pattern.subn(lambda match: match.group(1) + value, text)
+    if count != 1:
+        raise SpiceError(f"deck has {count} lines of .param {name}, not one")
+    return text
+
+
+def run(deck, folder, kit, outputs=()):
+    """Run one deck in its own folder on one thread and return the log."""
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    init = pdk_root() / kit / "libs.tech" / "ngspice" / ".spiceinit"
+    if not init.is_file():
+        raise SpiceError(f"{init}: no such file")
+    (folder / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
+    (folder / "run.sp").write_text(deck)
+    for name in outputs:
+        (folder / name).unlink(missing_ok=True)
+
+    environment = dict(os.environ, PDK=kit, OMP_NUM_THREADS="1")
+    completed = subprocess.run(
+        ["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, stdin=subprocess.DEVNULL,
+    )
+    log = completed.stdout
+    (folder / "run.log").write_text(log)
+    if completed.returncode != 0:
+        raise SpiceError(f"{folder}/run.sp: ngspice exited with {completed.returncode}")
+    fatal = [line for line in log.splitlines() if re.search(r"\berror\b|unknown model|interrupted", line, re.IGNORECASE)]
+    if fatal:
+        raise SpiceError(f"{folder}/run.sp: {fatal[0].strip()}")
+    for name in outputs:
+        if not (folder / name).is_file():
+            raise SpiceError(f"{folder}/run.sp: ngspice wrote no {name}")
+    return log

@@ -1,0 +1,92 @@
+"""Renderer of the cell netlists and bench parameters"""
+
+import re
+import shutil
+
+import pytest
+
+from gismixsizer import netlist
+from gismixsizer.design import ROOT, Design, DesignError
+
+SIZING = ROOT / "sizing" / "vband.toml"
+
+
+def copy_sizing(tmp_path, edit=None):
+    text = SIZING.read_text()
+    if edit:
+        text = edit(text)
+    path = tmp_path / "sizing.toml"
+    path.write_text(text.replace('band = "bands/vband.toml"', f'band = "{ROOT / "bands" / "vband.toml"}"'))
+    return path
+
+
+def test_quad_netlist_follows_sizing(tmp_path):
+    written = netlist.write_all(SIZING, tmp_path)
+    text = (tmp_path / "netlist" / "vband_switch_quad.spice").read_text()
+    design = Design(SIZING)
+    print(f"rendered {len(written)} files")
+
+    assert ".subckt vband_switch_quad RFP RFN IFP IFN LOP LON VSS" in text
+    switches = re.findall(r"^XM(\d)(\w) (\S+) (\S+) (\S+) VSS sg13_lv_nmos w=(\S+)u", text, re.MULTILINE)
+    assert len(switches) == 4 * design.halves
+    wiring = {number: (drain, gate, source) for number, _, drain, gate, source, _ in switches}
+    assert wiring == {"1": ("RFP", "LOP", "IFP"), "2": ("RFN", "LOP", "IFN"),
+                      "3": ("RFP", "LON", "IFN"), "4": ("RFN", "LON", "IFP")}
+    total = sum(float(width) for number, _, _, _, _, width in switches if number == "1")
+    assert total == pytest.approx(design.switch_width)
+
+
+def test_parameters_hold_sized_values(tmp_path):
+    netlist.write_all(SIZING, tmp_path)
+    text = (tmp_path / "params" / "vband.spice").read_text()
+    assert ".param f_rf = 5.8e+10" in text
+    assert ".param f_lo = 1.9e+10" in text
+    assert re.search(r"^\.param c_hold = 1e-13$", text, re.MULTILINE)
+
+
+def test_missing_key_is_named(tmp_path):
+    path = copy_sizing(tmp_path, lambda text: text.replace("fingers_per_half = 4\n", ""))
+    with pytest.raises(DesignError, match="quad.fingers_per_half"):
+        netlist.write_all(path, tmp_path / "build")
+
+
+def test_garbled_sizing_fails(tmp_path):
+    path = copy_sizing(tmp_path, lambda text: text.replace("[quad]", "[quad"))
+    with pytest.raises(DesignError, match="not readable as TOML"):
+        netlist.write_all(path, tmp_path / "build")
+
+
+def test_wrong_type_fails(tmp_path):
+    path = copy_sizing(tmp_path, lambda text: text.replace("switch_width_um = 16.0", 'switch_width_um = "wide"'))
+    with pytest.raises(DesignError, match="switch_width_um"):
+        netlist.write_all(path, tmp_path / "build")
+
+
+def test_unknown_kit_fails(tmp_path):
+    path = copy_sizing(tmp_path, lambda text: text.replace('kit = "ihp-sg13g2"', 'kit = "nokit"'))
+    with pytest.raises(DesignError, match="kit 'nokit' is not installed"):
+        netlist.write_all(path, tmp_path / "build")
+
+
+def test_missing_sizing_file_fails(tmp_path):
+    with pytest.raises(DesignError, match="no such file"):
+        netlist.write_all(tmp_path / "absent.toml", tmp_path / "build")
+
+
+def test_finger_off_grid_fails(tmp_path):
+    path = copy_sizing(tmp_path, lambda text: text.replace("switch_width_um = 16.0", "switch_width_um = 16.03"))
+    with pytest.raises(DesignError, match="multiple of 10 nm"):
+        netlist.write_all(path, tmp_path / "build")
+
+
+def test_deck_holds_no_sized_value():
+    sized = Design(SIZING)
+    decks = sorted((ROOT / "benches").glob("*.sp"))
+    assert decks, "no bench decks found"
+    for deck in decks:
+        text = deck.read_text()
+        for name in ("f_rf", "f_lo", "f_if", "v_cm", "c_hold", "e_rf", "quad_duty", "quad_rise", "gate_high"):
+            assert not re.search(rf"^\.param\s+{name}\s*=", text, re.MULTILINE | re.IGNORECASE), f"{deck.name} sets {name}"
+        for value in ("58g", "19g", "5.8e10", "1.9e10"):
+            assert value not in text.lower(), f"{deck.name} holds {value}"
+    assert sized.f_rf == 58e9

@@ -1,0 +1,65 @@
+"""ngspice runner and corner headers"""
+
+import pytest
+
+from gismixsizer import spice
+from gismixsizer.design import ROOT, DesignError
+
+
+def test_corners_follow_the_locked_file():
+    names = [entry["name"] for entry in spice.corners()]
+    assert names == ["tt", "slow", "fast"]
+    slow = spice.corner("slow")
+    assert (slow["process"], slow["res"], slow["hbt"], slow["vdd"], slow["temp"]) == ("ss", "wcs", "wcs", 1.425, 85.0)
+
+
+def test_header_of_slow_corner():
+    text = spice.header("ihp-sg13g2", spice.corner("slow"))
+    assert "cornerMOSlv.lib mos_ss" in text
+    assert "cornerRES.lib res_wcs" in text
+    assert "cornerHBT.lib hbt_wcs" in text
+    assert ".temp 85" in text
+    assert ".param vdd = 1.425" in text
+    assert ".param plo_dbm = 0" in text
+
+
+def test_header_refuses_unknown_kit():
+    with pytest.raises(DesignError, match="nokit"):
+        spice.header("nokit", spice.corner("tt"))
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(DesignError, match="no corner named 'hot'"):
+        spice.corner("hot")
+
+
+def test_garbled_limits_fail(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text("[[corner]\nname = 'tt'\n")
+    with pytest.raises(DesignError, match="not readable"):
+        spice.corners(path)
+
+
+def test_set_parameter_needs_one_line():
+    assert spice.set_parameter(".param t_max = 0.2p\n", "t_max", "1p") == ".param t_max = 1p\n"
+    with pytest.raises(spice.SpiceError, match="0 lines"):
+        spice.set_parameter(".param t_stop = 4n\n", "t_max", "1p")
+
+
+def test_failed_run_fails(tmp_path):
+    deck = "* broken\nr1 a 0 1k\nv1 a 0 dc 1\nxbad a 0 no_such_subckt\n.op\n.end\n"
+    with pytest.raises(spice.SpiceError):
+        spice.run(deck, tmp_path, "ihp-sg13g2")
+
+
+def test_missing_output_fails(tmp_path):
+    deck = "* no raw\nr1 a 0 1k\nv1 a 0 dc 1\n.op\n.end\n"
+    with pytest.raises(spice.SpiceError, match="wrote no out.raw"):
+        spice.run(deck, tmp_path, "ihp-sg13g2", outputs=["out.raw"])
+
+
+def test_operating_point_against_ohms_law(tmp_path):
+    deck = ("* divider\nv1 a 0 dc 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nprint v(b)\n.endc\n.end\n")
+    log = spice.run(deck, tmp_path, "ihp-sg13g2")
+    line = next(line for line in log.splitlines() if line.strip().startswith("v(b)"))
+    assert float(line.split("=")[1]) == pytest.approx(0.75, rel=1e-9)

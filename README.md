@@ -1,0 +1,99 @@
+# gismixsizer
+
+gismixsizer sizes a double-balanced subsampling resistive mixer on IHP SG13G2 from its analytic conversion-gain model, then proves the sizing in ngspice and in layout. The design point is RF 58 GHz, LO 19 GHz and IF 1 GHz, so the RF is sampled near the third LO harmonic. The block follows the V-band design of *Subsampling resistive mixer in the 46–65 GHz band integrated in 0.13 µm BiCMOS technology* (sections 2 to 4).
+
+The top cell `vband_mixer` holds four cells of its own.
+
+| cell | contents | state |
+|---|---|---|
+| `vband_switch_quad` | four sg13_lv_nmos switches in two halves each, two dummies, a substrate tie ring | netlist, layout and quad bench built |
+| `vband_pulse_generator` | class-C npn13G2 stage that turns one LO phase into gate pulses, duty set by `VCTRL` | not built yet |
+| `vband_if_buffer` | holding capacitance and 50 Ω IF driver | not built yet |
+| `vband_mixer` | one quad, two pulse generators, one IF buffer, shield ring | not built yet |
+
+## What you need
+
+| tool | used for |
+|---|---|
+| IHP SG13G2 under `PDK_ROOT` (default `/opt/pdk`) | models, PCells and rule decks |
+| ngspice | every bench |
+| KLayout | the layout generators, run as `klayout -zz -r` |
+| Magic and Netgen | extraction and LVS inside `signoff` |
+| `signoff` | the project's sign-off command |
+| Python 3.11 or newer | the package; `pip install -e ".[test]"` brings numpy, scipy, optuna, jinja2, spicelib and pytest |
+
+The project needs `signoff`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failures that all stand on `signoff/pending`, so it is not a sign-off.
+
+## Commands
+
+On a fresh machine, from the repository root:
+
+```
+make          # main job: render the V-band default sizing, draw the layouts, run signoff
+make test     # the tests: build, pytest, then signoff run whole
+```
+
+Both take `SIZING=path` to use another sizing file. Other targets are listed below.
+
+| target | does |
+|---|---|
+| `make build` | renders `build/netlist/`, `build/params/vband.spice` and `build/gds/` from the sources |
+| `make pytest` | the unit tests alone |
+| `make studies` | regenerates the quad studies in `runs/` (step, warm-up, sweep) |
+
+`.ci/run` installs what it uses, creates `.venv`, runs `make test` and prints `signoff/pending`.
+
+## Design point and sizing
+
+`bands/vband.toml` holds the frequencies, the harmonic number, the band, the LO power, the RF source, V_CM and the optimiser's bounds. `sizing/vband.toml` holds the chosen sizing and names the run that made it. The renderer (`gismixsizer build`) writes every cell netlist from its template in `templates/` and writes the bench values into `build/params/vband.spice`, which the sign-off configuration loads through `[spice] include`. No bench deck holds a sized value of its own.
+
+| value | where | now |
+|---|---|---|
+| RF, LO, IF | bands | 58, 19, 1 GHz |
+| V_CM (channel of every switch) | bands | 0.2 V |
+| switch width W, halves, fingers, L | sizing | 16 µm, 2, 4 of 2 µm, 0.13 µm |
+| holding capacitance (quad bench) | sizing | 100 fF on each IF node |
+| quad-bench gate pulses | sizing | d = 0.12, rise 7 ps, 0 to 1.2 V |
+
+## Switch quad
+
+Switch 1 connects RFP to IFP and switch 2 RFN to IFN, both gated by LOP. Switch 3 connects RFP to IFN and switch 4 RFN to IFP, both gated by LON half an LO period later. Drains face the RF side. Bodies and dummy gates are on VSS.
+
+| port | direction | description |
+|---|---|---|
+| RFP, RFN | input | differential RF at V_CM |
+| LOP, LON | input | gate pulses of the two LO phases |
+| IFP, IFN | output | the holding nodes |
+| VSS | ground | bodies, dummies and the tie ring |
+
+The layout generator `layout/vband_switch_quad.py` places the kit's SG13_dev `nmos` PCells in one common-centroid row and draws its own wiring and ties. Run it as `make layout`.
+
+## Quad bench
+
+The bench `quad` (`benches/quad.sp`, post script `gismixsizer.quadpost`) drives the quad with ideal gate trapezoids of known duty and ramp, a 100 Ω differential RF source and ideal holding capacitors. signoff runs it on the extracted quad at every corner. Its figures are measured with a coherent DFT over whole 1 ns windows after resampling onto a uniform grid.
+
+| figure | meaning |
+|---|---|
+| `quad.ratio_db` | terminal ratio 20·log10(\|V_IF\| / \|V_RF\|) at the quad's own terminals |
+| `quad.gain_db` | EMF-referred gain 20·log10(2·\|V_IF\| / E) |
+| `quad.loading_db` | 20·log10(2·\|V_RF\| / E), the loss of the source into the quad |
+| `quad.lo_ifp_dbv`, `quad.lo_diff_dbv` | fLO on IFP alone and on the differential IF |
+| `quad.if_level_v` | mean DC level of the IF nodes |
+
+A figure stands only when the last three windows agree within 0.1 dB and their changes shrink. A tone below 10⁻⁶ of the RF EMF counts as settled, so a stuck gate still prints a failing gain, and a perfectly balanced residue prints as computed with a floor of −300 dBV.
+
+## Sign-off
+
+`signoff/vband_mixer.toml` includes `signoff/vband_mixer.limits.toml`, an exact copy of the locked specification. `signoff/pending` lists every row, cell and fault of the specification that is not built or not met yet, with its reason.
+
+```
+signoff run signoff/vband_mixer.toml                   # whole run, as CI does
+signoff sim signoff/vband_mixer.toml quad --corner tt  # one bench while working
+```
+
+## Documents
+
+| document | contents |
+|---|---|
+| `docs/review.md` | the project's review table: each finding of the design review and each later case, with the test or run that covers it |
+| `runs/` | short reports of the runs that the documents cite |
