@@ -40,6 +40,7 @@ studies: netlists
 	$(PYTHON) -m gismixsizer.cli quad-step
 	$(PYTHON) -m gismixsizer.cli quad-warmup
 	$(PYTHON) -m gismixsizer.cli quad-sweep
+	$(PYTHON) -m gismixsizer.cli quad-mismatch
 
 clean:
 	rm -rf build

@@ -19,6 +19,15 @@ def study(arguments):
     getattr(studies, arguments.study)(arguments.sizing)
 
 
+def signoff_report(arguments):
+    from . import report
+
+    try:
+        report.write(arguments.out)
+    except report.ReportError as error:
+        raise DesignError(str(error)) from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gismixsizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -32,10 +41,16 @@ def main(argv=None):
         ("quad-step", "step", "find the quad bench's maximum time step"),
         ("quad-warmup", "warmup", "record the quad bench's warm-up over 30 ns"),
         ("quad-sweep", "sweep", "sweep switch width and hold capacitance on the schematic"),
+        ("quad-mismatch", "mismatch", "show fLO on the IF nodes under a pulse mismatch"),
+        ("quad-guard", "guard", "compare the schematic and extracted quad at every corner"),
     ):
         command = commands.add_parser(name, help=text)
         command.add_argument("--sizing", default=str(ROOT / "sizing" / "vband.toml"))
         command.set_defaults(run=study, study=study_name)
+
+    command = commands.add_parser("signoff-report", help="write a short report of the last signoff run")
+    command.add_argument("--out", default=str(ROOT / "runs" / "signoff_quad.md"))
+    command.set_defaults(run=signoff_report)
 
     arguments = parser.parse_args(argv)
     try:

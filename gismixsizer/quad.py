@@ -10,12 +10,21 @@ from .design import ROOT
 BENCH = ROOT / "benches" / "quad.sp"
 
 
-def run(design, corner_name, folder, t_max=None, t_stop=None):
-    """Run the quad bench for one sizing at one corner; return its figures and settling."""
+def run(design, corner_name, folder, t_max=None, t_stop=None, cells=None, replace=()):
+    """Run the quad bench for one sizing at one corner; return its figures and settling.
+
+    cells replaces the rendered schematic (an extracted netlist, say), and each
+    (old, new) pair of replace edits one line of the bench.
+    """
     folder = Path(folder)
     parameters = netlist.bench_parameters(design)
-    cells = netlist.render("vband_switch_quad.spice.j2", netlist.quad_context(design))
+    if cells is None:
+        cells = netlist.render("vband_switch_quad.spice.j2", netlist.quad_context(design))
     body = spice.deck_body(BENCH)
+    for old, new in replace:
+        if body.count(old) != 1:
+            raise spice.SpiceError(f"{BENCH.name}: '{old}' does not stand exactly once")
+        body = body.replace(old, new)
     if t_max is not None:
         body = spice.set_parameter(body, "t_max", f"{t_max:.6g}")
     if t_stop is not None:

@@ -154,3 +154,103 @@ def sweep(sizing):
         lines.append(f"| {width:g} | {fingers} | {hold:g} | {figures['ratio_db']:.3f} | {figures['gain_db']:.3f}{mark} | "
                      f"{figures['loading_db']:.3f} | {figures['lo_ifp_dbv']:.2f} | {figures['lo_diff_dbv']:.2f} |")
     _write("quad_sweep.md", lines)
+
+
+LON_LINE = "vlon lon 0 pulse({gate_low} {gate_high} {t_lo/2} {quad_rise} {quad_rise} {t_flat} {t_lo})"
+MISMATCH_CASES = [
+    ("matched pulses", ()),
+    ("LON flat top 1 ps shorter", ((LON_LINE, LON_LINE.replace("{t_flat}", "{t_flat - 1p}")),)),
+    ("LON gate dead at its low level", ((LON_LINE, LON_LINE.replace("{gate_high}", "{gate_low}")),)),
+]
+
+
+def mismatch(sizing):
+    """Show that a pulse mismatch puts fLO on both IF nodes in phase, not on the difference."""
+    design = Design(sizing)
+    jobs = [(design, "tt", WORK / "quad_mismatch" / f"case{index}", {"replace": edits})
+            for index, (_, edits) in enumerate(MISMATCH_CASES)]
+    lines = _header("fLO on the IF nodes under a pulse mismatch", "gismixsizer quad-mismatch", design)
+    lines += [
+        "The quad bench ran at tt on the schematic with the LON pulse changed as each row says. The last two "
+        "columns refer each level to the 0 dBm of available LO power as if a unity-gain buffer drove it into "
+        "50 ohm on each side: the sum of the fLO powers in both loads, and the power of the differential fLO alone.",
+        "",
+        "| case | gain re E (dB) | fLO at IFP (dBV) | differential fLO (dBV) | both loads (dBc) | differential only (dBc) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for (name, _), (figures, settled) in zip(MISMATCH_CASES, quad.run_many(jobs, WORKERS)):
+        single = 10 ** (figures["lo_ifp_dbv"] / 20)
+        differential = 10 ** (figures["lo_diff_dbv"] / 20)
+        both_loads = 10 * numpy.log10(max(2 * single ** 2 / (2 * 50.0) / 1e-3, 1e-30))
+        differential_only = 10 * numpy.log10(max(differential ** 2 / (2 * 100.0) / 1e-3, 1e-30))
+        mark = "" if all(settled.values()) else " (not settled)"
+        print(f"quad-mismatch: {name}: fLO at IFP {figures['lo_ifp_dbv']:.1f} dBV{mark}")
+        lines.append(f"| {name}{mark} | {figures['gain_db']:.3f} | {figures['lo_ifp_dbv']:.2f} | "
+                     f"{figures['lo_diff_dbv']:.2f} | {both_loads:.1f} | {differential_only:.1f} |")
+    _write("quad_pulse_mismatch.md", lines)
+
+
+EXTRACTED = ROOT / "build" / "extracted" / "vband_switch_quad.spice"
+
+
+def _without_resistance(text):
+    """Short every extracted resistor, to split the wiring loss into its R and C parts."""
+    lines = []
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "Rr" and len(fields) >= 4:
+            fields[3] = "1m"
+            line = " ".join(fields)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def guard(sizing):
+    """Schematic against extracted quad at every corner, the first guard band."""
+    import subprocess
+
+    design = Design(sizing)
+    command = ["signoff", "extract", "signoff/vband_mixer.toml", "vband_switch_quad"]
+    print("quad-guard: " + " ".join(command))
+    subprocess.run(command, cwd=ROOT, check=True)
+    extracted = EXTRACTED.read_text()
+    if ".subckt vband_switch_quad" not in extracted.lower():
+        raise measure.MeasureError(f"{EXTRACTED}: no vband_switch_quad subcircuit")
+    resistors = sum(1 for line in extracted.splitlines() if line[:1] in "Rr")
+    capacitors = sum(1 for line in extracted.splitlines() if line[:1] in "Cc")
+
+    views = [("schematic", None), ("extracted", extracted), ("extracted, resistors shorted", _without_resistance(extracted))]
+    names = [entry["name"] for entry in quad.spice.corners()]
+    jobs, keys = [], []
+    for corner_name in names:
+        for index, (view, cells) in enumerate(views):
+            jobs.append((design, corner_name, WORK / "quad_guard" / f"{corner_name}_{index}", {"cells": cells}))
+            keys.append((corner_name, view))
+    results = {}
+    for key, (figures, settled) in zip(keys, quad.run_many(jobs, WORKERS)):
+        if not all(settled.values()):
+            raise measure.MeasureError(f"quad-guard: {key} did not settle")
+        results[key] = figures
+        print(f"quad-guard: {key[0]}, {key[1]}: gain {figures['gain_db']:.3f} dB")
+
+    lines = _header("Schematic-to-extracted guard band of the switch quad", "gismixsizer quad-guard", design)
+    lines += [
+        "The quad bench ran on the schematic and on the netlist of `signoff extract` "
+        f"({resistors} resistors and {capacitors} capacitors of wiring, parasitics \"rc\") at each corner of the "
+        "locked specification. A third run shorts the extracted resistors to split the loss into its parts.",
+        "",
+        "| corner | view | terminal ratio (dB) | gain re E (dB) | loading (dB) | differential fLO (dBV) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for corner_name in names:
+        for view, _ in views:
+            figures = results[(corner_name, view)]
+            lines.append(f"| {corner_name} | {view} | {figures['ratio_db']:.3f} | {figures['gain_db']:.3f} | "
+                         f"{figures['loading_db']:.3f} | {figures['lo_diff_dbv']:.1f} |")
+    lines += ["", "| corner | guard band of the gain (dB) | of it from wiring resistance (dB) |", "|---|---|---|"]
+    for corner_name in names:
+        schematic = results[(corner_name, "schematic")]["gain_db"]
+        full = results[(corner_name, "extracted")]["gain_db"]
+        capacitive = results[(corner_name, "extracted, resistors shorted")]["gain_db"]
+        lines.append(f"| {corner_name} | {schematic - full:.3f} | {capacitive - full:.3f} |")
+    _write("quad_guard_band.md", lines)
