@@ -74,11 +74,13 @@ def figures(raw_path, parameters):
     v_if = abs(measure.tone(time, if_diff, f_if, last, window))
     v_rf = abs(measure.tone(time, rf_diff, f_rf, last, window))
     lo_diff = abs(measure.tone(time, if_diff, f_lo, last, window))
+    lo_n = abs(measure.tone(time, waves["v(ifn)"], f_lo, last, window))
     values = {
         "ratio_db": measure.db(v_if / v_rf if v_rf > 0 else 0.0),
         "gain_db": measure.db(2.0 * v_if / emf),
         "loading_db": measure.db(2.0 * v_rf / emf),
         "lo_ifp_dbv": measure.db(lo_single[-1]),
+        "lo_ifn_dbv": measure.db(lo_n),
         "lo_diff_dbv": measure.db(lo_diff),
         "if_level_v": 0.5 * (level_p[-1] + level_n[-1]),
         "settle_db": max(abs(result.last_change) for name, result in judged.items() if result.unit == "dB"),
