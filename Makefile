@@ -36,11 +36,13 @@ pytest: build
 test: pytest
 	signoff run $(CONFIG)
 
-studies: netlists
+studies: build
 	$(PYTHON) -m gismixsizer.cli quad-step
 	$(PYTHON) -m gismixsizer.cli quad-warmup
 	$(PYTHON) -m gismixsizer.cli quad-sweep
 	$(PYTHON) -m gismixsizer.cli quad-mismatch
+	$(PYTHON) -m gismixsizer.cli quad-coupling
+	$(PYTHON) -m gismixsizer.cli quad-guard
 
 clean:
 	rm -rf build

@@ -43,6 +43,7 @@ def main(argv=None):
         ("quad-sweep", "sweep", "sweep switch width and hold capacitance on the schematic"),
         ("quad-mismatch", "mismatch", "show fLO on the IF nodes under a pulse mismatch"),
         ("quad-guard", "guard", "compare the schematic and extracted quad at every corner"),
+        ("quad-coupling", "coupling", "show the quad-output gain with a lossy coupling into the IF buffer"),
     ):
         command = commands.add_parser(name, help=text)
         command.add_argument("--sizing", default=str(ROOT / "sizing" / "vband.toml"))

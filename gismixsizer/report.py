@@ -25,6 +25,10 @@ def read(folder=RUN):
     for key in ("verdict", "checks", "figures"):
         if key not in report:
             raise ReportError(f"{folder}/report.json: no '{key}'")
+    try:
+        values = [dict(row, value=float(row["value"])) for row in values]
+    except (KeyError, TypeError, ValueError):
+        raise ReportError(f"{folder}/spec/values.csv: a row without a numeric value") from None
     return report, values
 
 
@@ -47,7 +51,7 @@ def write(path, folder=RUN, title="Sign-off run of the switch quad"):
     lines += ["", "| figure | value |", "|---|---|"]
     lines += [f"| {name} | {value:.4g} |" for name, value in figures.items()]
     lines += ["", "| row | corner | value | unit | netlist |", "|---|---|---|---|---|"]
-    lines += [f"| {row['row']} | {row['where']} | {float(row['value']):.3f} | {row['unit']} | {row['netlist']} |"
+    lines += [f"| {row['row']} | {row['where']} | {row['value']:.3f} | {row['unit']} | {row['netlist']} |"
               for row in values]
     failing = [(item["name"], item.get("pending", "")) for check in checks.values()
                for item in check.get("items", []) if item.get("status") == "fail"]

@@ -254,3 +254,43 @@ def guard(sizing):
         capacitive = results[(corner_name, "extracted, resistors shorted")]["gain_db"]
         lines.append(f"| {corner_name} | {schematic - full:.3f} | {capacitive - full:.3f} |")
     _write("quad_guard_band.md", lines)
+
+
+COUPLING_FF = 20.0
+FOLLOWER_FF = 100.0
+
+
+def coupling(sizing):
+    """Show that a small coupling capacitor into the buffer raises the quad-output gain while the IF is lost."""
+    design = Design(sizing)
+    series = COUPLING_FF * FOLLOWER_FF / (COUPLING_FF + FOLLOWER_FF)
+    edits = (
+        ("choldp ifp 0 {c_hold}", f"ccoupp ifp bufp {COUPLING_FF:g}f\ncinp bufp 0 {FOLLOWER_FF:g}f\nrbiasp bufp 0 100k"),
+        ("choldn ifn 0 {c_hold}", f"ccoupn ifn bufn {COUPLING_FF:g}f\ncinn bufn 0 {FOLLOWER_FF:g}f\nrbiasn bufn 0 100k"),
+        ("write quad.raw v(ifp) v(ifn)", "write quad.raw v(bufp) v(bufn) v(ifp) v(ifn)"),
+    )
+    folders = [WORK / "quad_coupling" / "hold", WORK / "quad_coupling" / "coupled"]
+    jobs = [(design, "tt", folders[0], {}), (design, "tt", folders[1], {"replace": edits})]
+    results = list(quad.run_many(jobs, WORKERS))
+    if not all(all(settled.values()) for _, settled in results):
+        raise measure.MeasureError("quad-coupling: a run did not settle")
+
+    waves = measure.read_raw(folders[1] / "quad.raw", ["v(bufp)", "v(bufn)"])
+    time = waves["time"]
+    window = 1.0 / measure.grid(design.f_rf, design.f_lo, design.f_if)
+    buffer_input = abs(measure.tone(time, waves["v(bufp)"] - waves["v(bufn)"], design.f_if, time[-1] - window, window))
+    buffer_gain = measure.db(2 * buffer_input / design.rf_emf)
+
+    lines = _header("Quad-output gain with a lossy coupling into the IF buffer", "gismixsizer quad-coupling", design)
+    lines += [
+        f"The quad bench ran at tt on the schematic twice: with its {design.hold_cap * 1e15:g} fF holding capacitors, "
+        f"and with each IF node coupled through {COUPLING_FF:g} fF into an ideal {FOLLOWER_FF:g} fF follower input "
+        f"biased through 100 kohm (a {series:.1f} fF load, and a divider of "
+        f"{measure.db(COUPLING_FF / (COUPLING_FF + FOLLOWER_FF)):.1f} dB).",
+        "",
+        "| load | gain re E at the quad's outputs (dB) | gain re E at the follower input (dB) |",
+        "|---|---|---|",
+        f"| {design.hold_cap * 1e15:g} fF holding capacitors | {results[0][0]['gain_db']:.2f} | no follower |",
+        f"| {COUPLING_FF:g} fF into {FOLLOWER_FF:g} fF | {results[1][0]['gain_db']:.2f} | {buffer_gain:.2f} |",
+    ]
+    _write("quad_lossy_coupling.md", lines)

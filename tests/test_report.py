@@ -1,0 +1,47 @@
+"""Short report of a signoff run"""
+
+import shutil
+
+import pytest
+
+from gismixsizer import report
+from gismixsizer.design import ROOT
+
+CASE = ROOT / "tests" / "cases" / "signoff_run"
+
+
+def test_report_lists_checks_rows_and_failures(tmp_path):
+    out = tmp_path / "report.md"
+    report.write(out, CASE)
+    text = out.read_text()
+    assert "Verdict: SIGNOFF OPEN." in text
+    assert "| drc | pass |" in text
+    assert "| quad_gain | slow | -0.352 | dB | layout |" in text
+    assert "- conversion_gain: not built yet" in text
+    assert "- gain_spread: NOT ON THE PENDING LIST" in text
+
+
+def test_missing_run_fails(tmp_path):
+    with pytest.raises(report.ReportError):
+        report.write(tmp_path / "report.md", tmp_path / "absent")
+
+
+def test_garbled_report_fails(tmp_path):
+    shutil.copytree(CASE, tmp_path / "run")
+    (tmp_path / "run" / "report.json").write_text('{"verdict": "OPEN", "checks": ')
+    with pytest.raises(report.ReportError):
+        report.write(tmp_path / "report.md", tmp_path / "run")
+
+
+def test_report_without_checks_fails(tmp_path):
+    shutil.copytree(CASE, tmp_path / "run")
+    (tmp_path / "run" / "report.json").write_text('{"verdict": "OPEN", "figures": {}}')
+    with pytest.raises(report.ReportError, match="checks"):
+        report.write(tmp_path / "report.md", tmp_path / "run")
+
+
+def test_garbled_value_fails(tmp_path):
+    shutil.copytree(CASE, tmp_path / "run")
+    (tmp_path / "run" / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nquad_gain,tt,high,dB,layout\n")
+    with pytest.raises(report.ReportError, match="numeric"):
+        report.write(tmp_path / "report.md", tmp_path / "run")

@@ -26,5 +26,5 @@ Each finding of the design review of the plan, and each case filed against the p
 
 | id | case | state | test or run |
 |---|---|---|---|
-| C1 | A lossy or dead IF buffer passes every binding row, because the gain and spread rows read V_IF before the buffer and the feed-through row improves with the loss | not built yet, listed | The IF buffer does not exist. The rule for it: an own check of the buffer's voltage gain at 1 GHz, from the quad's outputs to the 50 Ω loads, must exceed a floor set by hand calculation at every corner, gate CI and constrain the optimiser. Row `project:check:if_buffer_gain` of `signoff/pending` |
+| C1 | A lossy or dead IF buffer passes every binding row, because the gain and spread rows read V_IF before the buffer and the feed-through row improves with the loss | held in simulation, not built yet, listed | `runs/quad_lossy_coupling.md`: coupling each IF node through 20 fF into a 100 fF follower input raises the gain at the quad's outputs from 2.35 to 4.63 dB, because the quad sees a smaller load, while the follower input receives −10.93 dB. The IF buffer does not exist yet. The rule for it: an own check of the buffer's voltage gain at 1 GHz, from the quad's outputs to the 50 Ω loads, must exceed a floor set by hand calculation at every corner, gate CI and constrain the optimiser. Row `project:check:if_buffer_gain` of `signoff/pending` |
 | C2 | A differential feed-through figure cannot see a mismatch between the two pulse generators | held in simulation, not built yet, listed | `runs/quad_pulse_mismatch.md`: with the LON gate dead, fLO on each IF node is −34.7 dBV and in phase, which is −21.7 dBc summed over both loads behind a unity-gain buffer, while the differential fLO alone stays at −113.9 dBc. The feed-through bench must sum the fLO powers of both loads and print the differential part apart. Rows `vband_mixer:spec:lo_feedthrough` and `lo_feedthrough_corners` of `signoff/pending` carry the rule |
