@@ -5,7 +5,9 @@ KLAYOUT ?= klayout
 SIZING ?= sizing/vband.toml
 CONFIG := signoff/vband_mixer.toml
 
-export PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder that holds ihp-sg13g2)
+endif
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 CELLS_DRAWN := vband_switch_quad

@@ -13,12 +13,17 @@ def _number(value):
     return f"{value:.6g}"
 
 
+def _shown(path):
+    path = Path(path)
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
 def quad_context(design):
     finger = design.finger_width
     if abs(round(finger * 100) - finger * 100) > 1e-6:
         raise DesignError(f"{design.sizing_path}: finger width {finger:.4f} um is not a multiple of 10 nm")
     return {
-        "sizing_path": design.sizing_path.relative_to(ROOT) if design.sizing_path.is_relative_to(ROOT) else design.sizing_path,
+        "sizing_path": _shown(design.sizing_path),
         "halves": [chr(ord("a") + index) for index in range(design.halves)],
         "half_width": _number(design.half_width),
         "length": _number(design.length),
@@ -58,7 +63,7 @@ def bench_parameters(design):
     }
     lines = [
         "* Bench parameters of the sizing",
-        f"* Rendered by gismixsizer.netlist from {design.sizing_path.name} and {design.band_path.name}; do not edit.",
+        f"* Rendered by gismixsizer.netlist from {_shown(design.sizing_path)} and {_shown(design.band_path)}; do not edit.",
     ]
     lines += [f".param {name} = {_number(value)}" for name, value in values.items()]
     return "\n".join(lines) + "\n"

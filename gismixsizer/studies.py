@@ -239,14 +239,15 @@ def guard(sizing):
         f"({resistors} resistors and {capacitors} capacitors of wiring, parasitics \"rc\") at each corner of the "
         "locked specification. A third run shorts the extracted resistors to split the loss into its parts.",
         "",
-        "| corner | view | terminal ratio (dB) | gain re E (dB) | loading (dB) | differential fLO (dBV) |",
-        "|---|---|---|---|---|---|",
+        "| corner | view | terminal ratio (dB) | gain re E (dB) | loading (dB) | fLO at IFP (dBV) | fLO at IFN (dBV) | differential fLO (dBV) |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for corner_name in names:
         for view, _ in views:
             figures = results[(corner_name, view)]
             lines.append(f"| {corner_name} | {view} | {figures['ratio_db']:.3f} | {figures['gain_db']:.3f} | "
-                         f"{figures['loading_db']:.3f} | {figures['lo_diff_dbv']:.1f} |")
+                         f"{figures['loading_db']:.3f} | {figures['lo_ifp_dbv']:.1f} | {figures['lo_ifn_dbv']:.1f} | "
+                         f"{figures['lo_diff_dbv']:.1f} |")
     lines += ["", "| corner | guard band of the gain (dB) | of it from wiring resistance (dB) |", "|---|---|---|"]
     for corner_name in names:
         schematic = results[(corner_name, "schematic")]["gain_db"]

@@ -22,9 +22,8 @@ SWITCHES = {
 }
 ORDER = (1, 3, 2, 4)
 
-# Nets above the row (the others go below), nearest first
-ABOVE = ("LOP", "RFP", "IFP")
-BELOW = ("LON", "RFN", "IFN")
+# Metal of each bus
+METAL = {"RFN": "m2", "RFP": "m2", "LOP": "m1", "LON": "m1", "IFP": "m3", "IFN": "m3"}
 
 # Kit rules in um
 GRID = 0.005
@@ -36,14 +35,23 @@ MIN_FINGER = 0.3
 # Floorplan in um
 DEVICE_SPACE = 0.3
 STRIPE_M1, STRIPE_M2 = 0.21, 0.2
-LO_SPACE, LO_WIDTH = 0.22, 0.5
-BUS_SPACE, BUS_WIDTH = 0.6, 0.6
+RF_SPACE, RF_WIDTH, IF_SPACE, IF_WIDTH = 0.3, 0.7, 0.6, 0.7
+STRAP_SPACE, PAD_SPACE, LO_SPACE, LO_WIDTH = 0.1, 0.21, 0.22, 0.3
 RING_SPACE, RING_WIDTH, RING_IMPLANT = 0.3, 0.4, 0.03
+
+# Levels above and below the row, nearest first, as (name, space, width)
+# Drains leave upwards to the RF buses and sources downwards to the IF buses. Both LO buses lie
+# between the gate pad and the foot of every switch, so that each IF trunk crosses LOP and LON
+# in the same surroundings.
+ABOVE = (("RFN", RF_SPACE, RF_WIDTH), ("RFP", 2 * RF_SPACE, RF_WIDTH), ("top", 3 * RING_SPACE, RING_WIDTH))
+BELOW = (("strap", STRAP_SPACE, STRIPE_M2), ("pad", PAD_SPACE, LO_WIDTH), ("LOP", LO_SPACE, LO_WIDTH),
+         ("LON", LO_SPACE, LO_WIDTH), ("foot", LO_SPACE, LO_WIDTH), ("IFP", IF_SPACE, IF_WIDTH),
+         ("IFN", 2 * IF_SPACE, IF_WIDTH), ("bottom", RING_SPACE, RING_WIDTH))
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0),
     "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
-    "m1pin": (8, 2), "m1text": (8, 25), "m3pin": (30, 2), "m3text": (30, 25),
+    "m1pin": (8, 2), "m1text": (8, 25), "m2pin": (10, 2), "m2text": (10, 25), "m3pin": (30, 2), "m3text": (30, 25),
 }
 
 Device = namedtuple("Device", "name switch x finger fingers mirrored")
@@ -77,6 +85,9 @@ def finger_width(design, name, width):
 def row(design, widths=None):
     """Place the halves and dummies about x = 0, left to right."""
     widths = widths or switch_widths(design)
+    if design.fingers < 2:
+        raise DesignError(f"{design.sizing_path}: the quad floorplan needs at least 2 fingers per half, "
+                          f"to fit the IF trunk between the gate hops")
     if sorted(widths) != sorted(SWITCHES):
         raise DesignError(f"switch widths must be given for switches {sorted(SWITCHES)}, not {sorted(widths)}")
     letters = [chr(ord("a") + index) for index in range(design.halves)]
@@ -100,25 +111,26 @@ def row(design, widths=None):
 
 
 def levels(devices):
-    """Return the y span of each bus above the row; those below mirror them."""
-    low = max(device.finger for device in devices) / 2
+    """Return the (bottom, top) of each level above and below the row."""
+    edge = max(device.finger for device in devices) / 2
     spans = {}
-    for key, space, width in (("lo", LO_SPACE, LO_WIDTH), ("rf", BUS_SPACE, BUS_WIDTH),
-                              ("if", BUS_SPACE, BUS_WIDTH), ("ring", RING_SPACE, RING_WIDTH)):
-        low += space
-        spans[key] = (snap(low), snap(low + width))
-        low += width
+    for stack, sign in ((ABOVE, 1), (BELOW, -1)):
+        low = edge
+        for name, space, width in stack:
+            low += space
+            spans[name] = tuple(sorted((snap(sign * low), snap(sign * (low + width)))))
+            low += width
     return spans
 
 
 def bounding_box(design, widths=None):
     """Return (left, bottom, right, top) of the cell in um without drawing it."""
     devices = row(design, widths)
-    ring = levels(devices)["ring"]
+    spans = levels(devices)
     inner = devices[0].x - RING_SPACE
     outer_x = -inner + RING_WIDTH + RING_IMPLANT
-    outer_y = ring[1] + RING_IMPLANT
-    return (snap(-outer_x), snap(-outer_y), snap(outer_x), snap(outer_y))
+    bottom, top = spans["bottom"][0] - RING_IMPLANT, spans["top"][1] + RING_IMPLANT
+    return (snap(-outer_x), snap(bottom), snap(outer_x), snap(top))
 
 
 def stripes(design, device):
@@ -171,9 +183,6 @@ def draw(design, widths=None):
     devices = row(design, widths)
     spans = levels(devices)
     length = design.length
-    side = {net: 1 for net in ABOVE} | {net: -1 for net in BELOW}
-    bus = {net: kind for kind, net in zip(("lo", "rf", "if"), ABOVE)} | \
-          {net: kind for kind, net in zip(("lo", "rf", "if"), BELOW)}
 
     for device in devices:
         # Kit PCell
@@ -189,54 +198,75 @@ def draw(design, widths=None):
             place = db.DCplxTrans(1, 0, False, device.x, -device.finger / 2)
         top.insert(db.DCellInstArray(pcell.cell_index(), place))
 
-        # Gate strap and contacts
-        sign = side[SWITCHES[device.switch][1]] if device.switch else 1
-        lo0, lo1 = spans["lo"]
-        middle = (lo0 + lo1) / 2
+        # Gate strap and contacts, on the pad below a switch or on the tie above a dummy
+        edge = device.finger / 2
+        low, high = spans["pad"] if device.switch else spans[ABOVE[0][0]]
+        middle = (low + high) / 2
+        sign = 1 if middle > 0 else -1
         fingers = gates(design, device)
         strap0 = min(fingers[0], snap((fingers[0] + fingers[-1] + length) / 2 - CONT / 2 - CONT_ENCLOSURE))
         strap1 = max(fingers[-1] + length, snap(strap0 + CONT + 2 * CONT_ENCLOSURE))
         for x in fingers:
-            rect("poly", x, sign * device.finger / 2, x + length, sign * (middle - CONT / 2 - CONT_ENCLOSURE))
-        rect("poly", strap0, sign * (middle - CONT / 2 - CONT_ENCLOSURE),
-             strap1, sign * (middle + CONT / 2 + CONT_ENCLOSURE))
-        cuts("cont", CONT, CONT_SPACE, strap0 + CONT_ENCLOSURE, sign * (middle - CONT / 2),
-             strap1 - CONT_ENCLOSURE, sign * (middle + CONT / 2))
+            rect("poly", x, sign * edge, x + length, middle - sign * (CONT / 2 + CONT_ENCLOSURE))
+        rect("poly", strap0, middle - CONT / 2 - CONT_ENCLOSURE, strap1, middle + CONT / 2 + CONT_ENCLOSURE)
+        cuts("cont", CONT, CONT_SPACE, strap0 + CONT_ENCLOSURE, middle - CONT / 2,
+             strap1 - CONT_ENCLOSURE, middle + CONT / 2)
 
         # Dummy ties to the ring
         if not device.switch:
             columns = [x for x, _ in stripes(design, device)]
             for x in columns:
-                rect("m1", x - CONT / 2, device.finger / 2, x + CONT / 2, lo0)
+                rect("m1", x - CONT / 2, edge, x + CONT / 2, low)
             ring = devices[0].x - RING_SPACE - RING_WIDTH / 2
             if device.mirrored:
-                rect("m1", columns[0] - CONT / 2, lo0, -ring, lo1)
+                rect("m1", columns[0] - CONT / 2, low, -ring, high)
             else:
-                rect("m1", ring, lo0, columns[-1] + CONT / 2, lo1)
+                rect("m1", ring, low, columns[-1] + CONT / 2, high)
             continue
 
-        # Drain and source stripes up or down to their buses
-        # Land the vias on the bus side of each stripe only, so that RF and IF metal
-        # do not run side by side over the whole finger.
-        drain, _, source = SWITCHES[device.switch]
-        for x, terminal in stripes(design, device):
-            net = drain if terminal == "drain" else source
-            sign = side[net]
-            y0, y1 = spans[bus[net]]
-            near = sign * device.finger / 2
-            far = near - sign * max(device.finger / 2, VIA + 2 * VIA_END)
-            # Widen a short stripe to keep the Metal1 area rule (M1.d) on narrow fingers.
-            half = max(STRIPE_M1, math.ceil(M1_AREA / abs(near - far) / 0.01 - 1e-6) * 0.01) / 2
-            rect("m1", x - half, far, x + half, near)
-            cuts("via1", VIA, VIA_SPACE, x - VIA / 2, far + sign * VIA_END, x + VIA / 2, near - sign * VIA_END)
-            rect("m2", x - STRIPE_M2 / 2, far, x + STRIPE_M2 / 2, sign * y1)
-            cuts("via2", VIA, VIA_SPACE, x - VIA / 2, sign * (y0 + VIA_END), x + VIA / 2, sign * (y1 - VIA_END))
+        # Drain stripes up to the RF buses in Metal1
+        drain, gate, source = SWITCHES[device.switch]
+        drains = [x for x, terminal in stripes(design, device) if terminal == "drain"]
+        for x in drains:
+            y0, y1 = spans[drain]
+            rect("m1", x - STRIPE_M1 / 2, edge, x + STRIPE_M1 / 2, y1)
+            cuts("via1", VIA, VIA_SPACE, x - VIA / 2, y0 + VIA_END, x + VIA / 2, y1 - VIA_END)
 
-    # Buses of equal length, with their pins
-    x0, x1 = devices[1].x, -devices[1].x
-    for net, kind in bus.items():
-        y0, y1 = (side[net] * y for y in spans[kind])
-        metal = "m1" if kind == "lo" else "m3"
+        # Source stripes down to a Metal2 strap, and one trunk on to the IF bus
+        sources = [x for x, terminal in stripes(design, device) if terminal == "source"]
+        strap = spans["strap"]
+        far = max(0, VIA + 2 * VIA_END - edge)
+        # Widen a short stripe to keep the Metal1 area rule (M1.d) on narrow fingers.
+        half = max(STRIPE_M1, math.ceil(M1_AREA / (far + edge) / 0.01 - 1e-6) * 0.01) / 2
+        for x in sources:
+            rect("m1", x - half, -edge, x + half, far)
+            cuts("via1", VIA, VIA_SPACE, x - VIA / 2, VIA_END - edge, x + VIA / 2, far - VIA_END)
+            rect("m2", x - STRIPE_M2 / 2, strap[0], x + STRIPE_M2 / 2, far)
+        rect("m2", sources[0] - STRIPE_M2 / 2, strap[0], sources[-1] + STRIPE_M2 / 2, strap[1])
+        y0, y1 = spans[source]
+        x = snap((sources[0] + sources[-1]) / 2)
+        rect("m2", x - STRIPE_M2 / 2, y0, x + STRIPE_M2 / 2, strap[1])
+        cuts("via2", VIA, VIA_SPACE, x - VIA / 2, y0 + VIA_END, x + VIA / 2, y1 - VIA_END)
+
+        # Gate pad and foot, joined at each end by a Metal2 hop with a via to the switch's LO bus
+        # Give every switch the same pad, hops and foot, whichever bus it uses, so that the two
+        # LO phases load the IF trunks alike and reach their gates through the same vias.
+        hops = (sources[0], sources[-1])
+        foot = spans["foot"]
+        for y0, y1 in ((low, high), foot):
+            rect("m1", min(strap0, hops[0] - VIA / 2 - VIA_END), y0, max(strap1, hops[1] + VIA / 2 + VIA_END), y1)
+        for x in hops:
+            rect("m2", x - STRIPE_M2 / 2, foot[0], x + STRIPE_M2 / 2, high)
+            for y0, y1 in ((low, high), spans[gate], foot):
+                cuts("via1", VIA, VIA_SPACE, x - VIA / 2, y0 + VIA_END, x + VIA / 2, y1 - VIA_END)
+
+    # Buses with their pins
+    # Let an RF or IF bus span only the switches it serves, so that no RFP stripe crosses RFN,
+    # and an LO bus span them all.
+    for net, metal in METAL.items():
+        users = [d for d in devices if d.switch and net in SWITCHES[d.switch][::2]] or devices[1:-1]
+        x0, x1 = users[0].x, users[-1].x + active_width(design, users[-1].fingers)
+        y0, y1 = spans[net]
         rect(metal, x0, y0, x1, y1)
         rect(metal + "pin", x0, y0, x1, y1)
         top.shapes(layer[metal + "text"]).insert(db.DText(net, db.DTrans(0, snap((y0 + y1) / 2))))

@@ -1,6 +1,7 @@
 """Figures of the quad bench"""
 
 import math
+import os
 import shutil
 import subprocess
 
@@ -19,7 +20,7 @@ def synthetic(tmp_path_factory):
     folder = tmp_path_factory.mktemp("synthetic")
     shutil.copy(CASES / "quad_synthetic.cir", folder)
     subprocess.run(["ngspice", "-b", "quad_synthetic.cir"], cwd=folder, check=True,
-                   capture_output=True, env={"OMP_NUM_THREADS": "1", "PATH": "/usr/local/bin:/usr/bin:/bin"})
+                   capture_output=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
     print(f"synthetic quad waveforms in {folder}")
     return folder / "quad.raw"
 

@@ -15,7 +15,7 @@ The top cell `vband_mixer` holds four cells of its own.
 
 | tool | used for |
 |---|---|
-| IHP SG13G2 under `PDK_ROOT` (default `/opt/pdk`) | models, PCells and rule decks |
+| IHP SG13G2 in the folder that `PDK_ROOT` names | models, PCells and rule decks |
 | ngspice | every bench |
 | KLayout | the layout generators, run as `klayout -zz -r` |
 | Magic and Netgen | extraction and LVS inside `signoff` |
@@ -26,9 +26,11 @@ The project needs `signoff`. Only a run whose last line is `SIGNOFF PASS` is sig
 
 ## Commands
 
-On a fresh machine, from the repository root:
+On a fresh machine, from the repository root, install the package in a virtual environment and put it first on PATH, because the benches' post scripts run as `python3`:
 
 ```
+python3 -m venv .venv && .venv/bin/pip install -e ".[test]"
+export PATH=$PWD/.venv/bin:$PATH
 make          # main job: render the V-band default sizing, draw the layouts, run signoff
 make test     # the tests: build, pytest, then signoff run whole
 ```
@@ -39,21 +41,23 @@ Both take `SIZING=path` to use another sizing file. Other targets are listed bel
 |---|---|
 | `make build` | renders `build/netlist/`, `build/params/vband.spice` and `build/gds/` from the sources |
 | `make pytest` | the unit tests alone |
-| `make studies` | regenerates the quad studies in `runs/` (step, warm-up, sweep) |
+| `make studies` | regenerates the quad studies in `runs/` |
 
 `.ci/run` installs what it uses, creates `.venv`, runs `make test` and prints `signoff/pending`.
 
 ## Design point and sizing
 
-`bands/vband.toml` holds the frequencies, the harmonic number, the band, the LO power, the RF source, V_CM and the optimiser's bounds. `sizing/vband.toml` holds the chosen sizing and names the run that made it. The renderer (`gismixsizer build`) writes every cell netlist from its template in `templates/` and writes the bench values into `build/params/vband.spice`, which the sign-off configuration loads through `[spice] include`. No bench deck holds a sized value of its own.
+`bands/vband.toml` holds the frequencies, the harmonic number, the band, the LO power, the RF source, V_CM and the optimiser's bounds. `sizing/vband.toml` holds the chosen sizing and names the run that made it. The renderer (`gismixsizer build`) writes every cell netlist from its template in `templates/` and writes the bench values into `build/params/vband.spice`, which the sign-off configuration loads through `[spice] include`. No bench deck holds a sized value of its own, and a test checks that.
 
 | value | where | now |
 |---|---|---|
 | RF, LO, IF | bands | 58, 19, 1 GHz |
 | V_CM (channel of every switch) | bands | 0.2 V |
-| switch width W, halves, fingers, L | sizing | 16 µm, 2, 4 of 2 µm, 0.13 µm |
+| switch width W, halves, fingers per half, L | sizing | 16 µm, 2, 4 of 2 µm, 0.13 µm |
 | holding capacitance (quad bench) | sizing | 100 fF on each IF node |
 | quad-bench gate pulses | sizing | d = 0.12, rise 7 ps, 0 to 1.2 V |
+
+The width of 16 µm comes from the schematic sweep in `runs/quad_sweep.md`. At 100 fF the EMF-referred gain rises by 1.7 dB from 8 to 16 µm and by only 0.16 dB more at 24 µm, while the gate load that the pulse generator must drive grows with W.
 
 ## Switch quad
 
@@ -66,21 +70,32 @@ Switch 1 connects RFP to IFP and switch 2 RFN to IFN, both gated by LOP. Switch 
 | IFP, IFN | output | the holding nodes |
 | VSS | ground | bodies, dummies and the tie ring |
 
-The layout generator `layout/vband_switch_quad.py` places the kit's SG13_dev `nmos` PCells in one common-centroid row and draws its own wiring and ties. Run it as `make layout`.
+The layout generator `layout/vband_switch_quad.py` places the kit's SG13_dev `nmos` PCells in one common-centroid row (1a 3a 2a 4a, then the mirror image) with a dummy finger at each end, and draws its own wiring and p+ tie ring. RF buses lie above the row and IF buses below it. Both LO buses run between the row and the IF buses, so every IF trunk crosses LOP and LON alike and the two LO phases cancel on each IF node. The generator also computes the cell's box from a sizing without drawing it, for the optimiser. It needs at least two fingers per half. Run it as `make layout`.
 
 ## Quad bench
 
-The bench `quad` (`benches/quad.sp`, post script `gismixsizer.quadpost`) drives the quad with ideal gate trapezoids of known duty and ramp, a 100 Ω differential RF source and ideal holding capacitors. signoff runs it on the extracted quad at every corner. Its figures are measured with a coherent DFT over whole 1 ns windows after resampling onto a uniform grid.
+The bench `quad` (`benches/quad.sp`, post script `gismixsizer.quadpost`) drives the quad with ideal gate trapezoids of known duty and ramp, a 100 Ω differential RF source of 20 mV EMF and ideal holding capacitors. signoff runs it on the extracted quad at every corner. Its figures are measured with a coherent DFT over whole 1 ns windows after resampling onto a uniform grid.
 
 | figure | meaning |
 |---|---|
 | `quad.ratio_db` | terminal ratio 20·log10(\|V_IF\| / \|V_RF\|) at the quad's own terminals |
 | `quad.gain_db` | EMF-referred gain 20·log10(2·\|V_IF\| / E) |
 | `quad.loading_db` | 20·log10(2·\|V_RF\| / E), the loss of the source into the quad |
-| `quad.lo_ifp_dbv`, `quad.lo_diff_dbv` | fLO on IFP alone and on the differential IF |
+| `quad.lo_ifp_dbv`, `quad.lo_ifn_dbv`, `quad.lo_diff_dbv` | fLO on IFP, on IFN and on the differential IF |
 | `quad.if_level_v` | mean DC level of the IF nodes |
 
-A figure stands only when the last three windows agree within 0.1 dB and their changes shrink. A tone below 10⁻⁶ of the RF EMF counts as settled, so a stuck gate still prints a failing gain, and a perfectly balanced residue prints as computed with a floor of −300 dBV.
+The maximum time step of 0.2 ps is the largest whose mean gain lies within 0.05 dB of a 0.1 ps run (`runs/quad_step.md`). One nanosecond of warm-up is enough for the quad, which has no bias network (`runs/quad_warmup.md`). A figure stands only when the last three windows of the IF tone, the 2fLO level on IFP and both IF levels agree within 0.1 dB (1 mV for a level) and their changes shrink. Changes below the simulator's own scatter between windows (0.05 dB, 0.5 mV) count as zero. A tone below 10⁻⁶ of the RF EMF counts as settled, so a stuck gate still prints a failing gain. A perfectly balanced residue prints as computed, with a floor of −300 dB.
+
+| study | command | result |
+|---|---|---|
+| maximum time step | `gismixsizer quad-step` | `runs/quad_step.md` |
+| warm-up over 30 ns | `gismixsizer quad-warmup` | `runs/quad_warmup.md` |
+| width and holding capacitance | `gismixsizer quad-sweep` | `runs/quad_sweep.md` |
+| schematic against extracted, three corners | `gismixsizer quad-guard` | `runs/quad_guard_band.md` |
+| fLO under a pulse mismatch | `gismixsizer quad-mismatch` | `runs/quad_pulse_mismatch.md` |
+| a lossy coupling into the IF buffer | `gismixsizer quad-coupling` | `runs/quad_lossy_coupling.md` |
+
+`make studies` runs them all. The extracted quad loses 1.15 to 1.36 dB of EMF-referred gain against its schematic over the three corners (`runs/quad_guard_band.md`), which is the first guard band for the optimiser. The same run reproduces the figures of the sign-off run in `runs/signoff_quad.md` at every corner.
 
 ## Sign-off
 
@@ -96,4 +111,5 @@ signoff sim signoff/vband_mixer.toml quad --corner tt  # one bench while working
 | document | contents |
 |---|---|
 | `docs/review.md` | the project's review table: each finding of the design review and each later case, with the test or run that covers it |
-| `runs/` | short reports of the runs that the documents cite |
+| `runs/` | short reports of the runs that the documents cite, each written by the command it names |
+| `runs/signoff_quad.md` | the last sign-off run of the quad, written by `gismixsizer signoff-report` after `signoff run` |

@@ -18,7 +18,7 @@ Each finding of the design review of the plan, and each case filed against the p
 | R10 | Starting from the LO-off operating point leaves the bias moving | built for the quad bench | `runs/quad_warmup.md` (30 ns at tt). The quad has no bias network, so 1 ns of warm-up before three 1 ns windows is enough. Benches with HBTs come with steps 4 to 6 |
 | R11 | No named pulse-generator topology meets the current row | not built | as R5 |
 | R12 | Transients end before the HBTs warm up | not built | the quad has no HBT; the 30 ns warm-up run of each bench with HBTs comes with steps 4 to 6 |
-| R13 | The optimiser uses the whole gain margin on the schematic | first guard band recorded | `runs/quad_guard_band.md`: the extracted quad loses 1.55 to 1.86 dB of gain against the schematic over the three corners. The block's guard band comes with step 10 |
+| R13 | The optimiser uses the whole gain margin on the schematic | first guard band recorded | `runs/quad_guard_band.md`: the extracted quad loses 1.15 to 1.36 dB of EMF-referred gain against the schematic over the three corners. The block's guard band comes with step 10 |
 | R14 | The noise-figure bench cannot repeat within 120 s | not built | step 12 |
 | R15 | Steps 5 and 8 of the order of work are far larger than three hours | planned | the issue list follows the twelve steps |
 

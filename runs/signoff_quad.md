@@ -18,19 +18,19 @@ Verdict: SIGNOFF OPEN.
 
 | figure | value |
 |---|---|
-| vband_switch_quad.area_um2 | 237.7 |
-| vband_switch_quad.wiring_fF | 37.56 |
-| spec.quad_terminal_ratio | -3.584 |
-| spec.quad_gain | 0.6636 |
+| vband_switch_quad.area_um2 | 292.3 |
+| vband_switch_quad.wiring_fF | 38.36 |
+| spec.quad_terminal_ratio | -3.444 |
+| spec.quad_gain | 1.112 |
 
 | row | corner | value | unit | netlist |
 |---|---|---|---|---|
-| quad_terminal_ratio | tt | -3.584 | dB | layout |
-| quad_terminal_ratio | slow | -4.599 | dB | layout |
-| quad_terminal_ratio | fast | -2.868 | dB | layout |
-| quad_gain | tt | 0.664 | dB | layout |
-| quad_gain | slow | -0.352 | dB | layout |
-| quad_gain | fast | 1.377 | dB | layout |
+| quad_terminal_ratio | tt | -3.444 | dB | layout |
+| quad_terminal_ratio | slow | -4.406 | dB | layout |
+| quad_terminal_ratio | fast | -2.773 | dB | layout |
+| quad_gain | tt | 1.112 | dB | layout |
+| quad_gain | slow | 0.152 | dB | layout |
+| quad_gain | fast | 1.778 | dB | layout |
 
 Failing items, each with its pending reason:
 
