@@ -74,7 +74,7 @@ The layout generator `layout/vband_switch_quad.py` places the kit's SG13_dev `nm
 
 ## Quad bench
 
-The bench `quad` (`benches/quad.sp`, post script `gismixsizer.quadpost`) drives the quad with ideal gate trapezoids of known duty and ramp, a 100 Ω differential RF source of 20 mV EMF and ideal holding capacitors. signoff runs it on the extracted quad at every corner. Its figures are measured with a coherent DFT over whole 1 ns windows after resampling onto a uniform grid.
+The bench `quad` (`benches/quad.sp`, post script `gismixsizer.quadpost`) drives the quad with ideal gate trapezoids of known duty and ramp, a 100 Ω differential RF source of 20 mV EMF and ideal holding capacitors. signoff runs it on the extracted quad at every corner. The configuration holds one stretch row for the terminal ratio and one for the gain at each corner, with no limit, and a goal on each, so that a bench that gives no value at any corner fails the run. Its figures are measured with a coherent DFT over whole 1 ns windows after resampling onto a uniform grid.
 
 | figure | meaning |
 |---|---|
