@@ -175,18 +175,19 @@ def mismatch(sizing):
         "columns refer each level to the 0 dBm of available LO power as if a unity-gain buffer drove it into "
         "50 ohm on each side: the sum of the fLO powers in both loads, and the power of the differential fLO alone.",
         "",
-        "| case | gain re E (dB) | fLO at IFP (dBV) | differential fLO (dBV) | both loads (dBc) | differential only (dBc) |",
-        "|---|---|---|---|---|---|",
+        "| case | gain re E (dB) | fLO at IFP (dBV) | fLO at IFN (dBV) | differential fLO (dBV) | both loads (dBc) | differential only (dBc) |",
+        "|---|---|---|---|---|---|---|",
     ]
     for (name, _), (figures, settled) in zip(MISMATCH_CASES, quad.run_many(jobs, WORKERS)):
-        single = 10 ** (figures["lo_ifp_dbv"] / 20)
+        positive = 10 ** (figures["lo_ifp_dbv"] / 20)
+        negative = 10 ** (figures["lo_ifn_dbv"] / 20)
         differential = 10 ** (figures["lo_diff_dbv"] / 20)
-        both_loads = 10 * numpy.log10(max(2 * single ** 2 / (2 * 50.0) / 1e-3, 1e-30))
+        both_loads = 10 * numpy.log10(max((positive ** 2 + negative ** 2) / (2 * 50.0) / 1e-3, 1e-30))
         differential_only = 10 * numpy.log10(max(differential ** 2 / (2 * 100.0) / 1e-3, 1e-30))
         mark = "" if all(settled.values()) else " (not settled)"
         print(f"quad-mismatch: {name}: fLO at IFP {figures['lo_ifp_dbv']:.1f} dBV{mark}")
         lines.append(f"| {name}{mark} | {figures['gain_db']:.3f} | {figures['lo_ifp_dbv']:.2f} | "
-                     f"{figures['lo_diff_dbv']:.2f} | {both_loads:.1f} | {differential_only:.1f} |")
+                     f"{figures['lo_ifn_dbv']:.2f} | {figures['lo_diff_dbv']:.2f} | {both_loads:.1f} | {differential_only:.1f} |")
     _write("quad_pulse_mismatch.md", lines)
 
 
