@@ -1,4 +1,4 @@
-"""Studies on the quad bench"""
+"""Quad bench runs"""
 
 import copy
 from concurrent.futures import ProcessPoolExecutor

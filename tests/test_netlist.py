@@ -44,39 +44,22 @@ def test_parameters_hold_sized_values(tmp_path):
     assert re.search(r"^\.param c_hold = 1e-13$", text, re.MULTILINE)
 
 
-def test_missing_key_is_named(tmp_path):
-    path = copy_sizing(tmp_path, lambda text: text.replace("fingers_per_half = 4\n", ""))
-    with pytest.raises(DesignError, match="quad.fingers_per_half"):
-        netlist.write_all(path, tmp_path / "build")
-
-
-def test_garbled_sizing_fails(tmp_path):
-    path = copy_sizing(tmp_path, lambda text: text.replace("[quad]", "[quad"))
-    with pytest.raises(DesignError, match="not readable as TOML"):
-        netlist.write_all(path, tmp_path / "build")
-
-
-def test_wrong_type_fails(tmp_path):
-    path = copy_sizing(tmp_path, lambda text: text.replace("switch_width_um = 16.0", 'switch_width_um = "wide"'))
-    with pytest.raises(DesignError, match="switch_width_um"):
-        netlist.write_all(path, tmp_path / "build")
-
-
-def test_unknown_kit_fails(tmp_path):
-    path = copy_sizing(tmp_path, lambda text: text.replace('kit = "ihp-sg13g2"', 'kit = "nokit"'))
-    with pytest.raises(DesignError, match="kit 'nokit' is not installed"):
+@pytest.mark.parametrize("old, new, message", [
+    ("fingers_per_half = 4\n", "", "quad.fingers_per_half"),
+    ("[quad]", "[quad", "not readable as TOML"),
+    ("switch_width_um = 16.0", 'switch_width_um = "wide"', "switch_width_um"),
+    ('kit = "ihp-sg13g2"', 'kit = "nokit"', "kit 'nokit' is not installed"),
+    ("switch_width_um = 16.0", "switch_width_um = 16.03", "multiple of 10 nm"),
+], ids=["missing key", "garbled file", "wrong type", "unknown kit", "finger off grid"])
+def test_bad_sizing_fails_with_a_clear_message(tmp_path, old, new, message):
+    path = copy_sizing(tmp_path, lambda text: text.replace(old, new))
+    with pytest.raises(DesignError, match=message):
         netlist.write_all(path, tmp_path / "build")
 
 
 def test_missing_sizing_file_fails(tmp_path):
     with pytest.raises(DesignError, match="no such file"):
         netlist.write_all(tmp_path / "absent.toml", tmp_path / "build")
-
-
-def test_finger_off_grid_fails(tmp_path):
-    path = copy_sizing(tmp_path, lambda text: text.replace("switch_width_um = 16.0", "switch_width_um = 16.03"))
-    with pytest.raises(DesignError, match="multiple of 10 nm"):
-        netlist.write_all(path, tmp_path / "build")
 
 
 def test_deck_holds_no_sized_value():
