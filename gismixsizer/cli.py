@@ -19,6 +19,15 @@ def study(arguments):
     getattr(studies, arguments.study)(arguments.sizing)
 
 
+def model_study(arguments):
+    from . import measure, model, modelstudy, spice
+
+    try:
+        modelstudy.run(arguments.sizing)
+    except (modelstudy.StudyError, model.ModelError, measure.MeasureError, spice.SpiceError) as error:
+        raise DesignError(str(error)) from None
+
+
 def signoff_report(arguments):
     from . import report
 
@@ -48,6 +57,10 @@ def main(argv=None):
         command = commands.add_parser(name, help=text)
         command.add_argument("--sizing", default=str(ROOT / "sizing" / "vband.toml"))
         command.set_defaults(run=study, study=study_name)
+
+    command = commands.add_parser("model", help="derive the duty and rise-time limits and validate the model on the extracted quad")
+    command.add_argument("--sizing", default=str(ROOT / "sizing" / "vband.toml"))
+    command.set_defaults(run=model_study)
 
     command = commands.add_parser("signoff-report", help="write a short report of the last signoff run")
     command.add_argument("--out", default=str(ROOT / "runs" / "signoff_quad.md"))

@@ -1,6 +1,7 @@
 """Recorded studies of the quad bench"""
 
 import os
+import subprocess
 from pathlib import Path
 
 import numpy
@@ -206,17 +207,25 @@ def _without_resistance(text):
     return "\n".join(lines) + "\n"
 
 
-def guard(sizing):
-    """Schematic against extracted quad at every corner, the first guard band."""
-    import subprocess
-
-    design = Design(sizing)
+def extract_quad(study):
+    """Extract the drawn quad with signoff and return its netlist."""
     command = ["signoff", "extract", "signoff/vband_mixer.toml", "vband_switch_quad"]
-    print("quad-guard: " + " ".join(command))
-    subprocess.run(command, cwd=ROOT, check=True)
+    print(f"{study}: " + " ".join(command))
+    EXTRACTED.unlink(missing_ok=True)
+    if subprocess.run(command, cwd=ROOT).returncode != 0:
+        raise measure.MeasureError(f"{study}: signoff extract failed")
+    if not EXTRACTED.is_file():
+        raise measure.MeasureError(f"{study}: signoff extract wrote no {EXTRACTED}")
     extracted = EXTRACTED.read_text()
     if ".subckt vband_switch_quad" not in extracted.lower():
         raise measure.MeasureError(f"{EXTRACTED}: no vband_switch_quad subcircuit")
+    return extracted
+
+
+def guard(sizing):
+    """Schematic against extracted quad at every corner, the first guard band."""
+    design = Design(sizing)
+    extracted = extract_quad("quad-guard")
     resistors = sum(1 for line in extracted.splitlines() if line[:1] in "Rr")
     capacitors = sum(1 for line in extracted.splitlines() if line[:1] in "Cc")
 

@@ -1,0 +1,570 @@
+"""Limits and validation of the conversion-gain model"""
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, model, netlist, quad, spice, studies
+from .design import ROOT, Design, DesignError, load_toml
+
+DOCS = ROOT / "docs"
+RUNS = ROOT / "runs"
+WORK = ROOT / "build" / "studies" / "model"
+COMMAND = "gismixsizer model"
+
+# Gate trapezoids of the validation, (d, τr in ps), each inside the trapezoid's limit
+POINTS = [(0.08, 3.0), (0.10, 1.0), (0.12, 3.0), (0.12, 5.0), (0.16, 5.0),
+          (0.16, 7.0), (0.20, 7.0), (0.20, 10.0), (0.24, 7.0)]
+MISS_DB = 2.0
+MARGIN_DB = 2.0
+ROW = "conversion_gain"
+
+PROBE_V = 1e-3
+SWEEP_STEP_V = 0.01
+
+GAMMAS = [10.0, 30.0, 100.0, 1000.0]
+TABLE_RISES_PS = [0.0, 2.0, 4.0, 6.0, 8.0, 10.0]
+RISE_GRID_PS = np.arange(0, 2001) / 100
+DUTY_STEP = 1e-4
+GAMMA_PLOT_RISE_PS = 2.0
+REFERENCE_DUTY = 0.20
+REFERENCE_RISE_PS = 7.0
+
+
+class StudyError(Exception):
+    """A model study whose runs or inputs can't give a figure."""
+
+
+# Hold node
+
+@dataclass
+class HoldNode:
+    """Conductance of one IF hold node against the gate voltage of its switch."""
+
+    corner: str
+    gate_volts: np.ndarray
+    conductance: np.ndarray
+
+    @property
+    def leak_ohm(self):
+        return 1.0 / self.conductance[0]
+
+    @property
+    def on_ohm(self):
+        return 1.0 / self.conductance[-1]
+
+    @property
+    def gamma(self):
+        return self.leak_ohm / self.on_ohm
+
+
+def sweep_count(design):
+    span = design.gate_high - design.gate_low
+    count = round(span / SWEEP_STEP_V)
+    if count < 2 or abs(count * SWEEP_STEP_V - span) > 1e-9:
+        raise StudyError(f"gate levels {design.gate_low:g} to {design.gate_high:g} V are not a whole number "
+                         f"of {SWEEP_STEP_V:g} V steps")
+    return count + 1
+
+
+def hold_deck(design, corner_name, cells):
+    """DC sweep of the LOP gate with LON low, every RF node at V_CM, and IFP PROBE_V above V_CM and then at V_CM.
+
+    The conductance is the difference of the two IFP currents over PROBE_V, because with both gates
+    low a standing leakage current flows even with no voltage across the switches.
+    """
+    low, high = design.gate_low, design.gate_high
+    return "\n".join([
+        f"* hold-node conductance of the quad, corner {corner_name}",
+        spice.header(design.kit, spice.corner(corner_name)),
+        cells,
+        "xdut rfp rfn ifp ifn lop lon 0 vband_switch_quad",
+        f"vrfp rfp 0 {design.v_cm:.6g}",
+        f"vrfn rfn 0 {design.v_cm:.6g}",
+        f"vifp ifp 0 {design.v_cm + PROBE_V:.6g}",
+        f"vifn ifn 0 {design.v_cm:.6g}",
+        f"vlop lop 0 {low:.6g}",
+        f"vlon lon 0 {low:.6g}",
+        ".control",
+        f"dc vlop {low:.6g} {high:.6g} {SWEEP_STEP_V:.6g}",
+        f"alter vifp dc = {design.v_cm:.6g}",
+        f"dc vlop {low:.6g} {high:.6g} {SWEEP_STEP_V:.6g}",
+        f"let conductance = abs(dc1.vifp#branch - dc2.vifp#branch) / {PROBE_V:.6g}",
+        "wrdata conductance.txt conductance",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def read_conductance(path, gate_low, gate_high, count):
+    """Read the gate voltage and conductance columns that wrdata wrote."""
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            if len(fields) != 2:
+                raise ValueError
+            rows.append((float(fields[0]), float(fields[1])))
+        except ValueError:
+            raise StudyError(f"{path}:{number}: unparsed line '{line.strip()}'") from None
+    if len(rows) != count:
+        raise StudyError(f"{path}: {len(rows)} rows, expected {count}")
+    table = np.array(rows)
+    volts, conductance = table[:, 0], table[:, 1]
+    if not np.all(np.isfinite(table)):
+        raise StudyError(f"{path}: holds non-finite values")
+    if abs(volts[0] - gate_low) > 1e-6 or abs(volts[-1] - gate_high) > 1e-6 or not np.all(np.diff(volts) > 0):
+        raise StudyError(f"{path}: gate voltages do not rise from {gate_low:g} to {gate_high:g} V")
+    if not np.all(conductance > 0):
+        raise StudyError(f"{path}: a conductance is zero or negative")
+    return volts, conductance
+
+
+def hold_node(design, corner_name, folder, cells):
+    """Sweep one hold node's conductance at one corner."""
+    spice.run(hold_deck(design, corner_name, cells), folder, design.kit, outputs=["conductance.txt"])
+    volts, conductance = read_conductance(Path(folder) / "conductance.txt", design.gate_low, design.gate_high,
+                                          sweep_count(design))
+    node = HoldNode(corner_name, volts, conductance)
+    if not node.gamma > 1:
+        raise StudyError(f"corner {corner_name}: leak {node.leak_ohm:.4g} ohm is not above ron {node.on_ohm:.4g} ohm")
+    return node
+
+
+# Comparison
+
+@dataclass
+class Point:
+    """One gate trapezoid: expression (1) and the bench at each corner."""
+
+    duty: float
+    rise: float
+    model_db: dict
+    bench_db: dict
+    conduction: dict
+
+    def worst(self):
+        """Return the corner where the bench lies farthest from the model, and bench minus model there."""
+        return worst_difference(self.model_db, self.bench_db)
+
+    @property
+    def miss(self):
+        return abs(self.worst()[1]) > MISS_DB
+
+
+def worst_difference(model_db, bench_db):
+    """Return (corner, bench − model) of the corner with the largest difference in magnitude."""
+    if not bench_db:
+        raise StudyError("no bench figure to compare")
+    differences = {}
+    for corner, value in bench_db.items():
+        if corner not in model_db:
+            raise StudyError(f"corner {corner} has a bench figure and no model figure")
+        if value is None or not math.isfinite(value) or not math.isfinite(model_db[corner]):
+            raise StudyError(f"corner {corner} has no finite figure (bench {value}, model {model_db[corner]})")
+        differences[corner] = value - model_db[corner]
+    missing = set(model_db) - set(bench_db)
+    if missing:
+        raise StudyError(f"no bench figure at {', '.join(sorted(missing))}")
+    corner = max(differences, key=lambda name: abs(differences[name]))
+    return corner, differences[corner]
+
+
+def compare(design, nodes, bench):
+    """Build the points from the hold nodes and the bench's terminal ratios, keyed by ((d, τr), corner)."""
+    points = []
+    for duty, rise_ps in POINTS:
+        rise = rise_ps * 1e-12
+        model_db, bench_db, conduction = {}, {}, {}
+        for corner, node in nodes.items():
+            if ((duty, rise_ps), corner) not in bench:
+                raise StudyError(f"no bench run at d = {duty:g}, τr = {rise_ps:g} ps, corner {corner}")
+            model_db[corner] = model.gain_db(node.gamma, duty, rise, design.f_rf, design.f_lo)
+            bench_db[corner] = bench[((duty, rise_ps), corner)]["ratio_db"]
+            window = model.conduction_window(duty, rise, design.f_lo, design.gate_low, design.gate_high,
+                                             node.gate_volts, node.conductance)
+            conduction[corner] = window + (model.gain_db(node.gamma, *window, design.f_rf, design.f_lo),)
+        points.append(Point(duty, rise, model_db, bench_db, conduction))
+    return points
+
+
+# Limits
+
+def row_minimum(name=ROW, path=spice.LIMITS):
+    """Return the lower limit of one row of the locked specification."""
+    table = load_toml(path)
+    for row in table.get("spec", []):
+        if row.get("name") == name:
+            minimum = row.get("min")
+            if not isinstance(minimum, (int, float)) or isinstance(minimum, bool) or not math.isfinite(minimum):
+                raise DesignError(f"{path}: row {name} has no finite numeric min")
+            return float(row["min"])
+    raise DesignError(f"{path}: no row named {name}")
+
+
+def duties(design):
+    """Duty grid up to the first null of the width term, fLO/fRF."""
+    return np.arange(1, int(design.f_lo / design.f_rf / DUTY_STEP)) * DUTY_STEP
+
+
+@dataclass
+class Limits:
+    row_db: float
+    loading_db: float
+    margin_db: float
+    rows: list
+
+    @property
+    def floor_db(self):
+        return self.row_db - self.loading_db + self.margin_db
+
+
+def derive_limits(design, gammas, row_db, loading_db, margin_db=MARGIN_DB):
+    """Rise-time limit and duty range at each tabled rise time, for each γ."""
+    limits = Limits(row_db, loading_db, margin_db, [])
+    grid = duties(design)
+    for gamma in gammas:
+        rise_limit = model.rise_limit(gamma, grid, RISE_GRID_PS * 1e-12, design.f_rf, design.f_lo, limits.floor_db)
+        ranges = [model.duty_range(gamma, grid, rise * 1e-12, design.f_rf, design.f_lo, limits.floor_db)[:2]
+                  for rise in TABLE_RISES_PS]
+        limits.rows.append((gamma, rise_limit, ranges))
+    return limits
+
+
+# Plots
+
+def _axes(title, ylabel="expression (1), |V_IF| / |V_RF| (dB)"):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(6.4, 3.8), dpi=100)
+    axes.set_title(title, fontsize=10)
+    axes.set_ylabel(ylabel)
+    axes.grid(True, alpha=0.3)
+    return pyplot, figure, axes
+
+
+def _save(pyplot, figure, path):
+    figure.tight_layout()
+    figure.savefig(path, metadata={"Software": COMMAND, "Description": f"Generated by {COMMAND}; do not edit."})
+    pyplot.close(figure)
+    print(f"wrote {path}")
+
+
+def plot_rises(path, design, gamma, floor_db):
+    pyplot, figure, axes = _axes(f"Gain against duty, {design.f_rf / 1e9:g}/{design.f_lo / 1e9:g} GHz, γ = {gamma:.3g}")
+    grid = duties(design)
+    for rise_ps in TABLE_RISES_PS:
+        inside = grid[~model.past_trapezoid(grid, rise_ps * 1e-12, design.f_lo)]
+        axes.plot(inside, model.gain_db(gamma, inside, rise_ps * 1e-12, design.f_rf, design.f_lo), label=f"τr = {rise_ps:g} ps")
+    axes.axhline(floor_db, color="black", linestyle="--", linewidth=1, label=f"criterion, {floor_db:.1f} dB")
+    axes.axvline(REFERENCE_DUTY, color="grey", linestyle=":", linewidth=1, label="reference, d = 20 %")
+    axes.set_xlabel("duty d")
+    axes.set_ylim(-25, 1)
+    axes.legend(fontsize=7, loc="lower left")
+    _save(pyplot, figure, path)
+
+
+def plot_gammas(path, design, gammas, floor_db):
+    rise = GAMMA_PLOT_RISE_PS * 1e-12
+    pyplot, figure, axes = _axes(f"Gain against duty for several γ, τr = {GAMMA_PLOT_RISE_PS:g} ps")
+    grid = duties(design)
+    inside = grid[~model.past_trapezoid(grid, rise, design.f_lo)]
+    for gamma in gammas:
+        axes.plot(inside, model.gain_db(gamma, inside, rise, design.f_rf, design.f_lo), label=f"γ = {gamma:.3g}")
+    axes.axhline(floor_db, color="black", linestyle="--", linewidth=1, label=f"criterion, {floor_db:.1f} dB")
+    axes.set_xlabel("duty d")
+    axes.set_ylim(-25, 1)
+    axes.legend(fontsize=7, loc="lower left")
+    _save(pyplot, figure, path)
+
+
+def plot_validation(path, points, corner):
+    pyplot, figure, axes = _axes(f"Extracted quad bench against expression (1), {corner}", ylabel="bench (dB)")
+    gate = [(point.model_db[corner], point.bench_db[corner]) for point in points]
+    window = [(point.conduction[corner][2], point.bench_db[corner]) for point in points]
+    low = min(min(pair) for pair in gate + window) - 1
+    line = np.array([low, 1.0])
+    axes.fill_between(line, line - MISS_DB, line + MISS_DB, color="grey", alpha=0.2, label=f"±{MISS_DB:g} dB")
+    axes.plot(line, line, color="grey", linewidth=1)
+    axes.plot(*zip(*gate), "o", label="at the gate pulse's d and τr")
+    axes.plot(*zip(*window), "s", label="at the conduction window")
+    axes.set_xlabel("expression (1) (dB)")
+    axes.set_xlim(low, 1)
+    axes.set_ylim(low, 1)
+    axes.legend(fontsize=7, loc="lower right")
+    _save(pyplot, figure, path)
+
+
+# Reports
+
+def _range(pair):
+    low, high = pair
+    if low is None:
+        return "none"
+    if low <= DUTY_STEP:
+        return f"up to {high:.3g}"
+    return f"{low:.3g} to {high:.3g}"
+
+
+def _gamma(gamma):
+    return f"{gamma:.3g}"
+
+
+def _db(ratio):
+    return 20.0 * math.log10(ratio)
+
+
+def validation_report(design, nodes, bench, points, sizing_name):
+    corners = list(nodes)
+    lines = [
+        "# Validation runs of the conversion-gain model",
+        "",
+        f"Generated by `{COMMAND}` from {sizing_name}; do not edit.",
+        "",
+        f"Each hold-node sweep ran on the extracted quad with LON at {design.gate_low:g} V, LOP swept from "
+        f"{design.gate_low:g} to {design.gate_high:g} V and the RF nodes at V_CM = {design.v_cm:g} V, once with IFP "
+        f"{PROBE_V * 1e3:g} mV above V_CM and once at V_CM. The node's conductance is the difference of the two IFP "
+        f"currents over {PROBE_V * 1e3:g} mV. The leak is the node's resistance with both gates low, and ron its "
+        "resistance with LOP high.",
+        "",
+        "| corner | leak (ohm) | ron (ohm) | γ |",
+        "|---|---|---|---|",
+    ]
+    lines += [f"| {name} | {node.leak_ohm:.4g} | {node.on_ohm:.2f} | {_gamma(node.gamma)} |" for name, node in nodes.items()]
+    lines += [
+        "",
+        "The quad bench drove the extracted quad with ideal gate trapezoids from "
+        f"{design.gate_low:g} to {design.gate_high:g} V at each point below. The conduction window is the duty and "
+        "rise time of the hold node's conductance under the same trapezoid, read from the sweep above.",
+        "",
+        "| d | τr (ps) | corner | terminal ratio (dB) | gain re E (dB) | loading (dB) | conduction d | conduction τr (ps) |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for point in points:
+        for corner in corners:
+            figures = bench[((point.duty, point.rise * 1e12), corner)]
+            window = point.conduction[corner]
+            lines.append(f"| {point.duty:g} | {point.rise * 1e12:g} | {corner} | {figures['ratio_db']:.3f} | "
+                         f"{figures['gain_db']:.3f} | {figures['loading_db']:.3f} | {window[0]:.4f} | {window[1] * 1e12:.2f} |")
+    return lines
+
+
+def page(design, nodes, points, limits, sizing_name, reference_db):
+    corners = list(nodes)
+    typical = corners[0]
+    misses = [point for point in points if point.miss]
+    near = [point for point in points
+            if abs(point.bench_db[typical] - point.conduction[typical][2]) <= MISS_DB]
+    rows = {gamma: (rise_limit, ranges) for gamma, rise_limit, ranges in limits.rows}
+    quad_gamma = nodes[typical].gamma
+    quad_limit = rows[quad_gamma][0]
+    reference_range = model.duty_range(quad_gamma, duties(design), REFERENCE_RISE_PS * 1e-12, design.f_rf, design.f_lo,
+                                       limits.floor_db)[:2]
+    node = nodes[typical]
+    charge_ps = (design.rf_source_ohm / 2 + node.on_ohm) * design.hold_cap * 1e12
+
+    lines = [
+        "# Conversion-gain model",
+        "",
+        f"Generated by `{COMMAND}` from {sizing_name}, with the runs of runs/model_validation.md; do not edit.",
+        "",
+        "`gismixsizer.model` computes the conversion gain of the switch quad from expression (1) of *Subsampling "
+        "resistive mixer in the 46–65 GHz band integrated in 0.13 µm BiCMOS technology* (section 3). The result is the "
+        "terminal ratio |V_IF| / |V_RF| of the quad, which the quad bench prints as `quad.ratio_db`. It is the product "
+        "of four terms, with sinc(x) = sin(x)/x.",
+        "",
+        "| term | expression | what it describes |",
+        "|---|---|---|",
+        "| blocking | d(γ − 1) / (d(γ − 1) + 1) | the hold node's charge balance between ron, closed for a fraction d of "
+        "each period, and the resistive leak roff |",
+        "| edges | sinc(π τr fRF) | the ramps of the sampling pulse |",
+        "| width | sinc(π d fRF / fLO) | the width of the sampling pulse |",
+        f"| balance | \\|1 − exp(−jπ fRF / fLO)\\| / 2 | the two LO phases adding on the IF, 1 at an odd harmonic and 0 at "
+        f"an even one ({float(model.balance_term(design.f_rf, design.f_lo)):.4f} at {design.f_rf / 1e9:g}/{design.f_lo / 1e9:g} GHz) |",
+        "",
+        "| argument | meaning |",
+        "|---|---|",
+        "| `gamma` | γ = roff/ron. roff is the resistive leak of the hold node (off channels, common-mode resistors and "
+        "the buffer's input in parallel) and ron the on resistance at V_CM with the gate at its high level. "
+        "`numpy.inf` stands for no leak |",
+        "| `duty` | d, the pulse's full width at half height times fLO |",
+        "| `rise` | τr in seconds, the 10–90 % rise time divided by 0.8, which is the ramp of a trapezoid |",
+        "| `f_rf`, `f_lo` | RF and LO frequency in Hz |",
+        "",
+        "Every argument may be a numpy array. For example, the gain at d = 0.16 with a 5 ps ramp and no leak is",
+        "",
+        "```",
+        "import numpy",
+        "from gismixsizer import model",
+        f"model.gain_db(numpy.inf, 0.16, 5e-12, 58e9, 19e9)   # {model.gain_db(np.inf, 0.16, 5e-12, 58e9, 19e9):.3f} dB",
+        "```",
+        "",
+        "The model raises `ModelError` for d outside (0, 1), τr below 0, γ at or below 1, a frequency at or below 0 and "
+        "an argument that is not a number. It also refuses a ramp longer than the pulse's width at half height "
+        "(τr·fLO > d), because such a pulse never reaches its high level. The reference names this as the limit of "
+        "expression (1), τr = d in units of the LO period.",
+        "",
+        "## Duty and rise-time limits",
+        "",
+        f"A pulse lies inside the limits when expression (1), plus the quad's loading factor, meets the "
+        f"{limits.row_db:g} dB row of the conversion gain with {limits.margin_db:g} dB to spare. The row refers the gain "
+        "to the source EMF and the model to the quad's terminals, and the two differ by the loading factor "
+        f"20·log10(2·|V_RF| / E). The smallest loading factor of the validation runs is {limits.loading_db:.2f} dB, so "
+        f"expression (1) must reach {limits.row_db:g} − {limits.loading_db:.2f} + {limits.margin_db:g} = "
+        f"{limits.floor_db:.2f} dB. The {limits.margin_db:g} dB to spare are the agreement band of the validation below.",
+        "",
+        "The rise-time limit is the largest τr at which some duty meets that floor. At a given τr the duty limits are "
+        "the smallest and the largest duty that meet it, and no duty is shorter than the ramp allows. Duties run up to "
+        f"fLO/fRF = {design.f_lo / design.f_rf:.3f}, the first null of the width term.",
+        "",
+        "| γ | rise-time limit (ps) | " + " | ".join(f"d at τr = {rise:g} ps" for rise in TABLE_RISES_PS) + " |",
+        "|---|---|" + "---|" * len(TABLE_RISES_PS),
+    ]
+    for gamma, rise_limit, ranges in limits.rows:
+        name = f"{_gamma(gamma)} (quad bench, {typical})" if gamma == quad_gamma else _gamma(gamma)
+        limit = "none" if rise_limit is None else f"{rise_limit * 1e12:.2f}"
+        lines.append(f"| {name} | {limit} | " + " | ".join(_range(pair) for pair in ranges) + " |")
+    lines += [
+        "",
+        "![Expression (1) against duty for several rise times](model_duty.png)",
+        "",
+        "![Expression (1) against duty for several γ](model_gamma.png)",
+        "",
+        "The blocking term sets the smallest duty. At d = 0.1 it costs "
+        + ", ".join(f"{-_db(model.blocking(gamma, 0.1)):.2f} dB at γ = {_gamma(gamma)}" for gamma in GAMMAS)
+        + ". The quad bench has no leak but its off channels, so at its smallest validation duty its blocking term "
+        f"costs {-_db(model.blocking(quad_gamma, min(point.duty for point in points))):.1e} dB.",
+        "",
+        f"The reference reads its limits from its figure 3 as a duty below 20 % with a rise time below 7 ps (section 3). "
+        f"At d = {REFERENCE_DUTY:g} and τr = {REFERENCE_RISE_PS:g} ps with no leak, expression (1) gives "
+        f"{reference_db:.2f} dB, {reference_db - limits.floor_db:.1f} dB above this criterion's floor. The criterion "
+        "here is therefore wider. At the quad bench's γ the rise-time limit is "
+        + ("none" if quad_limit is None else f"{quad_limit * 1e12:.2f} ps")
+        + f", and at {REFERENCE_RISE_PS:g} ps the duty range is {_range(reference_range)}.",
+        "",
+        "## Validation on the extracted quad",
+        "",
+        f"The quad bench drove the extracted quad with ideal gate trapezoids of known d and τr, from {design.gate_low:g} "
+        f"to {design.gate_high:g} V, at each corner of the specification (runs/model_validation.md). Expression (1) "
+        f"takes γ from the hold-node sweep of the same run: at {typical} the leak is {node.leak_ohm:.3g} ohm and ron "
+        f"{node.on_ohm:.1f} ohm. A point whose bench figure lies more than {MISS_DB:g} dB from expression (1) at any "
+        "corner is a miss.",
+        "",
+        "| d | τr (ps) | expression (1) (dB) | " + " | ".join(f"bench, {name} (dB)" for name in corners)
+        + " | worst difference (dB) | miss | conduction d, " + typical + " | conduction τr (ps) | expression (1) at the "
+        "conduction window (dB) |",
+        "|---|---|---|" + "---|" * len(corners) + "---|---|---|---|---|",
+    ]
+    for point in points:
+        corner, difference = point.worst()
+        window = point.conduction[typical]
+        lines.append(
+            f"| {point.duty:g} | {point.rise * 1e12:g} | {point.model_db[typical]:.2f} | "
+            + " | ".join(f"{point.bench_db[name]:.2f}" for name in corners)
+            + f" | {difference:+.2f} ({corner}) | {'miss' if point.miss else ''} | {window[0]:.3f} | "
+              f"{window[1] * 1e12:.2f} | {window[2]:.2f} |")
+    lines += ["", f"Misses: {len(misses)} of {len(points)} points."]
+    if misses:
+        lines.append("")
+        for point in misses:
+            corner, difference = point.worst()
+            lines.append(f"- d = {point.duty:g}, τr = {point.rise * 1e12:g} ps: the bench reads "
+                         f"{point.bench_db[corner]:.2f} dB at {corner} and expression (1) {point.model_db[corner]:.2f} dB, "
+                         f"{abs(difference):.2f} dB apart.")
+    lines += [
+        "",
+        "![Bench against expression (1)](model_validation.png)",
+        "",
+        "The switch conducts only while its gate stands well above V_CM plus its threshold, so its conductance pulse is "
+        "narrower than the gate pulse and its edges are shorter. The conduction columns read the duty and rise time of "
+        "the hold node's conductance under the same trapezoid, from the hold-node sweep. Expression (1) describes that "
+        f"conductance pulse, and read there it lies within {MISS_DB:g} dB of the bench at {typical} for {len(near)} of "
+        f"{len(points)} points.",
+        "",
+    ]
+    below = [point for point in points if point.bench_db[typical] - point.conduction[typical][2] < -MISS_DB]
+    if below:
+        named = " and ".join(f"d = {point.duty:g}, τr = {point.rise * 1e12:g} ps (a window of "
+                             f"{point.conduction[typical][0] / design.f_lo * 1e12:.1f} ps)" for point in below)
+        lines += [
+            f"Even at the conduction window, the bench lies more than {MISS_DB:g} dB below the model at {named}. "
+            "There the hold capacitor charges only partly in each window, because its time constant through half the "
+            f"source resistance and ron, ({design.rf_source_ohm / 2:g} + {node.on_ohm:.0f}) ohm × "
+            f"{design.hold_cap * 1e15:g} fF = {charge_ps:.0f} ps, is longer than the window. Expression (1) has no term "
+            "for the charge time.",
+            "",
+        ]
+    lines += [
+        "The validation therefore supports reading the limits above as limits on the switch's conductance pulse. To "
+        "apply them to a gate pulse, such as the pulse generator's output, read the pulse through the switch's "
+        "conductance first, as the conduction columns do.",
+        "",
+        "## Regenerating the study",
+        "",
+        f"Run `make build`, then `{COMMAND}`. It extracts the drawn quad with `signoff extract`, sweeps the hold node at "
+        f"every corner, runs the quad bench at {len(points)} points and {len(corners)} corners, and writes this page, its "
+        "three plots and runs/model_validation.md. `make studies` runs it with the quad studies.",
+    ]
+    return lines
+
+
+def write_lines(path, lines):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    print(f"wrote {path}")
+    return path
+
+
+# Study
+
+def run(sizing):
+    """Sweep the hold nodes, run the validation points, derive the limits and write the page."""
+    design = Design(sizing)
+    sizing_name = design.sizing_path.relative_to(ROOT) if design.sizing_path.is_relative_to(ROOT) else design.sizing_path
+    cells = studies.extract_quad("model")
+    corner_names = [entry["name"] for entry in spice.corners()]
+
+    nodes = {}
+    for name in corner_names:
+        nodes[name] = hold_node(design, name, WORK / f"hold_{name}", cells)
+        print(f"model: {name}: leak {nodes[name].leak_ohm:.3g} ohm, ron {nodes[name].on_ohm:.2f} ohm")
+
+    jobs, keys = [], []
+    for duty, rise_ps in POINTS:
+        for name in corner_names:
+            changed = quad.variant(design, duty=duty, rise=rise_ps * 1e-12)
+            model.check(np.inf, duty, rise_ps * 1e-12, design.f_rf, design.f_lo)
+            jobs.append((changed, name, WORK / f"d{duty:g}_tr{rise_ps:g}_{name}", {"cells": cells}))
+            keys.append(((duty, rise_ps), name))
+    bench = {}
+    for key, (figures, settled) in zip(keys, quad.run_many(jobs, studies.WORKERS)):
+        if not all(settled.values()):
+            raise StudyError(f"model: d = {key[0][0]:g}, τr = {key[0][1]:g} ps at {key[1]} did not settle")
+        bench[key] = figures
+        print(f"model: d = {key[0][0]:g}, τr = {key[0][1]:g} ps, {key[1]}: terminal ratio {figures['ratio_db']:.3f} dB")
+
+    points = compare(design, nodes, bench)
+    loading = min(figures["loading_db"] for figures in bench.values())
+    gammas = GAMMAS + [nodes[corner_names[0]].gamma]
+    limits = derive_limits(design, gammas, row_minimum(), loading)
+    reference_db = model.gain_db(np.inf, REFERENCE_DUTY, REFERENCE_RISE_PS * 1e-12, design.f_rf, design.f_lo)
+
+    DOCS.mkdir(exist_ok=True)
+    plot_rises(DOCS / "model_duty.png", design, gammas[-1], limits.floor_db)
+    plot_gammas(DOCS / "model_gamma.png", design, gammas, limits.floor_db)
+    plot_validation(DOCS / "model_validation.png", points, corner_names[0])
+    write_lines(RUNS / "model_validation.md", validation_report(design, nodes, bench, points, sizing_name))
+    write_lines(DOCS / "model.md", page(design, nodes, points, limits, sizing_name, reference_db))
+    misses = [point for point in points if point.miss]
+    print(f"model: {len(misses)} of {len(points)} points miss by more than {MISS_DB:g} dB")
+    return points, limits

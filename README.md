@@ -20,7 +20,7 @@ The top cell `vband_mixer` holds four cells of its own.
 | KLayout | the layout generators, run as `klayout -zz -r` |
 | Magic and Netgen | extraction and LVS inside `signoff` |
 | `signoff` | the project's sign-off command |
-| Python 3.11 or newer | the package; `pip install -e ".[test]"` brings numpy, scipy, optuna, jinja2, spicelib and pytest |
+| Python 3.11 or newer | the package; `pip install -e ".[test]"` brings numpy, scipy, optuna, jinja2, spicelib, matplotlib and pytest |
 
 The project needs `signoff`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failures that all stand on `signoff/pending`, so it is not a sign-off.
 
@@ -41,7 +41,7 @@ Both take `SIZING=path` to use another sizing file. Other targets are listed bel
 |---|---|
 | `make build` | renders `build/netlist/`, `build/params/vband.spice` and `build/gds/` from the sources |
 | `make pytest` | the unit tests alone |
-| `make studies` | regenerates the quad studies in `runs/` |
+| `make studies` | regenerates the quad studies in `runs/` and the model study in `docs/model.md` |
 
 `.ci/run` installs what it uses, creates `.venv`, runs `make test` and prints `signoff/pending`.
 
@@ -94,8 +94,15 @@ The maximum time step of 0.2 ps is the largest whose mean gain lies within 0.05 
 | schematic against extracted, three corners | `gismixsizer quad-guard` | `runs/quad_guard_band.md` |
 | fLO under a pulse mismatch | `gismixsizer quad-mismatch` | `runs/quad_pulse_mismatch.md` |
 | a lossy coupling into the IF buffer | `gismixsizer quad-coupling` | `runs/quad_lossy_coupling.md` |
+| the model against the extracted quad | `gismixsizer model` | `runs/model_validation.md`, `docs/model.md` |
 
 `make studies` runs them all. The extracted quad loses 1.15 to 1.36 dB of EMF-referred gain against its schematic over the three corners (`runs/quad_guard_band.md`), which is the first guard band for the optimiser. The same run reproduces the figures of the sign-off run in `runs/signoff_quad.md` at every corner.
+
+## Conversion-gain model
+
+`gismixsizer.model` computes expression (1) of *Subsampling resistive mixer in the 46–65 GHz band integrated in 0.13 µm BiCMOS technology* (section 3), the terminal ratio of the quad, from γ = roff/ron, the duty d, the rise time τr, fRF and fLO. It refuses a ramp longer than the pulse's width at half height, where expression (1) no longer holds. `gismixsizer model` derives the duty and rise-time limits from a stated criterion, checks the model against the extracted quad under ideal gate trapezoids at every corner, and writes `docs/model.md` with its plots and `runs/model_validation.md`. Read `docs/model.md` before you use the model on a gate pulse, because the switch conducts over a narrower window than its gate pulse's width at half height.
+
+The quad bench's own pulse (d = 0.12 with a 7 ps ramp) lies just past that limit. Its width at half height is 6.32 ps, so its flat top would be −0.68 ps and the pulse never reaches its high level. The model refuses it, and the case stands as C3 in `docs/review.md`.
 
 ## Sign-off
 
@@ -110,6 +117,7 @@ signoff sim signoff/vband_mixer.toml quad --corner tt  # one bench while working
 
 | document | contents |
 |---|---|
+| `docs/model.md` | the conversion-gain model, its duty and rise-time limits and its validation, written by `gismixsizer model` |
 | `docs/review.md` | the project's review table: each finding of the design review and each later case, with the test or run that covers it |
 | `runs/` | short reports of the runs that the documents cite, each written by the command it names |
 | `runs/signoff_quad.md` | the last sign-off run of the quad, written by `gismixsizer signoff-report` after `signoff run` |
