@@ -157,8 +157,8 @@ def smallest_meeting(values, gains_db, floor_db):
 def duty_range(gamma, duties, rise, f_rf, f_lo, floor_db):
     """Smallest and largest duty that meet the floor at one rise time, and the best gain.
 
-    Duties past the trapezoid's limit are left out. Returns (None, None, None)
-    where no duty is left or none meets the floor.
+    Duties past the trapezoid's limit are left out. Where none of the rest meets
+    the floor both duties are None, and where none is left the best gain is None too.
     """
     duties = _series("duties", duties)
     inside = duties[~past_trapezoid(duties, _rise(rise), f_lo)]
