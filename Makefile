@@ -45,6 +45,7 @@ studies: build
 	$(PYTHON) -m gismixsizer.cli quad-mismatch
 	$(PYTHON) -m gismixsizer.cli quad-coupling
 	$(PYTHON) -m gismixsizer.cli quad-guard
+	$(PYTHON) -m gismixsizer.cli table
 	$(PYTHON) -m gismixsizer.cli model
 
 clean:

@@ -20,11 +20,21 @@ def study(arguments):
 
 
 def model_study(arguments):
-    from . import measure, model, modelstudy, spice
+    from . import devices, measure, model, modelstudy, spice
 
     try:
         modelstudy.run(arguments.sizing)
-    except (modelstudy.StudyError, model.ModelError, measure.MeasureError, spice.SpiceError) as error:
+    except (modelstudy.StudyError, model.ModelError, measure.MeasureError, spice.SpiceError,
+            devices.DeviceError) as error:
+        raise DesignError(str(error)) from None
+
+
+def table(arguments):
+    from . import devices, spice
+
+    try:
+        devices.run(arguments.sizing)
+    except (devices.DeviceError, spice.SpiceError) as error:
         raise DesignError(str(error)) from None
 
 
@@ -57,6 +67,10 @@ def main(argv=None):
         command = commands.add_parser(name, help=text)
         command.add_argument("--sizing", default=str(ROOT / "sizing" / "vband.toml"))
         command.set_defaults(run=study, study=study_name)
+
+    command = commands.add_parser("table", help="tabulate the switch transistor against W at every corner and V_CM")
+    command.add_argument("--sizing", default=str(ROOT / "sizing" / "vband.toml"))
+    command.set_defaults(run=table)
 
     command = commands.add_parser("model", help="derive the duty and rise-time limits and validate the model on the extracted quad")
     command.add_argument("--sizing", default=str(ROOT / "sizing" / "vband.toml"))

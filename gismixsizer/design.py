@@ -1,5 +1,6 @@
 """Design point and sizing files"""
 
+import math
 import os
 import tomllib
 from pathlib import Path
@@ -82,6 +83,7 @@ class Design:
         self.fingers = require(self.sizing, "quad.fingers_per_half", path, int)
         self.length = require(self.sizing, "quad.length_um", path)
         self.hold_cap = require(self.sizing, "hold.cap_ff", path) * 1e-15
+        self.hold_leak = require(self.sizing, "hold.leak_kohm", path) * 1e3
         self.duty = require(self.sizing, "quad_bench.duty", path)
         self.rise = require(self.sizing, "quad_bench.rise_ps", path) * 1e-12
         self.gate_low = require(self.sizing, "quad_bench.gate_low_v", path)
@@ -93,6 +95,8 @@ class Design:
             raise DesignError(f"{path}: quad.fingers_per_half must be at least 1")
         if self.switch_width <= 0 or self.length < 0.13:
             raise DesignError(f"{path}: quad width must be positive and length at least 0.13 um")
+        if not (self.hold_leak > 0 and math.isfinite(self.hold_leak)):
+            raise DesignError(f"{path}: hold.leak_kohm must be positive and finite")
         if not 0 < self.duty < 1 or self.rise < 0:
             raise DesignError(f"{path}: quad_bench duty must lie in (0, 1) and rise_ps must not be negative")
 

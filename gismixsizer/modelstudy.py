@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, model, netlist, quad, spice, studies
+from . import devices, measure, model, netlist, quad, spice, studies
 from .design import ROOT, Design, DesignError, load_toml
 
 DOCS = ROOT / "docs"
@@ -195,6 +195,34 @@ def compare(design, nodes, bench):
     return points
 
 
+# Device table
+
+@dataclass
+class Switch:
+    """The sized switch in the device table: its row at each locked corner and its least γ over every row."""
+
+    rows: dict
+    least: dict
+
+
+def switch_rows(design, rows, corners):
+    """Look up the sized switch at each locked corner, failing where the table was made for another sizing."""
+    found = {}
+    for entry in corners:
+        row = devices.lookup(rows, entry["process"], entry["name"], design.switch_width, design.v_cm)
+        expected = {"length_um": design.length, "halves": design.halves, "fingers_per_half": design.fingers,
+                    "gate_low_v": design.gate_low,
+                    "gate_on_v": design.gate_high, "leak_ohm": design.hold_leak, "temp_c": entry["temp"],
+                    "vdd_v": entry["vdd"]}
+        stale = [name for name, value in expected.items() if not math.isclose(row[name], value, rel_tol=1e-6)]
+        if stale:
+            raise StudyError(f"the device table's row at {entry['name']} differs from the sizing in "
+                             f"{', '.join(stale)} (run `{devices.COMMAND}`)")
+        found[entry["name"]] = row
+    group = devices.select(rows, design.switch_width, design.v_cm)
+    return Switch(found, devices.worst(group, "gamma", largest=False))
+
+
 # Limits
 
 def row_minimum(name=ROW, path=spice.LIMITS):
@@ -358,7 +386,7 @@ def validation_report(design, nodes, bench, points, sizing_name):
     return lines
 
 
-def page(design, nodes, points, limits, sizing_name, reference_db):
+def page(design, nodes, points, limits, sizing_name, reference_db, switch):
     corners = list(nodes)
     typical = corners[0]
     misses = [point for point in points if point.miss]
@@ -366,9 +394,14 @@ def page(design, nodes, points, limits, sizing_name, reference_db):
             if abs(point.bench_db[typical] - point.conduction[typical][2]) <= MISS_DB]
     rows = {gamma: (rise_limit, ranges) for gamma, rise_limit, ranges in limits.rows}
     quad_gamma = nodes[typical].gamma
+    least = switch.least
+    least_gamma = least["gamma"]
     quad_limit = rows[quad_gamma][0]
     reference_range = model.duty_range(quad_gamma, duties(design), REFERENCE_RISE_PS * 1e-12, design.f_rf, design.f_lo,
                                        limits.floor_db)[:2]
+    table_limit = rows[least_gamma][0]
+    table_range = model.duty_range(least_gamma, duties(design), REFERENCE_RISE_PS * 1e-12, design.f_rf, design.f_lo,
+                                   limits.floor_db)[:2]
     node = nodes[typical]
     charge_ps = (design.rf_source_ohm / 2 + node.on_ohm) * design.hold_cap * 1e12
 
@@ -430,7 +463,11 @@ def page(design, nodes, points, limits, sizing_name, reference_db):
         "|---|---|" + "---|" * len(TABLE_RISES_PS),
     ]
     for gamma, rise_limit, ranges in limits.rows:
-        name = f"{_gamma(gamma)} (quad bench, {typical})" if gamma == quad_gamma else _gamma(gamma)
+        name = _gamma(gamma)
+        if gamma == quad_gamma:
+            name += f" (quad bench, {typical})"
+        elif gamma == least["gamma"]:
+            name += f" (device table, mos_{least['section']} at {least['corner']})"
         limit = "none" if rise_limit is None else f"{rise_limit * 1e12:.2f}"
         lines.append(f"| {name} | {limit} | " + " | ".join(_range(pair) for pair in ranges) + " |")
     lines += [
@@ -451,6 +488,13 @@ def page(design, nodes, points, limits, sizing_name, reference_db):
         + ("none" if quad_limit is None else f"{quad_limit * 1e12:.2f} ps")
         + f", and at {REFERENCE_RISE_PS:g} ps the duty range is {_range(reference_range)}.",
         "",
+        "The block adds to that leak the common-mode resistors and the buffer's input, which the sizing states as "
+        f"{design.hold_leak / 1e3:g} kΩ on each hold node. With that leak the "
+        f"device table gives the sized switch a least γ of {_gamma(least['gamma'])} (mos_{least['section']} at "
+        f"{least['corner']}), where the rise-time limit is "
+        + ("none" if table_limit is None else f"{table_limit * 1e12:.2f} ps")
+        + f" and the duty range at {REFERENCE_RISE_PS:g} ps is {_range(table_range)}.",
+        "",
         "## Validation on the extracted quad",
         "",
         f"The quad bench drove the extracted quad with ideal gate trapezoids of known d and τr, from {design.gate_low:g} "
@@ -458,6 +502,22 @@ def page(design, nodes, points, limits, sizing_name, reference_db):
         f"takes γ from the hold-node sweep of the same run: at {typical} the leak is {node.leak_ohm:.3g} ohm and ron "
         f"{node.on_ohm:.1f} ohm. A point whose bench figure lies more than {MISS_DB:g} dB from expression (1) at any "
         "corner is a miss.",
+        "",
+        "The sweep's ron belongs to the extracted switch with its wiring. The device table gives the same switch as a "
+        f"lone transistor at the same corner, V_CM and gate level ({design.gate_high:g} V). Its off channels, two on "
+        "each hold node, give the node's leak without the common-mode resistors.",
+        "",
+        "| corner | ron, device table (ohm) | ron, extracted hold node (ohm) | extracted minus table (ohm) | "
+        "roff/2, device table (ohm) | leak, extracted hold node (ohm) |",
+        "|---|---|---|---|---|---|",
+    ]
+    on_name = f"ron_{devices.level_name(design.gate_high)}_ohm"
+    for name in corners:
+        table_ohm = switch.rows[name][on_name]
+        lines.append(f"| {name} | {table_ohm:.2f} | {nodes[name].on_ohm:.2f} | "
+                     f"{nodes[name].on_ohm - table_ohm:+.2f} ({(nodes[name].on_ohm / table_ohm - 1) * 100:+.1f} %) | "
+                     f"{switch.rows[name]['roff_ohm'] / 2:.3g} | {nodes[name].leak_ohm:.3g} |")
+    lines += [
         "",
         "| d | τr (ps) | expression (1) (dB) | " + " | ".join(f"bench, {name} (dB)" for name in corners)
         + " | worst difference (dB) | miss | conduction d, " + typical + " | conduction τr (ps) | expression (1) at the "
@@ -510,9 +570,10 @@ def page(design, nodes, points, limits, sizing_name, reference_db):
         "",
         "## Regenerating the study",
         "",
-        f"Run `make build`, then `{COMMAND}`. It extracts the drawn quad with `signoff extract`, sweeps the hold node at "
-        f"every corner, runs the quad bench at {len(points)} points and {len(corners)} corners, and writes this page, its "
-        "three plots and runs/model_validation.md. `make studies` runs it with the quad studies.",
+        f"Run `make build` and `{devices.COMMAND}`, then `{COMMAND}`. It reads the device table, extracts the drawn "
+        f"quad with `signoff extract`, sweeps the hold node at every corner, runs the quad bench at {len(points)} points "
+        f"and {len(corners)} corners, and writes this page, its three plots and runs/model_validation.md. "
+        "`make studies` runs it with the quad studies.",
     ]
     return lines
 
@@ -531,8 +592,12 @@ def run(sizing):
     """Sweep the hold nodes, run the validation points, derive the limits and write the page."""
     design = Design(sizing)
     sizing_name = design.sizing_path.relative_to(ROOT) if design.sizing_path.is_relative_to(ROOT) else design.sizing_path
+    corners = spice.corners()
+    corner_names = [entry["name"] for entry in corners]
+    switch = switch_rows(design, devices.read_csv(devices.CSV_PATH), corners)
+    print(f"model: device table read, least γ {switch.least['gamma']:.4g} at mos_{switch.least['section']}, "
+          f"{switch.least['corner']}")
     cells = studies.extract_quad("model")
-    corner_names = [entry["name"] for entry in spice.corners()]
 
     nodes = {}
     for name in corner_names:
@@ -555,16 +620,16 @@ def run(sizing):
 
     points = compare(design, nodes, bench)
     loading = min(figures["loading_db"] for figures in bench.values())
-    gammas = GAMMAS + [nodes[corner_names[0]].gamma]
+    gammas = GAMMAS + [switch.least["gamma"], nodes[corner_names[0]].gamma]
     limits = derive_limits(design, gammas, row_minimum(), loading)
     reference_db = model.gain_db(np.inf, REFERENCE_DUTY, REFERENCE_RISE_PS * 1e-12, design.f_rf, design.f_lo)
 
     DOCS.mkdir(exist_ok=True)
-    plot_rises(DOCS / "model_duty.png", design, gammas[-1], limits.floor_db)
+    plot_rises(DOCS / "model_duty.png", design, switch.least["gamma"], limits.floor_db)
     plot_gammas(DOCS / "model_gamma.png", design, gammas, limits.floor_db)
     plot_validation(DOCS / "model_validation.png", points, corner_names[0])
     write_lines(RUNS / "model_validation.md", validation_report(design, nodes, bench, points, sizing_name))
-    write_lines(DOCS / "model.md", page(design, nodes, points, limits, sizing_name, reference_db))
+    write_lines(DOCS / "model.md", page(design, nodes, points, limits, sizing_name, reference_db, switch))
     misses = [point for point in points if point.miss]
     print(f"model: {len(misses)} of {len(points)} points miss by more than {MISS_DB:g} dB")
     return points, limits

@@ -110,9 +110,11 @@ def run(deck, folder, kit, outputs=()):
     )
     log = completed.stdout
     (folder / "run.log").write_text(log)
-    if completed.returncode != 0:
-        raise SpiceError(f"{folder}/run.sp: ngspice exited with {completed.returncode}")
     fatal = [line for line in log.splitlines() if re.search(r"\berror\b|unknown model|interrupted", line, re.IGNORECASE)]
+    if completed.returncode != 0:
+        causes = fatal or [line for line in log.splitlines() if re.search(r"not found", line, re.IGNORECASE)]
+        cause = f" ({causes[0].strip()})" if causes else ""
+        raise SpiceError(f"{folder}/run.sp: ngspice exited with {completed.returncode}{cause}")
     if fatal:
         raise SpiceError(f"{folder}/run.sp: {fatal[0].strip()}")
     for name in outputs:

@@ -1,0 +1,557 @@
+"""Tests of the device table"""
+
+import dataclasses
+import math
+import os
+import re
+from pathlib import Path
+
+import pytest
+
+from gismixsizer import cli, devices, modelstudy, quad, spice
+from gismixsizer.design import ROOT, Design, DesignError
+from gismixsizer.devices import Condition, DeviceError, Geometry
+from gismixsizer.modelstudy import StudyError
+from gismixsizer.spice import SpiceError
+
+SIZING = ROOT / "sizing" / "vband.toml"
+FREQUENCY = 1e6
+
+
+@pytest.fixture(scope="module")
+def design():
+    return Design(SIZING)
+
+
+@pytest.fixture(scope="module")
+def plan(design):
+    return devices.make_plan(design)
+
+
+@pytest.fixture(scope="module")
+def small_plan(design, plan):
+    sized = [geometry for geometry in plan.geometries if geometry.width == design.switch_width]
+    return dataclasses.replace(plan, geometries=sized, cm_levels=[design.v_cm])
+
+
+@pytest.fixture(scope="module")
+def typical(plan):
+    return next(condition for condition in plan.conditions if condition.corner == "tt")
+
+
+@pytest.fixture(scope="module")
+def fresh_row(small_plan, typical, tmp_path_factory):
+    rows = devices.run_condition("tt", typical, small_plan, tmp_path_factory.mktemp("table") / "tt_tt")
+    assert len(rows) == 1
+    return rows[0]
+
+
+# Hand decks
+
+def hand_deck(design, condition, gate, analysis):
+    """The sized switch alone at mos_tt, drain and source at V_CM and the body on 0."""
+    models = Path(os.environ["PDK_ROOT"]) / design.kit / "libs.tech" / "ngspice" / "models"
+    return "\n".join([
+        "* sized switch by hand",
+        f".lib {models / 'cornerMOSlv.lib'} mos_tt",
+        f".temp {condition.temp:g}",
+        f"xm d g s 0 sg13_lv_nmos w={design.switch_width / design.halves:g}u l=0.13u ng={design.fingers} "
+        f"m={design.halves}",
+        f"vg g 0 dc {gate:g} ac 0",
+        f"vd d 0 dc {design.v_cm:g} ac 0",
+        f"vs s 0 dc {design.v_cm:g} ac 0",
+        ".control",
+        *analysis,
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def read_columns(path):
+    return [[float(field) for field in line.split()] for line in Path(path).read_text().splitlines() if line.strip()]
+
+
+def swept_resistance(design, condition, gate, folder):
+    """Resistance from the slope of the drain current over a ±1 mV drain sweep around V_CM."""
+    low, high = design.v_cm - 1e-3, design.v_cm + 1e-3
+    analysis = [f"dc vd {low:.6g} {high:.6g} 0.001", "wrdata sweep.txt i(vd)"]
+    spice.run(hand_deck(design, condition, gate, analysis), folder, design.kit, outputs=["sweep.txt"])
+    rows = read_columns(Path(folder) / "sweep.txt")
+
+    assert [row[0] for row in rows] == pytest.approx([low, design.v_cm, high], abs=1e-9)
+    # ngspice counts a voltage source's current into its positive node, so the drain draws −i(vd)
+    return -(high - low) / (rows[-1][1] - rows[0][1])
+
+
+def ac_capacitance(design, condition, gate, drive, probe, folder):
+    """Im(i(probe))/ω with 1 V of AC on one source."""
+    analysis = [f"alter {drive} ac = 1", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}", f"wrdata ac.txt i({probe})"]
+    spice.run(hand_deck(design, condition, gate, analysis), folder, design.kit, outputs=["ac.txt"])
+    rows = read_columns(Path(folder) / "ac.txt")
+
+    assert len(rows) == 1 and rows[0][0] == pytest.approx(FREQUENCY)
+    return rows[0][2] / (2 * math.pi * FREQUENCY)
+
+
+# Second simulations
+
+def test_on_resistance_against_a_drain_sweep(design, typical, fresh_row, tmp_path):
+    swept = swept_resistance(design, typical, design.gate_high, tmp_path)
+    table = fresh_row[f"ron_{devices.level_name(design.gate_high)}_ohm"]
+    print(f"ron: table {table:.6g} ohm, sweep {swept:.6g} ohm")
+
+    assert table == pytest.approx(swept, rel=0.02)
+
+
+def test_off_resistance_against_a_drain_sweep(design, typical, fresh_row, tmp_path):
+    # The drain's own current is what a hold node sees; the source's misses the drain's path to the gate
+    swept = swept_resistance(design, typical, design.gate_low, tmp_path)
+    print(f"roff: table {fresh_row['roff_ohm']:.6g} ohm, sweep {swept:.6g} ohm")
+
+    assert fresh_row["roff_ohm"] == pytest.approx(swept, rel=0.02)
+
+
+def test_on_gate_capacitance_against_an_ac_run(design, typical, fresh_row, tmp_path):
+    measured = -ac_capacitance(design, typical, design.gate_high, "vg", "vg", tmp_path) * 1e15
+    print(f"cgg on: table {fresh_row['cgg_on_ff']:.6g} fF, ac {measured:.6g} fF")
+
+    assert fresh_row["cgg_on_ff"] == pytest.approx(measured, rel=0.02)
+
+
+# A driven gate reads −cgg and the gate beside a driven source or drain reads +cgs or +cgd
+@pytest.mark.parametrize("drive, column, sign", [
+    ("vs", "cgs_off_ff", 1.0),
+    ("vd", "cgd_off_ff", 1.0),
+    ("vg", "cgg_off_ff", -1.0),
+], ids=["cgs", "cgd", "cgg"])
+def test_off_gate_capacitances_against_ac_runs(design, typical, fresh_row, tmp_path, drive, column, sign):
+    measured = sign * ac_capacitance(design, typical, design.gate_low, drive, "vg", tmp_path) * 1e15
+    print(f"{column}: table {fresh_row[column]:.6g} fF, ac {measured:.6g} fF")
+
+    assert fresh_row[column] == pytest.approx(measured, rel=0.02)
+
+
+def test_off_drain_source_capacitance_against_an_ac_run(design, typical, fresh_row, tmp_path):
+    measured = ac_capacitance(design, typical, design.gate_low, "vs", "vd", tmp_path)
+    print(f"cds off: table {fresh_row['cds_off_ff'] * 1e-15:.4g} F, ac {measured:.4g} F")
+
+    assert fresh_row["cds_off_ff"] * 1e-15 == pytest.approx(measured, abs=1e-18)
+
+
+# Committed table
+
+def test_committed_table_matches_a_fresh_run(design, fresh_row):
+    committed = devices.lookup(devices.read_csv(devices.CSV_PATH), "tt", "tt", design.switch_width, design.v_cm)
+
+    assert set(committed) == set(fresh_row)
+    for name, value in committed.items():
+        if name in devices.TEXT_COLUMNS:
+            assert fresh_row[name] == value
+        elif name.endswith("_ff"):
+            assert fresh_row[name] == pytest.approx(value, rel=1e-4, abs=1e-6), name
+        else:
+            assert fresh_row[name] == pytest.approx(value, rel=1e-4), name
+
+
+# γ and rows
+
+@pytest.mark.parametrize("ron, roff, leak, gamma", [
+    (50.0, 1e6, 20e3, 5000 / 13),
+    (50.0, 40e3, 20e3, 200.0),
+    (25.0, 1e18, 20e3, 800.0),
+])
+def test_gamma_against_hand_calculation(ron, roff, leak, gamma):
+    assert devices.gamma(ron, roff, leak) == pytest.approx(gamma, rel=1e-9)
+
+
+@pytest.mark.parametrize("ron, roff, leak", [
+    (0.0, 1e6, 20e3), (50.0, -1e6, 20e3), (50.0, 1e6, 0.0), (math.nan, 1e6, 20e3),
+], ids=["zero_ron", "negative_roff", "zero_leak", "nan_ron"])
+def test_gamma_refuses_non_positive_resistances(ron, roff, leak):
+    with pytest.raises(DeviceError, match="positive resistances"):
+        devices.gamma(ron, roff, leak)
+
+
+def operating_point(gds, cgg=1e-15, cgsol=7e-15, cgdol=6e-15):
+    return {"gds": gds, "cgg": cgg, "cgs": 2e-16, "cgd": 3e-16, "cds": 4e-24, "cgsol": cgsol, "cgdol": cgdol}
+
+
+def by_level(changes=()):
+    """Operating points with a different gds at each gate level and other capacitances at the high level."""
+    levels = {
+        0.0: operating_point(1 / 40e3),
+        1.0: operating_point(1 / 100),
+        1.2: operating_point(1 / 50, cgg=11e-15, cgsol=8e-15, cgdol=9e-15),
+        1.4: operating_point(1 / 40),
+        1.5: operating_point(1 / 25),
+    }
+    for volts, gds in dict(changes).items():
+        levels[volts]["gds"] = gds
+    return levels
+
+
+def test_make_row_takes_each_column_at_its_gate_level(plan):
+    row = devices.make_row("tt", Condition("tt", 27.0, 1.5), Geometry(16.0, 2, 4), 0.2, plan, by_level())
+
+    assert set(row) == set(devices.columns(plan))
+    assert (row["section"], row["corner"], row["temp_c"], row["vdd_v"], row["vcm_v"]) == ("tt", "tt", 27.0, 1.5, 0.2)
+    assert (row["w_um"], row["halves"], row["fingers_per_half"], row["finger_um"]) == (16.0, 2, 4, 2.0)
+    assert row["ron_1v0_ohm"] == pytest.approx(100.0, rel=1e-12)
+    assert row["ron_1v2_ohm"] == pytest.approx(50.0, rel=1e-12)
+    assert row["ron_1v4_ohm"] == pytest.approx(40.0, rel=1e-12)
+    assert row["ron_vdd_ohm"] == pytest.approx(25.0, rel=1e-12)
+    assert row["roff_ohm"] == pytest.approx(40e3, rel=1e-12)
+    assert row["cgs_off_ff"] == pytest.approx(7.2, rel=1e-12)
+    assert row["cgd_off_ff"] == pytest.approx(6.3, rel=1e-12)
+    assert row["cds_off_ff"] == pytest.approx(4e-9, rel=1e-12)
+    assert row["cgg_off_ff"] == pytest.approx(14.0, rel=1e-12)
+    assert row["cgg_on_ff"] == pytest.approx(28.0, rel=1e-12)
+    assert (row["gate_low_v"], row["gate_on_v"], row["leak_ohm"]) == (0.0, 1.2, 20e3)
+    assert row["gamma"] == pytest.approx(200.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({0.0: 0.0}, "gate low: gds 0 S"),
+    ({1.2: -1e-3}, "gate 1.2 V: gds -0.001 S"),
+    ({1.5: 0.0}, "gate at VDD: gds 0 S"),
+], ids=["off", "on", "vdd"])
+def test_make_row_refuses_a_non_positive_gds(plan, changes, message):
+    with pytest.raises(DeviceError, match=message):
+        devices.make_row("tt", Condition("tt", 27.0, 1.5), Geometry(16.0, 2, 4), 0.2, plan, by_level(changes))
+
+
+# Failed runs
+
+@pytest.fixture
+def kit_without_library(design, tmp_path, monkeypatch):
+    """A tree of links to the kit's models without cornerMOSlv.lib, set as PDK_ROOT."""
+    source = Path(os.environ["PDK_ROOT"]) / design.kit / "libs.tech" / "ngspice" / "models"
+    models = tmp_path / "pdk" / design.kit / "libs.tech" / "ngspice" / "models"
+    models.mkdir(parents=True)
+    for path in source.iterdir():
+        if path.name != "cornerMOSlv.lib":
+            (models / path.name).symlink_to(path)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    return models / "cornerMOSlv.lib"
+
+
+def test_missing_model_library_fails_naming_it(kit_without_library, small_plan, typical, tmp_path):
+    with pytest.raises(DeviceError, match=re.escape(f"model library {kit_without_library} is missing")):
+        devices.library(small_plan.kit)
+    with pytest.raises(DeviceError, match="cornerMOSlv.lib is missing"):
+        devices.deck("tt", typical, small_plan)
+    with pytest.raises(DeviceError, match="cornerMOSlv.lib is missing"):
+        devices.run_condition("tt", typical, small_plan, tmp_path / "run")
+    assert not (tmp_path / "run").exists()
+
+
+def test_unknown_kit_fails_before_any_run(small_plan, typical, tmp_path):
+    with pytest.raises(DesignError, match="kit 'nokit' is not installed"):
+        devices.library("nokit")
+    with pytest.raises(DesignError, match="kit 'nokit' is not installed"):
+        devices.run_condition("tt", typical, dataclasses.replace(small_plan, kit="nokit"), tmp_path / "run")
+    assert not (tmp_path / "run").exists()
+
+
+def test_unknown_section_fails_the_run(small_plan, typical, tmp_path):
+    with pytest.raises(SpiceError, match="ngspice exited"):
+        devices.run_condition("nosection", typical, small_plan, tmp_path)
+    assert "section definition mos_nosection not found" in (tmp_path / "run.log").read_text()
+
+
+def test_broken_deck_line_fails_the_run(small_plan, typical, tmp_path):
+    deck = devices.deck("tt", typical, small_plan).replace(f" {devices.DEVICE} ", " no_such_device ", 1)
+    assert "no_such_device" in deck
+
+    with pytest.raises(SpiceError):
+        spice.run(deck, tmp_path, small_plan.kit, outputs=["op.txt"])
+
+
+# Operating points
+
+LEVELS = [0.0, 1.2]
+NAMES = ["xw0c0"]
+
+
+def op_lines():
+    """An op.txt as ngspice prints it, one instance at two gate levels."""
+    lines = []
+    for volts, gds in zip(LEVELS, (8.249273e-12, 1.6566e-02)):
+        lines.append(f"gate {volts:g}")
+        values = dict(operating_point(gds), cgg=1.52508e-15)
+        lines += [f"@n.xw0c0.nsg13_lv_nmos[{name}] = {values[name]:.6e}" for name in devices.PARAMETERS]
+    return lines
+
+
+def write_lines(path, lines):
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_read_points_takes_every_level(tmp_path):
+    points = devices.read_points(write_lines(tmp_path / "op.txt", op_lines()), LEVELS, NAMES)
+
+    assert set(points) == {(0, "xw0c0"), (1, "xw0c0")}
+    assert points[(0, "xw0c0")]["gds"] == 8.249273e-12
+    assert points[(1, "xw0c0")]["gds"] == 1.6566e-02
+    assert points[(1, "xw0c0")]["cgg"] == 1.52508e-15
+    assert set(points[(1, "xw0c0")]) == set(devices.PARAMETERS)
+
+
+@pytest.mark.parametrize("row, line, message", [
+    (3, "@n.xw0c0.nsg13_lv_nmos[cgs] = 2.0e-16.5", "op.txt:4: unparsed line"),
+    (3, "Warning: singular matrix", "op.txt:4: unparsed line"),
+    (3, "@n.xw9c9.nsg13_lv_nmos[cgs] = 2.0e-16", "op.txt:4: unparsed line"),
+    (3, "@n.xw0c0.nsg13_lv_nmos[vth] = 0.4", "op.txt:4: unparsed line"),
+    (0, None, "op.txt:1: unparsed line"),
+    (3, "@n.xw0c0.nsg13_lv_nmos[gds] = 8.249273e-12", "op.txt:4: gds of xw0c0 given twice"),
+    (8, "gate 1.4", "op.txt:9: gate level 1.4 V out of order"),
+    (0, "gate 1.2", "op.txt:1: gate level 1.2 V out of order"),
+    (3, None, "no cgs of xw0c0 at gate 0 V"),
+    (15, None, "no cgdol of xw0c0 at gate 1.2 V"),
+    (3, "@n.xw0c0.nsg13_lv_nmos[cgs] = nan", "op.txt:4: non-finite value"),
+    (3, "@n.xw0c0.nsg13_lv_nmos[cgs] = inf", "op.txt:4: non-finite value"),
+], ids=["garbled_number", "text", "unknown_instance", "unknown_parameter", "value_before_gate", "twice",
+        "level_out_of_order", "first_level_wrong", "missing_parameter", "missing_last", "nan", "inf"])
+def test_read_points_refuses_garbled_files(tmp_path, row, line, message):
+    lines = op_lines()
+    if line is None:
+        del lines[row]
+    else:
+        lines[row] = line
+
+    with pytest.raises(DeviceError, match=message):
+        devices.read_points(write_lines(tmp_path / "op.txt", lines), LEVELS, NAMES)
+
+
+def test_read_points_refuses_an_extra_level(tmp_path):
+    lines = op_lines() + ["gate 1.4"]
+
+    with pytest.raises(DeviceError, match="op.txt:17: gate level 1.4 V out of order"):
+        devices.read_points(write_lines(tmp_path / "op.txt", lines), LEVELS, NAMES)
+
+
+def test_read_points_refuses_a_missing_file(tmp_path):
+    with pytest.raises(DeviceError, match="op.txt: no such file"):
+        devices.read_points(tmp_path / "op.txt", LEVELS, NAMES)
+
+
+# Worst values
+
+@pytest.mark.parametrize("values, largest, expected", [
+    ((1.0, 2.0), True, 1),
+    ((2.0, 1.0), True, 0),
+    ((1.0, 2.0), False, 0),
+    ((2.0, 1.0), False, 1),
+    ((2.0, 2.0), True, 0),
+    ((2.0, 2.0), False, 0),
+], ids=["largest_last", "largest_first", "least_first", "least_last", "tie_largest", "tie_least"])
+def test_worst_in_either_order(values, largest, expected):
+    rows = [{"section": section, "corner": "tt", "gamma": value} for section, value in zip(("tt", "ss"), values)]
+
+    assert devices.worst(rows, "gamma", largest=largest) is rows[expected]
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, None, True, "2.0"], ids=["nan", "inf", "none", "bool", "text"])
+@pytest.mark.parametrize("largest", [True, False], ids=["largest", "least"])
+def test_worst_refuses_a_value_that_is_not_finite(value, largest):
+    rows = [{"section": "tt", "corner": "tt", "gamma": 2.0}, {"section": "ss", "corner": "slow", "gamma": value}]
+
+    with pytest.raises(DeviceError, match="ss at slow has no finite gamma"):
+        devices.worst(rows, "gamma", largest=largest)
+
+
+def test_worst_refuses_a_missing_value_and_no_rows():
+    with pytest.raises(DeviceError, match="ss at slow has no finite gamma"):
+        devices.worst([{"section": "tt", "corner": "tt", "gamma": 2.0}, {"section": "ss", "corner": "slow"}], "gamma")
+    with pytest.raises(DeviceError, match="no rows"):
+        devices.worst([], "gamma")
+
+
+# Fingering
+
+@pytest.mark.parametrize("width, target, bounds, fingers", [
+    (16.0, 2.0, (2, 8), 4),
+    (10.0, 2.0, (2, 8), 2),
+    (1.0, 2.0, (2, 8), 2),
+    (12.0, 2.5, (2, 8), 2),
+    (10.8, 2.25, (2, 8), 2),
+    (16.0, 100.0, (2, 8), 2),
+    (16.0, 0.01, (2, 8), 8),
+    (16.0, 2.0, (5, 8), 5),
+    (16.0, 2.0, (2, 3), 2),
+], ids=["sized", "third_off_grid", "narrow", "tie", "tie_inexact", "clamp_low", "clamp_high", "bounds_above",
+        "bounds_below"])
+def test_fingering_picks_the_nearest_finger_on_grid(width, target, bounds, fingers):
+    assert devices.fingering(width, 2, target, bounds) == Geometry(width, 2, fingers)
+
+
+@pytest.mark.parametrize("width, halves, target, bounds, message", [
+    (0.22, 2, 2.0, (2, 8), "W = 0.22 um can't be split"),
+    (1.0, 2, 2.0, (3, 4), "W = 1 um can't be split"),
+    (0.0, 2, 2.0, (2, 8), "no fingering"),
+    (16.0, 0, 2.0, (2, 8), "no fingering"),
+    (16.0, 2, 0.0, (2, 8), "no fingering"),
+    (16.0, 2, 2.0, (0, 8), "no fingering"),
+    (16.0, 2, 2.0, (8, 2), "no fingering"),
+], ids=["no_count_on_grid", "none_in_bounds", "zero_width", "no_halves", "zero_target", "zero_bound",
+        "bounds_reversed"])
+def test_fingering_refuses_a_width_it_cannot_split(width, halves, target, bounds, message):
+    with pytest.raises(DeviceError, match=message):
+        devices.fingering(width, halves, target, bounds)
+
+
+def copy_sizing(tmp_path, old, new):
+    text = SIZING.read_text().replace('band = "bands/vband.toml"', f'band = "{ROOT / "bands" / "vband.toml"}"')
+    assert old in text
+    path = tmp_path / "sizing.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_plan_refuses_a_sizing_the_table_draws_otherwise(tmp_path):
+    path = copy_sizing(tmp_path, "switch_width_um = 16.0\nhalves = 2\nfingers_per_half = 4",
+                       "switch_width_um = 10.0\nhalves = 2\nfingers_per_half = 3")
+
+    with pytest.raises(DesignError, match="3 fingers per half differ from the 4 that the table draws for W = 10 um"):
+        devices.make_plan(Design(path))
+
+
+def test_conditions_put_27_degrees_first():
+    corners = [{"name": "slow", "temp": 85.0, "vdd": 1.425}, {"name": "tt", "temp": 27.0, "vdd": 1.5}]
+    assert devices.conditions(corners, 1.5) == [Condition("tt", 27.0, 1.5), Condition("slow", 85.0, 1.425)]
+
+    hot = [{"name": "slow", "temp": 85.0, "vdd": 1.425}]
+    assert devices.conditions(hot, 1.5) == [Condition("nominal", 27.0, 1.5), Condition("slow", 85.0, 1.425)]
+    with pytest.raises(DeviceError, match="no corners"):
+        devices.conditions([], 1.5)
+
+
+# CSV
+
+def table_row(**changes):
+    """A row of the sized switch at tt, in six significant digits as the CSV holds them."""
+    row = {
+        "section": "tt", "corner": "tt", "temp_c": 27.0, "vdd_v": 1.5, "vcm_v": 0.2, "w_um": 16.0, "length_um": 0.13,
+        "halves": 2, "fingers_per_half": 4, "finger_um": 2.0, "gate_low_v": 0.0, "ron_1v0_ohm": 108.59, "ron_1v2_ohm": 60.3646,
+        "ron_1v4_ohm": 43.3434, "ron_vdd_ohm": 38.6966, "roff_ohm": 1.21223e11, "cgs_off_ff": 7.10275,
+        "cgd_off_ff": 7.10275, "cds_off_ff": -1.55272e-08, "cgg_off_ff": 15.7299, "gate_on_v": 1.2,
+        "cgg_on_ff": 26.6991, "leak_ohm": 20000.0, "gamma": 331.32,
+    }
+    row.update(changes)
+    return row
+
+
+def two_rows():
+    return [table_row(), table_row(section="ss", corner="slow", temp_c=85.0, vdd_v=1.425, ron_1v2_ohm=72.0257,
+                                   gamma=277.72)]
+
+
+def write_table(path, rows, names):
+    return devices.write_csv(path, rows, ["table of the tests", "second header line"], names)
+
+
+def test_csv_round_trip_keeps_every_row(plan, tmp_path):
+    rows = two_rows()
+    path = write_table(tmp_path / "devices.csv", rows, devices.columns(plan))
+
+    assert devices.read_csv(path) == rows
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace(",60.3646,", ",60.36.46,"), r"devices.csv:4: unparsed ron_1v2_ohm '60.36.46'"),
+    (lambda text: text.replace(",331.32\n", ",nan\n"), r"devices.csv:4: non-finite gamma"),
+    (lambda text: text.replace("\ntt,tt,", "\n,tt,"), r"devices.csv:4: empty section"),
+    (lambda text: text.replace(",2,4,2,", ",2,4.0,2,"), r"devices.csv:4: unparsed fingers_per_half '4.0'"),
+    (lambda text: text.replace(",331.32\n", "\n"), r"devices.csv:4: 23 fields, expected 24"),
+    (lambda text: text.replace(",gamma\n", "\n").replace(",331.32\n", "\n").replace(",277.72\n", "\n"),
+     r"missing \['gamma'\]"),
+    (lambda text: text.replace(",gamma\n", ",gamma,colour\n").replace(",331.32\n", ",331.32,red\n")
+     .replace(",277.72\n", ",277.72,red\n"), r"unknown \['colour'\]"),
+    (lambda text: text.replace("ron_vdd_ohm,", "").replace(",38.6966,", ",", 2), r"devices.csv:3: columns"),
+    (lambda text: text.replace("ron_1v4_ohm", "ron_1v2_ohm"), r"devices.csv:3: columns"),
+    (lambda text: "\n".join(line for line in text.splitlines() if line.startswith("#")) + "\n", "no header line"),
+    (lambda text: "\n".join(text.splitlines()[:3]) + "\n", "devices.csv: no rows"),
+], ids=["garbled", "nan", "empty_text", "count_as_float", "too_few_fields", "missing_column", "unknown_column",
+        "no_ron_at_vdd", "column_twice", "no_header", "no_rows"])
+def test_read_csv_refuses_garbled_tables(plan, tmp_path, edit, message):
+    path = write_table(tmp_path / "devices.csv", two_rows(), devices.columns(plan))
+    path.write_text(edit(path.read_text()))
+
+    with pytest.raises(DeviceError, match=message):
+        devices.read_csv(path)
+
+
+def test_read_csv_refuses_a_missing_file(tmp_path):
+    with pytest.raises(DeviceError, match="devices.csv: no such file"):
+        devices.read_csv(tmp_path / "devices.csv")
+
+
+def test_lookup_needs_exactly_one_row():
+    rows = two_rows()
+
+    assert devices.lookup(rows, "ss", "slow", 16.0, 0.2) is rows[1]
+    with pytest.raises(DeviceError, match="0 rows at mos_ff, fast"):
+        devices.lookup(rows, "ff", "fast", 16.0, 0.2)
+    with pytest.raises(DeviceError, match="0 rows at mos_tt, tt, W = 16 um, V_CM = 0.25 V"):
+        devices.lookup(rows, "tt", "tt", 16.0, 0.25)
+    with pytest.raises(DeviceError, match="2 rows at mos_tt, tt"):
+        devices.lookup(rows + [table_row(gamma=300.0)], "tt", "tt", 16.0, 0.2)
+
+
+# Sized switch in the model study
+
+def corner_rows(gammas, **changes):
+    """One row of the sized switch at each locked corner, with its section and its temperature and supply."""
+    return [table_row(section=entry["process"], corner=entry["name"], temp_c=entry["temp"], vdd_v=entry["vdd"],
+                      gamma=gamma, **changes) for entry, gamma in zip(spice.corners(), gammas)]
+
+
+@pytest.mark.parametrize("lesser", [0, 1], ids=["first", "second"])
+def test_switch_rows_take_each_corner_and_the_least_gamma(design, lesser):
+    extra = [table_row(section="sf", corner="slow", temp_c=85.0, vdd_v=1.425, gamma=290.0),
+             table_row(section="fs", corner="fast", temp_c=-40.0, vdd_v=1.575, gamma=290.0)]
+    extra[lesser]["gamma"] = 280.0
+    rows = corner_rows([331.0, 307.0, 343.0]) + extra + [table_row(vcm_v=0.5, gamma=90.0)]
+
+    switch = modelstudy.switch_rows(design, rows, spice.corners())
+    assert list(switch.rows) == ["tt", "slow", "fast"]
+    assert [switch.rows[name] for name in ("tt", "slow", "fast")] == rows[:3]
+    assert switch.least is extra[lesser]
+
+
+@pytest.mark.parametrize("column, value", [
+    ("fingers_per_half", 3),
+    ("halves", 4),
+    ("leak_ohm", 30000.0),
+    ("gate_low_v", 0.1),
+    ("gate_on_v", 1.4),
+])
+def test_switch_rows_refuse_a_table_of_another_sizing(design, column, value):
+    rows = corner_rows([331.0, 307.0, 343.0])
+    rows[1][column] = value
+
+    with pytest.raises(StudyError, match=f"row at slow differs from the sizing in {column} "):
+        modelstudy.switch_rows(design, rows, spice.corners())
+
+
+def test_switch_rows_refuse_a_table_of_other_corners(design):
+    rows = corner_rows([331.0, 307.0, 343.0])
+    rows[2]["vdd_v"] = 1.5
+
+    with pytest.raises(StudyError, match="row at fast differs from the sizing in vdd_v"):
+        modelstudy.switch_rows(design, rows, spice.corners())
+    with pytest.raises(DeviceError, match="0 rows at mos_ff, fast"):
+        modelstudy.switch_rows(design, rows[:2], spice.corners())
+
+
+def test_switch_rows_refuse_a_table_of_another_length(design):
+    with pytest.raises(StudyError, match="length"):
+        modelstudy.switch_rows(quad.variant(design, length=0.15), corner_rows([331.0, 307.0, 343.0]), spice.corners())
+
+
+def test_model_command_reports_a_missing_table(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(devices, "CSV_PATH", tmp_path / "devices.csv")
+
+    assert cli.main(["model", "--sizing", str(SIZING)]) == 2
+    assert "devices.csv: no such file" in capsys.readouterr().err

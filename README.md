@@ -41,7 +41,7 @@ Both take `SIZING=path` to use another sizing file. Other targets are listed bel
 |---|---|
 | `make build` | renders `build/netlist/`, `build/params/vband.spice` and `build/gds/` from the sources |
 | `make pytest` | the unit tests alone |
-| `make studies` | regenerates the quad studies in `runs/` and the model study in `docs/model.md` |
+| `make studies` | regenerates the quad studies in `runs/`, the device table in `docs/devices.md` and the model study in `docs/model.md` |
 
 `.ci/run` installs what it uses, creates `.venv`, runs `make test` and prints `signoff/pending`.
 
@@ -94,9 +94,14 @@ The maximum time step of 0.2 ps is the largest whose mean gain lies within 0.05 
 | schematic against extracted, three corners | `gismixsizer quad-guard` | `runs/quad_guard_band.md` |
 | fLO under a pulse mismatch | `gismixsizer quad-mismatch` | `runs/quad_pulse_mismatch.md` |
 | a lossy coupling into the IF buffer | `gismixsizer quad-coupling` | `runs/quad_lossy_coupling.md` |
+| the switch transistor against W at every corner and V_CM | `gismixsizer table` | `docs/devices.md`, `docs/devices.csv` |
 | the model against the extracted quad | `gismixsizer model` | `runs/model_validation.md`, `docs/model.md` |
 
 `make studies` runs them all. The extracted quad loses 1.15 to 1.36 dB of EMF-referred gain against its schematic over the three corners (`runs/quad_guard_band.md`), which is the first guard band for the optimiser. The same run reproduces the figures of the sign-off run in `runs/signoff_quad.md` at every corner.
+
+## Device table
+
+`gismixsizer table` takes operating points of sg13_lv_nmos at L = 0.13 µm for W from 1 to 40 µm, split into halves and fingers as the quad layout draws them. It runs every cornerMOSlv section (tt, ss, ff, sf, fs) at the temperature and supply of every locked corner, with drain and source at V_CM (0, 0.25, 0.5 V and the band's own V_CM) and the body on VSS. Each row gives ron with the gate at 1.0, 1.2 and 1.4 V and at VDD, the off-state resistance and gate capacitances at the gate's low level, the on-state gate capacitance and γ for the hold-node leak that the sizing states (`hold.leak_kohm`). It writes `docs/devices.csv` and `docs/devices.md`, and the model study reads the CSV. The fifteen decks take a few seconds on four workers.
 
 ## Conversion-gain model
 
@@ -117,6 +122,7 @@ signoff sim signoff/vband_mixer.toml quad --corner tt  # one bench while working
 
 | document | contents |
 |---|---|
+| `docs/devices.md` | the device table of the switch transistor, written by `gismixsizer table` with `docs/devices.csv` |
 | `docs/model.md` | the conversion-gain model, its duty and rise-time limits and its validation, written by `gismixsizer model` |
 | `docs/review.md` | the project's review table: each finding of the design review and each later case, with the test or run that covers it |
 | `runs/` | short reports of the runs that the documents cite, each written by the command it names |
