@@ -580,16 +580,21 @@ def ngspice_version():
     return match.group(0)
 
 
+# Sources that decide the table's values
+INPUTS = ("gismixsizer", "sizing", "bands", "signoff/vband_mixer.limits.toml")
+
+
 def commit():
+    """Name the commit that the run's sources come from, and say whether they were changed since."""
     try:
         head = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-        changed = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--untracked-files=no"],
+        changed = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--", *INPUTS],
                                  capture_output=True, text=True)
     except FileNotFoundError:
         return "no git"
-    if head.returncode != 0:
+    if head.returncode != 0 or changed.returncode != 0:
         return "not a git checkout"
-    return head.stdout.strip() + (" with changes" if changed.stdout.strip() else "")
+    return head.stdout.strip() + (" with changed sources" if changed.stdout.strip() else "")
 
 
 def run(sizing, workers=None):
