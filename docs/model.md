@@ -40,6 +40,7 @@ The rise-time limit is the largest τr at which some duty meets that floor. At a
 | 30 | 10.55 | 0.0089 to 0.263 | 0.038 to 0.262 | 0.076 to 0.257 | 0.114 to 0.249 | 0.152 to 0.236 | 0.19 to 0.211 |
 | 100 | 10.88 | 0.0026 to 0.268 | 0.038 to 0.267 | 0.076 to 0.263 | 0.114 to 0.255 | 0.152 to 0.243 | 0.19 to 0.222 |
 | 1e+03 | 11.00 | 0.0003 to 0.27 | 0.038 to 0.268 | 0.076 to 0.265 | 0.114 to 0.258 | 0.152 to 0.246 | 0.19 to 0.225 |
+| 278 (device table, mos_ss at slow) | 10.97 | 0.001 to 0.269 | 0.038 to 0.268 | 0.076 to 0.264 | 0.114 to 0.257 | 0.152 to 0.245 | 0.19 to 0.224 |
 | 9.31e+08 (quad bench, tt) | 11.02 | up to 0.27 | 0.038 to 0.269 | 0.076 to 0.265 | 0.114 to 0.258 | 0.152 to 0.246 | 0.19 to 0.226 |
 
 ![Expression (1) against duty for several rise times](model_duty.png)
@@ -50,9 +51,19 @@ The blocking term sets the smallest duty. At d = 0.1 it costs 6.49 dB at γ = 10
 
 The reference reads its limits from its figure 3 as a duty below 20 % with a rise time below 7 ps (section 3). At d = 0.2 and τr = 7 ps with no leak, expression (1) gives -8.72 dB, 5.1 dB above this criterion's floor. The criterion here is therefore wider. At the quad bench's γ the rise-time limit is 11.02 ps, and at 7 ps the duty range is 0.133 to 0.253.
 
+The block adds to that leak the common-mode resistors and the buffer's input, which the sizing states as 20 kΩ on each hold node. With that leak the device table gives the sized switch a least γ of 278 (mos_ss at slow), where the rise-time limit is 10.97 ps and the duty range at 7 ps is 0.133 to 0.252.
+
 ## Validation on the extracted quad
 
 The quad bench drove the extracted quad with ideal gate trapezoids of known d and τr, from 0 to 1.2 V, at each corner of the specification (runs/model_validation.md). Expression (1) takes γ from the hold-node sweep of the same run: at tt the leak is 6.35e+10 ohm and ron 68.2 ohm. A point whose bench figure lies more than 2 dB from expression (1) at any corner is a miss.
+
+The sweep's ron belongs to the extracted switch with its wiring. The device table gives the same switch as a lone transistor at the same corner, V_CM and gate level (1.2 V). Its off channels, two on each hold node, give the node's leak without the common-mode resistors.
+
+| corner | ron, device table (ohm) | ron, extracted hold node (ohm) | extracted minus table (ohm) | roff/2, device table (ohm) | leak, extracted hold node (ohm) |
+|---|---|---|---|---|---|
+| tt | 60.36 | 68.17 | +7.81 (+12.9 %) | 6.06e+10 | 6.35e+10 |
+| slow | 72.03 | 79.86 | +7.83 (+10.9 %) | 3.23e+10 | 3.27e+10 |
+| fast | 52.53 | 60.33 | +7.79 (+14.8 %) | 1.87e+11 | 2.49e+11 |
 
 | d | τr (ps) | expression (1) (dB) | bench, tt (dB) | bench, slow (dB) | bench, fast (dB) | worst difference (dB) | miss | conduction d, tt | conduction τr (ps) | expression (1) at the conduction window (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -85,4 +96,4 @@ The validation therefore supports reading the limits above as limits on the swit
 
 ## Regenerating the study
 
-Run `make build`, then `gismixsizer model`. It extracts the drawn quad with `signoff extract`, sweeps the hold node at every corner, runs the quad bench at 9 points and 3 corners, and writes this page, its three plots and runs/model_validation.md. `make studies` runs it with the quad studies.
+Run `make build` and `gismixsizer table`, then `gismixsizer model`. It reads the device table, extracts the drawn quad with `signoff extract`, sweeps the hold node at every corner, runs the quad bench at 9 points and 3 corners, and writes this page, its three plots and runs/model_validation.md. `make studies` runs it with the quad studies.
