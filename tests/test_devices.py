@@ -52,7 +52,7 @@ def hand_deck(design, condition, gate, analysis):
     """The sized switch alone at mos_tt, drain and source at V_CM and the body on 0."""
     models = Path(os.environ["PDK_ROOT"]) / design.kit / "libs.tech" / "ngspice" / "models"
     return "\n".join([
-        "* sized switch by hand",
+        "* sized switch, second deck of the table checks",
         f".lib {models / 'cornerMOSlv.lib'} mos_tt",
         f".temp {condition.temp:g}",
         f"xm d g s 0 sg13_lv_nmos w={design.switch_width / design.halves:g}u l=0.13u ng={design.fingers} "

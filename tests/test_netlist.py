@@ -52,7 +52,9 @@ def test_parameters_hold_sized_values(tmp_path):
     ("switch_width_um = 16.0", "switch_width_um = 16.03", "multiple of 10 nm"),
     ("leak_kohm = 20.0\n", "", "missing key 'hold.leak_kohm'"),
     ("leak_kohm = 20.0", "leak_kohm = 0.0", "hold.leak_kohm must be positive"),
-], ids=["missing key", "garbled file", "wrong type", "unknown kit", "finger off grid", "missing leak", "zero leak"])
+    ("leak_kohm = 20.0", "leak_kohm = inf", "hold.leak_kohm must be positive and finite"),
+], ids=["missing key", "garbled file", "wrong type", "unknown kit", "finger off grid", "missing leak", "zero leak",
+        "infinite leak"])
 def test_bad_sizing_fails_with_a_clear_message(tmp_path, old, new, message):
     path = copy_sizing(tmp_path, lambda text: text.replace(old, new))
     with pytest.raises(DesignError, match=message):
