@@ -211,9 +211,8 @@ def switch_rows(design, rows, corners):
     for entry in corners:
         row = devices.lookup(rows, entry["process"], entry["name"], design.switch_width, design.v_cm)
         expected = {"length_um": design.length, "halves": design.halves, "fingers_per_half": design.fingers,
-                    "gate_low_v": design.gate_low,
-                    "gate_on_v": design.gate_high, "leak_ohm": design.hold_leak, "temp_c": entry["temp"],
-                    "vdd_v": entry["vdd"]}
+                    "gate_low_v": design.gate_low, "gate_on_v": design.gate_high, "leak_ohm": design.hold_leak,
+                    "temp_c": entry["temp"], "vdd_v": entry["vdd"]}
         stale = [name for name, value in expected.items() if not math.isclose(row[name], value, rel_tol=1e-6)]
         if stale:
             raise StudyError(f"the device table's row at {entry['name']} differs from the sizing in "
@@ -466,7 +465,7 @@ def page(design, nodes, points, limits, sizing_name, reference_db, switch):
         name = _gamma(gamma)
         if gamma == quad_gamma:
             name += f" (quad bench, {typical})"
-        elif gamma == least["gamma"]:
+        elif gamma == least_gamma:
             name += f" (device table, mos_{least['section']} at {least['corner']})"
         limit = "none" if rise_limit is None else f"{rise_limit * 1e12:.2f}"
         lines.append(f"| {name} | {limit} | " + " | ".join(_range(pair) for pair in ranges) + " |")
@@ -490,7 +489,7 @@ def page(design, nodes, points, limits, sizing_name, reference_db, switch):
         "",
         "The block adds to that leak the common-mode resistors and the buffer's input, which the sizing states as "
         f"{design.hold_leak / 1e3:g} kΩ on each hold node. With that leak the "
-        f"device table gives the sized switch a least γ of {_gamma(least['gamma'])} (mos_{least['section']} at "
+        f"device table gives the sized switch a least γ of {_gamma(least_gamma)} (mos_{least['section']} at "
         f"{least['corner']}), where the rise-time limit is "
         + ("none" if table_limit is None else f"{table_limit * 1e12:.2f} ps")
         + f" and the duty range at {REFERENCE_RISE_PS:g} ps is {_range(table_range)}.",
