@@ -290,8 +290,8 @@ def make_row(section, condition, geometry, cm, plan, by_level):
     on = by_level[plan.gate_on]
     row = {
         "section": section, "corner": condition.corner, "temp_c": condition.temp, "vdd_v": condition.vdd,
-        "vcm_v": cm, "w_um": geometry.width, "length_um": plan.length, "halves": geometry.halves, "fingers_per_half": geometry.fingers,
-        "finger_um": geometry.finger, "gate_low_v": plan.gate_low,
+        "vcm_v": cm, "w_um": geometry.width, "length_um": plan.length, "halves": geometry.halves,
+        "fingers_per_half": geometry.fingers, "finger_um": geometry.finger, "gate_low_v": plan.gate_low,
     }
     for volts in plan.gate_highs:
         row[f"ron_{level_name(volts)}_ohm"] = _resistance(by_level[volts]["gds"], f"{what}, gate {volts:g} V")

@@ -7,9 +7,9 @@ Each finding of the design review of the plan, and each case filed against the p
 | id | finding | state | test or run |
 |---|---|---|---|
 | R1 | The IF buffer's common mode keeps every switch off | partly built | V_CM (0.2 V) is set in `bands/vband.toml` and every switch body is on VSS in the quad template. The quad bench prints the IF level (`quad.if_level_v`, 0.181 V at tt in `runs/quad_warmup.md`). The DC operating-point test of the top netlist at every corner comes with the IF buffer and top netlists (step 5) |
-| R2 | γ taken from the off impedance at fRF makes the model read 4 to 7 dB low | model built and checked on ideal trapezoids, misses listed | `gismixsizer.model` takes γ as the hold node's resistive leak over ron, and `gismixsizer model` reads both from a DC sweep of the extracted quad's hold node at each corner (`runs/model_validation.md`). `tests/test_model.py::test_conversion_gain_against_hand_calculation` checks expression (1) at one point, and `tests/test_modelstudy.py` checks ron against an .ac run and the leak against the slope of a DC sweep. The quad bench ran at nine gate trapezoids and three corners (`runs/model_validation.md`). Given the gate pulse's d and τr, expression (1) misses the bench by more than 2 dB at six of them, all listed in `docs/model.md`. Given the duty and rise time of the switch's conductance it comes within 2 dB at eight of nine at tt. The duty and rise-time limits include the loading factor of the same runs. With the leak of 20 kΩ that the sizing states for each hold node, the device table gives the sized switch a least γ of 278 over its fifteen corners, and `docs/model.md` gives the limits at that γ |
+| R2 | γ taken from the off impedance at fRF makes the model read 4 to 7 dB low | model built and checked on ideal trapezoids, misses listed | `gismixsizer.model` takes γ as the hold node's resistive leak over ron, and `gismixsizer model` reads both from a DC sweep of the extracted quad's hold node at each corner (`runs/model_validation.md`). `tests/test_model.py::test_conversion_gain_against_hand_calculation` checks expression (1) at one point, and `tests/test_modelstudy.py` checks ron against an .ac run and the leak against the slope of a DC sweep. The quad bench ran at nine gate trapezoids and three corners (`runs/model_validation.md`). Given the gate pulse's d and τr, expression (1) misses the bench by more than 2 dB at six of them, all listed in `docs/model.md`. Given the duty and rise time of the switch's conductance it comes within 2 dB at eight of nine at tt. The duty and rise-time limits include the loading factor of the same runs. With the leak of 20 kΩ that the sizing states for each hold node, the device table's run gives the sized switch a least γ of 278 over its fifteen corners, and `docs/model.md` gives the limits at that γ |
 | R3 | The optimiser can afford about 15 trials | not built | step 8, the recorded optimiser run |
-| R4 | The optimiser and signoff judge different circuits | partly built | `tests/test_spice.py::test_corners_follow_the_locked_file` reads the corners from the locked limits file. `tests/test_netlist.py::test_deck_holds_no_sized_value` checks that no deck sets a sized value. Sized values reach the benches only through `build/params/vband.spice`. The first guard band is in `runs/quad_guard_band.md`. The device table (`docs/devices.md`, written by `gismixsizer table`) takes every cornerMOSlv section at the temperature and supply of every locked corner. In its run the sized switch has a ron of 60.4 Ω at 1.2 V at tt and 72.0 Ω with mos_ss at the slow corner's 85 °C and 1.425 V, and the model study (`docs/model.md`) finds the extracted quad 7.8 Ω higher at each of the three corners. `tests/test_devices.py` checks ron, roff and the capacitances against second simulations. Re-simulating finalists extracted comes with the optimiser (step 8) |
+| R4 | The optimiser and signoff judge different circuits | partly built | `tests/test_spice.py::test_corners_follow_the_locked_file` reads the corners from the locked limits file. `tests/test_netlist.py::test_deck_holds_no_sized_value` checks that no deck sets a sized value. Sized values reach the benches only through `build/params/vband.spice`. The first guard band is in `runs/quad_guard_band.md`. The device table (`docs/devices.md`, written by `gismixsizer table`) takes every cornerMOSlv section at the temperature and supply of every locked corner. In the table's run named in `docs/devices.md`, the sized switch has a ron of 60.4 Ω at 1.2 V at tt and 72.0 Ω with mos_ss at the slow corner's 85 °C and 1.425 V. The model study's run (`docs/model.md`, `runs/model_validation.md`) finds the extracted quad 7.8 Ω higher at each of the three corners. `tests/test_devices.py` checks ron, roff and the capacitances against second simulations. Re-simulating finalists extracted comes with the optimiser (step 8) |
 | R5 | The pulse-generator current does not fit the 7 ps rise | not built | step 4, the supply bench on one generator with its real gate load against a hand calculation |
 | R6 | The settling check voids the clean feed-through run and the bias-short fault | built for the quad bench | Settling is judged on the IF tone, the 2fLO level on IFP and the IF DC levels. `tests/test_quadpost.py::test_balanced_residue_still_prints` shows a perfectly balanced residue printed with its floor, and `test_stuck_gate_prints_failing_gain` shows a stuck gate printing a settled, failing gain. The feed-through and conversion benches (steps 5 and 6) use the same judge |
 | R7 | The optimiser works at conditions signoff never judges | partly built | as R4. For each W and V_CM the device table prints the worst ron, roff, on-state gate capacitance and γ over the fifteen pairs of section and locked condition, with the pair where each lies |
