@@ -1,6 +1,9 @@
 # gismixsizer
 
-PYTHON ?= python3
+SYSTEM_PYTHON ?= /usr/bin/python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+INSTALLED := $(VENV)/installed
 KLAYOUT ?= klayout
 SIZING ?= sizing/vband.toml
 CONFIG := signoff/vband_mixer.toml
@@ -12,13 +15,21 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 CELLS_DRAWN := vband_switch_quad
 
-.PHONY: all build netlists layout signoff test pytest studies clean
+.PHONY: all venv build netlists layout signoff test pytest studies clean
 
 all: signoff
 
+# Every Python step and every bench post script runs in the project's own environment
+venv: $(INSTALLED)
+
+$(INSTALLED): pyproject.toml
+	test -x $(PYTHON) || $(SYSTEM_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q -e ".[test]"
+	touch $@
+
 build: netlists layout
 
-netlists:
+netlists: $(INSTALLED)
 	$(PYTHON) -m gismixsizer.cli build --sizing $(SIZING)
 
 layout: $(CELLS_DRAWN:%=build/gds/%.gds)

@@ -12,7 +12,7 @@ from pathlib import Path
 from . import spice
 from .design import ROOT, Design, DesignError, pdk_root, require
 
-DOCS = ROOT / "docs"
+DOCS = ROOT / "doc"
 CSV_PATH = DOCS / "devices.csv"
 MARKDOWN_PATH = DOCS / "devices.md"
 WORK = ROOT / "build" / "devices"

@@ -9,7 +9,7 @@ import numpy as np
 from . import devices, measure, model, netlist, quad, spice, studies
 from .design import ROOT, Design, DesignError, load_toml
 
-DOCS = ROOT / "docs"
+DOCS = ROOT / "doc"
 RUNS = ROOT / "runs"
 WORK = ROOT / "build" / "studies" / "model"
 COMMAND = "gismixsizer model"

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy
 
-from . import measure, quad, quadpost
+from . import buses, measure, quad, quadpost
 from .design import ROOT, Design
 
 RUNS = ROOT / "runs"
@@ -226,6 +226,11 @@ def guard(sizing):
     """Schematic against extracted quad at every corner, the first guard band."""
     design = Design(sizing)
     extracted = extract_quad("quad-guard")
+    try:
+        wiring = buses.to_vss(EXTRACTED)
+        apart = {pair: buses.mismatch(wiring[pair[0]], wiring[pair[1]]) for pair in buses.PAIRS}
+    except buses.BusError as error:
+        raise measure.MeasureError(f"quad-guard: {error}") from None
     resistors = sum(1 for line in extracted.splitlines() if line[:1] in "Rr")
     capacitors = sum(1 for line in extracted.splitlines() if line[:1] in "Cc")
 
@@ -264,6 +269,27 @@ def guard(sizing):
         full = results[(corner_name, "extracted")]["gain_db"]
         capacitive = results[(corner_name, "extracted, resistors shorted")]["gain_db"]
         lines.append(f"| {corner_name} | {schematic - full:.3f} | {capacitive - full:.3f} |")
+
+    nets = [net for pair in buses.PAIRS for net in pair]
+    pairs = ", ".join(f"{first} and {second} lie {apart[(first, second)]:.1%} apart"
+                      for first, second in buses.PAIRS)
+    lines += [
+        "",
+        "## Symmetry of the RF and IF buses",
+        "",
+        "Each bus's wiring capacitance to VSS is the sum of the extracted capacitors between its nodes and VSS. "
+        "The extraction does not depend on the corner, so every extracted row repeats it, and the schematic "
+        f"has no wiring. {pairs}, against a limit of {buses.LIMIT:.0%} taken on the smaller of each pair.",
+        "",
+        "| corner | view | " + " | ".join(f"{net} to VSS (fF)" for net in nets) + " | fLO at IFP (dBV) | fLO at IFN (dBV) |",
+        "|---|---|" + "---|" * (len(nets) + 2),
+    ]
+    for corner_name in names:
+        for view, cells in views[:2]:
+            figures = results[(corner_name, view)]
+            values = [f"{wiring[net] * 1e15:.3f}" if cells else "none" for net in nets]
+            lines.append(f"| {corner_name} | {view} | " + " | ".join(values) +
+                         f" | {figures['lo_ifp_dbv']:.1f} | {figures['lo_ifn_dbv']:.1f} |")
     _write("quad_guard_band.md", lines)
 
 

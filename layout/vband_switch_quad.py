@@ -22,8 +22,19 @@ SWITCHES = {
 }
 ORDER = (1, 3, 2, 4)
 
-# Metal of each bus
-METAL = {"RFN": "m2", "RFP": "m2", "LOP": "m1", "LON": "m1", "IFP": "m3", "IFN": "m3"}
+# RF buses in Metal2, twisted about x = 0
+# RFN takes the near track left of the axis and the far track right of it, RFP the other two,
+# so that both see the same surroundings. At the axis RFN crosses over on a Metal3 bridge and RFP
+# jogs in Metal2. The bridge goes to RFN because RFP's switches sit at the row's ends, which
+# gives RFP a little more capacitance to VSS.
+RF_TWIST = ("RFN", "RFP")
+
+# IF buses in Metal3, straight
+# IFP keeps the near track and IFN the far one beside the ring. The far track has more
+# capacitance to VSS, which evens out what IFP's switches gather at the row's ends and centre.
+# A twist here would leave that whole difference in place.
+IF_TRACKS = ("IFP", "IFN")
+LO_BUSES = ("LOP", "LON")
 
 # Kit rules in um
 GRID = 0.005
@@ -38,15 +49,17 @@ STRIPE_M1, STRIPE_M2 = 0.21, 0.2
 RF_SPACE, RF_WIDTH, IF_SPACE, IF_WIDTH = 0.3, 0.7, 0.6, 0.7
 STRAP_SPACE, PAD_SPACE, LO_SPACE, LO_WIDTH = 0.1, 0.21, 0.22, 0.3
 RING_SPACE, RING_WIDTH, RING_IMPLANT = 0.3, 0.4, 0.03
+JOG, SWAP_SPACE, LAND, LABEL_X = 0.3, 0.25, 1.5, 1.0
 
 # Levels above and below the row, nearest first, as (name, space, width)
 # Drains leave upwards to the RF buses and sources downwards to the IF buses. Both LO buses lie
 # between the gate pad and the foot of every switch, so that each IF trunk crosses LOP and LON
 # in the same surroundings.
-ABOVE = (("RFN", RF_SPACE, RF_WIDTH), ("RFP", 2 * RF_SPACE, RF_WIDTH), ("top", 3 * RING_SPACE, RING_WIDTH))
+# The RF tracks lie 1.5 um apart, because their coupling loads the RF input differentially.
+ABOVE = (("rf_near", RF_SPACE, RF_WIDTH), ("rf_far", 5 * RF_SPACE, RF_WIDTH), ("top", 3 * RING_SPACE, RING_WIDTH))
 BELOW = (("strap", STRAP_SPACE, STRIPE_M2), ("pad", PAD_SPACE, LO_WIDTH), ("LOP", LO_SPACE, LO_WIDTH),
-         ("LON", LO_SPACE, LO_WIDTH), ("foot", LO_SPACE, LO_WIDTH), ("IFP", IF_SPACE, IF_WIDTH),
-         ("IFN", 2 * IF_SPACE, IF_WIDTH), ("bottom", RING_SPACE, RING_WIDTH))
+         ("LON", LO_SPACE, LO_WIDTH), ("foot", LO_SPACE, LO_WIDTH), ("if_near", IF_SPACE, IF_WIDTH),
+         ("if_far", 2 * IF_SPACE, IF_WIDTH), ("bottom", RING_SPACE, RING_WIDTH))
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0),
@@ -121,6 +134,15 @@ def levels(devices):
             spans[name] = tuple(sorted((snap(sign * low), snap(sign * (low + width)))))
             low += width
     return spans
+
+
+def track(net, x):
+    """Return the level of an RF or IF bus at x."""
+    if net in RF_TWIST:
+        return "rf_near" if (net == RF_TWIST[0]) == (x < 0) else "rf_far"
+    if net in IF_TRACKS:
+        return "if_near" if net == IF_TRACKS[0] else "if_far"
+    raise DesignError(f"{net} is no RF or IF bus")
 
 
 def bounding_box(design, widths=None):
@@ -200,7 +222,7 @@ def draw(design, widths=None):
 
         # Gate strap and contacts, on the pad below a switch or on the tie above a dummy
         edge = device.finger / 2
-        low, high = spans["pad"] if device.switch else spans[ABOVE[0][0]]
+        low, high = spans["pad"] if device.switch else spans["rf_near"]
         middle = (low + high) / 2
         sign = 1 if middle > 0 else -1
         fingers = gates(design, device)
@@ -224,15 +246,16 @@ def draw(design, widths=None):
                 rect("m1", ring, low, columns[-1] + CONT / 2, high)
             continue
 
-        # Drain stripes up to the RF buses in Metal1
+        # Drain stripes up to the switch's RF track in Metal1
         drain, gate, source = SWITCHES[device.switch]
         drains = [x for x, terminal in stripes(design, device) if terminal == "drain"]
+        y0, y1 = spans[track(drain, device.x)]
         for x in drains:
-            y0, y1 = spans[drain]
             rect("m1", x - STRIPE_M1 / 2, edge, x + STRIPE_M1 / 2, y1)
             cuts("via1", VIA, VIA_SPACE, x - VIA / 2, y0 + VIA_END, x + VIA / 2, y1 - VIA_END)
 
-        # Source stripes down to a Metal2 strap, and one trunk on to the IF bus
+        # Source stripes down to a Metal2 strap, and one trunk past both IF tracks
+        # Run every trunk to the far track, so that IFP's trunks cross IFN as IFN's cross IFP.
         sources = [x for x, terminal in stripes(design, device) if terminal == "source"]
         strap = spans["strap"]
         far = max(0, VIA + 2 * VIA_END - edge)
@@ -243,9 +266,9 @@ def draw(design, widths=None):
             cuts("via1", VIA, VIA_SPACE, x - VIA / 2, VIA_END - edge, x + VIA / 2, far - VIA_END)
             rect("m2", x - STRIPE_M2 / 2, strap[0], x + STRIPE_M2 / 2, far)
         rect("m2", sources[0] - STRIPE_M2 / 2, strap[0], sources[-1] + STRIPE_M2 / 2, strap[1])
-        y0, y1 = spans[source]
         x = snap((sources[0] + sources[-1]) / 2)
-        rect("m2", x - STRIPE_M2 / 2, y0, x + STRIPE_M2 / 2, strap[1])
+        y0, y1 = spans[track(source, x)]
+        rect("m2", x - STRIPE_M2 / 2, spans["if_far"][0], x + STRIPE_M2 / 2, strap[1])
         cuts("via2", VIA, VIA_SPACE, x - VIA / 2, y0 + VIA_END, x + VIA / 2, y1 - VIA_END)
 
         # Gate pad and foot, joined at each end by a Metal2 hop with a via to the switch's LO bus
@@ -260,16 +283,43 @@ def draw(design, widths=None):
             for y0, y1 in ((low, high), spans[gate], foot):
                 cuts("via1", VIA, VIA_SPACE, x - VIA / 2, y0 + VIA_END, x + VIA / 2, y1 - VIA_END)
 
-    # Buses with their pins
-    # Let an RF or IF bus span only the switches it serves, so that no RFP stripe crosses RFN,
-    # and an LO bus span them all.
-    for net, metal in METAL.items():
-        users = [d for d in devices if d.switch and net in SWITCHES[d.switch][::2]] or devices[1:-1]
-        x0, x1 = users[0].x, users[-1].x + active_width(design, users[-1].fingers)
-        y0, y1 = spans[net]
+    # LO and IF buses with their pins, across every switch
+    switches = devices[1:-1]
+    x0, x1 = switches[0].x, switches[-1].x + active_width(design, switches[-1].fingers)
+
+    def bus(net, metal, y0, y1):
         rect(metal, x0, y0, x1, y1)
         rect(metal + "pin", x0, y0, x1, y1)
         top.shapes(layer[metal + "text"]).insert(db.DText(net, db.DTrans(0, snap((y0 + y1) / 2))))
+
+    for net in LO_BUSES:
+        bus(net, "m1", *spans[net])
+    for net in IF_TRACKS:
+        bus(net, "m3", *spans[track(net, 0)])
+
+    # Twisted RF buses, labelled at mirrored points
+    near, far = spans["rf_near"], spans["rf_far"]
+    across = (near[0], far[1])
+    swap = JOG / 2 + SWAP_SPACE
+    first, second = RF_TWIST
+    segments = [
+        (first, (x0, near[0], -swap, near[1])), (first, (swap, far[0], x1, far[1])),
+        (second, (x0, far[0], JOG / 2, far[1])), (second, (-JOG / 2, near[0], x1, near[1])),
+        (second, (-JOG / 2, across[0], JOG / 2, across[1])),
+    ]
+    for net, box in segments:
+        rect("m2", *box)
+        rect("m2pin", *box)
+
+    # Land the bridge on a row of vias at each end, because a single cut adds ohms to half the switches.
+    rect("m3", -swap - JOG, across[0], -swap, across[1])
+    rect("m3", -swap - LAND, near[0], -swap, near[1])
+    rect("m3", -swap - JOG, far[0], swap + LAND, far[1])
+    for left, right, (y0, y1) in ((-swap - LAND, -swap, near), (swap, swap + LAND, far)):
+        cuts("via2", VIA, VIA_SPACE, left + VIA_END, y0 + VIA_END, right - VIA_END, y1 - VIA_END)
+    middle = snap((near[0] + near[1]) / 2)
+    for net, x in ((first, -LABEL_X), (second, LABEL_X)):
+        top.shapes(layer["m2text"]).insert(db.DText(net, db.DTrans(x, middle)))
 
     # Substrate tie ring on VSS
     left, bottom, right, upper = bounding_box(design, widths)

@@ -1,0 +1,163 @@
+============
+Review table
+============
+
+Every finding of the design review of the plan (R1 to R15) has one row here, and so has every case filed later (C1 and C2 from a second review of the plan, C3 and C4 found in the project's own runs). Each row gives the failing case, its severity, what the project does about it, and the test or run for it now or the step of the order of work that will bring one. A finding whose fix is not built yet is open. Where it belongs to a row of the specification or to a project check, that row stands on ``signoff/pending`` until the step is built.
+
+The design review gives no severity, so the grades below were set by the project from the effect of each failing case. High means a binding row of the specification could pass or fail wrongly, or the block could miss a limit. Medium means a figure is imprecise or a run costs more than its budget, without a wrong verdict. Low is a matter of planning or of the order of work.
+
+Design review of the architecture
+=================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 22 7 25 27
+
+   * - Id
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R1
+     - The IF buffer's common mode keeps every switch off
+     - An emitter-follower base at about 1.03 V as the hold node puts the channel there, where ron is 10 kΩ, so the 1 GHz gain falls by some 30 dB.
+     - high
+     - Partly built. The plan sets V_CM between 0 and 0.5 V inside the block, fixes the gate levels, puts the body on VSS and couples the buffer input through cap_cmim. V_CM (0.2 V) is set in ``bands/vband.toml``, and every switch body is on VSS in the quad template. The IF buffer and its coupling are not built yet and come with step 5.
+     - The quad bench prints the IF level (``quad.if_level_v``). In ``runs/quad_warmup.md`` the IFP level at tt is 0.181 V. The DC operating-point test of the top netlist, which must check V_CM and both gate levels at every corner, comes with the IF buffer and top netlists in step 5.
+   * - R2
+     - γ taken from the off impedance at fRF makes the model read 4 to 7 dB low
+     - 3 fF across a 92 Ω switch gives γ of about 10 and a model of −9.0 dB, where the transient gives −5.3 dB.
+     - medium
+     - Built, with the misses listed. ``gismixsizer.model`` computes expression (1) of *Subsampling resistive mixer in the 46–65 GHz band integrated in 0.13 µm BiCMOS technology* and takes γ as the hold node's resistive leak over ron. ``gismixsizer model`` reads both from a DC sweep of the extracted quad's hold node at each corner. The duty and rise-time limits include the loading factor of the same runs. The misses are not fixed. ``doc/model.md`` reads the limits as limits on the switch's conductance pulse, so a gate pulse must be read through the switch's conductance before the limits apply.
+     - ``tests/test_model.py::test_conversion_gain_against_hand_calculation`` checks expression (1) at one point. ``tests/test_modelstudy.py::test_on_resistance_against_an_ac_run`` checks ron against an .ac run, and ``tests/test_modelstudy.py::test_leak_against_a_dc_slope`` checks the leak against the slope of a DC sweep, both at tt. In ``runs/model_validation.md`` the quad bench ran at nine gate trapezoids and three corners. Given the gate pulse's d and τr, expression (1) misses the bench by more than 2 dB at six of them, all listed in ``doc/model.md``. Given the duty and rise time of the switch's conductance, it comes within 2 dB at eight of nine at tt. With the leak of 20 kΩ that the sizing states for each hold node, the device table's run (``doc/devices.md``) gives the sized switch a least γ of 278 over its fifteen corners, and ``doc/model.md`` gives the limits at that γ.
+   * - R3
+     - The optimiser can afford about 15 trials
+     - Seven one-at-a-time corners with eight band points each cost 31 core-minutes a trial, and TPE spends its first 10 trials at random.
+     - medium
+     - Not built yet, step 8. The optimiser will screen by model, run tt first, prune at the first failing corner and run the band and Monte Carlo only for finalists.
+     - Step 8, the recorded optimiser run, which must state its trial cost and count.
+   * - R4
+     - The optimiser and signoff judge different circuits
+     - ron at V_CM of a 10 µm switch is 92 Ω at tt, 101 Ω at ss alone and 130 Ω at signoff's slow corner, and cap_cmim moves too, so a sizing on the gain limit misses after extraction. VCTRL typed into decks goes stale.
+     - high
+     - Partly built. Corners are read from the locked file, and sized values reach the benches only through ``build/params/vband.spice``. The device table (``doc/devices.md``, written by ``gismixsizer table``) takes every cornerMOSlv section at the temperature and supply of every locked corner. The first guard band is measured. Re-simulating finalists extracted is not built yet and comes with the optimiser in step 8.
+     - ``tests/test_spice.py::test_corners_follow_the_locked_file`` reads the corners from the locked limits file. ``tests/test_netlist.py::test_deck_holds_no_sized_value`` checks that no bench deck sets a sized value. The first guard band is in ``runs/quad_guard_band.md``. In the table's run named in ``doc/devices.md``, the sized switch has a ron of 60.4 Ω at 1.2 V at tt and 72.0 Ω with mos_ss at the slow corner's 85 °C and 1.425 V. The model study's run (``doc/model.md``, ``runs/model_validation.md``) finds the extracted quad 7.9 Ω higher at each of the three corners. The tests under "Second simulations" in ``tests/test_devices.py`` check ron, roff and the capacitances at tt against second simulations. The test of the optimiser's corner list comes with step 8.
+   * - R5
+     - The pulse-generator current does not fit the 7 ps rise
+     - A differential pair with a 12 mA tail and 58 Ω loads gave an 8.9 ps edge and a 0.4 V swing, and a 7 ps rise needs about 39 mA for both generators.
+     - high
+     - Not built yet, step 4. The plan sets a current budget per cell and an output stage that draws current only around the edges, and feeds τr back into the model study.
+     - Step 4, the supply bench on one generator with its real gate load, against a hand calculation.
+   * - R6
+     - The settling check voids the clean feed-through run and the bias-short fault
+     - On a symmetric netlist the differential fLO level is numerical noise near −290 dBc that jumps by several dB between windows, so the run prints nothing. A stuck gate makes the IF zero.
+     - high
+     - Built for the quad bench. Settling is judged on the IF tone, the 2fLO level on IFP and the IF DC levels. Differential residues are printed as computed with a floor, and a figure is printed even when the circuit fails. The conversion and feed-through benches (steps 5 and 6) will use the same judge.
+     - ``tests/test_quadpost.py::test_balanced_residue_still_prints`` shows a perfectly balanced residue printed with its floor. ``tests/test_quadpost.py::test_stuck_gate_prints_failing_gain`` shows a stuck gate printing a settled, failing gain. The bias-short fault comes with the pulse generator and the conversion bench in step 5.
+   * - R7
+     - The optimiser works at conditions signoff never judges
+     - At ss, 85 °C and 1.425 V, ron is 25 % above ss at 27 °C, and one extra picosecond of gate ramp from wiring costs 0.56 dB.
+     - high
+     - Partly built, as R4. For each W and V_CM the device table prints the worst ron, roff, on-state gate capacitance and γ over the fifteen pairs of section and locked condition, with the pair where each lies. The optimiser comes with step 8.
+     - As R4. The worst values are in ``doc/devices.md``.
+   * - R8
+     - The sinc fault stays within the 2 dB band at the design's duty
+     - At d of 0.08 to 0.12 the wrong sinc moves the model by only 0.9 to 2.0 dB, and misses do not fail CI.
+     - medium
+     - Not built yet, step 7. The agreement check will take two or more points at a measured d of 0.18 or more and fail on an unlisted miss or a missing simulation. The ideal-trapezoid validation of the model already has three points at a gate-pulse d of 0.18 or more, but their conduction duties in the same run lie below 0.18.
+     - Step 7, the sinc fault patch against the agreement check (row ``project:fault:sinc_ratio`` of ``signoff/pending``). The three points are in ``runs/model_validation.md``. ``tests/test_model.py::test_conversion_gain_against_hand_calculation`` fails on fLO/fRF in the width term.
+   * - R9
+     - The quarter-width fault may stay under −30 dBc
+     - One switch at a quarter width gave −23.6 dBc with 16 µm on 100 fF but −32.3 dBc with 16 µm on 300 fF.
+     - medium
+     - Not built yet, step 6. The fault will be simulated across the optimiser's bounds with the quad-output fLO level printed, and listed as a miss if the row holds. The layout generator keeps the switch widths in one structure so that the patch can change one switch.
+     - Step 6, the fault swept over W and hold load within the optimiser's bounds at three corners (row ``project:fault:quarter_width_switch`` of ``signoff/pending``).
+   * - R10
+     - Starting from the LO-off operating point leaves the bias moving
+     - The class-C base self-biases through its coupling when the LO starts, and a 10 ns tail reads the gain up to 1 dB wrong in 1 ns windows.
+     - high
+     - Built for the quad bench. The quad has no bias network, so 1 ns of warm-up before three 1 ns windows is enough. Warm start by pre-run and .ic or by short bias time constants, with one window length for all band points, comes with the benches with HBTs in steps 4 to 6.
+     - ``runs/quad_warmup.md`` records 30 ns of the quad bench at tt. The warm-up runs of the benches with HBTs come with steps 4 to 6.
+   * - R11
+     - No named pulse-generator topology meets the current row
+     - A resistive pull-up for a 7 ps rise into 65 to 80 fF needs about 35 Ω and sinks 26 to 31 mA while low, against a floor of about 1.5 mA per generator.
+     - high
+     - Not built yet, step 4, as R5.
+     - As R5.
+   * - R12
+     - Transients end before the HBTs warm up
+     - rth·cth is 4.9 ns, and a class-C test drew 2.98 mA at 1 to 2 ns and 3.22 mA at 29 to 30 ns, while the last two 1 ns windows agreed within 1 %.
+     - high
+     - Not built yet, steps 4 to 6. Each bench with HBTs will measure its warm-up once, compare windows at least a thermal time constant apart and include the supply current in the settling test. Its budget will come from the measured cost per ns. The quad has no HBT.
+     - The 30 ns warm-up run of each bench with HBTs, with steps 4 to 6.
+   * - R13
+     - The optimiser uses the whole gain margin on the schematic
+     - A sizing at −12.0 dB on the schematic loses 1.2 to 2.7 dB when extraction stretches τr from 7 to 8.4 to 9.8 ps.
+     - high
+     - First guard band recorded. The plan takes guard bands from the schematic-to-extracted difference of the quad and of the block, and the optimiser uses them. The block's guard band comes with step 10, and the optimiser with step 8.
+     - In ``runs/quad_guard_band.md`` the extracted quad loses 1.35 to 1.58 dB of EMF-referred gain against the schematic over the three corners. The block's guard band comes with step 10.
+   * - R14
+     - The noise-figure bench cannot repeat within 120 s
+     - 13 ns of record gives some 13 bins near the IF and a scatter of about ±1.1 dB, so identical runs differ by some 2 dB.
+     - medium
+     - Not built yet, step 12. The noise bench will state its precision, size its record from it, print a confidence interval and keep a budget per corner.
+     - Step 12, the noise bench's precision measured once over several seeds (row ``project:stretch:noise_figure`` of ``signoff/pending``).
+   * - R15
+     - Steps 5 and 8 of the order of work are far larger than three hours
+     - Step 8 held three layouts, the top, the ring, two faults and extracted closure, and each whole signoff run takes some 35 minutes on 2 cores.
+     - low
+     - Planned. The order of work is split into twelve steps, and work in progress is iterated with ``signoff sim`` and ``--only``.
+     - The issue list, which follows the twelve steps.
+
+Cases from a second review of the plan
+======================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 22 7 25 27
+
+   * - Id
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - C1
+     - A lossy or dead IF buffer passes every binding row
+     - With a lossy or dead IF buffer, the gain and spread rows still read V_IF before the buffer, and the feed-through row improves with the loss.
+     - high
+     - Held in simulation, not built yet, listed. The IF buffer does not exist yet and comes with step 5. The rule for it is a separate check of the buffer's voltage gain at 1 GHz, from the quad's outputs to the 50 Ω loads, which must exceed a floor set by hand calculation at every corner, gate CI and constrain the optimiser.
+     - In ``runs/quad_lossy_coupling.md``, coupling each IF node through 20 fF into a 100 fF follower input raises the gain at the quad's outputs from 2.35 to 4.63 dB, because the quad sees a smaller load, while the follower input receives −10.93 dB. Row ``project:check:if_buffer_gain`` of ``signoff/pending`` carries the rule.
+   * - C2
+     - A differential feed-through figure cannot see a mismatch between the two pulse generators
+     - A mismatch between the two pulse generators puts fLO in phase on both IF nodes, where the differential figure cancels it.
+     - high
+     - Held in simulation, not built yet, listed. The feed-through bench (step 6) must sum the fLO powers of both loads and print the differential part apart.
+     - In ``runs/quad_pulse_mismatch.md``, with the LON gate dead, fLO on each IF node is −34.7 dBV and in phase, which is −21.7 dBc summed over both loads behind a unity-gain buffer, while the differential fLO alone stays at −113.9 dBc. Rows ``vband_mixer:spec:lo_feedthrough`` and ``lo_feedthrough_corners`` of ``signoff/pending`` carry the rule.
+
+Cases found in the project's own runs
+=====================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 22 7 25 27
+
+   * - Id
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - C3
+     - The quad bench's gate pulse lies past the trapezoid's limit of expression (1)
+     - The sizing gives the quad bench d = 0.12 with a 7 ps ramp. The width at half height is 6.32 ps, so the flat top would be −0.68 ps and the pulse never reaches its 1.2 V high level.
+     - medium
+     - Found, not fixed, listed. ``gismixsizer.model`` refuses such a pulse, and the model study uses only pulses inside the limit. The pulse belongs to the sizing, so the quad bench's recorded figures keep it until a change of the sizing regenerates them.
+     - ``tests/test_model.py::test_sizing_pulse_lies_inside_the_trapezoid`` is a listed miss (strict xfail) until the sizing changes.
+   * - C4
+     - The quad's RF and IF buses are not mirror images of each other
+     - RFP spanned the whole row while RFN spanned only its middle, 2.33 against 0.64 fF to VSS, and IFP was longer than IFN. In the extracted quad at tt, fLO read −77.1 dBV at IFP and −85.3 dBV at IFN, and the differential fLO −79.5 dBV.
+     - medium
+     - Fixed in the layout generator. Every RF and IF bus now runs across the whole row. The RF pair is twisted about the cell's axis, with RFN crossing over on a Metal3 bridge, and the IF pair is straight with every IF trunk running past both IF buses. The guard band of the layout at commit a8586f7 was 1.15 to 1.36 dB, so the full-length RF buses cost about 0.2 dB of extracted gain at each corner.
+     - ``tests/test_buses.py::test_drawn_quad_buses_are_symmetric`` extracts the drawn quad and requires each pair's capacitances to VSS within 10 % of each other. In ``runs/quad_guard_band.md`` they are 2.018 and 2.055 fF for RFP and RFN and 2.228 and 2.083 fF for IFP and IFN, and fLO at tt reads −81.4 dBV at IFP and −79.1 dBV at IFN with a differential fLO of −87.2 dBV.

@@ -20,30 +20,29 @@ The top cell `vband_mixer` holds four cells of its own.
 | KLayout | the layout generators, run as `klayout -zz -r` |
 | Magic and Netgen | extraction and LVS inside `signoff` |
 | `signoff` | the project's sign-off command |
-| Python 3.11 or newer | the package; `pip install -e ".[test]"` brings numpy, scipy, optuna, jinja2, spicelib, matplotlib and pytest |
+| Python 3.11 or newer at `/usr/bin/python3`, with its venv module | the package; `make` installs numpy, scipy, jinja2, spicelib, matplotlib and pytest into `.venv` |
 
 The project needs `signoff`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failures that all stand on `signoff/pending`, so it is not a sign-off.
 
-## Commands
+## Set-up
 
-On a fresh machine, from the repository root, install the package in a virtual environment and put it first on PATH, because the benches' post scripts run as `python3`:
+On a fresh machine with the tools above and `PDK_ROOT` set, run these two commands from the repository root:
 
 ```
-python3 -m venv .venv && .venv/bin/pip install -e ".[test]"
-export PATH=$PWD/.venv/bin:$PATH
 make          # main job: render the V-band default sizing, draw the layouts, run signoff
 make test     # the tests: build, pytest, then signoff run whole
 ```
 
-Both take `SIZING=path` to use another sizing file. Other targets are listed below.
+The first of them creates `.venv` from the system's `/usr/bin/python3` and installs the package into it with `pip install -e ".[test]"`. Every Python step, and the post script of every bench that signoff runs, uses `.venv/bin/python`, so nothing depends on your PATH. The environment is installed again when `pyproject.toml` changes. Both commands take `SIZING=path` to use another sizing file, and `SYSTEM_PYTHON=path` to create the environment from another interpreter. Other targets are listed below.
 
 | target | does |
 |---|---|
+| `make venv` | creates `.venv` and installs the package, which every other target does first when needed |
 | `make build` | renders `build/netlist/`, `build/params/vband.spice` and `build/gds/` from the sources |
 | `make pytest` | the unit tests alone |
-| `make studies` | regenerates the quad studies in `runs/`, the device table in `docs/devices.md` and the model study in `docs/model.md` |
+| `make studies` | regenerates the quad studies in `runs/`, the device table in `doc/devices.md` and the model study in `doc/model.md` |
 
-`.ci/run` installs what it uses, creates `.venv`, runs `make test` and prints `signoff/pending`.
+`.ci/run` installs the Debian packages it uses, runs `make test` and prints `signoff/pending`.
 
 ## Design point and sizing
 
@@ -70,7 +69,7 @@ Switch 1 connects RFP to IFP and switch 2 RFN to IFN, both gated by LOP. Switch 
 | IFP, IFN | output | the holding nodes |
 | VSS | ground | bodies, dummies and the tie ring |
 
-The layout generator `layout/vband_switch_quad.py` places the kit's SG13_dev `nmos` PCells in one common-centroid row (1a 3a 2a 4a, then the mirror image) with a dummy finger at each end, and draws its own wiring and p+ tie ring. RF buses lie above the row and IF buses below it. Both LO buses run between the row and the IF buses, so every IF trunk crosses LOP and LON alike and the two LO phases cancel on each IF node. The generator also computes the cell's box from a sizing without drawing it, for the optimiser. It needs at least two fingers per half. Run it as `make layout`.
+The layout generator `layout/vband_switch_quad.py` places the kit's SG13_dev `nmos` PCells in one common-centroid row (1a 3a 2a 4a, then the mirror image) with a dummy finger at each end, and draws its own wiring and p+ tie ring. RF buses lie above the row and IF buses below it, and every RF and IF bus runs across the whole row. The RF pair is twisted about the cell's vertical axis: RFN holds the near track on the left and the far track on the right, RFP the other two, and the pair swaps at the axis, where RFN crosses over on a Metal3 bridge. The IF pair is straight, and every IF trunk runs past both IF buses, so IFP's trunks cross IFN as IFN's cross IFP. Both LO buses run between the row and the IF buses, so every IF trunk crosses LOP and LON alike and the two LO phases cancel on each IF node. The wiring capacitance of each RF and IF bus to VSS, as `signoff extract` gives it, must lie within 10 % of its partner's, and `tests/test_buses.py` checks the drawn quad against that. The generator also computes the cell's box from a sizing without drawing it, for the optimiser. It needs at least two fingers per half. Run it as `make layout`.
 
 ## Quad bench
 
@@ -94,20 +93,20 @@ The maximum time step of 0.2 ps is the largest whose mean gain lies within 0.05 
 | schematic against extracted, three corners | `gismixsizer quad-guard` | `runs/quad_guard_band.md` |
 | fLO under a pulse mismatch | `gismixsizer quad-mismatch` | `runs/quad_pulse_mismatch.md` |
 | a lossy coupling into the IF buffer | `gismixsizer quad-coupling` | `runs/quad_lossy_coupling.md` |
-| the switch transistor against W at every corner and V_CM | `gismixsizer table` | `docs/devices.md`, `docs/devices.csv` |
-| the model against the extracted quad | `gismixsizer model` | `runs/model_validation.md`, `docs/model.md` |
+| the switch transistor against W at every corner and V_CM | `gismixsizer table` | `doc/devices.md`, `doc/devices.csv` |
+| the model against the extracted quad | `gismixsizer model` | `runs/model_validation.md`, `doc/model.md` |
 
-`make studies` runs them all. The extracted quad loses 1.15 to 1.36 dB of EMF-referred gain against its schematic over the three corners (`runs/quad_guard_band.md`), which is the first guard band for the optimiser. The same run reproduces the figures of the sign-off run in `runs/signoff_quad.md` at every corner.
+`make studies` runs them all. The extracted quad loses 1.35 to 1.58 dB of EMF-referred gain against its schematic over the three corners (`runs/quad_guard_band.md`), which is the first guard band for the optimiser. The same report gives each RF and IF bus's wiring capacitance to VSS and the fLO level on IFP and IFN at every corner. The same run reproduces the figures of the sign-off run in `runs/signoff_quad.md` at every corner.
 
 ## Device table
 
-`gismixsizer table` takes operating points of sg13_lv_nmos at L = 0.13 µm for W from 1 to 40 µm, split into halves and fingers as the quad layout draws them. It runs every cornerMOSlv section (tt, ss, ff, sf, fs) at the temperature and supply of every locked corner, with drain and source at V_CM (0, 0.25, 0.5 V and the band's own V_CM) and the body on VSS. Each row gives ron with the gate at 1.0, 1.2 and 1.4 V and at VDD, the off-state resistance and gate capacitances at the gate's low level, the on-state gate capacitance and γ for the hold-node leak that the sizing states (`hold.leak_kohm`). It writes `docs/devices.csv` and `docs/devices.md`, each naming the run that made it, and the model study reads the CSV. The table runs fifteen decks, one for each section at each locked condition.
+`gismixsizer table` takes operating points of sg13_lv_nmos at L = 0.13 µm for W from 1 to 40 µm, split into halves and fingers as the quad layout draws them. It runs every cornerMOSlv section (tt, ss, ff, sf, fs) at the temperature and supply of every locked corner, with drain and source at V_CM (0, 0.25, 0.5 V and the band's own V_CM) and the body on VSS. Each row gives ron with the gate at 1.0, 1.2 and 1.4 V and at VDD, the off-state resistance and gate capacitances at the gate's low level, the on-state gate capacitance and γ for the hold-node leak that the sizing states (`hold.leak_kohm`). It writes `doc/devices.csv` and `doc/devices.md`, each naming the run that made it, and the model study reads the CSV. The table runs fifteen decks, one for each section at each locked condition.
 
 ## Conversion-gain model
 
-`gismixsizer.model` computes expression (1) of *Subsampling resistive mixer in the 46–65 GHz band integrated in 0.13 µm BiCMOS technology* (section 3), the terminal ratio of the quad, from γ = roff/ron, the duty d, the rise time τr, fRF and fLO. It refuses a ramp longer than the pulse's width at half height, where expression (1) no longer holds. `gismixsizer model` derives the duty and rise-time limits from a stated criterion, checks the model against the extracted quad under ideal gate trapezoids at every corner, and writes `docs/model.md` with its plots and `runs/model_validation.md`. Read `docs/model.md` before you use the model on a gate pulse, because the switch conducts over a narrower window than its gate pulse's width at half height.
+`gismixsizer.model` computes expression (1) of *Subsampling resistive mixer in the 46–65 GHz band integrated in 0.13 µm BiCMOS technology* (section 3), the terminal ratio of the quad, from γ = roff/ron, the duty d, the rise time τr, fRF and fLO. It refuses a ramp longer than the pulse's width at half height, where expression (1) no longer holds. `gismixsizer model` derives the duty and rise-time limits from a stated criterion, checks the model against the extracted quad under ideal gate trapezoids at every corner, and writes `doc/model.md` with its plots and `runs/model_validation.md`. Read `doc/model.md` before you use the model on a gate pulse, because the switch conducts over a narrower window than its gate pulse's width at half height.
 
-The quad bench's own pulse (d = 0.12 with a 7 ps ramp) lies just past that limit. Its width at half height is 6.32 ps, so its flat top would be −0.68 ps and the pulse never reaches its high level. The model refuses it, and the case stands as C3 in `docs/review.md`.
+The quad bench's own pulse (d = 0.12 with a 7 ps ramp) lies just past that limit. Its width at half height is 6.32 ps, so its flat top would be −0.68 ps and the pulse never reaches its high level. The model refuses it, and the case stands as C3 in the review table (`doc/design_review.rst`).
 
 ## Sign-off
 
@@ -122,8 +121,8 @@ signoff sim signoff/vband_mixer.toml quad --corner tt  # one bench while working
 
 | document | contents |
 |---|---|
-| `docs/devices.md` | the device table of the switch transistor, written by `gismixsizer table` with `docs/devices.csv` |
-| `docs/model.md` | the conversion-gain model, its duty and rise-time limits and its validation, written by `gismixsizer model` |
-| `docs/review.md` | the project's review table: each finding of the design review and each later case, with the test or run that covers it |
+| `doc/devices.md` | the device table of the switch transistor, written by `gismixsizer table` with `doc/devices.csv` |
+| `doc/model.md` | the conversion-gain model, its duty and rise-time limits and its validation, written by `gismixsizer model` |
+| `doc/design_review.rst` | the project's review table: each finding of the design review and each later case, with its failing case, severity, fix or reason for none, and the test or run that covers it |
 | `runs/` | short reports of the runs that the documents cite, each written by the command it names |
 | `runs/signoff_quad.md` | the last sign-off run of the quad, written by `gismixsizer signoff-report` after `signoff run` |

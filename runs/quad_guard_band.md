@@ -7,17 +7,30 @@ The quad bench ran on the schematic and on the netlist of `signoff extract` (211
 | corner | view | terminal ratio (dB) | gain re E (dB) | loading (dB) | fLO at IFP (dBV) | fLO at IFN (dBV) | differential fLO (dBV) |
 |---|---|---|---|---|---|---|---|
 | tt | schematic | -2.765 | 2.354 | 5.119 | -108.3 | -110.7 | -120.8 |
-| tt | extracted | -3.444 | 1.112 | 4.556 | -77.1 | -85.3 | -79.5 |
-| tt | extracted, resistors shorted | -3.200 | 1.433 | 4.633 | -83.6 | -82.1 | -76.8 |
+| tt | extracted | -3.491 | 0.904 | 4.396 | -81.4 | -79.1 | -87.2 |
+| tt | extracted, resistors shorted | -3.226 | 1.271 | 4.497 | -100.4 | -91.1 | -92.4 |
 | slow | schematic | -3.621 | 1.507 | 5.128 | -109.8 | -113.0 | -120.2 |
-| slow | extracted | -4.406 | 0.152 | 4.557 | -78.7 | -84.3 | -82.6 |
-| slow | extracted, resistors shorted | -4.156 | 0.475 | 4.632 | -86.2 | -84.3 | -79.2 |
+| slow | extracted | -4.466 | -0.070 | 4.396 | -81.6 | -80.1 | -88.8 |
+| slow | extracted, resistors shorted | -4.192 | 0.304 | 4.496 | -101.3 | -91.2 | -92.4 |
 | fast | schematic | -2.177 | 2.928 | 5.105 | -110.4 | -113.0 | -121.9 |
-| fast | extracted | -2.773 | 1.778 | 4.552 | -75.7 | -86.1 | -76.9 |
-| fast | extracted, resistors shorted | -2.535 | 2.096 | 4.631 | -81.3 | -80.2 | -74.7 |
+| fast | extracted | -2.810 | 1.582 | 4.391 | -81.0 | -78.2 | -85.6 |
+| fast | extracted, resistors shorted | -2.554 | 1.942 | 4.496 | -99.8 | -90.7 | -92.4 |
 
 | corner | guard band of the gain (dB) | of it from wiring resistance (dB) |
 |---|---|---|
-| tt | 1.241 | 0.321 |
-| slow | 1.355 | 0.324 |
-| fast | 1.149 | 0.317 |
+| tt | 1.449 | 0.367 |
+| slow | 1.577 | 0.374 |
+| fast | 1.346 | 0.360 |
+
+## Symmetry of the RF and IF buses
+
+Each bus's wiring capacitance to VSS is the sum of the extracted capacitors between its nodes and VSS. The extraction does not depend on the corner, so every extracted row repeats it, and the schematic has no wiring. RFP and RFN lie 1.8% apart, IFP and IFN lie 7.0% apart, against a limit of 10% taken on the smaller of each pair.
+
+| corner | view | RFP to VSS (fF) | RFN to VSS (fF) | IFP to VSS (fF) | IFN to VSS (fF) | fLO at IFP (dBV) | fLO at IFN (dBV) |
+|---|---|---|---|---|---|---|---|
+| tt | schematic | none | none | none | none | -108.3 | -110.7 |
+| tt | extracted | 2.018 | 2.055 | 2.228 | 2.083 | -81.4 | -79.1 |
+| slow | schematic | none | none | none | none | -109.8 | -113.0 |
+| slow | extracted | 2.018 | 2.055 | 2.228 | 2.083 | -81.6 | -80.1 |
+| fast | schematic | none | none | none | none | -110.4 | -113.0 |
+| fast | extracted | 2.018 | 2.055 | 2.228 | 2.083 | -81.0 | -78.2 |

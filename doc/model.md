@@ -30,18 +30,18 @@ The model raises `ModelError` for d outside (0, 1), τr below 0, γ at or below 
 
 ## Duty and rise-time limits
 
-A pulse lies inside the limits when expression (1), plus the quad's loading factor, meets the -12 dB row of the conversion gain with 2 dB to spare. The row refers the gain to the source EMF and the model to the quad's terminals, and the two differ by the loading factor 20·log10(2·|V_RF| / E). The smallest loading factor of the validation runs is 3.86 dB, so expression (1) must reach -12 − 3.86 + 2 = -13.86 dB. The 2 dB to spare are the agreement band of the validation below.
+A pulse lies inside the limits when expression (1), plus the quad's loading factor, meets the -12 dB row of the conversion gain with 2 dB to spare. The row refers the gain to the source EMF and the model to the quad's terminals, and the two differ by the loading factor 20·log10(2·|V_RF| / E). The smallest loading factor of the validation runs is 3.72 dB, so expression (1) must reach -12 − 3.72 + 2 = -13.72 dB. The 2 dB to spare are the agreement band of the validation below.
 
 The rise-time limit is the largest τr at which some duty meets that floor. At a given τr the duty limits are the smallest and the largest duty that meet it, and no duty is shorter than the ramp allows. Duties run up to fLO/fRF = 0.328, the first null of the width term.
 
 | γ | rise-time limit (ps) | d at τr = 0 ps | d at τr = 2 ps | d at τr = 4 ps | d at τr = 6 ps | d at τr = 8 ps | d at τr = 10 ps |
 |---|---|---|---|---|---|---|---|
-| 10 | 9.45 | 0.0289 to 0.247 | 0.038 to 0.245 | 0.076 to 0.239 | 0.114 to 0.228 | 0.152 to 0.208 | none |
-| 30 | 10.55 | 0.0089 to 0.263 | 0.038 to 0.262 | 0.076 to 0.257 | 0.114 to 0.249 | 0.152 to 0.236 | 0.19 to 0.211 |
-| 100 | 10.88 | 0.0026 to 0.268 | 0.038 to 0.267 | 0.076 to 0.263 | 0.114 to 0.255 | 0.152 to 0.243 | 0.19 to 0.222 |
-| 1e+03 | 11.00 | 0.0003 to 0.27 | 0.038 to 0.268 | 0.076 to 0.265 | 0.114 to 0.258 | 0.152 to 0.246 | 0.19 to 0.225 |
-| 278 (device table, mos_ss at slow) | 10.97 | 0.001 to 0.269 | 0.038 to 0.268 | 0.076 to 0.264 | 0.114 to 0.257 | 0.152 to 0.245 | 0.19 to 0.224 |
-| 9.31e+08 (quad bench, tt) | 11.02 | up to 0.27 | 0.038 to 0.269 | 0.076 to 0.265 | 0.114 to 0.258 | 0.152 to 0.246 | 0.19 to 0.226 |
+| 10 | 9.38 | 0.0295 to 0.246 | 0.038 to 0.244 | 0.076 to 0.238 | 0.114 to 0.227 | 0.152 to 0.206 | none |
+| 30 | 10.49 | 0.009 to 0.262 | 0.038 to 0.261 | 0.076 to 0.256 | 0.114 to 0.248 | 0.152 to 0.234 | 0.19 to 0.209 |
+| 100 | 10.83 | 0.0027 to 0.267 | 0.038 to 0.266 | 0.076 to 0.262 | 0.114 to 0.254 | 0.152 to 0.242 | 0.19 to 0.22 |
+| 1e+03 | 10.96 | 0.0003 to 0.269 | 0.038 to 0.268 | 0.076 to 0.264 | 0.114 to 0.257 | 0.152 to 0.245 | 0.19 to 0.224 |
+| 278 (device table, mos_ss at slow) | 10.92 | 0.001 to 0.268 | 0.038 to 0.267 | 0.076 to 0.263 | 0.114 to 0.256 | 0.152 to 0.244 | 0.19 to 0.223 |
+| 9.31e+08 (quad bench, tt) | 10.97 | up to 0.269 | 0.038 to 0.268 | 0.076 to 0.264 | 0.114 to 0.257 | 0.152 to 0.245 | 0.19 to 0.224 |
 
 ![Expression (1) against duty for several rise times](model_duty.png)
 
@@ -49,42 +49,42 @@ The rise-time limit is the largest τr at which some duty meets that floor. At a
 
 The blocking term sets the smallest duty. At d = 0.1 it costs 6.49 dB at γ = 10, 2.57 dB at γ = 30, 0.84 dB at γ = 100, 0.09 dB at γ = 1e+03. The quad bench has no leak but its off channels, so at its smallest validation duty its blocking term costs 1.2e-07 dB.
 
-The reference reads its limits from its figure 3 as a duty below 20 % with a rise time below 7 ps (section 3). At d = 0.2 and τr = 7 ps with no leak, expression (1) gives -8.72 dB, 5.1 dB above this criterion's floor. The criterion here is therefore wider. At the quad bench's γ the rise-time limit is 11.02 ps, and at 7 ps the duty range is 0.133 to 0.253.
+The reference reads its limits from its figure 3 as a duty below 20 % with a rise time below 7 ps (section 3). At d = 0.2 and τr = 7 ps with no leak, expression (1) gives -8.72 dB, 5.0 dB above this criterion's floor. The criterion here is therefore wider. At the quad bench's γ the rise-time limit is 10.97 ps, and at 7 ps the duty range is 0.133 to 0.252.
 
-The block adds to that leak the common-mode resistors and the buffer's input, which the sizing states as 20 kΩ on each hold node. With that leak the device table gives the sized switch a least γ of 278 (mos_ss at slow), where the rise-time limit is 10.97 ps and the duty range at 7 ps is 0.133 to 0.252.
+The block adds to that leak the common-mode resistors and the buffer's input, which the sizing states as 20 kΩ on each hold node. With that leak the device table gives the sized switch a least γ of 278 (mos_ss at slow), where the rise-time limit is 10.92 ps and the duty range at 7 ps is 0.133 to 0.251.
 
 ## Validation on the extracted quad
 
-The quad bench drove the extracted quad with ideal gate trapezoids of known d and τr, from 0 to 1.2 V, at each corner of the specification (runs/model_validation.md). Expression (1) takes γ from the hold-node sweep of the same run: at tt the leak is 6.35e+10 ohm and ron 68.2 ohm. A point whose bench figure lies more than 2 dB from expression (1) at any corner is a miss.
+The quad bench drove the extracted quad with ideal gate trapezoids of known d and τr, from 0 to 1.2 V, at each corner of the specification (runs/model_validation.md). Expression (1) takes γ from the hold-node sweep of the same run: at tt the leak is 6.36e+10 ohm and ron 68.3 ohm. A point whose bench figure lies more than 2 dB from expression (1) at any corner is a miss.
 
 The sweep's ron belongs to the extracted switch with its wiring. The device table gives the same switch as a lone transistor at the same corner, V_CM and gate level (1.2 V). Its off channels, two on each hold node, give the node's leak without the common-mode resistors.
 
 | corner | ron, device table (ohm) | ron, extracted hold node (ohm) | extracted minus table (ohm) | roff/2, device table (ohm) | leak, extracted hold node (ohm) |
 |---|---|---|---|---|---|
-| tt | 60.36 | 68.17 | +7.81 (+12.9 %) | 6.06e+10 | 6.35e+10 |
-| slow | 72.03 | 79.86 | +7.83 (+10.9 %) | 3.23e+10 | 3.27e+10 |
-| fast | 52.53 | 60.33 | +7.79 (+14.8 %) | 1.87e+11 | 2.49e+11 |
+| tt | 60.36 | 68.25 | +7.89 (+13.1 %) | 6.06e+10 | 6.36e+10 |
+| slow | 72.03 | 79.94 | +7.91 (+11.0 %) | 3.23e+10 | 3.27e+10 |
+| fast | 52.53 | 60.41 | +7.88 (+15.0 %) | 1.87e+11 | 2.49e+11 |
 
 | d | τr (ps) | expression (1) (dB) | bench, tt (dB) | bench, slow (dB) | bench, fast (dB) | worst difference (dB) | miss | conduction d, tt | conduction τr (ps) | expression (1) at the conduction window (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0.08 | 3 | -1.34 | -3.48 | -4.38 | -2.85 | -3.04 (slow) | miss | 0.046 | 1.26 | -0.39 |
-| 0.1 | 1 | -1.45 | -2.00 | -2.36 | -1.76 | -0.91 (slow) |  | 0.089 | 0.42 | -1.11 |
-| 0.12 | 3 | -2.48 | -1.82 | -2.17 | -1.59 | +0.89 (fast) |  | 0.086 | 1.26 | -1.11 |
-| 0.12 | 5 | -3.28 | -2.17 | -2.73 | -1.81 | +1.47 (fast) |  | 0.063 | 2.10 | -0.77 |
-| 0.16 | 5 | -4.99 | -2.00 | -2.21 | -1.88 | +3.11 (fast) | miss | 0.103 | 2.10 | -1.70 |
-| 0.16 | 7 | -6.25 | -2.08 | -2.40 | -1.89 | +4.36 (fast) | miss | 0.080 | 2.94 | -1.32 |
-| 0.2 | 7 | -8.72 | -2.61 | -2.71 | -2.57 | +6.15 (fast) | miss | 0.120 | 2.94 | -2.46 |
-| 0.2 | 10 | -11.71 | -2.60 | -2.81 | -2.51 | +9.20 (fast) | miss | 0.086 | 4.21 | -1.90 |
-| 0.24 | 7 | -12.33 | -3.89 | -3.89 | -3.94 | +8.44 (tt) | miss | 0.160 | 2.94 | -4.17 |
+| 0.08 | 3 | -1.34 | -3.53 | -4.43 | -2.88 | -3.09 (slow) | miss | 0.046 | 1.26 | -0.39 |
+| 0.1 | 1 | -1.45 | -2.01 | -2.38 | -1.76 | -0.93 (slow) |  | 0.089 | 0.42 | -1.11 |
+| 0.12 | 3 | -2.48 | -1.83 | -2.19 | -1.60 | +0.88 (fast) |  | 0.086 | 1.26 | -1.11 |
+| 0.12 | 5 | -3.28 | -2.19 | -2.76 | -1.82 | +1.45 (fast) |  | 0.063 | 2.10 | -0.78 |
+| 0.16 | 5 | -4.99 | -2.01 | -2.22 | -1.88 | +3.11 (fast) | miss | 0.103 | 2.10 | -1.70 |
+| 0.16 | 7 | -6.25 | -2.09 | -2.42 | -1.89 | +4.36 (fast) | miss | 0.080 | 2.94 | -1.32 |
+| 0.2 | 7 | -8.72 | -2.61 | -2.72 | -2.57 | +6.15 (fast) | miss | 0.120 | 2.94 | -2.46 |
+| 0.2 | 10 | -11.71 | -2.61 | -2.82 | -2.52 | +9.19 (fast) | miss | 0.086 | 4.21 | -1.90 |
+| 0.24 | 7 | -12.33 | -3.90 | -3.90 | -3.95 | +8.43 (tt) | miss | 0.160 | 2.94 | -4.17 |
 
 Misses: 6 of 9 points.
 
-- d = 0.08, τr = 3 ps: the bench reads -4.38 dB at slow and expression (1) -1.34 dB, 3.04 dB apart.
+- d = 0.08, τr = 3 ps: the bench reads -4.43 dB at slow and expression (1) -1.34 dB, 3.09 dB apart.
 - d = 0.16, τr = 5 ps: the bench reads -1.88 dB at fast and expression (1) -4.99 dB, 3.11 dB apart.
 - d = 0.16, τr = 7 ps: the bench reads -1.89 dB at fast and expression (1) -6.25 dB, 4.36 dB apart.
 - d = 0.2, τr = 7 ps: the bench reads -2.57 dB at fast and expression (1) -8.72 dB, 6.15 dB apart.
-- d = 0.2, τr = 10 ps: the bench reads -2.51 dB at fast and expression (1) -11.71 dB, 9.20 dB apart.
-- d = 0.24, τr = 7 ps: the bench reads -3.89 dB at tt and expression (1) -12.33 dB, 8.44 dB apart.
+- d = 0.2, τr = 10 ps: the bench reads -2.52 dB at fast and expression (1) -11.71 dB, 9.19 dB apart.
+- d = 0.24, τr = 7 ps: the bench reads -3.90 dB at tt and expression (1) -12.33 dB, 8.43 dB apart.
 
 ![Bench against expression (1)](model_validation.png)
 
