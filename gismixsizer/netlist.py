@@ -29,7 +29,7 @@ def quad_context(design):
         "length": _number(design.length),
         "fingers": design.fingers,
         "dummy_width": _number(finger),
-        "dummy_ends": ["L", "R"],
+        "dummies": ["L", "C", "R"],
     }
 
 

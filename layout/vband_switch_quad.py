@@ -20,20 +20,23 @@ SWITCHES = {
     3: ("RFP", "LON", "IFN"),
     4: ("RFN", "LON", "IFP"),
 }
-ORDER = (1, 3, 2, 4)
+# Order of the switches in each half, outermost first
+# A dummy finger stands at each end of the row and one at its centre. Switch 1 (LOP, IFP) faces
+# an end dummy and switch 3 (LON, IFN) the centre dummy, so that each LO net and each IF net faces
+# VSS once in each half.
+ORDER = (1, 4, 2, 3)
 
-# RF buses in Metal2, twisted about x = 0
-# RFN takes the near track left of the axis and the far track right of it, RFP the other two,
-# so that both see the same surroundings. At the axis RFN crosses over on a Metal3 bridge and RFP
-# jogs in Metal2. The bridge goes to RFN because RFP's switches sit at the row's ends, which
-# gives RFP a little more capacitance to VSS.
-RF_TWIST = ("RFN", "RFP")
-
-# IF buses in Metal3, straight
-# IFP keeps the near track and IFN the far one beside the ring. The far track has more
-# capacitance to VSS, which evens out what IFP's switches gather at the row's ends and centre.
-# A twist here would leave that whole difference in place.
-IF_TRACKS = ("IFP", "IFN")
+# RF and IF bus pairs
+# The two nets of a pair swap tracks at each swap point, so that each holds the near and the far
+# track for about half the row. At a swap the net on the near track to its left crosses over on
+# a bridge in the pair's bridge metal, and the other jogs in the bus metal. The RF pair swaps once
+# on the axis. The IF pair swaps in the middle gap of each half, clear of the centre dummy's tie,
+# so that each IF net has one bridge and one jog.
+Pair = namedtuple("Pair", "first second metal bridge via")
+PAIRS = {
+    "rf": Pair("RFN", "RFP", "m2", "m3", "via2"),
+    "if": Pair("IFP", "IFN", "m3", "m4", "via3"),
+}
 LO_BUSES = ("LOP", "LON")
 
 # Kit rules in um
@@ -49,7 +52,7 @@ STRIPE_M1, STRIPE_M2 = 0.21, 0.2
 RF_SPACE, RF_WIDTH, IF_SPACE, IF_WIDTH = 0.3, 0.7, 0.6, 0.7
 STRAP_SPACE, PAD_SPACE, LO_SPACE, LO_WIDTH = 0.1, 0.21, 0.22, 0.3
 RING_SPACE, RING_WIDTH, RING_IMPLANT = 0.3, 0.4, 0.03
-JOG, SWAP_SPACE, LAND, LABEL_X = 0.3, 0.25, 1.5, 1.0
+JOG, SWAP_SPACE, LAND, RF_LABEL = 0.3, 0.25, 1.5, 1.0
 
 # Levels above and below the row, nearest first, as (name, space, width)
 # Drains leave upwards to the RF buses and sources downwards to the IF buses. Both LO buses lie
@@ -63,7 +66,7 @@ BELOW = (("strap", STRAP_SPACE, STRIPE_M2), ("pad", PAD_SPACE, LO_WIDTH), ("LOP"
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0),
-    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
+    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0), "m4": (50, 0),
     "m1pin": (8, 2), "m1text": (8, 25), "m2pin": (10, 2), "m2text": (10, 25), "m3pin": (30, 2), "m3text": (30, 25),
 }
 
@@ -111,6 +114,7 @@ def row(design, widths=None):
     dummy = finger_width(design, "dummy", design.switch_width)
     entries = [("XMDL", 0, dummy, 1, False)]
     entries += [(f"XM{s}{h}", s, finger_widths[s], design.fingers, False) for s, h in left]
+    entries += [("XMDC", 0, dummy, 1, False)]
     entries += [(f"XM{s}{h}", s, finger_widths[s], design.fingers, True) for s, h in right]
     entries += [("XMDR", 0, dummy, 1, True)]
 
@@ -136,12 +140,20 @@ def levels(devices):
     return spans
 
 
-def track(net, x):
+def swap_points(design, devices):
+    """Return the x of each pair's swaps, left to right."""
+    left = [device for device in devices if device.switch and device.x < 0]
+    outer, inner = left[len(left) // 2 - 1], left[len(left) // 2]
+    middle = snap((outer.x + active_width(design, outer.fingers) + inner.x) / 2)
+    return {"rf": [0.0], "if": [middle, -middle]}
+
+
+def track(net, x, points):
     """Return the level of an RF or IF bus at x."""
-    if net in RF_TWIST:
-        return "rf_near" if (net == RF_TWIST[0]) == (x < 0) else "rf_far"
-    if net in IF_TRACKS:
-        return "if_near" if net == IF_TRACKS[0] else "if_far"
+    for name, pair in PAIRS.items():
+        if net in (pair.first, pair.second):
+            swaps = sum(1 for point in points[name] if x > point)
+            return f"{name}_near" if (net == pair.first) == (swaps % 2 == 0) else f"{name}_far"
     raise DesignError(f"{net} is no RF or IF bus")
 
 
@@ -205,6 +217,7 @@ def draw(design, widths=None):
     devices = row(design, widths)
     spans = levels(devices)
     length = design.length
+    points = swap_points(design, devices)
 
     for device in devices:
         # Kit PCell
@@ -220,9 +233,10 @@ def draw(design, widths=None):
             place = db.DCplxTrans(1, 0, False, device.x, -device.finger / 2)
         top.insert(db.DCellInstArray(pcell.cell_index(), place))
 
-        # Gate strap and contacts, on the pad below a switch or on the tie above a dummy
+        # Gate strap and contacts, on the pad below a switch or the centre dummy, or beside an end dummy
         edge = device.finger / 2
-        low, high = spans["pad"] if device.switch else spans["rf_near"]
+        centre = device.name == "XMDC"
+        low, high = spans["pad"] if device.switch or centre else spans["rf_near"]
         middle = (low + high) / 2
         sign = 1 if middle > 0 else -1
         fingers = gates(design, device)
@@ -234,7 +248,20 @@ def draw(design, widths=None):
         cuts("cont", CONT, CONT_SPACE, strap0 + CONT_ENCLOSURE, middle - CONT / 2,
              strap1 - CONT_ENCLOSURE, middle + CONT / 2)
 
-        # Dummy ties to the ring
+        # Centre dummy's tie, from its pad down to the ring in Metal2 across the LO and IF buses
+        if centre:
+            columns = [x for x, _ in stripes(design, device)]
+            for x in columns:
+                rect("m1", x - CONT / 2, high, x + CONT / 2, -edge)
+            rect("m1", min(columns[0] - CONT / 2, strap0), low, max(columns[-1] + CONT / 2, strap1), high)
+            x = snap((columns[0] + columns[-1]) / 2)
+            bottom = spans["bottom"]
+            rect("m2", x - VIA / 2 - VIA_END, bottom[0], x + VIA / 2 + VIA_END, high)
+            for y0, y1 in ((low, high), bottom):
+                cuts("via1", VIA, VIA_SPACE, x - VIA / 2, y0 + VIA_END, x + VIA / 2, y1 - VIA_END)
+            continue
+
+        # End dummies' ties to the ring
         if not device.switch:
             columns = [x for x, _ in stripes(design, device)]
             for x in columns:
@@ -249,7 +276,7 @@ def draw(design, widths=None):
         # Drain stripes up to the switch's RF track in Metal1
         drain, gate, source = SWITCHES[device.switch]
         drains = [x for x, terminal in stripes(design, device) if terminal == "drain"]
-        y0, y1 = spans[track(drain, device.x)]
+        y0, y1 = spans[track(drain, device.x, points)]
         for x in drains:
             rect("m1", x - STRIPE_M1 / 2, edge, x + STRIPE_M1 / 2, y1)
             cuts("via1", VIA, VIA_SPACE, x - VIA / 2, y0 + VIA_END, x + VIA / 2, y1 - VIA_END)
@@ -267,7 +294,7 @@ def draw(design, widths=None):
             rect("m2", x - STRIPE_M2 / 2, strap[0], x + STRIPE_M2 / 2, far)
         rect("m2", sources[0] - STRIPE_M2 / 2, strap[0], sources[-1] + STRIPE_M2 / 2, strap[1])
         x = snap((sources[0] + sources[-1]) / 2)
-        y0, y1 = spans[track(source, x)]
+        y0, y1 = spans[track(source, x, points)]
         rect("m2", x - STRIPE_M2 / 2, spans["if_far"][0], x + STRIPE_M2 / 2, strap[1])
         cuts("via2", VIA, VIA_SPACE, x - VIA / 2, y0 + VIA_END, x + VIA / 2, y1 - VIA_END)
 
@@ -283,43 +310,48 @@ def draw(design, widths=None):
             for y0, y1 in ((low, high), spans[gate], foot):
                 cuts("via1", VIA, VIA_SPACE, x - VIA / 2, y0 + VIA_END, x + VIA / 2, y1 - VIA_END)
 
-    # LO and IF buses with their pins, across every switch
-    switches = devices[1:-1]
+    # LO buses with their pins, across every switch
+    switches = [device for device in devices if device.switch]
     x0, x1 = switches[0].x, switches[-1].x + active_width(design, switches[-1].fingers)
-
-    def bus(net, metal, y0, y1):
-        rect(metal, x0, y0, x1, y1)
-        rect(metal + "pin", x0, y0, x1, y1)
-        top.shapes(layer[metal + "text"]).insert(db.DText(net, db.DTrans(0, snap((y0 + y1) / 2))))
-
     for net in LO_BUSES:
-        bus(net, "m1", *spans[net])
-    for net in IF_TRACKS:
-        bus(net, "m3", *spans[track(net, 0)])
+        y0, y1 = spans[net]
+        rect("m1", x0, y0, x1, y1)
+        rect("m1pin", x0, y0, x1, y1)
+        top.shapes(layer["m1text"]).insert(db.DText(net, db.DTrans(0, snap((y0 + y1) / 2))))
 
-    # Twisted RF buses, labelled at mirrored points
-    near, far = spans["rf_near"], spans["rf_far"]
-    across = (near[0], far[1])
-    swap = JOG / 2 + SWAP_SPACE
-    first, second = RF_TWIST
-    segments = [
-        (first, (x0, near[0], -swap, near[1])), (first, (swap, far[0], x1, far[1])),
-        (second, (x0, far[0], JOG / 2, far[1])), (second, (-JOG / 2, near[0], x1, near[1])),
-        (second, (-JOG / 2, across[0], JOG / 2, across[1])),
-    ]
-    for net, box in segments:
-        rect("m2", *box)
-        rect("m2pin", *box)
+    # RF and IF pairs with their swaps
+    gap = JOG / 2 + SWAP_SPACE
+    for name, pair in PAIRS.items():
+        near, far = spans[f"{name}_near"], spans[f"{name}_far"]
+        across = (min(near[0], far[0]), max(near[1], far[1]))
+        start = {pair.first: x0, pair.second: x0}
+        holder, other = pair.first, pair.second
+        boxes = []
+        for point in points[name]:
+            # The near net bridges from near to far, the far net jogs from far to near
+            boxes += [(holder, (start[holder], near[0], point - gap, near[1])),
+                      (other, (start[other], far[0], point + JOG / 2, far[1])),
+                      (other, (point - JOG / 2, across[0], point + JOG / 2, across[1]))]
+            start[holder], start[other] = point + gap, point - JOG / 2
 
-    # Land the bridge on a row of vias at each end, because a single cut adds ohms to half the switches.
-    rect("m3", -swap - JOG, across[0], -swap, across[1])
-    rect("m3", -swap - LAND, near[0], -swap, near[1])
-    rect("m3", -swap - JOG, far[0], swap + LAND, far[1])
-    for left, right, (y0, y1) in ((-swap - LAND, -swap, near), (swap, swap + LAND, far)):
-        cuts("via2", VIA, VIA_SPACE, left + VIA_END, y0 + VIA_END, right - VIA_END, y1 - VIA_END)
-    middle = snap((near[0] + near[1]) / 2)
-    for net, x in ((first, -LABEL_X), (second, LABEL_X)):
-        top.shapes(layer["m2text"]).insert(db.DText(net, db.DTrans(x, middle)))
+            # Land the bridge on a row of vias at each end, because one cut adds ohms to half the switches.
+            rect(pair.bridge, point - gap - JOG, across[0], point - gap, across[1])
+            rect(pair.bridge, point - gap - LAND, near[0], point - gap, near[1])
+            rect(pair.bridge, point - gap - JOG, far[0], point + gap + LAND, far[1])
+            for left, right, (y0, y1) in ((point - gap - LAND, point - gap, near),
+                                          (point + gap, point + gap + LAND, far)):
+                cuts(pair.via, VIA, VIA_SPACE, left + VIA_END, y0 + VIA_END, right - VIA_END, y1 - VIA_END)
+            holder, other = other, holder
+        boxes += [(holder, (start[holder], near[0], x1, near[1])), (other, (start[other], far[0], x1, far[1]))]
+        for net, box in boxes:
+            rect(pair.metal, *box)
+            rect(pair.metal + "pin", *box)
+
+        # Labels at mirrored points on the RF near track, and on the axis for the IF pair
+        for net, x in ((pair.first, -RF_LABEL), (pair.second, RF_LABEL)) if name == "rf" else \
+                ((pair.first, 0.0), (pair.second, 0.0)):
+            y0, y1 = spans[track(net, x, points)]
+            top.shapes(layer[pair.metal + "text"]).insert(db.DText(net, db.DTrans(x, snap((y0 + y1) / 2))))
 
     # Substrate tie ring on VSS
     left, bottom, right, upper = bounding_box(design, widths)

@@ -10,7 +10,7 @@ XM2{{ half }} RFN LOP IFN VSS sg13_lv_nmos w={{ half_width }}u l={{ length }}u n
 XM3{{ half }} RFP LON IFN VSS sg13_lv_nmos w={{ half_width }}u l={{ length }}u ng={{ fingers }}
 XM4{{ half }} RFN LON IFP VSS sg13_lv_nmos w={{ half_width }}u l={{ length }}u ng={{ fingers }}
 {%- endfor %}
-{%- for end in dummy_ends %}
-XMD{{ end }} VSS VSS VSS VSS sg13_lv_nmos w={{ dummy_width }}u l={{ length }}u ng=1
+{%- for place in dummies %}
+XMD{{ place }} VSS VSS VSS VSS sg13_lv_nmos w={{ dummy_width }}u l={{ length }}u ng=1
 {%- endfor %}
 .ends vband_switch_quad

@@ -1,11 +1,13 @@
 """Wiring capacitance of the quad's buses"""
 
+import os
+import shutil
 import subprocess
 
 import pytest
 
-from gismixsizer import buses
-from gismixsizer.design import ROOT
+from gismixsizer import buses, netlist
+from gismixsizer.design import ROOT, pdk_root
 
 CASE = ROOT / "tests" / "cases" / "quad_wiring.spice"
 EXTRACTED = ROOT / "build" / "extracted" / "vband_switch_quad.spice"
@@ -81,14 +83,40 @@ def test_bus_without_capacitance_fails(tmp_path):
         buses.to_vss(edited(tmp_path, "Cw5 IFN__label6xt0 VSS 2.1e-15\n", ""))
 
 
+def extract(project):
+    print(f"signoff extract signoff/vband_mixer.toml vband_switch_quad in {project}")
+    extracted = project / "build" / "extracted" / "vband_switch_quad.spice"
+    extracted.unlink(missing_ok=True)
+    result = subprocess.run(["signoff", "extract", "signoff/vband_mixer.toml", "vband_switch_quad"],
+                            cwd=project, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    totals = buses.to_vss(extracted)
+    print({net: round(value / FF, 3) for net, value in totals.items()})
+    return totals
+
+
 def test_drawn_quad_buses_are_symmetric():
     layout = ROOT / "build" / "gds" / "vband_switch_quad.gds"
     assert layout.is_file(), f"{layout} is missing; run make build first"
-    print("signoff extract signoff/vband_mixer.toml vband_switch_quad")
-    EXTRACTED.unlink(missing_ok=True)
-    result = subprocess.run(["signoff", "extract", "signoff/vband_mixer.toml", "vband_switch_quad"],
-                            cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    totals = buses.to_vss(EXTRACTED)
-    print({net: round(value / FF, 3) for net, value in totals.items()})
-    assert buses.check(totals) == []
+    assert buses.check(extract(ROOT)) == []
+
+
+def test_quad_of_two_wide_fingers_keeps_its_buses_symmetric(tmp_path):
+    # Check two fingers of 2 um per half, where a probe of a straight IF pair found it 24.5 % apart.
+    sizing = tmp_path / "sizing.toml"
+    text = (ROOT / "sizing" / "vband.toml").read_text()
+    for old, new in (("switch_width_um = 16.0", "switch_width_um = 8.0"), ("fingers_per_half = 4", "fingers_per_half = 2")):
+        assert old in text
+        text = text.replace(old, new)
+    sizing.write_text(text)
+
+    shutil.copytree(ROOT / "signoff", tmp_path / "signoff")
+    netlist.write_all(sizing, tmp_path / "build")
+    gds = tmp_path / "build" / "gds" / "vband_switch_quad.gds"
+    gds.parent.mkdir(parents=True)
+    assert shutil.which("klayout"), "klayout is not on PATH"
+    environment = dict(os.environ, KLAYOUT_PATH=str(pdk_root() / "ihp-sg13g2" / "libs.tech" / "klayout"))
+    drawn = subprocess.run(["klayout", "-zz", "-rd", f"sizing={sizing}", "-rd", f"out={gds}", "-r",
+                            str(ROOT / "layout" / "vband_switch_quad.py")], env=environment, capture_output=True, text=True)
+    assert drawn.returncode == 0, drawn.stderr
+    assert buses.check(extract(tmp_path)) == []

@@ -6,7 +6,7 @@ The top cell `vband_mixer` holds four cells of its own.
 
 | cell | contents | state |
 |---|---|---|
-| `vband_switch_quad` | four sg13_lv_nmos switches in two halves each, two dummies, a substrate tie ring | netlist, layout and quad bench built |
+| `vband_switch_quad` | four sg13_lv_nmos switches in two halves each, three dummies, a substrate tie ring | netlist, layout and quad bench built |
 | `vband_pulse_generator` | class-C npn13G2 stage that turns one LO phase into gate pulses, duty set by `VCTRL` | not built yet |
 | `vband_if_buffer` | holding capacitance and 50 Ω IF driver | not built yet |
 | `vband_mixer` | one quad, two pulse generators, one IF buffer, shield ring | not built yet |
@@ -69,7 +69,7 @@ Switch 1 connects RFP to IFP and switch 2 RFN to IFN, both gated by LOP. Switch 
 | IFP, IFN | output | the holding nodes |
 | VSS | ground | bodies, dummies and the tie ring |
 
-The layout generator `layout/vband_switch_quad.py` places the kit's SG13_dev `nmos` PCells in one common-centroid row (1a 3a 2a 4a, then the mirror image) with a dummy finger at each end, and draws its own wiring and p+ tie ring. RF buses lie above the row and IF buses below it, and every RF and IF bus runs across the whole row. The RF pair is twisted about the cell's vertical axis: RFN holds the near track on the left and the far track on the right, RFP the other two, and the pair swaps at the axis, where RFN crosses over on a Metal3 bridge. The IF pair is straight, and every IF trunk runs past both IF buses, so IFP's trunks cross IFN as IFN's cross IFP. Both LO buses run between the row and the IF buses, so every IF trunk crosses LOP and LON alike and the two LO phases cancel on each IF node. The wiring capacitance of each RF and IF bus to VSS, as `signoff extract` gives it, must lie within 10 % of its partner's, and `tests/test_buses.py` checks the drawn quad against that. The generator also computes the cell's box from a sizing without drawing it, for the optimiser. It needs at least two fingers per half. Run it as `make layout`.
+The layout generator `layout/vband_switch_quad.py` places the kit's SG13_dev `nmos` PCells in one common-centroid row (1a 4a 2a 3a, a dummy finger, then the mirror image) with a dummy finger at each end, and draws its own wiring and p+ tie ring. Switch 1 (LOP, IFP) faces an end dummy and switch 3 (LON, IFN) the centre dummy, so each LO net and each IF net faces VSS once in each half. RF buses lie above the row and IF buses below it, two tracks each, and every RF and IF bus runs across the whole row. The two nets of a pair swap tracks, so that each holds the near and the far track for about half the row. The RF pair swaps once on the axis, where RFN crosses over on a Metal3 bridge. The IF pair swaps in the middle gap of each half, where each IF net crosses over once on a Metal4 bridge. Every IF trunk runs past both IF tracks. Both LO buses run between the row and the IF buses, so every IF trunk crosses LOP and LON alike and the two LO phases cancel on each IF node. The centre dummy is tied to the ring below by a Metal2 strap across the LO and IF buses. The wiring capacitance of each RF and IF bus to VSS, as `signoff extract` gives it, must lie within 10 % of its partner's, and `tests/test_buses.py` checks that on the sized quad and on a quad of two 2 µm fingers per half. The generator also computes the cell's box from a sizing without drawing it, for the optimiser. It needs at least two fingers per half. Run it as `make layout`.
 
 ## Quad bench
 
@@ -96,7 +96,7 @@ The maximum time step of 0.2 ps is the largest whose mean gain lies within 0.05 
 | the switch transistor against W at every corner and V_CM | `gismixsizer table` | `doc/devices.md`, `doc/devices.csv` |
 | the model against the extracted quad | `gismixsizer model` | `runs/model_validation.md`, `doc/model.md` |
 
-`make studies` runs them all. The extracted quad loses 1.35 to 1.58 dB of EMF-referred gain against its schematic over the three corners (`runs/quad_guard_band.md`), which is the first guard band for the optimiser. The same report gives each RF and IF bus's wiring capacitance to VSS and the fLO level on IFP and IFN at every corner. The same run reproduces the figures of the sign-off run in `runs/signoff_quad.md` at every corner.
+`make studies` runs them all. The extracted quad loses 1.38 to 1.62 dB of EMF-referred gain against its schematic over the three corners (`runs/quad_guard_band.md`), which is the first guard band for the optimiser. The same report gives each RF and IF bus's wiring capacitance to VSS and the fLO level on IFP and IFN at every corner. The same run reproduces the figures of the sign-off run in `runs/signoff_quad.md` at every corner.
 
 ## Device table
 

@@ -36,12 +36,12 @@ The rise-time limit is the largest τr at which some duty meets that floor. At a
 
 | γ | rise-time limit (ps) | d at τr = 0 ps | d at τr = 2 ps | d at τr = 4 ps | d at τr = 6 ps | d at τr = 8 ps | d at τr = 10 ps |
 |---|---|---|---|---|---|---|---|
-| 10 | 9.38 | 0.0295 to 0.246 | 0.038 to 0.244 | 0.076 to 0.238 | 0.114 to 0.227 | 0.152 to 0.206 | none |
-| 30 | 10.49 | 0.009 to 0.262 | 0.038 to 0.261 | 0.076 to 0.256 | 0.114 to 0.248 | 0.152 to 0.234 | 0.19 to 0.209 |
+| 10 | 9.37 | 0.0295 to 0.246 | 0.038 to 0.244 | 0.076 to 0.238 | 0.114 to 0.227 | 0.152 to 0.205 | none |
+| 30 | 10.49 | 0.0091 to 0.262 | 0.038 to 0.261 | 0.076 to 0.256 | 0.114 to 0.248 | 0.152 to 0.234 | 0.19 to 0.209 |
 | 100 | 10.83 | 0.0027 to 0.267 | 0.038 to 0.266 | 0.076 to 0.262 | 0.114 to 0.254 | 0.152 to 0.242 | 0.19 to 0.22 |
-| 1e+03 | 10.96 | 0.0003 to 0.269 | 0.038 to 0.268 | 0.076 to 0.264 | 0.114 to 0.257 | 0.152 to 0.245 | 0.19 to 0.224 |
+| 1e+03 | 10.95 | 0.0003 to 0.269 | 0.038 to 0.268 | 0.076 to 0.264 | 0.114 to 0.257 | 0.152 to 0.245 | 0.19 to 0.224 |
 | 278 (device table, mos_ss at slow) | 10.92 | 0.001 to 0.268 | 0.038 to 0.267 | 0.076 to 0.263 | 0.114 to 0.256 | 0.152 to 0.244 | 0.19 to 0.223 |
-| 9.31e+08 (quad bench, tt) | 10.97 | up to 0.269 | 0.038 to 0.268 | 0.076 to 0.264 | 0.114 to 0.257 | 0.152 to 0.245 | 0.19 to 0.224 |
+| 9.19e+08 (quad bench, tt) | 10.97 | up to 0.269 | 0.038 to 0.268 | 0.076 to 0.264 | 0.114 to 0.257 | 0.152 to 0.245 | 0.19 to 0.224 |
 
 ![Expression (1) against duty for several rise times](model_duty.png)
 
@@ -55,42 +55,42 @@ The block adds to that leak the common-mode resistors and the buffer's input, wh
 
 ## Validation on the extracted quad
 
-The quad bench drove the extracted quad with ideal gate trapezoids of known d and τr, from 0 to 1.2 V, at each corner of the specification (runs/model_validation.md). Expression (1) takes γ from the hold-node sweep of the same run: at tt the leak is 6.36e+10 ohm and ron 68.3 ohm. A point whose bench figure lies more than 2 dB from expression (1) at any corner is a miss.
+The quad bench drove the extracted quad with ideal gate trapezoids of known d and τr, from 0 to 1.2 V, at each corner of the specification (runs/model_validation.md). Expression (1) takes γ from the hold-node sweep of the same run: at tt the leak is 6.37e+10 ohm and ron 69.2 ohm. A point whose bench figure lies more than 2 dB from expression (1) at any corner is a miss.
 
 The sweep's ron belongs to the extracted switch with its wiring. The device table gives the same switch as a lone transistor at the same corner, V_CM and gate level (1.2 V). Its off channels, two on each hold node, give the node's leak without the common-mode resistors.
 
 | corner | ron, device table (ohm) | ron, extracted hold node (ohm) | extracted minus table (ohm) | roff/2, device table (ohm) | leak, extracted hold node (ohm) |
 |---|---|---|---|---|---|
-| tt | 60.36 | 68.25 | +7.89 (+13.1 %) | 6.06e+10 | 6.36e+10 |
-| slow | 72.03 | 79.94 | +7.91 (+11.0 %) | 3.23e+10 | 3.27e+10 |
-| fast | 52.53 | 60.41 | +7.88 (+15.0 %) | 1.87e+11 | 2.49e+11 |
+| tt | 60.36 | 69.23 | +8.87 (+14.7 %) | 6.06e+10 | 6.37e+10 |
+| slow | 72.03 | 80.92 | +8.89 (+12.3 %) | 3.23e+10 | 3.27e+10 |
+| fast | 52.53 | 61.39 | +8.85 (+16.9 %) | 1.87e+11 | 2.47e+11 |
 
 | d | τr (ps) | expression (1) (dB) | bench, tt (dB) | bench, slow (dB) | bench, fast (dB) | worst difference (dB) | miss | conduction d, tt | conduction τr (ps) | expression (1) at the conduction window (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0.08 | 3 | -1.34 | -3.53 | -4.43 | -2.88 | -3.09 (slow) | miss | 0.046 | 1.26 | -0.39 |
-| 0.1 | 1 | -1.45 | -2.01 | -2.38 | -1.76 | -0.93 (slow) |  | 0.089 | 0.42 | -1.11 |
-| 0.12 | 3 | -2.48 | -1.83 | -2.19 | -1.60 | +0.88 (fast) |  | 0.086 | 1.26 | -1.11 |
-| 0.12 | 5 | -3.28 | -2.19 | -2.76 | -1.82 | +1.45 (fast) |  | 0.063 | 2.10 | -0.78 |
-| 0.16 | 5 | -4.99 | -2.01 | -2.22 | -1.88 | +3.11 (fast) | miss | 0.103 | 2.10 | -1.70 |
-| 0.16 | 7 | -6.25 | -2.09 | -2.42 | -1.89 | +4.36 (fast) | miss | 0.080 | 2.94 | -1.32 |
-| 0.2 | 7 | -8.72 | -2.61 | -2.72 | -2.57 | +6.15 (fast) | miss | 0.120 | 2.94 | -2.46 |
-| 0.2 | 10 | -11.71 | -2.61 | -2.82 | -2.52 | +9.19 (fast) | miss | 0.086 | 4.21 | -1.90 |
-| 0.24 | 7 | -12.33 | -3.90 | -3.90 | -3.95 | +8.43 (tt) | miss | 0.160 | 2.94 | -4.17 |
+| 0.08 | 3 | -1.34 | -3.56 | -4.47 | -2.91 | -3.13 (slow) | miss | 0.046 | 1.26 | -0.39 |
+| 0.1 | 1 | -1.45 | -2.02 | -2.40 | -1.78 | -0.95 (slow) |  | 0.089 | 0.42 | -1.11 |
+| 0.12 | 3 | -2.48 | -1.85 | -2.21 | -1.61 | +0.86 (fast) |  | 0.086 | 1.26 | -1.11 |
+| 0.12 | 5 | -3.28 | -2.22 | -2.78 | -1.84 | +1.43 (fast) |  | 0.063 | 2.10 | -0.78 |
+| 0.16 | 5 | -4.99 | -2.02 | -2.24 | -1.90 | +3.10 (fast) | miss | 0.103 | 2.10 | -1.71 |
+| 0.16 | 7 | -6.25 | -2.11 | -2.44 | -1.91 | +4.35 (fast) | miss | 0.080 | 2.95 | -1.33 |
+| 0.2 | 7 | -8.72 | -2.62 | -2.73 | -2.58 | +6.13 (fast) | miss | 0.120 | 2.95 | -2.47 |
+| 0.2 | 10 | -11.71 | -2.62 | -2.84 | -2.53 | +9.18 (fast) | miss | 0.086 | 4.21 | -1.91 |
+| 0.24 | 7 | -12.33 | -3.91 | -3.92 | -3.96 | +8.42 (tt) | miss | 0.160 | 2.95 | -4.19 |
 
 Misses: 6 of 9 points.
 
-- d = 0.08, τr = 3 ps: the bench reads -4.43 dB at slow and expression (1) -1.34 dB, 3.09 dB apart.
-- d = 0.16, τr = 5 ps: the bench reads -1.88 dB at fast and expression (1) -4.99 dB, 3.11 dB apart.
-- d = 0.16, τr = 7 ps: the bench reads -1.89 dB at fast and expression (1) -6.25 dB, 4.36 dB apart.
-- d = 0.2, τr = 7 ps: the bench reads -2.57 dB at fast and expression (1) -8.72 dB, 6.15 dB apart.
-- d = 0.2, τr = 10 ps: the bench reads -2.52 dB at fast and expression (1) -11.71 dB, 9.19 dB apart.
-- d = 0.24, τr = 7 ps: the bench reads -3.90 dB at tt and expression (1) -12.33 dB, 8.43 dB apart.
+- d = 0.08, τr = 3 ps: the bench reads -4.47 dB at slow and expression (1) -1.34 dB, 3.13 dB apart.
+- d = 0.16, τr = 5 ps: the bench reads -1.90 dB at fast and expression (1) -4.99 dB, 3.10 dB apart.
+- d = 0.16, τr = 7 ps: the bench reads -1.91 dB at fast and expression (1) -6.25 dB, 4.35 dB apart.
+- d = 0.2, τr = 7 ps: the bench reads -2.58 dB at fast and expression (1) -8.72 dB, 6.13 dB apart.
+- d = 0.2, τr = 10 ps: the bench reads -2.53 dB at fast and expression (1) -11.71 dB, 9.18 dB apart.
+- d = 0.24, τr = 7 ps: the bench reads -3.91 dB at tt and expression (1) -12.33 dB, 8.42 dB apart.
 
 ![Bench against expression (1)](model_validation.png)
 
 The switch conducts only while its gate stands well above V_CM plus its threshold, so its conductance pulse is narrower than the gate pulse and its edges are shorter. The conduction columns read the duty and rise time of the hold node's conductance under the same trapezoid, from the hold-node sweep. Expression (1) describes that conductance pulse, and read there it lies within 2 dB of the bench at tt for 8 of 9 points.
 
-Even at the conduction window, the bench lies more than 2 dB below the model at d = 0.08, τr = 3 ps (a window of 2.4 ps). There the hold capacitor charges only partly in each window, because its time constant through half the source resistance and ron, (50 + 68) ohm × 100 fF = 12 ps, is longer than the window. Expression (1) has no term for the charge time.
+Even at the conduction window, the bench lies more than 2 dB below the model at d = 0.08, τr = 3 ps (a window of 2.4 ps). There the hold capacitor charges only partly in each window, because its time constant through half the source resistance and ron, (50 + 69) ohm × 100 fF = 12 ps, is longer than the window. Expression (1) has no term for the charge time.
 
 The validation therefore supports reading the limits above as limits on the switch's conductance pulse. To apply them to a gate pulse, such as the pulse generator's output, read the pulse through the switch's conductance first, as the conduction columns do.
 

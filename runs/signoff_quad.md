@@ -18,21 +18,21 @@ Verdict: SIGNOFF OPEN.
 
 | figure | value |
 |---|---|
-| vband_switch_quad.area_um2 | 292.3 |
-| vband_switch_quad.wiring_fF | 38.36 |
-| spec.quad_terminal_ratio | -3.444 |
-| spec.quad_gain_tt | 1.112 |
-| spec.quad_gain_slow | 0.1517 |
-| spec.quad_gain_fast | 1.778 |
+| vband_switch_quad.area_um2 | 328.6 |
+| vband_switch_quad.wiring_fF | 43.84 |
+| spec.quad_terminal_ratio | -3.523 |
+| spec.quad_gain_tt | 0.865 |
+| spec.quad_gain_slow | -0.1141 |
+| spec.quad_gain_fast | 1.546 |
 
 | row | corner | value | unit | netlist |
 |---|---|---|---|---|
-| quad_terminal_ratio | tt | -3.444 | dB | layout |
-| quad_terminal_ratio | slow | -4.406 | dB | layout |
-| quad_terminal_ratio | fast | -2.773 | dB | layout |
-| quad_gain_tt | tt | 1.112 | dB | layout |
-| quad_gain_slow | slow | 0.152 | dB | layout |
-| quad_gain_fast | fast | 1.778 | dB | layout |
+| quad_terminal_ratio | tt | -3.523 | dB | layout |
+| quad_terminal_ratio | slow | -4.503 | dB | layout |
+| quad_terminal_ratio | fast | -2.837 | dB | layout |
+| quad_gain_tt | tt | 0.865 | dB | layout |
+| quad_gain_slow | slow | -0.114 | dB | layout |
+| quad_gain_fast | fast | 1.546 | dB | layout |
 
 Failing items, each with its pending reason:
 
