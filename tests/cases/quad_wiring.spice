@@ -1,5 +1,5 @@
-* Hand-made extraction of vband_switch_quad for the bus-capacitance tests
-* Capacitance to VSS by hand: RFP 1.0 + 0.5 = 1.5 fF, RFN 1.4 fF, IFP 2.0 fF, IFN 2.1 fF
+* Small extracted netlist of vband_switch_quad, written for the bus-capacitance tests
+* Expected sums of capacitance to VSS: RFP 1.0 + 0.5 = 1.5 fF, RFN 1.4 fF, IFP 2.0 fF, IFN 2.1 fF
 .subckt vband_switch_quad RFP RFN IFP IFN LOP LON VSS
 X0 RFP__label4xt0 LOP__label0xt0 IFP__label5xt0 VSS__label2xt0 sg13_lv_nmos w=2u l=0.13u
 X1 RFN__label3xt0 LOP__label0xt0 IFN__label6xt0 VSS__label2xt1 sg13_lv_nmos w=2u l=0.13u
