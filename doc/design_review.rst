@@ -157,7 +157,7 @@ Cases found in the project's own runs
      - ``tests/test_model.py::test_sizing_pulse_lies_inside_the_trapezoid`` is a listed miss (strict xfail) until the sizing changes.
    * - C4
      - The quad's RF and IF buses are not mirror images of each other
-     - RFP spanned the whole row while RFN spanned only its middle, 2.33 against 0.64 fF to VSS, and IFP was longer than IFN. In the extracted quad at tt, fLO read −77.1 dBV at IFP and −85.3 dBV at IFN. A first redraw with equal lengths held the sized quad's pairs within 7 %, but only because the IF tracks happened to offset the capacitance that the end dummies add to switch 1's sources. A probe of that drawing at 8 µm in two fingers per half, run once during the change and not kept in ``runs/``, put the IF pair 24.5 % apart.
+     - RFP spanned the whole row while RFN spanned only its middle, and IFP was longer than IFN. The extraction of that layout at commit a8586f7 gave 2.33 against 0.64 fF from RFP and RFN to VSS, and its guard-band run gave fLO at tt of −77.1 dBV at IFP and −85.3 dBV at IFN. A first redraw with equal lengths held the sized quad's pairs within 7 %, but only because the IF tracks happened to offset the capacitance that the end dummies add to switch 1's sources. A probe of that drawing at 8 µm in two fingers per half, run once during the change and not kept in ``runs/``, put the IF pair 24.5 % apart.
      - medium
      - Fixed in the layout generator. Every RF and IF bus runs across the whole row, and the two nets of each pair swap tracks so that each holds the near and the far track for about half the row. A third dummy finger stands at the row's centre, and the order 1 4 2 3 puts switch 1 beside an end dummy and switch 3 beside the centre one, so each LO and each IF net faces VSS once in each half. The redraw costs 0.23 to 0.27 dB of extracted gain over the three corners, against the guard-band run of the layout at commit a8586f7 (1.15 to 1.36 dB). Equal capacitances did not make fLO equal on the two IF nodes, because the wiring resistance from each IF port to its LOP and its LON switch still differs.
      - ``tests/test_buses.py::test_drawn_quad_buses_are_symmetric`` extracts the sized quad, and ``tests/test_buses.py::test_quad_of_two_wide_fingers_keeps_its_buses_symmetric`` a quad of 8 µm in two fingers per half. Each requires each pair's capacitances to VSS within 10 % of each other. In ``runs/quad_guard_band.md`` they are 2.174 and 2.130 fF for RFP and RFN and 2.921 and 2.820 fF for IFP and IFN. fLO at tt reads −93.1 dBV at IFP and −78.4 dBV at IFN, with a differential fLO of −77.3 dBV.
