@@ -1,4 +1,4 @@
-"""Tone measurement and settling tests"""
+"""Tone, pulse and settling measurement tests"""
 
 import cmath
 import math
@@ -11,7 +11,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gismixsizer.measure import MeasureError, db, grid, read_raw, settled, tone
+from gismixsizer.measure import (LEAST_SWING_V, MeasureError, NoPulse, db, grid, pulse, read_raw, settled,
+                                 tone)
 
 CASES = Path(__file__).resolve().parent / "cases"
 TWO_PI = 2 * math.pi
@@ -386,3 +387,174 @@ def test_settled_resolution_keeps_the_tolerance():
     assert not settled(series, resolution=0.09).ok
     with pytest.raises(MeasureError, match="resolution"):
         settled(series, resolution=0.2)
+
+
+# Pulses
+
+F_LO = 19e9
+PERIOD = 1 / F_LO
+DELAY = 10e-12
+
+
+def trapezoids(time, duties, rise, fall=None, low=0.0, high=1.2):
+    """Return a trapezoid train whose duty steps through duties, one a period.
+
+    A duty is the width at half height times F_LO, and rise and fall are the full
+    0 to 100 % ramps. Each pulse's rising ramp starts DELAY after a whole period.
+    """
+    fall = rise if fall is None else fall
+    duties = np.atleast_1d(duties)
+    periods = np.floor((time - DELAY) / PERIOD)
+    phase = time - DELAY - periods * PERIOD
+    end = duties[periods.astype(int) % duties.size] * PERIOD + (rise + fall) / 2
+    shape = np.minimum(np.clip(phase / rise, 0.0, 1.0), np.clip((end - phase) / fall, 0.0, 1.0))
+    return low + (high - low) * shape
+
+
+def fine_time(seed=None):
+    """Return 3 ns of 0.05 ps steps, jittered by up to half a step when seeded."""
+    if seed is None:
+        return np.linspace(0.0, 3e-9, 60001)
+    return jittered_time(3e-9, 0.05e-12, seed)
+
+
+def test_pulse_recovers_ideal_trapezoids():
+    time = fine_time(seed=7)
+
+    # A 7 ps ramp rises 10 to 90 % in 5.6 ps, so rise = 5.6 / 0.8 = 7 ps; 1 ns at 19 GHz is 19 periods
+    result = pulse(time, trapezoids(time, 0.2, 7e-12), F_LO, 1e-9, 1e-9)
+    print(f"symmetric: {result}")
+    assert result.duty == pytest.approx(0.2, rel=1e-9)
+    assert result.rise == pytest.approx(7e-12, rel=1e-9)
+    assert result.fall == pytest.approx(7e-12, rel=1e-9)
+    assert result.high == pytest.approx(1.2, rel=1e-12)
+    assert result.low == pytest.approx(0.0, abs=1e-12)
+    assert result.count == 19
+    assert result.duty_spread < 1e-9
+    assert result.rise_spread < 1e-20
+
+    # Rise 5 ps and fall 9 ps stay on their own edges
+    skewed = pulse(time, trapezoids(time, 0.2, 5e-12, 9e-12, low=0.1, high=1.1), F_LO, 1e-9, 1e-9)
+    print(f"skewed: {skewed}")
+    assert skewed.duty == pytest.approx(0.2, rel=1e-9)
+    assert skewed.rise == pytest.approx(5e-12, rel=1e-9)
+    assert skewed.fall == pytest.approx(9e-12, rel=1e-9)
+    assert skewed.high == pytest.approx(1.1, rel=1e-12)
+    assert skewed.low == pytest.approx(0.1, rel=1e-12)
+
+
+def test_pulse_tolerances():
+    time = fine_time()
+
+    # Swing 0.1 % either side of LEAST_SWING_V
+    for high, fails in ((0.999 * LEAST_SWING_V, True), (1.001 * LEAST_SWING_V, False)):
+        values = trapezoids(time, 0.2, 7e-12, high=high)
+        if fails:
+            with pytest.raises(NoPulse, match="below") as caught:
+                pulse(time, values, F_LO, 1e-9, 1e-9)
+            assert caught.value.high == pytest.approx(high, rel=1e-12)
+            assert caught.value.low == 0.0
+        else:
+            assert pulse(time, values, F_LO, 1e-9, 1e-9).high == pytest.approx(high, rel=1e-12)
+    print("swing just below LEAST_SWING_V refused, just above measured")
+
+    # 19 periods and 0.5 or 2 in a million, against a tolerance of 1 in a million
+    values = trapezoids(time, 0.2, 7e-12)
+    assert pulse(time, values, F_LO, 1e-9, 1e-9 * (1 + 5e-7)).count == 19
+    with pytest.raises(MeasureError, match="not coherent"):
+        pulse(time, values, F_LO, 1e-9, 1e-9 * (1 + 2e-6))
+    print("incoherent window refused")
+
+    # A 5.6 ps edge needs steps of at most 5.6 / 4 = 1.4 ps; one gap sits on a low stretch inside the window
+    gap_start = 1.35e-9
+    for points, fails in ((3.95, True), (4.05, False)):
+        gap = 5.6e-12 / points
+        gapped = np.union1d(time[(time < gap_start) | (time > gap_start + gap)], [gap_start, gap_start + gap])
+        wave = trapezoids(gapped, 0.2, 7e-12)
+        if fails:
+            with pytest.raises(MeasureError, match="3.95 points on the 5.6e-12 s 10 to 90 % edge"):
+                pulse(gapped, wave, F_LO, 1e-9, 1e-9)
+        else:
+            assert pulse(gapped, wave, F_LO, 1e-9, 1e-9).rise == pytest.approx(7e-12, rel=1e-9)
+    print("record step just too coarse for the edge refused")
+
+
+def test_pulse_refuses_single_edges():
+    time = fine_time()
+
+    # A step or a ramp that only falls or only rises, over 19 periods and over one
+    falling_step = np.where(time < 1.5e-9, 1.2, 0.0)
+    falling_ramp = np.interp(time, [1.2e-9, 1.5e-9], [1.2, 0.0])
+    for name, values in (("falling step", falling_step), ("falling ramp", falling_ramp)):
+        for start, window in ((1e-9, 1e-9), (1.48e-9, PERIOD)):
+            with pytest.raises(MeasureError, match="no rising crossing"):
+                pulse(time, values, F_LO, start, window)
+            print(f"{name} in {window * 1e12:.1f} ps refused")
+    for name, values in (("rising step", 1.2 - falling_step), ("rising ramp", 1.2 - falling_ramp)):
+        with pytest.raises(MeasureError, match="found 1 pulses in the 19"):
+            pulse(time, values, F_LO, 1e-9, 1e-9)
+        with pytest.raises(MeasureError, match="record ends before"):
+            pulse(time, values, F_LO, 1.48e-9, PERIOD)
+        print(f"{name} refused")
+
+
+def test_pulse_refuses_stuck_garbled_and_broken_trains():
+    time = fine_time()
+    values = trapezoids(time, 0.2, 7e-12)
+
+    with pytest.raises(NoPulse) as caught:
+        pulse(time, np.full_like(time, 0.7), F_LO, 1e-9, 1e-9)
+    assert caught.value.high == 0.7 and caught.value.low == 0.7
+    print(f"stuck: {caught.value}")
+
+    broken = values.copy()
+    broken[30000] = np.nan
+    with pytest.raises(MeasureError, match="non-finite"):
+        pulse(time, broken, F_LO, 1e-9, 1e-9)
+    with pytest.raises(MeasureError, match="one length"):
+        pulse(time, values[:-1], F_LO, 1e-9, 1e-9)
+    with pytest.raises(MeasureError, match="does not increase"):
+        pulse(time[::-1], values, F_LO, 1e-9, 1e-9)
+    with pytest.raises(MeasureError, match="does not cover"):
+        pulse(time, values, F_LO, 2.5e-9, 1e-9)
+    print("non-finite, unequal, backward and short records refused")
+
+    # Period 25 runs from 25 T + 10 ps = 1.326 ns; its low stretch is 17.5 to 52.6 ps into it
+    period = (time >= 25 * PERIOD) & (time < 26 * PERIOD)
+    extra = values + 1.2 * np.clip((6e-12 - np.abs(time - 1.36e-9)) / 2e-12, 0.0, 1.0)
+    with pytest.raises(MeasureError, match="found 20 pulses in the 19"):
+        pulse(time, extra, F_LO, 1e-9, 1e-9)
+    missing = np.where(period, 0.0, values)
+    with pytest.raises(MeasureError, match="found 18 pulses in the 19"):
+        pulse(time, missing, F_LO, 1e-9, 1e-9)
+
+    # A pulse of 0.72 V against a 90 % level of 0.9 (18 x 1.2 + 0.72) / 19 = 1.057 V
+    short = np.where(period, 0.6 * values, values)
+    with pytest.raises(MeasureError, match="does not reach its 90 % level"):
+        pulse(time, short, F_LO, 1e-9, 1e-9)
+    print("extra, missing and short pulses refused")
+
+
+def test_pulse_sense_of_a_negative_going_train():
+    time = fine_time(seed=8)
+
+    # Dips of d = 0.2 leave the high part 1 - 0.2 = 0.8 wide
+    result = pulse(time, 1.2 - trapezoids(time, 0.2, 7e-12, 5e-12), F_LO, 1e-9, 1e-9)
+    print(f"negative-going: {result}")
+    assert result.duty == pytest.approx(0.8, rel=1e-9)
+    assert result.rise == pytest.approx(5e-12, rel=1e-9)
+    assert result.fall == pytest.approx(7e-12, rel=1e-9)
+    assert result.count == 19
+
+
+def test_pulse_averages_alternating_duties():
+    time = fine_time(seed=9)
+
+    # 20 periods hold 10 of each, so the mean is (0.18 + 0.22) / 2 = 0.2 and the spread 0.04
+    for duties in ((0.18, 0.22), (0.22, 0.18)):
+        result = pulse(time, trapezoids(time, duties, 7e-12), F_LO, 1e-9, 20 * PERIOD)
+        print(f"duties {duties}: duty {result.duty:.9f}, spread {result.duty_spread:.9f}")
+        assert result.count == 20
+        assert result.duty == pytest.approx(0.2, rel=1e-9)
+        assert result.duty_spread == pytest.approx(0.04, rel=1e-8)
+        assert result.rise == pytest.approx(7e-12, rel=1e-9)
