@@ -8,6 +8,24 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 
+PULSE_KEYS = (
+    ("emitters", int),
+    ("pmos_width_um", float),
+    ("pmos_fingers", int),
+    ("base_cap_um", float),
+    ("gate_cap_um", float),
+    ("decoupling_cap_um", float),
+    ("resistor_width_um", float),
+    ("base_resistor_um", float),
+    ("gate_resistor_um", float),
+    ("control_resistor_um", float),
+    ("offset_resistor_um", float),
+    ("replica_width_um", float),
+    ("replica_resistor_um", float),
+    ("vctrl_v", float),
+)
+
+
 class DesignError(Exception):
     """A design point or sizing file that can't be used."""
 
@@ -88,6 +106,8 @@ class Design:
         self.rise = require(self.sizing, "quad_bench.rise_ps", path) * 1e-12
         self.gate_low = require(self.sizing, "quad_bench.gate_low_v", path)
         self.gate_high = require(self.sizing, "quad_bench.gate_high_v", path)
+        self.pulse = {name: require(self.sizing, f"pulse.{name}", path, kind) for name, kind in PULSE_KEYS}
+        self.vctrl = self.pulse["vctrl_v"]
 
         if self.halves < 2 or self.halves % 2:
             raise DesignError(f"{path}: quad.halves must be an even number of at least 2, not {self.halves}")
@@ -97,6 +117,11 @@ class Design:
             raise DesignError(f"{path}: quad width must be positive and length at least 0.13 um")
         if not (self.hold_leak > 0 and math.isfinite(self.hold_leak)):
             raise DesignError(f"{path}: hold.leak_kohm must be positive and finite")
+        for name, kind in PULSE_KEYS:
+            if not self.pulse[name] > 0 or not math.isfinite(self.pulse[name]):
+                raise DesignError(f"{path}: pulse.{name} must be positive and finite, not {self.pulse[name]}")
+        if not self.pulse["vctrl_v"] < require(self.band, "bias.vdd", self.band_path):
+            raise DesignError(f"{path}: pulse.vctrl_v must lie below the band's VDD")
         if not 0 < self.duty < 1 or self.rise < 0:
             raise DesignError(f"{path}: quad_bench duty must lie in (0, 1) and rise_ps must not be negative")
 

@@ -33,6 +33,27 @@ def quad_context(design):
     }
 
 
+def pulse_context(design):
+    values = design.pulse
+    return {
+        "sizing_path": _shown(design.sizing_path),
+        "emitters": values["emitters"],
+        "pmos_width": _number(values["pmos_width_um"]),
+        "pmos_fingers": values["pmos_fingers"],
+        "length": _number(design.length),
+        "base_cap": _number(values["base_cap_um"]),
+        "gate_cap": _number(values["gate_cap_um"]),
+        "decoupling_cap": _number(values["decoupling_cap_um"]),
+        "resistor_width": _number(values["resistor_width_um"]),
+        "base_resistor": _number(values["base_resistor_um"]),
+        "gate_resistor": _number(values["gate_resistor_um"]),
+        "control_resistor": _number(values["control_resistor_um"]),
+        "offset_resistor": _number(values["offset_resistor_um"]),
+        "replica_width": _number(values["replica_width_um"]),
+        "replica_resistor": _number(values["replica_resistor_um"]),
+    }
+
+
 def render(template_name, context):
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(TEMPLATES),
@@ -60,6 +81,7 @@ def bench_parameters(design):
         "quad_rise": design.rise,
         "gate_low": design.gate_low,
         "gate_high": design.gate_high,
+        "vctrl": design.vctrl,
     }
     lines = [
         "* Bench parameters of the sizing",
@@ -80,6 +102,9 @@ def write_all(sizing_path, build):
     quad = netlists / "vband_switch_quad.spice"
     quad.write_text(render("vband_switch_quad.spice.j2", quad_context(design)))
     written.append(quad)
+    generator = netlists / "vband_pulse_generator.spice"
+    generator.write_text(render("vband_pulse_generator.spice.j2", pulse_context(design)))
+    written.append(generator)
 
     params = build / "params"
     params.mkdir(parents=True, exist_ok=True)

@@ -36,6 +36,27 @@ def test_quad_netlist_follows_sizing(tmp_path):
     assert total == pytest.approx(design.switch_width)
 
 
+def test_pulse_generator_netlist_follows_sizing(tmp_path):
+    netlist.write_all(SIZING, tmp_path)
+    text = (tmp_path / "netlist" / "vband_pulse_generator.spice").read_text()
+    design = Design(SIZING)
+    print(f"pulse generator with {design.pulse['emitters']} emitters and a {design.pulse['pmos_width_um']:g} um pmos")
+
+    assert ".subckt vband_pulse_generator LO VCTRL OUT VDD VSS" in text
+    assert re.search(rf"^XQ1 OUT base VSS VSS npn13G2 Nx={design.pulse['emitters']}$", text, re.MULTILINE)
+    pull_up = re.search(r"^XMP OUT pgate VDD VDD sg13_lv_pmos w=(\S+)u l=(\S+)u ng=(\d+)$", text, re.MULTILINE)
+    assert pull_up and float(pull_up.group(1)) == pytest.approx(design.pulse["pmos_width_um"])
+    assert int(pull_up.group(3)) == design.pulse["pmos_fingers"]
+
+    # Only kit devices, and no ideal element
+    kit = {"npn13G2", "sg13_lv_pmos", "sg13_lv_nmos", "rppd", "rsil", "cap_cmim"}
+    elements = [line.split() for line in text.splitlines() if line.strip() and line[0] not in "*."]
+    assert elements
+    for fields in elements:
+        assert fields[0][0] in "Xx", f"{fields[0]} is not a kit subcircuit"
+        assert len(kit.intersection(fields)) == 1, f"{fields[0]} names no kit device"
+
+
 def test_parameters_hold_sized_values(tmp_path):
     netlist.write_all(SIZING, tmp_path)
     text = (tmp_path / "params" / "vband.spice").read_text()
@@ -53,8 +74,12 @@ def test_parameters_hold_sized_values(tmp_path):
     ("leak_kohm = 20.0\n", "", "missing key 'hold.leak_kohm'"),
     ("leak_kohm = 20.0", "leak_kohm = 0.0", "hold.leak_kohm must be positive"),
     ("leak_kohm = 20.0", "leak_kohm = inf", "hold.leak_kohm must be positive and finite"),
+    ("emitters = 6\n", "", "missing key 'pulse.emitters'"),
+    ("emitters = 6", "emitters = 6.5", "pulse.emitters' must be int"),
+    ("pmos_width_um = 40.0", "pmos_width_um = 0.0", "pulse.pmos_width_um must be positive"),
+    ("vctrl_v = 1.4", "vctrl_v = 1.6", "pulse.vctrl_v must lie below"),
 ], ids=["missing key", "garbled file", "wrong type", "unknown kit", "finger off grid", "missing leak", "zero leak",
-        "infinite leak"])
+        "infinite leak", "missing emitters", "fractional emitters", "zero pmos", "vctrl above vdd"])
 def test_bad_sizing_fails_with_a_clear_message(tmp_path, old, new, message):
     path = copy_sizing(tmp_path, lambda text: text.replace(old, new))
     with pytest.raises(DesignError, match=message):
@@ -72,7 +97,7 @@ def test_deck_holds_no_sized_value():
     assert decks, "no bench decks found"
     for deck in decks:
         text = deck.read_text()
-        for name in ("f_rf", "f_lo", "f_if", "v_cm", "c_hold", "e_rf", "quad_duty", "quad_rise", "gate_high"):
+        for name in ("f_rf", "f_lo", "f_if", "v_cm", "c_hold", "e_rf", "quad_duty", "quad_rise", "gate_high", "vctrl"):
             assert not re.search(rf"^\.param\s+{name}\s*=", text, re.MULTILINE | re.IGNORECASE), f"{deck.name} sets {name}"
         for value in ("58g", "19g", "5.8e10", "1.9e10"):
             assert value not in text.lower(), f"{deck.name} holds {value}"
