@@ -58,6 +58,10 @@ studies: build
 	$(PYTHON) -m gismixsizer.cli quad-guard
 	$(PYTHON) -m gismixsizer.cli table
 	$(PYTHON) -m gismixsizer.cli model
+	$(PYTHON) -m gismixsizer.cli pulse-stages
+	$(PYTHON) -m gismixsizer.cli pulse-warmup
+	$(PYTHON) -m gismixsizer.cli pulse-sweep
+	$(PYTHON) -m gismixsizer.cli pulse-corners
 
 clean:
 	rm -rf build

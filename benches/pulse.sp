@@ -6,10 +6,10 @@
 
 .param p_lo = {1e-3*pwr(10, plo_dbm/10)}
 .param e_lo = {sqrt(8*50*p_lo/2)}
-* The 0.2 ps step is the quad bench's. The generators settle within 5 ns at tt from the supply
-* ramp (runs/pulse_warmup.md), and the fast corner needs longer, so three 1 ns windows end at 16 ns.
+* The 0.2 ps step is the quad bench's. From the supply ramp the bench settles later on the
+* extracted quad at slow than at tt, and runs/pulse_warmup.md asks for at least 21 ns.
 .param t_max = 0.2p
-.param t_stop = 16n
+.param t_stop = 22n
 
 xgp lop_in vctrl lop vddp 0 vband_pulse_generator
 xgn lon_in vctrl lon vddn 0 vband_pulse_generator

@@ -29,6 +29,15 @@ def model_study(arguments):
         raise DesignError(str(error)) from None
 
 
+def pulse_study(arguments):
+    from . import devices, measure, modelstudy, pulsestudies, spice
+
+    try:
+        getattr(pulsestudies, arguments.study)(arguments.sizing)
+    except (modelstudy.StudyError, measure.MeasureError, spice.SpiceError, devices.DeviceError) as error:
+        raise DesignError(str(error)) from None
+
+
 def table(arguments):
     from . import devices, spice
 
@@ -67,6 +76,16 @@ def main(argv=None):
         command = commands.add_parser(name, help=text)
         command.add_argument("--sizing", default=str(ROOT / "sizing" / "vband.toml"))
         command.set_defaults(run=study, study=study_name)
+
+    for name, study_name, text in (
+        ("pulse-stages", "stages", "compare two pulse-generator output stages by hand and in simulation"),
+        ("pulse-warmup", "warmup", "record the pulse bench's warm-up over 30 ns"),
+        ("pulse-sweep", "sweep", "sweep VCTRL on the pulse bench at tt"),
+        ("pulse-corners", "corners", "run the pulse bench at every corner on the schematic and extracted quad"),
+    ):
+        command = commands.add_parser(name, help=text)
+        command.add_argument("--sizing", default=str(ROOT / "sizing" / "vband.toml"))
+        command.set_defaults(run=pulse_study, study=study_name)
 
     command = commands.add_parser("table", help="tabulate the switch transistor against W at every corner and V_CM")
     command.add_argument("--sizing", default=str(ROOT / "sizing" / "vband.toml"))

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, modelstudy, quad, spice
+from . import measure, modelstudy, quad, quadpost, spice
 from .design import ROOT, Design, DesignError
 from .modelstudy import StudyError
 from .quadpost import LEVEL_RESOLUTION_V, LEVEL_TOLERANCE_V, TONE_RESOLUTION_DB, read_parameters
@@ -65,10 +65,7 @@ class Figures:
 
 def load(raw_path, parameters):
     """Read the bench's raw file and lay out its windows."""
-    for name in ("f_rf", "f_lo", "f_if", "e_rf"):
-        if name not in parameters:
-            raise measure.MeasureError(f"parameter {name} is missing")
-    f_rf, f_lo, f_if, emf = (parameters[name] for name in ("f_rf", "f_lo", "f_if", "e_rf"))
+    f_rf, f_lo, f_if, emf = quadpost.tones(parameters)
     waves = measure.read_raw(raw_path, SIGNALS)
     time = waves["time"]
 

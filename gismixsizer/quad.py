@@ -20,26 +20,10 @@ def run(design, corner_name, folder, t_max=None, t_stop=None, cells=None, replac
     parameters = netlist.bench_parameters(design)
     if cells is None:
         cells = netlist.render("vband_switch_quad.spice.j2", netlist.quad_context(design))
-    body = spice.deck_body(BENCH)
-    for old, new in replace:
-        if body.count(old) != 1:
-            raise spice.SpiceError(f"{BENCH.name}: '{old}' does not stand exactly once")
-        body = body.replace(old, new)
-    if t_max is not None:
-        body = spice.set_parameter(body, "t_max", f"{t_max:.6g}")
-    if t_stop is not None:
-        body = spice.set_parameter(body, "t_stop", f"{t_stop:.6g}")
-
+    deck = spice.bench_deck(BENCH, f"* quad bench, corner {corner_name}", design.kit, corner_name, parameters,
+                            [cells], replace, {"t_max": t_max, "t_stop": t_stop})
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "params.spice").write_text(parameters)
-    deck = "\n".join([
-        f"* quad bench, corner {corner_name}",
-        spice.header(design.kit, spice.corner(corner_name)),
-        parameters,
-        cells,
-        body,
-        ".end",
-    ]) + "\n"
     spice.run(deck, folder, design.kit, outputs=["quad.raw"])
     return quadpost.figures(folder / "quad.raw", quadpost.read_parameters(folder / "params.spice"))
 

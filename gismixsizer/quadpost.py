@@ -46,12 +46,17 @@ def read_parameters(path):
     return values
 
 
-def figures(raw_path, parameters):
-    """Measure the quad bench from its raw file; return figures and the settling verdict."""
+def tones(parameters):
+    """Return fRF, fLO, fIF and the RF EMF from a bench's parameters, or fail naming the missing one."""
     for name in ("f_rf", "f_lo", "f_if", "e_rf"):
         if name not in parameters:
             raise measure.MeasureError(f"parameter {name} is missing")
-    f_rf, f_lo, f_if, emf = (parameters[name] for name in ("f_rf", "f_lo", "f_if", "e_rf"))
+    return tuple(parameters[name] for name in ("f_rf", "f_lo", "f_if", "e_rf"))
+
+
+def figures(raw_path, parameters):
+    """Measure the quad bench from its raw file; return figures and the settling verdict."""
+    f_rf, f_lo, f_if, emf = tones(parameters)
     waves = measure.read_raw(raw_path, SIGNALS)
     time = waves["time"]
     if_diff = waves["v(ifp)"] - waves["v(ifn)"]

@@ -89,6 +89,24 @@ def set_parameter(text, name, value):
     return text
 
 
+def bench_deck(bench, title, kit, corner_name, parameters, netlists, replace=(), settings=None):
+    """Wrap a bench deck with a corner, its parameters and cell netlists, as signoff does.
+
+    Each (old, new) pair of replace edits one line of the bench, and settings maps a
+    .param of the bench to its new value.
+    """
+    bench = Path(bench)
+    body = deck_body(bench)
+    for old, new in replace:
+        if body.count(old) != 1:
+            raise SpiceError(f"{bench.name}: '{old}' does not stand exactly once")
+        body = body.replace(old, new)
+    for name, value in (settings or {}).items():
+        if value is not None:
+            body = set_parameter(body, name, f"{value:.6g}")
+    return "\n".join([title, header(kit, corner(corner_name)), parameters, *netlists, body, ".end"]) + "\n"
+
+
 def run(deck, folder, kit, outputs=()):
     """Run one deck in its own folder on one thread and return the log."""
     if shutil.which("ngspice") is None:
