@@ -2,7 +2,7 @@
 Review table
 ============
 
-Every finding of the design review of the plan (R1 to R15) has one row here, and so has every case filed later (C1 and C2 from a second review of the plan, C3 and C4 found in the project's own runs). Each row gives the failing case, its severity, what the project does about it, and the test or run for it now or the step of the order of work that will bring one. A finding whose fix is not built yet is open. Where it belongs to a row of the specification or to a project check, that row stands on ``signoff/pending`` until the step is built.
+Every finding of the design review of the plan (R1 to R15) has one row here, and so has every case filed later (C1 and C2 from a second review of the plan, C3 to C6 found in the project's own runs). Each row gives the failing case, its severity, what the project does about it, and the test or run for it now or the step of the order of work that will bring one. A finding whose fix is not built yet is open. Where it belongs to a row of the specification or to a project check, that row stands on ``signoff/pending`` until the step is built.
 
 The design review gives no severity, so the grades below were set by the project from the effect of each failing case. High means a binding row of the specification could pass or fail wrongly, or the block could miss a limit. Medium means a figure is imprecise or a run costs more than its budget, without a wrong verdict. Low is a matter of planning or of the order of work.
 
@@ -47,8 +47,8 @@ Design review of the architecture
      - The pulse-generator current does not fit the 7 ps rise
      - A differential pair with a 12 mA tail and 58 Ω loads gave an 8.9 ps edge and a 0.4 V swing, and a 7 ps rise needs about 39 mA for both generators.
      - high
-     - Not built yet, step 4. The plan sets a current budget per cell and an output stage that draws current only around the edges, and feeds τr back into the model study.
-     - Step 4, the supply bench on one generator with its real gate load, against a hand calculation.
+     - Built at step 4 for the pulse generator alone. ``vband_pulse_generator`` is a push-pull of an npn13G2 pull-down and a 40 µm sg13_lv_pmos pull-up, both driven by the LO in class C, so no device draws current while the gate rests and none needs a resistive pull-up. A resistive pull-up after a second inversion was simulated beside it as a study netlist and lost on current. The price is a slow rise, because the pull-up follows the LO sine. The gate pulse rises in about 22 ps, so only the switch's conduction window (a 7.0 to 11.3 ps rise on the extracted quad) comes near the plan's 7 ps. The τr is not fed back into the model study yet.
+     - ``runs/pulse_output_stages.md`` (``gismixsizer pulse-stages``) sets each stage's swing, levels, τr and current from a hand calculation beside the simulation at tt. Every pair lies within a factor of 2 but one, the resistive stage's low level (0.15 V assumed, 0.41 V simulated), which the report lists. ``runs/pulse_corners.md`` (``gismixsizer pulse-corners``) gives both generators' current at every corner, at most 4.44 mA against the 14 mA of the current budget (fast, extracted quad). ``tests/test_pulsestudies.py::test_hand_formulas`` checks the hand formulas at one point.
    * - R6
      - The settling check voids the clean feed-through run and the bias-short fault
      - On a symmetric netlist the differential fLO level is numerical noise near −290 dBc that jumps by several dB between windows, so the run prints nothing. A stuck gate makes the IF zero.
@@ -77,20 +77,20 @@ Design review of the architecture
      - Starting from the LO-off operating point leaves the bias moving
      - The class-C base self-biases through its coupling when the LO starts, and a 10 ns tail reads the gain up to 1 dB wrong in 1 ns windows.
      - high
-     - Built for the quad bench. The quad has no bias network, so 1 ns of warm-up before three 1 ns windows is enough. Warm start by pre-run and .ic or by short bias time constants, with one window length for all band points, comes with the benches with HBTs in steps 4 to 6.
-     - ``runs/quad_warmup.md`` records 30 ns of the quad bench at tt. The warm-up runs of the benches with HBTs come with steps 4 to 6.
+     - Built for the quad bench and the pulse bench. The quad has no bias network, so 1 ns of warm-up before three 1 ns windows is enough. The pulse bench ramps its supplies and ``VCTRL`` from zero and runs 22 ns, so its bias networks and the npn13G2 self-heating settle before its last three windows. Its judge reads both supply currents, the replica and base levels, the pulse levels and the IF tone.
+     - ``runs/quad_warmup.md`` records 30 ns of the quad bench at tt. ``runs/pulse_warmup.md`` (``gismixsizer pulse-warmup``) records 30 ns of the pulse bench at tt on the schematic quad and at slow on the extracted quad, where three successive windows first pass the judge from 11 ns and from 15 ns, and asks for a t_stop of at least 21 ns. ``tests/test_pulsepost.py::test_unsettled_current_names_it`` shows a drifting supply current named and failing.
    * - R11
      - No named pulse-generator topology meets the current row
      - A resistive pull-up for a 7 ps rise into 65 to 80 fF needs about 35 Ω and sinks 26 to 31 mA while low, against a floor of about 1.5 mA per generator.
      - high
-     - Not built yet, step 4, as R5.
-     - As R5.
+     - Built at step 4, as R5. The push-pull generator draws 1.43 to 2.22 mA each over the three corners, so the current budget has room, but its gate pulse is wider and slower than the plan's, and its peak moves with the corner (C6).
+     - As R5. In ``runs/pulse_output_stages.md`` the resistive pull-up sized for the push-pull's τr draws 5.0 mA against 1.73 mA at tt.
    * - R12
      - Transients end before the HBTs warm up
      - rth·cth is 4.9 ns, and a class-C test drew 2.98 mA at 1 to 2 ns and 3.22 mA at 29 to 30 ns, while the last two 1 ns windows agreed within 1 %.
      - high
-     - Not built yet, steps 4 to 6. Each bench with HBTs will measure its warm-up once, compare windows at least a thermal time constant apart and include the supply current in the settling test. Its budget will come from the measured cost per ns. The quad has no HBT.
-     - The 30 ns warm-up run of each bench with HBTs, with steps 4 to 6.
+     - Built for the pulse bench, as R10. The supply current is part of the judge, and the bench's last window starts at least one thermal time constant (5 ns) after the first window that passes.
+     - ``runs/pulse_warmup.md``. At tt on the schematic quad one generator's mean current rises to 2.41 mA in the window from 3 ns and falls back to 1.73 mA by 16 ns, while the gain moves from −12.5 to −7.6 dB.
    * - R13
      - The optimiser uses the whole gain margin on the schematic
      - A sizing at −12.0 dB on the schematic loses 1.2 to 2.7 dB when extraction stretches τr from 7 to 8.4 to 9.8 ps.
@@ -161,3 +161,15 @@ Cases found in the project's own runs
      - medium
      - Fixed in the layout generator. Every RF and IF bus runs across the whole row, and the two nets of each pair swap tracks so that each holds the near and the far track for about half the row. A third dummy finger stands at the row's centre, and the order 1 4 2 3 puts switch 1 beside an end dummy and switch 3 beside the centre one, so each LO and each IF net faces VSS once in each half. The redraw costs 0.23 to 0.27 dB of extracted gain over the three corners, against the guard-band run of the layout at commit a8586f7 (1.15 to 1.36 dB). Equal capacitances did not make fLO equal on the two IF nodes, because the wiring resistance from each IF port to its LOP and its LON switch still differs.
      - ``tests/test_buses.py::test_drawn_quad_buses_are_symmetric`` extracts the sized quad, and ``tests/test_buses.py::test_quad_of_two_wide_fingers_keeps_its_buses_symmetric`` a quad of 8 µm in two fingers per half. Each requires each pair's capacitances to VSS within 10 % of each other. In ``runs/quad_guard_band.md`` they are 2.174 and 2.130 fF for RFP and RFN and 2.921 and 2.820 fF for IFP and IFN. fLO at tt reads −93.1 dBV at IFP and −78.4 dBV at IFN, with a differential fLO of −77.3 dBV.
+   * - C5
+     - The quad's guard band does not carry over to real gate pulses
+     - Under ideal trapezoids the extracted quad loses 1.38 to 1.62 dB against its schematic. Under the two pulse generators the extracted quad's gain minus the schematic's is +3.95 dB at tt, −4.96 dB at slow and +4.46 dB at fast, because the quad's gate wiring lowers the generator's peak, and the peak sets the conduction window. At fast the schematic quad reads −12.28 dB, or −13.90 dB with the largest guard band taken off, while the extracted quad reads −7.82 dB.
+     - medium
+     - Found, not fixed, listed. The gain is judged on the extracted quad, which signoff simulates. The optimiser (step 8) must take its guard bands from runs with the generators driving the gates, not from the ideal-trapezoid quad bench.
+     - ``runs/pulse_corners.md`` (``gismixsizer pulse-corners``) runs each corner on both quad netlists and prints the difference. Row ``project:check:pulse_gain_schematic_fast`` of ``signoff/pending`` carries the miss.
+   * - C6
+     - The push-pull generator's gate high level at slow stays below the DC plan's need
+     - On the extracted quad at slow the gate's high level is 0.780 V, 0.580 V above V_CM, against the 0.9 V that the DC plan asks. The pmos pull-up follows the LO sine, so the gate reaches its peak only briefly, and the peak falls with the pmos corner. At fast the same cell reaches 1.109 V. The gain still meets −12 dB at every corner on the extracted quad (−7.94 dB at slow), because the switch conducts over a narrow window near the peak.
+     - medium
+     - Found, not fixed, listed. A stronger pull-up raises the peak at every corner, and at fast the conduction window then widens toward the width term's null, where the schematic quad already reads −12.28 dB. A sharper output stage within the budget left (about 5 mA a generator) is the way out, and is not built.
+     - ``runs/pulse_corners.md``, "What must hold" (1). Row ``project:check:pulse_gate_overdrive`` of ``signoff/pending`` carries the miss.

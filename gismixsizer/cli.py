@@ -78,7 +78,7 @@ def main(argv=None):
         command.set_defaults(run=study, study=study_name)
 
     for name, study_name, text in (
-        ("pulse-stages", "stages", "compare two pulse-generator output stages by hand and in simulation"),
+        ("pulse-stages", "stages", "compare two pulse-generator output stages in hand calculation and simulation"),
         ("pulse-warmup", "warmup", "record the pulse bench's warm-up over 30 ns"),
         ("pulse-sweep", "sweep", "sweep VCTRL on the pulse bench at tt"),
         ("pulse-corners", "corners", "run the pulse bench at every corner on the schematic and extracted quad"),

@@ -196,7 +196,7 @@ def _t_stop_text(t_stop):
 # Output stages
 
 def stages(sizing):
-    """Compare the push-pull output stage with a resistive pull-up, by hand and in simulation."""
+    """Compare the push-pull output stage with a resistive pull-up, in hand calculation and simulation."""
     design = Design(sizing)
     entry = spice.corner("tt")
     vdd, period = entry["vdd"], 1 / design.f_lo
@@ -315,7 +315,7 @@ def stages(sizing):
                                                 ("high", "gate high level", "V", 1, 3), ("rise", "τr", "ps", 1e12, 1),
                                                 ("current", "supply current of one generator", "mA", 1e3, 3)):
             ratio, agrees = _ratio(hand[key], simulated[key])
-            pair = (f"{name}'s {label} ({hand[key] * scale:.{digits}f} {unit} by hand, "
+            pair = (f"{name}'s {label} ({hand[key] * scale:.{digits}f} {unit} in the hand calculation, "
                     f"{simulated[key] * scale:.{digits}f} {unit} simulated)")
             if agrees is None:
                 unjudged.append(pair)

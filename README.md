@@ -7,7 +7,7 @@ The top cell `vband_mixer` holds four cells of its own.
 | cell | contents | state |
 |---|---|---|
 | `vband_switch_quad` | four sg13_lv_nmos switches in two halves each, three dummies, a substrate tie ring | netlist, layout and quad bench built |
-| `vband_pulse_generator` | class-C npn13G2 stage that turns one LO phase into gate pulses, duty set by `VCTRL` | not built yet |
+| `vband_pulse_generator` | npn13G2 pull-down and sg13_lv_pmos pull-up, both driven by one LO phase in class C, with replica biases and `VCTRL` | netlist and pulse bench built, no layout yet |
 | `vband_if_buffer` | holding capacitance and 50 Ω IF driver | not built yet |
 | `vband_mixer` | one quad, two pulse generators, one IF buffer, shield ring | not built yet |
 
@@ -40,7 +40,7 @@ The first of them creates `.venv` from the system's `/usr/bin/python3` and insta
 | `make venv` | creates `.venv` and installs the package, which every other target does first when needed |
 | `make build` | renders `build/netlist/`, `build/params/vband.spice` and `build/gds/` from the sources |
 | `make pytest` | the unit tests alone |
-| `make studies` | regenerates the quad studies in `runs/`, the device table in `doc/devices.md` and the model study in `doc/model.md` |
+| `make studies` | regenerates the quad and pulse-generator studies in `runs/`, the device table in `doc/devices.md` and the model study in `doc/model.md` |
 
 `.ci/run` installs the Debian packages it uses, runs `make test` and prints `signoff/pending`.
 
@@ -97,6 +97,53 @@ The maximum time step of 0.2 ps is the largest whose mean gain lies within 0.05 
 | the model against the extracted quad | `gismixsizer model` | `runs/model_validation.md`, `doc/model.md` |
 
 `make studies` runs them all. The extracted quad loses 1.38 to 1.62 dB of EMF-referred gain against its schematic over the three corners (`runs/quad_guard_band.md`), which is the first guard band for the optimiser. The same report gives each RF and IF bus's wiring capacitance to VSS and the fLO level on IFP and IFN at every corner. The same run reproduces the figures of the sign-off run in `runs/signoff_quad.md` at every corner.
+
+## Pulse generator
+
+`vband_pulse_generator` turns one LO phase into positive gate pulses for the quad. The LO reaches two devices through their own cap_cmim coupling capacitors. An npn13G2 of six emitters pulls OUT down while the LO is high, and a 40 µm sg13_lv_pmos pulls OUT up while the LO is near its trough, so OUT is high for a short part of each LO period and no device draws current while OUT rests. The npn's base bias is the voltage of a replica diode (an npn13G2 of one emitter) raised through a resistive divider from `VCTRL`, so it tracks the npn's base-emitter voltage over corners. The pmos gate is biased from a diode-connected pmos replica fed through an rppd resistor, so the pull-up's overdrive at the LO trough tracks the pmos corner and VDD. The cell holds only kit devices (npn13G2, sg13_lv_pmos, rppd and cap_cmim).
+
+| port | direction | description |
+|---|---|---|
+| LO | input | one LO phase, AC-coupled inside the cell |
+| VCTRL | input | npn bias control; it sinks the divider's current of some 20 µA |
+| OUT | output | gate pulse of one pair of quad switches |
+| VDD, VSS | supply | 1.5 V nominal |
+
+Raising `VCTRL` strengthens the npn, so the pulse's peak falls and the switch conducts over a shorter window. The pull-up follows the LO sine, so the gate pulse rises in about 22 ps and falls in about 11 ps, and its width at half height stays near d = 0.43. The switch conducts only while its gate stands near its peak, so the conduction window is much narrower than the gate pulse. The pulse bench therefore prints the conduction figures beside the gate figures.
+
+`sizing/vband.toml` sets `VCTRL` to 1.4 V. At tt on the schematic quad the gain rises from −10.98 dB at 0.8 V to −7.14 dB at 1.5 V (`runs/pulse_vctrl_sweep.md`), while the peak falls toward the switch's threshold, which at slow already limits the gain. The value of 1.4 V gives nearly equal gains at slow and fast on the extracted quad.
+
+| corner, extracted quad | gate d | rise (ps) | high (V) | conduction d | conduction rise (ps) | both generators (mA) | gain (dB re E) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.401 | 21.8 | 0.937 | 0.174 | 9.4 | 3.64 | −3.62 |
+| slow | 0.397 | 21.3 | 0.781 | 0.121 | 7.0 | 2.99 | −7.94 |
+| fast | 0.404 | 21.9 | 1.109 | 0.225 | 11.3 | 4.44 | −7.82 |
+
+These figures come from `runs/pulse_corners.md`, which also holds the schematic quad. Two needs are not met and stand on `signoff/pending`. The gate's high level at slow is 0.58 V above V_CM, against the DC plan's 0.9 V. At fast the schematic quad reads −12.28 dB, because its gates are lighter than the extracted quad's and the higher peak widens the conduction window.
+
+## Pulse bench
+
+The bench `pulse` (`benches/pulse.sp`, post script `gismixsizer.pulsepost`) drives the quad's LOP and LON gates from two generators. The LO of `plo_dbm` available from 50 Ω is split by an ideal 180-degree coupler into two 50 Ω sources of half the power each, in antiphase. The RF source, V_CM and holding capacitors are those of the quad bench. Each generator has its own supply source. The supplies and `VCTRL` ramp up from zero over 100 ps, because at the fast corner the transient could not take its first step from the operating point. signoff runs the bench on the extracted quad at every corner, with the generators' schematic until their layout exists.
+
+| figure | meaning |
+|---|---|
+| `pulse.lop_duty`, `pulse.lon_duty` | gate pulse's width at half height times fLO |
+| `pulse.lop_rise_ps`, `pulse.lop_fall_ps` (and LON's) | 10 to 90 % rise or fall divided by 0.8 |
+| `pulse.lop_high_v`, `pulse.lop_low_v` (and LON's) | mean of each LO period's highest and lowest gate level |
+| `pulse.lop_current_ma`, `pulse.lon_current_ma`, `pulse.current_ma` | mean supply current of each generator and of both |
+| `pulse.duty_difference`, `pulse.rise_difference_ps` | LOP minus LON |
+| `pulse.gain_db`, `pulse.ratio_db`, `pulse.loading_db` | as the quad bench's, under the real pulses |
+| `pulse.lop_conduction_duty`, `pulse.lop_conduction_rise_ps` (and LON's) | the same figures of the switch's conductance, read from the gate waveform through a DC sweep of the quad's conductance against gate voltage at the same corner |
+| `pulse.trapezoid_gain_db`, `pulse.gain_against_trapezoid_db` | the quad bench's gain under ideal trapezoids of LOP's measured duty, rise, fall and levels, and the pulse bench's gain minus it |
+
+Every figure is taken over whole LO periods of the last 1 ns window. A pulse window starts at the gate's minimum in the LO period before it, so that no edge falls on the window's boundary. A figure stands only when the last three windows agree: both supply currents within 0.1 dB, the replica and base levels within 1 mV, the pulse levels within 2 mV and the IF tone within 0.1 dB, with shrinking changes. A gate that does not pulse prints a duty of 0 and its gain, so a stopped generator fails its row instead of voiding the run. The 16 ns record follows the warm-up run.
+
+| study | command | result |
+|---|---|---|
+| two output stages on the same gate load, hand calculation beside simulation | `gismixsizer pulse-stages` | `runs/pulse_output_stages.md` |
+| warm-up over 30 ns | `gismixsizer pulse-warmup` | `runs/pulse_warmup.md` |
+| `VCTRL` from 0.8 to 1.5 V at tt | `gismixsizer pulse-sweep` | `runs/pulse_vctrl_sweep.md`, `runs/pulse_vctrl_sweep.png` |
+| the sizing's `VCTRL` at every corner, schematic and extracted quad | `gismixsizer pulse-corners` | `runs/pulse_corners.md` |
 
 ## Device table
 
