@@ -98,6 +98,11 @@ def pulse_series(record, values, least_swing=measure.LEAST_SWING_V):
             series.append(measure.pulse(record.time, values, record.f_lo, start, record.window, least_swing))
         except measure.NoPulse as stuck:
             series.append(stuck)
+        except measure.MeasureError as error:
+            # Keep a broken pulse train, a subharmonic one say, as a failing figure instead of a void run
+            inside = values[(record.time >= start) & (record.time < start + record.window)]
+            series.append(measure.NoPulse(f"no regular pulse train ({error}); levels are the window's extremes",
+                                          float(inside.max()), float(inside.min())))
     return series
 
 
@@ -190,6 +195,10 @@ def figures(record, table=None):
                 values[f"{generator}_conduction_duty"] = 0.0
                 faults.append(f"{generator.upper()} switches do not conduct in pulses (conductance "
                               f"{stuck.low:.4g} to {stuck.high:.4g} S in the last window)")
+                continue
+            except measure.MeasureError as error:
+                values[f"{generator}_conduction_duty"] = 0.0
+                faults.append(f"{generator.upper()} switches conduct in no regular pulse train ({error})")
                 continue
             values[f"{generator}_conduction_duty"] = result.duty
             values[f"{generator}_conduction_rise_ps"] = result.rise * 1e12

@@ -409,11 +409,17 @@ def warmup(sizing):
     finals = list(pulse.run_many(jobs, min(WORKERS, len(jobs))))
     cost = clock.monotonic() - began
 
+    workers = min(WORKERS, len(jobs))
+    if workers == len(jobs):
+        pace = (f"The two runs went side by side, one core each, and took {cost:.0f} s, {cost / WARMUP_NS:.1f} s per "
+                "simulated ns of the slower one with its conductance sweep.")
+    else:
+        pace = f"The two runs went one after the other on one core and took {cost:.0f} s with their conductance sweeps."
     lines = studies._header("Warm-up of the pulse bench", "gismixsizer pulse-warmup", design)
     lines += [
         f"The pulse bench ran for {WARMUP_NS:g} ns with VCTRL = {design.vctrl:g} V (t_stop = {WARMUP_NS:g} ns in place "
         f"of the bench's {_t_stop_text(bench_stop)}), at tt on the schematic quad and at slow on the netlist of "
-        f"`signoff extract`. Both runs together took {cost:.0f} s on {min(WORKERS, len(jobs))} workers. Each row is one "
+        f"`signoff extract`. {pace} Each row is one "
         "window. The currents and levels are window means, and each pulse is measured over whole LO periods from the "
         "gate's minimum in the LO period before its window, as the bench's figures are. A pulse that cannot be "
         "measured in its window, such as the first one from the supply ramp, shows none and fails the judge.",

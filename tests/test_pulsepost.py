@@ -167,6 +167,18 @@ def test_stuck_gate_prints_failing_gain(tmp_path):
     assert "LOP does not pulse" in errors
 
 
+def test_subharmonic_gate_prints_failing_duty(tmp_path):
+    raw = synthesize(tmp_path / "run", replace=[("{lop_duty*t_lo - lop_ramp} {t_lo})",
+                                                 "{lop_duty*t_lo - lop_ramp} {2*t_lo})")])
+    status, printed, errors = run_post(signoff_folder(tmp_path / "run", raw))
+    print(f"LOP pulsing every other LO period: duty {printed['lop_duty']}")
+    assert status == 1
+    assert printed["lop_duty"] == 0
+    assert printed["lop_high_v"] == pytest.approx(1.25) and printed["lop_low_v"] == pytest.approx(-0.05)
+    assert math.isfinite(printed["gain_db"])
+    assert "no regular pulse train" in errors
+
+
 def test_unsettled_current_names_it(tmp_path):
     raw = synthesize(tmp_path / "run", changes=[("current_slope", "0.05")])
     status, printed, errors = run_post(signoff_folder(tmp_path / "run", raw))
