@@ -100,12 +100,12 @@ The maximum time step of 0.2 ps is the largest whose mean gain lies within 0.05 
 
 ## Pulse generator
 
-`vband_pulse_generator` turns one LO phase into positive gate pulses for the quad. The LO reaches two devices through their own cap_cmim coupling capacitors. An npn13G2 of six emitters pulls OUT down while the LO is high, and a 40 µm sg13_lv_pmos pulls OUT up while the LO is near its trough, so OUT is high for a short part of each LO period and no device draws current while OUT rests. The npn's base bias is the voltage of a replica diode (an npn13G2 of one emitter) raised through a resistive divider from `VCTRL`, so it tracks the npn's base-emitter voltage over corners. The pmos gate is biased from a diode-connected pmos replica fed through an rppd resistor, so the pull-up's overdrive at the LO trough tracks the pmos corner and VDD. The cell holds only kit devices (npn13G2, sg13_lv_pmos, rppd and cap_cmim).
+`vband_pulse_generator` turns one LO phase into positive gate pulses for the quad. The LO reaches two devices through their own cap_cmim coupling capacitors. An npn13G2 of six emitters pulls OUT down while the LO is high, and a 40 µm sg13_lv_pmos pulls OUT up while the LO is near its trough, so OUT is high around each LO trough. Apart from its two bias branches, the cell draws current mainly while the pmos charges the gate. The npn's base bias is the voltage of a replica diode (an npn13G2 of one emitter) raised through a resistive divider from `VCTRL`, so it tracks the npn's base-emitter voltage over corners. The pmos gate is biased from a diode-connected pmos replica fed through an rppd resistor, so the pull-up's overdrive at the LO trough tracks the pmos corner and VDD. The cell holds only kit devices (npn13G2, sg13_lv_pmos, rppd and cap_cmim).
 
 | port | direction | description |
 |---|---|---|
 | LO | input | one LO phase, AC-coupled inside the cell |
-| VCTRL | input | npn bias control; it sinks the divider's current of some 20 µA |
+| VCTRL | input | npn bias control; it sinks the current of each generator's bias divider, some tens of µA |
 | OUT | output | gate pulse of one pair of quad switches |
 | VDD, VSS | supply | 1.5 V nominal |
 
@@ -172,4 +172,4 @@ signoff sim signoff/vband_mixer.toml quad --corner tt  # one bench while working
 | `doc/model.md` | the conversion-gain model, its duty and rise-time limits and its validation, written by `gismixsizer model` |
 | `doc/design_review.rst` | the project's review table: each finding of the design review and each later case, with its failing case, severity, fix or reason for none, and the test or run that covers it |
 | `runs/` | short reports of the runs that the documents cite, each written by the command it names |
-| `runs/signoff_quad.md` | the last sign-off run of the quad, written by `gismixsizer signoff-report` after `signoff run` |
+| `runs/signoff_quad.md` | the last sign-off run of the quad and pulse benches, written by `gismixsizer signoff-report` after `signoff run` |
