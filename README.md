@@ -136,12 +136,12 @@ The bench `pulse` (`benches/pulse.sp`, post script `gismixsizer.pulsepost`) driv
 | `pulse.lop_conduction_duty`, `pulse.lop_conduction_rise_ps` (and LON's) | the same figures of the switch's conductance, read from the gate waveform through a DC sweep of the quad's conductance against gate voltage at the same corner |
 | `pulse.trapezoid_gain_db`, `pulse.gain_against_trapezoid_db` | the quad bench's gain under ideal trapezoids of LOP's measured duty, rise, fall and levels, and the pulse bench's gain minus it |
 
-Every figure is taken over whole LO periods of the last 1 ns window. A pulse window starts at the gate's minimum in the LO period before it, so that no edge falls on the window's boundary. A figure stands only when the last three windows agree: both supply currents within 0.1 dB, the replica and base levels within 1 mV, the pulse levels within 2 mV and the IF tone within 0.1 dB, with shrinking changes. A gate that does not pulse prints a duty of 0 and its gain, so a stopped generator fails its row instead of voiding the run. The 16 ns record follows the warm-up run.
+Every figure is taken over whole LO periods of the last 1 ns window. A pulse window starts at the gate's minimum in the LO period before it, so that no edge falls on the window's boundary. A figure stands only when the last three windows agree: both supply currents within 0.1 dB, the replica and base levels within 1 mV, the pulse levels within 2 mV and the IF tone within 0.1 dB, with shrinking changes. A gate that does not pulse, or pulses in no regular train, prints a duty of 0 and the gain, so a stopped generator fails its row instead of voiding the run. The record is 22 ns long, because the warm-up run asks for at least 21 ns (`runs/pulse_warmup.md`).
 
 | study | command | result |
 |---|---|---|
 | two output stages on the same gate load, hand calculation beside simulation | `gismixsizer pulse-stages` | `runs/pulse_output_stages.md` |
-| warm-up over 30 ns | `gismixsizer pulse-warmup` | `runs/pulse_warmup.md` |
+| warm-up over 30 ns, at tt on the schematic quad and at slow on the extracted quad | `gismixsizer pulse-warmup` | `runs/pulse_warmup.md` |
 | `VCTRL` from 0.8 to 1.5 V at tt | `gismixsizer pulse-sweep` | `runs/pulse_vctrl_sweep.md`, `runs/pulse_vctrl_sweep.png` |
 | the sizing's `VCTRL` at every corner, schematic and extracted quad | `gismixsizer pulse-corners` | `runs/pulse_corners.md` |
 
