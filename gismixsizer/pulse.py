@@ -97,7 +97,10 @@ def number(text):
 
 def bench_parameter(name, path=BENCH):
     """Value of one plain .param line of the bench."""
-    found = re.findall(rf"^\.param\s+{re.escape(name)}\s*=\s*(\S+)\s*$", Path(path).read_text(),
+    path = Path(path)
+    if not path.is_file():
+        raise spice.SpiceError(f"{path}: no such deck")
+    found = re.findall(rf"^\.param\s+{re.escape(name)}\s*=\s*(\S+)\s*$", path.read_text(),
                        re.IGNORECASE | re.MULTILINE)
     if len(found) != 1:
         raise spice.SpiceError(f"{path}: {len(found)} lines of .param {name}, not one")

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from gismixsizer import pulse, pulsepost, pulsestudies
+from gismixsizer import pulse, pulsepost, pulsestudies, spice
 from gismixsizer.design import ROOT, Design
 from gismixsizer.modelstudy import StudyError
 
@@ -142,6 +142,21 @@ def test_bench_stop_is_read():
     assert t_stop > 4e-9
     assert pulse.number("0.2p") == pytest.approx(0.2e-12)
     assert pulse.number("1.5meg") == pytest.approx(1.5e6)
+
+
+def test_bench_parameter_refuses_missing_and_garbled_decks(tmp_path):
+    deck = tmp_path / "pulse.sp"
+    with pytest.raises(spice.SpiceError, match="no such deck"):
+        pulse.bench_parameter("t_stop", deck)
+    deck.write_text("* deck\n.param t_stop = fast\n")
+    with pytest.raises(spice.SpiceError, match="not a SPICE number"):
+        pulse.bench_parameter("t_stop", deck)
+    deck.write_text("* deck\n.param t_stop = 8n\n.param t_stop = 9n\n")
+    with pytest.raises(spice.SpiceError, match="2 lines"):
+        pulse.bench_parameter("t_stop", deck)
+    deck.write_text("* deck\n.param t_stop = 8n\n")
+    assert pulse.bench_parameter("t_stop", deck) == pytest.approx(8e-9)
+    print("missing, garbled and doubled t_stop lines are refused")
 
 
 # One short run of the bench

@@ -109,7 +109,7 @@ The maximum time step of 0.2 ps is the largest whose mean gain lies within 0.05 
 | OUT | output | gate pulse of one pair of quad switches |
 | VDD, VSS | supply | 1.5 V nominal |
 
-Raising `VCTRL` strengthens the npn, so the pulse's peak falls and the switch conducts over a shorter window. The pull-up follows the LO sine, so the gate pulse rises in about 22 ps and falls in about 11 ps, and its width at half height stays near d = 0.43. The switch conducts only while its gate stands near its peak, so the conduction window is much narrower than the gate pulse. The pulse bench therefore prints the conduction figures beside the gate figures.
+Raising `VCTRL` strengthens the npn, so the pulse's peak falls and the switch conducts over a shorter window. The pull-up follows the LO sine, so the gate pulse rises in about 22 ps and falls in about 11 ps, and its width at half height stays between d = 0.43 and 0.46 at tt (`runs/pulse_vctrl_sweep.md`). The switch conducts only while its gate stands near its peak, so the conduction window is much narrower than the gate pulse. The pulse bench therefore prints the conduction figures beside the gate figures.
 
 `sizing/vband.toml` sets `VCTRL` to 1.4 V. At tt on the schematic quad the gain rises from −10.98 dB at 0.8 V to −7.14 dB at 1.5 V (`runs/pulse_vctrl_sweep.md`), while the peak falls toward the switch's threshold, which at slow already limits the gain. The value of 1.4 V gives nearly equal gains at slow and fast on the extracted quad.
 
