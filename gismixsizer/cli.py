@@ -38,6 +38,15 @@ def pulse_study(arguments):
         raise DesignError(str(error)) from None
 
 
+def buffer_study(arguments):
+    from . import bufferstudies, ifbuffer, measure, spice
+
+    try:
+        getattr(bufferstudies, arguments.study)(arguments.sizing)
+    except (ifbuffer.BufferError, measure.MeasureError, spice.SpiceError) as error:
+        raise DesignError(str(error)) from None
+
+
 def table(arguments):
     from . import devices, spice
 
@@ -86,6 +95,14 @@ def main(argv=None):
         command = commands.add_parser(name, help=text)
         command.add_argument("--sizing", default=str(ROOT / "sizing" / "vband.toml"))
         command.set_defaults(run=pulse_study, study=study_name)
+
+    for name, study_name, text in (
+        ("buffer-floor", "floor", "derive the IF buffer's gain floor by hand calculation at every corner"),
+        ("buffer-corners", "corners", "run the IF buffer at every corner with its .ac check, DC levels and currents"),
+    ):
+        command = commands.add_parser(name, help=text)
+        command.add_argument("--sizing", default=str(ROOT / "sizing" / "vband.toml"))
+        command.set_defaults(run=buffer_study, study=study_name)
 
     command = commands.add_parser("table", help="tabulate the switch transistor against W at every corner and V_CM")
     command.add_argument("--sizing", default=str(ROOT / "sizing" / "vband.toml"))

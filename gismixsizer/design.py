@@ -25,6 +25,27 @@ PULSE_KEYS = (
     ("vctrl_v", float),
 )
 
+COMMON_MODE_KEYS = (
+    ("resistor_width_um", float),
+    ("divider_top_um", float),
+    ("divider_bottom_um", float),
+    ("decoupling_cap_um", float),
+    ("if_resistor_um", float),
+    ("rf_resistor_um", float),
+)
+
+BUFFER_KEYS = (
+    ("hold_cap_um", float),
+    ("coupling_cap_um", float),
+    ("base_resistor_um", float),
+    ("emitters", int),
+    ("sink_width_um", float),
+    ("sink_fingers", int),
+    ("sink_length_um", float),
+    ("reference_resistor_um", float),
+    ("reference_width_um", float),
+)
+
 
 class DesignError(Exception):
     """A design point or sizing file that can't be used."""
@@ -108,6 +129,9 @@ class Design:
         self.gate_high = require(self.sizing, "quad_bench.gate_high_v", path)
         self.pulse = {name: require(self.sizing, f"pulse.{name}", path, kind) for name, kind in PULSE_KEYS}
         self.vctrl = self.pulse["vctrl_v"]
+        self.common_mode = {name: require(self.sizing, f"common_mode.{name}", path, kind)
+                            for name, kind in COMMON_MODE_KEYS}
+        self.buffer = {name: require(self.sizing, f"if_buffer.{name}", path, kind) for name, kind in BUFFER_KEYS}
 
         if self.halves < 2 or self.halves % 2:
             raise DesignError(f"{path}: quad.halves must be an even number of at least 2, not {self.halves}")
@@ -120,6 +144,13 @@ class Design:
         for name, kind in PULSE_KEYS:
             if not self.pulse[name] > 0 or not math.isfinite(self.pulse[name]):
                 raise DesignError(f"{path}: pulse.{name} must be positive and finite, not {self.pulse[name]}")
+        for table, keys, values in (("common_mode", COMMON_MODE_KEYS, self.common_mode),
+                                    ("if_buffer", BUFFER_KEYS, self.buffer)):
+            for name, kind in keys:
+                if not values[name] > 0 or not math.isfinite(values[name]):
+                    raise DesignError(f"{path}: {table}.{name} must be positive and finite, not {values[name]}")
+        if self.buffer["sink_length_um"] < 0.13:
+            raise DesignError(f"{path}: if_buffer.sink_length_um must be at least 0.13 um")
         if not self.pulse["vctrl_v"] < require(self.band, "bias.vdd", self.band_path):
             raise DesignError(f"{path}: pulse.vctrl_v must lie below the band's VDD")
         if not 0 < self.duty < 1 or self.rise < 0:

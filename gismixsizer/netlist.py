@@ -54,6 +54,28 @@ def pulse_context(design):
     }
 
 
+def buffer_context(design):
+    common = design.common_mode
+    values = design.buffer
+    return {
+        "sizing_path": _shown(design.sizing_path),
+        "resistor_width": _number(common["resistor_width_um"]),
+        "divider_top": _number(common["divider_top_um"]),
+        "divider_bottom": _number(common["divider_bottom_um"]),
+        "vcm_cap": _number(common["decoupling_cap_um"]),
+        "if_resistor": _number(common["if_resistor_um"]),
+        "hold_cap": _number(values["hold_cap_um"]),
+        "coupling_cap": _number(values["coupling_cap_um"]),
+        "base_resistor": _number(values["base_resistor_um"]),
+        "emitters": values["emitters"],
+        "sink_width": _number(values["sink_width_um"]),
+        "sink_fingers": values["sink_fingers"],
+        "sink_length": _number(values["sink_length_um"]),
+        "reference_resistor": _number(values["reference_resistor_um"]),
+        "reference_width": _number(values["reference_width_um"]),
+    }
+
+
 def render(template_name, context):
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(TEMPLATES),
@@ -105,6 +127,9 @@ def write_all(sizing_path, build):
     generator = netlists / "vband_pulse_generator.spice"
     generator.write_text(render("vband_pulse_generator.spice.j2", pulse_context(design)))
     written.append(generator)
+    buffer = netlists / "vband_if_buffer.spice"
+    buffer.write_text(render("vband_if_buffer.spice.j2", buffer_context(design)))
+    written.append(buffer)
 
     params = build / "params"
     params.mkdir(parents=True, exist_ok=True)

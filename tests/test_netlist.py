@@ -57,6 +57,31 @@ def test_pulse_generator_netlist_follows_sizing(tmp_path):
         assert len(kit.intersection(fields)) == 1, f"{fields[0]} names no kit device"
 
 
+def test_if_buffer_netlist_follows_sizing(tmp_path):
+    netlist.write_all(SIZING, tmp_path)
+    text = (tmp_path / "netlist" / "vband_if_buffer.spice").read_text()
+    design = Design(SIZING)
+    print(f"IF buffer with {design.buffer['emitters']} emitters a follower")
+
+    assert ".subckt vband_if_buffer INP INN OUTP OUTN VCM VDD VSS" in text
+    for side, hold in (("P", "INP"), ("N", "INN")):
+        assert re.search(rf"^XQ{side} VDD base{side.lower()} OUT{side} VSS npn13G2 Nx={design.buffer['emitters']}$",
+                         text, re.MULTILINE)
+        coupling = re.search(rf"^XCC{side} {hold} base{side.lower()} cap_cmim w=(\S+)u l=(\S+)u$", text, re.MULTILINE)
+        assert coupling and float(coupling.group(1)) == pytest.approx(design.buffer["coupling_cap_um"])
+        assert re.search(rf"^XRM{side} {hold} VCM VSS rppd ", text, re.MULTILINE)
+    assert re.search(r"^XRT VDD VCM VSS rppd ", text, re.MULTILINE)
+    assert re.search(r"^XRL VCM VSS VSS rppd ", text, re.MULTILINE)
+
+    # Only kit devices, and no ideal element
+    kit = {"npn13G2", "sg13_lv_pmos", "sg13_lv_nmos", "rppd", "rsil", "cap_cmim"}
+    elements = [line.split() for line in text.splitlines() if line.strip() and line[0] not in "*."]
+    assert elements
+    for fields in elements:
+        assert fields[0][0] in "Xx", f"{fields[0]} is not a kit subcircuit"
+        assert len(kit.intersection(fields)) == 1, f"{fields[0]} names no kit device"
+
+
 def test_parameters_hold_sized_values(tmp_path):
     netlist.write_all(SIZING, tmp_path)
     text = (tmp_path / "params" / "vband.spice").read_text()
@@ -71,15 +96,21 @@ def test_parameters_hold_sized_values(tmp_path):
     ("switch_width_um = 16.0", 'switch_width_um = "wide"', "switch_width_um"),
     ('kit = "ihp-sg13g2"', 'kit = "nokit"', "kit 'nokit' is not installed"),
     ("switch_width_um = 16.0", "switch_width_um = 16.03", "multiple of 10 nm"),
-    ("leak_kohm = 20.0\n", "", "missing key 'hold.leak_kohm'"),
-    ("leak_kohm = 20.0", "leak_kohm = 0.0", "hold.leak_kohm must be positive"),
-    ("leak_kohm = 20.0", "leak_kohm = inf", "hold.leak_kohm must be positive and finite"),
+    ("leak_kohm = 16.0\n", "", "missing key 'hold.leak_kohm'"),
+    ("leak_kohm = 16.0", "leak_kohm = 0.0", "hold.leak_kohm must be positive"),
+    ("leak_kohm = 16.0", "leak_kohm = inf", "hold.leak_kohm must be positive and finite"),
     ("emitters = 6\n", "", "missing key 'pulse.emitters'"),
     ("emitters = 6", "emitters = 6.5", "pulse.emitters' must be int"),
     ("pmos_width_um = 40.0", "pmos_width_um = 0.0", "pulse.pmos_width_um must be positive"),
     ("vctrl_v = 1.4", "vctrl_v = 1.6", "pulse.vctrl_v must lie below"),
+    ("coupling_cap_um = 16.0\n", "", "missing key 'if_buffer.coupling_cap_um'"),
+    ("sink_fingers = 6", "sink_fingers = 6.5", "if_buffer.sink_fingers' must be int"),
+    ("sink_length_um = 0.5", "sink_length_um = 0.1", "if_buffer.sink_length_um must be at least 0.13"),
+    ("divider_top_um = 50.0", "divider_top_um = 0.0", "common_mode.divider_top_um must be positive"),
+    ("rf_resistor_um = 40.0", "rf_resistor_um = nan", "common_mode.rf_resistor_um must be positive and finite"),
 ], ids=["missing key", "garbled file", "wrong type", "unknown kit", "finger off grid", "missing leak", "zero leak",
-        "infinite leak", "missing emitters", "fractional emitters", "zero pmos", "vctrl above vdd"])
+        "infinite leak", "missing emitters", "fractional emitters", "zero pmos", "vctrl above vdd",
+        "missing coupling", "fractional sink fingers", "short sink", "zero divider", "undefined rf resistor"])
 def test_bad_sizing_fails_with_a_clear_message(tmp_path, old, new, message):
     path = copy_sizing(tmp_path, lambda text: text.replace(old, new))
     with pytest.raises(DesignError, match=message):

@@ -8,7 +8,7 @@ The top cell `vband_mixer` holds four cells of its own.
 |---|---|---|
 | `vband_switch_quad` | four sg13_lv_nmos switches in two halves each, three dummies, a substrate tie ring | netlist, layout and quad bench built |
 | `vband_pulse_generator` | npn13G2 pull-down and sg13_lv_pmos pull-up, both driven by one LO phase in class C, with replica biases and `VCTRL` | netlist and pulse bench built, no layout yet |
-| `vband_if_buffer` | holding capacitance and 50 Ω IF driver | not built yet |
+| `vband_if_buffer` | hold capacitors, npn13G2 emitter followers coupled through cap_cmim, nmos current sinks, the V_CM divider | netlist and ifbuffer bench built, no layout yet |
 | `vband_mixer` | one quad, two pulse generators, one IF buffer, shield ring | not built yet |
 
 ## What you need
@@ -40,7 +40,7 @@ The first of them creates `.venv` from the system's `/usr/bin/python3` and insta
 | `make venv` | creates `.venv` and installs the package, which every other target does first when needed |
 | `make build` | renders `build/netlist/`, `build/params/vband.spice` and `build/gds/` from the sources |
 | `make pytest` | the unit tests alone |
-| `make studies` | regenerates the quad and pulse-generator studies in `runs/`, the device table in `doc/devices.md` and the model study in `doc/model.md` |
+| `make studies` | regenerates the quad, pulse-generator and IF-buffer studies in `runs/`, the device table in `doc/devices.md` and the model study in `doc/model.md` |
 
 `.ci/run` installs the Debian packages it uses, runs `make test` and prints `signoff/pending`.
 
@@ -53,7 +53,8 @@ The first of them creates `.venv` from the system's `/usr/bin/python3` and insta
 | RF, LO, IF | bands | 58, 19, 1 GHz |
 | V_CM (channel of every switch) | bands | 0.2 V |
 | switch width W, halves, fingers per half, L | sizing | 16 µm, 2, 4 of 2 µm, 0.13 µm |
-| holding capacitance (quad bench) | sizing | 100 fF on each IF node |
+| holding capacitance (quad and pulse benches, and the IF buffer's input at tt) | sizing | 100 fF on each IF node |
+| hold-node leak (device table's γ) | sizing | 16 kΩ on each IF node |
 | quad-bench gate pulses | sizing | d = 0.12, rise 7 ps, 0 to 1.2 V |
 
 The width of 16 µm comes from the schematic sweep in `runs/quad_sweep.md`. At 100 fF the EMF-referred gain rises by 1.7 dB from 8 to 16 µm and by only 0.16 dB more at 24 µm, while the gate load that the pulse generator must drive grows with W.
@@ -145,6 +146,48 @@ Every figure is taken over whole LO periods of the last 1 ns window. A pulse win
 | `VCTRL` from 0.8 to 1.5 V at tt | `gismixsizer pulse-sweep` | `runs/pulse_vctrl_sweep.md`, `runs/pulse_vctrl_sweep.png` |
 | the sizing's `VCTRL` at every corner, schematic and extracted quad | `gismixsizer pulse-corners` | `runs/pulse_corners.md` |
 
+## IF buffer
+
+`vband_if_buffer` holds the quad's samples and drives the two 50 Ω IF loads. Each hold node carries a cap_cmim hold capacitor to VSS and an rppd resistor to VCM, and drives an npn13G2 emitter follower of six emitters through a 16 µm cap_cmim coupling capacitor. The follower's base is biased from VDD through an rppd resistor, because a base near 0.9 V above its emitter can't sit at V_CM. An sg13_lv_nmos mirror sinks each follower's current, with its reference current set by an rppd resistor from VDD. A divider of two rppd resistors makes V_CM from VDD, decoupled by a cap_cmim, and the top cell will carry it to RFP and RFN through two more resistors (`common_mode.rf_resistor_um`). The cell holds only kit devices.
+
+| port | direction | description |
+|---|---|---|
+| INP, INN | input | the quad's IF hold nodes, held at V_CM by the cell |
+| OUTP, OUTN | output | emitter-follower outputs, each for a DC-blocked 50 Ω load |
+| VCM | output | V_CM for the RF common-mode resistors of the top cell |
+| VDD, VSS | supply | 1.5 V nominal |
+
+The buffer's input capacitance at fIF is the hold capacitance of expression (1), and its input conductance is part of the hold node's leak. The hold capacitor is sized so that the input capacitance matches `hold.cap_ff` at tt. The follower's input looks like about β times its 50 Ω load, which sets the least leak at the slow corner, where β is lowest. `hold.leak_kohm` states that least leak, rounded down, for the device table's γ.
+
+| corner | gain (dB) | input C (fF) | leak (kΩ) | current (mA) | V_CM (V) |
+|---|---|---|---|---|---|
+| tt | −4.18 | 100.2 | 21.9 | 2.90 | 0.201 |
+| slow | −5.53 | 110.9 | 16.7 | 2.22 | 0.190 |
+| fast | −3.06 | 89.8 | 25.6 | 3.71 | 0.212 |
+
+These figures come from `runs/if_buffer_corners.md`. The buffer stays within its 4 mA budget at every corner, and with both pulse generators the block draws at most 7.9 mA (fast).
+
+The gain rows of the specification read the quad's outputs, so a lossy or dead buffer would pass them. The buffer's own row `if_buffer_gain` therefore requires a gain of at least −6.3 dB at every corner. This floor is the least hand-calculated gain over the corners (−5.26 dB at slow) less 1 dB, from `runs/if_buffer_floor.md`. A test checks that the row and the report state the same floor, and `ifbuffer.floor()` reads the limit from the row for the optimiser. The fault `lossy_if_coupling` (`tests/faults/lossy_if_coupling.patch`) shrinks the coupling capacitors to 5 µm square and must fail that row.
+
+## IF buffer bench
+
+The bench `ifbuffer` (`benches/ifbuffer.sp`, post script `gismixsizer.ifbufferpost`) drives INP and INN with an ideal differential tone of 10 mV peak at fIF through ideal DC blocks, so the hold nodes keep the common mode that the buffer sets. Each output drives 50 Ω through an ideal DC block. The transient starts from the operating point and runs 4 ns with a 2 ps step. Its figures come from a coherent DFT of the last 1 ns window, and stand only when the last three windows agree: the output tone within 0.1 dB, the supply current within 0.01 dB, and the levels of OUTP, OUTN, VCM, INP and INN within 1 mV. signoff runs the bench on the buffer's schematic at every corner.
+
+| figure | meaning |
+|---|---|
+| `ifbuffer.gain_db` | 20·log10 of the differential voltage on the loads over the differential voltage on INP and INN, at fIF |
+| `ifbuffer.input_cap_ff`, `ifbuffer.leak_kohm` | capacitance and resistive leak of each hold node at fIF in the differential mode |
+| `ifbuffer.current_ma` | mean supply current |
+| `ifbuffer.vcm_v`, `ifbuffer.hold_level_v` | V_CM and the mean DC level of INP and INN |
+| `ifbuffer.outp_level_v`, `ifbuffer.outn_level_v` | DC levels of the outputs |
+
+| study | command | result |
+|---|---|---|
+| the gain floor by hand calculation at every corner, beside the bench | `gismixsizer buffer-floor` | `runs/if_buffer_floor.md` |
+| the bench at every corner against an .ac of the same netlist, the DC levels of the quad with the buffer and the V_CM network, and the supply current against the budget | `gismixsizer buffer-corners` | `runs/if_buffer_corners.md` |
+
+The DC levels come from an operating point of the schematic quad, both pulse generators, the buffer and the RF common-mode resistors at every corner. `tests/test_ifbuffer.py` runs the same operating point and fails when V_CM or any of the quad's RF and IF nodes leaves the DC plan's range of 0 to 0.5 V, or when a level is missing from the output. It also compares the bench with the .ac at tt.
+
 ## Device table
 
 `gismixsizer table` takes operating points of sg13_lv_nmos at L = 0.13 µm for W from 1 to 40 µm, split into halves and fingers as the quad layout draws them. It runs every cornerMOSlv section (tt, ss, ff, sf, fs) at the temperature and supply of every locked corner, with drain and source at V_CM (0, 0.25, 0.5 V and the band's own V_CM) and the body on VSS. Each row gives ron with the gate at 1.0, 1.2 and 1.4 V and at VDD, the off-state resistance and gate capacitances at the gate's low level, the on-state gate capacitance and γ for the hold-node leak that the sizing states (`hold.leak_kohm`). It writes `doc/devices.csv` and `doc/devices.md`, each naming the run that made it, and the model study reads the CSV. The table runs fifteen decks, one for each section at each locked condition.
@@ -172,4 +215,4 @@ signoff sim signoff/vband_mixer.toml quad --corner tt  # one bench while working
 | `doc/model.md` | the conversion-gain model, its duty and rise-time limits and its validation, written by `gismixsizer model` |
 | `doc/design_review.rst` | the project's review table: each finding of the design review and each later case, with its failing case, severity, fix or reason for none, and the test or run that covers it |
 | `runs/` | short reports of the runs that the documents cite, each written by the command it names |
-| `runs/signoff_quad.md` | the last sign-off run of the quad and pulse benches, written by `gismixsizer signoff-report` after `signoff run` |
+| `runs/signoff_quad.md` | the last sign-off run of the quad, pulse and IF buffer benches, written by `gismixsizer signoff-report` after `signoff run` |
