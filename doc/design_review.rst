@@ -2,7 +2,7 @@
 Review table
 ============
 
-Every finding of the design review of the plan (R1 to R15) has one row here, and so has every case filed later (C1 and C2 from a second review of the plan, C3 to C6 found in the project's own runs). Each row gives the failing case, its severity, what the project does about it, and the test or run for it now or the step of the order of work that will bring one. A finding whose fix is not built yet is open. Where it belongs to a row of the specification or to a project check, that row stands on ``signoff/pending`` until the step is built.
+Every finding of the design review of the plan (R1 to R15) has one row here, and so has every case filed later (C1 and C2 from a second review of the plan, C3 to C7 found in the project's own runs). Each row gives the failing case, its severity, what the project does about it, and the test or run for it now or the step of the order of work that will bring one. A finding whose fix is not built yet is open. Where it belongs to a row of the specification or to a project check, that row stands on ``signoff/pending`` until the step is built.
 
 The design review gives no severity, so the grades below were set by the project from the effect of each failing case. High means a binding row of the specification could pass or fail wrongly, or the block could miss a limit. Medium means a figure is imprecise or a run costs more than its budget, without a wrong verdict. Low is a matter of planning or of the order of work.
 
@@ -23,14 +23,14 @@ Design review of the architecture
      - The IF buffer's common mode keeps every switch off
      - An emitter-follower base at about 1.03 V as the hold node puts the channel there, where ron is 10 kΩ, so the 1 GHz gain falls by some 30 dB.
      - high
-     - Partly built. The plan sets V_CM between 0 and 0.5 V inside the block, fixes the gate levels, puts the body on VSS and couples the buffer input through cap_cmim. V_CM (0.2 V) is set in ``bands/vband.toml``, and every switch body is on VSS in the quad template. The IF buffer and its coupling are not built yet and come with step 5.
-     - The quad bench prints the IF level (``quad.if_level_v``). In ``runs/quad_warmup.md`` the IFP level at tt is 0.181 V. The DC operating-point test of the top netlist, which must check V_CM and both gate levels at every corner, comes with the IF buffer and top netlists in step 5.
+     - Partly built. The plan sets V_CM between 0 and 0.5 V inside the block, fixes the gate levels, puts the body on VSS and couples the buffer input through cap_cmim. ``vband_if_buffer`` makes V_CM from VDD with an rppd divider, holds each IF node at V_CM through an rppd resistor and couples it to its emitter follower through a cap_cmim, whose base is biased near VDD on its own. Every switch body is on VSS in the quad template. The top netlist, which carries V_CM to RFP and RFN through two more resistors, is not built yet.
+     - ``tests/test_ifbuffer.py::test_dc_levels_hold_the_plan`` runs an operating point of the schematic quad, both pulse generators, the IF buffer and the RF common-mode resistors at every corner. It fails when V_CM or any of the quad's RF and IF nodes leaves 0 to 0.5 V, and ``test_dc_check_at_the_range_ends`` and ``test_dc_levels_refuse_missing_or_garbled_output`` show a level just outside the range and a missing or garbled output failing. In ``runs/if_buffer_corners.md`` (``gismixsizer buffer-corners``) V_CM is 0.190 V at slow, 0.201 V at tt and 0.212 V at fast, the quad's RF and IF nodes lie within 1 mV of it, and the quad bench's gate high level stands 0.988 to 1.010 V above it. The gate levels under the pulse generators are in ``runs/pulse_corners.md``. The check of both gate levels in the top netlist comes with that netlist.
    * - R2
      - γ taken from the off impedance at fRF makes the model read 4 to 7 dB low
      - 3 fF across a 92 Ω switch gives γ of about 10 and a model of −9.0 dB, where the transient gives −5.3 dB.
      - medium
      - Built, with the misses listed. ``gismixsizer.model`` computes expression (1) of *Subsampling resistive mixer in the 46–65 GHz band integrated in 0.13 µm BiCMOS technology* and takes γ as the hold node's resistive leak over ron. ``gismixsizer model`` reads both from a DC sweep of the extracted quad's hold node at each corner. The duty and rise-time limits include the loading factor of the same runs. The misses are not fixed. ``doc/model.md`` reads the limits as limits on the switch's conductance pulse, so a gate pulse must be read through the switch's conductance before the limits apply.
-     - ``tests/test_model.py::test_conversion_gain_against_hand_calculation`` checks expression (1) at one point. ``tests/test_modelstudy.py::test_on_resistance_against_an_ac_run`` checks ron against an .ac run, and ``tests/test_modelstudy.py::test_leak_against_a_dc_slope`` checks the leak against the slope of a DC sweep, both at tt. In ``runs/model_validation.md`` the quad bench ran at nine gate trapezoids and three corners. Given the gate pulse's d and τr, expression (1) misses the bench by more than 2 dB at six of them, all listed in ``doc/model.md``. Given the duty and rise time of the switch's conductance, it comes within 2 dB at eight of nine at tt. With the leak of 20 kΩ that the sizing states for each hold node, the device table's run (``doc/devices.md``) gives the sized switch a least γ of 278 over its fifteen corners, and ``doc/model.md`` gives the limits at that γ.
+     - ``tests/test_model.py::test_conversion_gain_against_hand_calculation`` checks expression (1) at one point. ``tests/test_modelstudy.py::test_on_resistance_against_an_ac_run`` checks ron against an .ac run, and ``tests/test_modelstudy.py::test_leak_against_a_dc_slope`` checks the leak against the slope of a DC sweep, both at tt. In ``runs/model_validation.md`` the quad bench ran at nine gate trapezoids and three corners. Given the gate pulse's d and τr, expression (1) misses the bench by more than 2 dB at six of them, all listed in ``doc/model.md``. Given the duty and rise time of the switch's conductance, it comes within 2 dB at eight of nine at tt. With the leak of 16 kΩ that the sizing states for each hold node (C7), the device table's run (``doc/devices.md``) gives the sized switch a least γ of 222 over its fifteen corners, and ``doc/model.md`` gives the limits at that γ.
    * - R3
      - The optimiser can afford about 15 trials
      - Seven one-at-a-time corners with eight band points each cost 31 core-minutes a trial, and TPE spends its first 10 trials at random.
@@ -127,8 +127,8 @@ Cases from a second review of the plan
      - A lossy or dead IF buffer passes every binding row
      - With a lossy or dead IF buffer, the gain and spread rows still read V_IF before the buffer, and the feed-through row improves with the loss.
      - high
-     - Held in simulation, not built yet, listed. The IF buffer does not exist yet and comes with step 5. The rule for it is a separate check of the buffer's voltage gain at 1 GHz, from the quad's outputs to the 50 Ω loads, which must exceed a floor set by hand calculation at every corner, gate CI and constrain the optimiser.
-     - In ``runs/quad_lossy_coupling.md``, coupling each IF node through 20 fF into a 100 fF follower input raises the gain at the quad's outputs from 2.35 to 4.63 dB, because the quad sees a smaller load, while the follower input receives −10.93 dB. Row ``project:check:if_buffer_gain`` of ``signoff/pending`` carries the rule.
+     - Built. The sign-off configuration holds the project's own row ``if_buffer_gain``, which is not a stretch row. It requires the buffer's differential gain at fIF, from the hold nodes to the two 50 Ω loads on the ``ifbuffer`` bench, to reach −6.3 dB at every corner. The floor is the least hand-calculated gain over the corners (−5.26 dB at slow) less 1 dB. ``gismixsizer.ifbuffer.floor`` reads the limit from that row, so that the optimiser can refuse a sizing through it. Until the buffer has a layout, the row's extracted item stands on ``signoff/pending``, and its schematic item gates CI with no pending row.
+     - ``runs/if_buffer_floor.md`` (``gismixsizer buffer-floor``) gives the hand calculation beside the bench at every corner, with the bench 0.16 to 0.27 dB below it. The fault ``lossy_if_coupling`` of the configuration shrinks both coupling capacitors to 5 µm square. In the ``signoff run --only spec,faults,goals`` at commit dfe3bcc's sources, it brought the gain to −9.63 dB at slow and −6.82 dB at fast, and the faults check caught it on ``if_buffer_gain/schematic``. A run of ``--only spec`` on a copy with the same patch ended in SIGNOFF FAIL, so a lossy buffer fails CI. ``tests/test_ifbuffer.py::test_planted_lossy_coupling_fails_the_floor`` applies the same patch to a copy of the templates and requires the tt gain below the floor, and ``test_floor_just_inside_and_just_past`` judges gains 0.01 dB on either side of it. ``runs/quad_lossy_coupling.md`` keeps the case itself: coupling each IF node through 20 fF into a 100 fF follower input raises the gain at the quad's outputs from 2.35 to 4.63 dB, while the follower input receives −10.93 dB.
    * - C2
      - A differential feed-through figure cannot see a mismatch between the two pulse generators
      - A mismatch between the two pulse generators puts fLO in phase on both IF nodes, where the differential figure cancels it.
@@ -173,3 +173,9 @@ Cases found in the project's own runs
      - medium
      - Found, not fixed, listed. A stronger pull-up raises the peak at every corner, and at fast the conduction window then widens toward the width term's null, where the schematic quad already reads −12.28 dB. A sharper output stage within the budget left (about 5 mA a generator) is the way out, and is not built.
      - ``runs/pulse_corners.md``, "What must hold" (1). Row ``project:check:pulse_gate_overdrive`` of ``signoff/pending`` carries the miss.
+   * - C7
+     - The IF buffer leaks the hold node more than the sizing stated
+     - Before the buffer existed, the sizing stated a leak of 20 kΩ on each hold node for the device table's γ. The emitter follower's input looks like about β times its 50 Ω load through the coupling capacitor, and at slow, where β is lowest, the buffer leaves 16.7 kΩ on each hold node. γ was therefore about 25 % high. At the least γ and a duty of 0.12, the blocking term of expression (1) moves by about 0.06 dB.
+     - low
+     - Fixed in the sizing. ``hold.leak_kohm`` states 16 kΩ, the least leak over the corners rounded down, and the device table and the model study were run again with it.
+     - ``runs/if_buffer_corners.md`` gives the leak at every corner from the bench and from an .ac of the same netlist. ``tests/test_ifbuffer.py::test_buffer_meets_the_sizings_hold_statements`` fails when the buffer's least leak over the corners falls below the sizing's statement, or when its input capacitance at tt lies more than 5 % from ``hold.cap_ff``. With 16 kΩ the device table's run (``doc/devices.md``) gives the sized switch a least γ of 222 (mos_ss at slow), against 278 with 20 kΩ.

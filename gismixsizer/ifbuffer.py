@@ -5,7 +5,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ifbufferpost, measure, netlist, spice
+from . import ifbufferpost, measure, netlist, quadpost, spice
 from .design import ROOT, load_toml
 
 BENCH = ROOT / "benches" / "ifbuffer.sp"
@@ -47,7 +47,7 @@ def run(design, corner_name, folder, buffer=None, replace=(), settings=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "params.spice").write_text(parameters)
     spice.run(deck, folder, design.kit, outputs=["ifbuffer.raw"])
-    return ifbufferpost.figures(folder / "ifbuffer.raw", ifbufferpost.read_parameters(folder / "params.spice"))
+    return ifbufferpost.figures(folder / "ifbuffer.raw", quadpost.read_parameters(folder / "params.spice"))
 
 
 # Second simulation: .ac of the same bench

@@ -1,13 +1,10 @@
 """Figures of the IF buffer bench"""
 
 import math
-import os
 import sys
-from pathlib import Path
 
 from . import measure
-from .design import ROOT
-from .quadpost import LEVEL_RESOLUTION_V, LEVEL_TOLERANCE_V, TONE_RESOLUTION_DB, read_parameters
+from .quadpost import LEVEL_RESOLUTION_V, LEVEL_TOLERANCE_V, TONE_RESOLUTION_DB, run_post
 
 WINDOWS = 3
 SIGNALS = ["v(inp)", "v(inn)", "v(loadp)", "v(loadn)", "v(outp)", "v(outn)", "v(vcm)", "i(vsup)", "i(vinp)",
@@ -93,20 +90,7 @@ def figures(raw_path, parameters):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        parameters = read_parameters(ROOT / "build" / "params" / "vband.spice")
-        values, judged = figures(folder / "ifbuffer.raw", parameters)
-    except measure.MeasureError as error:
-        print(f"ifbuffer: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    unsettled = [f"{name}: {result.reason}" for name, result in judged.items() if not result.ok]
-    if unsettled:
-        print("ifbuffer: not settled, so no figure stands: " + "; ".join(unsettled), file=sys.stderr)
-        return 1
-    return 0
+    return run_post("ifbuffer", "ifbuffer.raw", figures)
 
 
 if __name__ == "__main__":

@@ -93,21 +93,26 @@ def figures(raw_path, parameters):
     return values, judged
 
 
-def main():
+def run_post(bench, raw_name, measure_figures):
+    """Print a bench's figures from the raw file in SIGNOFF_DIR; return 1 when none stands."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         parameters = read_parameters(ROOT / "build" / "params" / "vband.spice")
-        values, judged = figures(folder / "quad.raw", parameters)
+        values, judged = measure_figures(folder / raw_name, parameters)
     except measure.MeasureError as error:
-        print(f"quad: {error}", file=sys.stderr)
+        print(f"{bench}: {error}", file=sys.stderr)
         return 1
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     unsettled = [f"{name}: {result.reason}" for name, result in judged.items() if not result.ok]
     if unsettled:
-        print("quad: not settled, so no figure stands: " + "; ".join(unsettled), file=sys.stderr)
+        print(f"{bench}: not settled, so no figure stands: " + "; ".join(unsettled), file=sys.stderr)
         return 1
     return 0
+
+
+def main():
+    return run_post("quad", "quad.raw", figures)
 
 
 if __name__ == "__main__":

@@ -53,6 +53,10 @@ def write(path, folder=RUN, title="Sign-off run of the quad, pulse and IF buffer
     lines += ["", "| row | corner | value | unit | netlist |", "|---|---|---|---|---|"]
     lines += [f"| {row['row']} | {row['where']} | {row['value']:.3f} | {row['unit']} | {row['netlist']} |"
               for row in values]
+    faults = checks.get("faults", {}).get("items", [])
+    if faults:
+        lines += ["", "Planted faults, each with what signoff reported of it:", ""]
+        lines += [f"- {item['name']} ({item.get('status', '?')}): {item.get('text', '')}" for item in faults]
     failing = [(item["name"], item.get("pending", "")) for check in checks.values()
                for item in check.get("items", []) if item.get("status") == "fail"]
     if failing:

@@ -206,8 +206,10 @@ def test_make_row_takes_each_column_at_its_gate_level(plan):
     assert row["cds_off_ff"] == pytest.approx(4e-9, rel=1e-12)
     assert row["cgg_off_ff"] == pytest.approx(14.0, rel=1e-12)
     assert row["cgg_on_ff"] == pytest.approx(28.0, rel=1e-12)
-    assert (row["gate_low_v"], row["gate_on_v"], row["leak_ohm"]) == (0.0, 1.2, 20e3)
-    assert row["gamma"] == pytest.approx(200.0, rel=1e-12)
+    assert (row["gate_low_v"], row["gate_on_v"], row["leak_ohm"]) == (0.0, 1.2, 16e3)
+
+    # Two off channels of 40 kohm beside the stated 16 kohm, over 50 ohm
+    assert row["gamma"] == pytest.approx(1 / (1 / 20e3 + 1 / 16e3) / 50, rel=1e-12)
 
 
 @pytest.mark.parametrize("changes, message", [
@@ -436,7 +438,7 @@ def table_row(**changes):
         "halves": 2, "fingers_per_half": 4, "finger_um": 2.0, "gate_low_v": 0.0, "ron_1v0_ohm": 108.59, "ron_1v2_ohm": 60.3646,
         "ron_1v4_ohm": 43.3434, "ron_vdd_ohm": 38.6966, "roff_ohm": 1.21223e11, "cgs_off_ff": 7.10275,
         "cgd_off_ff": 7.10275, "cds_off_ff": -1.55272e-08, "cgg_off_ff": 15.7299, "gate_on_v": 1.2,
-        "cgg_on_ff": 26.6991, "leak_ohm": 20000.0, "gamma": 331.32,
+        "cgg_on_ff": 26.6991, "leak_ohm": 16000.0, "gamma": 331.32,
     }
     row.update(changes)
     return row

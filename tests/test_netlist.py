@@ -20,6 +20,16 @@ def copy_sizing(tmp_path, edit=None):
     return path
 
 
+def assert_only_kit_devices(text):
+    """Every element of a cell netlist is a kit subcircuit, so no ideal element stands in it."""
+    kit = {"npn13G2", "sg13_lv_pmos", "sg13_lv_nmos", "rppd", "rsil", "cap_cmim"}
+    elements = [line.split() for line in text.splitlines() if line.strip() and line[0] not in "*."]
+    assert elements
+    for fields in elements:
+        assert fields[0][0] in "Xx", f"{fields[0]} is not a kit subcircuit"
+        assert len(kit.intersection(fields)) == 1, f"{fields[0]} names no kit device"
+
+
 def test_quad_netlist_follows_sizing(tmp_path):
     written = netlist.write_all(SIZING, tmp_path)
     text = (tmp_path / "netlist" / "vband_switch_quad.spice").read_text()
@@ -48,13 +58,7 @@ def test_pulse_generator_netlist_follows_sizing(tmp_path):
     assert pull_up and float(pull_up.group(1)) == pytest.approx(design.pulse["pmos_width_um"])
     assert int(pull_up.group(3)) == design.pulse["pmos_fingers"]
 
-    # Only kit devices, and no ideal element
-    kit = {"npn13G2", "sg13_lv_pmos", "sg13_lv_nmos", "rppd", "rsil", "cap_cmim"}
-    elements = [line.split() for line in text.splitlines() if line.strip() and line[0] not in "*."]
-    assert elements
-    for fields in elements:
-        assert fields[0][0] in "Xx", f"{fields[0]} is not a kit subcircuit"
-        assert len(kit.intersection(fields)) == 1, f"{fields[0]} names no kit device"
+    assert_only_kit_devices(text)
 
 
 def test_if_buffer_netlist_follows_sizing(tmp_path):
@@ -73,13 +77,7 @@ def test_if_buffer_netlist_follows_sizing(tmp_path):
     assert re.search(r"^XRT VDD VCM VSS rppd ", text, re.MULTILINE)
     assert re.search(r"^XRL VCM VSS VSS rppd ", text, re.MULTILINE)
 
-    # Only kit devices, and no ideal element
-    kit = {"npn13G2", "sg13_lv_pmos", "sg13_lv_nmos", "rppd", "rsil", "cap_cmim"}
-    elements = [line.split() for line in text.splitlines() if line.strip() and line[0] not in "*."]
-    assert elements
-    for fields in elements:
-        assert fields[0][0] in "Xx", f"{fields[0]} is not a kit subcircuit"
-        assert len(kit.intersection(fields)) == 1, f"{fields[0]} names no kit device"
+    assert_only_kit_devices(text)
 
 
 def test_parameters_hold_sized_values(tmp_path):

@@ -1,5 +1,6 @@
 """Short report of a signoff run"""
 
+import json
 import shutil
 
 import pytest
@@ -45,3 +46,15 @@ def test_garbled_value_fails(tmp_path):
     (tmp_path / "run" / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nquad_gain,tt,high,dB,layout\n")
     with pytest.raises(report.ReportError, match="numeric"):
         report.write(tmp_path / "report.md", tmp_path / "run")
+
+
+def test_report_lists_planted_faults(tmp_path):
+    shutil.copytree(CASE, tmp_path / "run")
+    path = tmp_path / "run" / "report.json"
+    run = json.loads(path.read_text())
+    run["checks"]["faults"] = {"status": "pass", "items": [
+        {"name": "lossy_if_coupling", "status": "pass", "text": "caught by spec:if_buffer_gain/schematic"}]}
+    path.write_text(json.dumps(run))
+    report.write(tmp_path / "report.md", tmp_path / "run")
+    text = (tmp_path / "report.md").read_text()
+    assert "- lossy_if_coupling (pass): caught by spec:if_buffer_gain/schematic" in text

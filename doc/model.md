@@ -40,7 +40,7 @@ The rise-time limit is the largest τr at which some duty meets that floor. At a
 | 30 | 10.49 | 0.0091 to 0.262 | 0.038 to 0.261 | 0.076 to 0.256 | 0.114 to 0.248 | 0.152 to 0.234 | 0.19 to 0.209 |
 | 100 | 10.83 | 0.0027 to 0.267 | 0.038 to 0.266 | 0.076 to 0.262 | 0.114 to 0.254 | 0.152 to 0.242 | 0.19 to 0.22 |
 | 1e+03 | 10.95 | 0.0003 to 0.269 | 0.038 to 0.268 | 0.076 to 0.264 | 0.114 to 0.257 | 0.152 to 0.245 | 0.19 to 0.224 |
-| 278 (device table, mos_ss at slow) | 10.92 | 0.001 to 0.268 | 0.038 to 0.267 | 0.076 to 0.263 | 0.114 to 0.256 | 0.152 to 0.244 | 0.19 to 0.223 |
+| 222 (device table, mos_ss at slow) | 10.91 | 0.0012 to 0.268 | 0.038 to 0.267 | 0.076 to 0.263 | 0.114 to 0.256 | 0.152 to 0.243 | 0.19 to 0.222 |
 | 9.19e+08 (quad bench, tt) | 10.97 | up to 0.269 | 0.038 to 0.268 | 0.076 to 0.264 | 0.114 to 0.257 | 0.152 to 0.245 | 0.19 to 0.224 |
 
 ![Expression (1) against duty for several rise times](model_duty.png)
@@ -51,7 +51,7 @@ The blocking term sets the smallest duty. At d = 0.1 it costs 6.49 dB at γ = 10
 
 The reference reads its limits from its figure 3 as a duty below 20 % with a rise time below 7 ps (section 3). At d = 0.2 and τr = 7 ps with no leak, expression (1) gives -8.72 dB, 5.0 dB above this criterion's floor. The criterion here is therefore wider. At the quad bench's γ the rise-time limit is 10.97 ps, and at 7 ps the duty range is 0.133 to 0.252.
 
-The block adds to that leak the common-mode resistors and the buffer's input, which the sizing states as 20 kΩ on each hold node. With that leak the device table gives the sized switch a least γ of 278 (mos_ss at slow), where the rise-time limit is 10.92 ps and the duty range at 7 ps is 0.133 to 0.251.
+The block adds to that leak the common-mode resistors and the buffer's input, which the sizing states as 16 kΩ on each hold node. With that leak the device table gives the sized switch a least γ of 222 (mos_ss at slow), where the rise-time limit is 10.91 ps and the duty range at 7 ps is 0.133 to 0.25.
 
 ## Validation on the extracted quad
 

@@ -10,7 +10,7 @@ The `ifbuffer` bench drove the buffer's hold nodes with a differential tone at f
 | slow | -5.532 | -5.521 | -0.011 | 110.9 | 110.9 | 16.70 | 16.66 | 2.222 | 0.1901 | 0.4302 | 0.4302 | yes |
 | fast | -3.057 | -3.048 | -0.009 | 89.8 | 89.8 | 25.56 | 25.48 | 3.712 | 0.2120 | 0.6644 | 0.6645 | yes |
 
-The sizing states a hold capacitance of 100 fF, and the buffer presents 100.2 fF at tt. It states a hold-node leak of 20 kΩ, and the least leak that the buffer gives is 16.70 kΩ at slow, where the follower's input (about β times 50 Ω, seen through the coupling capacitor) lies in parallel with the common-mode and base resistors.
+The sizing states a hold capacitance of 100 fF, and the buffer presents 100.2 fF at tt. It states a hold-node leak of 16 kΩ, and the least leak that the buffer gives is 16.70 kΩ at slow, where the follower's input (about β times 50 Ω, seen through the coupling capacitor) lies in parallel with the common-mode and base resistors.
 
 ## DC levels of the quad with the buffer and the V_CM network
 

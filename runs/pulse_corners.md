@@ -20,7 +20,7 @@ With the generators driving the gates, the extracted quad's gain minus the schem
 | requirement | figure | need | verdict |
 |---|---|---|---|
 | (1) gate high minus V_CM at slow, extracted quad | 0.780 - 0.2 = 0.580 V (the lower of LOP and LON) | at least 0.9 V (DC plan) | not met |
-| (2) gate low at fast, extracted quad | 0.0004 V (the higher of LOP and LON), where the switch conducts 4.01e-12 S, 2.95e-10 of its 0.0136 S at the gate high level of 1.109 V, and 8.02e-08 of 1/leak | below 1/leak = 1/20 kΩ = 5e-05 S, the hold node's stated leak | met |
+| (2) gate low at fast, extracted quad | 0.0004 V (the higher of LOP and LON), where the switch conducts 4.01e-12 S, 2.95e-10 of its 0.0136 S at the gate high level of 1.109 V, and 6.41e-08 of 1/leak | below 1/leak = 1/16 kΩ = 6.25e-05 S, the hold node's stated leak | met |
 | (3) both generators' current at every corner | at most 4.435 mA (fast, extracted) | at most 14 mA | met |
 | (4) gain at tt, schematic quad less the largest guard band | -7.57 - 1.621 = -9.19 dB | at least -12 dB | met |
 | (4) gain at slow, schematic quad less the largest guard band | -2.98 - 1.621 = -4.60 dB | at least -12 dB | met |
