@@ -14,7 +14,6 @@ FLOOR_ROW = "if_buffer_gain"
 
 # DC plan
 V_CM_RANGE = (0.0, 0.5)
-GATE_OVERDRIVE_V = 0.9
 CURRENT_BUDGET_MA = 4.0
 
 # Kit constants of the hand calculation: the cap_cmim area and edge densities of the typical
@@ -23,7 +22,6 @@ CMIM_AREA_F_PER_UM2 = 1.5e-15
 CMIM_EDGE_F_PER_UM = 40e-18
 EMITTER_RESISTANCE_OHM_NX4 = 7.13
 LOAD_OHM = 50.0
-BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 
 
 class BufferError(Exception):
@@ -64,20 +62,30 @@ print i(vsup)
 """
 
 
-def run_ac(design, corner_name, folder, buffer=None):
-    """Run the bench's netlist as an .ac at fIF with an operating point; return gain, C, leak, current."""
-    folder = Path(folder)
+def bench_variant(design, corner_name, title, control, buffer=None, sources=()):
+    """The bench's netlist with its .tran and control block replaced, wrapped as signoff does.
+
+    Each (old, new) pair of sources edits one source line, and must stand exactly once.
+    """
     body = spice.deck_body(BENCH)
     body = re.sub(r"^\.tran .*$", "", body, flags=re.MULTILINE)
-    body = re.sub(r"^\.control.*?^\.endc\s*$", AC_CONTROL.format(f=f"{design.f_if:.9g}"), body,
-                  flags=re.MULTILINE | re.DOTALL)
-    body = body.replace("sin(0 {e_if/2} {f_if} 0 0 0)", "ac {e_if/2}")
-    body = body.replace("sin(0 {e_if/2} {f_if} 0 0 180)", "ac {e_if/2} 180")
-    if body.count(" ac {e_if/2}") != 2:
-        raise BufferError(f"{BENCH.name}: the two tone sources could not be turned into .ac sources")
-    deck = "\n".join([f"* ifbuffer bench as .ac, corner {corner_name}",
-                      spice.header(design.kit, spice.corner(corner_name)), netlist.bench_parameters(design),
-                      buffer if buffer is not None else cell(design), body, ".end"]) + "\n"
+    body, count = re.subn(r"^\.control.*?^\.endc\s*$", control, body, flags=re.MULTILINE | re.DOTALL)
+    if count != 1:
+        raise BufferError(f"{BENCH.name}: {count} control blocks, not one")
+    for old, new in sources:
+        if body.count(old) != 1:
+            raise BufferError(f"{BENCH.name}: '{old}' does not stand exactly once")
+        body = body.replace(old, new)
+    return "\n".join([f"* {title}, corner {corner_name}", spice.header(design.kit, spice.corner(corner_name)),
+                      netlist.bench_parameters(design), buffer if buffer is not None else cell(design), body,
+                      ".end"]) + "\n"
+
+
+def run_ac(design, corner_name, folder, buffer=None):
+    """Run the bench's netlist as an .ac at fIF with an operating point; return gain, C, leak, current."""
+    sources = [("sin(0 {e_if/2} {f_if} 0 0 0)", "ac {e_if/2}"), ("sin(0 {e_if/2} {f_if} 0 0 180)", "ac {e_if/2} 180")]
+    deck = bench_variant(design, corner_name, "ifbuffer bench as .ac", AC_CONTROL.format(f=f"{design.f_if:.9g}"),
+                         buffer, sources)
     log = spice.run(deck, folder, design.kit)
     values = printed(log, ["gain", "real(admittance)", "imag(admittance)", "i(vsup)"])
     omega = 2 * math.pi * design.f_if
@@ -134,14 +142,9 @@ FOLLOWER_PARAMETERS = {"collector_a": "ic", "transconductance_s": "gm", "beta": 
 
 def follower_point(design, corner_name, folder, buffer=None):
     """Operating point of the INP follower on the bench at one corner."""
-    body = spice.deck_body(BENCH)
-    body = re.sub(r"^\.tran .*$", "", body, flags=re.MULTILINE)
     names = " ".join(f"@{FOLLOWER}[{name}]" for name in FOLLOWER_PARAMETERS.values())
-    body = re.sub(r"^\.control.*?^\.endc\s*$", f".control\nop\nprint {names}\n.endc\n", body,
-                  flags=re.MULTILINE | re.DOTALL)
-    deck = "\n".join([f"* ifbuffer operating point, corner {corner_name}",
-                      spice.header(design.kit, spice.corner(corner_name)), netlist.bench_parameters(design),
-                      buffer if buffer is not None else cell(design), body, ".end"]) + "\n"
+    deck = bench_variant(design, corner_name, "ifbuffer operating point", f".control\nop\nprint {names}\n.endc\n",
+                         buffer)
     log = spice.run(deck, folder, design.kit)
     values = printed(log, [f"@{FOLLOWER}[{name}]" for name in FOLLOWER_PARAMETERS.values()])
     point = {key: values[f"@{FOLLOWER}[{name}]"] for key, name in FOLLOWER_PARAMETERS.items()}

@@ -203,3 +203,10 @@ def test_dc_levels_read_a_whole_log():
     levels = ifbuffer.dc_levels("Circuit: dc\n" + LOG.replace("v(outn) = 2.000000e-01", "v(outn) = 5.7e-01"))
     assert levels["outn"] == pytest.approx(0.57)
     assert levels["vcm"] == pytest.approx(0.2)
+
+
+def test_bench_variant_refuses_a_source_it_can_not_find(design):
+    with pytest.raises(ifbuffer.BufferError, match="does not stand exactly once"):
+        ifbuffer.bench_variant(design, "tt", "variant", ".control\nop\n.endc\n", sources=[("sin(0 1 2)", "ac 1")])
+    deck = ifbuffer.bench_variant(design, "tt", "variant", ".control\nop\n.endc\n")
+    assert ".tran" not in deck and "write ifbuffer.raw" not in deck
