@@ -128,7 +128,7 @@ Cases from a second review of the plan
      - With a lossy or dead IF buffer, the gain and spread rows still read V_IF before the buffer, and the feed-through row improves with the loss.
      - high
      - Built. The sign-off configuration holds the project's own row ``if_buffer_gain``, which is not a stretch row. It requires the buffer's differential gain at fIF, from the hold nodes to the two 50 Ω loads on the ``ifbuffer`` bench, to reach −6.3 dB at every corner. The floor is the least hand-calculated gain over the corners (−5.26 dB at slow) less 1 dB. ``gismixsizer.ifbuffer.floor`` reads the limit from that row, so that the optimiser can refuse a sizing through it. Until the buffer has a layout, the row's extracted item stands on ``signoff/pending``, and its schematic item gates CI with no pending row.
-     - ``runs/if_buffer_floor.md`` (``gismixsizer buffer-floor``) gives the hand calculation beside the bench at every corner, with the bench 0.16 to 0.27 dB below it. The fault ``lossy_if_coupling`` of the configuration shrinks both coupling capacitors to 5 µm square. In the ``signoff run --only spec,faults,goals`` at commit dfe3bcc's sources, it brought the gain to −9.63 dB at slow and −6.82 dB at fast, and the faults check caught it on ``if_buffer_gain/schematic``. A run of ``--only spec`` on a copy with the same patch ended in SIGNOFF FAIL, so a lossy buffer fails CI. ``tests/test_ifbuffer.py::test_planted_lossy_coupling_fails_the_floor`` applies the same patch to a copy of the templates and requires the tt gain below the floor, and ``test_floor_just_inside_and_just_past`` judges gains 0.01 dB on either side of it. ``runs/quad_lossy_coupling.md`` keeps the case itself: coupling each IF node through 20 fF into a 100 fF follower input raises the gain at the quad's outputs from 2.35 to 4.63 dB, while the follower input receives −10.93 dB.
+     - ``runs/if_buffer_floor.md`` (``gismixsizer buffer-floor``) gives the hand calculation beside the bench at every corner, with the bench 0.16 to 0.27 dB below it. The fault ``lossy_if_coupling`` of the configuration shrinks both coupling capacitors to 5 µm square. In the sign-off run of ``runs/signoff_quad.md`` (CI at commit 0d3a947) it brought the gain to −9.63 dB at slow and −6.82 dB at fast, and the faults check caught it on ``if_buffer_gain/schematic``. A run of ``signoff run --only spec`` on a copy of the project with the same patch, made while building, ended in SIGNOFF FAIL, so a lossy buffer fails CI. ``tests/test_ifbuffer.py::test_planted_lossy_coupling_fails_the_floor`` applies the same patch to a copy of the templates and requires the tt gain below the floor, and ``test_floor_just_inside_and_just_past`` judges gains 0.01 dB on either side of it. ``runs/quad_lossy_coupling.md`` keeps the case itself: coupling each IF node through 20 fF into a 100 fF follower input raises the gain at the quad's outputs from 2.35 to 4.63 dB, while the follower input receives −10.93 dB.
    * - C2
      - A differential feed-through figure cannot see a mismatch between the two pulse generators
      - A mismatch between the two pulse generators puts fLO in phase on both IF nodes, where the differential figure cancels it.
