@@ -64,6 +64,8 @@ studies: build
 	$(PYTHON) -m gismixsizer.cli pulse-corners
 	$(PYTHON) -m gismixsizer.cli buffer-floor
 	$(PYTHON) -m gismixsizer.cli buffer-corners
+	$(PYTHON) -m gismixsizer.cli conversion-warmup
+	$(PYTHON) -m gismixsizer.cli conversion-corners
 
 clean:
 	rm -rf build

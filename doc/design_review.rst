@@ -23,8 +23,8 @@ Design review of the architecture
      - The IF buffer's common mode keeps every switch off
      - An emitter-follower base at about 1.03 V as the hold node puts the channel there, where ron is 10 kΩ, so the 1 GHz gain falls by some 30 dB.
      - high
-     - Partly built. The plan sets V_CM between 0 and 0.5 V inside the block, fixes the gate levels, puts the body on VSS and couples the buffer input through cap_cmim. ``vband_if_buffer`` makes V_CM from VDD with an rppd divider, holds each IF node at V_CM through an rppd resistor and couples it to its emitter follower through a cap_cmim, whose base is biased near VDD on its own. Every switch body is on VSS in the quad template. The top netlist, which carries V_CM to RFP and RFN through two more resistors, is not built yet.
-     - ``tests/test_ifbuffer.py::test_dc_levels_hold_the_plan`` runs an operating point of the schematic quad, both pulse generators, the IF buffer and the RF common-mode resistors at every corner. It fails when V_CM or any of the quad's RF and IF nodes leaves 0 to 0.5 V, and ``test_dc_check_at_the_range_ends`` and ``test_dc_levels_refuse_missing_or_garbled_output`` show a level just outside the range and a missing or garbled output failing. In ``runs/if_buffer_corners.md`` (``gismixsizer buffer-corners``) V_CM is 0.190 V at slow, 0.201 V at tt and 0.212 V at fast, the quad's RF and IF nodes lie within 1 mV of it, and the quad bench's gate high level stands 0.988 to 1.010 V above it. The gate levels under the pulse generators are in ``runs/pulse_corners.md``. The check of both gate levels in the top netlist comes with that netlist.
+     - Partly built. The plan sets V_CM between 0 and 0.5 V inside the block, fixes the gate levels, puts the body on VSS and couples the buffer input through cap_cmim. ``vband_if_buffer`` makes V_CM from VDD with an rppd divider, holds each IF node at V_CM through an rppd resistor and couples it to its emitter follower through a cap_cmim, whose base is biased near VDD on its own. Every switch body is on VSS in the quad template. The top netlist ``vband_mixer`` carries V_CM to RFP and RFN through two more rppd resistors.
+     - ``tests/test_ifbuffer.py::test_dc_levels_hold_the_plan`` runs an operating point of the top netlist ``vband_mixer`` at every corner. It fails when V_CM or any of the quad's RF and IF nodes leaves 0 to 0.5 V, and ``test_dc_check_at_the_range_ends`` and ``test_dc_levels_refuse_missing_or_garbled_output`` show a level just outside the range and a missing or garbled output failing. In ``runs/if_buffer_corners.md`` (``gismixsizer buffer-corners``) V_CM is 0.190 V at slow, 0.201 V at tt and 0.212 V at fast, the quad's RF and IF nodes lie within 1 mV of it, and the quad bench's gate high level stands 0.988 to 1.010 V above it. The same operating point prints both gates' rest levels, and the conversion bench prints both gate pulses' high and low levels at every corner (``runs/conversion_corners.md``). Neither gate level is judged against a limit in the top netlist yet, and review row C6 holds the high level's miss at slow.
    * - R2
      - γ taken from the off impedance at fRF makes the model read 4 to 7 dB low
      - 3 fF across a 92 Ω switch gives γ of about 10 and a model of −9.0 dB, where the transient gives −5.3 dB.

@@ -154,12 +154,13 @@ def corners(sizing):
         "input (about β times 50 Ω, seen through the coupling capacitor) lies in parallel with the common-mode and "
         "base resistors.",
         "",
-        "## DC levels of the quad with the buffer and the V_CM network",
+        "## DC levels of the block",
         "",
-        "The schematic quad, both pulse generators at the sizing's VCTRL, the buffer and the RF common-mode "
-        f"resistors ({design.common_mode['rf_resistor_um']:g} µm of rppd from RFP and RFN to VCM) ran as an "
-        "ngspice operating point at each corner, with the LO inputs on capacitors and no RF source, as behind the "
-        "benches' DC blocks. The gate-high column is the quad bench's gate high level "
+        "The top cell `vband_mixer` on its schematic (the quad, both pulse generators at the sizing's VCTRL, the "
+        f"buffer and {design.common_mode['rf_resistor_um']:g} µm of rppd from RFP and RFN to VCM) ran as an "
+        "ngspice operating point at each corner, with LOP, LON, RFP and RFN on capacitors, as behind the benches' "
+        "DC blocks. IFP and IFN in the table are the quad's IF nodes, the hold nodes, and OUTP and OUTN the "
+        "block's IF outputs. LOP and LON are the gates at rest. The gate-high column is the quad bench's gate high level "
         f"({design.gate_high:g} V) less V_CM. The DC plan asks for V_CM and the quad's RF and IF nodes between "
         f"{ifbuffer.V_CM_RANGE[0]:g} and {ifbuffer.V_CM_RANGE[1]:g} V.",
         "",

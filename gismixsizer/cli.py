@@ -47,6 +47,15 @@ def buffer_study(arguments):
         raise DesignError(str(error)) from None
 
 
+def conversion_study(arguments):
+    from . import conversionstudies, measure, modelstudy, spice
+
+    try:
+        getattr(conversionstudies, arguments.study)(arguments.sizing)
+    except (modelstudy.StudyError, measure.MeasureError, spice.SpiceError) as error:
+        raise DesignError(str(error)) from None
+
+
 def table(arguments):
     from . import devices, spice
 
@@ -103,6 +112,14 @@ def main(argv=None):
         command = commands.add_parser(name, help=text)
         command.add_argument("--sizing", default=str(ROOT / "sizing" / "vband.toml"))
         command.set_defaults(run=buffer_study, study=study_name)
+
+    for name, study_name, text in (
+        ("conversion-warmup", "warmup", "record the conversion bench's warm-up over 30 ns"),
+        ("conversion-corners", "corners", "run the conversion and supply benches and the bias-short fault at every corner"),
+    ):
+        command = commands.add_parser(name, help=text)
+        command.add_argument("--sizing", default=str(ROOT / "sizing" / "vband.toml"))
+        command.set_defaults(run=conversion_study, study=study_name)
 
     command = commands.add_parser("table", help="tabulate the switch transistor against W at every corner and V_CM")
     command.add_argument("--sizing", default=str(ROOT / "sizing" / "vband.toml"))

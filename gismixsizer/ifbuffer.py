@@ -204,46 +204,42 @@ def meets_floor(gains, limit):
     return all(isinstance(gain, (int, float)) and math.isfinite(gain) and gain >= limit for gain in gains.values())
 
 
-# Operating point of the quad with the buffer and the V_CM network
+# Operating point of the top cell
 
 DC_NODES = {
-    "vcm": "v(vcm)",
+    "vcm": "v(xdut.vcm)",
     "rfp": "v(rfp)",
     "rfn": "v(rfn)",
-    "ifp": "v(ifp)",
-    "ifn": "v(ifn)",
-    "lop": "v(lop)",
-    "lon": "v(lon)",
-    "outp": "v(outp)",
-    "outn": "v(outn)",
+    "ifp": "v(xdut.holdp)",
+    "ifn": "v(xdut.holdn)",
+    "lop": "v(xdut.gatep)",
+    "lon": "v(xdut.gaten)",
+    "outp": "v(ifp)",
+    "outn": "v(ifn)",
 }
 
 
 def dc_deck(design, corner_name, quad=None):
-    """Deck of the quad, both pulse generators, the buffer and the RF common-mode resistors, at DC.
+    """Deck of the top cell at DC, with the LO and RF behind DC blocks and the outputs open.
 
-    The LO and RF arrive through DC blocks, so at DC only the block's own network sets the levels.
+    At DC only the block's own network sets the levels. The quad's IF nodes are the hold nodes.
     """
-    common = design.common_mode
     cells = [quad if quad is not None else netlist.render("vband_switch_quad.spice.j2", netlist.quad_context(design)),
-             netlist.render("vband_pulse_generator.spice.j2", netlist.pulse_context(design)), cell(design)]
-    width, length = common["resistor_width_um"], common["rf_resistor_um"]
+             netlist.render("vband_pulse_generator.spice.j2", netlist.pulse_context(design)), cell(design),
+             netlist.render("vband_mixer.spice.j2", netlist.mixer_context(design))]
     prints = " ".join(DC_NODES.values())
     lines = [
-        f"* quad, pulse generators, IF buffer and V_CM network at DC, corner {corner_name}",
+        f"* vband_mixer at DC, corner {corner_name}",
         spice.header(design.kit, spice.corner(corner_name)),
         netlist.bench_parameters(design),
         *cells,
-        "xquad rfp rfn ifp ifn lop lon 0 vband_switch_quad",
-        "xgp lop_in vctrl lop vdd 0 vband_pulse_generator",
-        "xgn lon_in vctrl lon vdd 0 vband_pulse_generator",
-        "xbuffer ifp ifn outp outn vcm vdd 0 vband_if_buffer",
-        f"xrfp rfp vcm 0 rppd w={width * 1e-6:.6g} l={length * 1e-6:.6g}",
-        f"xrfn rfn vcm 0 rppd w={width * 1e-6:.6g} l={length * 1e-6:.6g}",
+        "xdut rfp rfn lop lon vctrl ifp ifn vdd 0 vband_mixer",
         "vsup vdd 0 dc {vdd}",
         "vctrl vctrl 0 dc {vctrl}",
-        "clop lop_in 0 1p",
-        "clon lon_in 0 1p",
+        "clop lop 0 1p",
+        "clon lon 0 1p",
+        "crfp rfp 0 1p",
+        "crfn rfn 0 1p",
         ".control",
         "op",
         f"print {prints}",

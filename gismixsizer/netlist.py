@@ -76,6 +76,15 @@ def buffer_context(design):
     }
 
 
+def mixer_context(design):
+    common = design.common_mode
+    return {
+        "sizing_path": _shown(design.sizing_path),
+        "resistor_width": _number(common["resistor_width_um"]),
+        "rf_resistor": _number(common["rf_resistor_um"]),
+    }
+
+
 def render(template_name, context):
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(TEMPLATES),
@@ -130,6 +139,9 @@ def write_all(sizing_path, build):
     buffer = netlists / "vband_if_buffer.spice"
     buffer.write_text(render("vband_if_buffer.spice.j2", buffer_context(design)))
     written.append(buffer)
+    mixer = netlists / "vband_mixer.spice"
+    mixer.write_text(render("vband_mixer.spice.j2", mixer_context(design)))
+    written.append(mixer)
 
     params = build / "params"
     params.mkdir(parents=True, exist_ok=True)

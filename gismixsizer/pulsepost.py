@@ -128,6 +128,33 @@ def conduction_pulse(time, gate, f_lo, start, window, gate_volts, conductance):
     return measure.pulse(time, mapped, f_lo, start, window, least_swing=LEAST_CONDUCTANCE_S)
 
 
+def conduction_figures(record, gates, table, values, faults, notes):
+    """Add each generator's conduction duty and rise to values, through one (gate volts, conductance) table.
+
+    One table serves both generators, because the LON switches mirror the LOP ones. gates maps
+    each generator to its gate waveform.
+    """
+    gate_volts, conductance = table
+    for generator, gate in gates.items():
+        if gate.min() < gate_volts[0] or gate.max() > gate_volts[-1]:
+            notes.append(f"{generator.upper()} spans {gate.min():.4g} to {gate.max():.4g} V, beyond the "
+                         f"conductance table's {gate_volts[0]:.4g} to {gate_volts[-1]:.4g} V")
+        start = aligned_start(record.time, gate, record.f_lo, record.pulse_bases[-1])
+        try:
+            result = conduction_pulse(record.time, gate, record.f_lo, start, record.window, gate_volts, conductance)
+        except measure.NoPulse as stuck:
+            values[f"{generator}_conduction_duty"] = 0.0
+            faults.append(f"{generator.upper()} switches do not conduct in pulses (conductance "
+                          f"{stuck.low:.4g} to {stuck.high:.4g} S in the last window)")
+            continue
+        except measure.MeasureError as error:
+            values[f"{generator}_conduction_duty"] = 0.0
+            faults.append(f"{generator.upper()} switches conduct in no regular pulse train ({error})")
+            continue
+        values[f"{generator}_conduction_duty"] = result.duty
+        values[f"{generator}_conduction_rise_ps"] = result.rise * 1e12
+
+
 def figures(record, table=None):
     """Measure the bench; the conduction figures need a (gate volts, conductance) table."""
     time, waves, window = record.time, record.waves, record.window
@@ -180,28 +207,9 @@ def figures(record, table=None):
     judged["IF tone"] = measure.settled(if_tone, floor=1e-6 * record.emf, resolution=TONE_RESOLUTION_DB)
 
     # Conduction windows
-    # One table serves both generators, because the LON switches mirror the LOP ones.
     if table is not None:
-        gate_volts, conductance = table
-        for generator, probes in GENERATORS.items():
-            gate = waves[probes["gate"]]
-            if gate.min() < gate_volts[0] or gate.max() > gate_volts[-1]:
-                notes.append(f"{generator.upper()} spans {gate.min():.4g} to {gate.max():.4g} V, beyond the "
-                             f"conductance table's {gate_volts[0]:.4g} to {gate_volts[-1]:.4g} V")
-            start = aligned_start(time, gate, record.f_lo, record.pulse_bases[-1])
-            try:
-                result = conduction_pulse(time, gate, record.f_lo, start, window, gate_volts, conductance)
-            except measure.NoPulse as stuck:
-                values[f"{generator}_conduction_duty"] = 0.0
-                faults.append(f"{generator.upper()} switches do not conduct in pulses (conductance "
-                              f"{stuck.low:.4g} to {stuck.high:.4g} S in the last window)")
-                continue
-            except measure.MeasureError as error:
-                values[f"{generator}_conduction_duty"] = 0.0
-                faults.append(f"{generator.upper()} switches conduct in no regular pulse train ({error})")
-                continue
-            values[f"{generator}_conduction_duty"] = result.duty
-            values[f"{generator}_conduction_rise_ps"] = result.rise * 1e12
+        gates = {generator: waves[probes["gate"]] for generator, probes in GENERATORS.items()}
+        conduction_figures(record, gates, table, values, faults, notes)
     return Figures(values, judged, faults, notes)
 
 

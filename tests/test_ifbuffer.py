@@ -189,9 +189,9 @@ LOG = "\n".join(f"{vector} = 2.000000e-01" for vector in ifbuffer.DC_NODES.value
 
 @pytest.mark.parametrize("log, message", [
     ("", "no printed value"),
-    (LOG.replace("v(ifn) = 2.000000e-01\n", ""), "no printed value of v\\(ifn\\)"),
-    (LOG.replace("v(vcm) = 2.000000e-01", "v(vcm) = 2.0e-01x"), "unparsed value"),
-    (LOG.replace("v(vcm) = 2.000000e-01", "v(vcm) = nan"), "not finite"),
+    (LOG.replace("v(xdut.holdn) = 2.000000e-01\n", ""), "no printed value of v\\(xdut.holdn\\)"),
+    (LOG.replace("v(xdut.vcm) = 2.000000e-01", "v(xdut.vcm) = 2.0e-01x"), "unparsed value"),
+    (LOG.replace("v(xdut.vcm) = 2.000000e-01", "v(xdut.vcm) = nan"), "not finite"),
     (LOG + "v(rfp) = 2.000000e-01\n", "printed twice"),
 ])
 def test_dc_levels_refuse_missing_or_garbled_output(log, message):
@@ -200,7 +200,7 @@ def test_dc_levels_refuse_missing_or_garbled_output(log, message):
 
 
 def test_dc_levels_read_a_whole_log():
-    levels = ifbuffer.dc_levels("Circuit: dc\n" + LOG.replace("v(outn) = 2.000000e-01", "v(outn) = 5.7e-01"))
+    levels = ifbuffer.dc_levels("Circuit: dc\n" + LOG.replace("v(ifn) = 2.000000e-01", "v(ifn) = 5.7e-01"))
     assert levels["outn"] == pytest.approx(0.57)
     assert levels["vcm"] == pytest.approx(0.2)
 

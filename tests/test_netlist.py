@@ -80,6 +80,32 @@ def test_if_buffer_netlist_follows_sizing(tmp_path):
     assert_only_kit_devices(text)
 
 
+def test_mixer_netlist_wires_its_cells(tmp_path):
+    netlist.write_all(SIZING, tmp_path)
+    text = (tmp_path / "netlist" / "vband_mixer.spice").read_text()
+    design = Design(SIZING)
+    print(f"top cell with {design.common_mode['rf_resistor_um']:g} um RF common-mode resistors")
+
+    assert ".subckt vband_mixer RFP RFN LOP LON VCTRL IFP IFN VDD VSS" in text
+    instances = {fields[0]: fields[1:] for fields in (line.split() for line in text.splitlines())
+                 if fields and fields[0][0] in "Xx"}
+    assert instances["XQUAD"] == ["RFP", "RFN", "holdp", "holdn", "gatep", "gaten", "VSS", "vband_switch_quad"]
+    assert instances["XGP"] == ["LOP", "VCTRL", "gatep", "VDD", "VSS", "vband_pulse_generator"]
+    assert instances["XGN"] == ["LON", "VCTRL", "gaten", "VDD", "VSS", "vband_pulse_generator"]
+    assert instances["XBUF"] == ["holdp", "holdn", "IFP", "IFN", "vcm", "VDD", "VSS", "vband_if_buffer"]
+    for side in ("P", "N"):
+        resistor = instances[f"XRF{side}"]
+        assert resistor[:4] == [f"RF{side}", "vcm", "VSS", "rppd"]
+        assert resistor[5] == f"l={design.common_mode['rf_resistor_um']:g}u"
+
+    # Cells of the project's own and kit devices, and no ideal element
+    own = {"vband_switch_quad", "vband_pulse_generator", "vband_if_buffer"}
+    for name, fields in instances.items():
+        assert own.intersection(fields) or "rppd" in fields, f"{name} is neither a cell nor a kit device"
+    elements = [line for line in text.splitlines() if line.strip() and line[0] not in "*.Xx"]
+    assert not elements, f"ideal elements in the top cell: {elements}"
+
+
 def test_parameters_hold_sized_values(tmp_path):
     netlist.write_all(SIZING, tmp_path)
     text = (tmp_path / "params" / "vband.spice").read_text()

@@ -1,0 +1,64 @@
+* supply: the block's VDD current with the LO applied, and each part's share
+* The block runs as on the conversion bench with its RF source at zero EMF. Beside it, a copy of the
+* block built from the same cells draws each pulse generator's and the IF buffer's current from a
+* supply source of its own, so that the post script can give each part's share. The copy's RF nodes
+* reach its V_CM through ideal resistors. The post script reads supply.raw.
+
+.param p_lo = {1e-3*pwr(10, plo_dbm/10)}
+.param e_lo = {sqrt(8*50*p_lo/2)}
+* The step and record of the conversion bench
+.param t_max = 0.2p
+.param t_stop = 22n
+
+* VCTRL ramps up from zero, because at the fast corner the transient could not take its first
+* step from the operating point (timestep too small in an npn13G2).
+vctrl vctrl 0 pwl(0 0 100p {vctrl})
+
+* The block
+xdut rfp rfn lop lon vctrl ifp ifn vdd 0 vband_mixer
+vsup vdd 0 dc {vdd}
+vlop slop 0 dc 0 sin(0 {e_lo} {f_lo} 0 0 0)
+vlon slon 0 dc 0 sin(0 {e_lo} {f_lo} 0 0 180)
+rlop slop lop 50
+rlon slon lon 50
+rsp rfp_source 0 {r_source/2}
+rsn rfn_source 0 {r_source/2}
+cblockp rfp_source rfp 10p
+cblockn rfn_source rfn 10p
+coutp ifp loadp 100p
+coutn ifn loadn 100p
+rloadp loadp 0 50
+rloadn loadn 0 50
+
+* The copy, part by part
+xquad rfp2 rfn2 holdp2 holdn2 gatep2 gaten2 0 vband_switch_quad
+xgp lop2 vctrl gatep2 vddp 0 vband_pulse_generator
+xgn lon2 vctrl gaten2 vddn 0 vband_pulse_generator
+xbuf holdp2 holdn2 ifp2 ifn2 vcm2 vddb 0 vband_if_buffer
+vsupp vddp 0 dc {vdd}
+vsupn vddn 0 dc {vdd}
+vsupb vddb 0 dc {vdd}
+rbiasp rfp2 vcm2 20k
+rbiasn rfn2 vcm2 20k
+vlop2 slop2 0 dc 0 sin(0 {e_lo} {f_lo} 0 0 0)
+vlon2 slon2 0 dc 0 sin(0 {e_lo} {f_lo} 0 0 180)
+rlop2 slop2 lop2 50
+rlon2 slon2 lon2 50
+rsp2 rfp_source2 0 {r_source/2}
+rsn2 rfn_source2 0 {r_source/2}
+cblockp2 rfp_source2 rfp2 10p
+cblockn2 rfn_source2 rfn2 10p
+coutp2 ifp2 loadp2 100p
+coutn2 ifn2 loadn2 100p
+rloadp2 loadp2 0 50
+rloadn2 loadn2 0 50
+
+.options method=gear maxord=2
+.tran {t_max} {t_stop} 0 {t_max}
+
+.control
+set filetype=binary
+run
+write supply.raw i(vsup) i(vsupp) i(vsupn) i(vsupb) v(xdut.gatep) v(xdut.gaten)
+.endc
+.end

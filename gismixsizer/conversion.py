@@ -1,0 +1,75 @@
+"""Conversion and supply bench runs"""
+
+import dataclasses
+import functools
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from . import conversionpost, measure, netlist, pulse, pulsepost, quadpost, spice, supplypost
+from .design import ROOT
+
+BENCHES = ROOT / "benches"
+
+
+def cells(design, quad=None, generator=None):
+    """Cell netlists of the block: quad, pulse generator, IF buffer and top cell.
+
+    quad replaces the rendered quad (an extracted netlist, say) and generator the rendered
+    pulse generator (a planted fault, say).
+    """
+    return [
+        quad if quad is not None else netlist.render("vband_switch_quad.spice.j2", netlist.quad_context(design)),
+        generator if generator is not None else netlist.render("vband_pulse_generator.spice.j2",
+                                                               netlist.pulse_context(design)),
+        netlist.render("vband_if_buffer.spice.j2", netlist.buffer_context(design)),
+        netlist.render("vband_mixer.spice.j2", netlist.mixer_context(design)),
+    ]
+
+
+def _bench(design, bench, corner_name, folder, quad, generator, t_stop):
+    folder = Path(folder)
+    parameters = netlist.bench_parameters(design)
+    deck = spice.bench_deck(BENCHES / f"{bench}.sp", f"* {bench} bench, corner {corner_name}", design.kit,
+                            corner_name, parameters, cells(design, quad, generator), settings={"t_stop": t_stop})
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "params.spice").write_text(parameters)
+    spice.run(deck, folder, design.kit, outputs=[f"{bench}.raw"])
+    return folder, quadpost.read_parameters(folder / "params.spice")
+
+
+def run(design, corner_name, folder, quad=None, generator=None, t_stop=None):
+    """Run the conversion bench at one corner; return its conversionpost Figures with conduction."""
+    folder, parameters = _bench(design, "conversion", corner_name, folder, quad, generator, t_stop)
+    quad_netlist = cells(design, quad)[0]
+    table = pulsepost.conductance_table(design, corner_name, folder / "conductance", quad_netlist)
+    record = conversionpost.load(folder / "conversion.raw", parameters)
+    return conversionpost.figures(record, design.rf_source_ohm, table)
+
+
+def run_supply(design, corner_name, folder, quad=None, generator=None, t_stop=None):
+    """Run the supply bench at one corner; return its figures and settling."""
+    folder, parameters = _bench(design, "supply", corner_name, folder, quad, generator, t_stop)
+    return supplypost.figures(folder / "supply.raw", parameters)
+
+
+def windows(record, first, count=conversionpost.WINDOWS):
+    """The record with its tone windows moved to start at window first, for a warm-up series."""
+    starts = [(first + index) * record.window for index in range(count)]
+    return dataclasses.replace(record, tone_starts=starts, pulse_bases=[start - 1.0 / record.f_lo for start in starts])
+
+
+def _job(arguments, keep_going=False):
+    bench, design, corner_name, folder, options = arguments
+    runner = run if bench == "conversion" else run_supply
+    try:
+        return runner(design, corner_name, folder, **options)
+    except (measure.MeasureError, spice.SpiceError) as error:
+        if not keep_going:
+            raise
+        return pulse.Failure(str(error))
+
+
+def run_many(jobs, workers, keep_going=False):
+    """Run (bench, design, corner, folder, options) jobs on a fixed number of workers, in order."""
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        yield from pool.map(functools.partial(_job, keep_going=keep_going), jobs)

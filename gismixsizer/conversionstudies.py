@@ -1,0 +1,290 @@
+"""Recorded studies of the block's conversion and supply benches"""
+
+import subprocess
+import tempfile
+from pathlib import Path
+
+import jinja2
+
+from . import conversion, conversionpost, ifbuffer, measure, netlist, pulse, spice, studies
+from .design import ROOT, Design
+from .pulsestudies import (GUARD_REPORT, THERMAL_NS, _t_stop_text, guard_bands, largest_guard_band,
+                           recommended_stop)
+
+WORK = studies.WORK
+WORKERS = studies.WORKERS
+WARMUP_NS = 30.0
+FAULT = ROOT / "tests" / "faults" / "bias_resistor_short.patch"
+GAIN_ROW_DB = -12.0
+CURRENT_ROW_MA = 20.0
+
+
+def _value(values, name, digits):
+    return f"{values[name]:.{digits}f}" if name in values else "none"
+
+
+# Warm-up
+
+def warmup(sizing):
+    """30 ns of the conversion bench at tt on the schematic quad and at slow on the extracted quad."""
+    design = Design(sizing)
+    extracted = studies.extract_quad("conversion-warmup")
+    cases = [("tt", "schematic", None), ("slow", "extracted", extracted)]
+    jobs = [("conversion", design, corner_name, WORK / "conversion_warmup" / f"{corner_name}_{view}",
+             {"quad": quad, "t_stop": WARMUP_NS * 1e-9}) for corner_name, view, quad in cases]
+    list(conversion.run_many(jobs, WORKERS))
+
+    lines = studies._header("Warm-up of the conversion bench", "gismixsizer conversion-warmup", design)
+    lines += [
+        f"The conversion bench ran for {WARMUP_NS:g} ns at tt on the schematic quad and at slow on the netlist of "
+        "`signoff extract`. Each row judges three successive 1 ns windows from the row's start by the post "
+        "script's own rules, and gives the figures of the last of the three. The rules cover both generators' bias and base levels and pulse levels, the supply current, the "
+        "levels of VCM, the hold nodes and RF, and the IF tone on the hold nodes and on the loads.",
+        "",
+    ]
+    stops = []
+    for (corner_name, view, _), (_, _, _, folder, _) in zip(cases, jobs):
+        parameters = {"f_rf": design.f_rf, "f_lo": design.f_lo, "f_if": design.f_if, "e_rf": design.rf_emf}
+        record = conversionpost.load(folder / "conversion.raw", parameters)
+        count = int(round(record.time[-1] / record.window))
+        rows, first = [], None
+        for start in range(1, count - conversionpost.WINDOWS + 1):
+            measured = conversionpost.figures(conversion.windows(record, start), design.rf_source_ohm)
+            failing = [name for name, result in measured.judged.items() if not result.ok]
+            if first is None and not failing:
+                first = start
+            rows.append((start, measured.values, failing))
+        stop = recommended_stop(first, record.window) if first is not None else None
+        stops.append(stop)
+        lines += [f"## {corner_name}, {view} quad", "",
+                  "| windows from (ns) | gain (dB re E) | buffer gain (dB) | current (mA) | hold level (V) | "
+                  "LOP high (V) | failing |", "|---|---|---|---|---|---|---|"]
+        for start, values, failing in rows:
+            lines.append(f"| {start * record.window * 1e9:g} | {_value(values, 'gain_db', 3)} | "
+                         f"{_value(values, 'buffer_gain_db', 3)} | {_value(values, 'current_ma', 3)} | "
+                         f"{_value(values, 'hold_level_v', 4)} | {_value(values, 'lop_high_v', 4)} | "
+                         f"{', '.join(failing) if failing else 'none'} |")
+        settled_text = (f"Three successive windows first pass from {first * record.window * 1e9:g} ns, so the bench "
+                        f"needs a t_stop of at least {_t_stop_text(stop)}." if first is not None else
+                        "No three successive windows pass, so the bench does not settle in this run.")
+        lines += ["", settled_text, ""]
+        print(f"conversion-warmup: {corner_name}, {view}: first passing window {first}")
+
+    t_stop = pulse.bench_parameter("t_stop", conversion.BENCHES / "conversion.sp")
+    need = max(stop for stop in stops if stop is not None) if all(stop is not None for stop in stops) else None
+    lines += [
+        "## Record length",
+        "",
+        f"A t_stop asks for three passing windows after the first, and for its last window to start at least one "
+        f"thermal time constant ({THERMAL_NS:g} ns) after the first passing window. The bench runs "
+        f"{_t_stop_text(t_stop)}, against the {_t_stop_text(need) if need else 'unknown need'} that these runs ask. "
+        "The supply bench runs the same record.",
+    ]
+    studies._write("conversion_warmup.md", lines)
+
+
+# Every corner
+
+def fault_generator(design):
+    """The pulse generator rendered from a copy of its template with the planted bias short."""
+    with tempfile.TemporaryDirectory() as folder:
+        copy = Path(folder)
+        (copy / "templates").mkdir()
+        source = netlist.TEMPLATES / "vband_pulse_generator.spice.j2"
+        (copy / "templates" / source.name).write_text(source.read_text())
+        completed = subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=copy, capture_output=True, text=True)
+        if completed.returncode != 0:
+            raise measure.MeasureError(f"{FAULT.name} does not apply: {completed.stdout.strip()}")
+        environment = jinja2.Environment(loader=jinja2.FileSystemLoader(copy / "templates"),
+                                         undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+        return environment.get_template(source.name).render(**netlist.pulse_context(design))
+
+
+def corners(sizing):
+    """Both benches at every corner on the schematic and extracted quad, the fault, and the current's hand sum."""
+    design = Design(sizing)
+    bands = guard_bands(GUARD_REPORT.read_text())
+    largest = largest_guard_band(bands)
+    extracted = studies.extract_quad("conversion-corners")
+    generator = fault_generator(design)
+    names = [entry["name"] for entry in spice.corners()]
+    views = [("schematic", None), ("extracted", extracted)]
+
+    jobs, keys = [], []
+    for corner_name in names:
+        for view, quad in views:
+            for bench in ("conversion", "supply"):
+                jobs.append((bench, design, corner_name, WORK / "conversion_corners" / f"{corner_name}_{view}_{bench}",
+                             {"quad": quad}))
+                keys.append((bench, corner_name, view))
+        jobs.append(("conversion", design, corner_name, WORK / "conversion_corners" / f"{corner_name}_fault",
+                     {"quad": extracted, "generator": generator}))
+        keys.append(("fault", corner_name, "extracted"))
+    jobs.append(("pulse", design, "tt", WORK / "conversion_corners" / "tt_pulse", {"cells": extracted}))
+    keys.append(("pulse", "tt", "extracted"))
+
+    results = {}
+    block_jobs = [job for job in jobs if job[0] != "pulse"]
+    for key, result in zip(keys, conversion.run_many(block_jobs, WORKERS, keep_going=True)):
+        results[key] = result
+        print(f"conversion-corners: {key}: {'failed' if isinstance(result, pulse.Failure) else 'done'}")
+    pulse_job = [(design, "tt", jobs[-1][3], jobs[-1][4])]
+    results[keys[-1]] = next(pulse.run_many(pulse_job, 1, keep_going=True))
+    buffer_values, _ = ifbuffer.run(design, "tt", WORK / "conversion_corners" / "tt_ifbuffer")
+
+    lines = studies._header("Conversion and supply benches at every corner", "gismixsizer conversion-corners",
+                            design)
+    lines += _conversion_table(names, views, results)
+    lines += _supply_table(names, views, results)
+    lines += _fault_table(names, results)
+    lines += _hand_sum(results, buffer_values)
+    lines += _what_must_hold(names, results, largest)
+    studies._write("conversion_corners.md", lines)
+
+
+def _figures(result):
+    """Values, whether they settled, and remarks, of a conversion, supply or pulse result."""
+    if isinstance(result, pulse.Failure):
+        return {}, False, [result.reason]
+    if isinstance(result, tuple):
+        values, judged = result
+        unsettled = [name for name, judged_one in judged.items() if not judged_one.ok]
+        return values, not unsettled, (["not settled in " + ", ".join(unsettled)] if unsettled else [])
+    unsettled = [name for name, judged_one in result.judged.items() if not judged_one.ok]
+    remarks = (["not settled in " + ", ".join(unsettled)] if unsettled else []) + result.faults + result.notes
+    return result.values, not unsettled, remarks
+
+
+def _mark(settled):
+    return "" if settled else " (not settled)"
+
+
+def _conversion_table(names, views, results):
+    lines = [
+        "The conversion bench fed the block with 20 mV of RF EMF at 58 GHz and the LO of `plo_dbm` through the ideal "
+        "coupler, at the sizing's VCTRL, on the schematic quad and on the netlist of `signoff extract`. The gain is "
+        "mixer-only (hold nodes, re the EMF), the total gain the transducer gain to the two 50 Ω loads, and the "
+        "buffer gain the loads' IF over the hold nodes' IF in the same run. The pulse figures are LOP's unless "
+        "named, and the conduction figures come from a DC sweep of the same quad at the same corner.",
+        "",
+        "| corner | quad | gain (dB) | total gain (dB) | buffer gain (dB) | ratio (dB) | LOP d | LON d | rise (ps) | "
+        "high (V) | conduction d | conduction rise (ps) | hold level (V) | current (mA) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    remarks = []
+    for corner_name in names:
+        for view, _ in views:
+            values, settled, notes = _figures(results[("conversion", corner_name, view)])
+            remarks += [f"{corner_name}, {view}: {note}" for note in notes]
+            lines.append(
+                f"| {corner_name} | {view}{_mark(settled)} | {_value(values, 'gain_db', 2)} | "
+                f"{_value(values, 'total_gain_db', 2)} | {_value(values, 'buffer_gain_db', 2)} | "
+                f"{_value(values, 'ratio_db', 2)} | {_value(values, 'lop_duty', 3)} | {_value(values, 'lon_duty', 3)} | "
+                f"{_value(values, 'lop_rise_ps', 1)} | {_value(values, 'lop_high_v', 3)} | "
+                f"{_value(values, 'lop_conduction_duty', 3)} | {_value(values, 'lop_conduction_rise_ps', 1)} | "
+                f"{_value(values, 'hold_level_v', 4)} | {_value(values, 'current_ma', 3)} |")
+    lines += [""] + [f"- {remark}" for remark in remarks] + ([""] if remarks else [])
+    return lines
+
+
+def _supply_table(names, views, results):
+    lines = [
+        "## Supply bench",
+        "",
+        "The supply bench ran the block with the LO applied and no RF, and beside it a copy of the block built "
+        "from the same cells, with each pulse generator and the IF buffer on its own supply source.",
+        "",
+        "| corner | quad | block (mA) | LOP generator (mA) | LON generator (mA) | IF buffer (mA) | parts (mA) | "
+        "block - parts (mA) |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for corner_name in names:
+        for view, _ in views:
+            values, settled, _ = _figures(results[("supply", corner_name, view)])
+            lines.append(
+                f"| {corner_name} | {view}{_mark(settled)} | {_value(values, 'current_ma', 3)} | "
+                f"{_value(values, 'generator_p_ma', 3)} | {_value(values, 'generator_n_ma', 3)} | "
+                f"{_value(values, 'buffer_ma', 3)} | {_value(values, 'parts_ma', 3)} | "
+                f"{_value(values, 'parts_difference_ma', 4)} |")
+    return lines + [""]
+
+
+def _fault_table(names, results):
+    lines = [
+        "## The bias-short fault",
+        "",
+        f"The patch `{FAULT.relative_to(ROOT)}` shorts the resistor that feeds each generator's pmos replica, so the "
+        "pull-up's gate bias falls to VSS. The conversion bench ran it on the extracted quad at every corner.",
+        "",
+        "| corner | LOP d | LON d | conduction d | high (V) | low (V) | gain (dB) | current (mA) | against -12 dB |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for corner_name in names:
+        values, settled, _ = _figures(results[("fault", corner_name, "extracted")])
+        verdict = ("no figure" if "gain_db" not in values else
+                   "fails" if values["gain_db"] < GAIN_ROW_DB else "holds, so the fault passes here")
+        lines.append(
+            f"| {corner_name}{_mark(settled)} | {_value(values, 'lop_duty', 3)} | {_value(values, 'lon_duty', 3)} | "
+            f"{_value(values, 'lop_conduction_duty', 3)} | {_value(values, 'lop_high_v', 3)} | "
+            f"{_value(values, 'lop_low_v', 3)} | {_value(values, 'gain_db', 2)} | {_value(values, 'current_ma', 2)} | "
+            f"{verdict} |")
+    return lines + [""]
+
+
+def _hand_sum(results, buffer_values):
+    pulse_values, pulse_settled, _ = _figures(results[("pulse", "tt", "extracted")])
+    supply_values, supply_settled, _ = _figures(results[("supply", "tt", "extracted")])
+    lines = ["## Hand sum of the current at tt", ""]
+    if "current_ma" not in pulse_values or "current_ma" not in supply_values:
+        return lines + ["No sum, because the pulse or supply bench gave no current at tt.", ""]
+    generators, buffer = pulse_values["current_ma"], buffer_values["current_ma"]
+    total = generators + buffer
+    block = supply_values["current_ma"]
+    return lines + [
+        "Each cell's current comes from its own bench at tt: both pulse generators from the pulse bench on the "
+        "extracted quad, whose hold nodes carry ideal capacitors, and the IF buffer from the ifbuffer bench.",
+        "",
+        "| part | current (mA) | bench |",
+        "|---|---|---|",
+        f"| both pulse generators | {generators:.3f}{_mark(pulse_settled)} | pulse |",
+        f"| IF buffer | {buffer:.3f} | ifbuffer |",
+        f"| sum | {total:.3f} | |",
+        f"| block | {block:.3f}{_mark(supply_settled)} | supply |",
+        "",
+        f"The block draws {block - total:+.3f} mA ({(block - total) / total * 100:+.1f} %) against the sum of its "
+        "cells.",
+        "",
+    ]
+
+
+def _verdict(gain):
+    return "met" if gain >= GAIN_ROW_DB else f"not met, by {GAIN_ROW_DB - gain:.2f} dB"
+
+
+def _what_must_hold(names, results, largest):
+    lines = ["## What must hold", "", "| requirement | figure | need | verdict |", "|---|---|---|---|"]
+    for corner_name in names:
+        values, _, _ = _figures(results[("conversion", corner_name, "extracted")])
+        if "gain_db" in values:
+            lines.append(f"| mixer-only gain at {corner_name}, extracted quad | {values['gain_db']:.2f} dB | at least "
+                         f"{GAIN_ROW_DB:g} dB | {_verdict(values['gain_db'])} |")
+        schematic, _, _ = _figures(results[("conversion", corner_name, "schematic")])
+        if "gain_db" in schematic:
+            guarded = schematic["gain_db"] - largest
+            lines.append(f"| mixer-only gain at {corner_name}, schematic quad less the largest guard band | "
+                         f"{schematic['gain_db']:.2f} - {largest:.3f} = {guarded:.2f} dB | at least {GAIN_ROW_DB:g} dB "
+                         f"| {_verdict(guarded)} |")
+    currents = []
+    for corner_name in names:
+        for view in ("schematic", "extracted"):
+            values, _, _ = _figures(results[("supply", corner_name, view)])
+            if "current_ma" in values:
+                currents.append((values["current_ma"], corner_name, view))
+    if currents:
+        worst = max(currents)
+        lines.append(f"| block current at every corner | at most {worst[0]:.3f} mA ({worst[1]}, {worst[2]}) | at most "
+                     f"{CURRENT_ROW_MA:g} mA | {'met' if worst[0] <= CURRENT_ROW_MA else 'not met'} |")
+    lines += ["", f"The guard band is the largest of the quad's schematic-to-extracted differences under ideal "
+              f"trapezoids ({GUARD_REPORT.relative_to(ROOT)}), which review row C5 shows does not carry over to real "
+              "gate pulses."]
+    return lines

@@ -1,0 +1,48 @@
+"""Conversion and supply bench runs"""
+
+import numpy as np
+import pytest
+
+from gismixsizer import conversion, conversionstudies, modelstudy, pulsepost
+from gismixsizer.design import ROOT, Design
+
+SIZING = ROOT / "sizing" / "vband.toml"
+
+
+def test_windows_move_to_the_asked_start():
+    record = pulsepost.Record(np.linspace(0, 10e-9, 11), {}, 58e9, 19e9, 1e9, 0.02, 1e-9, [7e-9, 8e-9, 9e-9],
+                              [7e-9 - 1 / 19e9, 8e-9 - 1 / 19e9, 9e-9 - 1 / 19e9])
+    moved = conversion.windows(record, 2)
+    assert moved.tone_starts == pytest.approx([2e-9, 3e-9, 4e-9])
+    assert moved.pulse_bases == pytest.approx([2e-9 - 1 / 19e9, 3e-9 - 1 / 19e9, 4e-9 - 1 / 19e9])
+    assert record.tone_starts == [7e-9, 8e-9, 9e-9]
+
+
+def test_block_cells_follow_the_sizing():
+    design = Design(SIZING)
+    quad, generator, buffer, mixer = conversion.cells(design)
+    assert ".subckt vband_switch_quad" in quad and ".subckt vband_mixer" in mixer
+    assert conversion.cells(design, quad="* stand-in quad")[0] == "* stand-in quad"
+    assert conversion.cells(design, generator="* stand-in generator")[1] == "* stand-in generator"
+
+
+def test_planted_bias_short_renders_from_a_copy():
+    design = Design(SIZING)
+    text = conversionstudies.fault_generator(design)
+    print(text.splitlines()[-3])
+    assert conversionstudies.FAULT.read_text().startswith("Deliberate test bug")
+    assert "VRR pbias VSS 0" in text
+    assert "XRR " not in text
+    assert "XRR pbias VSS VSS rppd" in (ROOT / "templates" / "vband_pulse_generator.spice.j2").read_text()
+
+
+def test_planted_bias_short_fails_the_gain_row_at_tt(tmp_path):
+    design = Design(SIZING)
+    limit = modelstudy.row_minimum("conversion_gain")
+    measured = conversion.run(design, "tt", tmp_path, generator=conversionstudies.fault_generator(design))
+    values = measured.values
+    print(f"tt under the bias short: gain {values['gain_db']:.2f} dB, LOP duty {values['lop_duty']:.3f}, "
+          f"conduction duty {values['lop_conduction_duty']:.3f}, against {limit:g} dB")
+    assert all(result.ok for result in measured.judged.values())
+    assert values["lop_duty"] > 0.5
+    assert values["gain_db"] < limit

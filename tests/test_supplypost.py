@@ -1,0 +1,137 @@
+"""Figures of the supply bench"""
+
+import os
+import shutil
+import subprocess
+
+import pytest
+
+from gismixsizer import measure, spice, supplypost
+from gismixsizer.design import ROOT
+
+CASES = ROOT / "tests" / "cases"
+PARAMETERS = {"f_rf": 58e9, "f_lo": 19e9, "f_if": 1e9, "e_rf": 0.02}
+
+
+def synthesize(folder, changes=(), replace=()):
+    """Run the synthetic deck with some .param values or lines changed; return its raw file."""
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    text = (CASES / "supply_synthetic.cir").read_text()
+    for name, value in changes:
+        text = spice.set_parameter(text, name, value)
+    for old, new in replace:
+        assert text.count(old) == 1
+        text = text.replace(old, new)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "supply_synthetic.cir").write_text(text)
+    subprocess.run(["ngspice", "-b", "supply_synthetic.cir"], cwd=folder, check=True,
+                   capture_output=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    print(f"synthetic supply waveforms in {folder}")
+    return folder / "supply.raw"
+
+
+@pytest.fixture(scope="module")
+def synthetic(tmp_path_factory):
+    return synthesize(tmp_path_factory.mktemp("synthetic"))
+
+
+# Figures of the synthetic waveforms
+
+def test_figures_against_hand_calculation(synthetic):
+    values, judged = supplypost.figures(synthetic, PARAMETERS)
+    print(f"block {values['current_ma']:.4f} mA, parts {values['parts_ma']:.4f} mA")
+
+    # Loads of 4.6, 1.1, 1.3 and 2.0 mA, supplied by the sources and so positive
+    assert values["current_ma"] == pytest.approx(4.6, abs=1e-6)
+    assert values["generator_p_ma"] == pytest.approx(1.1, abs=1e-6)
+    assert values["generator_n_ma"] == pytest.approx(1.3, abs=1e-6)
+    assert values["buffer_ma"] == pytest.approx(2.0, abs=1e-6)
+
+    # Parts 1.1 + 1.3 + 2.0 = 4.4 mA, 0.2 mA below the block
+    assert values["parts_ma"] == pytest.approx(4.4, abs=1e-6)
+    assert values["parts_difference_ma"] == pytest.approx(0.2, abs=1e-6)
+
+    # GATEP from -0.05 to 1.25 V, GATEN from 0.02 to 1.2 V
+    assert values["lop_swing_v"] == pytest.approx(1.3, abs=1e-6)
+    assert values["lon_swing_v"] == pytest.approx(1.18, abs=1e-6)
+
+    assert len(judged) == 4
+    assert all(result.ok for result in judged.values())
+
+
+def test_drifting_current_is_unsettled(tmp_path):
+    # The block's current grows 5 % a nanosecond, about 0.4 dB a window
+    raw = synthesize(tmp_path, changes=[("current_slope", "0.05")])
+    values, judged = supplypost.figures(raw, PARAMETERS)
+    print("; ".join(f"{name}: {result.reason}" for name, result in judged.items()))
+
+    # Judgements follow the block, generator p, generator n and buffer
+    assert [result.ok for result in judged.values()] == [False, True, True, True]
+    assert values["generator_p_ma"] == pytest.approx(1.1, abs=1e-6)
+
+
+def test_judged_names_do_not_repeat_a_word(synthetic):
+    _, judged = supplypost.figures(synthetic, PARAMETERS)
+    print(f"judged: {', '.join(judged)}")
+    for name in judged:
+        words = name.split()
+        assert len(set(words)) == len(words), name
+
+
+# Faults of the bench
+
+def test_missing_raw_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no such raw file"):
+        supplypost.figures(tmp_path / "supply.raw", PARAMETERS)
+    print("missing raw fails")
+
+
+def test_missing_vector_fails(tmp_path):
+    raw = synthesize(tmp_path, replace=[("i(vsupn) i(vsupb)", "i(vsupn)")])
+    with pytest.raises(measure.MeasureError, match=r"no vector 'i\(vsupb\)'"):
+        supplypost.figures(raw, PARAMETERS)
+    print("missing vector fails")
+
+
+def test_garbled_raw_fails(tmp_path, synthetic):
+    garbled = tmp_path / "supply.raw"
+    garbled.write_bytes(synthetic.read_bytes()[:300] + b"\x00garbled")
+    with pytest.raises(measure.MeasureError):
+        supplypost.figures(garbled, PARAMETERS)
+    print("garbled raw fails")
+
+
+@pytest.mark.parametrize("missing", sorted(PARAMETERS))
+def test_missing_parameter_fails(synthetic, missing):
+    parameters = {name: value for name, value in PARAMETERS.items() if name != missing}
+    with pytest.raises(measure.MeasureError, match=missing):
+        supplypost.figures(synthetic, parameters)
+    print(f"missing {missing} fails")
+
+
+def test_short_record_fails(tmp_path):
+    raw = synthesize(tmp_path, replace=[(".tran 0.2p 4n 0 0.2p", ".tran 0.2p 2.9n 0 0.2p")])
+    with pytest.raises(measure.MeasureError, match="shorter than 3 windows"):
+        supplypost.figures(raw, PARAMETERS)
+    print("short record fails")
+
+
+# Post script
+
+def test_post_script_fails_without_its_raw_file(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert supplypost.main() == 1
+    assert "no such raw file" in capsys.readouterr().err
+    print("post script fails without its raw file")
+
+
+def test_post_script_prints_the_figures(tmp_path, monkeypatch, capsys, synthetic):
+    # Read the bench parameters from build/params/vband.spice, which make build writes
+    shutil.copy(synthetic, tmp_path / "supply.raw")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    status = supplypost.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    print(f"post script returned {status} with {len(printed)} figures")
+    assert status == 0
+    assert float(printed["current_ma"]) == pytest.approx(4.6, abs=1e-5)
+    assert float(printed["parts_difference_ma"]) == pytest.approx(0.2, abs=1e-5)

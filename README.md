@@ -184,9 +184,9 @@ The bench `ifbuffer` (`benches/ifbuffer.sp`, post script `gismixsizer.ifbufferpo
 | study | command | result |
 |---|---|---|
 | the gain floor by hand calculation at every corner, beside the bench | `gismixsizer buffer-floor` | `runs/if_buffer_floor.md` |
-| the bench at every corner against an .ac of the same netlist, the DC levels of the quad with the buffer and the V_CM network, and the supply current against the budget | `gismixsizer buffer-corners` | `runs/if_buffer_corners.md` |
+| the bench at every corner against an .ac of the same netlist, the DC levels of the block, and the supply current against the budget | `gismixsizer buffer-corners` | `runs/if_buffer_corners.md` |
 
-The DC levels come from an operating point of the schematic quad, both pulse generators, the buffer and the RF common-mode resistors at every corner. `tests/test_ifbuffer.py` runs the same operating point and fails when V_CM or any of the quad's RF and IF nodes leaves the DC plan's range of 0 to 0.5 V, or when a level is missing from the output. It also compares the bench with the .ac at tt.
+The DC levels come from an operating point of the top cell `vband_mixer` at every corner. `tests/test_ifbuffer.py` runs the same operating point and fails when V_CM or any of the quad's RF and IF nodes leaves the DC plan's range of 0 to 0.5 V, or when a level is missing from the output. It also compares the bench with the .ac at tt.
 
 ## Device table
 
