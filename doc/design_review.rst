@@ -48,13 +48,13 @@ Design review of the architecture
      - A differential pair with a 12 mA tail and 58 Ω loads gave an 8.9 ps edge and a 0.4 V swing, and a 7 ps rise needs about 39 mA for both generators.
      - high
      - Built at step 4 for the pulse generator alone. ``vband_pulse_generator`` is a push-pull of an npn13G2 pull-down and a 40 µm sg13_lv_pmos pull-up, both driven by the LO in class C, so no device draws current while the gate rests and none needs a resistive pull-up. A resistive pull-up after a second inversion was simulated beside it as a study netlist and lost on current. The price is a slow rise, because the pull-up follows the LO sine. The gate pulse rises in about 22 ps, so only the switch's conduction window (a 7.0 to 11.3 ps rise on the extracted quad) comes near the plan's 7 ps. The τr is not fed back into the model study yet.
-     - ``runs/pulse_output_stages.md`` (``gismixsizer pulse-stages``) sets each stage's swing, levels, τr and current from a hand calculation beside the simulation at tt. Every pair lies within a factor of 2 but one, the resistive stage's low level (0.15 V assumed, 0.41 V simulated), which the report lists. ``runs/pulse_corners.md`` (``gismixsizer pulse-corners``) gives both generators' current at every corner, at most 4.44 mA against the 14 mA of the current budget (fast, extracted quad). ``tests/test_pulsestudies.py::test_hand_formulas`` checks the hand formulas at one point.
+     - ``runs/pulse_output_stages.md`` (``gismixsizer pulse-stages``) sets each stage's swing, levels, τr and current from a hand calculation beside the simulation at tt. Every pair lies within a factor of 2 but one, the resistive stage's low level (0.15 V assumed, 0.41 V simulated), which the report lists. ``runs/pulse_corners.md`` (``gismixsizer pulse-corners``) gives both generators' current at every corner, at most 4.44 mA against the 14 mA of the current budget (fast, extracted quad). ``tests/test_pulsestudies.py::test_hand_formulas`` checks the hand formulas at one point. The supply bench gives the block's current at every corner, and at tt on the extracted quad it lies 0.2 % above the sum of the cells' currents from their own benches (``runs/conversion_corners.md``, hand sum).
    * - R6
      - The settling check voids the clean feed-through run and the bias-short fault
      - On a symmetric netlist the differential fLO level is numerical noise near −290 dBc that jumps by several dB between windows, so the run prints nothing. A stuck gate makes the IF zero.
      - high
-     - Built for the quad bench. Settling is judged on the IF tone, the 2fLO level on IFP and the IF DC levels. Differential residues are printed as computed with a floor, and a figure is printed even when the circuit fails. The conversion and feed-through benches (steps 5 and 6) will use the same judge.
-     - ``tests/test_quadpost.py::test_balanced_residue_still_prints`` shows a perfectly balanced residue printed with its floor. ``tests/test_quadpost.py::test_stuck_gate_prints_failing_gain`` shows a stuck gate printing a settled, failing gain. The bias-short fault comes with the pulse generator and the conversion bench in step 5.
+     - Built for the quad, pulse and conversion benches. Settling is judged on large quantities: the IF tone, the 2fLO level on IFP and the IF DC levels on the quad bench, and on the conversion bench both generators' bias, base and pulse levels, the supply current, the VCM, hold and RF levels and the IF tone on the hold nodes and on the loads. Differential residues are printed as computed with a floor, and a figure is printed even when the circuit fails. A conversion run whose gate stops pulsing prints a duty of 0 and its failing gain and exits 0, so the row fails instead of the run. The feed-through bench is not built yet.
+     - ``tests/test_quadpost.py::test_balanced_residue_still_prints`` shows a perfectly balanced residue printed with its floor. ``tests/test_quadpost.py::test_stuck_gate_prints_failing_gain`` and ``tests/test_conversionpost.py::test_stuck_gate_prints_failing_gain`` show a stuck gate printing a failing gain. In ``runs/conversion_corners.md`` (``gismixsizer conversion-corners``) the bias-short fault settles and prints its gain at every corner: −13.57 dB at tt, −14.32 dB at slow and −10.63 dB at fast on the extracted quad.
    * - R7
      - The optimiser works at conditions signoff never judges
      - At ss, 85 °C and 1.425 V, ron is 25 % above ss at 27 °C, and one extra picosecond of gate ramp from wiring costs 0.56 dB.
@@ -77,19 +77,19 @@ Design review of the architecture
      - Starting from the LO-off operating point leaves the bias moving
      - The class-C base self-biases through its coupling when the LO starts, and a 10 ns tail reads the gain up to 1 dB wrong in 1 ns windows.
      - high
-     - Built for the quad bench and the pulse bench. The quad has no bias network, so 1 ns of warm-up before three 1 ns windows is enough. The pulse bench ramps its supplies and ``VCTRL`` from zero and runs 22 ns, so its bias networks and the npn13G2 self-heating settle before its last three windows. Its judge reads both supply currents, the replica and base levels, the pulse levels and the IF tone.
-     - ``runs/quad_warmup.md`` records 30 ns of the quad bench at tt. ``runs/pulse_warmup.md`` (``gismixsizer pulse-warmup``) records 30 ns of the pulse bench at tt on the schematic quad and at slow on the extracted quad, where three successive windows first pass the judge from 11 ns and from 15 ns, and asks for a t_stop of at least 21 ns. ``tests/test_pulsepost.py::test_unsettled_current_names_it`` shows a drifting supply current named and failing.
+     - Built for the quad, pulse, conversion and supply benches. The quad has no bias network, so 1 ns of warm-up before three 1 ns windows is enough. The conversion and supply benches start from the operating point, ramp only ``VCTRL`` and run 22 ns. The pulse bench ramps its supplies and ``VCTRL`` from zero and runs 22 ns, so its bias networks and the npn13G2 self-heating settle before its last three windows. Its judge reads both supply currents, the replica and base levels, the pulse levels and the IF tone.
+     - ``runs/quad_warmup.md`` records 30 ns of the quad bench at tt. ``runs/pulse_warmup.md`` (``gismixsizer pulse-warmup``) records 30 ns of the pulse bench at tt on the schematic quad and at slow on the extracted quad, where three successive windows first pass the judge from 11 ns and from 15 ns, and asks for a t_stop of at least 21 ns. ``tests/test_pulsepost.py::test_unsettled_current_names_it`` shows a drifting supply current named and failing. ``runs/conversion_warmup.md`` (``gismixsizer conversion-warmup``) records 30 ns of the conversion bench at tt on the schematic quad and at slow on the extracted quad, where three successive windows first pass from 9 ns and from 11 ns, and asks for a t_stop of at least 17 ns.
    * - R11
      - No named pulse-generator topology meets the current row
      - A resistive pull-up for a 7 ps rise into 65 to 80 fF needs about 35 Ω and sinks 26 to 31 mA while low, against a floor of about 1.5 mA per generator.
      - high
-     - Built at step 4, as R5. The push-pull generator draws 1.43 to 2.22 mA each over the three corners, so the current budget has room, but its gate pulse is wider and slower than the plan's, and its peak moves with the corner (C6).
+     - Built at step 4, as R5. The push-pull generator draws 1.43 to 2.22 mA each over the three corners, and the whole block 5.22 to 8.18 mA on the supply bench with the extracted quad (``runs/conversion_corners.md``), so the current budget has room, but its gate pulse is wider and slower than the plan's, and its peak moves with the corner (C6).
      - As R5. In ``runs/pulse_output_stages.md`` the resistive pull-up sized for the push-pull's τr draws 5.0 mA against 1.73 mA at tt.
    * - R12
      - Transients end before the HBTs warm up
      - rth·cth is 4.9 ns, and a class-C test drew 2.98 mA at 1 to 2 ns and 3.22 mA at 29 to 30 ns, while the last two 1 ns windows agreed within 1 %.
      - high
-     - Built for the pulse bench, as R10. The supply current is part of the judge, and the bench's last window starts at least one thermal time constant (5 ns) after the first window that passes.
+     - Built for the pulse and conversion benches, as R10. The supply current is part of the judge, and the bench's last window starts at least one thermal time constant (5 ns) after the first window that passes.
      - ``runs/pulse_warmup.md``. At tt on the schematic quad one generator's mean current rises to 2.41 mA in the window from 3 ns and falls back to 1.73 mA by 16 ns, while the gain moves from −12.5 to −7.6 dB.
    * - R13
      - The optimiser uses the whole gain margin on the schematic
@@ -166,7 +166,7 @@ Cases found in the project's own runs
      - Under ideal trapezoids the extracted quad loses 1.38 to 1.62 dB against its schematic. Under the two pulse generators the extracted quad's gain minus the schematic's is +3.95 dB at tt, −4.96 dB at slow and +4.46 dB at fast, because the quad's gate wiring lowers the generator's peak, and the peak sets the conduction window. At fast the schematic quad reads −12.28 dB, or −13.90 dB with the largest guard band taken off, while the extracted quad reads −7.82 dB.
      - medium
      - Found, not fixed, listed. The gain is judged on the extracted quad, which signoff simulates. The optimiser (step 8) must take its guard bands from runs with the generators driving the gates, not from the ideal-trapezoid quad bench.
-     - ``runs/pulse_corners.md`` (``gismixsizer pulse-corners``) runs each corner on both quad netlists and prints the difference. Row ``project:check:pulse_gain_schematic_fast`` of ``signoff/pending`` carries the miss.
+     - ``runs/pulse_corners.md`` (``gismixsizer pulse-corners``) runs each corner on both quad netlists and prints the difference. Row ``project:check:pulse_gain_schematic_fast`` of ``signoff/pending`` carries the miss. The conversion bench repeats it on the whole block (``runs/conversion_corners.md``): at fast the schematic quad gives −12.05 dB and the extracted quad −7.70 dB, so the row's schematic item, which signoff judges until the top layout exists, misses by 0.05 dB and stands on ``signoff/pending``. Because that item already fails, signoff can't catch the bias-short fault through it.
    * - C6
      - The push-pull generator's gate high level at slow stays below the DC plan's need
      - On the extracted quad at slow the gate's high level is 0.780 V, 0.580 V above V_CM, against the 0.9 V that the DC plan asks. The pmos pull-up follows the LO sine, so the gate reaches its peak only briefly, and the peak falls with the pmos corner. At fast the same cell reaches 1.109 V. The gain still meets −12 dB at every corner on the extracted quad (−7.94 dB at slow), because the switch conducts over a narrow window near the peak.

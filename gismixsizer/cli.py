@@ -29,30 +29,17 @@ def model_study(arguments):
         raise DesignError(str(error)) from None
 
 
-def pulse_study(arguments):
-    from . import devices, measure, modelstudy, pulsestudies, spice
+def recorded_study(arguments):
+    """Run a study of the pulse generator, IF buffer or block, turning its errors into a DesignError."""
+    import importlib
 
+    from . import devices, ifbuffer, measure, modelstudy, spice
+
+    module = importlib.import_module(f"gismixsizer.{arguments.module}")
     try:
-        getattr(pulsestudies, arguments.study)(arguments.sizing)
-    except (modelstudy.StudyError, measure.MeasureError, spice.SpiceError, devices.DeviceError) as error:
-        raise DesignError(str(error)) from None
-
-
-def buffer_study(arguments):
-    from . import bufferstudies, ifbuffer, measure, spice
-
-    try:
-        getattr(bufferstudies, arguments.study)(arguments.sizing)
-    except (ifbuffer.BufferError, measure.MeasureError, spice.SpiceError) as error:
-        raise DesignError(str(error)) from None
-
-
-def conversion_study(arguments):
-    from . import conversionstudies, measure, modelstudy, spice
-
-    try:
-        getattr(conversionstudies, arguments.study)(arguments.sizing)
-    except (modelstudy.StudyError, measure.MeasureError, spice.SpiceError) as error:
+        getattr(module, arguments.study)(arguments.sizing)
+    except (modelstudy.StudyError, measure.MeasureError, spice.SpiceError, devices.DeviceError,
+            ifbuffer.BufferError) as error:
         raise DesignError(str(error)) from None
 
 
@@ -95,31 +82,24 @@ def main(argv=None):
         command.add_argument("--sizing", default=str(ROOT / "sizing" / "vband.toml"))
         command.set_defaults(run=study, study=study_name)
 
-    for name, study_name, text in (
-        ("pulse-stages", "stages", "compare two pulse-generator output stages in hand calculation and simulation"),
-        ("pulse-warmup", "warmup", "record the pulse bench's warm-up over 30 ns"),
-        ("pulse-sweep", "sweep", "sweep VCTRL on the pulse bench at tt"),
-        ("pulse-corners", "corners", "run the pulse bench at every corner on the schematic and extracted quad"),
+    for module, name, study_name, text in (
+        ("pulsestudies", "pulse-stages", "stages",
+         "compare two pulse-generator output stages in hand calculation and simulation"),
+        ("pulsestudies", "pulse-warmup", "warmup", "record the pulse bench's warm-up over 30 ns"),
+        ("pulsestudies", "pulse-sweep", "sweep", "sweep VCTRL on the pulse bench at tt"),
+        ("pulsestudies", "pulse-corners", "corners",
+         "run the pulse bench at every corner on the schematic and extracted quad"),
+        ("bufferstudies", "buffer-floor", "floor",
+         "derive the IF buffer's gain floor by hand calculation at every corner"),
+        ("bufferstudies", "buffer-corners", "corners",
+         "run the IF buffer at every corner with its .ac check, DC levels and currents"),
+        ("conversionstudies", "conversion-warmup", "warmup", "record the conversion bench's warm-up over 30 ns"),
+        ("conversionstudies", "conversion-corners", "corners",
+         "run the conversion and supply benches and the bias-short fault at every corner"),
     ):
         command = commands.add_parser(name, help=text)
         command.add_argument("--sizing", default=str(ROOT / "sizing" / "vband.toml"))
-        command.set_defaults(run=pulse_study, study=study_name)
-
-    for name, study_name, text in (
-        ("buffer-floor", "floor", "derive the IF buffer's gain floor by hand calculation at every corner"),
-        ("buffer-corners", "corners", "run the IF buffer at every corner with its .ac check, DC levels and currents"),
-    ):
-        command = commands.add_parser(name, help=text)
-        command.add_argument("--sizing", default=str(ROOT / "sizing" / "vband.toml"))
-        command.set_defaults(run=buffer_study, study=study_name)
-
-    for name, study_name, text in (
-        ("conversion-warmup", "warmup", "record the conversion bench's warm-up over 30 ns"),
-        ("conversion-corners", "corners", "run the conversion and supply benches and the bias-short fault at every corner"),
-    ):
-        command = commands.add_parser(name, help=text)
-        command.add_argument("--sizing", default=str(ROOT / "sizing" / "vband.toml"))
-        command.set_defaults(run=conversion_study, study=study_name)
+        command.set_defaults(run=recorded_study, module=module, study=study_name)
 
     command = commands.add_parser("table", help="tabulate the switch transistor against W at every corner and V_CM")
     command.add_argument("--sizing", default=str(ROOT / "sizing" / "vband.toml"))

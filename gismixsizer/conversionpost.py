@@ -26,17 +26,7 @@ SIGNALS = ["v(rfp)", "v(rfn)", *HOLD, *LOADS, "v(xdut.vcm)", "i(vsup)"] + [
 
 def load(raw_path, parameters):
     """Read the bench's raw file and lay out its windows, as the pulse bench does."""
-    f_rf, f_lo, f_if, emf = quadpost.tones(parameters)
-    waves = measure.read_raw(raw_path, SIGNALS)
-    time = waves["time"]
-    window = 1.0 / measure.grid(f_rf, f_lo, f_if)
-    end = time[-1]
-    tone_starts = [end - (WINDOWS - index) * window for index in range(WINDOWS)]
-    pulse_bases = [start - 1.0 / f_lo for start in tone_starts]
-    if pulse_bases[0] < time[0]:
-        raise measure.MeasureError(f"{raw_path}: record of {end:.3g} s is shorter than {WINDOWS} windows "
-                                   f"and one LO period")
-    return pulsepost.Record(time, waves, f_rf, f_lo, f_if, emf, window, tone_starts, pulse_bases)
+    return pulsepost.load(raw_path, parameters, SIGNALS)
 
 
 def figures(record, source_ohm, table=None):

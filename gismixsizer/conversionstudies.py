@@ -6,7 +6,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import conversion, conversionpost, ifbuffer, measure, netlist, pulse, spice, studies
+from . import conversion, conversionpost, ifbuffer, measure, model, netlist, pulse, spice, studies
 from .design import ROOT, Design
 from .pulsestudies import (GUARD_REPORT, THERMAL_NS, _t_stop_text, guard_bands, largest_guard_band,
                            recommended_stop)
@@ -38,8 +38,9 @@ def warmup(sizing):
     lines += [
         f"The conversion bench ran for {WARMUP_NS:g} ns at tt on the schematic quad and at slow on the netlist of "
         "`signoff extract`. Each row judges three successive 1 ns windows from the row's start by the post "
-        "script's own rules, and gives the figures of the last of the three. The rules cover both generators' bias and base levels and pulse levels, the supply current, the "
-        "levels of VCM, the hold nodes and RF, and the IF tone on the hold nodes and on the loads.",
+        "script's own rules, and gives the figures of the last of the three. The rules cover both generators' "
+        "bias and base levels and pulse levels, the supply current, the levels of VCM, the hold nodes and RF, and "
+        "the IF tone on the hold nodes and on the loads.",
         "",
     ]
     stops = []
@@ -287,4 +288,36 @@ def _what_must_hold(names, results, largest):
     lines += ["", f"The guard band is the largest of the quad's schematic-to-extracted differences under ideal "
               f"trapezoids ({GUARD_REPORT.relative_to(ROOT)}), which review row C5 shows does not carry over to real "
               "gate pulses."]
+    lines += _trade(names, results, largest)
+    return lines
+
+
+def _width_loss(values, design_ratio):
+    """Loss in dB of the width term of expression (1) at a run's LOP conduction duty."""
+    return -measure.db(abs(float(model.duty_term(values["lop_conduction_duty"], design_ratio, 1.0))))
+
+
+def _trade(names, results, largest):
+    """Sentences on each corner that misses with the guard band taken off, and what the optimiser must trade."""
+    design = Design(ROOT / "sizing" / "vband.toml")
+    ratio = design.f_rf / design.f_lo
+    lines = []
+    for corner_name in names:
+        schematic, _, _ = _figures(results[("conversion", corner_name, "schematic")])
+        extracted, _, _ = _figures(results[("conversion", corner_name, "extracted")])
+        needed = ("gain_db", "lop_high_v", "lop_conduction_duty")
+        if not all(name in schematic and name in extracted for name in needed):
+            continue
+        if schematic["gain_db"] - largest >= GAIN_ROW_DB:
+            continue
+        lines += ["", f"At {corner_name} the schematic quad's gates peak at {schematic['lop_high_v']:.3f} V, so its "
+                  f"switches conduct over d = {schematic['lop_conduction_duty']:.3f}, where the width term "
+                  f"sinc(π·d·fRF/fLO) of expression (1) costs {_width_loss(schematic, ratio):.2f} dB. The null of that "
+                  f"term lies at d = fLO/fRF = {1 / ratio:.3f}. On the extracted quad the gate wiring lowers the peak to "
+                  f"{extracted['lop_high_v']:.3f} V, d to {extracted['lop_conduction_duty']:.3f} and the cost to "
+                  f"{_width_loss(extracted, ratio):.2f} dB. The optimiser must narrow the conduction window at "
+                  f"{corner_name} without lowering the gate's peak at slow, where it already stands below the DC "
+                  "plan's overdrive (review row C6): a pull-up whose peak follows the corner less, a lighter gate load, "
+                  "or a V_CM that rises with the corner. VCTRL is a weak lever here: from 0.8 to 1.5 V it moves the "
+                  "peak at tt by only 49 mV (runs/pulse_vctrl_sweep.md), because the pull-up and not the npn sets it."]
     return lines

@@ -63,10 +63,10 @@ class Figures:
     notes: list = field(default_factory=list)
 
 
-def load(raw_path, parameters):
-    """Read the bench's raw file and lay out its windows."""
+def load(raw_path, parameters, signals=SIGNALS):
+    """Read a bench's raw file with the named vectors and lay out its windows."""
     f_rf, f_lo, f_if, emf = quadpost.tones(parameters)
-    waves = measure.read_raw(raw_path, SIGNALS)
+    waves = measure.read_raw(raw_path, signals)
     time = waves["time"]
 
     window = 1.0 / measure.grid(f_rf, f_lo, f_if)

@@ -1,17 +1,13 @@
 """Figures of the conversion bench"""
 
 import math
-import os
-import shutil
-import subprocess
 
 import numpy as np
 import pytest
+import synthetic_decks
 
-from gismixsizer import conversionpost, measure, spice
-from gismixsizer.design import ROOT
+from gismixsizer import conversionpost, measure
 
-CASES = ROOT / "tests" / "cases"
 PARAMETERS = {"f_rf": 58e9, "f_lo": 19e9, "f_if": 1e9, "e_rf": 0.02}
 SOURCE_OHM = 100.0
 F_LO = 19e9
@@ -19,19 +15,7 @@ F_LO = 19e9
 
 def synthesize(folder, changes=(), replace=()):
     """Run the synthetic deck with some .param values or lines changed; return its raw file."""
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    text = (CASES / "conversion_synthetic.cir").read_text()
-    for name, value in changes:
-        text = spice.set_parameter(text, name, value)
-    for old, new in replace:
-        assert text.count(old) == 1
-        text = text.replace(old, new)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "conversion_synthetic.cir").write_text(text)
-    subprocess.run(["ngspice", "-b", "conversion_synthetic.cir"], cwd=folder, check=True,
-                   capture_output=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    print(f"synthetic conversion waveforms in {folder}")
-    return folder / "conversion.raw"
+    return synthetic_decks.run_case("conversion_synthetic", folder, "conversion.raw", changes, replace)
 
 
 @pytest.fixture(scope="module")

@@ -3,17 +3,15 @@
 import contextlib
 import io
 import math
-import os
 import shutil
-import subprocess
 
 import numpy as np
 import pytest
+import synthetic_decks
 
-from gismixsizer import measure, pulsepost, quad, spice
+from gismixsizer import measure, pulsepost, quad
 from gismixsizer.design import ROOT
 
-CASES = ROOT / "tests" / "cases"
 SCHEMATIC = ROOT / "build" / "netlist" / "vband_switch_quad.spice"
 PARAMETERS = {"f_rf": 58e9, "f_lo": 19e9, "f_if": 1e9, "e_rf": 0.02}
 T_LO = 1 / 19e9
@@ -21,19 +19,7 @@ T_LO = 1 / 19e9
 
 def synthesize(folder, changes=(), replace=()):
     """Run the synthetic deck with some .param values or lines changed; return its raw file."""
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    text = (CASES / "pulse_synthetic.cir").read_text()
-    for name, value in changes:
-        text = spice.set_parameter(text, name, value)
-    for old, new in replace:
-        assert text.count(old) == 1
-        text = text.replace(old, new)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "pulse_synthetic.cir").write_text(text)
-    subprocess.run(["ngspice", "-b", "pulse_synthetic.cir"], cwd=folder, check=True,
-                   capture_output=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    print(f"synthetic pulse waveforms in {folder}")
-    return folder / "pulse.raw"
+    return synthetic_decks.run_case("pulse_synthetic", folder, "pulse.raw", changes, replace)
 
 
 def signoff_folder(folder, raw):

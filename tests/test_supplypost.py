@@ -1,33 +1,18 @@
 """Figures of the supply bench"""
 
-import os
 import shutil
-import subprocess
 
 import pytest
+import synthetic_decks
 
-from gismixsizer import measure, spice, supplypost
-from gismixsizer.design import ROOT
+from gismixsizer import measure, supplypost
 
-CASES = ROOT / "tests" / "cases"
 PARAMETERS = {"f_rf": 58e9, "f_lo": 19e9, "f_if": 1e9, "e_rf": 0.02}
 
 
 def synthesize(folder, changes=(), replace=()):
     """Run the synthetic deck with some .param values or lines changed; return its raw file."""
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    text = (CASES / "supply_synthetic.cir").read_text()
-    for name, value in changes:
-        text = spice.set_parameter(text, name, value)
-    for old, new in replace:
-        assert text.count(old) == 1
-        text = text.replace(old, new)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "supply_synthetic.cir").write_text(text)
-    subprocess.run(["ngspice", "-b", "supply_synthetic.cir"], cwd=folder, check=True,
-                   capture_output=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    print(f"synthetic supply waveforms in {folder}")
-    return folder / "supply.raw"
+    return synthetic_decks.run_case("supply_synthetic", folder, "supply.raw", changes, replace)
 
 
 @pytest.fixture(scope="module")

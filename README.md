@@ -9,7 +9,7 @@ The top cell `vband_mixer` holds four cells of its own.
 | `vband_switch_quad` | four sg13_lv_nmos switches in two halves each, three dummies, a substrate tie ring | netlist, layout and quad bench built |
 | `vband_pulse_generator` | npn13G2 pull-down and sg13_lv_pmos pull-up, both driven by one LO phase in class C, with replica biases and `VCTRL` | netlist and pulse bench built, no layout yet |
 | `vband_if_buffer` | hold capacitors, npn13G2 emitter followers coupled through cap_cmim, nmos current sinks, the V_CM divider | netlist and ifbuffer bench built, no layout yet |
-| `vband_mixer` | one quad, two pulse generators, one IF buffer, shield ring | not built yet |
+| `vband_mixer` | one quad, two pulse generators, one IF buffer, two RF common-mode resistors, shield ring | netlist, conversion and supply benches built, no layout or shield ring yet |
 
 ## What you need
 
@@ -187,6 +187,53 @@ The bench `ifbuffer` (`benches/ifbuffer.sp`, post script `gismixsizer.ifbufferpo
 | the bench at every corner against an .ac of the same netlist, the DC levels of the block, and the supply current against the budget | `gismixsizer buffer-corners` | `runs/if_buffer_corners.md` |
 
 The DC levels come from an operating point of the top cell `vband_mixer` at every corner. `tests/test_ifbuffer.py` runs the same operating point and fails when V_CM or any of the quad's RF and IF nodes leaves the DC plan's range of 0 to 0.5 V, or when a level is missing from the output. It also compares the bench with the .ac at tt.
+
+## Block
+
+`vband_mixer` wires its cells as the plan draws them. The quad samples RFP and RFN onto the hold nodes under the gate pulses of the two pulse generators, one for each LO phase, and the IF buffer drives IFP and IFN from the hold nodes. The buffer makes V_CM, and two rppd resistors (`common_mode.rf_resistor_um`) carry it to RFP and RFN. The cell holds only its own cells and kit devices, and a test checks that.
+
+| port | direction | description |
+|---|---|---|
+| RFP, RFN | input | differential RF, held at V_CM by the block |
+| LOP, LON | input | LO phases 180 degrees apart, AC-coupled inside the pulse generators |
+| VCTRL | input | class-C bias control of both pulse generators |
+| IFP, IFN | output | the IF buffer's outputs, each for a DC-blocked 50 Ω load |
+| VDD, VSS | supply | 1.5 V nominal |
+
+Inner nets that the benches probe are `holdp` and `holdn` (the quad's IF nodes), `gatep` and `gaten` (the gate pulses) and `vcm`.
+
+## Conversion and supply benches
+
+The bench `conversion` (`benches/conversion.sp`, post script `gismixsizer.conversionpost`) feeds the block from a 100 Ω differential RF source of 20 mV EMF at 58 GHz through ideal DC blocks, and from the LO of `plo_dbm` through the ideal 180-degree coupler, with `VCTRL` from the sizing. Each IF output drives 50 Ω through an ideal DC block. The transient starts from the operating point, so every DC block and bias network starts at its bias, and only `VCTRL` ramps up from zero over 100 ps, because at the fast corner the transient could not take its first step with the npn pull-down already biased. The bench runs 22 ns, and the warm-up run asks for at least 17 ns (`runs/conversion_warmup.md`).
+
+| figure | meaning |
+|---|---|
+| `conversion.gain_db` | mixer-only gain 20·log10(2·\|V_IF\| / E), with V_IF the differential IF on the hold nodes |
+| `conversion.total_gain_db` | transducer gain from the RF source's available power to the power at fIF in both 50 Ω loads |
+| `conversion.buffer_gain_db` | the loads' differential IF over the hold nodes' |
+| `conversion.ratio_db`, `conversion.loading_db` | as the quad bench's, at the quad's terminals |
+| `conversion.lop_duty`, `conversion.lop_rise_ps` and the rest of each gate pulse's figures (and LON's) | as the pulse bench's |
+| `conversion.lop_conduction_duty`, `conversion.lop_conduction_rise_ps` (and LON's) | the switch's conduction window, through a DC sweep of the same quad at the same corner |
+| `conversion.current_ma`, `conversion.vcm_level_v`, `conversion.hold_level_v`, `conversion.rf_level_v` | supply current and DC levels |
+
+A figure stands only when the last three windows agree on both generators' bias, base and pulse levels, the supply current, the levels of VCM, the hold nodes and RF, and the IF tone on the hold nodes and on the loads. A gate that stops pulsing prints a duty of 0 and a failing gain, and the post script still exits 0, so that the row fails instead of the run.
+
+The bench `supply` (`benches/supply.sp`, post script `gismixsizer.supplypost`) runs the block with the LO applied and the RF source at zero EMF, for the same 22 ns. It prints `supply.current_ma`, the mean VDD current of the block over the last 1 ns window (19 LO periods). Beside the block, a copy of it built from the same cells draws each pulse generator's and the buffer's current from a supply source of its own, so the bench also prints `supply.generator_p_ma`, `supply.generator_n_ma`, `supply.buffer_ma`, their sum and the block's current less that sum. The copy doubles the bench's run time.
+
+| study | command | result |
+|---|---|---|
+| warm-up over 30 ns, at tt on the schematic quad and at slow on the extracted quad | `gismixsizer conversion-warmup` | `runs/conversion_warmup.md` |
+| both benches at every corner on the schematic and extracted quad, the bias-short fault at every corner, and the hand sum of the current at tt | `gismixsizer conversion-corners` | `runs/conversion_corners.md` |
+
+| corner | gain, schematic quad (dB) | gain, extracted quad (dB) | total gain, extracted quad (dB) | buffer gain (dB) | block current, extracted quad (mA) |
+|---|---|---|---|---|---|
+| tt | −7.83 | −4.04 | −8.22 | −4.18 | 6.55 |
+| slow | −3.82 | −7.81 | −13.32 | −5.52 | 5.22 |
+| fast | −12.05 | −7.70 | −10.79 | −3.09 | 8.18 |
+
+These figures come from `runs/conversion_corners.md`. signoff judges the rows `conversion_gain` and `supply_current` on the schematic of `vband_mixer` until its layout exists. On the conversion bench that schematic holds the schematic quad, so the row misses at fast by 0.05 dB and stands on `signoff/pending`. On the supply bench it holds the extracted quad, because the bench's copy instantiates the quad itself and signoff then loads the quad's extracted netlist for both.
+
+The fault `bias_resistor_short` (`tests/faults/bias_resistor_short.patch`) shorts the resistor that feeds each generator's pmos replica, so the pull-up's gate bias falls to VSS and the gate pulse grows wider than half an LO period. It must fail the row `conversion_gain`, and it does at tt and slow (−13.57 and −14.32 dB), but at fast the row holds under it (−10.63 dB). signoff can't catch it through that row yet, because the row's schematic item already fails without the fault, so the entry stands on `signoff/pending` and `tests/test_conversion.py::test_planted_bias_short_fails_the_gain_row_at_tt` stands in. The entry `bias_resistor_short_supply` plants the same patch against the row `supply_current`, because under it the block draws 30.3 mA at fast.
 
 ## Device table
 

@@ -12,15 +12,15 @@ The `ifbuffer` bench drove the buffer's hold nodes with a differential tone at f
 
 The sizing states a hold capacitance of 100 fF, and the buffer presents 100.2 fF at tt. It states a hold-node leak of 16 kΩ, and the least leak that the buffer gives is 16.70 kΩ at slow, where the follower's input (about β times 50 Ω, seen through the coupling capacitor) lies in parallel with the common-mode and base resistors.
 
-## DC levels of the quad with the buffer and the V_CM network
+## DC levels of the block
 
-The schematic quad, both pulse generators at the sizing's VCTRL, the buffer and the RF common-mode resistors (40 µm of rppd from RFP and RFN to VCM) ran as an ngspice operating point at each corner, with the LO inputs on capacitors and no RF source, as behind the benches' DC blocks. The gate-high column is the quad bench's gate high level (1.2 V) less V_CM. The DC plan asks for V_CM and the quad's RF and IF nodes between 0 and 0.5 V.
+The top cell `vband_mixer` on its schematic (the quad, both pulse generators at the sizing's VCTRL, the buffer and 40 µm of rppd from RFP and RFN to VCM) ran as an ngspice operating point at each corner, with LOP, LON, RFP and RFN on capacitors, as behind the benches' DC blocks. IFP and IFN in the table are the quad's IF nodes, the hold nodes, and OUTP and OUTN the block's IF outputs. LOP and LON are the gates at rest. The gate-high column is the quad bench's gate high level (1.2 V) less V_CM. The DC plan asks for V_CM and the quad's RF and IF nodes between 0 and 0.5 V.
 
 | corner | VCM (V) | RFP (V) | RFN (V) | IFP (V) | IFN (V) | LOP (V) | LON (V) | OUTP (V) | OUTN (V) | gate high - V_CM (V) | in range |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.2009 | 0.2015 | 0.2015 | 0.2010 | 0.2010 | 0.0405 | 0.0405 | 0.5745 | 0.5745 | 0.999 | yes |
-| slow | 0.1901 | 0.1911 | 0.1911 | 0.1903 | 0.1903 | 0.0448 | 0.0448 | 0.4303 | 0.4303 | 1.010 | yes |
-| fast | 0.2120 | 0.2123 | 0.2123 | 0.2121 | 0.2121 | 0.0371 | 0.0371 | 0.6645 | 0.6645 | 0.988 | yes |
+| tt | 0.2009 | 0.2009 | 0.2009 | 0.2011 | 0.2011 | 0.0409 | 0.0409 | 0.5746 | 0.5746 | 0.999 | yes |
+| slow | 0.1901 | 0.1901 | 0.1901 | 0.1899 | 0.1899 | 0.0413 | 0.0413 | 0.4300 | 0.4300 | 1.010 | yes |
+| fast | 0.2120 | 0.2120 | 0.2120 | 0.2121 | 0.2121 | 0.0369 | 0.0369 | 0.6645 | 0.6645 | 0.988 | yes |
 
 ## Supply current
 
