@@ -32,7 +32,7 @@ def read(folder=RUN):
     return report, values
 
 
-def write(path, folder=RUN, title="Sign-off run of the quad, pulse and IF buffer benches"):
+def write(path, folder=RUN, title="Last sign-off run"):
     report, values = read(folder)
     checks = report["checks"]
     lines = [

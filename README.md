@@ -233,7 +233,7 @@ The bench `supply` (`benches/supply.sp`, post script `gismixsizer.supplypost`) r
 
 These figures come from `runs/conversion_corners.md`. signoff judges the rows `conversion_gain` and `supply_current` on the schematic of `vband_mixer` until its layout exists. On the conversion bench that schematic holds the schematic quad, so the row misses at fast by 0.05 dB and stands on `signoff/pending`. On the supply bench it holds the extracted quad, because the bench's copy instantiates the quad itself and signoff then loads the quad's extracted netlist for both.
 
-The fault `bias_resistor_short` (`tests/faults/bias_resistor_short.patch`) shorts the resistor that feeds each generator's pmos replica, so the pull-up's gate bias falls to VSS and the gate pulse grows wider than half an LO period. It must fail the row `conversion_gain`, and it does at tt and slow (−13.57 and −14.32 dB), but at fast the row holds under it (−10.63 dB). signoff can't catch it through that row yet, because the row's schematic item already fails without the fault, so the entry stands on `signoff/pending` and `tests/test_conversion.py::test_planted_bias_short_fails_the_gain_row_at_tt` stands in. The entry `bias_resistor_short_supply` plants the same patch against the row `supply_current`, because under it the block draws 30.3 mA at fast.
+The fault `bias_resistor_short` (`tests/faults/bias_resistor_short.patch`) shorts the resistor that feeds each generator's pmos replica, so the pull-up's gate bias falls to VSS and the gate pulse grows wider than half an LO period. It must fail the row `conversion_gain`, and it does at tt and slow (−13.57 and −14.32 dB), but at fast the row holds under it (−10.63 dB). signoff can't catch it through that row yet, because the row's schematic item already fails without the fault, so the entry stands on `signoff/pending` and `tests/test_conversion.py::test_planted_bias_short_fails_the_gain_row_at_tt` stands in. The entry `bias_resistor_short_supply` plants the same patch against the row `supply_current`, and signoff catches it there, because under it the block draws 30.37 mA at fast (`runs/signoff_quad.md`).
 
 ## Device table
 
@@ -262,4 +262,4 @@ signoff sim signoff/vband_mixer.toml quad --corner tt  # one bench while working
 | `doc/model.md` | the conversion-gain model, its duty and rise-time limits and its validation, written by `gismixsizer model` |
 | `doc/design_review.rst` | the project's review table: each finding of the design review and each later case, with its failing case, severity, fix or reason for none, and the test or run that covers it |
 | `runs/` | short reports of the runs that the documents cite, each written by the command it names |
-| `runs/signoff_quad.md` | the last sign-off run of the quad, pulse and IF buffer benches, written by `gismixsizer signoff-report` after `signoff run` |
+| `runs/signoff_quad.md` | the last sign-off run, written by `gismixsizer signoff-report` after `signoff run` |
