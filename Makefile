@@ -66,6 +66,11 @@ studies: build
 	$(PYTHON) -m gismixsizer.cli buffer-corners
 	$(PYTHON) -m gismixsizer.cli conversion-warmup
 	$(PYTHON) -m gismixsizer.cli conversion-corners
+	$(PYTHON) -m gismixsizer.cli feedthrough-warmup
+	$(PYTHON) -m gismixsizer.cli feedthrough-spread
+	$(PYTHON) -m gismixsizer.cli feedthrough-fault
+	$(PYTHON) -m gismixsizer.cli band-warmup
+	$(PYTHON) -m gismixsizer.cli band-corners
 
 clean:
 	rm -rf build

@@ -6,9 +6,9 @@
 
 .param p_lo = {1e-3*pwr(10, plo_dbm/10)}
 .param e_lo = {sqrt(8*50*p_lo/2)}
-* The step and record of the conversion bench
+* The conversion bench's step, and the record that its warm-up asks for (runs/conversion_warmup.md)
 .param t_max = 0.2p
-.param t_stop = 22n
+.param t_stop = 17n
 
 * VCTRL ramps up from zero, because at the fast corner the transient could not take its first
 * step from the operating point (timestep too small in an npn13G2).

@@ -2,7 +2,7 @@
 Review table
 ============
 
-Every finding of the design review of the plan (R1 to R15) has one row here, and so has every case filed later (C1 and C2 from a second review of the plan, C3 to C7 found in the project's own runs). Each row gives the failing case, its severity, what the project does about it, and the test or run for it now or the step of the order of work that will bring one. A finding whose fix is not built yet is open. Where it belongs to a row of the specification or to a project check, that row stands on ``signoff/pending`` until the step is built.
+Every finding of the design review of the plan (R1 to R15) has one row here, and so has every case filed later (C1 and C2 from a second review of the plan, C3 to C9 found in the project's own runs). Each row gives the failing case, its severity, what the project does about it, and the test or run for it now or the step of the order of work that will bring one. A finding whose fix is not built yet is open. Where it belongs to a row of the specification or to a project check, that row stands on ``signoff/pending`` until the step is built.
 
 The design review gives no severity, so the grades below were set by the project from the effect of each failing case. High means a binding row of the specification could pass or fail wrongly, or the block could miss a limit. Medium means a figure is imprecise or a run costs more than its budget, without a wrong verdict. Low is a matter of planning or of the order of work.
 
@@ -48,13 +48,13 @@ Design review of the architecture
      - A differential pair with a 12 mA tail and 58 Ω loads gave an 8.9 ps edge and a 0.4 V swing, and a 7 ps rise needs about 39 mA for both generators.
      - high
      - Built at step 4 for the pulse generator alone. ``vband_pulse_generator`` is a push-pull of an npn13G2 pull-down and a 40 µm sg13_lv_pmos pull-up, both driven by the LO in class C, so no device draws current while the gate rests and none needs a resistive pull-up. A resistive pull-up after a second inversion was simulated beside it as a study netlist and lost on current. The price is a slow rise, because the pull-up follows the LO sine. The gate pulse rises in about 22 ps, so only the switch's conduction window (a 7.0 to 11.3 ps rise on the extracted quad) comes near the plan's 7 ps. The τr is not fed back into the model study yet.
-     - ``runs/pulse_output_stages.md`` (``gismixsizer pulse-stages``) sets each stage's swing, levels, τr and current from a hand calculation beside the simulation at tt. Every pair lies within a factor of 2 but one, the resistive stage's low level (0.15 V assumed, 0.41 V simulated), which the report lists. ``runs/pulse_corners.md`` (``gismixsizer pulse-corners``) gives both generators' current at every corner, at most 4.44 mA against the 14 mA of the current budget (fast, extracted quad). ``tests/test_pulsestudies.py::test_hand_formulas`` checks the hand formulas at one point. The supply bench gives the block's current at every corner, and at tt on the extracted quad it lies 0.2 % above the sum of the cells' currents from their own benches (``runs/conversion_corners.md``, hand sum).
+     - ``runs/pulse_output_stages.md`` (``gismixsizer pulse-stages``) sets each stage's swing, levels, τr and current from a hand calculation beside the simulation at tt. Every pair lies within a factor of 2 but one, the resistive stage's low level (0.15 V assumed, 0.41 V simulated), which the report lists. ``runs/pulse_corners.md`` (``gismixsizer pulse-corners``) gives both generators' current at every corner, at most 4.44 mA against the 14 mA of the current budget (fast, extracted quad). ``tests/test_pulsestudies.py::test_hand_formulas`` checks the hand formulas at one point. The supply bench gives the block's current at every corner, and at tt on the extracted quad it lies 0.1 % above the sum of the cells' currents from their own benches (``runs/conversion_corners.md``, hand sum).
    * - R6
      - The settling check voids the clean feed-through run and the bias-short fault
      - On a symmetric netlist the differential fLO level is numerical noise near −290 dBc that jumps by several dB between windows, so the run prints nothing. A stuck gate makes the IF zero.
      - high
-     - Built for the quad, pulse and conversion benches. Settling is judged on large quantities: the IF tone, the 2fLO level on IFP and the IF DC levels on the quad bench, and on the conversion bench both generators' bias, base and pulse levels, the supply current, the VCM, hold and RF levels and the IF tone on the hold nodes and on the loads. Differential residues are printed as computed with a floor, and a figure is printed even when the circuit fails. A conversion run whose gate stops pulsing prints a duty of 0 and its failing gain and exits 0, so the row fails instead of the run. The feed-through bench is not built yet.
-     - ``tests/test_quadpost.py::test_balanced_residue_still_prints`` shows a perfectly balanced residue printed with its floor. ``tests/test_quadpost.py::test_stuck_gate_prints_failing_gain`` and ``tests/test_conversionpost.py::test_stuck_gate_prints_failing_gain`` show a stuck gate printing a failing gain. In ``runs/conversion_corners.md`` (``gismixsizer conversion-corners``) the bias-short fault settles and prints its gain at every corner: −13.57 dB at tt, −14.32 dB at slow and −10.63 dB at fast on the extracted quad.
+     - Built for the quad, pulse, conversion, feed-through, band and VCTRL benches. Settling is judged on large quantities: the IF tone, the 2fLO level on IFP and the IF DC levels on the quad bench, and on the block's benches both generators' bias, base and pulse levels, the supply current, the VCM, hold and RF levels and the IF tone on the hold nodes and on the loads. The feed-through bench judges the fLO level of each load on its own, and a change smaller than the level of −70 dBc counts as none. Differential residues are printed as computed with a floor, and a figure is printed even when the circuit fails. A run whose gate stops pulsing prints a duty of 0 and its failing figures and exits 0, so the row fails instead of the run.
+     - ``tests/test_quadpost.py::test_balanced_residue_still_prints`` and ``tests/test_feedthroughpost.py::test_balanced_case_still_prints`` show a perfectly balanced residue printed with its floor. ``tests/test_quadpost.py::test_stuck_gate_prints_failing_gain``, ``tests/test_conversionpost.py::test_stuck_gate_prints_failing_gain`` and ``tests/test_feedthroughpost.py::test_stuck_gate_still_prints`` show a stuck gate printing its failing figures, and ``test_settling_floor_of_a_load`` judges a load's fLO just inside and just past the floor. In ``runs/conversion_corners.md`` (``gismixsizer conversion-corners``) the bias-short fault settles and prints its gain at every corner. In ``runs/feedthrough_spread.md`` (``gismixsizer feedthrough-spread``) the balanced block without mismatch settles at every corner and prints its residue of −102 to −108 dBc, which still falls from window to window.
    * - R7
      - The optimiser works at conditions signoff never judges
      - At ss, 85 °C and 1.425 V, ron is 25 % above ss at 27 °C, and one extra picosecond of gate ramp from wiring costs 0.56 dB.
@@ -71,25 +71,25 @@ Design review of the architecture
      - The quarter-width fault may stay under −30 dBc
      - One switch at a quarter width gave −23.6 dBc with 16 µm on 100 fF but −32.3 dBc with 16 µm on 300 fF.
      - medium
-     - Not built yet, step 6. The fault will be simulated across the optimiser's bounds with the quad-output fLO level printed, and listed as a miss if the row holds. The layout generator keeps the switch widths in one structure so that the patch can change one switch.
-     - Step 6, the fault swept over W and hold load within the optimiser's bounds at three corners (row ``project:fault:quarter_width_switch`` of ``signoff/pending``).
+     - Built. ``tests/faults/quarter_width_switch.patch`` draws switch 1 at a quarter of its width in the quad template and in the layout generator, and the feed-through bench prints the fLO level on both quad outputs. The fault was run over the optimiser's bounds before its entry was written. At the sizing (16 µm on 100 fF) it lifts the feed-through to −23.62, −28.38 and −19.13 dBc at tt, slow and fast, so the entry ``quarter_width_switch`` plants it against ``lo_feedthrough_corners``. Within the bounds it is not caught on 400 fF at any width, and not on 100 fF at 4 µm at tt and slow, so a sizing there would leave the fault uncaught. The entry names ``lo_feedthrough_corners`` and not ``lo_feedthrough``, because signoff gives each fault run two jobs, and forty mismatch samples of about 95 s would take some 30 minutes there.
+     - ``runs/feedthrough_quarter_width.md`` (``gismixsizer feedthrough-fault``) holds the fault at 4, 16 and 40 µm on 50, 100 and 400 fF at every corner. ``tests/test_layout.py::test_planted_quarter_width_switch_draws_a_quarter_gate`` applies the patch to a copy and measures 1.56 µm² less gate area in the drawn quad, and ``tests/test_netlist.py::test_quarter_width_patch_narrows_switch_one`` reads 2 µm against 8 µm per half in the netlist. The faults check of the sign-off run judges the entry.
    * - R10
      - Starting from the LO-off operating point leaves the bias moving
      - The class-C base self-biases through its coupling when the LO starts, and a 10 ns tail reads the gain up to 1 dB wrong in 1 ns windows.
      - high
-     - Built for the quad, pulse, conversion and supply benches. The quad has no bias network, so 1 ns of warm-up before three 1 ns windows is enough. The conversion and supply benches start from the operating point, ramp only ``VCTRL`` and run 22 ns. The pulse bench ramps its supplies and ``VCTRL`` from zero and runs 22 ns, so its bias networks and the npn13G2 self-heating settle before its last three windows. Its judge reads both supply currents, the replica and base levels, the pulse levels and the IF tone.
-     - ``runs/quad_warmup.md`` records 30 ns of the quad bench at tt. ``runs/pulse_warmup.md`` (``gismixsizer pulse-warmup``) records 30 ns of the pulse bench at tt on the schematic quad and at slow on the extracted quad, where three successive windows first pass the judge from 11 ns and from 15 ns, and asks for a t_stop of at least 21 ns. ``tests/test_pulsepost.py::test_unsettled_current_names_it`` shows a drifting supply current named and failing. ``runs/conversion_warmup.md`` (``gismixsizer conversion-warmup``) records 30 ns of the conversion bench at tt on the schematic quad and at slow on the extracted quad, where three successive windows first pass from 9 ns and from 11 ns, and asks for a t_stop of at least 17 ns.
+     - Built for every bench. The quad has no bias network, so 1 ns of warm-up before three 1 ns windows is enough. The conversion, supply, feed-through, band and VCTRL benches start from the operating point and ramp only ``VCTRL``. The conversion and band benches run 22 ns at each point, and the supply and feed-through benches 17 ns. The VCTRL bench warms up for 16 ns on its first step and holds each later step for 8 ns. The pulse bench ramps its supplies and ``VCTRL`` from zero and runs 22 ns, so its bias networks and the npn13G2 self-heating settle before its last three windows. Every judge reads the supply current, the bias and pulse levels and the tone or level that the bench measures.
+     - ``runs/quad_warmup.md`` records 30 ns of the quad bench at tt. ``runs/pulse_warmup.md`` (``gismixsizer pulse-warmup``) records 30 ns of the pulse bench at tt on the schematic quad and at slow on the extracted quad, where three successive windows first pass the judge from 11 ns and from 15 ns, and asks for a t_stop of at least 21 ns. ``tests/test_pulsepost.py::test_unsettled_current_names_it`` shows a drifting supply current named and failing. ``runs/conversion_warmup.md`` (``gismixsizer conversion-warmup``) records 30 ns of the conversion bench at tt on the schematic quad and at slow on the extracted quad, where three successive windows first pass from 9 ns and from 11 ns, and asks for a t_stop of at least 17 ns. ``runs/feedthrough_warmup.md`` (``gismixsizer feedthrough-warmup``) records 30 ns of one mismatch sample of the feed-through bench at tt, which first passes from 9 ns and asks for 15 ns. ``runs/band_warmup.md`` (``gismixsizer band-warmup``) records 30 ns of the band's 65 GHz point at tt, which first passes from 10 ns with 3 ns windows and asks for 19 ns, and the VCTRL bench with 10 ns steps at tt, whose first step passes from 9 ns and whose later steps pass within 2 ns of their ramps. At fast the VCTRL bench's last step, at 0.7 V, did not settle its pulse low level within 8 ns (``runs/band_corners.md``). signoff runs that bench at tt only.
    * - R11
      - No named pulse-generator topology meets the current row
      - A resistive pull-up for a 7 ps rise into 65 to 80 fF needs about 35 Ω and sinks 26 to 31 mA while low, against a floor of about 1.5 mA per generator.
      - high
-     - Built at step 4, as R5. The push-pull generator draws 1.43 to 2.22 mA each over the three corners, and the whole block 5.22 to 8.18 mA on the supply bench with the extracted quad (``runs/conversion_corners.md``), so the current budget has room, but its gate pulse is wider and slower than the plan's, and its peak moves with the corner (C6).
+     - Built at step 4, as R5. The push-pull generator draws 1.43 to 2.22 mA each over the three corners, and the whole block 5.21 to 8.17 mA on the supply bench with the extracted quad (``runs/conversion_corners.md``), so the current budget has room, but its gate pulse is wider and slower than the plan's, and its peak moves with the corner (C6).
      - As R5. In ``runs/pulse_output_stages.md`` the resistive pull-up sized for the push-pull's τr draws 5.0 mA against 1.73 mA at tt.
    * - R12
      - Transients end before the HBTs warm up
      - rth·cth is 4.9 ns, and a class-C test drew 2.98 mA at 1 to 2 ns and 3.22 mA at 29 to 30 ns, while the last two 1 ns windows agreed within 1 %.
      - high
-     - Built for the pulse and conversion benches, as R10. The supply current is part of the judge, and the bench's last window starts at least one thermal time constant (5 ns) after the first window that passes.
+     - Built for every bench, as R10. The supply current is part of every block bench's judge, and each record's last window starts at least one thermal time constant (5 ns) after the first window that passes in its warm-up run.
      - ``runs/pulse_warmup.md``. At tt on the schematic quad one generator's mean current rises to 2.41 mA in the window from 3 ns and falls back to 1.73 mA by 16 ns, while the gain moves from −12.5 to −7.6 dB.
    * - R13
      - The optimiser uses the whole gain margin on the schematic
@@ -133,8 +133,8 @@ Cases from a second review of the plan
      - A differential feed-through figure cannot see a mismatch between the two pulse generators
      - A mismatch between the two pulse generators puts fLO in phase on both IF nodes, where the differential figure cancels it.
      - high
-     - Held in simulation, not built yet, listed. The feed-through bench (step 6) must sum the fLO powers of both loads and print the differential part apart.
-     - In ``runs/quad_pulse_mismatch.md``, with the LON gate dead, fLO on each IF node is −34.7 dBV and in phase, which is −21.7 dBc summed over both loads behind a unity-gain buffer, while the differential fLO alone stays at −113.9 dBc. Rows ``vband_mixer:spec:lo_feedthrough`` and ``lo_feedthrough_corners`` of ``signoff/pending`` carry the rule.
+     - Built. ``feedthrough.lo_dbc`` sums the fLO power of both 50 Ω loads against the available LO power, and the bench prints its differential and common-mode parts beside it. Over the 40 mismatch samples of the row ``lo_feedthrough`` the common-mode part carries nearly all of the power, and it follows the difference between the two gates' high levels (C8).
+     - ``tests/test_feedthroughpost.py::test_figures_against_hand_calculation`` compares the sum and both parts with a hand calculation from two unequal load phasors, and ``test_sum_catches_in_phase_feedthrough`` shows equal in-phase tones counted in full while the differential part sits at its floor. In ``runs/quad_pulse_mismatch.md``, with the LON gate dead, fLO on each IF node is −34.7 dBV and in phase. In ``runs/feedthrough_spread.md`` the worst sample gives −31.50 dBc with a differential part of −69.05 dBc.
 
 Cases found in the project's own runs
 =====================================
@@ -179,3 +179,15 @@ Cases found in the project's own runs
      - low
      - Fixed in the sizing. ``hold.leak_kohm`` states 16 kΩ, the least leak over the corners rounded down, and the device table and the model study were run again with it.
      - ``runs/if_buffer_corners.md`` gives the leak at every corner from the bench and from an .ac of the same netlist. ``tests/test_ifbuffer.py::test_buffer_meets_the_sizings_hold_statements`` fails when the buffer's least leak over the corners falls below the sizing's statement, or when its input capacitance at tt lies more than 5 % from ``hold.cap_ff``. With 16 kΩ the device table's run (``doc/devices.md``) gives the sized switch a least γ of 222 (mos_ss at slow), against 278 with 20 kΩ.
+   * - C8
+     - The LO feed-through over mismatch holds its row by 1.5 dB
+     - Over the 40 mismatch samples at tt the worst sample gives −31.50 dBc against the −30 dBc row, and the median −43.32 dBc. Nearly all of the power is common mode, and the worst samples are those whose two gate pulses differ most in high level (+128 mV for seed 2, +127 mV for seed 7, +114 mV for seed 35). The pmos pull-up sets that level, so its mismatch between the two generators puts fLO in phase on both hold nodes, and the emitter followers pass it to both loads. Halving the time step on seed 2 reads the feed-through 0.16 dB higher.
+     - high
+     - Found, not fixed, listed. The row holds on every sample, so nothing stands on ``signoff/pending`` for it beyond the missing top layout. A larger margin needs a gate high level that depends less on the pull-up's threshold, larger pull-up devices, or a buffer that rejects the common mode at fLO. The optimiser (step 8) must keep the feed-through's mismatch samples among its finalists' runs.
+     - ``runs/feedthrough_spread.md`` (``gismixsizer feedthrough-spread``) gives each sample's figure with its gate duty and high-level differences, and ``runs/feedthrough_warmup.md`` the same sample at 0.2 and 0.1 ps. signoff runs the 40 samples in the row ``lo_feedthrough``.
+   * - C9
+     - The mixer-only gain climbs with fRF over the band
+     - On the schematic the gain rises from −11.88 dB at 46 GHz to −5.15 dB at 65 GHz at tt, a spread of 6.73 dB against the 3 dB row, and 4.99 dB at slow. The loading factor adds 1.5 dB of the rise at tt and the terminal ratio the rest. The class-C generator's gate pulse widens in LO periods as fLO falls (LOP duty 0.445 at 46 GHz against 0.421 at 65 GHz at tt), and the conduction window lies at d = 0.22, where the width term of expression (1) falls steeply toward its null at d = fLO/fRF. At fast the window lies nearer that null, so the gain dips around 55 GHz instead and the spread is 2.45 dB.
+     - high
+     - Found, not fixed, listed. A narrower conduction window at every corner flattens the width term, which is the same trade as C6. The row ``gain_spread`` stands on ``signoff/pending`` with its figure.
+     - ``runs/band_corners.md`` (``gismixsizer band-corners``) gives the gain, terminal ratio, loading factor and gate duty at every point and corner. signoff runs the band bench at every corner in the row ``gain_spread``.

@@ -56,7 +56,7 @@ def signoff_report(arguments):
     from . import report
 
     try:
-        report.write(arguments.out)
+        report.write(arguments.out, ci_seconds=arguments.ci_seconds, cores=arguments.cores)
     except report.ReportError as error:
         raise DesignError(str(error)) from None
 
@@ -96,6 +96,14 @@ def main(argv=None):
         ("conversionstudies", "conversion-warmup", "warmup", "record the conversion bench's warm-up over 30 ns"),
         ("conversionstudies", "conversion-corners", "corners",
          "run the conversion and supply benches and the bias-short fault at every corner"),
+        ("feedthroughstudies", "feedthrough-warmup", "warmup",
+         "record the feed-through bench's warm-up over 30 ns and its time step"),
+        ("feedthroughstudies", "feedthrough-spread", "spread",
+         "run the feed-through bench at every corner and over 40 mismatch samples at tt"),
+        ("feedthroughstudies", "feedthrough-fault", "quarter_width",
+         "run the quarter-width switch fault over the optimiser's width and hold-load bounds at every corner"),
+        ("bandstudies", "band-warmup", "warmup", "record the band and VCTRL benches' warm-up at tt"),
+        ("bandstudies", "band-corners", "corners", "run the band and VCTRL benches at every corner"),
     ):
         command = commands.add_parser(name, help=text)
         command.add_argument("--sizing", default=str(ROOT / "sizing" / "vband.toml"))
@@ -111,6 +119,8 @@ def main(argv=None):
 
     command = commands.add_parser("signoff-report", help="write a short report of the last signoff run")
     command.add_argument("--out", default=str(ROOT / "runs" / "signoff_quad.md"))
+    command.add_argument("--ci-seconds", type=float, help="time of the whole CI run that made the report")
+    command.add_argument("--cores", type=int, help="core count of the machine that ran it")
     command.set_defaults(run=signoff_report)
 
     arguments = parser.parse_args(argv)

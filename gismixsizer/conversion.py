@@ -5,7 +5,8 @@ import functools
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import conversionpost, measure, netlist, pulse, pulsepost, quadpost, spice, supplypost
+from . import (bandpost, conversionpost, feedthroughpost, measure, netlist, pulse, pulsepost, quadpost, spice,
+               supplypost, vctrlpost)
 from .design import ROOT
 
 BENCHES = ROOT / "benches"
@@ -26,14 +27,17 @@ def cells(design, quad=None, generator=None):
     ]
 
 
-def _bench(design, bench, corner_name, folder, quad, generator, t_stop):
+def _bench(design, bench, corner_name, folder, quad, generator, t_stop, seed=None, t_max=None):
     folder = Path(folder)
     parameters = netlist.bench_parameters(design)
     deck = spice.bench_deck(BENCHES / f"{bench}.sp", f"* {bench} bench, corner {corner_name}", design.kit,
-                            corner_name, parameters, cells(design, quad, generator), settings={"t_stop": t_stop})
+                            corner_name, parameters, cells(design, quad, generator),
+                            settings={"t_stop": t_stop, "t_max": t_max}, seed=seed)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "params.spice").write_text(parameters)
-    spice.run(deck, folder, design.kit, outputs=[f"{bench}.raw"])
+    outputs = ([f"band_{index}.raw" for index in range(1, len(design.band_points) + 1)] if bench == "band" else
+               [f"{bench}.raw"])
+    spice.run(deck, folder, design.kit, outputs=outputs)
     return folder, quadpost.read_parameters(folder / "params.spice")
 
 
@@ -52,6 +56,27 @@ def run_supply(design, corner_name, folder, quad=None, generator=None, t_stop=No
     return supplypost.figures(folder / "supply.raw", parameters)
 
 
+def run_feedthrough(design, corner_name, folder, quad=None, generator=None, t_stop=None, seed=None, t_max=None):
+    """Run the feed-through bench at one corner, as a mismatch sample when a seed is given."""
+    folder, parameters = _bench(design, "feedthrough", corner_name, folder, quad, generator, t_stop, seed, t_max)
+    return feedthroughpost.figures(feedthroughpost.load(folder / "feedthrough.raw", parameters))
+
+
+def run_band(design, corner_name, folder, quad=None, generator=None, t_stop=None):
+    """Run the band bench at one corner; return its Figures and the points without a figure."""
+    folder, parameters = _bench(design, "band", corner_name, folder, quad, generator, t_stop)
+    return bandpost.figures(folder, parameters)
+
+
+def run_vctrl(design, corner_name, folder, quad=None, generator=None):
+    """Run the VCTRL bench at one corner; return its Figures with the conduction figures of each step."""
+    folder, parameters = _bench(design, "vctrl", corner_name, folder, quad, generator, None)
+    plan = vctrlpost.schedule(folder / "run.sp", parameters)
+    record = pulsepost.load(folder / "vctrl.raw", parameters, vctrlpost.SIGNALS)
+    table = pulsepost.conductance_table(design, corner_name, folder / "conductance", cells(design, quad)[0])
+    return vctrlpost.figures(record, design.rf_source_ohm, plan, design.vctrl, table)
+
+
 def windows(record, first, count=conversionpost.WINDOWS):
     """The record with its tone windows moved to start at window first, for a warm-up series."""
     starts = [(first + index) * record.window for index in range(count)]
@@ -60,7 +85,8 @@ def windows(record, first, count=conversionpost.WINDOWS):
 
 def _job(arguments, keep_going=False):
     bench, design, corner_name, folder, options = arguments
-    runner = run if bench == "conversion" else run_supply
+    runner = {"conversion": run, "supply": run_supply, "feedthrough": run_feedthrough, "band": run_band,
+              "vctrl": run_vctrl}[bench]
     try:
         return runner(design, corner_name, folder, **options)
     except (measure.MeasureError, spice.SpiceError) as error:

@@ -29,17 +29,10 @@ def load(raw_path, parameters):
     return pulsepost.load(raw_path, parameters, SIGNALS)
 
 
-def figures(record, source_ohm, table=None):
-    """Measure the bench; the conduction figures need a (gate volts, conductance) table.
-
-    The mixer-only gain refers the differential IF on the hold nodes to the RF EMF. The total
-    gain is the transducer gain from the RF source's available power to the power at fIF in
-    both 50 ohm loads, and the buffer's gain is the differential IF on the loads over that on
-    the hold nodes.
-    """
+def block_figures(record, values, judged, faults):
+    """Add the gate pulses, bias levels, supply current and DC levels of the block to a bench's figures."""
     time, waves, window = record.time, record.waves, record.window
     starts = record.tone_starts
-    values, judged, faults, notes = {}, {}, [], []
 
     def mean(vector, start):
         return measure.tone(time, waves[vector], 0.0, start, window).real
@@ -76,6 +69,20 @@ def figures(record, source_ohm, table=None):
         series = [sum(mean(vector, start) for vector in vectors) / len(vectors) for start in starts]
         values[f"{name.lower()}_level_v"] = series[-1]
         judged[f"{name} level"] = measure.settled(series, absolute=LEVEL_TOLERANCE_V, resolution=LEVEL_RESOLUTION_V)
+
+
+def figures(record, source_ohm, table=None):
+    """Measure the bench; the conduction figures need a (gate volts, conductance) table.
+
+    The mixer-only gain refers the differential IF on the hold nodes to the RF EMF. The total
+    gain is the transducer gain from the RF source's available power to the power at fIF in
+    both 50 ohm loads, and the buffer's gain is the differential IF on the loads over that on
+    the hold nodes.
+    """
+    time, waves, window = record.time, record.waves, record.window
+    starts = record.tone_starts
+    values, judged, faults, notes = {}, {}, [], []
+    block_figures(record, values, judged, faults)
 
     # Conversion
     hold_diff = waves[HOLD[0]] - waves[HOLD[1]]
@@ -126,14 +133,21 @@ def main():
         print(f"conversion: {error}", file=sys.stderr)
         return 1
 
-    # A gate that does not pulse still gives its failing gain, so only an unsettled run voids the figures
+    return print_figures("conversion", measured)
+
+
+def print_figures(bench, measured):
+    """Print a block bench's figures and remarks; return 1 when the run has not settled.
+
+    A gate that does not pulse still gives its failing figures, so only an unsettled run voids them.
+    """
     for name, value in measured.values.items():
         print(f"{name} = {value:.6g}")
     for remark in measured.notes + measured.faults:
-        print(f"conversion: {remark}", file=sys.stderr)
+        print(f"{bench}: {remark}", file=sys.stderr)
     unsettled = [f"{name}: {result.reason}" for name, result in measured.judged.items() if not result.ok]
     if unsettled:
-        print("conversion: not settled, so no figure stands: " + "; ".join(unsettled), file=sys.stderr)
+        print(f"{bench}: not settled, so no figure stands: " + "; ".join(unsettled), file=sys.stderr)
         return 1
     return 0
 

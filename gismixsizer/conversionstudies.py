@@ -1,11 +1,5 @@
 """Recorded studies of the block's conversion and supply benches"""
 
-import subprocess
-import tempfile
-from pathlib import Path
-
-import jinja2
-
 from . import conversion, conversionpost, ifbuffer, measure, model, netlist, pulse, spice, studies
 from .design import ROOT, Design
 from .pulsestudies import (GUARD_REPORT, THERMAL_NS, _t_stop_text, guard_bands, largest_guard_band,
@@ -79,7 +73,8 @@ def warmup(sizing):
         f"A t_stop asks for three passing windows after the first, and for its last window to start at least one "
         f"thermal time constant ({THERMAL_NS:g} ns) after the first passing window. The bench runs "
         f"{_t_stop_text(t_stop)}, against the {_t_stop_text(need) if need else 'unknown need'} that these runs ask. "
-        "The supply bench runs the same record.",
+        f"The supply bench, which judges only the currents, runs "
+        f"{_t_stop_text(pulse.bench_parameter('t_stop', conversion.BENCHES / 'supply.sp'))}.",
     ]
     studies._write("conversion_warmup.md", lines)
 
@@ -88,17 +83,7 @@ def warmup(sizing):
 
 def fault_generator(design):
     """The pulse generator rendered from a copy of its template with the planted bias short."""
-    with tempfile.TemporaryDirectory() as folder:
-        copy = Path(folder)
-        (copy / "templates").mkdir()
-        source = netlist.TEMPLATES / "vband_pulse_generator.spice.j2"
-        (copy / "templates" / source.name).write_text(source.read_text())
-        completed = subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=copy, capture_output=True, text=True)
-        if completed.returncode != 0:
-            raise measure.MeasureError(f"{FAULT.name} does not apply: {completed.stdout.strip()}")
-        environment = jinja2.Environment(loader=jinja2.FileSystemLoader(copy / "templates"),
-                                         undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-        return environment.get_template(source.name).render(**netlist.pulse_context(design))
+    return netlist.render_patched(FAULT, "vband_pulse_generator.spice.j2", netlist.pulse_context(design))
 
 
 def corners(sizing):

@@ -116,6 +116,27 @@ class Design:
         if abs(self.harmonic * self.f_lo + self.f_if - self.f_rf) > 1e3:
             raise DesignError(f"{self.band_path}: rf_ghz is not harmonic * lo_ghz + if_ghz")
 
+        # Band points, each with its LO retuned to hold the IF
+        points = require(self.band, "band.points_ghz", self.band_path, list)
+        if not points or not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in points):
+            raise DesignError(f"{self.band_path}: band.points_ghz must be a list of numbers")
+        self.band_points = [float(value) * 1e9 for value in points]
+        if any(after <= before for before, after in zip(self.band_points, self.band_points[1:])):
+            raise DesignError(f"{self.band_path}: band.points_ghz must rise")
+        if not self.band_points[0] > self.f_if * (self.harmonic + 1):
+            raise DesignError(f"{self.band_path}: every band point must lie above (harmonic + 1) * if_ghz")
+        edges = require(self.band, "band.edges_ghz", self.band_path, list)
+        if (len(edges) != 2 or not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in edges)
+                or abs(self.band_points[0] - edges[0] * 1e9) > 1e3 or abs(self.band_points[-1] - edges[1] * 1e9) > 1e3):
+            raise DesignError(f"{self.band_path}: band.points_ghz must start and end on band.edges_ghz")
+
+        # VCTRL range of the optimiser and of the VCTRL bench
+        bounds = require(self.band, "bounds.vctrl_v", self.band_path, list)
+        if (len(bounds) != 2 or not all(isinstance(value, (int, float)) and not isinstance(value, bool)
+                                        for value in bounds) or not 0 < bounds[0] < bounds[1]):
+            raise DesignError(f"{self.band_path}: bounds.vctrl_v must be two rising positive numbers")
+        self.vctrl_bounds = (float(bounds[0]), float(bounds[1]))
+
         path = self.sizing_path
         self.switch_width = require(self.sizing, "quad.switch_width_um", path)
         self.halves = require(self.sizing, "quad.halves", path, int)
@@ -153,6 +174,8 @@ class Design:
             raise DesignError(f"{path}: if_buffer.sink_length_um must be at least 0.13 um")
         if not self.pulse["vctrl_v"] < require(self.band, "bias.vdd", self.band_path):
             raise DesignError(f"{path}: pulse.vctrl_v must lie below the band's VDD")
+        if not self.vctrl_bounds[0] <= self.pulse["vctrl_v"] <= self.vctrl_bounds[1]:
+            raise DesignError(f"{path}: pulse.vctrl_v must lie within the band's bounds.vctrl_v")
         if not 0 < self.duty < 1 or self.rise < 0:
             raise DesignError(f"{path}: quad_bench duty must lie in (0, 1) and rise_ps must not be negative")
 

@@ -1,5 +1,8 @@
 """Cell netlists and bench parameters"""
 
+import shutil
+import subprocess
+import tempfile
 from pathlib import Path
 
 import jinja2
@@ -97,6 +100,23 @@ def render(template_name, context):
         raise DesignError(f"{template_name}: {error}") from None
 
 
+def render_patched(patch, template_name, context):
+    """Render a template from a copy of templates/ and layout/ with a planted fault's patch applied."""
+    with tempfile.TemporaryDirectory() as folder:
+        copy = Path(folder)
+        for name in ("templates", "layout"):
+            shutil.copytree(ROOT / name, copy / name)
+        completed = subprocess.run(["patch", "-p1", "--fuzz=0", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
+        if completed.returncode != 0:
+            raise DesignError(f"{Path(patch).name} does not apply: {completed.stdout.strip()}")
+        environment = jinja2.Environment(loader=jinja2.FileSystemLoader(copy / "templates"),
+                                         undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+        try:
+            return environment.get_template(template_name).render(**context)
+        except jinja2.TemplateError as error:
+            raise DesignError(f"{template_name} with {Path(patch).name}: {error}") from None
+
+
 def bench_parameters(design):
     """Return the .param lines that every bench loads."""
     values = {
@@ -113,12 +133,18 @@ def bench_parameters(design):
         "gate_low": design.gate_low,
         "gate_high": design.gate_high,
         "vctrl": design.vctrl,
+        "vctrl_low": design.vctrl_bounds[0],
+        "vctrl_high": design.vctrl_bounds[1],
+        "band_points": len(design.band_points),
     }
+    values.update({f"band_rf_{index}": value for index, value in enumerate(design.band_points, start=1)})
     lines = [
         "* Bench parameters of the sizing",
         f"* Rendered by gismixsizer.netlist from {_shown(design.sizing_path)} and {_shown(design.band_path)}; do not edit.",
     ]
     lines += [f".param {name} = {_number(value)}" for name, value in values.items()]
+    lines.append("* The band's RF points, for the band bench's control loop")
+    lines += [f".csparam band_rf_{index} = {{band_rf_{index}}}" for index in range(1, len(design.band_points) + 1)]
     return "\n".join(lines) + "\n"
 
 

@@ -63,13 +63,21 @@ class Figures:
     notes: list = field(default_factory=list)
 
 
-def load(raw_path, parameters, signals=SIGNALS):
-    """Read a bench's raw file with the named vectors and lay out its windows."""
+def load(raw_path, parameters, signals=SIGNALS, window=None):
+    """Read a bench's raw file with the named vectors and lay out its windows.
+
+    The windows are one period of the tones' common grid, or window seconds, which must hold a
+    whole number of those periods.
+    """
     f_rf, f_lo, f_if, emf = quadpost.tones(parameters)
     waves = measure.read_raw(raw_path, signals)
     time = waves["time"]
 
-    window = 1.0 / measure.grid(f_rf, f_lo, f_if)
+    period = 1.0 / measure.grid(f_rf, f_lo, f_if)
+    if window is None:
+        window = period
+    elif not (window > 0 and abs(window / period - round(window / period)) < 1e-6 and round(window / period) >= 1):
+        raise measure.MeasureError(f"a window of {window:.6g} s holds no whole number of {period:.6g} s grid periods")
     end = time[-1]
     tone_starts = [end - (WINDOWS - index) * window for index in range(WINDOWS)]
 

@@ -33,16 +33,24 @@ def read_parameters(path):
     path = Path(path)
     if not path.is_file():
         raise measure.MeasureError(f"{path}: no such file")
-    values = {}
+    values, exported = {}, []
     for line in path.read_text().splitlines():
         match = re.match(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", line, re.IGNORECASE)
+        export = re.match(r"^\.csparam\s+(\w+)\s*=\s*\{(\w+)\}\s*$", line, re.IGNORECASE)
         if match:
             try:
                 values[match.group(1).lower()] = float(match.group(2))
             except ValueError:
                 raise measure.MeasureError(f"{path}: unreadable value in '{line}'") from None
+        elif export and export.group(1).lower() == export.group(2).lower():
+            exported.append(export.group(1).lower())
         elif line.strip() and not line.startswith("*"):
             raise measure.MeasureError(f"{path}: unparsed line '{line}'")
+
+    # A .csparam only hands a .param of the same name to the control language
+    for name in exported:
+        if name not in values:
+            raise measure.MeasureError(f"{path}: .csparam {name} has no .param")
     return values
 
 

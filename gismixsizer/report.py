@@ -32,7 +32,12 @@ def read(folder=RUN):
     return report, values
 
 
-def write(path, folder=RUN, title="Last sign-off run"):
+def write(path, folder=RUN, title="Last sign-off run", ci_seconds=None, cores=None):
+    """Write the short report; ci_seconds and cores give the time of the whole CI run that made it."""
+    if (ci_seconds is None) != (cores is None):
+        raise ReportError("the CI time needs the core count beside it, and the core count the time")
+    if ci_seconds is not None and not (ci_seconds > 0 and isinstance(cores, int) and cores >= 1):
+        raise ReportError(f"a CI time of {ci_seconds} s on {cores} cores can't be reported")
     report, values = read(folder)
     checks = report["checks"]
     lines = [
@@ -43,10 +48,14 @@ def write(path, folder=RUN, title="Last sign-off run"):
         "",
         f"Verdict: SIGNOFF {report['verdict']}.",
         "",
-        "| check | status |",
-        "|---|---|",
     ]
-    lines += [f"| {name} | {check.get('status', '?')} |" for name, check in checks.items()]
+    if ci_seconds is not None:
+        lines += [f"The whole CI run that made it took {ci_seconds / 60:.1f} minutes ({ci_seconds:.0f} s) on {cores} "
+                  "cores.", ""]
+    lines += ["| check | status | time (s) |", "|---|---|---|"]
+    lines += [f"| {name} | {check.get('status', '?')} | "
+              f"{check['seconds']:.0f} |" if isinstance(check.get("seconds"), (int, float)) else
+              f"| {name} | {check.get('status', '?')} | none |" for name, check in checks.items()]
     figures = report["figures"]
     lines += ["", "| figure | value |", "|---|---|"]
     lines += [f"| {name} | {value:.4g} |" for name, value in figures.items()]

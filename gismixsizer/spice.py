@@ -18,6 +18,8 @@ LIBRARIES = (
     ("cornerHBT.lib", "hbt_{hbt}"),
     ("cornerDIO.lib", "dio_{diode}"),
 )
+# Libraries with a mismatch section beside each corner section; the diodes have none
+MISMATCH_LIBRARIES = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib")
 DIODE_SECTION = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "tt", "fs": "tt"}
 
 
@@ -56,15 +58,26 @@ def corner(name, path=LIMITS):
     raise DesignError(f"{path}: no corner named '{name}'")
 
 
-def header(kit, entry):
-    """Return the model and condition lines of one corner."""
+def header(kit, entry, seed=None):
+    """Return the model and condition lines of one corner.
+
+    A seed selects the kit's mismatch sections, as signoff does for a mismatch sample, and
+    draws the sample with that seed.
+    """
     models = pdk_root() / kit / "libs.tech" / "ngspice" / "models"
     if not models.is_dir():
         raise DesignError(f"kit '{kit}' is not installed under PDK_ROOT ({pdk_root()})")
+    if seed is not None and (isinstance(seed, bool) or not isinstance(seed, int) or seed < 1):
+        raise DesignError(f"a mismatch seed must be a whole number of at least 1, not {seed}")
     values = dict(entry, diode=DIODE_SECTION[entry["process"]])
-    lines = [f"* corner {entry['name']}"]
+    lines = [f"* corner {entry['name']}" + (f", mismatch sample of seed {seed}" if seed is not None else "")]
     for library, section in LIBRARIES:
-        lines.append(f".lib {models / library} {section.format(**values)}")
+        name = section.format(**values)
+        if seed is not None and library in MISMATCH_LIBRARIES:
+            name += "_mismatch"
+        lines.append(f".lib {models / library} {name}")
+    if seed is not None:
+        lines.append(f".option seed={seed}")
     lines.append(f".temp {entry['temp']:g}")
     lines.append(f".param vdd = {entry['vdd']:g}")
     lines += [f".param {name} = {value:g}" for name, value in entry["params"].items()]
@@ -89,11 +102,11 @@ def set_parameter(text, name, value):
     return text
 
 
-def bench_deck(bench, title, kit, corner_name, parameters, netlists, replace=(), settings=None):
+def bench_deck(bench, title, kit, corner_name, parameters, netlists, replace=(), settings=None, seed=None):
     """Wrap a bench deck with a corner, its parameters and cell netlists, as signoff does.
 
-    Each (old, new) pair of replace edits one line of the bench, and settings maps a
-    .param of the bench to its new value.
+    Each (old, new) pair of replace edits one line of the bench, settings maps a .param of
+    the bench to its new value, and a seed makes the run a mismatch sample.
     """
     bench = Path(bench)
     body = deck_body(bench)
@@ -104,7 +117,7 @@ def bench_deck(bench, title, kit, corner_name, parameters, netlists, replace=(),
     for name, value in (settings or {}).items():
         if value is not None:
             body = set_parameter(body, name, f"{value:.6g}")
-    return "\n".join([title, header(kit, corner(corner_name)), parameters, *netlists, body, ".end"]) + "\n"
+    return "\n".join([title, header(kit, corner(corner_name), seed), parameters, *netlists, body, ".end"]) + "\n"
 
 
 def run(deck, folder, kit, outputs=()):

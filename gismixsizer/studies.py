@@ -11,7 +11,7 @@ from .design import ROOT, Design
 
 RUNS = ROOT / "runs"
 WORK = ROOT / "build" / "studies"
-WORKERS = max(1, min(4, (os.cpu_count() or 2) - 1))
+WORKERS = max(1, min(7, (os.cpu_count() or 2) - 1))
 
 STEPS_PS = [0.1, 0.2, 0.3, 0.5, 1.0]
 STEP_LIMIT_DB = 0.05

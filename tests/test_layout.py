@@ -69,3 +69,35 @@ def test_bad_sizing_stops_the_generator(tmp_path):
     assert result.returncode != 0
     assert "no such file" in result.stderr + result.stdout
     assert not (tmp_path / "x.gds").exists()
+
+
+# Planted quarter-width switch
+
+def gate_area(gds):
+    measured = klayout("-rd", f"gds={gds}", "-r", str(ROOT / "tests" / "cases" / "gds_gate_area.py"))
+    assert measured.returncode == 0, measured.stderr
+    return float(measured.stdout.split()[-1])
+
+
+def test_planted_quarter_width_switch_draws_a_quarter_gate(tmp_path):
+    # The patch must shrink switch 1 in the layout as it does in the netlist: of its 16 um of gate,
+    # 12 um go, which at L = 0.13 um is 1.56 um2 of gate area less
+    copy = tmp_path / "copy"
+    for name in ("layout", "gismixsizer", "templates", "sizing", "bands"):
+        shutil.copytree(ROOT / name, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
+    patch = ROOT / "tests" / "faults" / "quarter_width_switch.patch"
+    applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout
+    assert patch.read_text().startswith("Deliberate test bug")
+
+    areas = {}
+    for name, folder in (("sized", ROOT), ("planted", copy)):
+        gds = tmp_path / f"{name}.gds"
+        drawn = klayout("-rd", f"sizing={folder / 'sizing' / 'vband.toml'}", "-rd", f"out={gds}", "-r",
+                        str(folder / "layout" / "vband_switch_quad.py"))
+        assert drawn.returncode == 0, drawn.stderr
+        areas[name] = gate_area(gds)
+    design = Design(SIZING)
+    removed = 0.75 * design.switch_width * design.length
+    print(f"gate area {areas['sized']:.4f} um2 sized, {areas['planted']:.4f} um2 planted, hand {removed:.4f} um2 less")
+    assert areas["sized"] - areas["planted"] == pytest.approx(removed, abs=1e-3)

@@ -5,7 +5,7 @@ import shutil
 
 import pytest
 
-from gismixsizer import netlist
+from gismixsizer import netlist, quadpost
 from gismixsizer.design import ROOT, Design, DesignError
 
 SIZING = ROOT / "sizing" / "vband.toml"
@@ -157,3 +157,113 @@ def test_deck_holds_no_sized_value():
         for value in ("58g", "19g", "5.8e10", "1.9e10"):
             assert value not in text.lower(), f"{deck.name} holds {value}"
     assert sized.f_rf == 58e9
+
+
+# Planted faults
+
+def switch_widths(text):
+    """Width in um of each switch line, XM1a to XM4b, of a rendered quad."""
+    return {name: float(width) for name, width in re.findall(r"^(XM[1-4]\w) .* w=(\S+)u ", text, re.MULTILINE)}
+
+
+def test_quarter_width_patch_narrows_switch_one():
+    design = Design(SIZING)
+    context = netlist.quad_context(design)
+    plain = switch_widths(netlist.render("vband_switch_quad.spice.j2", context))
+    patched = switch_widths(netlist.render_patched(ROOT / "tests" / "faults" / "quarter_width_switch.patch",
+                                                   "vband_switch_quad.spice.j2", context))
+    print(f"plain {plain}, patched {patched}")
+
+    # 16 um in 2 halves is 8 um a half, and a quarter of that is 2 um
+    assert len(plain) == len(patched) == 8
+    assert set(plain.values()) == {8.0}
+    assert {name: width for name, width in patched.items() if name.startswith("XM1")} == {"XM1a": 2.0, "XM1b": 2.0}
+    assert all(width == 8.0 for name, width in patched.items() if not name.startswith("XM1"))
+
+
+FAULT_HEAD = """--- a/templates/vband_switch_quad.spice.j2
++++ b/templates/vband_switch_quad.spice.j2
+@@ -5,7 +5,7 @@
+ 
+ .subckt vband_switch_quad RFP RFN IFP IFN LOP LON VSS
+ {%- for half in halves %}
+"""
+FAULT_TAIL = """-XM1{{ half }} RFP LOP IFP VSS sg13_lv_nmos w={{ half_width }}u l={{ length }}u ng={{ fingers }}
++XM1{{ half }} RFP LOP IFP VSS sg13_lv_nmos w={{ half_width }}u l={{ length }}u ng=1
+ XM2{{ half }} RFN LOP IFN VSS sg13_lv_nmos w={{ half_width }}u l={{ length }}u ng={{ fingers }}
+ XM3{{ half }} RFP LON IFN VSS sg13_lv_nmos w={{ half_width }}u l={{ length }}u ng={{ fingers }}
+ XM4{{ half }} RFN LON IFP VSS sg13_lv_nmos w={{ half_width }}u l={{ length }}u ng={{ fingers }}
+"""
+
+
+def test_patch_that_does_not_apply_fails(tmp_path):
+    patch = tmp_path / "wrong_context.patch"
+    patch.write_text(FAULT_HEAD.replace("half in halves", "half in sides") + FAULT_TAIL)
+    with pytest.raises(DesignError, match="wrong_context.patch does not apply"):
+        netlist.render_patched(patch, "vband_switch_quad.spice.j2", netlist.quad_context(Design(SIZING)))
+    print("patch with a wrong context line next to its change fails")
+
+
+def test_patch_with_a_wrong_outer_context_line_fails(tmp_path):
+    patch = tmp_path / "wrong_context.patch"
+    patch.write_text(FAULT_HEAD.replace("LON VSS", "LON VDD") + FAULT_TAIL)
+    with pytest.raises(DesignError, match="does not apply"):
+        netlist.render_patched(patch, "vband_switch_quad.spice.j2", netlist.quad_context(Design(SIZING)))
+    print("patch with a wrong outer context line fails")
+
+
+# Band points and VCTRL range
+
+def test_parameters_hold_the_band_and_vctrl_range(tmp_path):
+    design = Design(SIZING)
+    text = netlist.bench_parameters(design)
+    path = tmp_path / "vband.spice"
+    path.write_text(text)
+    values = quadpost.read_parameters(path)
+    print(f"{values['band_points']:g} band points, VCTRL {values['vctrl_low']:g} to {values['vctrl_high']:g} V")
+
+    # Points of bands/vband.toml from 46 to 65 GHz, VCTRL from 0.7 to 1.5 V
+    points = [46e9, 49e9, 52e9, 55e9, 58e9, 61e9, 64e9, 65e9]
+    assert values["band_points"] == 8
+    assert [values[f"band_rf_{index}"] for index in range(1, 9)] == points
+    assert "band_rf_9" not in values
+    assert (values["vctrl_low"], values["vctrl_high"]) == (0.7, 1.5)
+    assert values["vctrl"] == design.vctrl
+
+    exports = re.findall(r"^\.csparam (\w+) = \{(\w+)\}$", text, re.MULTILINE)
+    assert exports == [(f"band_rf_{index}", f"band_rf_{index}") for index in range(1, 9)]
+
+
+def copy_band(tmp_path, old, new):
+    """A sizing whose band file is a copy of bands/vband.toml with one edit."""
+    text = (ROOT / "bands" / "vband.toml").read_text()
+    assert text.count(old) == 1, old
+    band = tmp_path / "band.toml"
+    band.write_text(text.replace(old, new))
+    sizing = tmp_path / "sizing.toml"
+    sizing.write_text(SIZING.read_text().replace('band = "bands/vband.toml"', f'band = "{band}"'))
+    return sizing
+
+
+POINTS = "points_ghz = [46.0, 49.0, 52.0, 55.0, 58.0, 61.0, 64.0, 65.0]"
+BOUNDS = "vctrl_v = [0.7, 1.5]"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (POINTS, "points_ghz = [46.0, 52.0, 49.0, 65.0]", "band.points_ghz must rise"),
+    (POINTS, "points_ghz = [46.0, 49.0, 49.0, 65.0]", "band.points_ghz must rise"),
+    (POINTS, "points_ghz = []", "band.points_ghz must be a list of numbers"),
+    (POINTS, 'points_ghz = [46.0, "fifty"]', "band.points_ghz must be a list of numbers"),
+    (POINTS, "points_ghz = [3.5, 46.0, 65.0]", r"above \(harmonic \+ 1\) \* if_ghz"),
+    (POINTS, "points_ghz = [4.0, 46.0, 65.0]", r"above \(harmonic \+ 1\) \* if_ghz"),
+    (BOUNDS, "vctrl_v = [1.5, 0.7]", "bounds.vctrl_v must be two rising positive numbers"),
+    (BOUNDS, "vctrl_v = [0.7]", "bounds.vctrl_v must be two rising positive numbers"),
+    (BOUNDS, "vctrl_v = [0.0, 1.5]", "bounds.vctrl_v must be two rising positive numbers"),
+    (BOUNDS, "vctrl_v = 0.7", "key 'bounds.vctrl_v' must be list"),
+], ids=["falling points", "repeated point", "no points", "point not a number", "point below the IF images",
+        "point on the IF images", "falling bounds", "one bound", "zero bound", "bound not a list"])
+def test_bad_band_fails_with_a_clear_message(tmp_path, old, new, message):
+    # Harmonic 3 and a 1 GHz IF put (harmonic + 1) * if_ghz at 4 GHz
+    with pytest.raises(DesignError, match=message):
+        Design(copy_band(tmp_path, old, new))
+    print(f"{new} fails")

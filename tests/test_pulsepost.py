@@ -226,3 +226,36 @@ def test_trapezoid_gain_agrees_with_the_quad_bench(synthetic, signoff_run, tmp_p
     print(f"quad bench {direct['gain_db']:.4f} dB, post script {printed['trapezoid_gain_db']:.4f} dB")
     assert all(result.ok for result in judged.values())
     assert printed["trapezoid_gain_db"] == pytest.approx(direct["gain_db"], abs=0.01)
+
+
+# Windows of a chosen length
+
+def test_windows_of_two_grid_periods(tmp_path):
+    raw = synthesize(tmp_path, replace=[(".tran 0.2p 4n 0 0.2p", ".tran 0.2p 7n 0 0.2p")])
+    record = pulsepost.load(raw, PARAMETERS, window=2e-9)
+    print(f"2 ns windows start at {record.tone_starts}")
+
+    # Three 2 ns windows end at 7 ns, so they start at 1, 3 and 5 ns, each pulse window an LO period earlier
+    assert record.window == 2e-9
+    assert record.tone_starts == pytest.approx([1e-9, 3e-9, 5e-9], rel=1e-9)
+    assert record.pulse_bases == pytest.approx([start - T_LO for start in (1e-9, 3e-9, 5e-9)], rel=1e-9)
+    assert record.tone_starts[-1] + record.window == pytest.approx(record.time[-1], rel=1e-12)
+
+    # 2 mV of differential IF against 20 mV of EMF, as on 1 ns windows
+    values = pulsepost.figures(record).values
+    assert values["gain_db"] == pytest.approx(20 * math.log10(2 * 2e-3 / 20e-3), abs=0.01)
+    assert values["lop_duty"] == pytest.approx(0.2, abs=1e-6)
+
+
+def test_window_of_no_whole_grid_period_fails(synthetic):
+    # The 58, 19 and 1 GHz tones share a 1 GHz grid, so 1.5 ns is one and a half periods
+    with pytest.raises(measure.MeasureError, match="no whole number"):
+        pulsepost.load(synthetic, PARAMETERS, window=1.5e-9)
+    print("1.5 ns window fails")
+
+
+def test_windows_longer_than_the_record_fail(synthetic):
+    # Three 2 ns windows and an LO period need more than the 4 ns record
+    with pytest.raises(measure.MeasureError, match="shorter than 3 windows"):
+        pulsepost.load(synthetic, PARAMETERS, window=2e-9)
+    print("2 ns windows on a 4 ns record fail")

@@ -74,3 +74,20 @@ def test_stuck_gate_prints_failing_gain(tmp_path):
     print(f"stuck gate: gain {values['gain_db']:.1f} dB")
     assert values["gain_db"] < -60
     assert judged["IF tone"].ok
+
+
+def test_exported_parameter_needs_its_own_param(tmp_path):
+    path = tmp_path / "params.spice"
+    path.write_text("* parameters\n.param x = 1\n.csparam x = {x}\n")
+    assert quadpost.read_parameters(path) == {"x": 1.0}
+    print(".csparam x with its .param reads")
+
+    path.write_text(".param x = 1\n.csparam y = {y}\n")
+    with pytest.raises(measure.MeasureError, match=r"\.csparam y has no \.param"):
+        quadpost.read_parameters(path)
+    print(".csparam y without a .param fails")
+
+    path.write_text(".param x = 1\n.param z = 2\n.csparam x = {z}\n")
+    with pytest.raises(measure.MeasureError, match=r"unparsed line '\.csparam x = \{z\}'"):
+        quadpost.read_parameters(path)
+    print(".csparam x of z fails")

@@ -58,3 +58,25 @@ def test_report_lists_planted_faults(tmp_path):
     report.write(tmp_path / "report.md", tmp_path / "run")
     text = (tmp_path / "report.md").read_text()
     assert "- lossy_if_coupling (pass): caught by spec:if_buffer_gain/schematic" in text
+
+
+def test_report_gives_check_times_and_the_ci_time(tmp_path):
+    shutil.copytree(CASE, tmp_path / "run")
+    path = tmp_path / "run" / "report.json"
+    run = json.loads(path.read_text())
+    run["checks"]["drc"]["seconds"] = 13.4
+    path.write_text(json.dumps(run))
+    report.write(tmp_path / "report.md", tmp_path / "run", ci_seconds=2946.0, cores=8)
+    text = (tmp_path / "report.md").read_text()
+    print(next(line for line in text.splitlines() if line.startswith("The whole CI run")))
+
+    # 2946 s is 49.1 minutes
+    assert "took 49.1 minutes (2946 s) on 8 cores" in text
+    assert "| drc | pass | 13 |" in text
+
+
+@pytest.mark.parametrize("ci_seconds, cores", [(2946.0, None), (None, 8), (0.0, 8), (2946.0, 0)])
+def test_ci_time_without_its_core_count_fails(tmp_path, ci_seconds, cores):
+    with pytest.raises(report.ReportError):
+        report.write(tmp_path / "report.md", CASE, ci_seconds=ci_seconds, cores=cores)
+    print(f"CI time {ci_seconds} on {cores} cores fails")

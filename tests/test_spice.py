@@ -63,3 +63,58 @@ def test_operating_point_against_ohms_law(tmp_path):
     log = spice.run(deck, tmp_path, "ihp-sg13g2")
     line = next(line for line in log.splitlines() if line.strip().startswith("v(b)"))
     assert float(line.split("=")[1]) == pytest.approx(0.75, rel=1e-9)
+
+
+# Mismatch samples
+
+def test_header_with_a_seed_takes_the_mismatch_sections():
+    text = spice.header("ihp-sg13g2", spice.corner("tt"), seed=3)
+    libraries = {line.split()[1].rsplit("/", 1)[1]: line.split()[2] for line in text.splitlines()
+                 if line.startswith(".lib ")}
+    print(f"sections of seed 3: {libraries}")
+
+    for library in spice.MISMATCH_LIBRARIES:
+        assert libraries[library].endswith("_mismatch"), library
+    assert libraries["cornerMOSlv.lib"] == "mos_tt_mismatch"
+    assert libraries["cornerRES.lib"] == "res_typ_mismatch"
+    assert libraries["cornerDIO.lib"] == "dio_tt"
+    assert ".option seed=3\n" in text
+
+
+def test_mismatch_sections_stand_in_the_kit():
+    for entry in spice.corners():
+        text = spice.header("ihp-sg13g2", entry, seed=1)
+        for line in text.splitlines():
+            if line.startswith(".lib "):
+                _, path, section = line.split()
+                sections = [fields[1] for fields in (row.split() for row in open(path).read().splitlines())
+                            if len(fields) > 1 and fields[0].lower() == ".lib"]
+                assert section in sections, f"{path} has no section {section}"
+        print(f"every section of corner {entry['name']} with a seed stands in the kit")
+
+
+def test_header_without_a_seed_has_no_mismatch():
+    text = spice.header("ihp-sg13g2", spice.corner("tt"))
+    print("header without a seed")
+    assert "_mismatch" not in text
+    assert "seed" not in text
+
+
+@pytest.mark.parametrize("seed", [0, -1, 2.5])
+def test_header_refuses_a_bad_seed(seed):
+    with pytest.raises(DesignError, match="mismatch seed"):
+        spice.header("ihp-sg13g2", spice.corner("tt"), seed=seed)
+    print(f"seed {seed} fails")
+
+
+@pytest.mark.parametrize("seed", [float("nan"), True], ids=["nan", "true"])
+def test_header_refuses_a_seed_that_is_no_number(seed):
+    with pytest.raises(DesignError, match="mismatch seed"):
+        spice.header("ihp-sg13g2", spice.corner("tt"), seed=seed)
+    print(f"seed {seed} fails")
+
+
+def test_header_with_a_seed_refuses_unknown_kit():
+    with pytest.raises(DesignError, match="nokit"):
+        spice.header("nokit", spice.corner("tt"), seed=3)
+    print("unknown kit fails with a seed too")

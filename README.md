@@ -9,7 +9,7 @@ The top cell `vband_mixer` holds four cells of its own.
 | `vband_switch_quad` | four sg13_lv_nmos switches in two halves each, three dummies, a substrate tie ring | netlist, layout and quad bench built |
 | `vband_pulse_generator` | npn13G2 pull-down and sg13_lv_pmos pull-up, both driven by one LO phase in class C, with replica biases and `VCTRL` | netlist and pulse bench built, no layout yet |
 | `vband_if_buffer` | hold capacitors, npn13G2 emitter followers coupled through cap_cmim, nmos current sinks, the V_CM divider | netlist and ifbuffer bench built, no layout yet |
-| `vband_mixer` | one quad, two pulse generators, one IF buffer, two RF common-mode resistors, shield ring | netlist, conversion and supply benches built, no layout or shield ring yet |
+| `vband_mixer` | one quad, two pulse generators, one IF buffer, two RF common-mode resistors, shield ring | netlist and its conversion, supply, feed-through, band and VCTRL benches built, no layout or shield ring yet |
 
 ## What you need
 
@@ -218,7 +218,7 @@ The bench `conversion` (`benches/conversion.sp`, post script `gismixsizer.conver
 
 A figure stands only when the last three windows agree on both generators' bias, base and pulse levels, the supply current, the levels of VCM, the hold nodes and RF, and the IF tone on the hold nodes and on the loads. A gate that stops pulsing prints a duty of 0 and a failing gain, and the post script still exits 0, so that the row fails instead of the run.
 
-The bench `supply` (`benches/supply.sp`, post script `gismixsizer.supplypost`) runs the block with the LO applied and the RF source at zero EMF, for the same 22 ns. It prints `supply.current_ma`, the mean VDD current of the block over the last 1 ns window (19 LO periods). Beside the block, a copy of it built from the same cells draws each pulse generator's and the buffer's current from a supply source of its own, so the bench also prints `supply.generator_p_ma`, `supply.generator_n_ma`, `supply.buffer_ma`, their sum and the block's current less that sum. The copy doubles the bench's run time.
+The bench `supply` (`benches/supply.sp`, post script `gismixsizer.supplypost`) runs the block with the LO applied and the RF source at zero EMF, for the 17 ns that the conversion bench's warm-up asks for. It prints `supply.current_ma`, the mean VDD current of the block over the last 1 ns window (19 LO periods). Beside the block, a copy of it built from the same cells draws each pulse generator's and the buffer's current from a supply source of its own, so the bench also prints `supply.generator_p_ma`, `supply.generator_n_ma`, `supply.buffer_ma`, their sum and the block's current less that sum. The copy doubles the bench's run time.
 
 | study | command | result |
 |---|---|---|
@@ -227,13 +227,49 @@ The bench `supply` (`benches/supply.sp`, post script `gismixsizer.supplypost`) r
 
 | corner | gain, schematic quad (dB) | gain, extracted quad (dB) | total gain, extracted quad (dB) | buffer gain (dB) | block current, extracted quad (mA) |
 |---|---|---|---|---|---|
-| tt | −7.83 | −4.04 | −8.22 | −4.18 | 6.55 |
-| slow | −3.82 | −7.81 | −13.32 | −5.52 | 5.22 |
-| fast | −12.05 | −7.70 | −10.79 | −3.09 | 8.18 |
+| tt | −7.83 | −4.04 | −8.22 | −4.18 | 6.54 |
+| slow | −3.82 | −7.81 | −13.32 | −5.52 | 5.21 |
+| fast | −12.05 | −7.70 | −10.79 | −3.09 | 8.17 |
 
 These figures come from `runs/conversion_corners.md`. signoff judges the rows `conversion_gain` and `supply_current` on the schematic of `vband_mixer` until its layout exists. On the conversion bench that schematic holds the schematic quad, so the row misses at fast by 0.05 dB and stands on `signoff/pending`. On the supply bench it holds the extracted quad, because the bench's copy instantiates the quad itself and signoff then loads the quad's extracted netlist for both.
 
 The fault `bias_resistor_short` (`tests/faults/bias_resistor_short.patch`) shorts the resistor that feeds each generator's pmos replica, so the pull-up's gate bias falls to VSS and the gate pulse grows wider than half an LO period. It must fail the row `conversion_gain`, and it does at tt and slow (−13.57 and −14.32 dB), but at fast the row holds under it (−10.63 dB). signoff can't catch it through that row yet, because the row's schematic item already fails without the fault, so the entry stands on `signoff/pending` and `tests/test_conversion.py::test_planted_bias_short_fails_the_gain_row_at_tt` stands in. The entry `bias_resistor_short_supply` plants the same patch against the row `supply_current`, and signoff catches it there, because under it the block draws 30.37 mA at fast (`runs/signoff_quad.md`).
+
+## Feed-through, band and VCTRL benches
+
+The bench `feedthrough` (`benches/feedthrough.sp`, post script `gismixsizer.feedthroughpost`) drives the block with the LO alone, `plo_dbm` available through the ideal coupler, with `VCTRL` from the sizing and the RF source at zero EMF. It starts from the operating point as the conversion bench does and runs 17 ns, because its warm-up run asks for at least 15 ns (`runs/feedthrough_warmup.md`).
+
+| figure | meaning |
+|---|---|
+| `feedthrough.lo_dbc` | power at fLO that both 50 Ω loads take, relative to the available LO power |
+| `feedthrough.differential_dbc`, `feedthrough.common_dbc` | the same power split between the two loads' differential and common modes, which add up to `lo_dbc` |
+| `feedthrough.loadp_dbc`, `feedthrough.loadn_dbc` | each load's share |
+| `feedthrough.holdp_lo_dbv`, `feedthrough.holdn_lo_dbv` | fLO amplitude on the quad's outputs, before the buffer |
+| `feedthrough.available_dbm` | available LO power, from the EMF of the two LO sources |
+
+The bench sums the power of both loads, so that fLO in phase on both outputs, which a mismatch between the two pulse generators causes, counts in full (review row C2). A figure stands when the block's bias, pulse and supply quantities settle as on the conversion bench and the fLO level of each load settles within 0.1 dB, where a change smaller than the level of −70 dBc counts as none. The balanced block without mismatch therefore prints its residue as computed, far below the row. The row `lo_feedthrough` runs the bench on 40 mismatch samples with fixed seeds at tt, and `lo_feedthrough_corners` runs it at every corner without mismatch.
+
+The bench `band` (`benches/band.sp`, post script `gismixsizer.bandpost`) runs the conversion bench's circuit once for each RF point of the band, with the LO at (fRF − 1 GHz)/3, in a control loop that restarts the transient from the operating point at each point. Every point is read over 3 ns windows, whole periods of the coarsest grid in the band (1/3 GHz at 65 GHz). It prints the mixer-only gain, terminal ratio, loading factor, LOP duty and current at each point (`band.gain_46ghz_db` and so on), and `band.spread_db`, the greatest gain less the least. A point without a figure fails the bench and leaves no spread. Each point runs 22 ns, and the warm-up run at 65 GHz asks for at least 19 ns (`runs/band_warmup.md`). An exploratory run of the eight points at tt, on a shared machine, took 1029 s of one core.
+
+The bench `vctrl` (`benches/vctrl.sp`, post script `gismixsizer.vctrlpost`) runs the conversion bench's circuit at the design point with `VCTRL` held on nine equal steps from 1.5 down to 0.7 V (`bounds.vctrl_v` of the band file) in one transient. The first step lasts 16 ns and each later one 8 ns. Each step is read over the three 1 ns windows that end with it, and gives the gain with the LOP gate's and conduction window's duty and rise time. The bench prints `vctrl.best_vctrl_v`, `vctrl.best_gain_db`, the gain at the sizing's `VCTRL` and the difference. Its warm-up run asks for 15 ns on the first step and 5 ns on each later one at tt (`runs/band_warmup.md`). signoff runs it at tt only.
+
+| study | command | result |
+|---|---|---|
+| feed-through warm-up over 30 ns on one mismatch sample at tt, and the same sample at 0.2 and 0.1 ps | `gismixsizer feedthrough-warmup` | `runs/feedthrough_warmup.md` |
+| feed-through at every corner and on the 40 mismatch samples at tt | `gismixsizer feedthrough-spread` | `runs/feedthrough_spread.md` |
+| the quarter-width switch fault over the optimiser's width and hold-load bounds at every corner | `gismixsizer feedthrough-fault` | `runs/feedthrough_quarter_width.md` |
+| band warm-up at 65 GHz and VCTRL warm-up with longer steps, at tt | `gismixsizer band-warmup` | `runs/band_warmup.md` |
+| band and VCTRL benches at every corner, with the VCTRL plot at tt | `gismixsizer band-corners` | `runs/band_corners.md`, `runs/vctrl_sweep.png` |
+
+| corner | LO feed-through (dBc) | band spread (dB) | least band gain (dB) | best VCTRL (V) | gain there (dB) | gain at the sizing's 1.4 V (dB) |
+|---|---|---|---|---|---|---|
+| tt | −103.88 without mismatch, −31.50 worst of 40 samples | 6.73 | −11.88 (46 GHz) | 1.5 | −7.41 | −7.82 |
+| slow | −108.07 | 4.99 | −8.42 (46 GHz) | 1.5 | −3.65 | −3.82 |
+| fast | −102.20 | 2.45 | −12.25 (55 GHz) | 0.7 | −10.99 | −12.05 |
+
+These figures are on the schematic of the block, as signoff judges it until the top layout exists (`runs/feedthrough_spread.md`, `runs/band_corners.md`). Over the 40 samples the feed-through holds its −30 dBc row by 1.5 dB, and nearly all of it is common mode, which follows the difference between the two gates' high levels (review row C8). The band misses its 3 dB row at tt and slow, because the gain climbs with fRF (review row C9). The best `VCTRL` lies at the top of the range at tt and slow, as section 4 of *Subsampling resistive mixer in the 46–65 GHz band integrated in 0.13 µm BiCMOS technology* finds an optimum of its own block (figure 6), but at the bottom at fast, where a lower `VCTRL` narrows the conduction window away from the width term's null.
+
+The fault `quarter_width_switch` (`tests/faults/quarter_width_switch.patch`) draws switch 1 of the quad at a quarter of its width in the quad template and in the layout generator. At the sizing it lifts the feed-through to −23.62, −28.38 and −19.13 dBc at tt, slow and fast, so its entry plants it against `lo_feedthrough_corners`. Within the optimiser's bounds it stays under −30 dBc on a 400 fF hold load and on 4 µm switches with 100 fF at tt and slow (`runs/feedthrough_quarter_width.md`), so a sizing there would leave it uncaught. The entry names `lo_feedthrough_corners` rather than `lo_feedthrough`, because signoff runs each fault on two jobs and forty mismatch samples would take some 30 minutes there.
 
 ## Device table
 

@@ -19,12 +19,12 @@ The supply bench ran the block with the LO applied and no RF, and beside it a co
 
 | corner | quad | block (mA) | LOP generator (mA) | LON generator (mA) | IF buffer (mA) | parts (mA) | block - parts (mA) |
 |---|---|---|---|---|---|---|---|
-| tt | schematic | 6.372 | 1.729 | 1.729 | 2.915 | 6.373 | -0.0004 |
-| tt | extracted | 6.550 | 1.818 | 1.819 | 2.913 | 6.550 | -0.0003 |
-| slow | schematic | 5.086 | 1.428 | 1.428 | 2.231 | 5.086 | -0.0002 |
-| slow | extracted | 5.216 | 1.493 | 1.493 | 2.230 | 5.216 | -0.0002 |
-| fast | schematic | 7.926 | 2.089 | 2.089 | 3.748 | 7.926 | -0.0006 |
-| fast | extracted | 8.184 | 2.217 | 2.218 | 3.748 | 8.184 | -0.0005 |
+| tt | schematic | 6.363 | 1.729 | 1.729 | 2.905 | 6.363 | -0.0001 |
+| tt | extracted | 6.542 | 1.818 | 1.819 | 2.905 | 6.542 | -0.0001 |
+| slow | schematic | 5.081 | 1.428 | 1.428 | 2.224 | 5.081 | -0.0001 |
+| slow | extracted | 5.213 | 1.494 | 1.494 | 2.225 | 5.213 | -0.0001 |
+| fast | schematic | 7.914 | 2.090 | 2.090 | 3.736 | 7.915 | -0.0002 |
+| fast | extracted | 8.172 | 2.217 | 2.218 | 3.737 | 8.172 | -0.0002 |
 
 ## The bias-short fault
 
@@ -45,9 +45,9 @@ Each cell's current comes from its own bench at tt: both pulse generators from t
 | both pulse generators | 3.640 | pulse |
 | IF buffer | 2.896 | ifbuffer |
 | sum | 6.536 | |
-| block | 6.550 | supply |
+| block | 6.542 | supply |
 
-The block draws +0.014 mA (+0.2 %) against the sum of its cells.
+The block draws +0.006 mA (+0.1 %) against the sum of its cells.
 
 ## What must hold
 
@@ -59,7 +59,7 @@ The block draws +0.014 mA (+0.2 %) against the sum of its cells.
 | mixer-only gain at slow, schematic quad less the largest guard band | -3.82 - 1.621 = -5.44 dB | at least -12 dB | met |
 | mixer-only gain at fast, extracted quad | -7.70 dB | at least -12 dB | met |
 | mixer-only gain at fast, schematic quad less the largest guard band | -12.05 - 1.621 = -13.67 dB | at least -12 dB | not met, by 1.67 dB |
-| block current at every corner | at most 8.184 mA (fast, extracted) | at most 20 mA | met |
+| block current at every corner | at most 8.172 mA (fast, extracted) | at most 20 mA | met |
 
 The guard band is the largest of the quad's schematic-to-extracted differences under ideal trapezoids (runs/quad_guard_band.md), which review row C5 shows does not carry over to real gate pulses.
 

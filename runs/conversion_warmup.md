@@ -74,4 +74,4 @@ Three successive windows first pass from 11 ns, so the bench needs a t_stop of a
 
 ## Record length
 
-A t_stop asks for three passing windows after the first, and for its last window to start at least one thermal time constant (5 ns) after the first passing window. The bench runs 22 ns, against the 17 ns that these runs ask. The supply bench runs the same record.
+A t_stop asks for three passing windows after the first, and for its last window to start at least one thermal time constant (5 ns) after the first passing window. The bench runs 22 ns, against the 17 ns that these runs ask. The supply bench, which judges only the currents, runs 17 ns.
