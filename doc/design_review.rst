@@ -2,7 +2,7 @@
 Review table
 ============
 
-Every finding of the design review of the plan (R1 to R15) has one row here, and so has every case filed later (C1 and C2 from a second review of the plan, C3 to C9 found in the project's own runs). Each row gives the failing case, its severity, what the project does about it, and the test or run for it now or the step of the order of work that will bring one. A finding whose fix is not built yet is open. Where it belongs to a row of the specification or to a project check, that row stands on ``signoff/pending`` until the step is built.
+Every finding of the design review of the plan (R1 to R15) has one row here, and so has every case filed later (C1 and C2 from a second review of the plan, C3 to C10 found in the project's own runs). Each row gives the failing case, its severity, what the project does about it, and the test or run for it now or the step of the order of work that will bring one. A finding whose fix is not built yet is open. Where it belongs to a row of the specification or to a project check, that row stands on ``signoff/pending`` until the step is built.
 
 The design review gives no severity, so the grades below were set by the project from the effect of each failing case. High means a binding row of the specification could pass or fail wrongly, or the block could miss a limit. Medium means a figure is imprecise or a run costs more than its budget, without a wrong verdict. Low is a matter of planning or of the order of work.
 
@@ -72,7 +72,7 @@ Design review of the architecture
      - One switch at a quarter width gave −23.6 dBc with 16 µm on 100 fF but −32.3 dBc with 16 µm on 300 fF.
      - medium
      - Built. ``tests/faults/quarter_width_switch.patch`` draws switch 1 at a quarter of its width in the quad template and in the layout generator, and the feed-through bench prints the fLO level on both quad outputs. The fault was run over the optimiser's bounds before its entry was written. At the sizing (16 µm on 100 fF) it lifts the feed-through to −23.62, −28.38 and −19.13 dBc at tt, slow and fast, so the entry ``quarter_width_switch`` plants it against ``lo_feedthrough_corners``. Within the bounds it is not caught on 400 fF at any width, and not on 100 fF at 4 µm at tt and slow, so a sizing there would leave the fault uncaught. The entry names ``lo_feedthrough_corners`` and not ``lo_feedthrough``, because signoff gives each fault run two jobs, and forty mismatch samples of about 95 s would take some 30 minutes there.
-     - ``runs/feedthrough_quarter_width.md`` (``gismixsizer feedthrough-fault``) holds the fault at 4, 16 and 40 µm on 50, 100 and 400 fF at every corner. ``tests/test_layout.py::test_planted_quarter_width_switch_draws_a_quarter_gate`` applies the patch to a copy and measures 1.56 µm² less gate area in the drawn quad, and ``tests/test_netlist.py::test_quarter_width_patch_narrows_switch_one`` reads 2 µm against 8 µm per half in the netlist. The faults check of the sign-off run judges the entry.
+     - ``runs/feedthrough_quarter_width.md`` (``gismixsizer feedthrough-fault``) holds the fault at 4, 16 and 40 µm on 50, 100 and 400 fF at every corner. ``tests/test_layout.py::test_planted_quarter_width_switch_draws_a_quarter_gate`` applies the patch to a copy and measures 1.56 µm² less gate area in the drawn quad, and ``tests/test_netlist.py::test_quarter_width_patch_narrows_switch_one`` reads 2 µm against 8 µm per half in the netlist. In the sign-off run of ``runs/signoff_quad.md`` (CI at commit 6d62228) the faults check caught it on ``lo_feedthrough_corners/schematic`` at every corner, with −28.38 to −19.13 dBc.
    * - R10
      - Starting from the LO-off operating point leaves the bias moving
      - The class-C base self-biases through its coupling when the LO starts, and a 10 ns tail reads the gain up to 1 dB wrong in 1 ns windows.
@@ -128,7 +128,7 @@ Cases from a second review of the plan
      - With a lossy or dead IF buffer, the gain and spread rows still read V_IF before the buffer, and the feed-through row improves with the loss.
      - high
      - Built. The sign-off configuration holds the project's own row ``if_buffer_gain``, which is not a stretch row. It requires the buffer's differential gain at fIF, from the hold nodes to the two 50 Ω loads on the ``ifbuffer`` bench, to reach −6.3 dB at every corner. The floor is the least hand-calculated gain over the corners (−5.26 dB at slow) less 1 dB. ``gismixsizer.ifbuffer.floor`` reads the limit from that row, so that the optimiser can refuse a sizing through it. Until the buffer has a layout, the row's extracted item stands on ``signoff/pending``, and its schematic item gates CI with no pending row.
-     - ``runs/if_buffer_floor.md`` (``gismixsizer buffer-floor``) gives the hand calculation beside the bench at every corner, with the bench 0.16 to 0.27 dB below it. The fault ``lossy_if_coupling`` of the configuration shrinks both coupling capacitors to 5 µm square. In the sign-off run of ``runs/signoff_quad.md`` (CI at commit b33c0c8) it brought the gain to −9.63 dB at slow and −6.82 dB at fast, and the faults check caught it on ``if_buffer_gain/schematic``. A run of ``signoff run --only spec`` on a copy of the project with the same patch, made while building, ended in SIGNOFF FAIL, so a lossy buffer fails CI. ``tests/test_ifbuffer.py::test_planted_lossy_coupling_fails_the_floor`` applies the same patch to a copy of the templates and requires the tt gain below the floor, and ``test_floor_just_inside_and_just_past`` judges gains 0.01 dB on either side of it. ``runs/quad_lossy_coupling.md`` keeps the case itself: coupling each IF node through 20 fF into a 100 fF follower input raises the gain at the quad's outputs from 2.35 to 4.63 dB, while the follower input receives −10.93 dB.
+     - ``runs/if_buffer_floor.md`` (``gismixsizer buffer-floor``) gives the hand calculation beside the bench at every corner, with the bench 0.16 to 0.27 dB below it. The fault ``lossy_if_coupling`` of the configuration shrinks both coupling capacitors to 5 µm square. In the sign-off run of ``runs/signoff_quad.md`` (CI at commit 6d62228) it brought the gain to −9.63 dB at slow and −6.82 dB at fast, and the faults check caught it on ``if_buffer_gain/schematic``. A run of ``signoff run --only spec`` on a copy of the project with the same patch, made while building, ended in SIGNOFF FAIL, so a lossy buffer fails CI. ``tests/test_ifbuffer.py::test_planted_lossy_coupling_fails_the_floor`` applies the same patch to a copy of the templates and requires the tt gain below the floor, and ``test_floor_just_inside_and_just_past`` judges gains 0.01 dB on either side of it. ``runs/quad_lossy_coupling.md`` keeps the case itself: coupling each IF node through 20 fF into a 100 fF follower input raises the gain at the quad's outputs from 2.35 to 4.63 dB, while the follower input receives −10.93 dB.
    * - C2
      - A differential feed-through figure cannot see a mismatch between the two pulse generators
      - A mismatch between the two pulse generators puts fLO in phase on both IF nodes, where the differential figure cancels it.
@@ -166,7 +166,7 @@ Cases found in the project's own runs
      - Under ideal trapezoids the extracted quad loses 1.38 to 1.62 dB against its schematic. Under the two pulse generators the extracted quad's gain minus the schematic's is +3.95 dB at tt, −4.96 dB at slow and +4.46 dB at fast, because the quad's gate wiring lowers the generator's peak, and the peak sets the conduction window. At fast the schematic quad reads −12.28 dB, or −13.90 dB with the largest guard band taken off, while the extracted quad reads −7.82 dB.
      - medium
      - Found, not fixed, listed. The gain is judged on the extracted quad, which signoff simulates. The optimiser (step 8) must take its guard bands from runs with the generators driving the gates, not from the ideal-trapezoid quad bench.
-     - ``runs/pulse_corners.md`` (``gismixsizer pulse-corners``) runs each corner on both quad netlists and prints the difference. Row ``project:check:pulse_gain_schematic_fast`` of ``signoff/pending`` carries the miss. The conversion bench repeats it on the whole block (``runs/conversion_corners.md``): at fast the schematic quad gives −12.05 dB and the extracted quad −7.70 dB, so the row's schematic item, which signoff judges until the top layout exists, misses by 0.05 dB and stands on ``signoff/pending``. Because that item already fails, signoff can't catch the bias-short fault through it. The same patch planted against the supply row is caught there at fast, where the block draws 30.37 mA (``runs/signoff_quad.md``).
+     - ``runs/pulse_corners.md`` (``gismixsizer pulse-corners``) runs each corner on both quad netlists and prints the difference. Row ``project:check:pulse_gain_schematic_fast`` of ``signoff/pending`` carries the miss. The conversion bench repeats it on the whole block (``runs/conversion_corners.md``): at fast the schematic quad gives −12.05 dB and the extracted quad −7.70 dB, so the row's schematic item, which signoff judges until the top layout exists, misses by 0.05 dB and stands on ``signoff/pending``. Because that item already fails, signoff can't catch the bias-short fault through it. The same patch planted against the supply row is caught there at fast, where the block draws 30.42 mA (``runs/signoff_quad.md``, CI at commit 6d62228).
    * - C6
      - The push-pull generator's gate high level at slow stays below the DC plan's need
      - On the extracted quad at slow the gate's high level is 0.780 V, 0.580 V above V_CM, against the 0.9 V that the DC plan asks. The pmos pull-up follows the LO sine, so the gate reaches its peak only briefly, and the peak falls with the pmos corner. At fast the same cell reaches 1.109 V. The gain still meets −12 dB at every corner on the extracted quad (−7.94 dB at slow), because the switch conducts over a narrow window near the peak.
@@ -191,3 +191,9 @@ Cases found in the project's own runs
      - high
      - Found, not fixed, listed. A narrower conduction window at every corner flattens the width term, which is the same trade as C6. The row ``gain_spread`` stands on ``signoff/pending`` with its figure.
      - ``runs/band_corners.md`` (``gismixsizer band-corners``) gives the gain, terminal ratio, loading factor and gate duty at every point and corner. signoff runs the band bench at every corner in the row ``gain_spread``.
+   * - C10
+     - The block's benches cost several times their budgets
+     - In the CI run at commit 6d62228 on 8 cores, one run took a median of 123 s for the conversion bench against a budget of 90 core-seconds, 85 s for one feed-through sample against 25, 368 s for the supply bench against 30 (its copy of the block doubles it), and 883 s for the band's eight points against 360. The VCTRL bench took 326 s at tt. The spec check's runs add up to about 8750 core-seconds, so on the 2-core machine of the budget the spec check alone would take over an hour against 60 minutes for the whole of CI.
+     - medium
+     - Found, not fixed, listed. Every bench runs the whole block on the schematic at a 0.2 ps step, because the quad's step study asks for it, and the block's warm-up asks for 15 to 19 ns. On this 8-core machine the whole CI run ends in 36.3 minutes. A shorter warm-up through an operating point closer to the warm state, or a supply bench without its copy, would win most of this back.
+     - ``runs/signoff_quad.md`` gives each check's time and the whole CI run's time beside its core count. The run times above were read by hand from the file times of that CI run's run folders.

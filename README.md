@@ -233,7 +233,7 @@ The bench `supply` (`benches/supply.sp`, post script `gismixsizer.supplypost`) r
 
 These figures come from `runs/conversion_corners.md`. signoff judges the rows `conversion_gain` and `supply_current` on the schematic of `vband_mixer` until its layout exists. On the conversion bench that schematic holds the schematic quad, so the row misses at fast by 0.05 dB and stands on `signoff/pending`. On the supply bench it holds the extracted quad, because the bench's copy instantiates the quad itself and signoff then loads the quad's extracted netlist for both.
 
-The fault `bias_resistor_short` (`tests/faults/bias_resistor_short.patch`) shorts the resistor that feeds each generator's pmos replica, so the pull-up's gate bias falls to VSS and the gate pulse grows wider than half an LO period. It must fail the row `conversion_gain`, and it does at tt and slow (−13.57 and −14.32 dB), but at fast the row holds under it (−10.63 dB). signoff can't catch it through that row yet, because the row's schematic item already fails without the fault, so the entry stands on `signoff/pending` and `tests/test_conversion.py::test_planted_bias_short_fails_the_gain_row_at_tt` stands in. The entry `bias_resistor_short_supply` plants the same patch against the row `supply_current`, and signoff catches it there, because under it the block draws 30.37 mA at fast (`runs/signoff_quad.md`).
+The fault `bias_resistor_short` (`tests/faults/bias_resistor_short.patch`) shorts the resistor that feeds each generator's pmos replica, so the pull-up's gate bias falls to VSS and the gate pulse grows wider than half an LO period. It must fail the row `conversion_gain`, and it does at tt and slow (−13.57 and −14.32 dB), but at fast the row holds under it (−10.63 dB). signoff can't catch it through that row yet, because the row's schematic item already fails without the fault, so the entry stands on `signoff/pending` and `tests/test_conversion.py::test_planted_bias_short_fails_the_gain_row_at_tt` stands in. The entry `bias_resistor_short_supply` plants the same patch against the row `supply_current`, and signoff catches it there, because under it the block draws 30.42 mA at fast (`runs/signoff_quad.md`, from the CI run at commit 6d62228).
 
 ## Feed-through, band and VCTRL benches
 
@@ -267,7 +267,7 @@ The bench `vctrl` (`benches/vctrl.sp`, post script `gismixsizer.vctrlpost`) runs
 | slow | −108.07 | 4.99 | −8.42 (46 GHz) | 1.5 | −3.65 | −3.82 |
 | fast | −102.20 | 2.45 | −12.25 (55 GHz) | 0.7 | −10.99 | −12.05 |
 
-These figures are on the schematic of the block, as signoff judges it until the top layout exists (`runs/feedthrough_spread.md`, `runs/band_corners.md`). Over the 40 samples the feed-through holds its −30 dBc row by 1.5 dB, and nearly all of it is common mode, which follows the difference between the two gates' high levels (review row C8). The band misses its 3 dB row at tt and slow, because the gain climbs with fRF (review row C9). The best `VCTRL` lies at the top of the range at tt and slow, as section 4 of *Subsampling resistive mixer in the 46–65 GHz band integrated in 0.13 µm BiCMOS technology* finds an optimum of its own block (figure 6), but at the bottom at fast, where a lower `VCTRL` narrows the conduction window away from the width term's null.
+These figures are on the schematic of the block, as signoff judges it until the top layout exists (`runs/feedthrough_spread.md`, `runs/band_corners.md`). Over the 40 samples the feed-through holds its −30 dBc row by 1.5 dB, and nearly all of it is common mode, which follows the difference between the two gates' high levels (review row C8). The band misses its 3 dB row at tt and slow, because the gain climbs with fRF (review row C9). Section 4 of *Subsampling resistive mixer in the 46–65 GHz band integrated in 0.13 µm BiCMOS technology* (figure 6) finds the optimum Vctrl of its own block from the same sweep. Here the best `VCTRL` lies at the top of the range at tt and slow, 0.41 and 0.17 dB above the sizing's 1.4 V, but at the bottom at fast. There a lower `VCTRL` widens the conduction window from d = 0.267 at 1.4 V to 0.330 at 0.7 V and the gain rises by 1.06 dB, although the width term of expression (1) has its null at d = fLO/fRF = 0.328. That disagreement is not studied here. signoff runs the VCTRL bench at tt only.
 
 The fault `quarter_width_switch` (`tests/faults/quarter_width_switch.patch`) draws switch 1 of the quad at a quarter of its width in the quad template and in the layout generator. At the sizing it lifts the feed-through to −23.62, −28.38 and −19.13 dBc at tt, slow and fast, so its entry plants it against `lo_feedthrough_corners`. Within the optimiser's bounds it stays under −30 dBc on a 400 fF hold load and on 4 µm switches with 100 fF at tt and slow (`runs/feedthrough_quarter_width.md`), so a sizing there would leave it uncaught. The entry names `lo_feedthrough_corners` rather than `lo_feedthrough`, because signoff runs each fault on two jobs and forty mismatch samples would take some 30 minutes there.
 
@@ -289,6 +289,8 @@ The quad bench's own pulse (d = 0.12 with a 7 ps ramp) lies just past that limit
 signoff run signoff/vband_mixer.toml                   # whole run, as CI does
 signoff sim signoff/vband_mixer.toml quad --corner tt  # one bench while working
 ```
+
+`runs/signoff_quad.md` (`gismixsizer signoff-report`) keeps the last CI run's verdict, figures, planted faults and the time of each check. The CI run at commit 6d62228 took 36.3 minutes on this 8-core machine, 20.5 minutes of it in the spec check and 10.9 in the faults check. Its benches' runs add up to about 2.4 core-hours in the spec check alone, so a 2-core machine would need well over an hour (review row C10).
 
 ## Documents
 
