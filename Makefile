@@ -62,6 +62,7 @@ studies: build
 	$(PYTHON) -m gismixsizer.cli pulse-warmup
 	$(PYTHON) -m gismixsizer.cli pulse-sweep
 	$(PYTHON) -m gismixsizer.cli pulse-corners
+	$(PYTHON) -m gismixsizer.cli pulse-crossings
 	$(PYTHON) -m gismixsizer.cli buffer-floor
 	$(PYTHON) -m gismixsizer.cli buffer-corners
 	$(PYTHON) -m gismixsizer.cli conversion-warmup

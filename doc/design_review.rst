@@ -2,7 +2,7 @@
 Review table
 ============
 
-Every finding of the design review of the plan (R1 to R15) has one row here, and so has every case filed later (C1 and C2 from a second review of the plan, C3 to C10 found in the project's own runs). Each row gives the failing case, its severity, what the project does about it, and the test or run for it now or the step of the order of work that will bring one. A finding whose fix is not built yet is open. Where it belongs to a row of the specification or to a project check, that row stands on ``signoff/pending`` until the step is built.
+Every finding of the design review of the plan (R1 to R15) has one row here, and so has every case filed later (C1 and C2 from a second review of the plan, C3 to C10 found in the project's own runs, T1 to T4 from the review of the conduction-window change, and M1 from a seeded mutation probe). Each row gives the failing case, its severity, what the project does about it, and the test or run for it now or the step of the order of work that will bring one. A finding whose fix is not built yet is open. Where it belongs to a row of the specification or to a project check, that row stands on ``signoff/pending`` until the step is built.
 
 The design review gives no severity, so the grades below were set by the project from the effect of each failing case. High means a binding row of the specification could pass or fail wrongly, or the block could miss a limit. Medium means a figure is imprecise or a run costs more than its budget, without a wrong verdict. Low is a matter of planning or of the order of work.
 
@@ -135,6 +135,64 @@ Cases from a second review of the plan
      - high
      - Built. ``feedthrough.lo_dbc`` sums the fLO power of both 50 Ω loads against the available LO power, and the bench prints its differential and common-mode parts beside it. Over the 40 mismatch samples of the row ``lo_feedthrough`` the common-mode part carries nearly all of the power, and it follows the difference between the two gates' high levels (C8).
      - ``tests/test_feedthroughpost.py::test_figures_against_hand_calculation`` compares the sum and both parts with a hand calculation from two unequal load phasors, and ``test_sum_catches_in_phase_feedthrough`` shows equal in-phase tones counted in full while the differential part sits at its floor. In ``runs/quad_pulse_mismatch.md``, with the LON gate dead, fLO on each IF node is −34.7 dBV and in phase. In ``runs/feedthrough_spread.md`` the worst sample gives −31.50 dBc with a differential part of −69.05 dBc.
+
+Review of the conduction-window change
+======================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 22 7 25 27
+
+   * - Id
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - T1
+     - A rule that lists short conduction windows as expected misses hides the sinc fault
+     - At 100 fF every conduction duty below 0.228 has a window shorter than the 12 ps charge time, so points meant to catch the sinc fault would be listed and its 4.8 dB error would pass. The real missing term is the hold node's droop at fIF.
+     - high
+     - Partly built. No rule lists misses in advance. ``model.droop_db`` computes the droop term 20·log10|1 + j2π·fIF·(R_S/2 + ron)·C_hold/(2d)|, and ``gismixsizer model`` prints it beside each validation point with expression (1) at the conduction window less the droop. With it the model lies within 1 dB of the bench at 26 of the 27 runs and within 2 dB at all 27. The one run past 1 dB is d = 0.08, τr = 3 ps at slow, 1.44 dB below, where the window is 2.4 ps. At the sized 100 fF the droop moves the rise-time limit by 0.05 ps and the duty limits at 7 ps by 0.0008 at most. The agreement check over (W, ``VCTRL``) points, where the sinc fault must be caught, is not built yet (step 7).
+     - ``tests/test_model.py::test_droop_against_hand_calculation`` catches a factor of 2 in d or in C_hold, and ``test_droop_refuses_arguments_outside_its_domain`` each refused argument. ``tests/test_modelstudy.py::test_droop_agreement_counts_each_band`` judges differences on either side of 1 and 2 dB in both orders, and ``test_droop_range_against_hand_calculation`` the droop-aware duty limit. ``doc/model.md`` and ``runs/model_validation.md`` (``gismixsizer model``) hold the counts and the column.
+   * - T2
+     - The bias-short fault can pass the gain row
+     - A gate duty of 0.50 to 0.63 conducts over 0.42 to 0.55, the width term's second lobe, and the loading factor lifts the gain above −12 dB.
+     - high
+     - Built, with the miss listed. The fault's run prints the conduction duty and gain at every corner. On the extracted quad it conducts over d = 0.494, 0.471 and 0.415 at tt, slow and fast, and the gain is −13.57, −14.32 and −10.63 dB, so the row holds at fast. The design was not made weaker to catch it. The same patch is caught through the supply row.
+     - ``runs/conversion_corners.md`` (``gismixsizer conversion-corners``), "The bias-short fault". Row ``vband_mixer:faults:bias_resistor_short`` of ``signoff/pending`` carries the miss, and ``tests/test_conversion.py::test_planted_bias_short_fails_the_gain_row_at_tt`` stands in at tt.
+   * - T3
+     - The conduction targets are judged at the corners where the window moves least
+     - The half-conductance gate level of a 16 µm switch moves more at ss, −40 °C and at ff, 85 °C than at the locked corners, which moves a fixed gate ramp's conduction duty from 0.12 to 0.103 and 0.155.
+     - medium
+     - Run once outside CI, with the miss listed. ``spice.crossings`` names slow_cold (slow's sections at −40 °C) and fast_hot (fast's sections at 85 °C), both at 1.425 V. Under the real pulses the gate's peak moves with the condition too, so the conduction duty on the extracted quad is 0.119 at slow_cold against 0.121 at slow, and 0.207 at fast_hot against 0.225 at fast. The extracted quad meets −12 dB at both crossings (−4.92 and −6.10 dB). The schematic quad at fast_hot gives −10.57 dB, −12.19 dB with the largest guard band taken off.
+     - ``runs/pulse_crossings.md`` (``gismixsizer pulse-crossings``). Row ``project:check:pulse_gain_crossing_fast_hot`` of ``signoff/pending`` carries the schematic miss. ``tests/test_pulsestudies.py::test_crossing_schematic_gain_just_past_the_row`` judges gains 0.01 dB on either side of the row, and ``tests/test_spice.py::test_crossings_take_the_other_extreme_temperature_at_the_lowest_supply`` the crossings' conditions.
+   * - T4
+     - The optimiser's screen cannot produce the model's new inputs
+     - The device table stopped at a 1.0 V gate, so the screen could not read the switch's conductance window.
+     - high
+     - Partly built. ``gismixsizer table`` writes ``doc/devices_conductance.csv``, the sized switch's conductance from 0 V to VDD in 25 mV steps for every section at every locked condition, and ``model.switch_conduction_window`` reads a gate trapezoid's conduction window through it. The generator's gate-waveform table and the optimiser come with step 8.
+     - ``tests/test_devices.py::test_committed_sweep_against_the_hold_node`` compares the sweep at 1.2 V with the model study's hold-node sweep, a second simulation, within 2 % (−0.12 %), and ``test_model_reads_the_sweep_as_the_hold_node_gives_it`` the conduction window read both ways. ``test_conductance_sweep_refuses_a_missing_file``, ``_a_garbled_line``, ``_a_missing_sweep`` and ``_gate_volts_that_do_not_rise`` show each bad input failing.
+
+Mutation probe
+==============
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 22 7 25 27
+
+   * - Id
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - M1
+     - Eight single-token mutants survived their modules' own tests
+     - A probe with seed 77031 made 40 single-token mutants of ``model.py``, ``measure.py``, ``buses.py``, ``quadpost.py`` and ``devices.py`` and ran each against its module's own test files. 32 of 40 were killed. One survivor only doubles a default grid size. The other seven were inputs that no test tried: interpolation in ``model._first_crossing`` and the conduction window's rise on a coarse grid, complex DC levels in ``measure.settled``, and in ``quadpost`` the last window's gain, the last window's IF level, the largest change as the settling figure, and ``main()`` on a settled and on an unsettled raw.
+     - medium
+     - Fixed by tests. No product bug was found. The probe is a score, not a gate, so it is not part of CI. The grid-size survivor has no test, because a finer default grid gives the same figures within their tolerances.
+     - ``tests/test_model.py::test_first_crossing_interpolates_between_samples`` and ``test_conduction_window_rise_on_a_coarse_grid``, ``tests/test_measure.py::test_settled_absolute_takes_complex_levels_with_no_imaginary_part``, and ``tests/test_quadpost.py::test_gain_comes_from_the_last_window``, ``test_if_level_comes_from_the_last_window``, ``test_settling_figure_is_the_largest_change``, ``test_post_prints_the_figures_of_a_settled_raw`` and ``test_post_names_what_did_not_settle``.
 
 Cases found in the project's own runs
 =====================================

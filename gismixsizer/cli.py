@@ -89,6 +89,8 @@ def main(argv=None):
         ("pulsestudies", "pulse-sweep", "sweep", "sweep VCTRL on the pulse bench at tt"),
         ("pulsestudies", "pulse-corners", "corners",
          "run the pulse bench at every corner on the schematic and extracted quad"),
+        ("pulsestudies", "pulse-crossings", "crossings",
+         "run the pulse bench at the crossings of the corners beside the locked corners"),
         ("bufferstudies", "buffer-floor", "floor",
          "derive the IF buffer's gain floor by hand calculation at every corner"),
         ("bufferstudies", "buffer-corners", "corners",

@@ -9,12 +9,15 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from . import spice
 from .design import ROOT, Design, DesignError, pdk_root, require
 
 DOCS = ROOT / "doc"
 CSV_PATH = DOCS / "devices.csv"
 MARKDOWN_PATH = DOCS / "devices.md"
+CONDUCTANCE_PATH = DOCS / "devices_conductance.csv"
 WORK = ROOT / "build" / "devices"
 COMMAND = "gismixsizer table"
 
@@ -27,6 +30,7 @@ WIDTHS_UM = (1.0, 2.0, 4.0, 6.0, 8.0, 10.0, 12.0, 16.0, 20.0, 24.0, 28.0, 32.0, 
 CM_VOLTS = (0.0, 0.25, 0.5)
 GATE_HIGHS = (1.0, 1.2, 1.4)
 PARAMETERS = ("gds", "cgg", "cgs", "cgd", "cds", "cgsol", "cgdol")
+SWEEP_STEP_V = 0.025
 
 # Quad floorplan's smallest finger, as the layout generator draws it
 DRAWN_FINGER_UM = 0.3
@@ -39,6 +43,8 @@ BASE_COLUMNS = (
 TEXT_COLUMNS = ("section", "corner")
 COUNT_COLUMNS = ("halves", "fingers_per_half")
 RON_COLUMN = re.compile(r"^ron_(\d+v\d+|vdd)_ohm$")
+SWEEP_COLUMNS = ("section", "condition", "temp_c", "vdd_v", "vcm_v", "w_um", "gate_v", "conductance_s")
+SWEEP_TEXT_COLUMNS = ("section", "condition")
 
 
 class DeviceError(Exception):
@@ -182,8 +188,34 @@ def levels(condition, plan):
     return [plan.gate_low] + plan.gate_highs + [condition.vdd]
 
 
+def sweep_levels(condition):
+    """Gate levels of the conductance sweep, from 0 V up to VDD in 25 mV steps.
+
+    A supply off the 25 mV grid is added as the last level, so the sweep always ends at VDD.
+    """
+    if not condition.vdd > 0:
+        raise DeviceError(f"no gate sweep up to a supply of {condition.vdd:g} V")
+    count = math.floor(condition.vdd / SWEEP_STEP_V + 1e-9)
+    volts = [round(index * SWEEP_STEP_V, 9) for index in range(count + 1)]
+    if condition.vdd - volts[-1] > 1e-9:
+        volts.append(condition.vdd)
+    return volts
+
+
+def sized_instance(plan):
+    """Name the instance of the sized switch at the sizing's V_CM."""
+    widths = [index for index, geometry in enumerate(plan.geometries) if abs(geometry.width - plan.sized_width) < 1e-9]
+    cms = [index for index, cm in enumerate(plan.cm_levels) if abs(cm - plan.sized_cm) < 1e-9]
+    if not widths or not cms:
+        raise DeviceError(f"the table draws no switch of W = {plan.sized_width:g} um at V_CM = {plan.sized_cm:g} V")
+    return instance(widths[0], cms[0])
+
+
 def deck(section, condition, plan):
-    """Operating points of every width and V_CM at each gate level, printed to op.txt."""
+    """Operating points of every width and V_CM at each gate level, printed to op.txt.
+
+    The sized switch's gds at each level of the gate sweep follows in sweep.txt.
+    """
     lines = [
         f"* device table of {DEVICE}, mos_{section} at {condition.temp:g} C and {condition.vdd:g} V",
         f".lib {library(plan.kit)} mos_{section}",
@@ -211,6 +243,14 @@ def deck(section, condition, plan):
                 name = instance(geometry_index, cm_index)
                 vectors = " ".join(f"@n.{name}.{INNER}[{parameter}]" for parameter in PARAMETERS)
                 lines.append(f"print {vectors} >> op.txt")
+
+    # Sweep the sized switch's gate
+    name = sized_instance(plan)
+    for number, volts in enumerate(sweep_levels(condition)):
+        lines.append(f"alter vg dc = {volts:.6g}")
+        lines.append("op")
+        lines.append(f"echo gate {volts:.6g} {'>' if number == 0 else '>>'} sweep.txt")
+        lines.append(f"print @n.{name}.{INNER}[gds] >> sweep.txt")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -231,7 +271,7 @@ def _number(text, path, number, line):
     return value
 
 
-def read_points(path, gate_levels, names):
+def read_points(path, gate_levels, names, parameters=PARAMETERS):
     """Read op.txt into {(level index, instance): {parameter: value}}, failing on any line it can't place."""
     path = Path(path)
     if not path.is_file():
@@ -250,7 +290,7 @@ def read_points(path, gate_levels, names):
                 raise DeviceError(f"{path}:{number}: gate level {volts:g} V out of order")
             continue
         match = VALUE_LINE.match(line)
-        if not match or level is None or match.group(1) not in names or match.group(2) not in PARAMETERS:
+        if not match or level is None or match.group(1) not in names or match.group(2) not in parameters:
             raise DeviceError(f"{path}:{number}: unparsed line '{line}'")
         values = points.setdefault((level, match.group(1)), {})
         if match.group(2) in values:
@@ -259,7 +299,7 @@ def read_points(path, gate_levels, names):
 
     for level in range(len(gate_levels)):
         for name in names:
-            missing = set(PARAMETERS) - set(points.get((level, name), {}))
+            missing = set(parameters) - set(points.get((level, name), {}))
             if missing:
                 raise DeviceError(f"{path}: no {', '.join(sorted(missing))} of {name} at gate "
                                   f"{gate_levels[level]:g} V")
@@ -313,7 +353,7 @@ def make_row(section, condition, geometry, cm, plan, by_level):
 def run_condition(section, condition, plan, folder):
     """Run one section at one temperature and supply; return its rows."""
     folder = Path(folder)
-    spice.run(deck(section, condition, plan), folder, plan.kit, outputs=["op.txt"])
+    spice.run(deck(section, condition, plan), folder, plan.kit, outputs=["op.txt", "sweep.txt"])
     gate_levels = levels(condition, plan)
     names = [instance(g, c) for g in range(len(plan.geometries)) for c in range(len(plan.cm_levels))]
     points = read_points(folder / "op.txt", gate_levels, names)
@@ -326,22 +366,38 @@ def run_condition(section, condition, plan, folder):
     return rows
 
 
+def read_sweep(path, section, condition, plan):
+    """Read a run's sweep.txt into rows of the sized switch's conductance against gate voltage."""
+    volts = sweep_levels(condition)
+    name = sized_instance(plan)
+    points = read_points(path, volts, [name], parameters=("gds",))
+    return [{"section": section, "condition": condition.corner, "temp_c": condition.temp, "vdd_v": condition.vdd,
+             "vcm_v": plan.sized_cm, "w_um": plan.sized_width, "gate_v": gate, "conductance_s": points[(index, name)]["gds"]}
+            for index, gate in enumerate(volts)]
+
+
 def _job(arguments):
-    return run_condition(*arguments)
+    section, condition, plan, folder = arguments
+    rows = run_condition(section, condition, plan, folder)
+    return rows, read_sweep(Path(folder) / "sweep.txt", section, condition, plan)
 
 
 def run_all(plan, work, workers):
-    """Run every section at every condition, each in its own folder, reporting progress."""
+    """Run every section at every condition, each in its own folder, reporting progress.
+
+    Return the table's rows and the rows of the sized switch's gate sweeps.
+    """
     jobs = [(section, condition, plan, Path(work) / f"{section}_{condition.corner}")
             for section, condition in plan.jobs]
-    rows = []
+    rows, sweeps = [], []
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        for number, (job, found) in enumerate(zip(jobs, pool.map(_job, jobs)), 1):
+        for number, (job, (found, sweep)) in enumerate(zip(jobs, pool.map(_job, jobs)), 1):
             section, condition = job[0], job[1]
             rows += found
+            sweeps += sweep
             print(f"table: {number}/{len(jobs)} mos_{section} at {condition.temp:g} °C and {condition.vdd:g} V "
-                  f"({condition.corner}): {len(found)} rows", flush=True)
-    return rows
+                  f"({condition.corner}): {len(found)} rows, {len(sweep)} gate levels swept", flush=True)
+    return rows, sweeps
 
 
 # Worst values
@@ -446,6 +502,54 @@ def read_csv(path):
     if not rows:
         raise DeviceError(f"{path}: no rows")
     return rows
+
+
+def conductance_sweep(path, section, condition):
+    """Return the gate volts and conductances of one section at one condition as numpy arrays.
+
+    Every line of the file is checked, not only those of the section and condition asked for.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise DeviceError(f"{path}: no such file (run `{COMMAND}`)")
+    body = [(number, line) for number, line in enumerate(path.read_text().splitlines(), 1)
+            if line.strip() and not line.startswith("#")]
+    if not body:
+        raise DeviceError(f"{path}: no header line")
+    header_number, header = body[0]
+    names = next(csv.reader([header]))
+    if names != list(SWEEP_COLUMNS):
+        raise DeviceError(f"{path}:{header_number}: columns {names} differ from {list(SWEEP_COLUMNS)}")
+
+    volts, conductance = [], []
+    for number, line in body[1:]:
+        fields = next(csv.reader([line]))
+        if len(fields) != len(names):
+            raise DeviceError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        row = {}
+        for name, text in zip(names, fields):
+            if name in SWEEP_TEXT_COLUMNS:
+                if not text:
+                    raise DeviceError(f"{path}:{number}: empty {name}")
+                row[name] = text
+                continue
+            try:
+                row[name] = float(text)
+            except ValueError:
+                raise DeviceError(f"{path}:{number}: unparsed {name} '{text}'") from None
+            if not math.isfinite(row[name]):
+                raise DeviceError(f"{path}:{number}: non-finite {name}")
+        if row["section"] == section and row["condition"] == condition:
+            volts.append(row["gate_v"])
+            conductance.append(row["conductance_s"])
+
+    if len(volts) < 2:
+        raise DeviceError(f"{path}: {len(volts)} rows of mos_{section} at {condition}, need two or more "
+                          f"(run `{COMMAND}`)")
+    volts, conductance = np.array(volts), np.array(conductance)
+    if not np.all(np.diff(volts) > 0):
+        raise DeviceError(f"{path}: gate volts of mos_{section} at {condition} do not rise")
+    return volts, conductance
 
 
 def _ohm(value):
@@ -606,7 +710,7 @@ def run(sizing, workers=None):
     version = ngspice_version()
     print(f"table: {len(plan.jobs)} runs of {len(plan.geometries)} widths and {len(plan.cm_levels)} V_CM levels "
           f"on {workers or studies.WORKERS} workers", flush=True)
-    rows = run_all(plan, WORK, workers or studies.WORKERS)
+    rows, sweeps = run_all(plan, WORK, workers or studies.WORKERS)
 
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     run_line = (f"Run of {stamp} at commit {commit()}, {version}, models of {design.kit} from PDK_ROOT, "
@@ -614,6 +718,14 @@ def run(sizing, workers=None):
     header = [f"Generated by {COMMAND} from {plan.sizing_name}; do not edit.", run_line,
               f"sg13_lv_nmos at L = 0.13 um, drain and source at vcm_v, body on VSS; see devices.md for the columns."]
     write_csv(CSV_PATH, rows, header, columns(plan))
+    sized = plan.geometries[[geometry.width for geometry in plan.geometries].index(plan.sized_width)]
+    sweep_header = [
+        header[0], run_line,
+        f"Channel conductance (gds at Vds = 0) of the sized switch, W = {plan.sized_width:g} um as {sized.halves} halves "
+        f"of {sized.fingers} fingers, L = {plan.length:g} um, drain and source at vcm_v, body on VSS.",
+        f"Gate from 0 V to vdd_v in {SWEEP_STEP_V * 1e3:g} mV steps, for every section at every condition of devices.csv.",
+    ]
+    write_csv(CONDUCTANCE_PATH, sweeps, sweep_header, SWEEP_COLUMNS)
     MARKDOWN_PATH.write_text("\n".join(markdown(rows, plan, run_line)) + "\n")
     print(f"wrote {MARKDOWN_PATH}")
     return rows

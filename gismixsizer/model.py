@@ -221,6 +221,18 @@ def conduction_window(duty, rise, f_lo, gate_low, gate_high, gate_volts, conduct
     return float((above[-1] - above[0]) / period), float((stop - start) / 0.8)
 
 
+def switch_conduction_window(duty, rise, f_lo, gate_low, gate_high, section, condition, path=None):
+    """conduction_window read through the sized switch's conductance sweep of the device table.
+
+    The sweep runs from 0 V to VDD for each cornerMOSlv section at each locked condition
+    (doc/devices_conductance.csv, written by `gismixsizer table`).
+    """
+    from . import devices
+
+    gate_volts, conductance = devices.conductance_sweep(path or devices.CONDUCTANCE_PATH, section, condition)
+    return conduction_window(duty, rise, f_lo, gate_low, gate_high, gate_volts, conductance)
+
+
 def _first_crossing(time, values, level):
     """Time at which values first reach level, interpolated between two samples."""
     index = int(np.argmax(values >= level))
@@ -230,3 +242,29 @@ def _first_crossing(time, values, level):
         return float(time[0])
     before, after = values[index - 1], values[index]
     return float(time[index - 1] + (level - before) / (after - before) * (time[index] - time[index - 1]))
+
+
+def droop_db(f_if, source_ohm, ron, c_hold, duty):
+    """Cost in dB of the hold node's droop at fIF, 20 log10|1 + j2π fIF (Rs/2 + ron) C / (2d)|.
+
+    source_ohm is the differential source resistance, c_hold the hold capacitor
+    and duty the conduction duty. A positive figure is a loss beside expression (1).
+    """
+    f_if = _values("fIF", f_if)
+    source_ohm = _values("source resistance", source_ohm)
+    ron = _values("ron", ron)
+    c_hold = _values("hold capacitance", c_hold)
+    duty = _values("duty d", duty)
+    _refuse(f_if, ~(np.isfinite(f_if) & (f_if > 0.0)), "fIF must be finite and positive (Hz)")
+    _refuse(source_ohm, ~(np.isfinite(source_ohm) & (source_ohm >= 0.0)),
+            "source resistance must be finite and not negative (ohm)")
+    _refuse(ron, ~(np.isfinite(ron) & (ron >= 0.0)), "ron must be finite and not negative (ohm)")
+    _refuse(c_hold, ~(np.isfinite(c_hold) & (c_hold > 0.0)), "hold capacitance must be finite and positive (F)")
+    _refuse(duty, ~((duty > 0.0) & (duty < 1.0)), "duty d must lie in (0, 1)")
+
+    try:
+        argument = 2.0 * np.pi * f_if * (source_ohm / 2.0 + ron) * c_hold / (2.0 * duty)
+    except ValueError:
+        raise ModelError("the arguments' shapes do not broadcast together") from None
+    cost = 20.0 * np.log10(np.hypot(1.0, argument))
+    return float(cost) if cost.ndim == 0 else cost

@@ -1,7 +1,8 @@
 """Limits and validation of the conversion-gain model"""
 
 import math
-from dataclasses import dataclass
+import numbers
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -18,6 +19,7 @@ COMMAND = "gismixsizer model"
 POINTS = [(0.08, 3.0), (0.10, 1.0), (0.12, 3.0), (0.12, 5.0), (0.16, 5.0),
           (0.16, 7.0), (0.20, 7.0), (0.20, 10.0), (0.24, 7.0)]
 MISS_DB = 2.0
+AGREEMENT_BANDS_DB = (1.0, MISS_DB)
 MARGIN_DB = 2.0
 ROW = "conversion_gain"
 
@@ -142,13 +144,14 @@ def hold_node(design, corner_name, folder, cells):
 
 @dataclass
 class Point:
-    """One gate trapezoid: expression (1) and the bench at each corner."""
+    """One gate trapezoid: expression (1), the bench and the hold node's droop at each corner."""
 
     duty: float
     rise: float
     model_db: dict
     bench_db: dict
     conduction: dict
+    droop_db: dict = field(default_factory=dict)
 
     def worst(self):
         """Return the corner where the bench lies farthest from the model, and bench minus model there."""
@@ -178,11 +181,14 @@ def worst_difference(model_db, bench_db):
 
 
 def compare(design, nodes, bench):
-    """Build the points from the hold nodes and the bench's terminal ratios, keyed by ((d, τr), corner)."""
+    """Build the points from the hold nodes and the bench's terminal ratios, keyed by ((d, τr), corner).
+
+    The droop takes each corner's own ron and conduction duty.
+    """
     points = []
     for duty, rise_ps in POINTS:
         rise = rise_ps * 1e-12
-        model_db, bench_db, conduction = {}, {}, {}
+        model_db, bench_db, conduction, droop = {}, {}, {}, {}
         for corner, node in nodes.items():
             if ((duty, rise_ps), corner) not in bench:
                 raise StudyError(f"no bench run at d = {duty:g}, τr = {rise_ps:g} ps, corner {corner}")
@@ -191,8 +197,46 @@ def compare(design, nodes, bench):
             window = model.conduction_window(duty, rise, design.f_lo, design.gate_low, design.gate_high,
                                              node.gate_volts, node.conductance)
             conduction[corner] = window + (model.gain_db(node.gamma, *window, design.f_rf, design.f_lo),)
-        points.append(Point(duty, rise, model_db, bench_db, conduction))
+            droop[corner] = model.droop_db(design.f_if, design.rf_source_ohm, node.on_ohm, design.hold_cap, window[0])
+        points.append(Point(duty, rise, model_db, bench_db, conduction, droop))
     return points
+
+
+@dataclass
+class Agreement:
+    """Runs whose bench lies within each band of expression (1) at the conduction window less the droop."""
+
+    runs: int
+    within: dict
+    differences: list
+
+    def outside(self, band):
+        """Return the (d, τr, corner, bench − model) runs farther than band from the model."""
+        return [run for run in self.differences if abs(run[3]) > band]
+
+
+def droop_agreement(points, bands=AGREEMENT_BANDS_DB):
+    """Count the runs within each band, comparing the bench with expression (1) at the conduction window less the droop."""
+    if not points:
+        raise StudyError("no points to compare")
+    differences = []
+    for point in points:
+        name = f"d = {point.duty:g}, τr = {point.rise * 1e12:g} ps"
+        corners = dict.fromkeys([*point.bench_db, *point.conduction, *point.droop_db])
+        if not corners:
+            raise StudyError(f"{name} has no corner")
+        for corner in corners:
+            if corner not in point.bench_db or corner not in point.conduction or corner not in point.droop_db:
+                raise StudyError(f"{name}, corner {corner} lacks a bench, conduction or droop figure")
+            bench = point.bench_db[corner]
+            window = point.conduction[corner][2]
+            droop = point.droop_db[corner]
+            if not all(isinstance(value, numbers.Real) and math.isfinite(value) for value in (bench, window, droop)):
+                raise StudyError(f"{name}, corner {corner} has no finite figure (bench {bench}, conduction window "
+                                 f"{window}, droop {droop})")
+            differences.append((point.duty, point.rise, corner, bench - (window - droop)))
+    within = {band: sum(abs(run[3]) <= band for run in differences) for band in bands}
+    return Agreement(len(differences), within, differences)
 
 
 # Device table
@@ -265,6 +309,35 @@ def derive_limits(design, gammas, row_db, loading_db, margin_db=MARGIN_DB):
     return limits
 
 
+def droop_range(design, gamma, ron, rise, floor_db):
+    """Smallest and largest duty that meet the floor at one rise time with the droop subtracted, and the best gain.
+
+    The droop takes each duty of the grid as its conduction duty, at the sized hold load.
+    """
+    grid = duties(design)
+    inside = grid[~model.past_trapezoid(grid, rise, design.f_lo)]
+    if inside.size == 0:
+        return None, None, None
+    gains = (model.gain_db(gamma, inside, rise, design.f_rf, design.f_lo)
+             - model.droop_db(design.f_if, design.rf_source_ohm, ron, design.hold_cap, inside))
+    smallest = model.smallest_meeting(inside, gains, floor_db)
+    return smallest, model.largest_meeting(inside, gains, floor_db), float(np.max(gains))
+
+
+def droop_limits(design, gammas, ron, floor_db):
+    """Rise-time limit and duty range at the reference rise time with the droop subtracted, for each γ."""
+    rows = []
+    for gamma in gammas:
+        best = []
+        for rise_ps in RISE_GRID_PS:
+            gain = droop_range(design, gamma, ron, rise_ps * 1e-12, floor_db)[2]
+            best.append(model.GAIN_FLOOR_DB if gain is None else gain)
+        rise_limit = model.largest_meeting(RISE_GRID_PS * 1e-12, best, floor_db)
+        reference = droop_range(design, gamma, ron, REFERENCE_RISE_PS * 1e-12, floor_db)[:2]
+        rows.append((gamma, rise_limit, reference))
+    return rows
+
+
 # Plots
 
 def _axes(title, ylabel="expression (1), |V_IF| / |V_RF| (dB)"):
@@ -318,12 +391,14 @@ def plot_validation(path, points, corner):
     pyplot, figure, axes = _axes(f"Extracted quad bench against expression (1), {corner}", ylabel="bench (dB)")
     gate = [(point.model_db[corner], point.bench_db[corner]) for point in points]
     window = [(point.conduction[corner][2], point.bench_db[corner]) for point in points]
-    low = min(min(pair) for pair in gate + window) - 1
+    drooped = [(point.conduction[corner][2] - point.droop_db[corner], point.bench_db[corner]) for point in points]
+    low = min(min(pair) for pair in gate + window + drooped) - 1
     line = np.array([low, 1.0])
     axes.fill_between(line, line - MISS_DB, line + MISS_DB, color="grey", alpha=0.2, label=f"±{MISS_DB:g} dB")
     axes.plot(line, line, color="grey", linewidth=1)
     axes.plot(*zip(*gate), "o", label="at the gate pulse's d and τr")
     axes.plot(*zip(*window), "s", label="at the conduction window")
+    axes.plot(*zip(*drooped), "^", label="at the conduction window, less the droop")
     axes.set_xlabel("expression (1) (dB)")
     axes.set_xlim(low, 1)
     axes.set_ylim(low, 1)
@@ -332,6 +407,14 @@ def plot_validation(path, points, corner):
 
 
 # Reports
+
+def typical_corner(names):
+    """Return the typical corner, tt, or fail where the corners have none."""
+    names = list(names)
+    if "tt" not in names:
+        raise StudyError(f"no corner named tt to take as typical among {', '.join(names) or 'no corners'}")
+    return "tt"
+
 
 def _range(pair):
     low, high = pair
@@ -348,6 +431,27 @@ def _gamma(gamma):
 
 def _db(ratio):
     return 20.0 * math.log10(ratio)
+
+
+def _limit(rise_limit):
+    return "none" if rise_limit is None else f"{rise_limit * 1e12:.2f}"
+
+
+def _moves(before, after):
+    """Return the move of the rise-time limit in ps and of both duty limits, each None where a side has no limit."""
+    rise = None
+    if before[0] is not None and after[0] is not None:
+        rise = (after[0] - before[0]) * 1e12
+    duty = None
+    if before[1][0] is not None and after[1][0] is not None:
+        duty = (after[1][0] - before[1][0], after[1][1] - before[1][1])
+    return rise, duty
+
+
+def _move_text(move):
+    rise, duty = move
+    return ("none" if rise is None else f"{rise:+.2f}",
+            "none" if duty is None else f"{duty[0]:+.4f}, {duty[1]:+.4f}")
 
 
 def validation_report(design, nodes, bench, points, sizing_name):
@@ -371,23 +475,28 @@ def validation_report(design, nodes, bench, points, sizing_name):
         "",
         "The quad bench drove the extracted quad with ideal gate trapezoids from "
         f"{design.gate_low:g} to {design.gate_high:g} V at each point below. The conduction window is the duty and "
-        "rise time of the hold node's conductance under the same trapezoid, read from the sweep above.",
+        "rise time of the hold node's conductance under the same trapezoid, read from the sweep above. The droop is "
+        f"20·log10|1 + j2π fIF (R_S/2 + ron) C_hold / (2d)| with fIF = {design.f_if / 1e9:g} GHz, R_S = "
+        f"{design.rf_source_ohm:g} ohm, C_hold = {design.hold_cap * 1e15:g} fF, the corner's ron and the conduction d.",
         "",
-        "| d | τr (ps) | corner | terminal ratio (dB) | gain re E (dB) | loading (dB) | conduction d | conduction τr (ps) |",
-        "|---|---|---|---|---|---|---|---|",
+        "| d | τr (ps) | corner | terminal ratio (dB) | gain re E (dB) | loading (dB) | conduction d | conduction τr (ps) "
+        "| expression (1) at the conduction window (dB) | droop (dB) | less the droop (dB) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for point in points:
         for corner in corners:
             figures = bench[((point.duty, point.rise * 1e12), corner)]
             window = point.conduction[corner]
+            droop = point.droop_db[corner]
             lines.append(f"| {point.duty:g} | {point.rise * 1e12:g} | {corner} | {figures['ratio_db']:.3f} | "
-                         f"{figures['gain_db']:.3f} | {figures['loading_db']:.3f} | {window[0]:.4f} | {window[1] * 1e12:.2f} |")
+                         f"{figures['gain_db']:.3f} | {figures['loading_db']:.3f} | {window[0]:.4f} | {window[1] * 1e12:.2f} "
+                         f"| {window[2]:.3f} | {droop:.3f} | {window[2] - droop:.3f} |")
     return lines
 
 
 def page(design, nodes, points, limits, sizing_name, reference_db, switch):
     corners = list(nodes)
-    typical = corners[0]
+    typical = typical_corner(corners)
     misses = [point for point in points if point.miss]
     near = [point for point in points
             if abs(point.bench_db[typical] - point.conduction[typical][2]) <= MISS_DB]
@@ -403,6 +512,14 @@ def page(design, nodes, points, limits, sizing_name, reference_db, switch):
                                    limits.floor_db)[:2]
     node = nodes[typical]
     charge_ps = (design.rf_source_ohm / 2 + node.on_ohm) * design.hold_cap * 1e12
+    agreement = droop_agreement(points)
+    names = {quad_gamma: f"{_gamma(quad_gamma)} (quad bench, {typical})",
+             least_gamma: f"{_gamma(least_gamma)} (device table, mos_{least['section']} at {least['corner']})"}
+    drooped = {gamma: (rise_limit, reference)
+               for gamma, rise_limit, reference in droop_limits(design, [quad_gamma, least_gamma], node.on_ohm,
+                                                                limits.floor_db)}
+    undrooped = {quad_gamma: (quad_limit, reference_range), least_gamma: (table_limit, table_range)}
+    moves = {gamma: _moves(undrooped[gamma], drooped[gamma]) for gamma in names}
 
     lines = [
         "# Conversion-gain model",
@@ -494,6 +611,35 @@ def page(design, nodes, points, limits, sizing_name, reference_db, switch):
         + ("none" if table_limit is None else f"{table_limit * 1e12:.2f} ps")
         + f" and the duty range at {REFERENCE_RISE_PS:g} ps is {_range(table_range)}.",
         "",
+        "Expression (1) leaves out the hold node's droop between samples. The droop term, "
+        "20·log10|1 + j2π fIF (R_S/2 + ron) C_hold / (2d)| with d the duty of the conduction pulse, is a further loss. "
+        f"At the sized hold load of {design.hold_cap * 1e15:g} fF, with R_S = {design.rf_source_ohm:g} ohm, "
+        f"fIF = {design.f_if / 1e9:g} GHz and the extracted hold node's ron of {node.on_ohm:.1f} ohm at {typical}, "
+        "it costs "
+        + " and ".join(f"{model.droop_db(design.f_if, design.rf_source_ohm, node.on_ohm, design.hold_cap, duty):.2f} dB "
+                       f"at d = {duty:g}" for duty in (0.1, REFERENCE_DUTY))
+        + ". The table below derives the limits again with the droop subtracted from expression (1) at each duty, "
+        f"against the same floor of {limits.floor_db:.2f} dB.",
+        "",
+        f"| γ | rise-time limit (ps) | with the droop (ps) | move (ps) | d at τr = {REFERENCE_RISE_PS:g} ps | "
+        "with the droop | move of the smallest and largest d |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for gamma, name in names.items():
+        rise_move, duty_move = _move_text(moves[gamma])
+        lines.append(f"| {name} | {_limit(undrooped[gamma][0])} | {_limit(drooped[gamma][0])} | {rise_move} | "
+                     f"{_range(undrooped[gamma][1])} | {_range(drooped[gamma][1])} | {duty_move} |")
+    rise_moves = [abs(move[0]) for move in moves.values() if move[0] is not None]
+    duty_moves = [max(abs(move[1][0]), abs(move[1][1])) for move in moves.values() if move[1] is not None]
+    summary = []
+    if rise_moves:
+        summary.append(f"the rise-time limit by {max(rise_moves):.2f} ps")
+    if duty_moves:
+        summary.append(f"the duty limits at {REFERENCE_RISE_PS:g} ps by {max(duty_moves):.4f}")
+    if summary:
+        lines += ["", f"At these γ the droop moves {' and '.join(summary)} at most."]
+    lines += [
+        "",
         "## Validation on the extracted quad",
         "",
         f"The quad bench drove the extracted quad with ideal gate trapezoids of known d and τr, from {design.gate_low:g} "
@@ -520,8 +666,8 @@ def page(design, nodes, points, limits, sizing_name, reference_db, switch):
         "",
         "| d | τr (ps) | expression (1) (dB) | " + " | ".join(f"bench, {name} (dB)" for name in corners)
         + " | worst difference (dB) | miss | conduction d, " + typical + " | conduction τr (ps) | expression (1) at the "
-        "conduction window (dB) |",
-        "|---|---|---|" + "---|" * len(corners) + "---|---|---|---|---|",
+        "conduction window (dB) | droop (dB) | expression (1) at the conduction window less the droop (dB) |",
+        "|---|---|---|" + "---|" * len(corners) + "---|---|---|---|---|---|---|",
     ]
     for point in points:
         corner, difference = point.worst()
@@ -530,7 +676,8 @@ def page(design, nodes, points, limits, sizing_name, reference_db, switch):
             f"| {point.duty:g} | {point.rise * 1e12:g} | {point.model_db[typical]:.2f} | "
             + " | ".join(f"{point.bench_db[name]:.2f}" for name in corners)
             + f" | {difference:+.2f} ({corner}) | {'miss' if point.miss else ''} | {window[0]:.3f} | "
-              f"{window[1] * 1e12:.2f} | {window[2]:.2f} |")
+              f"{window[1] * 1e12:.2f} | {window[2]:.2f} | {point.droop_db[typical]:.2f} | "
+              f"{window[2] - point.droop_db[typical]:.2f} |")
     lines += ["", f"Misses: {len(misses)} of {len(points)} points."]
     if misses:
         lines.append("")
@@ -559,9 +706,29 @@ def page(design, nodes, points, limits, sizing_name, reference_db, switch):
             "There the hold capacitor charges only partly in each window, because its time constant through half the "
             f"source resistance and ron, ({design.rf_source_ohm / 2:g} + {node.on_ohm:.0f}) ohm × "
             f"{design.hold_cap * 1e15:g} fF = {charge_ps:.0f} ps, is longer than the window. Expression (1) has no term "
-            "for the charge time.",
+            "for the charge time, and the droop columns add it.",
             "",
         ]
+    low, high = AGREEMENT_BANDS_DB
+    outside = agreement.outside(low)
+    counts = (f"The droop column gives the droop term of the limits above at {typical}, with the conduction d, and the "
+              "last column subtracts it from expression (1) at the conduction window. "
+              f"Over all {agreement.runs} runs ({len(points)} gate trapezoids at {len(corners)} corners), each with the "
+              "ron and conduction d of its corner (runs/model_validation.md), the bench lies within "
+              f"{low:g} dB of expression (1) at the conduction window less the droop at {agreement.within[low]} runs and "
+              f"within {high:g} dB at {agreement.within[high]} runs.")
+    if outside:
+        counts += f" The table lists every run farther than {low:g} dB."
+    lines += [counts, ""]
+    if outside:
+        lines += [
+            f"| d | τr (ps) | corner | bench minus expression (1) at the conduction window less the droop (dB) | "
+            f"past {high:g} dB |",
+            "|---|---|---|---|---|",
+        ]
+        lines += [f"| {duty:g} | {rise * 1e12:g} | {corner} | {difference:+.2f} | {'yes' if abs(difference) > high else ''} |"
+                  for duty, rise, corner, difference in outside]
+        lines.append("")
     lines += [
         "The validation therefore supports reading the limits above as limits on the switch's conductance pulse. To "
         "apply them to a gate pulse, such as the pulse generator's output, read the pulse through the switch's "
@@ -593,6 +760,7 @@ def run(sizing):
     sizing_name = design.sizing_path.relative_to(ROOT) if design.sizing_path.is_relative_to(ROOT) else design.sizing_path
     corners = spice.corners()
     corner_names = [entry["name"] for entry in corners]
+    typical = typical_corner(corner_names)
     switch = switch_rows(design, devices.read_csv(devices.CSV_PATH), corners)
     print(f"model: device table read, least γ {switch.least['gamma']:.4g} at mos_{switch.least['section']}, "
           f"{switch.least['corner']}")
@@ -619,16 +787,19 @@ def run(sizing):
 
     points = compare(design, nodes, bench)
     loading = min(figures["loading_db"] for figures in bench.values())
-    gammas = GAMMAS + [switch.least["gamma"], nodes[corner_names[0]].gamma]
+    gammas = GAMMAS + [switch.least["gamma"], nodes[typical].gamma]
     limits = derive_limits(design, gammas, row_minimum(), loading)
     reference_db = model.gain_db(np.inf, REFERENCE_DUTY, REFERENCE_RISE_PS * 1e-12, design.f_rf, design.f_lo)
 
     DOCS.mkdir(exist_ok=True)
     plot_rises(DOCS / "model_duty.png", design, switch.least["gamma"], limits.floor_db)
     plot_gammas(DOCS / "model_gamma.png", design, gammas, limits.floor_db)
-    plot_validation(DOCS / "model_validation.png", points, corner_names[0])
+    plot_validation(DOCS / "model_validation.png", points, typical)
     write_lines(RUNS / "model_validation.md", validation_report(design, nodes, bench, points, sizing_name))
     write_lines(DOCS / "model.md", page(design, nodes, points, limits, sizing_name, reference_db, switch))
     misses = [point for point in points if point.miss]
     print(f"model: {len(misses)} of {len(points)} points miss by more than {MISS_DB:g} dB")
+    agreement = droop_agreement(points)
+    print("model: at the conduction window less the droop, "
+          + ", ".join(f"{agreement.within[band]} of {agreement.runs} runs within {band:g} dB" for band in AGREEMENT_BANDS_DB))
     return points, limits

@@ -808,3 +808,105 @@ def corners(sizing):
         f"{GUARD_REPORT.relative_to(ROOT)}. A figure of a run that did not settle decides nothing.",
     ]
     studies._write("pulse_corners.md", lines)
+
+
+# Crossings of the locked corners
+
+def crossing_verdicts(results, settled, largest, minimum):
+    """The gain rows of every run against the row's minimum, the schematic's less the largest guard band.
+
+    Returns (corner, quad, figure text, verdict) for each run, where a run whose gate does not
+    pulse or that did not settle cannot meet the row.
+    """
+    rows = []
+    for (corner_name, view), values in results.items():
+        gain = values.get("gain_db")
+        stopped = values.get("lop_duty", 0.0) == 0.0 or values.get("lon_duty", 0.0) == 0.0
+        if gain is None:
+            rows.append((corner_name, view, "no figure", "not met"))
+            continue
+        judged = gain - largest if view == "schematic" else gain
+        figure = f"{gain:.2f} - {largest:.3f} = {judged:.2f} dB" if view == "schematic" else f"{gain:.2f} dB"
+        if stopped:
+            verdict = "not met, a gate does not pulse"
+        elif not settled[(corner_name, view)]:
+            verdict = "undecided, the run did not settle"
+        else:
+            verdict = "met" if judged >= minimum else f"not met, by {minimum - judged:.2f} dB"
+        rows.append((corner_name, view, figure, verdict))
+    return rows
+
+
+def crossings(sizing):
+    """The pulse bench at the crossings of the locked corners, beside the locked corners themselves."""
+    design = Design(sizing)
+    if not GUARD_REPORT.is_file():
+        raise StudyError(f"{GUARD_REPORT}: no such file (run `gismixsizer quad-guard`)")
+    largest = largest_guard_band(guard_bands(GUARD_REPORT.read_text()))
+    minimum = modelstudy.row_minimum()
+    extracted = studies.extract_quad("pulse-crossings")
+    crossed = spice.crossings()
+    names = [entry["name"] for entry in spice.corners()] + [entry["name"] for entry in crossed]
+
+    views = [("schematic", None), ("extracted", extracted)]
+    jobs, keys = [], []
+    for corner_name in names:
+        for view, cells in views:
+            jobs.append((design, corner_name, WORK / "pulse_crossings" / f"{corner_name}_{view}", {"cells": cells}))
+            keys.append((corner_name, view))
+    results, settled, remarks = {}, {}, []
+    for key, (_, _, folder, _), result in zip(keys, jobs, pulse.run_many(jobs, WORKERS, keep_going=True)):
+        values, ok, reasons = outcome(result, folder)
+        results[key], settled[key] = values, ok
+        remarks += [f"{key[0]}, {key[1]}: {reason}" for reason in reasons]
+        print(f"pulse-crossings: {key[0]}, {key[1]}: gain {_value(values, 'gain_db', 3)} dB"
+              f"{'' if ok else ' (not settled)'}")
+
+    lines = studies._header("Pulse bench at the crossings of the corners", "gismixsizer pulse-crossings", design)
+    lines += [
+        "The locked corners pair each MOS section with one temperature and supply, but the specification's ranges "
+        "also allow the crossings where the switch's conduction window moves most (finding T3 of the design "
+        "review). The pulse bench ran at the sizing's VCTRL at these two crossings and at the three locked corners, "
+        "on the schematic quad and on the netlist of `signoff extract`:",
+        "",
+        "| corner | sections | temperature (°C) | VDD (V) |",
+        "|---|---|---|---|",
+    ]
+    for entry in spice.corners() + crossed:
+        lines.append(f"| {entry['name']} | mos_{entry['process']}, res {entry['res']}, cap {entry['cap']}, "
+                     f"hbt {entry['hbt']} | {entry['temp']:g} | {entry['vdd']:g} |")
+    lines += [
+        "",
+        "The conduction figures are read through the switch's conductance at the same condition and quad netlist.",
+        "",
+        "| corner | quad | LOP d | LON d | LOP high (V) | LON high (V) | LOP low (V) | LOP conduction d | "
+        "LON conduction d | conduction rise (ps) | both generators (mA) | gain (dB re E) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for corner_name, view in keys:
+        values = results[(corner_name, view)]
+        lines.append(
+            f"| {corner_name} | {view}{'' if settled[(corner_name, view)] else ' (not settled)'} | "
+            f"{_value(values, 'lop_duty', 3)} | {_value(values, 'lon_duty', 3)} | {_value(values, 'lop_high_v', 3)} | "
+            f"{_value(values, 'lon_high_v', 3)} | {_value(values, 'lop_low_v', 3)} | "
+            f"{_value(values, 'lop_conduction_duty', 3)} | {_value(values, 'lon_conduction_duty', 3)} | "
+            f"{_value(values, 'lop_conduction_rise_ps', 1)} | {_value(values, 'current_ma', 3)} | "
+            f"{_value(values, 'gain_db', 2)} |")
+    if remarks:
+        lines += ["", "Notes of the runs:", ""] + [f"- {remark}" for remark in remarks]
+
+    lines += ["", "## Against the gain row", "", "| corner | quad | gain judged | need | verdict |",
+              "|---|---|---|---|---|"]
+    verdicts = crossing_verdicts(results, settled, largest, minimum)
+    lines += [f"| {name} | {view} | {figure} | at least {minimum:g} dB | {verdict} |"
+              for name, view, figure, verdict in verdicts]
+    misses = [(name, view, figure) for name, view, figure, verdict in verdicts
+              if name in {entry["name"] for entry in crossed} and not verdict.startswith("met")]
+    lines += ["", f"The schematic's gain is judged less the largest guard band, {largest:.3f} dB, from "
+              f"{GUARD_REPORT.relative_to(ROOT)}, and the extracted quad's as it is."]
+    if misses:
+        lines.append("At the crossings the row is missed at " + ", ".join(f"{name} on the {view} quad ({figure})"
+                                                                          for name, view, figure in misses) + ".")
+    else:
+        lines.append("At both crossings the row is met on both quad netlists.")
+    studies._write("pulse_crossings.md", lines)

@@ -51,8 +51,24 @@ def corners(path=LIMITS):
     return result
 
 
+def crossings(path=LIMITS):
+    """Return the crossings of the locked corners that the specification's ranges allow.
+
+    slow_cold takes the slow corner's sections at the fast corner's temperature, and fast_hot
+    the fast corner's sections at the slow corner's temperature, both at the lowest supply.
+    """
+    found = {entry["name"]: entry for entry in corners(path)}
+    for name in ("slow", "fast"):
+        if name not in found:
+            raise DesignError(f"{path}: no corner named '{name}' to cross")
+    low = min(entry["vdd"] for entry in found.values())
+    return [dict(found["slow"], name="slow_cold", temp=found["fast"]["temp"], vdd=low),
+            dict(found["fast"], name="fast_hot", temp=found["slow"]["temp"], vdd=low)]
+
+
 def corner(name, path=LIMITS):
-    for entry in corners(path):
+    """Return a locked corner, or one of their crossings, by name."""
+    for entry in corners(path) + crossings(path):
         if entry["name"] == name:
             return entry
     raise DesignError(f"{path}: no corner named '{name}'")

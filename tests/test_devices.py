@@ -6,9 +6,10 @@ import os
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from gismixsizer import cli, devices, modelstudy, quad, spice
+from gismixsizer import cli, devices, model, modelstudy, netlist, quad, spice
 from gismixsizer.design import ROOT, Design, DesignError
 from gismixsizer.devices import Condition, DeviceError, Geometry
 from gismixsizer.modelstudy import StudyError
@@ -557,3 +558,235 @@ def test_model_command_reports_a_missing_table(tmp_path, monkeypatch, capsys):
 
     assert cli.main(["model", "--sizing", str(SIZING)]) == 2
     assert "devices.csv: no such file" in capsys.readouterr().err
+
+
+# Conductance sweep
+
+CASE = Path(__file__).parent / "cases" / "devices_conductance.csv"
+
+
+@pytest.mark.parametrize("vdd, count", [(1.5, 61), (1.425, 58), (1.575, 64), (1.51, 62)],
+                         ids=["tt", "slow", "fast", "off_grid"])
+def test_sweep_levels_run_from_zero_to_vdd(vdd, count):
+    volts = devices.sweep_levels(Condition("tt", 27.0, vdd))
+    print(f"sweep to {vdd:g} V: {len(volts)} levels, last {volts[-1]:g} V")
+
+    assert len(volts) == count
+    assert volts[0] == 0.0
+    assert volts[-1] == pytest.approx(vdd, abs=1e-12)
+    assert np.diff(volts[:-1]) == pytest.approx(0.025, abs=1e-12)
+    assert volts[-1] > volts[-2]
+
+
+def test_sweep_levels_refuse_a_supply_of_zero():
+    with pytest.raises(DeviceError, match="no gate sweep up to a supply of 0 V"):
+        devices.sweep_levels(Condition("tt", 27.0, 0.0))
+
+
+def test_deck_sweeps_only_the_sized_switch(design, plan, typical):
+    name = devices.sized_instance(plan)
+    geometry = plan.geometries[int(re.match(r"xw(\d+)c", name).group(1))]
+    lines = devices.deck("tt", typical, plan).splitlines()
+    prints = [line for line in lines if line.startswith("print") and "sweep.txt" in line]
+    print(f"sized instance {name}, {len(prints)} sweep prints")
+
+    assert (geometry.width, geometry.fingers) == (design.switch_width, design.fingers)
+    assert f"{name} cm{plan.cm_levels.index(design.v_cm)} g " in "\n".join(lines)
+    assert prints == [f"print @n.{name}.nsg13_lv_nmos[gds] >> sweep.txt"] * len(devices.sweep_levels(typical))
+    assert sum("> sweep.txt" in line and ">>" not in line for line in lines) == 1
+
+
+def test_sized_instance_refuses_a_plan_without_the_sized_switch(small_plan):
+    with pytest.raises(DeviceError, match="no switch of W = 16 um at V_CM = 0.2 V"):
+        devices.sized_instance(dataclasses.replace(small_plan, cm_levels=[0.5]))
+
+
+def sweep_lines(condition, name="xw0c0"):
+    """A sweep.txt as ngspice prints it, with gds rising by 1 mS a level."""
+    lines = []
+    for index, volts in enumerate(devices.sweep_levels(condition)):
+        lines += [f"gate {volts:.6g}", f"@n.{name}.nsg13_lv_nmos[gds] = {(index + 1) * 1e-3:.6e}"]
+    return lines
+
+
+def test_read_sweep_takes_gds_at_every_level(small_plan, tmp_path):
+    condition = Condition("slow", 85.0, 1.425)
+    rows = devices.read_sweep(write_lines(tmp_path / "sweep.txt", sweep_lines(condition)), "ss", condition,
+                              small_plan)
+    print(f"read {len(rows)} sweep rows")
+
+    assert len(rows) == 58
+    assert rows[0] == {"section": "ss", "condition": "slow", "temp_c": 85.0, "vdd_v": 1.425, "vcm_v": 0.2,
+                       "w_um": 16.0, "gate_v": 0.0, "conductance_s": 1e-3}
+    assert (rows[-1]["gate_v"], rows[-1]["conductance_s"]) == (1.425, pytest.approx(58e-3, rel=1e-12))
+    assert set(rows[0]) == set(devices.SWEEP_COLUMNS)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda lines: lines[:-2], "no gds of xw0c0 at gate 1.425 V"),
+    (lambda lines: lines[:4] + lines[6:], "sweep.txt:5: gate level 0.075 V out of order"),
+    (lambda lines: [line.replace("xw0c0", "xw1c0") for line in lines], "sweep.txt:2: unparsed line"),
+    (lambda lines: lines[:1] + ["@n.xw0c0.nsg13_lv_nmos[cgg] = 1e-15"] + lines[1:], "sweep.txt:2: unparsed line"),
+], ids=["last_missing", "level_missing", "other_instance", "other_parameter"])
+def test_read_sweep_refuses_a_broken_sweep(small_plan, tmp_path, edit, message):
+    condition = Condition("slow", 85.0, 1.425)
+    path = write_lines(tmp_path / "sweep.txt", edit(sweep_lines(condition)))
+
+    with pytest.raises(DeviceError, match=message):
+        devices.read_sweep(path, "ss", condition, small_plan)
+
+
+@pytest.fixture(scope="module")
+def fresh_sweep(small_plan, typical, tmp_path_factory):
+    """The table's row of the sized switch at tt and its gate sweep, from one fresh deck."""
+    folder = tmp_path_factory.mktemp("sweep") / "tt_tt"
+    rows = devices.run_condition("tt", typical, small_plan, folder)
+    return rows[0], devices.read_sweep(folder / "sweep.txt", "tt", typical, small_plan)
+
+
+def test_fresh_sweep_meets_the_table_at_its_levels(design, typical, fresh_sweep):
+    row, sweep = fresh_sweep
+    volts = np.array([entry["gate_v"] for entry in sweep])
+    conductance = np.array([entry["conductance_s"] for entry in sweep])
+    at = {level: conductance[np.isclose(volts, level, atol=1e-9)] for level in (0.0, design.gate_high, typical.vdd)}
+    print(f"sweep: {len(sweep)} levels, {at[0.0][0]:.4g} S at 0 V, {at[design.gate_high][0]:.6g} S at "
+          f"{design.gate_high:g} V, {at[typical.vdd][0]:.6g} S at VDD")
+
+    assert volts == pytest.approx(devices.sweep_levels(typical), abs=1e-12)
+    assert all(len(found) == 1 for found in at.values())
+    assert at[0.0][0] == pytest.approx(1 / row["roff_ohm"], rel=1e-6)
+    assert at[design.gate_high][0] == pytest.approx(1 / row[f"ron_{devices.level_name(design.gate_high)}_ohm"],
+                                                    rel=1e-6)
+    assert at[typical.vdd][0] == pytest.approx(1 / row["ron_vdd_ohm"], rel=1e-6)
+    assert np.all(np.diff(conductance) > 0)
+
+
+def test_committed_sweep_matches_a_fresh_run(fresh_sweep):
+    volts, conductance = devices.conductance_sweep(devices.CONDUCTANCE_PATH, "tt", "tt")
+    fresh = fresh_sweep[1]
+    print(f"committed sweep: {len(volts)} levels against {len(fresh)} fresh")
+
+    assert volts == pytest.approx([entry["gate_v"] for entry in fresh], abs=1e-9)
+    assert conductance == pytest.approx([entry["conductance_s"] for entry in fresh], rel=1e-4)
+
+
+def test_committed_sweep_covers_every_section_and_condition(plan):
+    lines = devices.CONDUCTANCE_PATH.read_text().splitlines()
+    assert lines[0].startswith(f"# Generated by {devices.COMMAND} from ") and "do not edit" in lines[0]
+
+    count = 0
+    for section in devices.SECTIONS:
+        for condition in plan.conditions:
+            volts, conductance = devices.conductance_sweep(devices.CONDUCTANCE_PATH, section, condition.corner)
+            print(f"committed sweep of mos_{section} at {condition.corner}: {len(volts)} levels up to {volts[-1]:g} V")
+            assert volts == pytest.approx(devices.sweep_levels(condition), abs=1e-9)
+            assert np.all(conductance > 0)
+            count += len(volts)
+    assert count == sum(not line.startswith("#") for line in lines) - 1
+
+
+# Conductance file
+
+def test_conductance_sweep_reads_a_known_file():
+    volts, conductance = devices.conductance_sweep(CASE, "tt", "tt")
+    print(f"tt: {volts.tolist()}")
+
+    assert list(volts) == [0.0, 0.5, 1.2, 1.5]
+    assert list(conductance) == [8.24927e-12, 1.25e-05, 0.016566, 0.0258421]
+
+    volts, conductance = devices.conductance_sweep(CASE, "ss", "slow")
+    print(f"ss at slow: {volts.tolist()}")
+
+    assert list(volts) == [0.0, 0.475, 0.95, 1.425]
+    assert list(conductance) == [3.5e-10, 2.5e-06, 0.00625, 0.01875]
+
+
+def test_conductance_sweep_refuses_a_missing_file(tmp_path):
+    with pytest.raises(DeviceError, match="devices_conductance.csv: no such file"):
+        devices.conductance_sweep(tmp_path / "devices_conductance.csv", "tt", "tt")
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace(",0.0165660\n", ",0.01656.60\n"), r"csv:5: unparsed conductance_s '0.01656.60'"),
+    (lambda text: text.replace(",16,1.2,", ",16,high,"), r"csv:5: unparsed gate_v 'high'"),
+    (lambda text: text.replace(",0.00625\n", ",nan\n"), r"csv:9: non-finite conductance_s"),
+    (lambda text: text.replace(",16,0.95,", ",16,"), r"csv:9: 7 fields, expected 8"),
+    (lambda text: text.replace(",0.0165660\n", ",0.0165660,1\n"), r"csv:5: 9 fields, expected 8"),
+    (lambda text: text.replace("\ntt,tt,27,1.5,0.2,16,0.5,", "\n,tt,27,1.5,0.2,16,0.5,"), r"csv:4: empty section"),
+    (lambda text: text.replace(",conductance_s\n", ",gds\n"), r"csv:2: columns"),
+    (lambda text: text.splitlines()[0] + "\n", "no header line"),
+], ids=["garbled_number", "text", "nan", "too_few_fields", "too_many_fields", "empty_section", "wrong_header",
+        "no_header"])
+@pytest.mark.parametrize("section, condition", [("tt", "tt"), ("ss", "slow")], ids=["tt", "slow"])
+def test_conductance_sweep_refuses_a_garbled_line(tmp_path, edit, message, section, condition):
+    # A garbled line fails every read, also one of another section
+    path = tmp_path / "devices_conductance.csv"
+    path.write_text(edit(CASE.read_text()))
+
+    with pytest.raises(DeviceError, match=message):
+        devices.conductance_sweep(path, section, condition)
+
+
+@pytest.mark.parametrize("section, condition", [("ff", "tt"), ("tt", "slow"), ("ss", "fast"), ("nosection", "tt")],
+                         ids=["section", "condition_of_section", "condition", "unknown_section"])
+def test_conductance_sweep_refuses_a_missing_sweep(section, condition):
+    with pytest.raises(DeviceError, match=f"0 rows of mos_{section} at {condition}"):
+        devices.conductance_sweep(CASE, section, condition)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("16,0.5,1.25e-05\ntt,tt,27,1.5,0.2,16,1.2,0.0165660", "16,1.2,0.0165660\ntt,tt,27,1.5,0.2,16,0.5,1.25e-05"),
+    (",16,0.5,1.25e-05", ",16,0,1.25e-05"),
+    (",16,1.5,0.0258421", ",16,1.2,0.0258421"),
+], ids=["swapped", "repeated_first", "repeated_last"])
+def test_conductance_sweep_refuses_gate_volts_that_do_not_rise(tmp_path, old, new):
+    text = CASE.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "devices_conductance.csv"
+    path.write_text(text.replace(old, new))
+
+    with pytest.raises(DeviceError, match="gate volts of mos_tt at tt do not rise"):
+        devices.conductance_sweep(path, "tt", "tt")
+    assert len(devices.conductance_sweep(path, "ss", "slow")[0]) == 4
+
+
+# Conductance sweep against the hold node
+
+@pytest.fixture(scope="module")
+def typical_hold(design, tmp_path_factory):
+    cells = netlist.render("vband_switch_quad.spice.j2", netlist.quad_context(design))
+    return modelstudy.hold_node(design, "tt", tmp_path_factory.mktemp("hold") / "hold", cells)
+
+
+def test_committed_sweep_against_the_hold_node(design, typical_hold):
+    # The hold deck sweeps LOP with LON held low. IFP joins switch 1 (RFP-IFP, on LOP) and switch 4
+    # (RFN-IFP, on LON), so at the high level the node sees one switch on and one off in parallel.
+    volts, conductance = devices.conductance_sweep(devices.CONDUCTANCE_PATH, "tt", "tt")
+    on = conductance[np.isclose(volts, design.gate_high, atol=1e-9)]
+    off = conductance[np.isclose(volts, design.gate_low, atol=1e-9)]
+    assert len(on) == len(off) == 1
+    assert typical_hold.gate_volts[-1] == pytest.approx(design.gate_high, abs=1e-9)
+    table = on[0] + off[0]
+    node = typical_hold.conductance[-1]
+    print(f"conductance at {design.gate_high:g} V: sweep {on[0]:.6g} S on plus {off[0]:.4g} S off = {table:.6g} S, "
+          f"hold node {node:.6g} S, {(node / table - 1) * 100:+.3f} %")
+
+    assert table == pytest.approx(node, rel=0.02)
+
+
+def test_model_reads_the_sweep_as_the_hold_node_gives_it(design, typical_hold):
+    # A gate trapezoid of d = 0.16 with a 5 ps ramp: read through the committed sweep of one switch and
+    # through the hold node's own sweep, whose off switch adds only 8 pS, the conduction window agrees
+    by_table = model.switch_conduction_window(0.16, 5e-12, design.f_lo, design.gate_low, design.gate_high, "tt", "tt")
+    by_node = model.conduction_window(0.16, 5e-12, design.f_lo, design.gate_low, design.gate_high,
+                                      typical_hold.gate_volts, typical_hold.conductance)
+    print(f"conduction window by table d = {by_table[0]:.4f}, {by_table[1] * 1e12:.3f} ps; by hold node "
+          f"d = {by_node[0]:.4f}, {by_node[1] * 1e12:.3f} ps")
+    assert by_table[0] == pytest.approx(by_node[0], abs=2e-3)
+    assert by_table[1] * 1e12 == pytest.approx(by_node[1] * 1e12, rel=0.02)
+
+
+def test_model_refuses_a_sweep_of_no_such_condition(design):
+    with pytest.raises(devices.DeviceError):
+        model.switch_conduction_window(0.16, 5e-12, design.f_lo, design.gate_low, design.gate_high, "tt", "nocondition")
+    print("a condition that the sweep lacks fails")

@@ -558,3 +558,18 @@ def test_pulse_averages_alternating_duties():
         assert result.duty == pytest.approx(0.2, rel=1e-9)
         assert result.duty_spread == pytest.approx(0.04, rel=1e-8)
         assert result.rise == pytest.approx(7e-12, rel=1e-9)
+
+
+# Settling of complex DC levels
+
+def test_settled_absolute_takes_complex_levels_with_no_imaginary_part():
+    # Three levels of 0.2 + 0j V change by 0 V, well within 1 mV
+    result = settled([0.2 + 0j, 0.2 + 0j, 0.2 + 0j], absolute=1e-3)
+    print(f"complex DC levels: {result.reason}")
+    assert result.ok and result.unit == "V"
+    assert result.last_change == 0.0
+
+    # A level with 0.1 mV of imaginary part is no DC level
+    with pytest.raises(MeasureError, match="real DC levels"):
+        settled([0.2 + 0j, 0.2 + 1e-4j, 0.2 + 0j], absolute=1e-3)
+    print("complex level with an imaginary part refused")

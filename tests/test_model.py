@@ -8,6 +8,7 @@ import pytest
 from gismixsizer.design import ROOT, Design
 from gismixsizer.model import (ModelError, balance_term, conduction_window, conversion_gain, duty_range,
                                gain_db, largest_meeting, rise_limit, smallest_meeting)
+from gismixsizer.model import _first_crossing, droop_db
 
 F_RF = 58e9
 F_LO = 19e9
@@ -158,7 +159,7 @@ def test_conduction_window_against_hand_calculation():
     # and reaches half height at 0.9 V, τr/4 later than the gate does on each edge, so its width is d/fLO − τr/2
     duty, rise = conduction_window(0.2, 6e-12, F_LO, 0.0, 1.2, GATE_VOLTS, THRESHOLD_CONDUCTANCE)
     assert duty == pytest.approx((0.2 / F_LO - 6e-12 * 0.6 / 1.2) * F_LO, rel=1e-3)
-    assert rise == pytest.approx(6e-12 * (1.2 - 0.6) / 1.2, rel=1e-3)
+    assert rise * 1e12 == pytest.approx(6.0 * (1.2 - 0.6) / 1.2, rel=1e-3)
 
 
 @pytest.mark.parametrize("gate_volts, conductance, message", [
@@ -190,3 +191,71 @@ def test_gain_db_over_an_array_matches_scalar_calls():
 def test_sizing_pulse_lies_inside_the_trapezoid():
     design = Design(ROOT / "sizing" / "vband.toml")
     conversion_gain(np.inf, design.duty, design.rise, design.f_rf, design.f_lo)
+
+
+# Interpolated crossings
+
+def test_first_crossing_interpolates_between_samples():
+    # Level 2 lies halfway from 1 to 3, so at t = 1 + (2 − 1)/(3 − 1) = 1.5
+    crossing = _first_crossing(np.array([0.0, 1.0, 2.0]), np.array([0.0, 1.0, 3.0]), 2.0)
+    print(f"crossing of 2 at {crossing:g}")
+    assert crossing == pytest.approx(1.5, abs=1e-12)
+
+
+def test_conduction_window_rise_on_a_coarse_grid():
+    # A 12 ps gate ramp from 0 to 1.2 V, and a conductance linear above 0.6 V, give a 12 × 0.6/1.2 = 6 ps rise;
+    # both its 10 and 90 % crossings lie on that linear part, so interpolation on a 1.1 ps grid keeps it exact
+    _, rise = conduction_window(0.4, 12e-12, F_LO, 0.0, 1.2, GATE_VOLTS, THRESHOLD_CONDUCTANCE, points=51)
+    print(f"conduction rise on 51 points: {rise * 1e12:.4f} ps")
+    assert rise * 1e12 == pytest.approx(6.0, rel=1e-3)
+
+
+# Droop of the hold node
+
+def test_droop_against_hand_calculation():
+    # 2π × 1 GHz × (50 + 50) ohm × 100 fF / (2 × 0.2) = 0.15708, and 10 log10(1 + 0.15708²) = 0.10586 dB
+    cost = droop_db(1e9, 100.0, 50.0, 100e-15, 0.2)
+    print(f"droop at 1 GHz, 100 fF, d = 0.2: {cost:.5f} dB")
+    assert cost == pytest.approx(0.10586, abs=1e-4)
+
+    # Twice the capacitor or half the duty doubles the argument, 10 log10(1 + 0.31416²) = 0.40883 dB
+    for wrong in (droop_db(1e9, 100.0, 50.0, 200e-15, 0.2), droop_db(1e9, 100.0, 50.0, 100e-15, 0.1)):
+        print(f"droop with the argument doubled: {wrong:.5f} dB")
+        assert wrong == pytest.approx(0.40883, abs=1e-4)
+        assert wrong != pytest.approx(cost, abs=1e-4)
+
+
+def test_droop_takes_an_ideal_source_and_switch():
+    # With no resistance the capacitor never droops
+    assert droop_db(1e9, 0.0, 0.0, 100e-15, 0.2) == 0.0
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"f_if": None}, "fIF"),
+    ({"f_if": math.inf}, "fIF"),
+    ({"f_if": math.nan}, "NaN"),
+    ({"f_if": 0.0}, "fIF"),
+    ({"f_if": -1e9}, "fIF"),
+    ({"c_hold": None}, "hold capacitance"),
+    ({"c_hold": math.inf}, "hold capacitance"),
+    ({"c_hold": math.nan}, "NaN"),
+    ({"c_hold": 0.0}, "hold capacitance"),
+    ({"c_hold": -100e-15}, "hold capacitance"),
+    ({"duty": None}, "duty"),
+    ({"duty": math.inf}, "duty"),
+    ({"duty": math.nan}, "NaN"),
+    ({"duty": 0.0}, "duty"),
+    ({"duty": -0.2}, "duty"),
+    ({"duty": 1.0}, "duty"),
+    ({"duty": 1.2}, "duty"),
+    ({"source_ohm": -100.0}, "source resistance"),
+    ({"ron": -50.0}, "ron"),
+], ids=["f_if_none", "f_if_inf", "f_if_nan", "f_if_0", "f_if_below_0", "c_hold_none", "c_hold_inf", "c_hold_nan",
+        "c_hold_0", "c_hold_below_0", "duty_none", "duty_inf", "duty_nan", "duty_0", "duty_below_0", "duty_1",
+        "duty_above_1", "source_below_0", "ron_below_0"])
+def test_droop_refuses_arguments_outside_its_domain(changes, message):
+    arguments = {"f_if": 1e9, "source_ohm": 100.0, "ron": 50.0, "c_hold": 100e-15, "duty": 0.2}
+    arguments.update(changes)
+    with pytest.raises(ModelError, match=message):
+        droop_db(**arguments)
+    print(f"refused {changes}")

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from gismixsizer import model, modelstudy, netlist, quad, spice
+from gismixsizer import devices, model, modelstudy, netlist, quad, spice, studies
 from gismixsizer.design import ROOT, Design, DesignError
 from gismixsizer.modelstudy import HoldNode, Point, StudyError
 
@@ -308,3 +308,270 @@ def test_compare_refuses_a_missing_bench_run(design, synthetic):
 
     with pytest.raises(StudyError, match="d = 0.16, τr = 5 ps, corner fast"):
         modelstudy.compare(design, nodes, bench)
+
+
+# Typical corner
+
+def test_typical_corner_is_tt_wherever_it_stands():
+    for names in (["tt", "slow", "fast"], ["slow", "tt", "fast"], ["slow", "fast", "tt"]):
+        assert modelstudy.typical_corner(names) == "tt"
+        print(f"{names}: typical tt")
+    with pytest.raises(StudyError, match="no corner named tt"):
+        modelstudy.typical_corner(["slow", "fast"])
+    print("corners without tt refused")
+
+
+def synthetic_limits(nodes, switch):
+    return modelstudy.Limits(-12.0, 4.5, 2.0, [(nodes["tt"].gamma, 11e-12, [(0.1, 0.2)] * 6),
+                                               (switch.least["gamma"], 9e-12, [(0.1, 0.18)] * 6)])
+
+
+def test_page_takes_tt_as_typical_when_it_is_not_first(design, synthetic):
+    nodes, bench, _ = synthetic
+    nodes = {name: nodes[name] for name in ("slow", "tt", "fast")}
+    points = modelstudy.compare(design, nodes, bench)
+    switch = synthetic_switch()
+
+    # The quad bench's row and the leak in the text are tt's, 1e10 ohm and ron 60.0 ohm
+    lines = modelstudy.page(design, nodes, points, synthetic_limits(nodes, switch), "sizing/vband.toml", -5.0, switch)
+    print("page with slow first: " + next(line for line in lines if "(quad bench," in line))
+    assert any(line.startswith(f"| {nodes['tt'].gamma:.3g} (quad bench, tt) | 11.00 |") for line in lines)
+    assert any("at tt the leak is 1e+10 ohm and ron 60.0 ohm" in line for line in lines)
+
+
+def test_page_refuses_corners_without_tt(design, synthetic):
+    nodes, bench, _ = synthetic
+    all_nodes = nodes
+    nodes = {name: all_nodes[name] for name in ("slow", "fast")}
+    points = modelstudy.compare(design, nodes, bench)
+    switch = synthetic_switch()
+
+    with pytest.raises(StudyError, match="no corner named tt"):
+        modelstudy.page(design, nodes, points, synthetic_limits(all_nodes, switch), "sizing/vband.toml", -5.0,
+                        switch)
+    print("page without tt refused")
+
+
+@pytest.fixture
+def stubbed_run(design, monkeypatch, tmp_path):
+    """Replace every simulation, table and plot of modelstudy.run; return what it swept, plotted and derived."""
+    monkeypatch.setattr(modelstudy, "POINTS", list(OFFSETS))
+    monkeypatch.setattr(modelstudy, "DOCS", tmp_path / "doc")
+    monkeypatch.setattr(modelstudy, "RUNS", tmp_path / "runs")
+    monkeypatch.setattr(modelstudy, "WORK", tmp_path / "work")
+    nodes = synthetic_nodes()
+    bench = synthetic_bench(design, nodes)
+    record = {"swept": [], "plotted": [], "gammas": []}
+
+    def hold_node(design, corner, folder, cells):
+        record["swept"].append(corner)
+        return nodes[corner]
+
+    def run_many(jobs, workers):
+        for changed, corner, folder, options in jobs:
+            yield bench[((changed.duty, round(changed.rise * 1e12, 9)), corner)], {"IF tone": True}
+
+    def derive_limits(design, gammas, row_db, loading_db):
+        record["gammas"] = list(gammas)
+        return modelstudy.Limits(row_db, loading_db, modelstudy.MARGIN_DB,
+                                 [(gamma, 11e-12, [(0.1, 0.2)] * 6) for gamma in gammas])
+
+    monkeypatch.setattr(devices, "read_csv", lambda path: [])
+    monkeypatch.setattr(modelstudy, "switch_rows", lambda design, rows, corners: synthetic_switch())
+    monkeypatch.setattr(studies, "extract_quad", lambda study: "* extracted quad\n")
+    monkeypatch.setattr(modelstudy, "hold_node", hold_node)
+    monkeypatch.setattr(quad, "run_many", run_many)
+    monkeypatch.setattr(modelstudy, "derive_limits", derive_limits)
+    monkeypatch.setattr(modelstudy, "plot_rises", lambda *arguments: None)
+    monkeypatch.setattr(modelstudy, "plot_gammas", lambda *arguments: None)
+    monkeypatch.setattr(modelstudy, "plot_validation", lambda path, points, corner: record["plotted"].append(corner))
+    return nodes, record
+
+
+def test_run_takes_tt_as_typical_when_it_is_not_first(stubbed_run, monkeypatch, tmp_path):
+    nodes, record = stubbed_run
+    monkeypatch.setattr(spice, "corners", lambda: [{"name": name} for name in ("slow", "tt", "fast")])
+
+    modelstudy.run(SIZING)
+    page = (tmp_path / "doc" / "model.md").read_text()
+    print(f"run with slow first: swept {record['swept']}, plotted {record['plotted']}")
+
+    # γ of tt is (1e-10 + 1/60) / 1e-10 = 1.667e8, against 1.429e8 at slow
+    assert record["swept"] == ["slow", "tt", "fast"]
+    assert record["plotted"] == ["tt"]
+    assert record["gammas"][-1] == pytest.approx(1 + 1e10 / 60, rel=1e-9)
+    assert record["gammas"][-1] != pytest.approx(nodes["slow"].gamma, rel=1e-3)
+    assert "| 1.67e+08 (quad bench, tt) |" in page
+
+
+def test_run_refuses_corners_without_tt_before_any_run(stubbed_run, monkeypatch):
+    _, record = stubbed_run
+    monkeypatch.setattr(spice, "corners", lambda: [{"name": name} for name in ("slow", "fast")])
+
+    with pytest.raises(StudyError, match="no corner named tt"):
+        modelstudy.run(SIZING)
+    assert record["swept"] == []
+    print("run without tt refused before any sweep")
+
+
+# Droop beside expression (1)
+
+def droop_point(duty, rise_ps, differences):
+    """A made-up point whose bench lies the given dB from expression (1) at the conduction window less the droop."""
+    window = {"tt": -2.0, "slow": -2.5, "fast": -1.5}
+    droop = {"tt": 0.7, "slow": 0.9, "fast": 0.5}
+    bench = {corner: window[corner] - droop[corner] + difference for corner, difference in differences.items()}
+    conduction = {corner: (0.1, 1e-12, window[corner]) for corner in differences}
+    return Point(duty, rise_ps * 1e-12, {corner: -3.0 for corner in differences}, bench, conduction,
+                 {corner: droop[corner] for corner in differences})
+
+
+AGREEMENT_POINTS = [
+    ((0.12, 3.0), {"tt": 0.99, "slow": -1.01, "fast": 1.99}),
+    ((0.16, 5.0), {"tt": -2.01, "slow": 0.5, "fast": -1.5}),
+    ((0.20, 7.0), {"tt": 2.01, "slow": -0.99, "fast": -1.99}),
+]
+
+
+@pytest.mark.parametrize("point_order", [[0, 1, 2], [2, 1, 0]], ids=["points_forward", "points_reversed"])
+@pytest.mark.parametrize("corner_order", [["tt", "slow", "fast"], ["fast", "slow", "tt"]],
+                         ids=["tt_first", "fast_first"])
+def test_droop_agreement_counts_each_band(point_order, corner_order):
+    points = []
+    for index in point_order:
+        (duty, rise_ps), differences = AGREEMENT_POINTS[index]
+        points.append(droop_point(duty, rise_ps, {corner: differences[corner] for corner in corner_order}))
+
+    agreement = modelstudy.droop_agreement(points)
+    print(f"points {point_order}, corners {corner_order}: {agreement.within} of {agreement.runs} runs")
+
+    # Within 1 dB: 0.99, 0.5, −0.99. Within 2 dB: those and −1.01, 1.99, −1.5, −1.99.
+    assert agreement.runs == 9
+    assert agreement.within == {1.0: 3, 2.0: 7}
+    found = {(duty, round(rise * 1e12, 9), corner): difference for duty, rise, corner, difference in agreement.outside(2.0)}
+    assert found.keys() == {(0.16, 5.0, "tt"), (0.20, 7.0, "tt")}
+    assert found[(0.16, 5.0, "tt")] == pytest.approx(-2.01, abs=1e-9)
+    assert found[(0.20, 7.0, "tt")] == pytest.approx(2.01, abs=1e-9)
+    assert len(agreement.outside(1.0)) == 6
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda point: point.bench_db.pop("slow"), "corner slow lacks"),
+    (lambda point: point.droop_db.pop("fast"), "corner fast lacks"),
+    (lambda point: point.conduction.pop("tt"), "corner tt lacks"),
+    (lambda point: point.bench_db.update(slow=None), "no finite figure"),
+    (lambda point: point.bench_db.update(slow=math.nan), "no finite figure"),
+    (lambda point: point.droop_db.update(tt=math.inf), "no finite figure"),
+    (lambda point: point.conduction.update(fast=(0.1, 1e-12, -math.inf)), "no finite figure"),
+], ids=["bench_missing", "droop_missing", "conduction_missing", "bench_none", "bench_nan", "droop_inf",
+        "window_minus_inf"])
+def test_droop_agreement_refuses_missing_or_non_finite_figures(change, message):
+    points = [droop_point(duty, rise_ps, differences) for (duty, rise_ps), differences in AGREEMENT_POINTS]
+    change(points[1])
+
+    with pytest.raises(StudyError, match=message):
+        modelstudy.droop_agreement(points)
+    print(f"refused: {message}")
+
+
+def test_droop_agreement_refuses_no_points():
+    with pytest.raises(StudyError, match="no points"):
+        modelstudy.droop_agreement([])
+    with pytest.raises(StudyError, match="no corner"):
+        modelstudy.droop_agreement([Point(0.12, 3e-12, {}, {}, {}, {})])
+    print("empty points refused")
+
+
+def test_droop_range_against_hand_calculation(design):
+    assert (design.f_if, design.rf_source_ohm, design.hold_cap) == (1e9, 100.0, pytest.approx(100e-15, rel=1e-12))
+    assert (design.f_rf, design.f_lo) == (58e9, 19e9)
+
+    # With ron 50 ohm the droop's argument is 2π × 1 GHz × 100 ohm × 100 fF / (2d) = 0.0314159 / d. At d = 0.05
+    # the droop costs 10 log10(1 + 0.628319²) = 1.44507 dB, the width term sinc(0.479506) −0.33544 dB and the
+    # balance term −0.02972 dB, so expression (1) less the droop is −1.81023 dB there and −1.81381 dB at d = 0.0499.
+    floor_db = -1.811
+    smallest, largest, _ = modelstudy.droop_range(design, np.inf, 50.0, 0.0, floor_db)
+    plain = model.duty_range(np.inf, modelstudy.duties(design), 0.0, design.f_rf, design.f_lo, floor_db)
+    print(f"smallest d at {floor_db} dB, γ = inf, τr = 0: {plain[0]:.4f} without the droop, {smallest:.4f} with it")
+
+    assert plain[0] == pytest.approx(modelstudy.DUTY_STEP, abs=1e-12)
+    assert smallest == pytest.approx(0.05, abs=1e-9)
+    assert largest < plain[1]
+
+
+def test_droop_limits_without_resistance_match_the_limits(design):
+    ideal = quad.variant(design, rf_source_ohm=0.0)
+    floor_db = -13.7
+
+    # With no source resistance and no ron the droop is 0 dB, so the limits are those of expression (1) alone
+    rows = modelstudy.droop_limits(ideal, [30.0], 0.0, floor_db)
+    plain = modelstudy.derive_limits(ideal, [30.0], -12.0, 3.7)
+    reference = model.duty_range(30.0, modelstudy.duties(ideal), modelstudy.REFERENCE_RISE_PS * 1e-12, ideal.f_rf,
+                                 ideal.f_lo, floor_db)[:2]
+    print(f"γ = 30: rise-time limit {rows[0][1] * 1e12:.2f} ps against {plain.rows[0][1] * 1e12:.2f} ps, "
+          f"duties {rows[0][2]} against {reference}")
+
+    assert plain.floor_db == pytest.approx(floor_db, abs=1e-12)
+    assert rows[0][1] == plain.rows[0][1]
+    assert rows[0][2] == reference
+
+    # The sized source and a real ron can only narrow them
+    drooped = modelstudy.droop_limits(design, [30.0], 69.0, floor_db)
+    print(f"with 100 ohm and 69 ohm: {drooped[0][1] * 1e12:.2f} ps, duties {drooped[0][2]}")
+    assert drooped[0][1] <= rows[0][1]
+    assert drooped[0][2][0] >= reference[0] and drooped[0][2][1] <= reference[1]
+
+
+def test_page_prints_the_droop_and_its_counts(design, synthetic):
+    nodes, bench, points = synthetic
+    switch = synthetic_switch()
+
+    lines = modelstudy.page(design, nodes, points, synthetic_limits(nodes, switch), "sizing/vband.toml", -5.0, switch)
+    agreement = modelstudy.droop_agreement(points)
+    row = next(line for line in lines if line.startswith("| 0.16 | 5 | "))
+    print(f"validation row: {row}")
+    print(f"agreement: {agreement.within} of {agreement.runs} runs")
+
+    # The synthetic tt node has ron 1/(1/60 + 1e-10) ohm, a hair under 60 ohm
+    window = points[1].conduction["tt"]
+    droop = model.droop_db(design.f_if, design.rf_source_ohm, nodes["tt"].on_ohm, design.hold_cap, window[0])
+    assert points[1].droop_db["tt"] == pytest.approx(droop, rel=1e-12)
+    assert droop > 0.1
+    cells = [cell.strip() for cell in row.strip("|").split("|")]
+    assert cells[-2:] == [f"{droop:.2f}", f"{window[2] - droop:.2f}"]
+
+    assert agreement.runs == 9
+    counts = [line for line in lines if "runs (3 gate trapezoids at 3 corners)" in line]
+    assert len(counts) == 1
+    assert f"within 1 dB of expression (1) at the conduction window less the droop at {agreement.within[1.0]} runs" \
+        in counts[0]
+    assert f"within 2 dB at {agreement.within[2.0]} runs" in counts[0]
+    start = next(index for index, line in enumerate(lines) if line.startswith("| d | τr (ps) | corner | bench minus"))
+    listed = lines[start + 2:lines.index("", start)]
+    print(f"runs past 1 dB: {listed}")
+    assert len(listed) == len(agreement.outside(1.0)) > 0
+    assert sum(line.endswith("| yes |") for line in listed) == len(agreement.outside(2.0))
+
+    # The droop-aware row of the quad bench's γ, beside the limits of the synthetic table
+    gamma, rise_limit, reference = modelstudy.droop_limits(design, [nodes["tt"].gamma], nodes["tt"].on_ohm,
+                                                           modelstudy.Limits(-12.0, 4.5, 2.0, []).floor_db)[0]
+    moved = [line for line in lines if line.startswith(f"| {gamma:.3g} (quad bench, tt) | 11.00 | ")
+             and line.count("|") == 8]
+    print(f"droop limits: {moved}")
+    assert len(moved) == 1
+    cells = [cell.strip() for cell in moved[0].strip("|").split("|")]
+    assert cells[2:4] == [f"{rise_limit * 1e12:.2f}", f"{rise_limit * 1e12 - 11.0:+.2f}"]
+    assert cells[5] == f"{reference[0]:.3g} to {reference[1]:.3g}"
+
+
+def test_validation_report_prints_each_corners_droop(design, synthetic):
+    nodes, bench, points = synthetic
+
+    lines = modelstudy.validation_report(design, nodes, bench, points, "sizing/vband.toml")
+    for corner in CORNERS:
+        row = next(line for line in lines if line.startswith(f"| 0.16 | 5 | {corner} |"))
+        cells = [cell.strip() for cell in row.strip("|").split("|")]
+        window = points[1].conduction[corner]
+        droop = model.droop_db(design.f_if, design.rf_source_ohm, nodes[corner].on_ohm, design.hold_cap, window[0])
+        print(f"{corner}: conduction d {window[0]:.4f}, droop {droop:.3f} dB")
+        assert cells[-3:] == [f"{window[2]:.3f}", f"{droop:.3f}", f"{window[2] - droop:.3f}"]

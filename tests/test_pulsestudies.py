@@ -195,3 +195,26 @@ def test_largest_current_in_both_orders():
     for results in (first, second):
         assert pulsestudies.largest_current(results) == (("fast", "extracted"), 4.4)
     assert pulsestudies.largest_current({("tt", "schematic"): {}}) == (None, None)
+
+
+# Crossings against the gain row
+
+@pytest.mark.parametrize("gain, verdict", [(-10.38, "not met, by 0.01 dB"), (-10.37, "met")])
+def test_crossing_schematic_gain_just_past_the_row(gain, verdict):
+    # -10.38 - 1.63 = -12.01 dB misses -12 dB by 0.01 dB, and -10.37 - 1.63 = -12.00 dB meets it
+    results = {("fast_hot", "schematic"): {"gain_db": gain, "lop_duty": 0.4, "lon_duty": 0.4}}
+    rows = pulsestudies.crossing_verdicts(results, {("fast_hot", "schematic"): True}, 1.63, -12.0)
+    print(rows)
+    assert rows[0][3] == verdict
+
+
+def test_crossing_with_a_stopped_gate_or_no_settling_fails():
+    results = {("slow_cold", "extracted"): {"gain_db": -5.0, "lop_duty": 0.0, "lon_duty": 0.4},
+               ("fast_hot", "extracted"): {"gain_db": -5.0, "lop_duty": 0.4, "lon_duty": 0.4},
+               ("tt", "extracted"): {}}
+    settled = {("slow_cold", "extracted"): True, ("fast_hot", "extracted"): False, ("tt", "extracted"): True}
+    rows = {row[0]: row for row in pulsestudies.crossing_verdicts(results, settled, 1.63, -12.0)}
+    print(rows)
+    assert rows["slow_cold"][3] == "not met, a gate does not pulse"
+    assert rows["fast_hot"][3].startswith("undecided")
+    assert rows["tt"][2:] == ("no figure", "not met")

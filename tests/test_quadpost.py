@@ -6,6 +6,7 @@ import shutil
 import subprocess
 
 import pytest
+import synthetic_decks
 
 from gismixsizer import measure, quad, quadpost
 from gismixsizer.design import ROOT, Design
@@ -91,3 +92,102 @@ def test_exported_parameter_needs_its_own_param(tmp_path):
     with pytest.raises(measure.MeasureError, match=r"unparsed line '\.csparam x = \{z\}'"):
         quadpost.read_parameters(path)
     print(".csparam x of z fails")
+
+
+# Figures of the last window
+
+def growing(folder, percent_per_ns):
+    """Run the synthetic deck with its IF amplitude growing by a percentage each ns; return its raw file."""
+    theta = -math.log(1 + percent_per_ns / 100) / 1e-9
+    replace = [(f"sin(0 1m 1g 0 0 {phase})", f"sin(0 1m 1g 0 {theta:.9g} {phase})") for phase in (0, 180)]
+    return synthetic_decks.run_case("quad_synthetic", folder, "quad.raw", replace=replace)
+
+
+@pytest.fixture(scope="module")
+def slow_growth(tmp_path_factory):
+    return growing(tmp_path_factory.mktemp("slow_growth"), 0.5)
+
+
+@pytest.fixture(scope="module")
+def fast_growth(tmp_path_factory):
+    return growing(tmp_path_factory.mktemp("fast_growth"), 5.0)
+
+
+@pytest.fixture(scope="module")
+def drifting(tmp_path_factory):
+    replace = [("v = v(ifb) + v(lo) + v(kick)", "v = v(ifb) + v(lo) + v(kick) + 2e5 * time")]
+    return synthetic_decks.run_case("quad_synthetic", tmp_path_factory.mktemp("drifting"), "quad.raw", replace=replace)
+
+
+def test_gain_comes_from_the_last_window(slow_growth):
+    values, _ = quadpost.figures(slow_growth, PARAMETERS)
+
+    # The windows are 1 to 2, 2 to 3 and 3 to 4 ns. The envelope 1.005^(t/ns) averages
+    # 1.005³ × 0.005 / ln(1.005) = 1.01761 over the last, so 20 log10(2 × 2 mV × 1.01761 / 20 mV) = −13.828 dB
+    last = 20 * math.log10(2 * 2e-3 * 1.005 ** 3 * 0.005 / math.log(1.005) / 20e-3)
+    middle = 20 * math.log10(2 * 2e-3 * 1.005 ** 2 * 0.005 / math.log(1.005) / 20e-3)
+    print(f"growing IF: gain {values['gain_db']:.4f} dB, last window {last:.4f} dB, middle {middle:.4f} dB")
+    assert last == pytest.approx(-13.828, abs=1e-3)
+    assert values["gain_db"] == pytest.approx(last, abs=0.005)
+    assert values["gain_db"] != pytest.approx(middle, abs=0.005)
+
+
+def test_if_level_comes_from_the_last_window(drifting):
+    values, _ = quadpost.figures(drifting, PARAMETERS)
+
+    # IFN rises 0.2 mV a ns from 0.2 V, so it averages 0.2007 V over 3 to 4 ns, and with IFP at 0.2 V
+    # the level is (0.2 + 0.2007) / 2 = 0.20035 V, against 0.20025 V over 2 to 3 ns
+    print(f"drifting IFN: IF level {values['if_level_v']:.6f} V")
+    assert values["if_level_v"] == pytest.approx(0.20035, abs=1e-6)
+
+
+def test_if_level_takes_the_last_window_of_ifp_too(tmp_path):
+    replace = [("v = v(ifa) + v(lo) + v(kick)", "v = v(ifa) + v(lo) + v(kick) + 2e5 * time")]
+    values, _ = quadpost.figures(synthetic_decks.run_case("quad_synthetic", tmp_path, "quad.raw", replace=replace),
+                                 PARAMETERS)
+
+    # As with IFN: 0.2007 V on IFP over 3 to 4 ns and 0.2 V on IFN give 0.20035 V
+    print(f"drifting IFP: IF level {values['if_level_v']:.6f} V")
+    assert values["if_level_v"] == pytest.approx(0.20035, abs=1e-6)
+
+
+def test_settling_figure_is_the_largest_change(slow_growth):
+    values, judged = quadpost.figures(slow_growth, PARAMETERS)
+
+    # The IF tone grows 20 log10(1.005) = 0.0433 dB a window and 2fLO not at all, so the figure is 0.0433 dB
+    print(f"growing IF: settling {values['settle_db']:.4f} dB, 2fLO change {judged['2fLO at IFP'].last_change:.2g} dB")
+    assert judged["2fLO at IFP"].last_change < 1e-3
+    assert values["settle_db"] == pytest.approx(20 * math.log10(1.005), abs=1e-3)
+
+
+# Post script
+
+def test_post_prints_the_figures_of_a_settled_raw(synthetic, monkeypatch, capsys):
+    parameters = ROOT / "build" / "params" / "vband.spice"
+    assert parameters.is_file(), f"{parameters} is missing (run `make build`)"
+    monkeypatch.setenv("SIGNOFF_DIR", str(synthetic.parent))
+
+    code = quadpost.main()
+    printed = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in printed.out.splitlines() if " = " in line)
+    print(printed.out)
+
+    # The sizing's tones are the deck's and its EMF is 20 mV, so 20 log10(2 × 2 mV / 20 mV) = −13.98 dB
+    assert code == 0, printed.err
+    assert set(figures) == {"ratio_db", "gain_db", "loading_db", "lo_ifp_dbv", "lo_ifn_dbv", "lo_diff_dbv",
+                            "if_level_v", "settle_db"}
+    assert float(figures["gain_db"]) == pytest.approx(20 * math.log10(0.2), abs=0.01)
+
+
+def test_post_names_what_did_not_settle(fast_growth, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(fast_growth.parent))
+
+    code = quadpost.main()
+    printed = capsys.readouterr()
+    print(printed.out + printed.err)
+
+    # The IF tone grows 20 log10(1.05) = 0.42 dB a window, past the 0.1 dB tolerance
+    assert code != 0
+    assert "gain_db = " in printed.out and "settle_db = 0.42" in printed.out
+    assert "not settled" in printed.err and "IF tone" in printed.err
+    assert "2fLO" not in printed.err and "Traceback" not in printed.err

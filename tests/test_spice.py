@@ -118,3 +118,25 @@ def test_header_with_a_seed_refuses_unknown_kit():
     with pytest.raises(DesignError, match="nokit"):
         spice.header("nokit", spice.corner("tt"), seed=3)
     print("unknown kit fails with a seed too")
+
+
+# Crossings of the locked corners
+
+def test_crossings_take_the_other_extreme_temperature_at_the_lowest_supply():
+    slow_cold, fast_hot = spice.crossings()
+    print(slow_cold, fast_hot)
+
+    # slow is ss at 85 C and 1.425 V, fast ff at -40 C and 1.575 V in the locked file
+    assert (slow_cold["process"], slow_cold["res"], slow_cold["temp"], slow_cold["vdd"]) == ("ss", "wcs", -40.0, 1.425)
+    assert (fast_hot["process"], fast_hot["hbt"], fast_hot["temp"], fast_hot["vdd"]) == ("ff", "bcs", 85.0, 1.425)
+    assert spice.corner("fast_hot") == fast_hot
+    assert "fast_hot" not in [entry["name"] for entry in spice.corners()]
+
+
+def test_crossings_need_both_extremes(tmp_path):
+    limits = tmp_path / "limits.toml"
+    text = spice.LIMITS.read_text()
+    limits.write_text(text.replace('name = "fast"', 'name = "quick"'))
+    with pytest.raises(DesignError, match="no corner named 'fast' to cross"):
+        spice.crossings(limits)
+    print("a limits file without a fast corner has no crossings")

@@ -145,6 +145,7 @@ Every figure is taken over whole LO periods of the last 1 ns window. A pulse win
 | warm-up over 30 ns, at tt on the schematic quad and at slow on the extracted quad | `gismixsizer pulse-warmup` | `runs/pulse_warmup.md` |
 | `VCTRL` from 0.8 to 1.5 V at tt | `gismixsizer pulse-sweep` | `runs/pulse_vctrl_sweep.md`, `runs/pulse_vctrl_sweep.png` |
 | the sizing's `VCTRL` at every corner, schematic and extracted quad | `gismixsizer pulse-corners` | `runs/pulse_corners.md` |
+| the sizing's `VCTRL` at the crossings slow_cold (slow's sections at −40 °C) and fast_hot (fast's sections at 85 °C), both at 1.425 V, beside the locked corners | `gismixsizer pulse-crossings` | `runs/pulse_crossings.md` |
 
 ## IF buffer
 
@@ -273,11 +274,13 @@ The fault `quarter_width_switch` (`tests/faults/quarter_width_switch.patch`) dra
 
 ## Device table
 
-`gismixsizer table` takes operating points of sg13_lv_nmos at L = 0.13 µm for W from 1 to 40 µm, split into halves and fingers as the quad layout draws them. It runs every cornerMOSlv section (tt, ss, ff, sf, fs) at the temperature and supply of every locked corner, with drain and source at V_CM (0, 0.25, 0.5 V and the band's own V_CM) and the body on VSS. Each row gives ron with the gate at 1.0, 1.2 and 1.4 V and at VDD, the off-state resistance and gate capacitances at the gate's low level, the on-state gate capacitance and γ for the hold-node leak that the sizing states (`hold.leak_kohm`). It writes `doc/devices.csv` and `doc/devices.md`, each naming the run that made it, and the model study reads the CSV. The table runs fifteen decks, one for each section at each locked condition.
+`gismixsizer table` takes operating points of sg13_lv_nmos at L = 0.13 µm for W from 1 to 40 µm, split into halves and fingers as the quad layout draws them. It runs every cornerMOSlv section (tt, ss, ff, sf, fs) at the temperature and supply of every locked corner, with drain and source at V_CM (0, 0.25, 0.5 V and the band's own V_CM) and the body on VSS. Each row gives ron with the gate at 1.0, 1.2 and 1.4 V and at VDD, the off-state resistance and gate capacitances at the gate's low level, the on-state gate capacitance and γ for the hold-node leak that the sizing states (`hold.leak_kohm`). It writes `doc/devices.csv` and `doc/devices.md`, each naming the run that made it, and the model study reads the CSV. The table runs fifteen decks, one for each section at each locked condition. The same command writes `doc/devices_conductance.csv`, the channel conductance (gds at Vds = 0) of the sized switch at the band's V_CM against gate voltage from 0 V to VDD in 25 mV steps, for every section at every locked condition. `devices.conductance_sweep` reads one section and condition of it as the gate-voltage and conductance arrays that `model.conduction_window` takes, and `model.switch_conduction_window` reads the conduction window of a gate trapezoid through it.
 
 ## Conversion-gain model
 
 `gismixsizer.model` computes expression (1) of *Subsampling resistive mixer in the 46–65 GHz band integrated in 0.13 µm BiCMOS technology* (section 3), the terminal ratio of the quad, from γ = roff/ron, the duty d, the rise time τr, fRF and fLO. It refuses a ramp longer than the pulse's width at half height, where expression (1) no longer holds. `gismixsizer model` derives the duty and rise-time limits from a stated criterion, checks the model against the extracted quad under ideal gate trapezoids at every corner, and writes `doc/model.md` with its plots and `runs/model_validation.md`. Read `doc/model.md` before you use the model on a gate pulse, because the switch conducts over a narrower window than its gate pulse's width at half height.
+
+Expression (1) has no term for the hold node's droop between samples. `model.droop_db` gives it, 20·log10|1 + j2π·fIF·(R_S/2 + ron)·C_hold/(2d)| with d the conduction duty, and `doc/model.md` prints it beside each validation point. With it, expression (1) at the conduction window lies within 1 dB of the bench at 26 of the 27 runs and within 2 dB at all of them. At the sized 100 fF hold load it moves the rise-time limit by 0.05 ps and the duty limits at 7 ps by 0.0008 at most.
 
 The quad bench's own pulse (d = 0.12 with a 7 ps ramp) lies just past that limit. Its width at half height is 6.32 ps, so its flat top would be −0.68 ps and the pulse never reaches its high level. The model refuses it, and the case stands as C3 in the review table (`doc/design_review.rst`).
 

@@ -53,6 +53,15 @@ The reference reads its limits from its figure 3 as a duty below 20 % with a ris
 
 The block adds to that leak the common-mode resistors and the buffer's input, which the sizing states as 16 kΩ on each hold node. With that leak the device table gives the sized switch a least γ of 222 (mos_ss at slow), where the rise-time limit is 10.91 ps and the duty range at 7 ps is 0.133 to 0.25.
 
+Expression (1) leaves out the hold node's droop between samples. The droop term, 20·log10|1 + j2π fIF (R_S/2 + ron) C_hold / (2d)| with d the duty of the conduction pulse, is a further loss. At the sized hold load of 100 fF, with R_S = 100 ohm, fIF = 1 GHz and the extracted hold node's ron of 69.2 ohm at tt, it costs 0.57 dB at d = 0.1 and 0.15 dB at d = 0.2. The table below derives the limits again with the droop subtracted from expression (1) at each duty, against the same floor of -13.72 dB.
+
+| γ | rise-time limit (ps) | with the droop (ps) | move (ps) | d at τr = 7 ps | with the droop | move of the smallest and largest d |
+|---|---|---|---|---|---|---|
+| 9.19e+08 (quad bench, tt) | 10.97 | 10.92 | -0.05 | 0.133 to 0.252 | 0.133 to 0.251 | +0.0000, -0.0008 |
+| 222 (device table, mos_ss at slow) | 10.91 | 10.86 | -0.05 | 0.133 to 0.25 | 0.133 to 0.25 | +0.0000, -0.0008 |
+
+At these γ the droop moves the rise-time limit by 0.05 ps and the duty limits at 7 ps by 0.0008 at most.
+
 ## Validation on the extracted quad
 
 The quad bench drove the extracted quad with ideal gate trapezoids of known d and τr, from 0 to 1.2 V, at each corner of the specification (runs/model_validation.md). Expression (1) takes γ from the hold-node sweep of the same run: at tt the leak is 6.37e+10 ohm and ron 69.2 ohm. A point whose bench figure lies more than 2 dB from expression (1) at any corner is a miss.
@@ -65,17 +74,17 @@ The sweep's ron belongs to the extracted switch with its wiring. The device tabl
 | slow | 72.03 | 80.92 | +8.89 (+12.3 %) | 3.23e+10 | 3.27e+10 |
 | fast | 52.53 | 61.39 | +8.85 (+16.9 %) | 1.87e+11 | 2.47e+11 |
 
-| d | τr (ps) | expression (1) (dB) | bench, tt (dB) | bench, slow (dB) | bench, fast (dB) | worst difference (dB) | miss | conduction d, tt | conduction τr (ps) | expression (1) at the conduction window (dB) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| 0.08 | 3 | -1.34 | -3.56 | -4.47 | -2.91 | -3.13 (slow) | miss | 0.046 | 1.26 | -0.39 |
-| 0.1 | 1 | -1.45 | -2.02 | -2.40 | -1.78 | -0.95 (slow) |  | 0.089 | 0.42 | -1.11 |
-| 0.12 | 3 | -2.48 | -1.85 | -2.21 | -1.61 | +0.86 (fast) |  | 0.086 | 1.26 | -1.11 |
-| 0.12 | 5 | -3.28 | -2.22 | -2.78 | -1.84 | +1.43 (fast) |  | 0.063 | 2.10 | -0.78 |
-| 0.16 | 5 | -4.99 | -2.02 | -2.24 | -1.90 | +3.10 (fast) | miss | 0.103 | 2.10 | -1.71 |
-| 0.16 | 7 | -6.25 | -2.11 | -2.44 | -1.91 | +4.35 (fast) | miss | 0.080 | 2.95 | -1.33 |
-| 0.2 | 7 | -8.72 | -2.62 | -2.73 | -2.58 | +6.13 (fast) | miss | 0.120 | 2.95 | -2.47 |
-| 0.2 | 10 | -11.71 | -2.62 | -2.84 | -2.53 | +9.18 (fast) | miss | 0.086 | 4.21 | -1.91 |
-| 0.24 | 7 | -12.33 | -3.91 | -3.92 | -3.96 | +8.42 (tt) | miss | 0.160 | 2.95 | -4.19 |
+| d | τr (ps) | expression (1) (dB) | bench, tt (dB) | bench, slow (dB) | bench, fast (dB) | worst difference (dB) | miss | conduction d, tt | conduction τr (ps) | expression (1) at the conduction window (dB) | droop (dB) | expression (1) at the conduction window less the droop (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0.08 | 3 | -1.34 | -3.56 | -4.47 | -2.91 | -3.13 (slow) | miss | 0.046 | 1.26 | -0.39 | 2.22 | -2.61 |
+| 0.1 | 1 | -1.45 | -2.02 | -2.40 | -1.78 | -0.95 (slow) |  | 0.089 | 0.42 | -1.11 | 0.71 | -1.82 |
+| 0.12 | 3 | -2.48 | -1.85 | -2.21 | -1.61 | +0.86 (fast) |  | 0.086 | 1.26 | -1.11 | 0.76 | -1.87 |
+| 0.12 | 5 | -3.28 | -2.22 | -2.78 | -1.84 | +1.43 (fast) |  | 0.063 | 2.10 | -0.78 | 1.31 | -2.09 |
+| 0.16 | 5 | -4.99 | -2.02 | -2.24 | -1.90 | +3.10 (fast) | miss | 0.103 | 2.10 | -1.71 | 0.54 | -2.25 |
+| 0.16 | 7 | -6.25 | -2.11 | -2.44 | -1.91 | +4.35 (fast) | miss | 0.080 | 2.95 | -1.33 | 0.85 | -2.18 |
+| 0.2 | 7 | -8.72 | -2.62 | -2.73 | -2.58 | +6.13 (fast) | miss | 0.120 | 2.95 | -2.47 | 0.40 | -2.87 |
+| 0.2 | 10 | -11.71 | -2.62 | -2.84 | -2.53 | +9.18 (fast) | miss | 0.086 | 4.21 | -1.91 | 0.75 | -2.66 |
+| 0.24 | 7 | -12.33 | -3.91 | -3.92 | -3.96 | +8.42 (tt) | miss | 0.160 | 2.95 | -4.19 | 0.23 | -4.42 |
 
 Misses: 6 of 9 points.
 
@@ -90,7 +99,13 @@ Misses: 6 of 9 points.
 
 The switch conducts only while its gate stands well above V_CM plus its threshold, so its conductance pulse is narrower than the gate pulse and its edges are shorter. The conduction columns read the duty and rise time of the hold node's conductance under the same trapezoid, from the hold-node sweep. Expression (1) describes that conductance pulse, and read there it lies within 2 dB of the bench at tt for 8 of 9 points.
 
-Even at the conduction window, the bench lies more than 2 dB below the model at d = 0.08, τr = 3 ps (a window of 2.4 ps). There the hold capacitor charges only partly in each window, because its time constant through half the source resistance and ron, (50 + 69) ohm × 100 fF = 12 ps, is longer than the window. Expression (1) has no term for the charge time.
+Even at the conduction window, the bench lies more than 2 dB below the model at d = 0.08, τr = 3 ps (a window of 2.4 ps). There the hold capacitor charges only partly in each window, because its time constant through half the source resistance and ron, (50 + 69) ohm × 100 fF = 12 ps, is longer than the window. Expression (1) has no term for the charge time, and the droop columns add it.
+
+The droop column gives the droop term of the limits above at tt, with the conduction d, and the last column subtracts it from expression (1) at the conduction window. Over all 27 runs (9 gate trapezoids at 3 corners), each with the ron and conduction d of its corner (runs/model_validation.md), the bench lies within 1 dB of expression (1) at the conduction window less the droop at 26 runs and within 2 dB at 27 runs. The table lists every run farther than 1 dB.
+
+| d | τr (ps) | corner | bench minus expression (1) at the conduction window less the droop (dB) | past 2 dB |
+|---|---|---|---|---|
+| 0.08 | 3 | slow | -1.44 |  |
 
 The validation therefore supports reading the limits above as limits on the switch's conductance pulse. To apply them to a gate pulse, such as the pulse generator's output, read the pulse through the switch's conductance first, as the conduction columns do.
 
