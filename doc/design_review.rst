@@ -254,4 +254,4 @@ Cases found in the project's own runs
      - In the CI run at commit 6d62228 on 8 cores, one run took a median of 123 s for the conversion bench against a budget of 90 core-seconds, 85 s for one feed-through sample against 25, 368 s for the supply bench against 30 (its copy of the block doubles it), and 883 s for the band's eight points against 360. The VCTRL bench took 326 s at tt. The spec check's runs add up to about 8750 core-seconds, so on the 2-core machine of the budget the spec check alone would take over an hour against 60 minutes for the whole of CI.
      - medium
      - Found, not fixed, listed. Every bench runs the whole block on the schematic at a 0.2 ps step, because the quad's step study asks for it, and the block's warm-up asks for 15 to 19 ns. On this 8-core machine the whole CI run ends in 36.3 minutes. A shorter warm-up through an operating point closer to the warm state, or a supply bench without its copy, would win most of this back.
-     - ``runs/signoff_quad.md`` gives each check's time and the whole CI run's time beside its core count. The run times above were read by hand from the file times of that CI run's run folders.
+     - ``runs/signoff_quad.md`` gives each check's time and the whole CI run's time beside its core count. The run times above are the differences between the file times of each run's command and log in that CI run's run folders.

@@ -461,44 +461,50 @@ def write_csv(path, rows, header_lines, names):
     return path
 
 
-def read_csv(path):
-    """Read the table, failing on a missing file, an unknown or missing column and any unparsed field."""
+def _csv_lines(path):
+    """Return the header's line number, the column names and the numbered rows of a generated CSV."""
     path = Path(path)
     if not path.is_file():
         raise DeviceError(f"{path}: no such file (run `{COMMAND}`)")
-    lines = path.read_text().splitlines()
-    body = [(number, line) for number, line in enumerate(lines, 1) if not line.startswith("#")]
+    body = [(number, line) for number, line in enumerate(path.read_text().splitlines(), 1)
+            if line.strip() and not line.startswith("#")]
     if not body:
         raise DeviceError(f"{path}: no header line")
     header_number, header = body[0]
-    names = next(csv.reader([header]))
+    return header_number, next(csv.reader([header])), body[1:]
+
+
+def _parse_row(path, number, line, names, text_columns):
+    """One CSV row as a dict, failing on a wrong field count, an empty text or an unparsed number."""
+    fields = next(csv.reader([line]))
+    if len(fields) != len(names):
+        raise DeviceError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+    row = {}
+    for name, text in zip(names, fields):
+        if name in text_columns:
+            if not text:
+                raise DeviceError(f"{path}:{number}: empty {name}")
+            row[name] = text
+            continue
+        try:
+            value = int(text) if name in COUNT_COLUMNS else float(text)
+        except ValueError:
+            raise DeviceError(f"{path}:{number}: unparsed {name} '{text}'") from None
+        if not math.isfinite(value):
+            raise DeviceError(f"{path}:{number}: non-finite {name}")
+        row[name] = value
+    return row
+
+
+def read_csv(path):
+    """Read the table, failing on a missing file, an unknown or missing column and any unparsed field."""
+    header_number, names, body = _csv_lines(path)
     missing = [name for name in BASE_COLUMNS if name not in names]
     unknown = [name for name in names if name not in BASE_COLUMNS and not RON_COLUMN.match(name)]
     if missing or unknown or len(set(names)) != len(names) or "ron_vdd_ohm" not in names:
         raise DeviceError(f"{path}:{header_number}: columns {names} differ from the table's "
                           f"(missing {missing}, unknown {unknown})")
-    rows = []
-    for number, line in body[1:]:
-        if not line.strip():
-            continue
-        fields = next(csv.reader([line]))
-        if len(fields) != len(names):
-            raise DeviceError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
-        row = {}
-        for name, text in zip(names, fields):
-            if name in TEXT_COLUMNS:
-                if not text:
-                    raise DeviceError(f"{path}:{number}: empty {name}")
-                row[name] = text
-                continue
-            try:
-                value = int(text) if name in COUNT_COLUMNS else float(text)
-            except ValueError:
-                raise DeviceError(f"{path}:{number}: unparsed {name} '{text}'") from None
-            if not math.isfinite(value):
-                raise DeviceError(f"{path}:{number}: non-finite {name}")
-            row[name] = value
-        rows.append(row)
+    rows = [_parse_row(path, number, line, names, TEXT_COLUMNS) for number, line in body]
     if not rows:
         raise DeviceError(f"{path}: no rows")
     return rows
@@ -509,44 +515,16 @@ def conductance_sweep(path, section, condition):
 
     Every line of the file is checked, not only those of the section and condition asked for.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise DeviceError(f"{path}: no such file (run `{COMMAND}`)")
-    body = [(number, line) for number, line in enumerate(path.read_text().splitlines(), 1)
-            if line.strip() and not line.startswith("#")]
-    if not body:
-        raise DeviceError(f"{path}: no header line")
-    header_number, header = body[0]
-    names = next(csv.reader([header]))
+    header_number, names, body = _csv_lines(path)
     if names != list(SWEEP_COLUMNS):
         raise DeviceError(f"{path}:{header_number}: columns {names} differ from {list(SWEEP_COLUMNS)}")
-
-    volts, conductance = [], []
-    for number, line in body[1:]:
-        fields = next(csv.reader([line]))
-        if len(fields) != len(names):
-            raise DeviceError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
-        row = {}
-        for name, text in zip(names, fields):
-            if name in SWEEP_TEXT_COLUMNS:
-                if not text:
-                    raise DeviceError(f"{path}:{number}: empty {name}")
-                row[name] = text
-                continue
-            try:
-                row[name] = float(text)
-            except ValueError:
-                raise DeviceError(f"{path}:{number}: unparsed {name} '{text}'") from None
-            if not math.isfinite(row[name]):
-                raise DeviceError(f"{path}:{number}: non-finite {name}")
-        if row["section"] == section and row["condition"] == condition:
-            volts.append(row["gate_v"])
-            conductance.append(row["conductance_s"])
-
-    if len(volts) < 2:
-        raise DeviceError(f"{path}: {len(volts)} rows of mos_{section} at {condition}, need two or more "
+    rows = [_parse_row(path, number, line, names, SWEEP_TEXT_COLUMNS) for number, line in body]
+    chosen = [row for row in rows if row["section"] == section and row["condition"] == condition]
+    if len(chosen) < 2:
+        raise DeviceError(f"{path}: {len(chosen)} rows of mos_{section} at {condition}, need two or more "
                           f"(run `{COMMAND}`)")
-    volts, conductance = np.array(volts), np.array(conductance)
+    volts = np.array([row["gate_v"] for row in chosen])
+    conductance = np.array([row["conductance_s"] for row in chosen])
     if not np.all(np.diff(volts) > 0):
         raise DeviceError(f"{path}: gate volts of mos_{section} at {condition} do not rise")
     return volts, conductance

@@ -678,6 +678,28 @@ def conductance_at(folder, corner_name, gate):
     return float(np.interp(gate, volts, conductance))
 
 
+def run_views(design, names, extracted, study, options=None):
+    """The pulse bench at each named corner on the schematic and the extracted quad.
+
+    Returns the (corner, quad) keys in order, each key's values and settling, and the remarks of
+    the runs.
+    """
+    views = [("schematic", None), ("extracted", extracted)]
+    jobs, keys = [], []
+    for corner_name in names:
+        for view, cells in views:
+            jobs.append((design, corner_name, WORK / study / f"{corner_name}_{view}", dict(options or {}, cells=cells)))
+            keys.append((corner_name, view))
+    results, settled, remarks = {}, {}, []
+    for key, (_, _, folder, _), result in zip(keys, jobs, pulse.run_many(jobs, WORKERS, keep_going=True)):
+        values, ok, reasons = outcome(result, folder)
+        results[key], settled[key] = values, ok
+        remarks += [f"{key[0]}, {key[1]}: {reason}" for reason in reasons]
+        print(f"{study.replace('_', '-')}: {key[0]}, {key[1]}: gain {_value(values, 'gain_db', 3)} dB, "
+              f"{_value(values, 'current_ma', 3)} mA{'' if ok else ' (not settled)'}")
+    return keys, results, settled, remarks
+
+
 def corners(sizing):
     """The sizing's VCTRL at every corner on the schematic and extracted quad, against trapezoids."""
     design = Design(sizing)
@@ -690,20 +712,7 @@ def corners(sizing):
     extracted = studies.extract_quad("pulse-corners")
 
     names = [entry["name"] for entry in spice.corners()]
-    views = [("schematic", None), ("extracted", extracted)]
-    jobs, keys = [], []
-    for corner_name in names:
-        for view, cells in views:
-            jobs.append((design, corner_name, WORK / "pulse_corners" / f"{corner_name}_{view}",
-                         {"cells": cells, "reference": True}))
-            keys.append((corner_name, view))
-    results, settled, remarks = {}, {}, []
-    for key, (_, _, folder, _), result in zip(keys, jobs, pulse.run_many(jobs, WORKERS, keep_going=True)):
-        values, ok, reasons = outcome(result, folder)
-        results[key], settled[key] = values, ok
-        remarks += [f"{key[0]}, {key[1]}: {reason}" for reason in reasons]
-        print(f"pulse-corners: {key[0]}, {key[1]}: gain {_value(values, 'gain_db', 3)} dB, "
-              f"{_value(values, 'current_ma', 3)} mA{'' if ok else ' (not settled)'}")
+    keys, results, settled, remarks = run_views(design, names, extracted, "pulse_corners", {"reference": True})
 
     lines = studies._header("Pulse bench at every corner", "gismixsizer pulse-corners", design)
     lines += [
@@ -848,19 +857,7 @@ def crossings(sizing):
     crossed = spice.crossings()
     names = [entry["name"] for entry in spice.corners()] + [entry["name"] for entry in crossed]
 
-    views = [("schematic", None), ("extracted", extracted)]
-    jobs, keys = [], []
-    for corner_name in names:
-        for view, cells in views:
-            jobs.append((design, corner_name, WORK / "pulse_crossings" / f"{corner_name}_{view}", {"cells": cells}))
-            keys.append((corner_name, view))
-    results, settled, remarks = {}, {}, []
-    for key, (_, _, folder, _), result in zip(keys, jobs, pulse.run_many(jobs, WORKERS, keep_going=True)):
-        values, ok, reasons = outcome(result, folder)
-        results[key], settled[key] = values, ok
-        remarks += [f"{key[0]}, {key[1]}: {reason}" for reason in reasons]
-        print(f"pulse-crossings: {key[0]}, {key[1]}: gain {_value(values, 'gain_db', 3)} dB"
-              f"{'' if ok else ' (not settled)'}")
+    keys, results, settled, remarks = run_views(design, names, extracted, "pulse_crossings")
 
     lines = studies._header("Pulse bench at the crossings of the corners", "gismixsizer pulse-crossings", design)
     lines += [

@@ -152,6 +152,16 @@ def test_missing_point_voids_the_spread(tmp_path):
     assert measured.values["gain_46ghz_db"] == pytest.approx(hand_gain(2e-3), abs=0.01)
 
 
+def test_garbled_point_voids_the_spread(tmp_path, band_folder):
+    for index in IF_AMPLITUDES:
+        raw = (band_folder / f"band_{index}.raw").read_bytes()
+        (tmp_path / f"band_{index}.raw").write_bytes(raw[:300] + b"\x00garbled" if index == 2 else raw)
+    measured, missing = bandpost.figures(tmp_path, BAND)
+    print(f"points without a figure: {missing}")
+    assert len(missing) == 1 and missing[0].startswith("65ghz:")
+    assert "spread_db" not in measured.values
+
+
 # Post script
 
 def test_post_script_fails_without_its_raw_files(tmp_path, monkeypatch, capsys):

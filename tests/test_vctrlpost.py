@@ -85,6 +85,22 @@ def test_schedule_of_one_step_fails(tmp_path):
     print("one step fails")
 
 
+def test_schedule_with_a_garbled_step_time_fails(tmp_path):
+    deck = tmp_path / "vctrl.sp"
+    deck.write_text(DECK.read_text().replace(".param t_hold = 3n", ".param t_hold = 3nx!"))
+    with pytest.raises(measure.MeasureError, match="t_hold|SPICE number"):
+        vctrlpost.schedule(deck, PARAMETERS)
+    print("garbled t_hold fails")
+
+
+def test_garbled_raw_fails(tmp_path, synthetic):
+    garbled = tmp_path / "vctrl.raw"
+    garbled.write_bytes(synthetic.read_bytes()[:300] + b"\x00garbled")
+    with pytest.raises(measure.MeasureError):
+        pulsepost.load(garbled, PARAMETERS, vctrlpost.SIGNALS)
+    print("garbled raw fails")
+
+
 def test_schedule_without_vctrl_low_fails():
     parameters = {name: value for name, value in PARAMETERS.items() if name != "vctrl_low"}
     with pytest.raises(measure.MeasureError, match="vctrl_low is missing"):

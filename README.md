@@ -250,7 +250,7 @@ The bench `feedthrough` (`benches/feedthrough.sp`, post script `gismixsizer.feed
 
 The bench sums the power of both loads, so that fLO in phase on both outputs, which a mismatch between the two pulse generators causes, counts in full (review row C2). A figure stands when the block's bias, pulse and supply quantities settle as on the conversion bench and the fLO level of each load settles within 0.1 dB, where a change smaller than the level of −70 dBc counts as none. The balanced block without mismatch therefore prints its residue as computed, far below the row. The row `lo_feedthrough` runs the bench on 40 mismatch samples with fixed seeds at tt, and `lo_feedthrough_corners` runs it at every corner without mismatch.
 
-The bench `band` (`benches/band.sp`, post script `gismixsizer.bandpost`) runs the conversion bench's circuit once for each RF point of the band, with the LO at (fRF − 1 GHz)/3, in a control loop that restarts the transient from the operating point at each point. Every point is read over 3 ns windows, whole periods of the coarsest grid in the band (1/3 GHz at 65 GHz). It prints the mixer-only gain, terminal ratio, loading factor, LOP duty and current at each point (`band.gain_46ghz_db` and so on), and `band.spread_db`, the greatest gain less the least. A point without a figure fails the bench and leaves no spread. Each point runs 22 ns, and the warm-up run at 65 GHz asks for at least 19 ns (`runs/band_warmup.md`). An exploratory run of the eight points at tt, on a shared machine, took 1029 s of one core.
+The bench `band` (`benches/band.sp`, post script `gismixsizer.bandpost`) runs the conversion bench's circuit once for each RF point of the band, with the LO at (fRF − 1 GHz)/3, in a control loop that restarts the transient from the operating point at each point. Every point is read over 3 ns windows, whole periods of the coarsest grid in the band (1/3 GHz at 65 GHz). It prints the mixer-only gain, terminal ratio, loading factor, LOP duty and current at each point (`band.gain_46ghz_db` and so on), and `band.spread_db`, the greatest gain less the least. A point without a figure fails the bench and leaves no spread. Each point runs 22 ns, and the warm-up run at 65 GHz asks for at least 19 ns (`runs/band_warmup.md`). In the CI run at commit 6d62228 one run of the eight points took 867 to 892 s of one core (review row C10).
 
 The bench `vctrl` (`benches/vctrl.sp`, post script `gismixsizer.vctrlpost`) runs the conversion bench's circuit at the design point with `VCTRL` held on nine equal steps from 1.5 down to 0.7 V (`bounds.vctrl_v` of the band file) in one transient. The first step lasts 16 ns and each later one 8 ns. Each step is read over the three 1 ns windows that end with it, and gives the gain with the LOP gate's and conduction window's duty and rise time. The bench prints `vctrl.best_vctrl_v`, `vctrl.best_gain_db`, the gain at the sizing's `VCTRL` and the difference. Its warm-up run asks for 15 ns on the first step and 5 ns on each later one at tt (`runs/band_warmup.md`). signoff runs it at tt only.
 
