@@ -72,6 +72,8 @@ studies: build
 	$(PYTHON) -m gismixsizer.cli feedthrough-fault
 	$(PYTHON) -m gismixsizer.cli band-warmup
 	$(PYTHON) -m gismixsizer.cli band-corners
+	$(PYTHON) -m gismixsizer.cli band-slope
+	$(PYTHON) -m gismixsizer.cli waveform-targets
 
 clean:
 	rm -rf build

@@ -20,12 +20,12 @@ def study(arguments):
 
 
 def model_study(arguments):
-    from . import devices, measure, model, modelstudy, spice
+    from . import devices, measure, model, modelstudy, spice, waveform
 
     try:
         modelstudy.run(arguments.sizing)
     except (modelstudy.StudyError, model.ModelError, measure.MeasureError, spice.SpiceError,
-            devices.DeviceError) as error:
+            devices.DeviceError, waveform.WaveformError) as error:
         raise DesignError(str(error)) from None
 
 
@@ -33,13 +33,13 @@ def recorded_study(arguments):
     """Run a study of the pulse generator, IF buffer or block, turning its errors into a DesignError."""
     import importlib
 
-    from . import devices, ifbuffer, measure, modelstudy, spice
+    from . import devices, ifbuffer, measure, modelstudy, spice, waveform
 
     module = importlib.import_module(f"gismixsizer.{arguments.module}")
     try:
         getattr(module, arguments.study)(arguments.sizing)
     except (modelstudy.StudyError, measure.MeasureError, spice.SpiceError, devices.DeviceError,
-            ifbuffer.BufferError) as error:
+            ifbuffer.BufferError, waveform.WaveformError) as error:
         raise DesignError(str(error)) from None
 
 
@@ -106,6 +106,10 @@ def main(argv=None):
          "run the quarter-width switch fault over the optimiser's width and hold-load bounds at every corner"),
         ("bandstudies", "band-warmup", "warmup", "record the band and VCTRL benches' warm-up at tt"),
         ("bandstudies", "band-corners", "corners", "run the band and VCTRL benches at every corner"),
+        ("waveformstudies", "band-slope", "band_slope",
+         "compare the waveform model with the band bench at every corner and swap the gate's shape and levels"),
+        ("waveformstudies", "waveform-targets", "targets",
+         "map gain and band spread against the conduction window with each rise's hand current"),
     ):
         command = commands.add_parser(name, help=text)
         command.add_argument("--sizing", default=str(ROOT / "sizing" / "vband.toml"))

@@ -29,7 +29,7 @@ NOMINAL_TEMP = 27.0
 WIDTHS_UM = (1.0, 2.0, 4.0, 6.0, 8.0, 10.0, 12.0, 16.0, 20.0, 24.0, 28.0, 32.0, 36.0, 40.0)
 CM_VOLTS = (0.0, 0.25, 0.5)
 GATE_HIGHS = (1.0, 1.2, 1.4)
-PARAMETERS = ("gds", "cgg", "cgs", "cgd", "cds", "cgsol", "cgdol")
+PARAMETERS = ("gds", "cgg", "cgs", "cgd", "cds", "cgsol", "cgdol", "cjs", "cjd")
 SWEEP_STEP_V = 0.025
 
 # Quad floorplan's smallest finger, as the layout generator draws it
@@ -37,7 +37,7 @@ DRAWN_FINGER_UM = 0.3
 
 BASE_COLUMNS = (
     "section", "corner", "temp_c", "vdd_v", "vcm_v", "w_um", "length_um", "halves", "fingers_per_half", "finger_um",
-    "gate_low_v", "roff_ohm", "cgs_off_ff", "cgd_off_ff", "cds_off_ff", "cgg_off_ff",
+    "gate_low_v", "roff_ohm", "cgs_off_ff", "cgd_off_ff", "cds_off_ff", "cgg_off_ff", "cjs_ff", "cjd_ff",
     "gate_on_v", "cgg_on_ff", "leak_ohm", "gamma",
 )
 TEXT_COLUMNS = ("section", "corner")
@@ -343,6 +343,8 @@ def make_row(section, condition, geometry, cm, plan, by_level):
     row["cgd_off_ff"] = (off["cgd"] + off["cgdol"]) * 1e15
     row["cds_off_ff"] = off["cds"] * 1e15
     row["cgg_off_ff"] = (off["cgg"] + off["cgsol"] + off["cgdol"]) * 1e15
+    row["cjs_ff"] = off["cjs"] * 1e15
+    row["cjd_ff"] = off["cjd"] * 1e15
     row["gate_on_v"] = plan.gate_on
     row["cgg_on_ff"] = (on["cgg"] + on["cgsol"] + on["cgdol"]) * 1e15
     row["leak_ohm"] = plan.leak
@@ -510,10 +512,11 @@ def read_csv(path):
     return rows
 
 
-def conductance_sweep(path, section, condition):
+def conductance_sweep(path, section, condition, width=None, v_cm=None):
     """Return the gate volts and conductances of one section at one condition as numpy arrays.
 
     Every line of the file is checked, not only those of the section and condition asked for.
+    A width or V_CM that is given must be the sweep's own.
     """
     header_number, names, body = _csv_lines(path)
     if names != list(SWEEP_COLUMNS):
@@ -523,6 +526,11 @@ def conductance_sweep(path, section, condition):
     if len(chosen) < 2:
         raise DeviceError(f"{path}: {len(chosen)} rows of mos_{section} at {condition}, need two or more "
                           f"(run `{COMMAND}`)")
+    for column, wanted, unit in (("w_um", width, "um"), ("vcm_v", v_cm, "V")):
+        taken = {row[column] for row in chosen}
+        if wanted is not None and (len(taken) != 1 or not math.isclose(taken.pop(), wanted, rel_tol=1e-9, abs_tol=1e-12)):
+            raise DeviceError(f"{path}: the sweep of mos_{section} at {condition} has {column} "
+                              f"{sorted({row[column] for row in chosen})}, not {wanted:g} {unit} (run `{COMMAND}`)")
     volts = np.array([row["gate_v"] for row in chosen])
     conductance = np.array([row["conductance_s"] for row in chosen])
     if not np.all(np.diff(volts) > 0):
@@ -569,11 +577,13 @@ def markdown(rows, plan, run_line):
         f"| `roff_ohm` | Ω | 1/gds with the gate at its low level, {plan.gate_low:g} V |",
         "| `cgs_off_ff`, `cgd_off_ff`, `cgg_off_ff` | fF | gate capacitances at the low level, intrinsic plus overlap |",
         "| `cds_off_ff` | fF | intrinsic drain-to-source capacitance at the low level |",
+        "| `cjs_ff`, `cjd_ff` | fF | source and drain junction capacitance to the body at V_CM, with the gate low |",
         f"| `cgg_on_ff` | fF | gate capacitance at the sizing's high level, {plan.gate_on:g} V, intrinsic plus overlap |",
         "| `gamma` | | γ of expression (1) for the stated hold-node leak |",
         "",
-        "The capacitances are those of the transistor alone. Wiring and the junctions to the body are left out, so "
-        "the drain-to-source coupling of an off switch comes from the layout, and `cds_off_ff` stays near zero.",
+        "The capacitances are those of the transistor alone, with the junctions that the kit's model draws for "
+        "the finger count. Wiring is left out, so the drain-to-source coupling of an off switch comes from the "
+        "layout, and `cds_off_ff` stays near zero.",
         "",
         f"γ takes ron at {plan.gate_on:g} V. Its leak is the hold node's resistance during the hold, the stated "
         f"leak of {plan.leak / 1e3:g} kΩ (the common-mode resistors and the buffer's input, from the sizing) in "

@@ -2,12 +2,13 @@
 
 import math
 import numbers
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from . import devices, measure, model, netlist, quad, spice, studies
+from . import devices, measure, model, netlist, quad, spice, studies, waveform
 from .design import ROOT, Design, DesignError, load_toml
 
 DOCS = ROOT / "doc"
@@ -152,6 +153,7 @@ class Point:
     bench_db: dict
     conduction: dict
     droop_db: dict = field(default_factory=dict)
+    waveform_db: dict = field(default_factory=dict)
 
     def worst(self):
         """Return the corner where the bench lies farthest from the model, and bench minus model there."""
@@ -239,6 +241,63 @@ def droop_agreement(points, bands=AGREEMENT_BANDS_DB):
     return Agreement(len(differences), within, differences)
 
 
+# Waveform model
+
+WAVEFORM_SOURCES = {"table": "the device table's switch", "extracted": "the extracted hold node's conductance"}
+
+
+def waveform_switches(design, nodes):
+    """For each corner, the device table's switch and the same switch with the extracted hold node's conductance."""
+    found = {}
+    for corner, node in nodes.items():
+        table = waveform.table_switch(corner, design.switch_width, design.v_cm)
+        extracted = waveform.Switch(node.gate_volts, node.conductance, table.rf_cap, table.if_cap, table.channel_v,
+                                    table.channel_cap, float(node.conductance[-1]))
+        found[corner] = {"table": table, "extracted": extracted}
+    return found
+
+
+def add_waveform(design, nodes, points, timer=None):
+    """Add the waveform model's terminal ratio of each trapezoid, with each switch of waveform_switches.
+
+    The quad bench's hold nodes are ideal capacitors and its RF source is direct. timer, when
+    given, collects the processor time of each evaluation.
+    """
+    switches = waveform_switches(design, nodes)
+    for point in points:
+        gates = waveform.trapezoid(point.duty, point.rise, design.f_lo, design.gate_low, design.gate_high)
+        for corner in nodes:
+            figures = {}
+            for source, switch in switches[corner].items():
+                quad_model = waveform.Quad(switch, design.hold_cap, math.inf, design.rf_source_ohm)
+                begin = time.process_time()
+                figures[source] = waveform.evaluate(quad_model, gates, design.f_rf, design.harmonic).ratio_db
+                if timer is not None:
+                    timer.append(time.process_time() - begin)
+            point.waveform_db[corner] = figures
+    return points
+
+
+def waveform_agreement(points, source, bands=AGREEMENT_BANDS_DB):
+    """Count the runs whose bench lies within each band of the waveform model on one switch source."""
+    if not points:
+        raise StudyError("no points to compare")
+    differences = []
+    for point in points:
+        for corner, bench in point.bench_db.items():
+            figures = point.waveform_db.get(corner, {})
+            if source not in figures:
+                raise StudyError(f"d = {point.duty:g}, τr = {point.rise * 1e12:g} ps, corner {corner} has no "
+                                 f"waveform-model figure on {source}")
+            difference = bench - figures[source]
+            if not math.isfinite(difference):
+                raise StudyError(f"d = {point.duty:g}, τr = {point.rise * 1e12:g} ps, corner {corner} has no finite "
+                                 "difference")
+            differences.append((point.duty, point.rise, corner, difference))
+    within = {band: sum(abs(run[3]) <= band for run in differences) for band in bands}
+    return Agreement(len(differences), within, differences)
+
+
 # Device table
 
 @dataclass
@@ -270,13 +329,18 @@ def switch_rows(design, rows, corners):
 
 def row_minimum(name=ROW, path=spice.LIMITS):
     """Return the lower limit of one row of the locked specification."""
+    return row_limit(name, "min", path)
+
+
+def row_limit(name, bound, path=spice.LIMITS):
+    """Return the lower ("min") or upper ("max") limit of one row of the locked specification."""
     table = load_toml(path)
     for row in table.get("spec", []):
         if row.get("name") == name:
-            minimum = row.get("min")
-            if not isinstance(minimum, (int, float)) or isinstance(minimum, bool) or not math.isfinite(minimum):
-                raise DesignError(f"{path}: row {name} has no finite numeric min")
-            return float(row["min"])
+            limit = row.get(bound)
+            if not isinstance(limit, (int, float)) or isinstance(limit, bool) or not math.isfinite(limit):
+                raise DesignError(f"{path}: row {name} has no finite numeric {bound}")
+            return float(limit)
     raise DesignError(f"{path}: no row named {name}")
 
 
@@ -479,22 +543,30 @@ def validation_report(design, nodes, bench, points, sizing_name):
         f"20·log10|1 + j2π fIF (R_S/2 + ron) C_hold / (2d)| with fIF = {design.f_if / 1e9:g} GHz, R_S = "
         f"{design.rf_source_ohm:g} ohm, C_hold = {design.hold_cap * 1e15:g} fF, the corner's ron and the conduction d.",
         "",
+        "The waveform model's columns give its terminal ratio under the same trapezoid, once with the device table's "
+        "switch and once with the extracted hold node's conductance from the sweep above, each with the device "
+        "table's capacitances.",
+        "",
         "| d | τr (ps) | corner | terminal ratio (dB) | gain re E (dB) | loading (dB) | conduction d | conduction τr (ps) "
-        "| expression (1) at the conduction window (dB) | droop (dB) | less the droop (dB) |",
-        "|---|---|---|---|---|---|---|---|---|---|---|",
+        "| expression (1) at the conduction window (dB) | droop (dB) | less the droop (dB) | waveform model, device "
+        "table (dB) | waveform model, extracted hold node (dB) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for point in points:
         for corner in corners:
             figures = bench[((point.duty, point.rise * 1e12), corner)]
             window = point.conduction[corner]
             droop = point.droop_db[corner]
+            modelled = point.waveform_db.get(corner, {})
             lines.append(f"| {point.duty:g} | {point.rise * 1e12:g} | {corner} | {figures['ratio_db']:.3f} | "
                          f"{figures['gain_db']:.3f} | {figures['loading_db']:.3f} | {window[0]:.4f} | {window[1] * 1e12:.2f} "
-                         f"| {window[2]:.3f} | {droop:.3f} | {window[2] - droop:.3f} |")
+                         f"| {window[2]:.3f} | {droop:.3f} | {window[2] - droop:.3f} | "
+                         + " | ".join(f"{modelled[source]:.3f}" if source in modelled else "none"
+                                      for source in WAVEFORM_SOURCES) + " |")
     return lines
 
 
-def page(design, nodes, points, limits, sizing_name, reference_db, switch):
+def page(design, nodes, points, limits, sizing_name, reference_db, switch, evaluation_ms=None):
     corners = list(nodes)
     typical = typical_corner(corners)
     misses = [point for point in points if point.miss]
@@ -734,6 +806,10 @@ def page(design, nodes, points, limits, sizing_name, reference_db, switch):
         "apply them to a gate pulse, such as the pulse generator's output, read the pulse through the switch's "
         "conductance first, as the conduction columns do.",
         "",
+    ]
+    if all(point.waveform_db for point in points):
+        lines += waveform_section(design, points, corners, evaluation_ms)
+    lines += [
         "## Regenerating the study",
         "",
         f"Run `make build` and `{devices.COMMAND}`, then `{COMMAND}`. It reads the device table, extracts the drawn "
@@ -741,6 +817,85 @@ def page(design, nodes, points, limits, sizing_name, reference_db, switch):
         f"and {len(corners)} corners, and writes this page, its three plots and runs/model_validation.md. "
         "`make studies` runs it with the quad studies.",
     ]
+    return lines
+
+
+def waveform_section(design, points, corners, evaluation_ms):
+    """The waveform model's description and its agreement with the ideal-trapezoid runs."""
+    low, high = AGREEMENT_BANDS_DB
+    agreements = {source: waveform_agreement(points, source) for source in WAVEFORM_SOURCES}
+    lines = [
+        "## Waveform model",
+        "",
+        "Expression (1) assumes a trapezoidal conduction pulse and a hold node that only samples. A real conduction "
+        "pulse is peaked and uneven, and the hold node partly tracks the RF while the switch conducts. "
+        "`gismixsizer.waveform` therefore computes the quad's periodic steady state as a linear periodically switched "
+        "RC network, from the gate waveforms of one LO period.",
+        "",
+        "In the differential mode the LOP switches join each RF node to its own hold node and the LON switches to the "
+        "other one, so the half-circuit holds the RF node, the hold node and, where the bench has one, the DC block "
+        "of the source. Each switch is a conductance g(v_gate) read from the device table's conductance sweep "
+        "(`doc/devices_conductance.csv`, gds at Vds = 0) at the corner's cornerMOSlv section and the sized W, with the "
+        "gate shifted by the channel's level against the sweep's V_CM where the caller gives that level. The "
+        "network is held constant over each of 1024 equal steps of the period, each step is propagated exactly "
+        "through the eigenvectors of its symmetric form, and the one-period map gives the periodic state directly, "
+        "without a run-in. The IF is the state's harmonic at fRF − h·fLO and the RF its harmonic at fRF.",
+        "",
+        "| element | value in the model |",
+        "|---|---|",
+        "| switch conductance | the sweep at the gate's voltage over one LO period, 25 mV steps, linear between them |",
+        "| RF side of each switch | cgd and its overlap with the gate at 0 V, plus the drain junction at V_CM "
+        "(`cgd_off_ff` + `cjd_ff` of `doc/devices.csv`) |",
+        "| IF side of each switch | cgs and its overlap at 0 V, plus the source junction (`cgs_off_ff` + `cjs_ff`) |",
+        "| channel | half of `cgg_on_ff` − `cgg_off_ff` on each side at the table's high gate level, in proportion to "
+        "the conductance, with the charge kept from step to step |",
+        "| hold node | the caller's capacitance and leak: the quad bench's ideal capacitor, or the IF buffer's input "
+        "from an .ac of the ifbuffer bench in the block |",
+        "| RF source | the differential source resistance, with the bench's DC block where it has one |",
+        "",
+        "The gate is an AC ground for the signal, so every gate capacitance counts as a capacitance to ground. Left out "
+        "are the dependence of the conductance and the capacitances on Vds, the gate's charge kick (common mode, so "
+        "it moves no differential IF), the drain-to-source capacitance (near zero in the table), wiring, the RF "
+        "common-mode resistors and any mismatch between the two sides.",
+        "",
+        f"On the {agreements['table'].runs} ideal-trapezoid runs above the bench's terminal ratio lies within "
+        f"{low:g} dB of the waveform model at {agreements['table'].within[low]} runs and within {high:g} dB at "
+        f"{agreements['table'].within[high]} runs with the device table's switch. With the extracted hold node's "
+        f"conductance, which carries the quad's wiring resistance, it lies within {low:g} dB at "
+        f"{agreements['extracted'].within[low]} runs and within {high:g} dB at {agreements['extracted'].within[high]} "
+        "runs.",
+        "",
+        "| d | τr (ps) | corner | bench (dB) | expression (1) (dB) | expression (1) at the conduction window less the "
+        "droop (dB) | waveform model, device table (dB) | waveform model, extracted hold node (dB) |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for point in points:
+        for corner in corners:
+            window = point.conduction[corner][2] - point.droop_db[corner]
+            modelled = point.waveform_db[corner]
+            lines.append(f"| {point.duty:g} | {point.rise * 1e12:g} | {corner} | {point.bench_db[corner]:.2f} | "
+                         f"{point.model_db[corner]:.2f} | {window:.2f} | {modelled['table']:.2f} | "
+                         f"{modelled['extracted']:.2f} |")
+    lines.append("")
+    for source, text in WAVEFORM_SOURCES.items():
+        outside = agreements[source].outside(low)
+        if not outside:
+            lines += [f"With {text} no run lies farther than {low:g} dB from the bench.", ""]
+            continue
+        lines += [f"Runs farther than {low:g} dB from the waveform model with {text}, bench less model:", ""]
+        lines += [f"- d = {duty:g}, τr = {rise * 1e12:g} ps at {corner}: {difference:+.2f} dB"
+                  + (f", past {high:g} dB" if abs(difference) > high else "") for duty, rise, corner, difference in outside]
+        lines.append("")
+    lines += [
+        "The model on the block's own gate waveforms, against the band bench at every corner, and the swaps of gate "
+        "shape and levels that find the cause of the band's slope are in runs/band_slope.md (`gismixsizer "
+        "band-slope`). The map of gain and band spread against the conduction window, with the hand current of each "
+        "rise, is in runs/waveform_targets.md (`gismixsizer waveform-targets`).",
+        "",
+    ]
+    if evaluation_ms is not None:
+        lines += [f"In this run one evaluation took {evaluation_ms:.1f} ms of processor time, against the plan's "
+                  "budget of 50 ms.", ""]
     return lines
 
 
@@ -786,6 +941,9 @@ def run(sizing):
         print(f"model: d = {key[0][0]:g}, τr = {key[0][1]:g} ps, {key[1]}: terminal ratio {figures['ratio_db']:.3f} dB")
 
     points = compare(design, nodes, bench)
+    timings = []
+    add_waveform(design, nodes, points, timings)
+    evaluation_ms = sum(timings) / len(timings) * 1e3
     loading = min(figures["loading_db"] for figures in bench.values())
     gammas = GAMMAS + [switch.least["gamma"], nodes[typical].gamma]
     limits = derive_limits(design, gammas, row_minimum(), loading)
@@ -796,10 +954,15 @@ def run(sizing):
     plot_gammas(DOCS / "model_gamma.png", design, gammas, limits.floor_db)
     plot_validation(DOCS / "model_validation.png", points, typical)
     write_lines(RUNS / "model_validation.md", validation_report(design, nodes, bench, points, sizing_name))
-    write_lines(DOCS / "model.md", page(design, nodes, points, limits, sizing_name, reference_db, switch))
+    write_lines(DOCS / "model.md", page(design, nodes, points, limits, sizing_name, reference_db, switch,
+                                        evaluation_ms))
     misses = [point for point in points if point.miss]
     print(f"model: {len(misses)} of {len(points)} points miss by more than {MISS_DB:g} dB")
     agreement = droop_agreement(points)
     print("model: at the conduction window less the droop, "
           + ", ".join(f"{agreement.within[band]} of {agreement.runs} runs within {band:g} dB" for band in AGREEMENT_BANDS_DB))
+    for source in WAVEFORM_SOURCES:
+        found = waveform_agreement(points, source)
+        print(f"model: waveform model on {source}, "
+              + ", ".join(f"{found.within[band]} of {found.runs} runs within {band:g} dB" for band in AGREEMENT_BANDS_DB))
     return points, limits

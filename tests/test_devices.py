@@ -139,6 +139,19 @@ def test_off_drain_source_capacitance_against_an_ac_run(design, typical, fresh_r
     assert fresh_row["cds_off_ff"] * 1e-15 == pytest.approx(measured, abs=1e-18)
 
 
+# A driven terminal reads its own gate, junction and drain-to-source capacitances
+@pytest.mark.parametrize("drive, junction, gate", [
+    ("vs", "cjs_ff", "cgs_off_ff"),
+    ("vd", "cjd_ff", "cgd_off_ff"),
+], ids=["cjs", "cjd"])
+def test_junction_capacitances_against_ac_runs(design, typical, fresh_row, tmp_path, drive, junction, gate):
+    measured = -ac_capacitance(design, typical, design.gate_low, drive, drive, tmp_path) * 1e15
+    table = fresh_row[junction] + fresh_row[gate] + fresh_row["cds_off_ff"]
+    print(f"{junction}: table {fresh_row[junction]:.6g} fF, ac less {gate} {measured - fresh_row[gate]:.6g} fF")
+
+    assert table == pytest.approx(measured, rel=0.02)
+
+
 # Committed table
 
 def test_committed_table_matches_a_fresh_run(design, fresh_row):
@@ -174,7 +187,8 @@ def test_gamma_refuses_non_positive_resistances(ron, roff, leak):
 
 
 def operating_point(gds, cgg=1e-15, cgsol=7e-15, cgdol=6e-15):
-    return {"gds": gds, "cgg": cgg, "cgs": 2e-16, "cgd": 3e-16, "cds": 4e-24, "cgsol": cgsol, "cgdol": cgdol}
+    return {"gds": gds, "cgg": cgg, "cgs": 2e-16, "cgd": 3e-16, "cds": 4e-24, "cgsol": cgsol, "cgdol": cgdol,
+            "cjs": 2.5e-15, "cjd": 1.5e-15}
 
 
 def by_level(changes=()):
@@ -206,6 +220,7 @@ def test_make_row_takes_each_column_at_its_gate_level(plan):
     assert row["cgd_off_ff"] == pytest.approx(6.3, rel=1e-12)
     assert row["cds_off_ff"] == pytest.approx(4e-9, rel=1e-12)
     assert row["cgg_off_ff"] == pytest.approx(14.0, rel=1e-12)
+    assert (row["cjs_ff"], row["cjd_ff"]) == pytest.approx((2.5, 1.5), rel=1e-12)
     assert row["cgg_on_ff"] == pytest.approx(28.0, rel=1e-12)
     assert (row["gate_low_v"], row["gate_on_v"], row["leak_ohm"]) == (0.0, 1.2, 16e3)
 
@@ -311,7 +326,7 @@ def test_read_points_takes_every_level(tmp_path):
     (8, "gate 1.4", "op.txt:9: gate level 1.4 V out of order"),
     (0, "gate 1.2", "op.txt:1: gate level 1.2 V out of order"),
     (3, None, "no cgs of xw0c0 at gate 0 V"),
-    (15, None, "no cgdol of xw0c0 at gate 1.2 V"),
+    (19, None, "no cjd of xw0c0 at gate 1.2 V"),
     (3, "@n.xw0c0.nsg13_lv_nmos[cgs] = nan", "op.txt:4: non-finite value"),
     (3, "@n.xw0c0.nsg13_lv_nmos[cgs] = inf", "op.txt:4: non-finite value"),
 ], ids=["garbled_number", "text", "unknown_instance", "unknown_parameter", "value_before_gate", "twice",
@@ -330,7 +345,7 @@ def test_read_points_refuses_garbled_files(tmp_path, row, line, message):
 def test_read_points_refuses_an_extra_level(tmp_path):
     lines = op_lines() + ["gate 1.4"]
 
-    with pytest.raises(DeviceError, match="op.txt:17: gate level 1.4 V out of order"):
+    with pytest.raises(DeviceError, match="op.txt:21: gate level 1.4 V out of order"):
         devices.read_points(write_lines(tmp_path / "op.txt", lines), LEVELS, NAMES)
 
 
@@ -438,7 +453,8 @@ def table_row(**changes):
         "section": "tt", "corner": "tt", "temp_c": 27.0, "vdd_v": 1.5, "vcm_v": 0.2, "w_um": 16.0, "length_um": 0.13,
         "halves": 2, "fingers_per_half": 4, "finger_um": 2.0, "gate_low_v": 0.0, "ron_1v0_ohm": 108.59, "ron_1v2_ohm": 60.3646,
         "ron_1v4_ohm": 43.3434, "ron_vdd_ohm": 38.6966, "roff_ohm": 1.21223e11, "cgs_off_ff": 7.10275,
-        "cgd_off_ff": 7.10275, "cds_off_ff": -1.55272e-08, "cgg_off_ff": 15.7299, "gate_on_v": 1.2,
+        "cgd_off_ff": 7.10275, "cds_off_ff": -1.55272e-08, "cgg_off_ff": 15.7299, "cjs_ff": 4.64, "cjd_ff": 3.32,
+        "gate_on_v": 1.2,
         "cgg_on_ff": 26.6991, "leak_ohm": 16000.0, "gamma": 331.32,
     }
     row.update(changes)
@@ -466,7 +482,7 @@ def test_csv_round_trip_keeps_every_row(plan, tmp_path):
     (lambda text: text.replace(",331.32\n", ",nan\n"), r"devices.csv:4: non-finite gamma"),
     (lambda text: text.replace("\ntt,tt,", "\n,tt,"), r"devices.csv:4: empty section"),
     (lambda text: text.replace(",2,4,2,", ",2,4.0,2,"), r"devices.csv:4: unparsed fingers_per_half '4.0'"),
-    (lambda text: text.replace(",331.32\n", "\n"), r"devices.csv:4: 23 fields, expected 24"),
+    (lambda text: text.replace(",331.32\n", "\n"), r"devices.csv:4: 25 fields, expected 26"),
     (lambda text: text.replace(",gamma\n", "\n").replace(",331.32\n", "\n").replace(",277.72\n", "\n"),
      r"missing \['gamma'\]"),
     (lambda text: text.replace(",gamma\n", ",gamma,colour\n").replace(",331.32\n", ",331.32,red\n")
@@ -699,6 +715,15 @@ def test_conductance_sweep_reads_a_known_file():
 
     assert list(volts) == [0.0, 0.475, 0.95, 1.425]
     assert list(conductance) == [3.5e-10, 2.5e-06, 0.00625, 0.01875]
+
+
+def test_conductance_sweep_checks_a_given_width_and_channel_level():
+    volts, _ = devices.conductance_sweep(CASE, "tt", "tt", width=16.0, v_cm=0.2)
+    assert list(volts) == [0.0, 0.5, 1.2, 1.5]
+    with pytest.raises(DeviceError, match=r"w_um \[16.0\], not 16.01 um"):
+        devices.conductance_sweep(CASE, "tt", "tt", width=16.01)
+    with pytest.raises(DeviceError, match=r"vcm_v \[0.2\], not 0.201 V"):
+        devices.conductance_sweep(CASE, "ss", "slow", v_cm=0.201)
 
 
 def test_conductance_sweep_refuses_a_missing_file(tmp_path):

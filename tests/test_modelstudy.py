@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from gismixsizer import devices, model, modelstudy, netlist, quad, spice, studies
+from gismixsizer import devices, model, modelstudy, netlist, quad, spice, studies, waveform
 from gismixsizer.design import ROOT, Design, DesignError
 from gismixsizer.modelstudy import HoldNode, Point, StudyError
 
@@ -385,6 +385,12 @@ def stubbed_run(design, monkeypatch, tmp_path):
     monkeypatch.setattr(modelstudy, "plot_rises", lambda *arguments: None)
     monkeypatch.setattr(modelstudy, "plot_gammas", lambda *arguments: None)
     monkeypatch.setattr(modelstudy, "plot_validation", lambda path, points, corner: record["plotted"].append(corner))
+
+    def waveform_switches(design, nodes):
+        switch = waveform.Switch(np.array([0.0, 1.2]), np.array([1e-10, 1 / 60]), 1e-15, 1e-15, design.v_cm)
+        return {corner: {"table": switch, "extracted": switch} for corner in nodes}
+
+    monkeypatch.setattr(modelstudy, "waveform_switches", waveform_switches)
     return nodes, record
 
 
@@ -574,4 +580,51 @@ def test_validation_report_prints_each_corners_droop(design, synthetic):
         window = points[1].conduction[corner]
         droop = model.droop_db(design.f_if, design.rf_source_ohm, nodes[corner].on_ohm, design.hold_cap, window[0])
         print(f"{corner}: conduction d {window[0]:.4f}, droop {droop:.3f} dB")
-        assert cells[-3:] == [f"{window[2]:.3f}", f"{droop:.3f}", f"{window[2] - droop:.3f}"]
+        assert cells[-5:-2] == [f"{window[2]:.3f}", f"{droop:.3f}", f"{window[2] - droop:.3f}"]
+        assert cells[-2:] == ["none", "none"]
+
+
+# Waveform model beside the runs
+
+def waveform_point(duty, rise_ps, differences):
+    """A made-up point whose bench lies the given dB above the waveform model on the device table's switch."""
+    point = droop_point(duty, rise_ps, differences)
+    for corner, difference in differences.items():
+        point.waveform_db[corner] = {"table": point.bench_db[corner] - difference,
+                                     "extracted": point.bench_db[corner]}
+    return point
+
+
+def test_waveform_agreement_counts_each_band_in_both_orders():
+    points = [waveform_point(0.12, 3.0, {"tt": 0.99, "slow": -1.01, "fast": 2.01}),
+              waveform_point(0.16, 5.0, {"tt": -2.01, "slow": 1.99, "fast": -0.5})]
+    for order in (points, points[::-1]):
+        found = modelstudy.waveform_agreement(order, "table")
+        print(f"within 1 dB {found.within[1.0]}, within 2 dB {found.within[2.0]} of {found.runs}")
+        assert found.runs == 6
+        assert found.within == {1.0: 2, 2.0: 4}
+        assert sorted(run[3] for run in found.outside(1.0)) == pytest.approx([-2.01, -1.01, 1.99, 2.01])
+    assert modelstudy.waveform_agreement(points, "extracted").within == {1.0: 6, 2.0: 6}
+
+
+def test_waveform_agreement_refuses_a_missing_figure():
+    point = waveform_point(0.12, 3.0, {"tt": 0.5})
+    del point.waveform_db["tt"]["table"]
+    with pytest.raises(StudyError, match="no waveform-model figure on table"):
+        modelstudy.waveform_agreement([point], "table")
+    with pytest.raises(StudyError, match="no points"):
+        modelstudy.waveform_agreement([], "table")
+
+
+def test_add_waveform_evaluates_each_trapezoid_on_each_source(design):
+    nodes = synthetic_nodes()
+    points = [Point(0.16, 5e-12, {}, {}, {})]
+    modelstudy.add_waveform(design, {"tt": nodes["tt"]}, points)
+    figures = points[0].waveform_db["tt"]
+    switch = waveform.table_switch("tt", design.switch_width, design.v_cm)
+    direct = waveform.evaluate(waveform.Quad(switch, design.hold_cap, math.inf, design.rf_source_ohm),
+                               waveform.trapezoid(0.16, 5e-12, design.f_lo, design.gate_low, design.gate_high),
+                               design.f_rf, design.harmonic).ratio_db
+    print(f"device table {figures['table']:.3f} dB, direct {direct:.3f} dB, extracted {figures['extracted']:.3f} dB")
+    assert figures["table"] == pytest.approx(direct, abs=1e-9)
+    assert math.isfinite(figures["extracted"]) and figures["extracted"] != pytest.approx(figures["table"], abs=1e-3)

@@ -1,0 +1,246 @@
+"""Waveform model of the switch quad"""
+
+import math
+import time
+
+import numpy as np
+import pytest
+
+from gismixsizer import devices, model, waveform
+from gismixsizer.design import ROOT, Design
+
+SIZING = ROOT / "sizing" / "vband.toml"
+CASES = ROOT / "tests" / "cases"
+BUDGET_S = 0.05
+
+
+def linear_switch(peak, rf_cap=1e-15, if_cap=1e-15):
+    """A switch whose conductance rises linearly from 0 at 0 V to peak at 1 V."""
+    return waveform.Switch(np.array([0.0, 1.0]), np.array([0.0, peak]), rf_cap, if_cap, 0.0)
+
+
+def sized_quad(corner="tt"):
+    design = Design(SIZING)
+    switch = waveform.table_switch(corner, design.switch_width, design.v_cm)
+    return waveform.Quad(switch, design.hold_cap, design.hold_leak, design.rf_source_ohm, 10e-12)
+
+
+# Hand calculation and expression (1)
+
+def closed_form_db(peak, duty, harmonic, hold_cap, f_if):
+    """A rectangle of duty d and conductance g on both phases into a large hold capacitance.
+
+    Averaged over an LO period the hold node sees 2gd to ground, and the difference of the two
+    phases' conductances drives it from the RF with 2gd·sinc(π·h·d).
+    """
+    mean = 2 * peak * duty
+    drive = mean * np.sinc(harmonic * duty)
+    return 20 * math.log10(abs(drive) / abs(mean + 2j * math.pi * f_if * hold_cap))
+
+
+def test_rectangle_into_a_large_hold_capacitance_against_hand_calculation():
+    peak, duty, hold_cap = 1e-3, 0.2, 10e-12
+    quad = waveform.Quad(linear_switch(peak), hold_cap, math.inf, 1.0)
+    gates = waveform.trapezoid(duty, 0.0, 19e9, 0.0, 1.0)
+    result = waveform.evaluate(quad, gates, 58e9, 3)
+    hand = closed_form_db(peak, duty, 3, hold_cap, 1e9)
+    print(f"model {result.ratio_db:.3f} dB, hand {hand:.3f} dB")
+    assert result.ratio_db == pytest.approx(hand, abs=0.1)
+
+    # A factor of 2 in d or g, or another harmonic, lies well outside that band
+    for wrong in (closed_form_db(2 * peak, duty, 3, hold_cap, 1e9), closed_form_db(peak, 2 * duty, 3, hold_cap, 1e9),
+                  closed_form_db(peak, duty, 1, hold_cap, 1e9), closed_form_db(peak, duty, 5, hold_cap, 1e9)):
+        print(f"wrong hand figure {wrong:.3f} dB")
+        assert abs(result.ratio_db - wrong) > 1.0
+
+
+def test_narrow_trapezoid_agrees_with_expression_one():
+    """d = 0.1 with 1 ps edges, γ = 1.67e4, a 1 pF hold node and an IF of 100 MHz.
+
+    The hold node then barely moves within the 5.3 ps window (60 ohm × 1 pF = 60 ps) and does not
+    droop at the IF, which is where expression (1) holds. Expression (1) gives −1.383 dB and the
+    model −1.640 dB.
+    """
+    ron, leak = 60.0, 1e6
+    quad = waveform.Quad(linear_switch(1 / ron), 1e-12, leak, 100.0)
+    f_lo, f_rf = 19e9, 57.1e9
+    gates = waveform.trapezoid(0.1, 1e-12, f_lo, 0.0, 1.0)
+    result = waveform.evaluate(quad, gates, f_rf, 3)
+    expression = model.gain_db(leak / ron, 0.1, 1e-12, f_rf, f_lo)
+    print(f"model {result.ratio_db:.3f} dB, expression (1) {expression:.3f} dB")
+    assert expression == pytest.approx(-1.383, abs=0.001)
+    assert result.ratio_db == pytest.approx(expression, abs=0.5)
+
+
+def test_gain_is_ratio_plus_loading():
+    result = waveform.evaluate(sized_quad(), waveform.trapezoid(0.4, 20e-12, 19e9, 0.0, 1.3), 58e9, 3, emf=0.02)
+    assert result.gain_db == pytest.approx(result.ratio_db + result.loading_db, abs=1e-9)
+    assert result.f_if == pytest.approx(1e9)
+
+
+def test_steps_per_period_converge():
+    quad = sized_quad()
+    coarse = waveform.evaluate(quad, waveform.trapezoid(0.4, 20e-12, 19e9, 0.0, 1.3), 58e9, 3)
+    fine = waveform.evaluate(quad, waveform.trapezoid(0.4, 20e-12, 19e9, 0.0, 1.3, points=4096), 58e9, 3)
+    print(f"1024 steps {coarse.gain_db:.4f} dB, 4096 steps {fine.gain_db:.4f} dB")
+    assert coarse.gain_db == pytest.approx(fine.gain_db, abs=0.02)
+    assert coarse.ratio_db == pytest.approx(fine.ratio_db, abs=0.02)
+
+
+def test_dead_gates_give_the_floor():
+    result = waveform.evaluate(sized_quad(), waveform.trapezoid(0.4, 20e-12, 19e9, -0.5, -0.4), 58e9, 3)
+    assert result.ratio_db < -100
+
+
+def test_swapped_phases_only_turn_the_if():
+    quad = sized_quad()
+    gates = waveform.trapezoid(0.3, 15e-12, 19e9, 0.0, 1.2)
+    swapped = waveform.Gates(gates.f_lo, gates.lon, gates.lop)
+    first, second = waveform.evaluate(quad, gates, 58e9, 3), waveform.evaluate(quad, swapped, 58e9, 3)
+    assert second.gain_db == pytest.approx(first.gain_db, abs=1e-6)
+    assert abs(second.if_volts + first.if_volts) < 1e-6 * abs(first.if_volts)
+
+
+def test_one_evaluation_within_its_budget():
+    quad = sized_quad()
+    gates = waveform.trapezoid(0.3, 15e-12, 19e9, 0.0, 1.2)
+    count = 40
+    waveform.evaluate(quad, gates, 58e9, 3)
+    begin = time.process_time()
+    for _ in range(count):
+        waveform.evaluate(quad, gates, 58e9, 3)
+    ratio = (time.process_time() - begin) / count / BUDGET_S
+    print(f"{count} evaluations took {ratio:.2f} of the {BUDGET_S * 1e3:g} ms budget each")
+    assert ratio < 1.0
+
+
+# Gate waveforms
+
+def test_trapezoid_duty_and_levels():
+    gates = waveform.trapezoid(0.25, 0.0, 20e9, 0.1, 1.1, points=1000)
+    assert np.count_nonzero(gates.lop > 0.6) == 250
+    assert gates.lop.min() == pytest.approx(0.1) and gates.lop.max() == pytest.approx(1.1)
+    assert np.allclose(np.roll(gates.lop, 500), gates.lon)
+
+
+def test_samples_cover_one_period_exactly_and_just_short():
+    f_lo = 20e9
+    time_axis = np.linspace(0, 50e-12, 501)
+    wave = np.sin(2 * np.pi * f_lo * time_axis)
+    gates = waveform.from_samples(time_axis, wave, -wave, f_lo, start=0.0)
+    assert gates.lop.size == waveform.POINTS_PER_PERIOD
+    with pytest.raises(waveform.WaveformError, match="does not cover one LO period"):
+        waveform.from_samples(time_axis[:-1], wave[:-1], -wave[:-1], f_lo, start=0.0)
+    with pytest.raises(waveform.WaveformError, match="does not cover one LO period"):
+        waveform.from_samples(time_axis, wave, -wave, f_lo, start=0.2e-12)
+
+
+def test_samples_take_the_last_period_by_default():
+    f_lo = 20e9
+    time_axis = np.linspace(0, 100e-12, 1001)
+    ramp = time_axis * 1e10
+    gates = waveform.from_samples(time_axis, ramp, ramp, f_lo)
+    assert gates.lop.min() > 0.5 - 1e-9
+
+
+def test_samples_refuse_nan_and_too_few_points():
+    time_axis = np.linspace(0, 50e-12, 101)
+    wave = np.zeros(101)
+    broken = wave.copy()
+    broken[40] = np.nan
+    with pytest.raises(waveform.WaveformError, match="NaN"):
+        waveform.from_samples(time_axis, broken, wave, 20e9, start=0.0)
+    with pytest.raises(waveform.WaveformError, match="samples in one LO period"):
+        waveform.from_samples(np.linspace(0, 50e-12, 5), np.zeros(5), np.zeros(5), 20e9, start=0.0)
+
+
+def test_table_reads_a_period_and_refuses_garbled_or_missing_files(tmp_path):
+    table = tmp_path / "gates.csv"
+    rows = "\n".join(f"{t:g},{1.0 if t < 12.5 else 0.0},{0.0 if t < 12.5 else 1.0}" for t in np.arange(0, 50.5, 0.5))
+    table.write_text("# gate table\ntime_ps,lop_v,lon_v\n" + rows + "\n")
+    gates = waveform.from_table(table, 20e9, points=100)
+    assert np.count_nonzero(gates.lop > 0.5) == 25
+    table.write_text("time_ps,lop_v,lon_v\n0,1,0\n10,one,0\n50,1,0\n")
+    with pytest.raises(waveform.WaveformError, match=":3: unparsed line"):
+        waveform.from_table(table, 20e9)
+    table.write_text("time_ps,lop_v\n0,1\n50,1\n")
+    with pytest.raises(waveform.WaveformError, match="header"):
+        waveform.from_table(table, 20e9)
+    with pytest.raises(waveform.WaveformError, match="no such file"):
+        waveform.from_table(tmp_path / "missing.csv", 20e9)
+
+
+def test_raw_must_exist(tmp_path):
+    with pytest.raises(waveform.WaveformError, match="no such raw file"):
+        waveform.from_raw(tmp_path / "missing.raw", 19e9)
+
+
+# Refused inputs
+
+def test_frequencies_just_on_and_just_off_the_grid():
+    quad = sized_quad()
+    gates = waveform.trapezoid(0.3, 15e-12, 19e9, 0.0, 1.2)
+    waveform.evaluate(quad, gates, 58e9 + 0.5e3, 3)
+    with pytest.raises(waveform.WaveformError, match="no common grid"):
+        waveform.evaluate(quad, gates, 58e9 + 2e3, 3)
+    with pytest.raises(waveform.WaveformError, match="no IF"):
+        waveform.evaluate(quad, gates, 57e9, 3)
+    with pytest.raises(waveform.WaveformError, match="NaN"):
+        waveform.evaluate(quad, gates, math.nan, 3)
+    with pytest.raises(waveform.WaveformError, match="harmonic"):
+        waveform.evaluate(quad, gates, 58e9, 3.0)
+
+
+def test_capacitances_just_above_and_at_zero():
+    switch = linear_switch(1e-2)
+    waveform.Quad(switch, 1e-18, 1e4, 100.0)
+    for hold_cap, block_cap in ((0.0, None), (-1e-15, None), (1e-13, 0.0)):
+        with pytest.raises(waveform.WaveformError, match="capacitance must be positive"):
+            waveform.Quad(switch, hold_cap, 1e4, 100.0, block_cap)
+    with pytest.raises(waveform.WaveformError, match="capacitance must be positive"):
+        linear_switch(1e-2, rf_cap=0.0)
+    with pytest.raises(waveform.WaveformError, match="NaN"):
+        linear_switch(1e-2, if_cap=math.nan)
+    with pytest.raises(waveform.WaveformError, match="NaN"):
+        waveform.Quad(switch, 1e-13, math.nan, 100.0)
+
+
+def test_conductance_table_refuses_nan_and_falling_volts():
+    with pytest.raises(waveform.WaveformError, match="NaN"):
+        waveform.Switch(np.array([0.0, 1.0]), np.array([0.0, math.nan]), 1e-15, 1e-15, 0.0)
+    with pytest.raises(waveform.WaveformError, match="must rise"):
+        waveform.Switch(np.array([1.0, 0.0]), np.array([0.0, 1e-2]), 1e-15, 1e-15, 0.0)
+
+
+def test_gate_waveform_with_nan_is_refused():
+    gates = waveform.trapezoid(0.3, 15e-12, 19e9, 0.0, 1.2)
+    broken = gates.lop.copy()
+    broken[7] = math.nan
+    with pytest.raises(waveform.WaveformError, match="LOP gate waveform holds NaN"):
+        waveform.evaluate(sized_quad(), waveform.Gates(gates.f_lo, broken, gates.lon), 58e9, 3)
+
+
+def test_corner_missing_from_the_conductance_table():
+    design = Design(SIZING)
+    with pytest.raises(waveform.WaveformError, match="0 rows of mos_ss at slow_cold"):
+        waveform.table_switch("slow_cold", design.switch_width, design.v_cm)
+    with pytest.raises(waveform.WaveformError, match="no corner named 'nocorner'"):
+        waveform.table_switch("nocorner", design.switch_width, design.v_cm)
+
+
+def test_switch_of_another_width_or_channel_level_is_refused():
+    design = Design(SIZING)
+    with pytest.raises(waveform.WaveformError, match="w_um"):
+        waveform.table_switch("tt", 8.0, design.v_cm)
+    with pytest.raises(waveform.WaveformError, match="vcm_v"):
+        waveform.table_switch("tt", design.switch_width, 0.25)
+
+
+def test_table_switch_takes_the_rows_of_its_corner():
+    design = Design(SIZING)
+    switch = waveform.table_switch("fast", design.switch_width, design.v_cm)
+    row = devices.lookup(devices.read_csv(devices.CSV_PATH), "ff", "fast", design.switch_width, design.v_cm)
+    assert switch.rf_cap == pytest.approx(row["cgd_off_ff"] * 1e-15)
+    assert switch.if_cap == pytest.approx(row["cgs_off_ff"] * 1e-15)
+    assert 1 / switch.siemens(1.2) == pytest.approx(row["ron_1v2_ohm"], rel=0.02)
+    assert switch.siemens(1.2, channel_v=design.v_cm - 0.05) > switch.siemens(1.2)
