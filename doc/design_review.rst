@@ -2,7 +2,7 @@
 Review table
 ============
 
-Every finding of the design review of the plan (R1 to R15) has one row here, and so has every case filed later (C1 and C2 from a second review of the plan, C3 to C10 found in the project's own runs, T1 to T4 from the review of the conduction-window change, and M1 from a seeded mutation probe). Each row gives the failing case, its severity, what the project does about it, and the test or run for it now or the step of the order of work that will bring one. A finding whose fix is not built yet is open. Where it belongs to a row of the specification or to a project check, that row stands on ``signoff/pending`` until the step is built.
+Every finding of the design review of the plan (R1 to R15) has one row here, and so has every case filed later (C1 and C2 from a second review of the plan, C3 to C10 found in the project's own runs, T1 to T4 from the review of the conduction-window change, U1 to U6 from the review of the phase-held generator, waveform model and budget change, and M1 from a seeded mutation probe). Each row gives the failing case, its severity, what the project does about it, and the test or run for it now or the step of the order of work that will bring one. A finding whose fix is not built yet is open. Where it belongs to a row of the specification or to a project check, that row stands on ``signoff/pending`` until the step is built.
 
 The design review gives no severity, so the grades below were set by the project from the effect of each failing case. High means a binding row of the specification could pass or fail wrongly, or the block could miss a limit. Medium means a figure is imprecise or a run costs more than its budget, without a wrong verdict. Low is a matter of planning or of the order of work.
 
@@ -35,14 +35,14 @@ Design review of the architecture
      - The optimiser can afford about 15 trials
      - Seven one-at-a-time corners with eight band points each cost 31 core-minutes a trial, and TPE spends its first 10 trials at random.
      - medium
-     - Not built yet, step 8. The optimiser will screen by model, run tt first, prune at the first failing corner and run the band and Monte Carlo only for finalists.
-     - Step 8, the recorded optimiser run, which must state its trial cost and count.
+     - Not built yet, step 12. The optimiser will screen by model, run tt first, prune at the first failing corner and run the band and Monte Carlo only for finalists.
+     - Step 12, the recorded optimiser run, which must state its trial cost and count.
    * - R4
      - The optimiser and signoff judge different circuits
      - ron at V_CM of a 10 µm switch is 92 Ω at tt, 101 Ω at ss alone and 130 Ω at signoff's slow corner, and cap_cmim moves too, so a sizing on the gain limit misses after extraction. VCTRL typed into decks goes stale.
      - high
-     - Partly built. Corners are read from the locked file, and sized values reach the benches only through ``build/params/vband.spice``. The device table (``doc/devices.md``, written by ``gismixsizer table``) takes every cornerMOSlv section at the temperature and supply of every locked corner. The first guard band is measured. Re-simulating finalists extracted is not built yet and comes with the optimiser in step 8.
-     - ``tests/test_spice.py::test_corners_follow_the_locked_file`` reads the corners from the locked limits file. ``tests/test_netlist.py::test_deck_holds_no_sized_value`` checks that no bench deck sets a sized value. The first guard band is in ``runs/quad_guard_band.md``. In the table's run named in ``doc/devices.md``, the sized switch has a ron of 60.4 Ω at 1.2 V at tt and 72.0 Ω with mos_ss at the slow corner's 85 °C and 1.425 V. The model study's run (``doc/model.md``, ``runs/model_validation.md``) finds the extracted quad 8.9 Ω higher at each of the three corners. The tests under "Second simulations" in ``tests/test_devices.py`` check ron, roff and the capacitances at tt against second simulations. The test of the optimiser's corner list comes with step 8.
+     - Partly built. Corners are read from the locked file, and sized values reach the benches only through ``build/params/vband.spice``. The device table (``doc/devices.md``, written by ``gismixsizer table``) takes every cornerMOSlv section at the temperature and supply of every locked corner. The first guard band is measured. Re-simulating finalists extracted is not built yet and comes with the optimiser in step 12.
+     - ``tests/test_spice.py::test_corners_follow_the_locked_file`` reads the corners from the locked limits file. ``tests/test_netlist.py::test_deck_holds_no_sized_value`` checks that no bench deck sets a sized value. The first guard band is in ``runs/quad_guard_band.md``. In the table's run named in ``doc/devices.md``, the sized switch has a ron of 60.4 Ω at 1.2 V at tt and 72.0 Ω with mos_ss at the slow corner's 85 °C and 1.425 V. The model study's run (``doc/model.md``, ``runs/model_validation.md``) finds the extracted quad 8.9 Ω higher at each of the three corners. The tests under "Second simulations" in ``tests/test_devices.py`` check ron, roff and the capacitances at tt against second simulations. The test of the optimiser's corner list comes with step 12.
    * - R5
      - The pulse-generator current does not fit the 7 ps rise
      - A differential pair with a 12 mA tail and 58 Ω loads gave an 8.9 ps edge and a 0.4 V swing, and a 7 ps rise needs about 39 mA for both generators.
@@ -59,14 +59,14 @@ Design review of the architecture
      - The optimiser works at conditions signoff never judges
      - At ss, 85 °C and 1.425 V, ron is 25 % above ss at 27 °C, and one extra picosecond of gate ramp from wiring costs 0.56 dB.
      - high
-     - Partly built, as R4. For each W and V_CM the device table prints the worst ron, roff, on-state gate capacitance and γ over the fifteen pairs of section and locked condition, with the pair where each lies. The optimiser comes with step 8.
+     - Partly built, as R4. For each W and V_CM the device table prints the worst ron, roff, on-state gate capacitance and γ over the fifteen pairs of section and locked condition, with the pair where each lies. The optimiser comes with step 12.
      - As R4. The worst values are in ``doc/devices.md``.
    * - R8
      - The sinc fault stays within the 2 dB band at the design's duty
      - At d of 0.08 to 0.12 the wrong sinc moves the model by only 0.9 to 2.0 dB, and misses do not fail CI.
      - medium
-     - Not built yet, step 7. The agreement check will take two or more points at a measured d of 0.18 or more and fail on an unlisted miss or a missing simulation. The ideal-trapezoid validation of the model already has three points at a gate-pulse d of 0.18 or more, but their conduction duties in the same run lie below 0.18.
-     - Step 7, the sinc fault patch against the agreement check (row ``project:fault:sinc_ratio`` of ``signoff/pending``). The three points are in ``runs/model_validation.md``. ``tests/test_model.py::test_conversion_gain_against_hand_calculation`` fails on fLO/fRF in the width term.
+     - Not built yet, step 10. The agreement check will take two or more points at a measured d of 0.18 or more and fail on an unlisted miss or a missing simulation. The ideal-trapezoid validation of the model already has three points at a gate-pulse d of 0.18 or more, but their conduction duties in the same run lie below 0.18.
+     - Step 10, the sinc fault patch against the agreement check (row ``project:fault:sinc_ratio`` of ``signoff/pending``). The three points are in ``runs/model_validation.md``. ``tests/test_model.py::test_conversion_gain_against_hand_calculation`` fails on fLO/fRF in the width term.
    * - R9
      - The quarter-width fault may stay under −30 dBc
      - One switch at a quarter width gave −23.6 dBc with 16 µm on 100 fF but −32.3 dBc with 16 µm on 300 fF.
@@ -95,20 +95,20 @@ Design review of the architecture
      - The optimiser uses the whole gain margin on the schematic
      - A sizing at −12.0 dB on the schematic loses 1.2 to 2.7 dB when extraction stretches τr from 7 to 8.4 to 9.8 ps.
      - high
-     - First guard band recorded. The plan takes guard bands from the schematic-to-extracted difference of the quad and of the block, and the optimiser uses them. The block's guard band comes with step 10, and the optimiser with step 8.
-     - In ``runs/quad_guard_band.md`` the extracted quad loses 1.38 to 1.62 dB of EMF-referred gain against the schematic over the three corners. The block's guard band comes with step 10.
+     - First guard band recorded. The plan takes guard bands from the schematic-to-extracted difference of the quad and of the block, and the optimiser uses them. The block's guard band comes with step 14, and the optimiser with step 12.
+     - In ``runs/quad_guard_band.md`` the extracted quad loses 1.38 to 1.62 dB of EMF-referred gain against the schematic over the three corners. The block's guard band comes with step 14.
    * - R14
      - The noise-figure bench cannot repeat within 120 s
      - 13 ns of record gives some 13 bins near the IF and a scatter of about ±1.1 dB, so identical runs differ by some 2 dB.
      - medium
-     - Not built yet, step 12. The noise bench will state its precision, size its record from it, print a confidence interval and keep a budget per corner.
-     - Step 12, the noise bench's precision measured once over several seeds (row ``project:stretch:noise_figure`` of ``signoff/pending``).
+     - Not built yet, step 16. The noise bench will state its precision, size its record from it, print a confidence interval and keep a budget per corner.
+     - Step 16, the noise bench's precision measured once over several seeds (row ``project:stretch:noise_figure`` of ``signoff/pending``).
    * - R15
      - Steps 5 and 8 of the order of work are far larger than three hours
      - Step 8 held three layouts, the top, the ring, two faults and extracted closure, and each whole signoff run takes some 35 minutes on 2 cores.
      - low
-     - Planned. The order of work is split into twelve steps, and work in progress is iterated with ``signoff sim`` and ``--only``.
-     - The issue list, which follows the twelve steps.
+     - Planned. The order of work is split into sixteen steps, and work in progress is iterated with ``signoff sim`` and ``--only``.
+     - The issue list, which follows the sixteen steps.
 
 Cases from a second review of the plan
 ======================================
@@ -153,7 +153,7 @@ Review of the conduction-window change
      - A rule that lists short conduction windows as expected misses hides the sinc fault
      - At 100 fF every conduction duty below 0.228 has a window shorter than the 12 ps charge time, so points meant to catch the sinc fault would be listed and its 4.8 dB error would pass. The real missing term is the hold node's droop at fIF.
      - high
-     - Partly built. No rule lists misses in advance. ``model.droop_db`` computes the droop term 20·log10|1 + j2π·fIF·(R_S/2 + ron)·C_hold/(2d)|, and ``gismixsizer model`` prints it beside each validation point with expression (1) at the conduction window less the droop. With it the model lies within 1 dB of the bench at 26 of the 27 runs and within 2 dB at all 27. The one run past 1 dB is d = 0.08, τr = 3 ps at slow, 1.44 dB below, where the window is 2.4 ps. At the sized 100 fF the droop moves the rise-time limit by 0.05 ps and the duty limits at 7 ps by 0.0008 at most. The agreement check over (W, ``VCTRL``) points, where the sinc fault must be caught, is not built yet (step 7).
+     - Partly built. No rule lists misses in advance. ``model.droop_db`` computes the droop term 20·log10|1 + j2π·fIF·(R_S/2 + ron)·C_hold/(2d)|, and ``gismixsizer model`` prints it beside each validation point with expression (1) at the conduction window less the droop. With it the model lies within 1 dB of the bench at 26 of the 27 runs and within 2 dB at all 27. The one run past 1 dB is d = 0.08, τr = 3 ps at slow, 1.44 dB below, where the window is 2.4 ps. At the sized 100 fF the droop moves the rise-time limit by 0.05 ps and the duty limits at 7 ps by 0.0008 at most. The agreement check over (W, ``VCTRL``) points, where the sinc fault must be caught, is not built yet (step 10).
      - ``tests/test_model.py::test_droop_against_hand_calculation`` catches a factor of 2 in d or in C_hold, and ``test_droop_refuses_arguments_outside_its_domain`` each refused argument. ``tests/test_modelstudy.py::test_droop_agreement_counts_each_band`` judges differences on either side of 1 and 2 dB in both orders, and ``test_droop_range_against_hand_calculation`` the droop-aware duty limit. ``doc/model.md`` and ``runs/model_validation.md`` (``gismixsizer model``) hold the counts and the column.
    * - T2
      - The bias-short fault can pass the gain row
@@ -171,8 +171,58 @@ Review of the conduction-window change
      - The optimiser's screen cannot produce the model's new inputs
      - The device table stopped at a 1.0 V gate, so the screen could not read the switch's conductance window.
      - high
-     - Partly built. ``gismixsizer table`` writes ``doc/devices_conductance.csv``, the sized switch's conductance from 0 V to VDD in 25 mV steps for every section at every locked condition, and ``model.switch_conduction_window`` reads a gate trapezoid's conduction window through it. The generator's gate-waveform table and the optimiser come with step 8.
+     - Partly built. ``gismixsizer table`` writes ``doc/devices_conductance.csv``, the sized switch's conductance from 0 V to VDD in 25 mV steps for every section at every locked condition, and ``model.switch_conduction_window`` reads a gate trapezoid's conduction window through it. The generator's gate-waveform table and the optimiser come with step 12.
      - ``tests/test_devices.py::test_committed_sweep_against_the_hold_node`` compares the sweep at 1.2 V with the model study's hold-node sweep, a second simulation, within 2 % (−0.12 %), and ``test_model_reads_the_sweep_as_the_hold_node_gives_it`` the conduction window read both ways. ``test_conductance_sweep_refuses_a_missing_file``, ``_a_garbled_line``, ``_a_missing_sweep`` and ``_gate_volts_that_do_not_rise`` show each bad input failing.
+
+Review of the phase-held generator, waveform model and budget change
+====================================================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 22 7 25 27
+
+   * - Id
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - U1
+     - A record of 8 ns voids every band run
+     - The 65 GHz point puts the band's tones on a 1/3 GHz grid, so each window is 3 ns, and three windows with one LO period need more than 9 ns. An 8 ns record fails every band point as too short, and the nine VCTRL steps can't fit either.
+     - high
+     - Open. The plan sets each bench's record to its measured warm-up from the warm start, then its judged windows, then one LO period, at least about 10 ns for a band point, and gives the band 450 core-seconds a corner on the extracted block. The warm start is not built yet (step 9 of the order of work), and every bench still runs from the operating point with its cold record of 17 to 22 ns.
+     - Not built. The warm-up of each bench from its warm start, measured with a 30 ns run at tt and recorded in ``runs/``, comes with step 9.
+   * - U2
+     - A conduction rise of 0.06 LO periods costs about ten times a generator's current
+     - The conductance rises from 10 % to 90 % over the top part of a rail-to-rail gate swing, so an exponential edge needs a time constant near 1 ps for a 3 ps conduction rise. A resistive pull-up that fast draws tens of milliamps while the gate is low, and an edge-only stage needs about 0.25 V/ps. The block drew 1.25 times its tt current at fast.
+     - high
+     - Partly built. The rise target is gone from the plan, holding the gate waveform in LO phase is the requirement, and every generator's current is judged at fast. ``gismixsizer waveform-targets`` maps the worst gain at 58 GHz and the worst band spread over the locked corners against the conduction duty (0.06 to 0.30) and rise (0.02 to 0.15 LO periods), for windows held in LO phase and in seconds, with each rise's hand current on two sized gates at fast. At fast the conductance passes 10 % and 90 % of its way at 50 % and 92 % of the 1.575 V swing, so a rise of 0.06 LO periods (3.2 ps) needs a pull-up of 23.7 Ω drawing 66.5 mA while the gate is low, or 15.0 mA during the edge of an edge-only stage. No rise of the map lets a resistive pull-up fit the 7 mA budget. An edge-only stage fits it from a rise of 0.13 LO periods, where the best window is d = 0.14, with a worst gain of −1.15 dB and a worst spread of 0.40 dB held in LO phase (5.04 dB held in seconds), all on the schematic quad. The generator attempts and their currents at fast come with step 8.
+     - ``runs/waveform_targets.md`` and ``runs/waveform_targets.png`` (``gismixsizer waveform-targets``). ``tests/test_waveformstudies.py::test_hand_current_against_hand_calculation`` checks the hand currents against the plan's case (53 % and 95 % of a 1.5 V swing, 53 fF, 3 ps: 72.8 mA and 13.8 mA), and ``test_best_window_just_inside_and_just_past_each_limit`` and ``test_best_window_takes_the_greatest_worst_gain_in_both_orders`` the choice of the window.
+   * - U3
+     - A warm start can lose two faults and pass a stale thermal state
+     - A layout fault reaches only the nets labelled in the top cell, so a fixture's initial conditions for inner bias nodes can't land, the run starts cold and a short record voids the fault. A thermal error that decays with 4.9 ns changes by only about 5 % between 1 ns windows, so a 1.66 dB error passes the settling rules and leaves 0.36 dB in the figure.
+     - high
+     - Open. The plan prefers a coarse pre-run inside the same deck, which follows any patched copy, allows a committed warm-state fixture only with a hash of the rendered cells and corner and a cold run at the measured record when the hash differs, and asks that the last judged window start one thermal time constant after the first passing window where the thermal state is not carried. None of it is built yet (step 9).
+     - Not built. A run from a deliberately wrong warm state and the fault runs in CI come with step 9.
+   * - U4
+     - The budget lines do not add up to 60 minutes on two cores
+     - The earlier lines summed to about 3,900 core-seconds on the schematic against a 3,500 line, and to 6,470 on the extracted top before pytest, building, DRC, LVS and extraction were counted.
+     - medium
+     - Open. The plan's budget is now one closed sum on the extracted block, 6,710 of 7,200 core-seconds, with every item, corner and fault. The benches still cost several times their lines (C10), and pytest now carries one more conversion bench run (``tests/test_waveformstudies.py::test_model_against_the_conversion_bench_at_tt``, about 100 s at tt on this machine) on top of the bias-short fault's run.
+     - Not built. The 2-core CI run, recorded in ``runs/signoff_quad.md``, comes with step 9.
+   * - U5
+     - The screen's gate-waveform table has no axis for the generator's own bias
+     - On the push-pull generator the pull-up's bias, not ``VCTRL``, set the gate's peak (``VCTRL`` moved it by 49 mV), and a fall of 174 mV in the peak moved the gain by 3.95 dB.
+     - medium
+     - Open. The plan gives the optimiser's gate-waveform table a coarse bias axis, builds it at 46, 58 and 65 GHz only where the waveform is held in LO phase, and counts its cost in the optimiser's 60 minutes. ``gismixsizer.waveform`` reads such a table (``waveform.from_table``), and the optimiser that builds and screens with it comes with step 12.
+     - Not built. The optimiser's recorded run with the table's cost comes with step 12. ``tests/test_waveform.py::test_table_reads_a_period_and_refuses_garbled_or_missing_files`` covers the table reader.
+   * - U6
+     - The package's layers contradicted themselves
+     - The optimiser and the command line were put in the core, which may import neither a bench nor a study, while both call them.
+     - low
+     - Open. The plan puts the optimiser and the command line above the benches and studies, with nothing importing them. The package still has its flat modules, and ``gismixsizer.waveform`` sits in the core, importing only the device table, the measurements, the corners and the design files. The move comes with step 11.
+     - Not built. A test of the import direction comes with the package move (step 11).
 
 Mutation probe
 ==============
@@ -223,7 +273,7 @@ Cases found in the project's own runs
      - The quad's guard band does not carry over to real gate pulses
      - Under ideal trapezoids the extracted quad loses 1.38 to 1.62 dB against its schematic. Under the two pulse generators the extracted quad's gain minus the schematic's is +3.95 dB at tt, −4.96 dB at slow and +4.46 dB at fast, because the quad's gate wiring lowers the generator's peak, and the peak sets the conduction window. At fast the schematic quad reads −12.28 dB, or −13.90 dB with the largest guard band taken off, while the extracted quad reads −7.82 dB.
      - medium
-     - Found, not fixed, listed. The gain is judged on the extracted quad, which signoff simulates. The optimiser (step 8) must take its guard bands from runs with the generators driving the gates, not from the ideal-trapezoid quad bench.
+     - Found, not fixed, listed. The gain is judged on the extracted quad, which signoff simulates. The optimiser (step 12) must take its guard bands from runs with the generators driving the gates, not from the ideal-trapezoid quad bench.
      - ``runs/pulse_corners.md`` (``gismixsizer pulse-corners``) runs each corner on both quad netlists and prints the difference. Row ``project:check:pulse_gain_schematic_fast`` of ``signoff/pending`` carries the miss. The conversion bench repeats it on the whole block (``runs/conversion_corners.md``): at fast the schematic quad gives −12.05 dB and the extracted quad −7.70 dB, so the row's schematic item, which signoff judges until the top layout exists, misses by 0.05 dB and stands on ``signoff/pending``. Because that item already fails, signoff can't catch the bias-short fault through it. The same patch planted against the supply row is caught there at fast, where the block draws 30.42 mA (``runs/signoff_quad.md``, CI at commit 6d62228).
    * - C6
      - The push-pull generator's gate high level at slow stays below the DC plan's need
@@ -241,14 +291,14 @@ Cases found in the project's own runs
      - The LO feed-through over mismatch holds its row by 1.5 dB
      - Over the 40 mismatch samples at tt the worst sample gives −31.50 dBc against the −30 dBc row, and the median −43.32 dBc. Nearly all of the power is common mode, and the worst samples are those whose two gate pulses differ most in high level (+128 mV for seed 2, +127 mV for seed 7, +114 mV for seed 35). The pmos pull-up sets that level, so its mismatch between the two generators puts fLO in phase on both hold nodes, and the emitter followers pass it to both loads. Halving the time step on seed 2 reads the feed-through 0.16 dB higher.
      - high
-     - Found, not fixed, listed. The row holds on every sample, so nothing stands on ``signoff/pending`` for it beyond the missing top layout. A larger margin needs a gate high level that depends less on the pull-up's threshold, larger pull-up devices, or a buffer that rejects the common mode at fLO. The optimiser (step 8) must keep the feed-through's mismatch samples among its finalists' runs.
+     - Found, not fixed, listed. The row holds on every sample, so nothing stands on ``signoff/pending`` for it beyond the missing top layout. A larger margin needs a gate high level that depends less on the pull-up's threshold, larger pull-up devices, or a buffer that rejects the common mode at fLO. The optimiser (step 12) must keep the feed-through's mismatch samples among its finalists' runs.
      - ``runs/feedthrough_spread.md`` (``gismixsizer feedthrough-spread``) gives each sample's figure with its gate duty and high-level differences, and ``runs/feedthrough_warmup.md`` the same sample at 0.2 and 0.1 ps. signoff runs the 40 samples in the row ``lo_feedthrough``.
    * - C9
      - The mixer-only gain climbs with fRF over the band
-     - On the schematic the gain rises from −11.88 dB at 46 GHz to −5.15 dB at 65 GHz at tt, a spread of 6.73 dB against the 3 dB row, and 4.99 dB at slow. The loading factor adds 1.5 dB of the rise at tt and the terminal ratio the rest. The class-C generator's gate pulse widens in LO periods as fLO falls (LOP duty 0.445 at 46 GHz against 0.421 at 65 GHz at tt), and the conduction window lies at d = 0.22, where the width term of expression (1) falls steeply toward its null at d = fLO/fRF. At fast the window lies nearer that null, so the gain dips around 55 GHz instead and the spread is 2.45 dB.
+     - On the schematic the gain rises from −11.88 dB at 46 GHz to −5.15 dB at 65 GHz at tt, a spread of 6.73 dB against the 3 dB row, and 4.99 dB at slow. At fast the gain dips around 55 GHz and the spread is 2.45 dB. The loading factor adds 1.5 dB of the rise at tt and the terminal ratio the rest. Expression (1) read at each point's conduction window lies 2.7 to 44.8 dB below the bench's terminal ratio at 16 points and refuses the other 8, whose window passes the trapezoid's limit, so it can't tell the cause.
      - high
-     - Found, not fixed, listed. A narrower conduction window at every corner flattens the width term, which is the same trade as C6. The row ``gain_spread`` stands on ``signoff/pending`` with its figure.
-     - ``runs/band_corners.md`` (``gismixsizer band-corners``) gives the gain, terminal ratio, loading factor and gate duty at every point and corner. signoff runs the band bench at every corner in the row ``gain_spread``.
+     - Found, cause known, not fixed, listed. The cause is the push-pull generator's gate level, not its width. The npn pull-down follows the LO's phase, but the pmos pull-up slews at a rate set in seconds, so the gate's peak falls as fLO rises: at tt from 1.318 V at 46 GHz to 1.009 V at 65 GHz, while the gate duty moves only from 0.445 to 0.421. The peak sets the conduction window, whose duty falls from 0.276 to 0.194, and the width term of expression (1) rises steeply over that range. The waveform model on each point's own gate waveforms follows the bench within 0.47 dB in terminal ratio and 0.62 dB in gain at all 24 points. With the 58 GHz gate waveform held in LO phase at every point, the model's spread is 0.26 dB in terminal ratio and 0.57 dB in gain at tt, 0.01 and 0.34 dB at slow and 0.93 and 1.35 dB at fast. The 58 GHz shape at each point's own levels gives 92 % of the gain's move from 46 to 65 GHz at tt and 75 % at slow, and each point's own shape at the 58 GHz levels leaves a spread of 0.82 dB in gain at tt. A generator whose gate waveform is held in LO phase, with levels that do not depend on fLO, is the fix (step 8 of the order of work). The row ``gain_spread`` stands on ``signoff/pending`` with its figure.
+     - ``runs/band_slope.md`` (``gismixsizer band-slope``) runs the band bench at every locked corner and gives, at each point, the gate duty and levels, the conduction duty and rise, the conductance's \|G3\|/G0, and the bench, expression (1) and the waveform model side by side, then the spreads of the four gate swaps. ``runs/band_corners.md`` (``gismixsizer band-corners``) gives the bench's gain, terminal ratio, loading factor and gate duty at every point and corner. signoff runs the band bench at every corner in the row ``gain_spread``. ``tests/test_waveformstudies.py::test_swaps_keep_each_points_lo_and_take_the_reference_parts`` checks the swaps, and ``test_slope_share`` the share of the move on either side of its 1 dB floor.
    * - C10
      - The block's benches cost several times their budgets
      - In the CI run at commit 6d62228 on 8 cores, one run took a median of 123 s for the conversion bench against a budget of 90 core-seconds, 85 s for one feed-through sample against 25, 368 s for the supply bench against 30 (its copy of the block doubles it), and 883 s for the band's eight points against 360. The VCTRL bench took 326 s at tt. The spec check's runs add up to about 8750 core-seconds, so on the 2-core machine of the budget the spec check alone would take over an hour against 60 minutes for the whole of CI.

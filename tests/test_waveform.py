@@ -244,3 +244,43 @@ def test_table_switch_takes_the_rows_of_its_corner():
     assert switch.if_cap == pytest.approx(row["cgs_off_ff"] * 1e-15)
     assert 1 / switch.siemens(1.2) == pytest.approx(row["ron_1v2_ohm"], rel=0.02)
     assert switch.siemens(1.2, channel_v=design.v_cm - 0.05) > switch.siemens(1.2)
+
+
+# Conduction windows and harmonics
+
+def test_harmonic_ratio_of_a_rectangle_against_hand_calculation():
+    """A conductance rectangle of duty 0.2 has |G3|/G0 = |sinc(3π·0.2)| = 0.5046, and |G1|/G0 = 0.9355."""
+    switch = linear_switch(1e-2)
+    gate = waveform.trapezoid(0.2, 0.0, 19e9, 0.0, 1.0, points=1000).lop
+    assert waveform.harmonic_ratio(switch, gate, 3) == pytest.approx(0.5046, abs=2e-4)
+    assert waveform.harmonic_ratio(switch, gate, 1) == pytest.approx(0.9355, abs=2e-4)
+    with pytest.raises(waveform.WaveformError, match="never conducts"):
+        waveform.harmonic_ratio(switch, np.full(100, -1.0), 3)
+
+
+def test_conduction_gates_give_the_asked_window():
+    switch = sized_quad().switch
+    f_lo = 19e9
+    gates = waveform.conduction_gates(switch, 0.14, 0.06 / f_lo, f_lo, 0.0, 1.5, points=4000)
+    conductance = switch.siemens(gates.lop)
+    floor, peak = switch.siemens(0.0), switch.siemens(1.5)
+    assert conductance.max() == pytest.approx(peak, rel=1e-6) and conductance.min() == pytest.approx(floor, rel=1e-3)
+    half = np.count_nonzero(conductance > floor + 0.5 * (peak - floor)) / conductance.size
+    edge = np.count_nonzero((conductance > floor + 0.1 * (peak - floor)) & (conductance < floor + 0.9 * (peak - floor)))
+    print(f"duty {half:.4f}, rise {edge / 2 / conductance.size / 0.8:.4f} LO periods")
+    assert half == pytest.approx(0.14, abs=1e-3)
+    assert edge / 2 / conductance.size / 0.8 == pytest.approx(0.06, abs=1e-3)
+    with pytest.raises(waveform.WaveformError, match="outside the conductance table"):
+        waveform.conduction_gates(switch, 0.14, 3e-12, f_lo, 0.0, 1.6)
+
+
+def test_relevelled_keeps_the_shape_and_takes_the_levels():
+    shape = waveform.trapezoid(0.3, 10e-12, 19e9, 0.0, 1.0)
+    levels = waveform.trapezoid(0.4, 20e-12, 19e9, -0.2, 1.3)
+    moved = waveform.relevelled(shape, shape, levels, f_lo=15e9)
+    assert moved.f_lo == 15e9
+    assert waveform.levels(moved.lop) == pytest.approx((-0.2, 1.3))
+    assert np.allclose((moved.lop + 0.2) / 1.5, shape.lop)
+    flat = waveform.Gates(19e9, np.zeros(16), np.ones(16))
+    with pytest.raises(waveform.WaveformError, match="LOP waveform is flat"):
+        waveform.relevelled(flat, flat, levels)

@@ -40,7 +40,7 @@ The first of them creates `.venv` from the system's `/usr/bin/python3` and insta
 | `make venv` | creates `.venv` and installs the package, which every other target does first when needed |
 | `make build` | renders `build/netlist/`, `build/params/vband.spice` and `build/gds/` from the sources |
 | `make pytest` | the unit tests alone |
-| `make studies` | regenerates the quad, pulse-generator and IF-buffer studies in `runs/`, the device table in `doc/devices.md` and the model study in `doc/model.md` |
+| `make studies` | regenerates every study in `runs/`, the device table in `doc/devices.md` and the model study in `doc/model.md` |
 
 `.ci/run` installs the Debian packages it uses, runs `make test` and prints `signoff/pending`.
 
@@ -268,13 +268,13 @@ The bench `vctrl` (`benches/vctrl.sp`, post script `gismixsizer.vctrlpost`) runs
 | slow | −108.07 | 4.99 | −8.42 (46 GHz) | 1.5 | −3.65 | −3.82 |
 | fast | −102.20 | 2.45 | −12.25 (55 GHz) | 0.7 | −10.99 | −12.05 |
 
-These figures are on the schematic of the block, as signoff judges it until the top layout exists (`runs/feedthrough_spread.md`, `runs/band_corners.md`). Over the 40 samples the feed-through holds its −30 dBc row by 1.5 dB, and nearly all of it is common mode, which follows the difference between the two gates' high levels (review row C8). The band misses its 3 dB row at tt and slow, because the gain climbs with fRF (review row C9). Section 4 of *Subsampling resistive mixer in the 46–65 GHz band integrated in 0.13 µm BiCMOS technology* (figure 6) finds the optimum Vctrl of its own block from the same sweep. Here the best `VCTRL` lies at the top of the range at tt and slow, 0.41 and 0.17 dB above the sizing's 1.4 V, but at the bottom at fast. There a lower `VCTRL` widens the conduction window from d = 0.267 at 1.4 V to 0.330 at 0.7 V and the gain rises by 1.06 dB, although the width term of expression (1) has its null at d = fLO/fRF = 0.328. That disagreement is not studied here. signoff runs the VCTRL bench at tt only.
+These figures are on the schematic of the block, as signoff judges it until the top layout exists (`runs/feedthrough_spread.md`, `runs/band_corners.md`). Over the 40 samples the feed-through holds its −30 dBc row by 1.5 dB, and nearly all of it is common mode, which follows the difference between the two gates' high levels (review row C8). The band misses its 3 dB row at tt and slow, because the gain climbs with fRF. The cause is the generator's gate peak, which falls as fLO rises (`runs/band_slope.md`, review row C9, and the waveform model below). Section 4 of *Subsampling resistive mixer in the 46–65 GHz band integrated in 0.13 µm BiCMOS technology* (figure 6) finds the optimum Vctrl of its own block from the same sweep. Here the best `VCTRL` lies at the top of the range at tt and slow, 0.41 and 0.17 dB above the sizing's 1.4 V, but at the bottom at fast. There a lower `VCTRL` widens the conduction window from d = 0.267 at 1.4 V to 0.330 at 0.7 V and the gain rises by 1.06 dB, although the width term of expression (1) has its null at d = fLO/fRF = 0.328. That disagreement is not studied here. signoff runs the VCTRL bench at tt only.
 
 The fault `quarter_width_switch` (`tests/faults/quarter_width_switch.patch`) draws switch 1 of the quad at a quarter of its width in the quad template and in the layout generator. At the sizing it lifts the feed-through to −23.62, −28.38 and −19.13 dBc at tt, slow and fast, so its entry plants it against `lo_feedthrough_corners`. Within the optimiser's bounds it stays under −30 dBc on a 400 fF hold load and on 4 µm switches with 100 fF at tt and slow (`runs/feedthrough_quarter_width.md`), so a sizing there would leave it uncaught. The entry names `lo_feedthrough_corners` rather than `lo_feedthrough`, because signoff runs each fault on two jobs and forty mismatch samples would take some 30 minutes there.
 
 ## Device table
 
-`gismixsizer table` takes operating points of sg13_lv_nmos at L = 0.13 µm for W from 1 to 40 µm, split into halves and fingers as the quad layout draws them. It runs every cornerMOSlv section (tt, ss, ff, sf, fs) at the temperature and supply of every locked corner, with drain and source at V_CM (0, 0.25, 0.5 V and the band's own V_CM) and the body on VSS. Each row gives ron with the gate at 1.0, 1.2 and 1.4 V and at VDD, the off-state resistance and gate capacitances at the gate's low level, the on-state gate capacitance and γ for the hold-node leak that the sizing states (`hold.leak_kohm`). It writes `doc/devices.csv` and `doc/devices.md`, each naming the run that made it, and the model study reads the CSV. The table runs fifteen decks, one for each section at each locked condition. The same command writes `doc/devices_conductance.csv`, the channel conductance (gds at Vds = 0) of the sized switch at the band's V_CM against gate voltage from 0 V to VDD in 25 mV steps, for every section at every locked condition. `devices.conductance_sweep` reads one section and condition of it as the gate-voltage and conductance arrays that `model.conduction_window` takes, and `model.switch_conduction_window` reads the conduction window of a gate trapezoid through it.
+`gismixsizer table` takes operating points of sg13_lv_nmos at L = 0.13 µm for W from 1 to 40 µm, split into halves and fingers as the quad layout draws them. It runs every cornerMOSlv section (tt, ss, ff, sf, fs) at the temperature and supply of every locked corner, with drain and source at V_CM (0, 0.25, 0.5 V and the band's own V_CM) and the body on VSS. Each row gives ron with the gate at 1.0, 1.2 and 1.4 V and at VDD, the off-state resistance and gate capacitances at the gate's low level, the source and drain junction capacitances, the on-state gate capacitance and γ for the hold-node leak that the sizing states (`hold.leak_kohm`). It writes `doc/devices.csv` and `doc/devices.md`, each naming the run that made it, and the model study reads the CSV. The table runs fifteen decks, one for each section at each locked condition. The same command writes `doc/devices_conductance.csv`, the channel conductance (gds at Vds = 0) of the sized switch at the band's V_CM against gate voltage from 0 V to VDD in 25 mV steps, for every section at every locked condition. `devices.conductance_sweep` reads one section and condition of it as the gate-voltage and conductance arrays that `model.conduction_window` takes, and `model.switch_conduction_window` reads the conduction window of a gate trapezoid through it.
 
 ## Conversion-gain model
 
@@ -283,6 +283,35 @@ The fault `quarter_width_switch` (`tests/faults/quarter_width_switch.patch`) dra
 Expression (1) has no term for the hold node's droop between samples. `model.droop_db` gives it, 20·log10|1 + j2π·fIF·(R_S/2 + ron)·C_hold/(2d)| with d the conduction duty, and `doc/model.md` prints it beside each validation point. With it, expression (1) at the conduction window lies within 1 dB of the bench at 26 of the 27 runs and within 2 dB at all of them. At the sized 100 fF hold load it moves the rise-time limit by 0.05 ps and the duty limits at 7 ps by 0.0008 at most.
 
 The quad bench's own pulse (d = 0.12 with a 7 ps ramp) lies just past that limit. Its width at half height is 6.32 ps, so its flat top would be −0.68 ps and the pulse never reaches its high level. The model refuses it, and the case stands as C3 in the review table (`doc/design_review.rst`).
+
+## Waveform model
+
+Expression (1) describes a trapezoidal conduction pulse into a hold node that only samples, and the first generator's conduction pulses are neither. `gismixsizer.waveform` therefore computes the quad's periodic steady state as a linear periodically switched RC network from the LOP and LON gate waveforms of one LO period. Each switch is a conductance read from `doc/devices_conductance.csv` at the gate's voltage, with its gate, junction and channel capacitances from `doc/devices.csv`. The hold nodes carry the capacitance and leak that you give, and the RF nodes are driven through the source resistance, with the bench's DC block where it has one. The one-period map gives the steady state directly, so one evaluation costs milliseconds.
+
+```
+from gismixsizer import waveform
+from gismixsizer.design import Design
+
+design = Design("sizing/vband.toml")
+quad = waveform.block_quad(design, "tt", 100.2e-15, 21.9e3, 10e-12)
+gates = waveform.trapezoid(0.2, 10e-12, design.f_lo, 0.0, 1.2)   # or waveform.from_raw(...), waveform.from_table(...)
+result = waveform.evaluate(quad, gates, design.f_rf, design.harmonic, emf=design.rf_emf)
+result.ratio_db, result.gain_db, result.loading_db              # -2.60, 2.37, 4.97 dB
+```
+
+The model refuses a waveform that does not cover one LO period, a corner or width that the device table does not hold, a capacitance that is not positive, NaN in any input, and an fRF and fLO that leave no positive IF or lie on no common grid, each with `WaveformError`. `doc/model.md` says which capacitances it takes and what it leaves out.
+
+| study | command | result |
+|---|---|---|
+| the model beside the 27 ideal-trapezoid quad runs of the model study | `gismixsizer model` | `doc/model.md`, `runs/model_validation.md` |
+| the band bench at every corner, the model on each point's gate waveforms, and the model with the gate's shape and levels swapped | `gismixsizer band-slope` | `runs/band_slope.md` |
+| worst gain and band spread against the conduction window, held in LO phase and held in seconds, with each rise's hand current | `gismixsizer waveform-targets` | `runs/waveform_targets.md`, `runs/waveform_targets.png` |
+
+On the 27 quad runs the model lies within 1 dB of the bench's terminal ratio at 25 runs and within 2 dB at all of them (`doc/model.md`). On the 24 band points of the three corners it lies within 0.47 dB of the bench in terminal ratio and 0.62 dB in gain (`runs/band_slope.md`). `tests/test_waveformstudies.py::test_model_against_the_conversion_bench_at_tt` runs the conversion bench at 58 GHz and tt in CI and fails when the model on that run's gate waveforms lies more than 1 dB from it.
+
+The same report finds the cause of the band's slope. The pmos pull-up slews at a rate set in seconds, so the gate's peak falls from 1.318 V at 46 GHz to 1.009 V at 65 GHz at tt, and the conduction window narrows with it. With the 58 GHz gate waveform held in LO phase at every point, the model's gain spread at tt falls from 6.22 dB to 0.57 dB. The next generator must therefore hold its gate waveform in LO phase. In `runs/waveform_targets.md` no rise of the map (up to 0.15 LO periods) lets a resistive pull-up fit the 7 mA budget of one generator at fast, while a stage that draws current only during its edge fits that budget from a rise of 0.13 LO periods (6.8 ps), where a window of d = 0.14 gives a worst gain of −1.15 dB and a worst spread of 0.40 dB on the schematic quad.
+
+One evaluation took 12.8 ms of processor time in the run of `gismixsizer model` that wrote `doc/model.md`, 14.4 ms in that of `runs/waveform_targets.md` and 24.1 ms in that of `runs/band_slope.md`, against the plan's budget of 50 ms. `tests/test_waveform.py::test_one_evaluation_within_its_budget` times 40 evaluations and fails when one takes more than that budget.
 
 ## Sign-off
 

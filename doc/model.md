@@ -109,6 +109,68 @@ The droop column gives the droop term of the limits above at tt, with the conduc
 
 The validation therefore supports reading the limits above as limits on the switch's conductance pulse. To apply them to a gate pulse, such as the pulse generator's output, read the pulse through the switch's conductance first, as the conduction columns do.
 
+## Waveform model
+
+Expression (1) assumes a trapezoidal conduction pulse and a hold node that only samples. A real conduction pulse is peaked and uneven, and the hold node partly tracks the RF while the switch conducts. `gismixsizer.waveform` therefore computes the quad's periodic steady state as a linear periodically switched RC network, from the gate waveforms of one LO period.
+
+In the differential mode the LOP switches join each RF node to its own hold node and the LON switches to the other one, so the half-circuit holds the RF node, the hold node and, where the bench has one, the DC block of the source. Each switch is a conductance g(v_gate) read from the device table's conductance sweep (`doc/devices_conductance.csv`, gds at Vds = 0) at the corner's cornerMOSlv section and the sized W, with the gate shifted by the channel's level against the sweep's V_CM where the caller gives that level. The network is held constant over each of 1024 equal steps of the period, each step is propagated exactly through the eigenvectors of its symmetric form, and the one-period map gives the periodic state directly, without a run-in. The IF is the state's harmonic at fRF − h·fLO and the RF its harmonic at fRF.
+
+| element | value in the model |
+|---|---|
+| switch conductance | the sweep at the gate's voltage over one LO period, 25 mV steps, linear between them |
+| RF side of each switch | cgd and its overlap with the gate at 0 V, plus the drain junction at V_CM (`cgd_off_ff` + `cjd_ff` of `doc/devices.csv`) |
+| IF side of each switch | cgs and its overlap at 0 V, plus the source junction (`cgs_off_ff` + `cjs_ff`) |
+| channel | half of `cgg_on_ff` − `cgg_off_ff` on each side at the table's high gate level, in proportion to the conductance, with the charge kept from step to step |
+| hold node | the caller's capacitance and leak: the quad bench's ideal capacitor, or the IF buffer's input from an .ac of the ifbuffer bench in the block |
+| RF source | the differential source resistance, with the bench's DC block where it has one |
+
+The gate is an AC ground for the signal, so every gate capacitance counts as a capacitance to ground. Left out are the dependence of the conductance and the capacitances on Vds, the gate's charge kick (common mode, so it moves no differential IF), the drain-to-source capacitance (near zero in the table), wiring, the RF common-mode resistors and any mismatch between the two sides.
+
+On the 27 ideal-trapezoid runs above the bench's terminal ratio lies within 1 dB of the waveform model at 25 runs and within 2 dB at 27 runs with the device table's switch. With the extracted hold node's conductance, which carries the quad's wiring resistance, it lies within 1 dB at 26 runs and within 2 dB at 27 runs.
+
+| d | τr (ps) | corner | bench (dB) | expression (1) (dB) | expression (1) at the conduction window less the droop (dB) | waveform model, device table (dB) | waveform model, extracted hold node (dB) |
+|---|---|---|---|---|---|---|---|
+| 0.08 | 3 | tt | -3.56 | -1.34 | -2.61 | -2.42 | -2.69 |
+| 0.08 | 3 | slow | -4.47 | -1.34 | -3.03 | -2.92 | -3.20 |
+| 0.08 | 3 | fast | -2.91 | -1.34 | -2.32 | -2.09 | -2.35 |
+| 0.1 | 1 | tt | -2.02 | -1.45 | -1.82 | -1.65 | -1.79 |
+| 0.1 | 1 | slow | -2.40 | -1.45 | -1.95 | -1.84 | -1.99 |
+| 0.1 | 1 | fast | -1.78 | -1.45 | -1.74 | -1.53 | -1.66 |
+| 0.12 | 3 | tt | -1.85 | -2.48 | -1.87 | -1.65 | -1.80 |
+| 0.12 | 3 | slow | -2.21 | -2.48 | -2.00 | -1.85 | -2.00 |
+| 0.12 | 3 | fast | -1.61 | -2.48 | -1.80 | -1.53 | -1.67 |
+| 0.12 | 5 | tt | -2.22 | -3.28 | -2.09 | -1.87 | -2.06 |
+| 0.12 | 5 | slow | -2.78 | -3.28 | -2.35 | -2.20 | -2.39 |
+| 0.12 | 5 | fast | -1.84 | -3.28 | -1.93 | -1.67 | -1.84 |
+| 0.16 | 5 | tt | -2.02 | -4.99 | -2.25 | -1.92 | -2.06 |
+| 0.16 | 5 | slow | -2.24 | -4.99 | -2.31 | -2.05 | -2.19 |
+| 0.16 | 5 | fast | -1.90 | -4.99 | -2.24 | -1.86 | -1.99 |
+| 0.16 | 7 | tt | -2.11 | -6.25 | -2.18 | -1.94 | -2.08 |
+| 0.16 | 7 | slow | -2.44 | -6.25 | -2.32 | -2.13 | -2.29 |
+| 0.16 | 7 | fast | -1.91 | -6.25 | -2.13 | -1.83 | -1.98 |
+| 0.2 | 7 | tt | -2.62 | -8.72 | -2.87 | -2.49 | -2.63 |
+| 0.2 | 7 | slow | -2.73 | -8.72 | -2.86 | -2.55 | -2.68 |
+| 0.2 | 7 | fast | -2.58 | -8.72 | -2.94 | -2.48 | -2.63 |
+| 0.2 | 10 | tt | -2.62 | -11.71 | -2.66 | -2.42 | -2.56 |
+| 0.2 | 10 | slow | -2.84 | -11.71 | -2.74 | -2.55 | -2.69 |
+| 0.2 | 10 | fast | -2.53 | -11.71 | -2.68 | -2.38 | -2.52 |
+| 0.24 | 7 | tt | -3.91 | -12.33 | -4.42 | -3.76 | -3.93 |
+| 0.24 | 7 | slow | -3.92 | -12.33 | -4.32 | -3.76 | -3.91 |
+| 0.24 | 7 | fast | -3.96 | -12.33 | -4.57 | -3.80 | -3.99 |
+
+Runs farther than 1 dB from the waveform model with the device table's switch, bench less model:
+
+- d = 0.08, τr = 3 ps at tt: -1.14 dB
+- d = 0.08, τr = 3 ps at slow: -1.55 dB
+
+Runs farther than 1 dB from the waveform model with the extracted hold node's conductance, bench less model:
+
+- d = 0.08, τr = 3 ps at slow: -1.27 dB
+
+The model on the block's own gate waveforms, against the band bench at every corner, and the swaps of gate shape and levels that find the cause of the band's slope are in runs/band_slope.md (`gismixsizer band-slope`). The map of gain and band spread against the conduction window, with the hand current of each rise, is in runs/waveform_targets.md (`gismixsizer waveform-targets`).
+
+In this run one evaluation took 12.8 ms of processor time, against the plan's budget of 50 ms.
+
 ## Regenerating the study
 
 Run `make build` and `gismixsizer table`, then `gismixsizer model`. It reads the device table, extracts the drawn quad with `signoff extract`, sweeps the hold node at every corner, runs the quad bench at 9 points and 3 corners, and writes this page, its three plots and runs/model_validation.md. `make studies` runs it with the quad studies.
