@@ -837,7 +837,8 @@ def waveform_section(design, points, corners, evaluation_ms):
         "of the source. Each switch is a conductance g(v_gate) read from the device table's conductance sweep "
         "(`doc/devices_conductance.csv`, gds at Vds = 0) at the corner's cornerMOSlv section and the sized W, with the "
         "gate shifted by the channel's level against the sweep's V_CM where the caller gives that level. The "
-        "network is held constant over each of 1024 equal steps of the period, each step is propagated exactly "
+        f"network is held constant over each of {waveform.POINTS_PER_PERIOD} equal steps of the period, each step is "
+        "propagated exactly "
         "through the eigenvectors of its symmetric form, and the one-period map gives the periodic state directly, "
         "without a run-in. The IF is the state's harmonic at fRF − h·fLO and the RF its harmonic at fRF.",
         "",

@@ -12,8 +12,9 @@ from .design import DesignError
 
 POINTS_PER_PERIOD = 1024
 GAIN_FLOOR_DB = -300.0
-# A waveform covers one LO period when it reaches this fraction of a step past either end
+# A waveform may stop short of either end of its LO period by this fraction of one step
 COVER_TOLERANCE = 1e-3
+LEAST_STEPS = 16
 
 
 class WaveformError(ValueError):
@@ -67,6 +68,8 @@ class Gates:
 
 
 def _midpoints(f_lo, points):
+    if isinstance(points, bool) or not isinstance(points, numbers.Integral) or points < LEAST_STEPS:
+        raise WaveformError(f"an LO period needs a whole number of at least {LEAST_STEPS} steps, not {points!r}")
     return (np.arange(points) + 0.5) / (points * f_lo)
 
 
@@ -170,7 +173,7 @@ def levels(values):
     return float(np.min(values)), float(np.max(values))
 
 
-def relevelled(gates, shape_from, levels_from, f_lo=None):
+def relevelled(shape_from, levels_from, f_lo=None):
     """Gates with the shape of one set over one LO period and the low and high levels of another.
 
     Each phase keeps its own shape and levels. f_lo, by default that of levels_from, lets a
@@ -392,13 +395,22 @@ def _network(quad, conductance_p, conductance_n):
     return capacitance, matrices, source, (1, 2)
 
 
-def steady_state(capacitance, matrices, source, f_lo, omega):
+def _integral(exponent, length):
+    """(exp(s·length) − 1)/s elementwise, with the length itself where s is near zero."""
+    small = np.abs(exponent * length) < 1e-9
+    safe = np.where(small, 1.0, exponent)
+    return np.where(small, length, np.expm1(safe * length) / safe)
+
+
+def steady_state(capacitance, matrices, source, f_lo, omega, harmonics=()):
     """Periodic steady state of d(C(t)·x)/dt = −G(t)·x + b·exp(jωt) over one LO period.
 
     C(t) is diagonal, and C(t) and G(t) are held constant over each of the equal steps. Each
     step is propagated exactly through the eigenvectors of the symmetric C^−1/2·G·C^−1/2, and
     the charge C·x carries over from one step to the next. The state is written as
-    x(t) = exp(jωt)·p(t) with p periodic, and p at the start of each step is returned.
+    x(t) = exp(jωt)·p(t) with p periodic. Returns p at the start of each step and, for each
+    k of harmonics, the period's mean of p(t)·exp(jk·2π·fLO·t), integrated exactly over each
+    step, so that a fast settling after a change of capacitance is not sampled once a step.
     """
     steps = matrices.shape[0]
     step = 1.0 / (f_lo * steps)
@@ -407,14 +419,14 @@ def steady_state(capacitance, matrices, source, f_lo, omega):
     rates, vectors = np.linalg.eigh(symmetric)
     exponent = -rates - 1j * omega
     decay = np.exp(exponent * step)
-    gathered = (decay - 1.0) / exponent
+    gathered = _integral(exponent, step)
 
     # Step propagators and source terms, each ending with the charge handed to the next step
     back = vectors.transpose(0, 2, 1)
     handover = capacitance / np.roll(capacitance, -1, axis=0)
+    forcing = np.einsum("nij,nj->ni", back, scale * source[None, :])
     propagators = (handover * scale)[:, :, None] * (vectors * decay[:, None, :]) @ back / scale[:, None, :]
-    drive = (handover * scale) * np.einsum("nij,nj->ni", vectors * gathered[:, None, :],
-                                          np.einsum("nij,nj->ni", back, scale * source[None, :]))
+    drive = (handover * scale) * np.einsum("nij,nj->ni", vectors, gathered * forcing)
 
     # Maps from the period's start to each step's start, as a doubling scan of affine maps
     size = capacitance.shape[1]
@@ -431,7 +443,17 @@ def steady_state(capacitance, matrices, source, f_lo, omega):
     periodic = np.empty((steps, size), dtype=complex)
     periodic[0] = start
     periodic[1:] = maps[:-1, :size, :size] @ start + maps[:-1, :size, size]
-    return periodic
+
+    # Harmonics over each step from its own modes: z(τ) = exp(sτ)·z0 + forcing·(exp(sτ) − 1)/s
+    modes = np.einsum("nij,nj->ni", back, periodic / scale)
+    found = []
+    for harmonic in harmonics:
+        turn = 2j * np.pi * harmonic * f_lo
+        weight = _integral(exponent + turn, step)
+        inside = modes * weight + forcing / exponent * (weight - _integral(np.full(1, turn), step))
+        rotation = np.exp(turn * step * np.arange(steps))[:, None]
+        found.append(np.sum(rotation * scale * np.einsum("nij,nj->ni", vectors, inside), axis=0) * f_lo)
+    return periodic, found
 
 
 def evaluate(quad, gates, f_rf, harmonic, emf=1.0, channel_v=None):
@@ -446,6 +468,8 @@ def evaluate(quad, gates, f_rf, harmonic, emf=1.0, channel_v=None):
         raise WaveformError(f"gates must be Gates, not {gates!r}")
     f_if = intermediate(f_rf, gates.f_lo, harmonic)
     emf = _number("EMF", emf)
+    if gates.lop.shape != gates.lon.shape or gates.lop.ndim != 1 or gates.lop.size < LEAST_STEPS:
+        raise WaveformError(f"LOP and LON must hold the same number of steps, at least {LEAST_STEPS}")
     for name, values in (("LOP", gates.lop), ("LON", gates.lon)):
         if np.any(np.isnan(values)):
             raise WaveformError(f"the {name} gate waveform holds NaN")
@@ -453,11 +477,10 @@ def evaluate(quad, gates, f_rf, harmonic, emf=1.0, channel_v=None):
     conductance_p = quad.switch.siemens(gates.lop, channel_v)
     conductance_n = quad.switch.siemens(gates.lon, channel_v)
     capacitance, matrices, source, (rf, hold) = _network(quad, conductance_p, conductance_n)
-    periodic = steady_state(capacitance, matrices, source, gates.f_lo, 2.0 * math.pi * f_rf)
-
     # Harmonic −h of p is the IF and harmonic 0 the RF. Each side's EMF is half the differential
     # one, and each differential amplitude twice the half-circuit's, so the two factors cancel.
-    turns = harmonic * np.arange(gates.steps) / gates.steps
-    if_volts = np.mean(periodic[:, hold] * np.exp(2j * np.pi * turns)) * emf
-    rf_volts = np.mean(periodic[:, rf]) * emf
+    _, (intermediate_part, radio_part) = steady_state(capacitance, matrices, source, gates.f_lo,
+                                                      2.0 * math.pi * f_rf, harmonics=(harmonic, 0))
+    if_volts = intermediate_part[hold] * emf
+    rf_volts = radio_part[rf] * emf
     return Result(float(f_rf), f_if, complex(if_volts), complex(rf_volts), emf)

@@ -24,9 +24,9 @@ BLOCK_LINE = re.compile(r"^cblockp\s+\S+\s+\S+\s+(\S+)\s*$", re.IGNORECASE | re.
 # Gate swaps of the band-slope study, each with its description
 CASES = {
     "own": "each point's own gate",
-    "held": "the 58 GHz gate held in LO phase",
-    "shape": "the 58 GHz shape with each point's own levels",
-    "levels": "each point's own shape with the 58 GHz levels",
+    "held": "the reference point's gate held in LO phase",
+    "shape": "the reference point's shape with each point's own levels",
+    "levels": "each point's own shape with the reference point's levels",
 }
 
 # Conduction windows of the targets map, in LO periods
@@ -112,7 +112,7 @@ class BandPoint:
 
 
 def read_point(raw, design, corner_name, f_rf, f_lo, window, table):
-    parameters = dict(netlist_parameters(raw), f_rf=f_rf, f_lo=f_lo)
+    parameters = dict(bench_parameters(raw), f_rf=f_rf, f_lo=f_lo)
     record = pulsepost.load(raw, parameters, conversionpost.SIGNALS, window)
     measured = conversionpost.figures(record, design.rf_source_ohm, table)
     unsettled = [name for name, result in measured.judged.items() if not result.ok]
@@ -121,7 +121,7 @@ def read_point(raw, design, corner_name, f_rf, f_lo, window, table):
                      waveform.from_raw(raw, f_lo))
 
 
-def netlist_parameters(raw):
+def bench_parameters(raw):
     return read_parameters(Path(raw).parent / "params.spice")
 
 
@@ -152,9 +152,9 @@ def swapped(points, reference, case):
         elif case == "held":
             result[key] = waveform.Gates(point.f_lo, held.lop, held.lon)
         elif case == "shape":
-            result[key] = waveform.relevelled(held, held, point.gates, f_lo=point.f_lo)
+            result[key] = waveform.relevelled(held, point.gates, f_lo=point.f_lo)
         elif case == "levels":
-            result[key] = waveform.relevelled(point.gates, point.gates, held, f_lo=point.f_lo)
+            result[key] = waveform.relevelled(point.gates, held, f_lo=point.f_lo)
         else:
             raise ValueError(f"no gate swap named {case!r}")
     return result
@@ -191,7 +191,7 @@ def band_slope(sizing):
               for name in names}
 
     # Bench figures and gate waveforms of every point
-    parameters = netlist_parameters(raws[0])
+    parameters = bench_parameters(raws[0])
     band = bandpost.points(parameters)
     window = bandpost.common_window(band, parameters["f_if"])
     points = {}

@@ -25,10 +25,10 @@ def edited(tmp_path, old, new):
 def test_sums_match_the_hand_calculation():
     totals = buses.to_vss(CASE)
     print({net: round(value / FF, 3) for net, value in totals.items()})
-    assert totals["RFP"] == pytest.approx(1.5 * FF, rel=1e-9)
-    assert totals["RFN"] == pytest.approx(1.4 * FF, rel=1e-9)
-    assert totals["IFP"] == pytest.approx(2.0 * FF, rel=1e-9)
-    assert totals["IFN"] == pytest.approx(2.1 * FF, rel=1e-9)
+    assert totals["RFP"] == pytest.approx(1.5 * FF, rel=1e-9, abs=0)
+    assert totals["RFN"] == pytest.approx(1.4 * FF, rel=1e-9, abs=0)
+    assert totals["IFP"] == pytest.approx(2.0 * FF, rel=1e-9, abs=0)
+    assert totals["IFN"] == pytest.approx(2.1 * FF, rel=1e-9, abs=0)
     assert buses.check(totals) == []
 
 

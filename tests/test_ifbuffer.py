@@ -104,7 +104,7 @@ def test_hand_gain_against_a_hand_calculation():
 
 def test_coupling_cap_against_a_hand_calculation(design):
     side = design.buffer["coupling_cap_um"]
-    assert ifbuffer.coupling_cap(design) == pytest.approx(side * side * 1.5e-15 + 4 * side * 40e-18)
+    assert ifbuffer.coupling_cap(design) == pytest.approx(side * side * 1.5e-15 + 4 * side * 40e-18, rel=1e-9, abs=0)
 
 
 # Bench, second simulation and planted fault

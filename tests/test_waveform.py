@@ -240,8 +240,12 @@ def test_table_switch_takes_the_rows_of_its_corner():
     design = Design(SIZING)
     switch = waveform.table_switch("fast", design.switch_width, design.v_cm)
     row = devices.lookup(devices.read_csv(devices.CSV_PATH), "ff", "fast", design.switch_width, design.v_cm)
-    assert switch.rf_cap == pytest.approx(row["cgd_off_ff"] * 1e-15)
-    assert switch.if_cap == pytest.approx(row["cgs_off_ff"] * 1e-15)
+    assert switch.rf_cap == pytest.approx((row["cgd_off_ff"] + row["cjd_ff"]) * 1e-15, rel=1e-9, abs=0)
+    assert switch.if_cap == pytest.approx((row["cgs_off_ff"] + row["cjs_ff"]) * 1e-15, rel=1e-9, abs=0)
+    assert switch.channel_cap == pytest.approx(0.5 * (row["cgg_on_ff"] - row["cgg_off_ff"]) * 1e-15, rel=1e-9, abs=0)
+    assert 1 / switch.on_siemens == pytest.approx(row["ron_1v2_ohm"], rel=0.02)
+    print(f"fast: RF side {switch.rf_cap * 1e15:.2f} fF, IF side {switch.if_cap * 1e15:.2f} fF, "
+          f"channel {switch.channel_cap * 1e15:.2f} fF")
     assert 1 / switch.siemens(1.2) == pytest.approx(row["ron_1v2_ohm"], rel=0.02)
     assert switch.siemens(1.2, channel_v=design.v_cm - 0.05) > switch.siemens(1.2)
 
@@ -277,10 +281,144 @@ def test_conduction_gates_give_the_asked_window():
 def test_relevelled_keeps_the_shape_and_takes_the_levels():
     shape = waveform.trapezoid(0.3, 10e-12, 19e9, 0.0, 1.0)
     levels = waveform.trapezoid(0.4, 20e-12, 19e9, -0.2, 1.3)
-    moved = waveform.relevelled(shape, shape, levels, f_lo=15e9)
+    moved = waveform.relevelled(shape, levels, f_lo=15e9)
     assert moved.f_lo == 15e9
     assert waveform.levels(moved.lop) == pytest.approx((-0.2, 1.3))
     assert np.allclose((moved.lop + 0.2) / 1.5, shape.lop)
     flat = waveform.Gates(19e9, np.zeros(16), np.ones(16))
     with pytest.raises(waveform.WaveformError, match="LOP waveform is flat"):
-        waveform.relevelled(flat, flat, levels)
+        waveform.relevelled(flat, levels)
+
+
+def test_step_count_just_at_and_below_its_least():
+    waveform.trapezoid(0.3, 10e-12, 19e9, 0.0, 1.0, points=16)
+    for points in (15, 16.0, True):
+        with pytest.raises(waveform.WaveformError, match="whole number of at least 16 steps"):
+            waveform.trapezoid(0.3, 10e-12, 19e9, 0.0, 1.0, points=points)
+    gates = waveform.trapezoid(0.3, 10e-12, 19e9, 0.0, 1.0)
+    with pytest.raises(waveform.WaveformError, match="same number of steps"):
+        waveform.evaluate(sized_quad(), waveform.Gates(gates.f_lo, gates.lop, gates.lon[:-1]), 58e9, 3)
+
+
+# Capacitances
+
+def test_steady_state_against_a_step_by_step_run():
+    """A two-node network whose capacitances and conductances switch within the period, against a second solver.
+
+    The second solver marches the charge C·x through 60 LO periods in 16 substeps a step, one
+    matrix exponential of the state and the source together per substep. The model's periodic
+    state must match its last period, and the model's harmonics the trapezoid rule over its
+    substeps.
+    """
+    from scipy.linalg import expm
+
+    steps, substeps, f_lo, omega = 64, 16, 19e9, 2 * math.pi * 58e9
+    phase = np.arange(steps) / steps
+    on = (phase < 0.3).astype(float)
+    capacitance = np.stack([1e-12 + 0.5e-12 * on, 2e-12 - 0.8e-12 * on], axis=1)
+    coupling = 1e-3 + 2e-2 * on
+    matrices = np.zeros((steps, 2, 2))
+    matrices[:, 0, 0] = 1e-2 + coupling
+    matrices[:, 0, 1] = matrices[:, 1, 0] = -coupling
+    matrices[:, 1, 1] = 2e-3 + coupling
+    source = np.array([1e-2, 0.0])
+    periodic, (third, mean) = waveform.steady_state(capacitance, matrices, source, f_lo, omega, harmonics=(3, 0))
+
+    step = 1 / (f_lo * steps)
+    charge = np.zeros(2, dtype=complex)
+    expected = np.zeros((steps, 2), dtype=complex)
+    sums = {3: np.zeros(2, dtype=complex), 0: np.zeros(2, dtype=complex)}
+    for period in range(60):
+        for index in range(steps):
+            begin = (period * steps + index) * step
+            samples = []
+            for part in range(substeps + 1):
+                now = begin + part * step / substeps
+                samples.append(charge / capacitance[index] * np.exp(-1j * omega * now))
+                if part == substeps:
+                    break
+                augmented = np.zeros((3, 3), dtype=complex)
+                augmented[:2, :2] = -matrices[index] / capacitance[index][None, :]
+                augmented[:2, 2] = source * np.exp(1j * omega * now)
+                augmented[2, 2] = 1j * omega
+                charge = (expm(augmented * step / substeps) @ np.append(charge, 1.0))[:2]
+            if period == 59:
+                expected[index] = samples[0]
+                times = begin + np.arange(substeps + 1) * step / substeps
+                for harmonic in sums:
+                    weighted = np.array(samples) * np.exp(2j * np.pi * harmonic * f_lo * times)[:, None]
+                    sums[harmonic] += (weighted[:-1] + weighted[1:]).sum(axis=0) / 2 / substeps / steps
+    scale = np.max(np.abs(expected))
+    print(f"largest differences of the largest state: states {np.max(np.abs(periodic - expected)) / scale:.2e}, "
+          f"third harmonic {np.max(np.abs(third - sums[3])) / scale:.2e}, mean {np.max(np.abs(mean - sums[0])) / scale:.2e}")
+    assert np.max(np.abs(periodic - expected)) < 1e-5 * scale
+    assert np.max(np.abs(third - sums[3])) < 1e-3 * scale
+    assert np.max(np.abs(mean - sums[0])) < 1e-3 * scale
+    assert np.max(np.abs(third)) > 1e-2 * scale
+
+
+def test_rf_node_capacitance_against_hand_calculation():
+    """With both gates low the RF node is the source's 50 ohm into two 50 fF switch sides.
+
+    An open node would take the whole EMF, a loading factor of +6.02 dB, and the capacitance takes
+    20·log10|1 + jωRC| = 6.355 dB of it at 58 GHz.
+    """
+    switch = linear_switch(1e-2, rf_cap=50e-15)
+    quad = waveform.Quad(switch, 1e-13, math.inf, 100.0)
+    result = waveform.evaluate(quad, waveform.trapezoid(0.2, 0.0, 19e9, -1.0, -0.5), 58e9, 3)
+    hand = 20 * math.log10(2 / abs(1 + 2j * math.pi * 58e9 * 50.0 * 100e-15))
+    print(f"loading: model {result.loading_db:.3f} dB, hand {hand:.3f} dB")
+    assert hand == pytest.approx(-0.335, abs=0.001)
+    assert result.loading_db == pytest.approx(hand, abs=0.01)
+
+
+def test_switch_and_channel_capacitances_join_the_hold_node():
+    """The rectangle of the hand calculation with part of the hold node in the switches.
+
+    Each hold node takes 6 pF of its own and two IF sides of 1 pF, so 8 pF between the pulses,
+    and a channel of 5 pF more while either phase conducts, 40 % of the period. The node keeps
+    its charge as the channel comes and goes, so the IF sees the period's mean of 1/C (0.1058/pF),
+    where 1/(8 pF) would leave the channel out and 1/(13 pF) would keep the voltage instead.
+    """
+    peak, duty, f_if = 1e-3, 0.2, 1e9
+    switch = waveform.Switch(np.array([0.0, 1.0]), np.array([0.0, peak]), 1e-15, 1e-12, 0.0, 5e-12, peak)
+    quad = waveform.Quad(switch, 6e-12, math.inf, 1e-3)
+    result = waveform.evaluate(quad, waveform.trapezoid(duty, 0.0, 19e9, 0.0, 1.0), 58e9, 3)
+
+    def hand_db(inverse_mean, on_cap):
+        mean = 2 * peak * duty
+        return 20 * math.log10(abs(mean * np.sinc(3 * duty)) * inverse_mean * on_cap
+                               / abs(mean + 2j * math.pi * f_if * on_cap))
+
+    hand = hand_db((1 - 2 * duty) / 8e-12 + 2 * duty / 13e-12, 13e-12)
+    print(f"model {result.ratio_db:.3f} dB, hand {hand:.3f} dB")
+    assert result.ratio_db == pytest.approx(hand, abs=0.1)
+    for wrong in (hand_db(1 / 8e-12, 8e-12), hand_db(1 / 13e-12, 13e-12)):
+        print(f"wrong hand figure {wrong:.3f} dB")
+        assert abs(result.ratio_db - wrong) > 1.0
+
+
+def test_network_against_the_hand_written_half_circuit():
+    """States: DC block, RF node, hold node. The LOP switch joins the RF node to its own hold node and the LON switch to the other one."""
+    switch = waveform.Switch(np.array([0.0, 1.0]), np.array([0.0, 1e-2]), 3e-15, 4e-15, 0.2, 6e-15, 1e-2)
+    quad = waveform.Quad(switch, 100e-15, 20e3, 100.0, 10e-12)
+    lop, lon = np.array([1e-2, 0.0, 5e-3]), np.array([0.0, 1e-2, 0.0])
+    capacitance, matrices, source, (rf, hold) = waveform._network(quad, lop, lon)
+    assert (rf, hold) == (1, 2)
+    channel = 6e-15 * (lop + lon) / 1e-2
+    assert capacitance[:, 0] == pytest.approx(np.full(3, 10e-12), rel=1e-9, abs=0)
+    assert capacitance[:, 1] == pytest.approx(6e-15 + channel, rel=1e-9, abs=0)
+    assert capacitance[:, 2] == pytest.approx(100e-15 + 8e-15 + channel, rel=1e-9, abs=0)
+    for index in range(3):
+        total, cross = lop[index] + lon[index], lop[index] - lon[index]
+        expected = np.array([[1 / 50, 1 / 50, 0.0],
+                             [1 / 50, 1 / 50 + total, -cross],
+                             [0.0, -cross, 1 / 20e3 + total]])
+        assert matrices[index] == pytest.approx(expected, rel=1e-9, abs=0)
+    assert source == pytest.approx([1 / 50, 1 / 50, 0.0], rel=1e-9, abs=0)
+
+    direct = waveform.Quad(switch, 100e-15, math.inf, 100.0)
+    capacitance, matrices, source, (rf, hold) = waveform._network(direct, lop, lon)
+    assert (rf, hold) == (0, 1) and capacitance.shape == (3, 2)
+    assert matrices[0] == pytest.approx(np.array([[1 / 50 + 1e-2, -1e-2], [-1e-2, 1e-2]]), rel=1e-9, abs=0)
+    assert source == pytest.approx([1 / 50, 0.0], rel=1e-9, abs=0)

@@ -32,7 +32,7 @@ def test_hand_current_against_hand_calculation():
     hand = waveformstudies.hand_current(switch, 0.0, 1.5, 53e-15, 3e-12)
     print(f"τ {hand.time_constant * 1e12:.3f} ps, R {hand.resistor_ohm:.2f} ohm, {hand.resistive_ma:.1f} mA, "
           f"{hand.slew_v_per_ps:.3f} V/ps, {hand.edge_ma:.2f} mA")
-    assert hand.time_constant == pytest.approx(1.092e-12, rel=2e-3)
+    assert hand.time_constant == pytest.approx(1.092e-12, rel=2e-3, abs=0)
     assert hand.resistor_ohm == pytest.approx(20.61, rel=3e-3)
     assert hand.resistive_ma == pytest.approx(72.8, rel=3e-3)
     assert hand.slew_v_per_ps == pytest.approx(0.2611, rel=2e-3)
@@ -164,7 +164,7 @@ def test_swaps_keep_each_points_lo_and_take_the_reference_parts():
 
 
 def test_block_cap_reads_the_deck_and_refuses_a_garbled_one(tmp_path):
-    assert waveformstudies.block_cap() == pytest.approx(10e-12)
+    assert waveformstudies.block_cap() == pytest.approx(10e-12, rel=1e-9, abs=0)
     deck = tmp_path / "conversion.sp"
     deck.write_text("* deck\ncblockp blockp rfp 10p\ncblockp blockp rfp 12p\n")
     with pytest.raises(waveform.WaveformError, match="2 lines of cblockp"):
