@@ -840,7 +840,8 @@ def waveform_section(design, points, corners, evaluation_ms):
         f"network is held constant over each of {waveform.POINTS_PER_PERIOD} equal steps of the period, each step is "
         "propagated exactly "
         "through the eigenvectors of its symmetric form, and the one-period map gives the periodic state directly, "
-        "without a run-in. The IF is the state's harmonic at fRF − h·fLO and the RF its harmonic at fRF.",
+        "without a run-in. The IF is the state's harmonic at fRF − h·fLO and the RF its harmonic at fRF, each "
+        "integrated exactly over every step.",
         "",
         "| element | value in the model |",
         "|---|---|",

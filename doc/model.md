@@ -145,7 +145,7 @@ On the 27 ideal-trapezoid runs above the bench's terminal ratio lies within 1 dB
 | 0.16 | 5 | tt | -2.02 | -4.99 | -2.25 | -1.92 | -2.06 |
 | 0.16 | 5 | slow | -2.24 | -4.99 | -2.31 | -2.05 | -2.19 |
 | 0.16 | 5 | fast | -1.90 | -4.99 | -2.24 | -1.86 | -1.99 |
-| 0.16 | 7 | tt | -2.11 | -6.25 | -2.18 | -1.94 | -2.08 |
+| 0.16 | 7 | tt | -2.11 | -6.25 | -2.18 | -1.94 | -2.09 |
 | 0.16 | 7 | slow | -2.44 | -6.25 | -2.32 | -2.13 | -2.29 |
 | 0.16 | 7 | fast | -1.91 | -6.25 | -2.13 | -1.83 | -1.98 |
 | 0.2 | 7 | tt | -2.62 | -8.72 | -2.87 | -2.49 | -2.63 |
@@ -169,7 +169,7 @@ Runs farther than 1 dB from the waveform model with the extracted hold node's co
 
 The model on the block's own gate waveforms, against the band bench at every corner, and the swaps of gate shape and levels that find the cause of the band's slope are in runs/band_slope.md (`gismixsizer band-slope`). The map of gain and band spread against the conduction window, with the hand current of each rise, is in runs/waveform_targets.md (`gismixsizer waveform-targets`).
 
-In this run one evaluation took 12.8 ms of processor time, against the plan's budget of 50 ms.
+In this run one evaluation took 16.8 ms of processor time, against the plan's budget of 50 ms.
 
 ## Regenerating the study
 

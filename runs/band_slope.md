@@ -51,7 +51,7 @@ The gate figures are LOP's over the bench's last window. |G3|/G0 is the third ha
 | 46 | 0.449 | 1.501 | -0.004 | 0.324 | 17.2 | 0.081 | -11.94 | -56.70 | -11.48 | -10.57 | -9.96 |
 | 49 | 0.444 | 1.448 | -0.004 | 0.308 | 16.0 | 0.093 | -12.83 | -36.65 | -12.36 | -11.29 | -10.67 |
 | 52 | 0.440 | 1.393 | -0.005 | 0.293 | 14.9 | 0.112 | -13.66 | -30.63 | -13.21 | -11.93 | -11.32 |
-| 55 | 0.437 | 1.340 | -0.005 | 0.280 | 13.9 | 0.135 | -14.20 | -26.80 | -13.82 | -12.25 | -11.72 |
+| 55 | 0.437 | 1.340 | -0.005 | 0.280 | 13.9 | 0.135 | -14.20 | -26.80 | -13.83 | -12.25 | -11.72 |
 | 58 | 0.434 | 1.288 | -0.006 | 0.267 | 12.9 | 0.160 | -14.22 | -23.87 | -14.04 | -12.05 | -11.70 |
 | 61 | 0.431 | 1.239 | -0.006 | 0.255 | 12.0 | 0.188 | -13.70 | -21.46 | -13.78 | -11.31 | -11.20 |
 | 64 | 0.427 | 1.192 | -0.007 | 0.243 | 11.2 | 0.217 | -12.83 | -19.38 | -13.13 | -10.21 | -10.30 |
@@ -63,11 +63,11 @@ Of the 24 points, the model lies within 1 dB of the bench at 24 in terminal rati
 
 ## Gate swaps
 
-The model ran again with the gate waveforms swapped: 'own' takes each point's own gate; 'held' takes the 58 GHz gate held in LO phase; 'shape' takes the 58 GHz shape with each point's own levels; 'levels' takes each point's own shape with the 58 GHz levels. A waveform held in LO phase keeps its shape against the LO's phase, so its edges scale with the LO period. The spread is the greatest less the least over the band, and the rise is the last point's figure less the first's.
+The model ran again with the gate waveforms swapped: 'own' takes each point's own gate; 'held' takes the reference point's gate held in LO phase; 'shape' takes the reference point's shape with each point's own levels; 'levels' takes each point's own shape with the reference point's levels. A waveform held in LO phase keeps its shape against the LO's phase, so its edges scale with the LO period. The spread is the greatest less the least over the band, and the rise is the last point's figure less the first's.
 
 | corner | bench gain spread (dB) | own: ratio spread (dB) | own: gain spread (dB) | held: ratio spread (dB) | held: gain spread (dB) | shape: ratio spread (dB) | shape: gain spread (dB) | levels: ratio spread (dB) | levels: gain spread (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 6.73 | 4.73 | 6.22 | 0.26 | 0.57 | 4.29 | 5.72 | 0.99 | 0.82 |
+| tt | 6.73 | 4.73 | 6.22 | 0.26 | 0.57 | 4.30 | 5.72 | 0.99 | 0.82 |
 | slow | 4.99 | 4.35 | 5.37 | 0.01 | 0.34 | 3.17 | 4.04 | 1.02 | 0.76 |
 | fast | 2.45 | 2.56 | 1.76 | 0.93 | 1.35 | 1.92 | 1.33 | 0.70 | 0.87 |
 
@@ -96,7 +96,7 @@ Model gain at each point at fast (dB):
 | own | -9.96 | -10.67 | -11.32 | -11.72 | -11.70 | -11.20 | -10.30 | -9.96 |
 | held | -10.78 | -11.04 | -11.28 | -11.50 | -11.70 | -11.89 | -12.07 | -12.12 |
 | shape | -10.41 | -10.95 | -11.43 | -11.71 | -11.70 | -11.34 | -10.66 | -10.39 |
-| levels | -11.06 | -11.27 | -11.43 | -11.57 | -11.70 | -11.81 | -11.91 | -11.94 |
+| levels | -11.06 | -11.27 | -11.43 | -11.58 | -11.70 | -11.82 | -11.91 | -11.94 |
 
 ## Cause
 
@@ -108,5 +108,5 @@ At fast the LOP gate's high level moves from 1.501 V at 46 GHz to 1.178 V at 65 
 
 ## Cost
 
-The 96 evaluations of the waveform model took 24.1 ms of processor time each, against the plan's budget of 50 ms for one evaluation.
+The 96 evaluations of the waveform model took 22.9 ms of processor time each, against the plan's budget of 50 ms for one evaluation.
 
