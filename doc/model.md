@@ -113,7 +113,7 @@ The validation therefore supports reading the limits above as limits on the swit
 
 Expression (1) assumes a trapezoidal conduction pulse and a hold node that only samples. A real conduction pulse is peaked and uneven, and the hold node partly tracks the RF while the switch conducts. `gismixsizer.waveform` therefore computes the quad's periodic steady state as a linear periodically switched RC network, from the gate waveforms of one LO period.
 
-In the differential mode the LOP switches join each RF node to its own hold node and the LON switches to the other one, so the half-circuit holds the RF node, the hold node and, where the bench has one, the DC block of the source. Each switch is a conductance g(v_gate) read from the device table's conductance sweep (`doc/devices_conductance.csv`, gds at Vds = 0) at the corner's cornerMOSlv section and the sized W, with the gate shifted by the channel's level against the sweep's V_CM where the caller gives that level. The network is held constant over each of 1024 equal steps of the period, each step is propagated exactly through the eigenvectors of its symmetric form, and the one-period map gives the periodic state directly, without a run-in. The IF is the state's harmonic at fRF − h·fLO and the RF its harmonic at fRF.
+In the differential mode the LOP switches join each RF node to its own hold node and the LON switches to the other one, so the half-circuit holds the RF node, the hold node and, where the bench has one, the DC block of the source. Each switch is a conductance g(v_gate) read from the device table's conductance sweep (`doc/devices_conductance.csv`, gds at Vds = 0) at the corner's cornerMOSlv section and the sized W, with the gate shifted by the channel's level against the sweep's V_CM where the caller gives that level. The network is held constant over each of 1024 equal steps of the period, each step is propagated exactly through the eigenvectors of its symmetric form, and the one-period map gives the periodic state directly, without a run-in. The IF is the state's harmonic at fRF − h·fLO and the RF its harmonic at fRF, each integrated exactly over every step.
 
 | element | value in the model |
 |---|---|
@@ -169,7 +169,7 @@ Runs farther than 1 dB from the waveform model with the extracted hold node's co
 
 The model on the block's own gate waveforms, against the band bench at every corner, and the swaps of gate shape and levels that find the cause of the band's slope are in runs/band_slope.md (`gismixsizer band-slope`). The map of gain and band spread against the conduction window, with the hand current of each rise, is in runs/waveform_targets.md (`gismixsizer waveform-targets`).
 
-In this run one evaluation took 16.8 ms of processor time, against the plan's budget of 50 ms.
+In this run one evaluation took 13.4 ms of processor time, against the plan's budget of 50 ms.
 
 ## Regenerating the study
 
