@@ -260,7 +260,7 @@ def _point_tables(design, names, points, quads, model_figures):
              "and 'none' where that window lies past the trapezoid's limit of expression (1).", ""]
     for name in names:
         lines += [f"### {name}", "",
-                  "| fRF (GHz) | gate d | gate high (V) | gate low (V) | conduction d | conduction rise (ps) | |G3|/G0 | "
+                  "| fRF (GHz) | gate d | gate high (V) | gate low (V) | conduction d | conduction rise (ps) | \\|G3\\|/G0 | "
                   "bench ratio (dB) | expression (1) (dB) | model ratio (dB) | bench gain (dB) | model gain (dB) |",
                   "|---|---|---|---|---|---|---|---|---|---|---|---|"]
         remarks = []

@@ -311,7 +311,7 @@ On the 27 quad runs the model lies within 1 dB of the bench's terminal ratio at 
 
 The same report finds the cause of the band's slope. The pmos pull-up slews at a rate set in seconds, so the gate's peak falls from 1.318 V at 46 GHz to 1.009 V at 65 GHz at tt, and the conduction window narrows with it. With the 58 GHz gate waveform held in LO phase at every point, the model's gain spread at tt falls from 6.22 dB to 0.57 dB. The next generator must therefore hold its gate waveform in LO phase. In `runs/waveform_targets.md` no rise of the map (up to 0.15 LO periods) lets a resistive pull-up fit the 7 mA budget of one generator at fast, while a stage that draws current only during its edge fits that budget from a rise of 0.13 LO periods (6.8 ps), where a window of d = 0.14 gives a worst gain of −1.15 dB and a worst spread of 0.40 dB on the schematic quad.
 
-One evaluation took 13.4 ms of processor time in the run of `gismixsizer model` that wrote `doc/model.md`, 18.7 ms in that of `runs/waveform_targets.md` and 22.9 ms in that of `runs/band_slope.md`, against the plan's budget of 50 ms. Each of those runs shared the machine with a CI run, so its time may read high. `tests/test_waveform.py::test_one_evaluation_within_its_budget` times 40 evaluations and fails when one takes more than that budget.
+One evaluation took 13.4 ms of processor time in the run of `gismixsizer model` that wrote `doc/model.md`, 18.7 ms in that of `runs/waveform_targets.md` and 27.5 ms in that of `runs/band_slope.md`, against the plan's budget of 50 ms. The first two runs shared the machine with a CI run. `tests/test_waveform.py::test_one_evaluation_within_its_budget` times 40 evaluations and fails when one takes more than that budget.
 
 ## Sign-off
 

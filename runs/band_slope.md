@@ -20,7 +20,7 @@ The gate figures are LOP's over the bench's last window. |G3|/G0 is the third ha
 
 ### tt
 
-| fRF (GHz) | gate d | gate high (V) | gate low (V) | conduction d | conduction rise (ps) | |G3|/G0 | bench ratio (dB) | expression (1) (dB) | model ratio (dB) | bench gain (dB) | model gain (dB) |
+| fRF (GHz) | gate d | gate high (V) | gate low (V) | conduction d | conduction rise (ps) | \|G3\|/G0 | bench ratio (dB) | expression (1) (dB) | model ratio (dB) | bench gain (dB) | model gain (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | 46 | 0.445 | 1.318 | -0.012 | 0.276 | 16.6 | 0.137 | -14.31 | -26.17 | -14.03 | -11.88 | -11.47 |
 | 49 | 0.441 | 1.261 | -0.013 | 0.261 | 15.1 | 0.167 | -14.20 | -22.77 | -14.11 | -11.51 | -11.28 |
@@ -33,7 +33,7 @@ The gate figures are LOP's over the bench's last window. |G3|/G0 is the third ha
 
 ### slow
 
-| fRF (GHz) | gate d | gate high (V) | gate low (V) | conduction d | conduction rise (ps) | |G3|/G0 | bench ratio (dB) | expression (1) (dB) | model ratio (dB) | bench gain (dB) | model gain (dB) |
+| fRF (GHz) | gate d | gate high (V) | gate low (V) | conduction d | conduction rise (ps) | \|G3\|/G0 | bench ratio (dB) | expression (1) (dB) | model ratio (dB) | bench gain (dB) | model gain (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | 46 | 0.437 | 1.134 | -0.026 | 0.227 | 14.6 | 0.246 | -12.15 | -16.63 | -12.34 | -8.42 | -8.48 |
 | 49 | 0.432 | 1.079 | -0.028 | 0.212 | 13.1 | 0.289 | -10.89 | -14.42 | -11.13 | -6.90 | -6.99 |
@@ -46,7 +46,7 @@ The gate figures are LOP's over the bench's last window. |G3|/G0 is the third ha
 
 ### fast
 
-| fRF (GHz) | gate d | gate high (V) | gate low (V) | conduction d | conduction rise (ps) | |G3|/G0 | bench ratio (dB) | expression (1) (dB) | model ratio (dB) | bench gain (dB) | model gain (dB) |
+| fRF (GHz) | gate d | gate high (V) | gate low (V) | conduction d | conduction rise (ps) | \|G3\|/G0 | bench ratio (dB) | expression (1) (dB) | model ratio (dB) | bench gain (dB) | model gain (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | 46 | 0.449 | 1.501 | -0.004 | 0.324 | 17.2 | 0.081 | -11.94 | -56.70 | -11.48 | -10.57 | -9.96 |
 | 49 | 0.444 | 1.448 | -0.004 | 0.308 | 16.0 | 0.093 | -12.83 | -36.65 | -12.36 | -11.29 | -10.67 |
@@ -108,5 +108,5 @@ At fast the LOP gate's high level moves from 1.501 V at 46 GHz to 1.178 V at 65 
 
 ## Cost
 
-The 96 evaluations of the waveform model took 22.9 ms of processor time each, against the plan's budget of 50 ms for one evaluation.
+The 96 evaluations of the waveform model took 27.5 ms of processor time each, against the plan's budget of 50 ms for one evaluation.
 
