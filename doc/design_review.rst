@@ -209,7 +209,7 @@ Review of the phase-held generator, waveform model and budget change
      - The budget lines do not add up to 60 minutes on two cores
      - The earlier lines summed to about 3,900 core-seconds on the schematic against a 3,500 line, and to 6,470 on the extracted top before pytest, building, DRC, LVS and extraction were counted.
      - medium
-     - Open. The plan's budget is now one closed sum on the extracted block, 6,710 of 7,200 core-seconds, with every item, corner and fault. The benches still cost several times their lines (C10), and pytest now carries one more conversion bench run (``tests/test_waveformstudies.py::test_model_against_the_conversion_bench_at_tt``, 100 s at tt in a run of that test alone) beside the bias-short fault's, so pytest took 316 s against its 300 core-seconds in the CI run at commit 029c3d6.
+     - Open. The plan's budget is now one closed sum on the extracted block, 6,710 of 7,200 core-seconds, with every item, corner and fault. The benches still cost several times their lines (C10), and pytest now carries one more conversion bench run (``tests/test_waveformstudies.py::test_model_against_the_conversion_bench_at_tt``, 100 s at tt in a run of that test alone) beside the bias-short fault's, so pytest took 316 s in the CI run at commit 029c3d6 and 419 s in the one at commit 1570deb, against its 300 core-seconds.
      - Not built. The 2-core CI run, recorded in ``runs/signoff_quad.md``, comes with step 9.
    * - U5
      - The screen's gate-waveform table has no axis for the generator's own bias
@@ -301,7 +301,7 @@ Cases found in the project's own runs
      - ``runs/band_slope.md`` (``gismixsizer band-slope``) runs the band bench at every locked corner and gives, at each point, the gate duty and levels, the conduction duty and rise, the conductance's \|G3\|/G0, and the bench, expression (1) and the waveform model side by side, then the spreads of the four gate swaps. ``runs/band_corners.md`` (``gismixsizer band-corners``) gives the bench's gain, terminal ratio, loading factor and gate duty at every point and corner. signoff runs the band bench at every corner in the row ``gain_spread``. ``tests/test_waveformstudies.py::test_swaps_keep_each_points_lo_and_take_the_reference_parts`` checks the swaps, and ``test_slope_share`` the share of the move on either side of its 1 dB floor.
    * - C10
      - The block's benches cost several times their budgets
-     - In the CI run at commit 6d62228 on 8 cores, one run took a median of 123 s for the conversion bench against a budget of 90 core-seconds, 85 s for one feed-through sample against 25, 368 s for the supply bench against 30 (its copy of the block doubles it), and 883 s for the band's eight points against 360. The VCTRL bench took 326 s at tt. The spec check's runs add up to about 8750 core-seconds, so on the 2-core machine of the budget the spec check alone would take over an hour against 60 minutes for the whole of CI. In the CI run on a clean clone at commit 029c3d6 on 8 cores, pytest took 316 s against its line of 300 core-seconds. Two of its tests run the conversion bench at tt: the bias-short fault's test (106 s in a pytest run of this session with ``--durations``) and the waveform model's agreement test (100 s in a run of that test alone).
+     - In the CI run at commit 6d62228 on 8 cores, one run took a median of 123 s for the conversion bench against a budget of 90 core-seconds, 85 s for one feed-through sample against 25, 368 s for the supply bench against 30 (its copy of the block doubles it), and 883 s for the band's eight points against 360. The VCTRL bench took 326 s at tt. The spec check's runs add up to about 8750 core-seconds, so on the 2-core machine of the budget the spec check alone would take over an hour against 60 minutes for the whole of CI. pytest took 316 s in the CI run on a clean clone at commit 029c3d6 and 419 s in the one at commit 1570deb, both on 8 cores, against its line of 300 core-seconds. Two of its tests run the conversion bench at tt, and in a pytest run with ``--durations`` on the clone of 1570deb (404 s in all) the bias-short fault's test took 119 s and the waveform model's agreement test 111 s.
      - medium
      - Found, not fixed, listed. Every bench runs the whole block on the schematic at a 0.2 ps step, because the quad's step study asks for it, and the block's warm-up asks for 15 to 19 ns. On this 8-core machine the whole CI run ends in 36.3 minutes. A shorter warm-up through an operating point closer to the warm state, or a supply bench without its copy, would win most of this back.
      - ``runs/signoff_quad.md`` gives each check's time and the whole CI run's time beside its core count. The run times above are the differences between the file times of each run's command and log in that CI run's run folders.
