@@ -2,7 +2,7 @@
 Review table
 ============
 
-Every finding of the design review of the plan (R1 to R15) has one row here, and so has every case filed later (C1 and C2 from a second review of the plan, C3 to C10 found in the project's own runs, T1 to T4 from the review of the conduction-window change, U1 to U6 from the review of the phase-held generator, waveform model and budget change, and M1 from a seeded mutation probe). Each row gives the failing case, its severity, what the project does about it, and the test or run for it now or the step of the order of work that will bring one. A finding whose fix is not built yet is open. Where it belongs to a row of the specification or to a project check, that row stands on ``signoff/pending`` until the step is built.
+Every finding of the design review of the plan (R1 to R15) has one row here, and so has every case filed later (C1 and C2 from a second review of the plan, C3 to C10 found in the project's own runs, T1 to T4 from the review of the conduction-window change, U1 to U6 from the review of the phase-held generator, waveform model and budget change, and M1 and M2 from two seeded mutation probes). Each row gives the failing case, its severity, what the project does about it, and the test or run for it now or the step of the order of work that will bring one. A finding whose fix is not built yet is open. Where it belongs to a row of the specification or to a project check, that row stands on ``signoff/pending`` until the step is built.
 
 The design review gives no severity, so the grades below were set by the project from the effect of each failing case. High means a binding row of the specification could pass or fail wrongly, or the block could miss a limit. Medium means a figure is imprecise or a run costs more than its budget, without a wrong verdict. Low is a matter of planning or of the order of work.
 
@@ -243,6 +243,12 @@ Mutation probe
      - medium
      - Fixed by tests. No product bug was found. The probe is a score, not a gate, so it is not part of CI. The grid-size survivor has no test, because a finer default grid gives the same figures within their tolerances.
      - ``tests/test_model.py::test_first_crossing_interpolates_between_samples`` and ``test_conduction_window_rise_on_a_coarse_grid``, ``tests/test_measure.py::test_settled_absolute_takes_complex_levels_with_no_imaginary_part``, and ``tests/test_quadpost.py::test_gain_comes_from_the_last_window``, ``test_if_level_comes_from_the_last_window``, ``test_settling_figure_is_the_largest_change``, ``test_post_prints_the_figures_of_a_settled_raw`` and ``test_post_names_what_did_not_settle``.
+   * - M2
+     - Twelve single-token mutants of the post scripts and the pulse measurement survived their modules' own tests
+     - A probe with seed 90417 made 40 single-token mutants of the post scripts, ``measure.pulse``, ``model.conduction_window``, ``model.switch_conduction_window`` and ``model.droop_db`` and ran each against its module's own test files. 28 of 40 were killed. The twelve survivors were inputs that no test tried. Every synthetic deck is steady, so the conversion, feed-through and pulse post scripts passed when they read an earlier window than the last. No test checked the IF buffer's settling figure, or its refusal of an fIF of zero, a negative one or an infinite one. No test ran ``vctrlpost.main`` past its schedule to the missing cell netlists. ``measure.pulse`` was never given a train with one short edge among longer ones, a record with too few points a period, or a one-period window over slow edges that reach past it. No test gave the conduction window a table of two rows, or ``devices.conductance_sweep`` a section of two rows or of one. No test gave the pulse bench a conductance table that starts or ends exactly at the gate's extremes, or the supply bench a sample exactly on the last window's start.
+     - medium
+     - Fixed by tests. No product bug was found. The IF buffer's refusal of an infinite fIF now says that fIF must be finite and positive, where it said only positive. The probe is a score, not a gate, so it is not part of CI. Each new test was run against a hand-made mutant of the line it guards, on a copy of the project, and failed there. The post-script tests now render the parameter file and the cell netlists they read into their own temporary folder, because 14 of them failed without the ``build/params/vband.spice`` that ``make build`` writes.
+     - ``tests/test_conversionpost.py::test_figures_come_from_the_last_window``, ``tests/test_feedthroughpost.py::test_figures_come_from_the_last_window``, ``tests/test_pulsepost.py::test_generator_current_comes_from_the_last_window``, ``tests/test_ifbufferpost.py::test_settling_figure_of_a_current_that_steps_in_the_last_window`` and ``test_frequency_outside_its_domain_fails_with_its_own_message``, ``tests/test_vctrlpost.py::test_post_script_past_its_schedule_names_the_missing_cells``, ``tests/test_measure.py::test_pulse_judges_its_edge_rule_on_the_shortest_edge``, ``test_pulse_refuses_too_few_points_a_period`` and ``test_pulse_judges_edges_that_reach_past_a_one_period_window``, ``tests/test_model.py::test_conduction_window_takes_a_table_of_two_rows``, ``tests/test_devices.py::test_conductance_sweep_takes_two_rows_and_refuses_one``, ``tests/test_pulsepost.py::test_table_that_spans_the_gate_exactly_adds_no_note`` and ``tests/test_supplypost.py::test_swing_counts_a_sample_on_the_last_window_start``.
 
 Cases found in the project's own runs
 =====================================

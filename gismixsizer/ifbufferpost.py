@@ -31,7 +31,7 @@ def if_frequency(parameters):
         raise measure.MeasureError("parameter f_if is missing")
     f_if = parameters["f_if"]
     if not (f_if > 0 and math.isfinite(f_if)):
-        raise measure.MeasureError(f"f_if must be positive, not {f_if}")
+        raise measure.MeasureError(f"f_if must be finite and positive, not {f_if}")
     return f_if
 
 

@@ -1,13 +1,17 @@
 """Synthetic decks of the post-script tests"""
 
+import dataclasses
 import os
 import shutil
 import subprocess
 
-from gismixsizer import spice
+import numpy as np
+
+from gismixsizer import netlist, spice
 from gismixsizer.design import ROOT
 
 CASES = ROOT / "tests" / "cases"
+SIZING = ROOT / "sizing" / "vband.toml"
 
 
 def run_case(case, folder, raw, changes=(), replace=()):
@@ -25,3 +29,25 @@ def run_case(case, folder, raw, changes=(), replace=()):
                    env=dict(os.environ, OMP_NUM_THREADS="1"))
     print(f"synthetic waveforms of {case} in {folder}")
     return folder / raw
+
+
+def rendered_root(folder):
+    """Render the cell netlists and the parameter file under folder/build, as make netlists does; return folder.
+
+    A post script's main reads ROOT/build/params/vband.spice, so a test sets the script's ROOT to
+    this folder and needs no make build before it.
+    """
+    for path in netlist.write_all(SIZING, folder / "build"):
+        assert path.is_file(), path
+    print(f"parameter file rendered in {folder / 'build' / 'params'}")
+    return folder
+
+
+def scaled_in_last_window(record, vectors, factor, window=1e-9):
+    """The record with the named vectors scaled by factor in the last window before its end."""
+    last = record.time >= record.time[-1] - window
+    waves = dict(record.waves)
+    for vector in vectors:
+        waves[vector] = np.where(last, factor * waves[vector], waves[vector])
+    print(f"{', '.join(vectors)} scaled by {factor:g} from {record.time[-1] - window:.6g} s")
+    return dataclasses.replace(record, waves=waves)

@@ -6,9 +6,6 @@ import pytest
 import synthetic_decks
 
 from gismixsizer import bandpost, conversionpost, measure, pulsepost
-from gismixsizer.design import ROOT
-
-PARAMETER_FILE = ROOT / "build" / "params" / "vband.spice"
 EMF = 0.02
 BAND = {"band_points": 2, "band_rf_1": 46e9, "band_rf_2": 65e9, "f_if": 1e9, "harmonic": 3, "e_rf": EMF,
         "r_source": 100, "f_rf": 58e9, "f_lo": 19e9}
@@ -165,7 +162,7 @@ def test_garbled_point_voids_the_spread(tmp_path, band_folder):
 # Post script
 
 def test_post_script_fails_without_its_raw_files(tmp_path, monkeypatch, capsys):
-    assert PARAMETER_FILE.is_file(), f"{PARAMETER_FILE} is missing; run make netlists"
+    monkeypatch.setattr(bandpost, "ROOT", synthetic_decks.rendered_root(tmp_path / "root"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert bandpost.main() == 1
     error = capsys.readouterr().err

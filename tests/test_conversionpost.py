@@ -89,6 +89,38 @@ def test_conduction_against_hand_calculation(synthetic):
     assert not measured.faults
 
 
+def test_figures_come_from_the_last_window(synthetic):
+    # The 1 ns windows end with the record at 4 ns, so the last runs from 3 to 4 ns, and each pair of
+    # nodes grows by 1 % there alone
+    record = conversionpost.load(synthetic, PARAMETERS)
+    assert record.tone_starts[-1] == pytest.approx(3e-9, rel=1e-9)
+    hold = conversionpost.figures(synthetic_decks.scaled_in_last_window(record, conversionpost.HOLD, 1.01),
+                                  SOURCE_OHM).values
+    rf = conversionpost.figures(synthetic_decks.scaled_in_last_window(record, ["v(rfp)", "v(rfn)"], 1.01),
+                                SOURCE_OHM).values
+    print(f"hold nodes 1 % up: level {hold['hold_level_v']:.6f} V, gain {hold['gain_db']:.4f} dB, "
+          f"ratio {hold['ratio_db']:.4f} dB, buffer {hold['buffer_gain_db']:.4f} dB")
+    print(f"RF nodes 1 % up: level {rf['rf_level_v']:.6f} V, loading {rf['loading_db']:.4f} dB, "
+          f"ratio {rf['ratio_db']:.4f} dB")
+
+    # Hold nodes at 1.01 x 0.205 = 0.20705 V, with 2.02 mV of differential IF: 20 log10(2 x 2.02 / 20) = -13.893 dB,
+    # 20 log10(2.02 / 8) = -11.955 dB against the RF and 20 log10(4 / 2.02) = 5.934 dB of buffer gain
+    assert hold["hold_level_v"] == pytest.approx(0.20705, abs=1e-5)
+    assert hold["gain_db"] == pytest.approx(20 * math.log10(2 * 2.02e-3 / 20e-3), abs=0.01)
+    assert hold["gain_db"] == pytest.approx(-13.893, abs=0.01)
+    assert hold["ratio_db"] == pytest.approx(-11.955, abs=0.01)
+    assert hold["buffer_gain_db"] == pytest.approx(5.934, abs=0.01)
+    assert hold["rf_level_v"] == pytest.approx(0.305, abs=1e-5)
+
+    # RF nodes at 1.01 x 0.305 = 0.30805 V, with 8.08 mV of differential RF: 20 log10(2 x 8.08 / 20) = -1.852 dB
+    # against half the EMF and 20 log10(2 / 8.08) = -12.128 dB of IF against RF
+    assert rf["rf_level_v"] == pytest.approx(0.30805, abs=1e-5)
+    assert rf["loading_db"] == pytest.approx(20 * math.log10(2 * 8.08e-3 / 20e-3), abs=0.01)
+    assert rf["loading_db"] == pytest.approx(-1.852, abs=0.01)
+    assert rf["ratio_db"] == pytest.approx(-12.128, abs=0.01)
+    assert rf["gain_db"] == pytest.approx(-13.979, abs=0.01)
+
+
 # Faults of the circuit
 
 def test_stuck_gate_prints_failing_gain(tmp_path):
@@ -170,6 +202,7 @@ def test_missing_corner_fails(tmp_path, monkeypatch, capsys):
 
 
 def test_post_script_fails_without_its_raw_file(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(conversionpost, "ROOT", synthetic_decks.rendered_root(tmp_path / "root"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     assert conversionpost.main() == 1

@@ -759,6 +759,32 @@ def test_conductance_sweep_refuses_a_missing_sweep(section, condition):
         devices.conductance_sweep(CASE, section, condition)
 
 
+def test_conductance_sweep_takes_two_rows_and_refuses_one(tmp_path):
+    # tt keeps its rows at 0 and 1.5 V and ss at slow its row at 0 V alone
+    lines = CASE.read_text().splitlines()
+    dropped = (",16,0.5,", ",16,1.2,", ",16,0.475,", ",16,0.95,", ",16,1.425,")
+    kept = [line for line in lines if not any(field in line for field in dropped)]
+    assert len(kept) == len(lines) - 5
+    path = tmp_path / "devices_conductance.csv"
+    path.write_text("\n".join(kept) + "\n")
+
+    volts, conductance = devices.conductance_sweep(path, "tt", "tt")
+    print(f"two rows: {volts.tolist()} V, {conductance.tolist()} S")
+    assert list(volts) == [0.0, 1.5]
+    assert list(conductance) == [8.24927e-12, 0.0258421]
+    with pytest.raises(DeviceError, match="1 rows of mos_ss at slow, need two or more"):
+        devices.conductance_sweep(path, "ss", "slow")
+    print("one row refused")
+
+    # The two rows are linear in the gate, so under a 0 to 1.2 V trapezoid of d = 0.4 and 6 ps ramps the
+    # conductance keeps the gate's shape: rise 6 ps and d = 0.399938 on the model's grid, as in
+    # tests/test_model.py::test_conduction_window_takes_a_table_of_two_rows
+    duty, rise = model.switch_conduction_window(0.4, 6e-12, 19e9, 0.0, 1.2, "tt", "tt", path=path)
+    print(f"conduction window through two rows: d = {duty:.6f}, rise {rise * 1e12:.4f} ps")
+    assert duty == pytest.approx(0.399938, abs=1e-6)
+    assert rise * 1e12 == pytest.approx(6.0, rel=1e-6)
+
+
 @pytest.mark.parametrize("old, new", [
     ("16,0.5,1.25e-05\ntt,tt,27,1.5,0.2,16,1.2,0.0165660", "16,1.2,0.0165660\ntt,tt,27,1.5,0.2,16,0.5,1.25e-05"),
     (",16,0.5,1.25e-05", ",16,0,1.25e-05"),

@@ -7,10 +7,8 @@ import pytest
 import synthetic_decks
 
 from gismixsizer import conversionpost, feedthroughpost, measure
-from gismixsizer.design import ROOT
 
 PARAMETERS = {"f_rf": 58e9, "f_lo": 19e9, "f_if": 1e9, "e_rf": 0.02}
-PARAMETER_FILE = ROOT / "build" / "params" / "vband.spice"
 AVAILABLE_W = 1e-3
 
 
@@ -106,6 +104,29 @@ def test_balanced_case_still_prints(tmp_path, capsys):
     assert status == 0
 
 
+def test_figures_come_from_the_last_window(synthetic):
+    # The 1 ns windows end with the record at 4 ns, so the last runs from 3 to 4 ns. LOADP's 3 mV grows
+    # by 1 % there alone, to 3.03 mV: (3.03 mV)^2 / 100 ohm = 91.81 nW, -40.371 dBc against -40.458 dBc
+    # in the earlier windows. Both loads give 91.81 + 10 nW, -39.922 dBc. |3.03 - 1 at 60 deg|^2
+    # = 9.1809 + 1 - 3.03 = 7.1509 mV^2 over 200 ohm gives -44.467 dBc, and |(3.03 + 1 at 60 deg) / 2|^2
+    # = 13.2109 / 4 mV^2 over 50 ohm gives -41.801 dBc.
+    record = feedthroughpost.load(synthetic, PARAMETERS)
+    assert record.tone_starts[-1] == pytest.approx(3e-9, rel=1e-9)
+    values = feedthroughpost.figures(synthetic_decks.scaled_in_last_window(record, ["v(loadp)"], 1.01)).values
+    print(f"LOADP 1 % up in the last window: loadp {values['loadp_dbc']:.4f} dBc, lo {values['lo_dbc']:.4f} dBc, "
+          f"differential {values['differential_dbc']:.4f} dBc, common {values['common_dbc']:.4f} dBc")
+
+    loadp_tone, loadn_tone = cmath.rect(3.03e-3, 0.0), cmath.rect(1e-3, math.radians(60))
+    assert values["loadp_dbc"] == pytest.approx(hand_dbc(abs(loadp_tone) ** 2 / 100), abs=0.01)
+    assert values["loadp_dbc"] == pytest.approx(-40.371, abs=0.01)
+    assert values["loadn_dbc"] == pytest.approx(-50.0, abs=0.01)
+    assert values["lo_dbc"] == pytest.approx(-39.922, abs=0.01)
+    assert values["differential_dbc"] == pytest.approx(hand_dbc(abs(loadp_tone - loadn_tone) ** 2 / 200), abs=0.01)
+    assert values["differential_dbc"] == pytest.approx(-44.467, abs=0.01)
+    assert values["common_dbc"] == pytest.approx(-41.801, abs=0.01)
+    assert values["available_dbm"] == pytest.approx(0.0, abs=0.01)
+
+
 # Settling floor of the loads
 
 @pytest.mark.parametrize("growth, settles", [("0.11m", False), ("0.09m", True)])
@@ -181,7 +202,7 @@ def test_short_record_fails(tmp_path):
 # Post script
 
 def test_post_script_fails_without_its_raw_file(tmp_path, monkeypatch, capsys):
-    assert PARAMETER_FILE.is_file(), f"{PARAMETER_FILE} is missing; run make netlists"
+    monkeypatch.setattr(feedthroughpost, "ROOT", synthetic_decks.rendered_root(tmp_path / "root"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert feedthroughpost.main() == 1
     error = capsys.readouterr().err
@@ -189,8 +210,8 @@ def test_post_script_fails_without_its_raw_file(tmp_path, monkeypatch, capsys):
     print("post script fails without its raw file")
 
 
-def test_post_script_prints_figures(synthetic, monkeypatch, capsys):
-    assert PARAMETER_FILE.is_file(), f"{PARAMETER_FILE} is missing; run make netlists"
+def test_post_script_prints_figures(synthetic, tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(feedthroughpost, "ROOT", synthetic_decks.rendered_root(tmp_path / "root"))
     monkeypatch.setenv("SIGNOFF_DIR", str(synthetic.parent))
     assert feedthroughpost.main() == 0
     output = capsys.readouterr().out

@@ -479,6 +479,70 @@ def test_pulse_tolerances():
     print("record step just too coarse for the edge refused")
 
 
+def test_pulse_judges_its_edge_rule_on_the_shortest_edge():
+    # 40 points a period, 1.316 ps apart. Each pulse rises over 6 steps, holds 8 and falls over 6, so its
+    # 10 to 90 % edges span 4.8 steps, and the pulse of period 12 rises over 3 steps, 2.4 of them from 10 to 90 %.
+    # The mean rise, (19 x 4.8 + 2.4) / 20 = 4.68 steps, would pass the rule of 4, the shortest does not.
+    step = PERIOD / 40
+    index = np.arange(30 * 40 + 1)
+    time = index * step
+
+    def train(short_period):
+        knots, levels = [], []
+        for period in range(30):
+            rise = 3 if period == short_period else 6
+            base = 40 * period + 5
+            knots += [base, base + rise, base + rise + 8, base + rise + 14]
+            levels += [0.0, 1.2, 1.2, 0.0]
+        return np.interp(index, knots, levels)
+
+    # Half height lies 3 steps into each edge, so each pulse is 6 + 8 = 14 steps wide there, d = 14 / 40
+    even = pulse(time, train(None), F_LO, 5 * PERIOD, 20 * PERIOD)
+    print(f"even edges: rise {even.rise * 1e12:.4f} ps, duty {even.duty:.4f}")
+    assert even.rise == pytest.approx(6 * step, rel=1e-9)
+    assert even.duty == pytest.approx(14 / 40, rel=1e-9)
+
+    with pytest.raises(MeasureError, match=r"gives 2\.40 points on the 3\.15789e-12 s 10 to 90 % edge, need 4"):
+        pulse(time, train(12), F_LO, 5 * PERIOD, 20 * PERIOD)
+    print("one rise of 3 steps among rises of 6 refused")
+
+
+def test_pulse_refuses_too_few_points_a_period():
+    # Steps of a 7.9th of a period, against the 8 points a period that the rule needs
+    time = np.arange(0.0, 3e-9, PERIOD / 7.9)
+    with pytest.raises(MeasureError, match=r"gives 7\.90 points a period at 1\.9e\+10 Hz, need 8"):
+        pulse(time, trapezoids(time, 0.2, 7e-12), F_LO, 1e-9, 1e-9)
+    print("7.9 points a period refused")
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_pulse_judges_edges_that_reach_past_a_one_period_window(edge):
+    # A slow pulse of d = 0.4 with 20 ps ramps reaches half height 10 ps into its rise. A one-period
+    # window that starts 1 ps before the half height of a rise leaves the lower part of that rise before
+    # it, and one that ends 1 ps after it leaves the whole fall after it. A 5 ps gap in the record on that
+    # part of the edge gives 16 / 5 = 3.2 points on the 16 ps edge from 10 to 90 %, and lies outside the
+    # window, where the points-a-period rule does not look.
+    time = fine_time()
+    rise_half = 30 * PERIOD + DELAY + 10e-12
+    if edge == "rise":
+        start = rise_half - 1e-12
+        gap = (start - 7.5e-12, start - 2.5e-12)
+    else:
+        start = rise_half + 1e-12 - PERIOD
+        gap = (start + PERIOD + 17e-12, start + PERIOD + 22e-12)
+
+    whole = pulse(time, trapezoids(time, 0.4, 20e-12), F_LO, start, PERIOD)
+    print(f"one period over the {edge}: duty {whole.duty:.6f}, rise {whole.rise * 1e12:.4f} ps")
+    assert whole.count == 1
+    assert whole.duty == pytest.approx(0.4, rel=1e-9)
+    assert whole.rise == pytest.approx(20e-12, rel=1e-9)
+
+    gapped = np.union1d(time[(time < gap[0]) | (time > gap[1])], gap)
+    with pytest.raises(MeasureError, match=r"gives 3\.20 points on the 1\.6e-11 s 10 to 90 % edge, need 4"):
+        pulse(gapped, trapezoids(gapped, 0.4, 20e-12), F_LO, start, PERIOD)
+    print(f"5 ps gap on the {edge} outside the window refused")
+
+
 def test_pulse_refuses_single_edges():
     time = fine_time()
 

@@ -172,6 +172,25 @@ def test_conduction_window_refuses_bad_tables(gate_volts, conductance, message):
         conduction_window(0.2, 6e-12, F_LO, 0.0, 1.2, gate_volts, conductance)
 
 
+def test_conduction_window_takes_a_table_of_two_rows():
+    # A conductance linear from 0 at 0 V to 10 mS at 1.2 V follows the gate's 0 to 1.2 V trapezoid, so the
+    # rise stays 6 ps and the duty 0.4 but for the grid. The width at half height is read on whole samples,
+    # 20001 points over 2 x (21.053 / 2 + 6 / 2 + 6) ps, 1.95263 fs apart, of which the 5390 on each side
+    # of the centre lie within half the width: d = 2 x 5390 x 1.95263 fs x 19 GHz = 0.399938.
+    width = 0.4 / F_LO
+    spacing = 2 * (width / 2 + 6e-12 / 2 + 6e-12) / 20000
+    assert math.floor(width / 2 / spacing) == 5390
+    duty, rise = conduction_window(0.4, 6e-12, F_LO, 0.0, 1.2, [0.0, 1.2], [0.0, 1e-2])
+    print(f"two-row table: duty {duty:.6f}, rise {rise * 1e12:.4f} ps")
+    assert duty == pytest.approx(2 * 5390 * spacing * F_LO, abs=1e-9)
+    assert duty == pytest.approx(0.399938, abs=1e-6)
+    assert rise * 1e12 == pytest.approx(6.0, rel=1e-6)
+
+    with pytest.raises(ModelError, match="two or more rows"):
+        conduction_window(0.4, 6e-12, F_LO, 0.0, 1.2, [0.0], [1e-2])
+    print("one-row table refused")
+
+
 # Vectorisation
 
 def test_gain_db_over_an_array_matches_scalar_calls():

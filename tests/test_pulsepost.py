@@ -10,9 +10,7 @@ import pytest
 import synthetic_decks
 
 from gismixsizer import measure, pulsepost, quad
-from gismixsizer.design import ROOT
 
-SCHEMATIC = ROOT / "build" / "netlist" / "vband_switch_quad.spice"
 PARAMETERS = {"f_rf": 58e9, "f_lo": 19e9, "f_if": 1e9, "e_rf": 0.02}
 T_LO = 1 / 19e9
 
@@ -22,20 +20,27 @@ def synthesize(folder, changes=(), replace=()):
     return synthetic_decks.run_case("pulse_synthetic", folder, "pulse.raw", changes, replace)
 
 
-def signoff_folder(folder, raw):
-    """Lay out a signoff run folder around a raw file, with the schematic quad as its cells."""
-    assert SCHEMATIC.is_file(), f"{SCHEMATIC} is missing (run make build)"
+def schematic(root):
+    return root / "build" / "netlist" / "vband_switch_quad.spice"
+
+
+def signoff_folder(folder, raw, root):
+    """Lay out a signoff run folder around a raw file, with the schematic quad rendered under root as its cells."""
     folder.mkdir(parents=True, exist_ok=True)
     if raw.parent != folder:
         shutil.copy(raw, folder / "pulse.raw")
-    shutil.copy(SCHEMATIC, folder / "cells.spice")
+    shutil.copy(schematic(root), folder / "cells.spice")
     return folder
 
 
-def run_post(folder, corner="tt"):
-    """Run the post script's main in a signoff folder; return its status, output and errors."""
+def run_post(folder, root, corner="tt"):
+    """Run the post script's main in a signoff folder, on the parameter file rendered under root.
+
+    Return its status, output and errors.
+    """
     output, errors = io.StringIO(), io.StringIO()
     with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(pulsepost, "ROOT", root)
         patch.setenv("SIGNOFF_DIR", str(folder))
         patch.setenv("SIGNOFF_CORNER", corner)
         with contextlib.redirect_stdout(output), contextlib.redirect_stderr(errors):
@@ -49,14 +54,19 @@ def run_post(folder, corner="tt"):
 
 
 @pytest.fixture(scope="module")
+def root(tmp_path_factory):
+    return synthetic_decks.rendered_root(tmp_path_factory.mktemp("root"))
+
+
+@pytest.fixture(scope="module")
 def synthetic(tmp_path_factory):
     return synthesize(tmp_path_factory.mktemp("synthetic"))
 
 
 @pytest.fixture(scope="module")
-def signoff_run(synthetic, tmp_path_factory):
-    folder = signoff_folder(tmp_path_factory.mktemp("signoff"), synthetic)
-    return (folder,) + run_post(folder)
+def signoff_run(synthetic, root, tmp_path_factory):
+    folder = signoff_folder(tmp_path_factory.mktemp("signoff"), synthetic, root)
+    return (folder,) + run_post(folder, root)
 
 
 # Figures of the synthetic waveforms
@@ -93,14 +103,28 @@ def test_difference_follows_the_wider_gate(tmp_path):
     assert values["rise_difference_ps"] == pytest.approx(2.0, abs=1e-6)
 
 
+def test_generator_current_comes_from_the_last_window(synthetic):
+    # The 1 ns windows end with the record at 4 ns, so the last runs from 3 to 4 ns. LOP's supply draws
+    # 2.5 mA before it and 1 % more, 2.525 mA, in it; LON's stays at 3.0 mA, so the sum is 5.525 mA.
+    record = pulsepost.load(synthetic, PARAMETERS)
+    assert record.tone_starts[-1] == pytest.approx(3e-9, rel=1e-9)
+    values = pulsepost.figures(synthetic_decks.scaled_in_last_window(record, ["i(vsupp)"], 1.01)).values
+    print(f"LOP supply 1 % up in the last window: LOP {values['lop_current_ma']:.5f} mA, "
+          f"LON {values['lon_current_ma']:.5f} mA, sum {values['current_ma']:.5f} mA")
+
+    assert values["lop_current_ma"] == pytest.approx(2.525, abs=1e-4)
+    assert values["lon_current_ma"] == pytest.approx(3.0, abs=1e-4)
+    assert values["current_ma"] == pytest.approx(5.525, abs=1e-4)
+
+
 # Faults of the bench
 
-def test_missing_raw_fails(tmp_path, monkeypatch):
+def test_missing_raw_fails(tmp_path, root):
     with pytest.raises(measure.MeasureError, match="no such raw file"):
         pulsepost.load(tmp_path / "pulse.raw", PARAMETERS)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    assert pulsepost.main() == 1
+    status, _, errors = run_post(tmp_path, root)
+    assert status == 1
+    assert "pulse.raw" in errors and "no such raw file" in errors
     print("missing raw fails")
 
 
@@ -141,9 +165,9 @@ def test_cells_without_the_quad_fail(tmp_path):
     print("cells without the quad fail")
 
 
-def test_stuck_gate_prints_failing_gain(tmp_path):
+def test_stuck_gate_prints_failing_gain(tmp_path, root):
     raw = synthesize(tmp_path / "run", changes=[("lop_high", "-0.05")])
-    status, printed, errors = run_post(signoff_folder(tmp_path / "run", raw))
+    status, printed, errors = run_post(signoff_folder(tmp_path / "run", raw, root), root)
     assert status == 1
     assert printed["lop_duty"] == 0
     assert printed["lop_high_v"] == printed["lop_low_v"] == pytest.approx(-0.05)
@@ -153,10 +177,10 @@ def test_stuck_gate_prints_failing_gain(tmp_path):
     assert "LOP does not pulse" in errors
 
 
-def test_subharmonic_gate_prints_failing_duty(tmp_path):
+def test_subharmonic_gate_prints_failing_duty(tmp_path, root):
     raw = synthesize(tmp_path / "run", replace=[("{lop_duty*t_lo - lop_ramp} {t_lo})",
                                                  "{lop_duty*t_lo - lop_ramp} {2*t_lo})")])
-    status, printed, errors = run_post(signoff_folder(tmp_path / "run", raw))
+    status, printed, errors = run_post(signoff_folder(tmp_path / "run", raw, root), root)
     print(f"LOP pulsing every other LO period: duty {printed['lop_duty']}")
     assert status == 1
     assert printed["lop_duty"] == 0
@@ -165,9 +189,9 @@ def test_subharmonic_gate_prints_failing_duty(tmp_path):
     assert "no regular pulse train" in errors
 
 
-def test_unsettled_current_names_it(tmp_path):
+def test_unsettled_current_names_it(tmp_path, root):
     raw = synthesize(tmp_path / "run", changes=[("current_slope", "0.05")])
-    status, printed, errors = run_post(signoff_folder(tmp_path / "run", raw))
+    status, printed, errors = run_post(signoff_folder(tmp_path / "run", raw, root), root)
     assert status == 1
     assert "lop_current_ma" in printed and "gain_db" in printed
     assert "lop supply current" in errors and "lon supply current" not in errors
@@ -197,6 +221,37 @@ def test_conduction_against_hand_calculation():
         pulsepost.conduction(gate, gate_volts[::-1], conductance)
 
 
+def test_table_that_spans_the_gate_exactly_adds_no_note(synthetic):
+    # LOP swings from -0.05 to 1.25 V and LON within it, so a table from LOP's own minimum to its own
+    # maximum covers both gates. The switch conducts linearly above 0.6 V, so LOP's conductance reaches
+    # half height three quarters up its 8 ps ramp, a quarter ramp after the gate's half height on each
+    # edge: d = 0.2 - 0.5 x 8 ps x 19 GHz = 0.124.
+    record = pulsepost.load(synthetic, PARAMETERS)
+    gates = {generator: record.waves[probes["gate"]] for generator, probes in pulsepost.GENERATORS.items()}
+    lowest, highest = float(gates["lop"].min()), float(gates["lop"].max())
+    assert (lowest, highest) == (pytest.approx(-0.05, abs=1e-9), pytest.approx(1.25, abs=1e-9))
+    assert gates["lon"].min() > lowest and gates["lon"].max() < highest
+
+    def run(low, high):
+        gate_volts = np.linspace(low, high, 131)
+        conductance = 0.05 * np.clip(gate_volts - 0.6, 0.0, None)
+        values, faults, notes = {}, [], []
+        pulsepost.conduction_figures(record, gates, (gate_volts, conductance), values, faults, notes)
+        print(f"table from {low:.4g} to {high:.4g} V: LOP conduction duty {values['lop_conduction_duty']:.5f}, "
+              f"notes {notes}")
+        assert not faults
+        return values, notes
+
+    values, notes = run(lowest, highest)
+    assert notes == []
+    assert values["lop_conduction_duty"] == pytest.approx(0.2 - 0.5 * 8e-12 * 19e9, abs=1e-4)
+
+    # A table that starts 10 mV above the minimum, or ends 10 mV below the maximum, misses LOP alone
+    for low, high in ((lowest + 0.01, highest), (lowest, highest - 0.01)):
+        _, notes = run(low, high)
+        assert len(notes) == 1 and notes[0].startswith("LOP spans -0.05 to 1.25 V, beyond the conductance table's")
+
+
 # Runs on the schematic quad
 
 def test_signoff_run_on_the_schematic_quad(signoff_run):
@@ -216,13 +271,13 @@ def test_signoff_run_on_the_schematic_quad(signoff_run):
     assert table[-1, 1] > 1000 * table[0, 1]
 
 
-def test_trapezoid_gain_agrees_with_the_quad_bench(synthetic, signoff_run, tmp_path):
+def test_trapezoid_gain_agrees_with_the_quad_bench(synthetic, signoff_run, root, tmp_path):
     _, _, printed, _ = signoff_run
     values = pulsepost.figures(pulsepost.load(synthetic, PARAMETERS)).values
-    design = pulsepost.sizing(pulsepost.read_parameters(ROOT / "build" / "params" / "vband.spice"))
+    design = pulsepost.sizing(pulsepost.read_parameters(root / "build" / "params" / "vband.spice"))
     variant = quad.variant(design, duty=values["lop_duty"], rise=values["lop_rise_ps"] * 1e-12,
                            gate_low=values["lop_low_v"], gate_high=values["lop_high_v"])
-    direct, judged = quad.run(variant, "tt", tmp_path, cells=SCHEMATIC.read_text())
+    direct, judged = quad.run(variant, "tt", tmp_path, cells=schematic(root).read_text())
     print(f"quad bench {direct['gain_db']:.4f} dB, post script {printed['trapezoid_gain_db']:.4f} dB")
     assert all(result.ok for result in judged.values())
     assert printed["trapezoid_gain_db"] == pytest.approx(direct["gain_db"], abs=0.01)

@@ -64,9 +64,13 @@ def test_garbled_parameter_file_fails(tmp_path):
         quadpost.read_parameters(path)
 
 
-def test_post_exits_nonzero_without_raw(tmp_path, monkeypatch):
+def test_post_exits_nonzero_without_raw(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(quadpost, "ROOT", synthetic_decks.rendered_root(tmp_path / "root"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert quadpost.main() == 1
+    error = capsys.readouterr().err
+    assert "quad.raw" in error and "no such raw file" in error
+    print("post script fails without its raw file")
 
 
 def test_stuck_gate_prints_failing_gain(tmp_path):
@@ -162,9 +166,8 @@ def test_settling_figure_is_the_largest_change(slow_growth):
 
 # Post script
 
-def test_post_prints_the_figures_of_a_settled_raw(synthetic, monkeypatch, capsys):
-    parameters = ROOT / "build" / "params" / "vband.spice"
-    assert parameters.is_file(), f"{parameters} is missing (run `make build`)"
+def test_post_prints_the_figures_of_a_settled_raw(synthetic, tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(quadpost, "ROOT", synthetic_decks.rendered_root(tmp_path / "root"))
     monkeypatch.setenv("SIGNOFF_DIR", str(synthetic.parent))
 
     code = quadpost.main()
@@ -179,7 +182,8 @@ def test_post_prints_the_figures_of_a_settled_raw(synthetic, monkeypatch, capsys
     assert float(figures["gain_db"]) == pytest.approx(20 * math.log10(0.2), abs=0.01)
 
 
-def test_post_names_what_did_not_settle(fast_growth, monkeypatch, capsys):
+def test_post_names_what_did_not_settle(fast_growth, tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(quadpost, "ROOT", synthetic_decks.rendered_root(tmp_path / "root"))
     monkeypatch.setenv("SIGNOFF_DIR", str(fast_growth.parent))
 
     code = quadpost.main()

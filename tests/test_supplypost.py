@@ -2,10 +2,11 @@
 
 import shutil
 
+import numpy as np
 import pytest
 import synthetic_decks
 
-from gismixsizer import measure, supplypost
+from gismixsizer import measure, quadpost, supplypost
 
 PARAMETERS = {"f_rf": 58e9, "f_lo": 19e9, "f_if": 1e9, "e_rf": 0.02}
 
@@ -42,6 +43,31 @@ def test_figures_against_hand_calculation(synthetic):
 
     assert len(judged) == 4
     assert all(result.ok for result in judged.values())
+
+
+@pytest.mark.parametrize("offset, swing", [(0, 1.4), (-1, 1.3)], ids=["on_the_start", "before_the_start"])
+def test_swing_counts_a_sample_on_the_last_window_start(synthetic, monkeypatch, offset, swing):
+    # The 1 ns windows end with the record, so the last one starts 1 ns before its end, near 3 ns. The
+    # record's first sample after that start is moved onto it, and a sample dips GATEP to -0.15 V, 0.1 V
+    # below its low level: on the start it counts, 1.25 + 0.15 = 1.4 V, and one sample before it does not,
+    # 1.25 + 0.05 = 1.3 V.
+    reader = measure.read_raw
+
+    def glitched(path, names):
+        waves = reader(path, names)
+        time = waves["time"]
+        start = time[-1] - 1e-9
+        index = int(np.searchsorted(time, start))
+        assert time[index - 1] < start <= time[index] < start + 1e-12
+        time[index] = start
+        waves["v(xdut.gatep)"][index + offset] = -0.15
+        return waves
+
+    monkeypatch.setattr(measure, "read_raw", glitched)
+    values, _ = supplypost.figures(synthetic, PARAMETERS)
+    print(f"GATEP dip {'on' if offset == 0 else 'before'} the last window's start: swing {values['lop_swing_v']:.4f} V")
+    assert values["lop_swing_v"] == pytest.approx(swing, abs=1e-6)
+    assert values["lon_swing_v"] == pytest.approx(1.18, abs=1e-6)
 
 
 def test_drifting_current_is_unsettled(tmp_path):
@@ -104,6 +130,7 @@ def test_short_record_fails(tmp_path):
 # Post script
 
 def test_post_script_fails_without_its_raw_file(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(quadpost, "ROOT", synthetic_decks.rendered_root(tmp_path / "root"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert supplypost.main() == 1
     assert "no such raw file" in capsys.readouterr().err
@@ -111,11 +138,12 @@ def test_post_script_fails_without_its_raw_file(tmp_path, monkeypatch, capsys):
 
 
 def test_post_script_prints_the_figures(tmp_path, monkeypatch, capsys, synthetic):
-    # Read the bench parameters from build/params/vband.spice, which make build writes
+    # The bench parameters come from the parameter file that make netlists writes, rendered here
+    monkeypatch.setattr(quadpost, "ROOT", synthetic_decks.rendered_root(tmp_path / "root"))
     shutil.copy(synthetic, tmp_path / "supply.raw")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     status = supplypost.main()
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     print(f"post script returned {status} with {len(printed)} figures")
     assert status == 0
     assert float(printed["current_ma"]) == pytest.approx(4.6, abs=1e-5)

@@ -2,6 +2,7 @@
 
 import dataclasses
 import math
+import shutil
 
 import pytest
 import synthetic_decks
@@ -222,8 +223,27 @@ def test_missing_corner_fails(tmp_path, monkeypatch, capsys):
 
 
 def test_post_script_fails_in_an_empty_folder(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(vctrlpost, "ROOT", synthetic_decks.rendered_root(tmp_path / "root"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     assert vctrlpost.main() == 1
-    assert capsys.readouterr().err.startswith("vctrl: ")
+    error = capsys.readouterr().err
+    assert error.startswith("vctrl: ") and "run.sp" in error
     print("post script fails in an empty folder")
+
+
+def test_post_script_past_its_schedule_names_the_missing_cells(synthetic, tmp_path, monkeypatch, capsys):
+    # run.sp gives the plan and vctrl.raw the record, so main gets as far as the cell netlists
+    monkeypatch.setattr(vctrlpost, "ROOT", synthetic_decks.rendered_root(tmp_path / "root"))
+    folder = tmp_path / "run"
+    folder.mkdir()
+    shutil.copy(DECK, folder / "run.sp")
+    shutil.copy(synthetic, folder / "vctrl.raw")
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+
+    status = vctrlpost.main()
+    error = capsys.readouterr().err
+    print(f"post script returned {status}: {error.strip()}")
+    assert status == 1
+    assert error == f"vctrl: {folder / 'cells.spice'}: no such file\n"
