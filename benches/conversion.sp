@@ -2,17 +2,25 @@
 * The RF is a 100 ohm differential source of EMF amplitude e_rf at f_rf, DC-blocked, so RFP and
 * RFN take the block's own common mode. The LO of plo_dbm available from 50 ohm is split by an
 * ideal 180-degree coupler into two 50 ohm sources of half the power each, in antiphase. Each IF
-* output drives 50 ohm through an ideal DC block. The transient starts from the operating point,
-* where every DC block already holds its bias. The post script reads conversion.raw.
+* output drives 50 ohm through an ideal DC block. The post script reads conversion.raw.
+*
+* Warm start. A pre-run of 15 ns at a 1 ps step starts from the operating point, where every DC
+* block already holds its bias, and ends on a whole period of the tones' grid. wrnodev then writes
+* every node's voltage, the npn13G2 thermal nodes among them, as .ic lines, and the deck sources
+* itself under them with warm = 1, which starts VCTRL at its value. The fine transient runs from
+* that state. signoff and the project's runners both write the deck as run.sp in the run's folder.
 
 .param p_lo = {1e-3*pwr(10, plo_dbm/10)}
 .param e_lo = {sqrt(8*50*p_lo/2)}
+.param warm = 0
+* The 0.2 ps step of the step study, and the fine record that runs/conversion_warmup.md asks for
+* at fast, the longest of its three runs
 .param t_max = 0.2p
-.param t_stop = 22n
+.param t_stop = 6.1n
 
 xdut rfp rfn lop lon vctrl ifp ifn vdd 0 vband_mixer
 vsup vdd 0 dc {vdd}
-vctrl vctrl 0 pwl(0 0 100p {vctrl})
+vctrl vctrl 0 pwl(0 {warm*vctrl} 100p {vctrl})
 
 vlop slop 0 dc 0 sin(0 {e_lo} {f_lo} 0 0 0)
 vlon slon 0 dc 0 sin(0 {e_lo} {f_lo} 0 0 180)
@@ -32,11 +40,25 @@ rloadp loadp 0 50
 rloadn loadn 0 50
 
 .options method=gear maxord=2
-.tran {t_max} {t_stop} 0 {t_max}
+* ngspice sizes its first step from the print step. With the print step at t_max, a run at 0.1 ps
+* failed that step in an npn13G2 from the warm state (timestep too small), so the print step is
+* 1 ps. The maximum step stays t_max, and every accepted point is written.
+.tran 1p {t_stop} 0 {t_max}
 
 .control
 set filetype=binary
-run
-write conversion.raw v(rfp) v(rfn) v(xdut.holdp) v(xdut.holdn) v(loadp) v(loadn) v(xdut.gatep) v(xdut.gaten) v(xdut.vcm) i(vsup) v(xdut.xgp.bias) v(xdut.xgp.base) v(xdut.xgn.bias) v(xdut.xgn.base)
+if $?warm_start
+  run
+  write conversion.raw v(rfp) v(rfn) v(xdut.holdp) v(xdut.holdn) v(loadp) v(loadn) v(xdut.gatep) v(xdut.gaten) v(xdut.vcm) i(vsup) v(xdut.xgp.bias) v(xdut.xgp.base) v(xdut.xgn.bias) v(xdut.xgn.base)
+else
+  set warm_start
+  tran 1p 15n 0 1p
+  wrnodev warm.ic
+  echo conversion bench from its warm state > warm.sp
+  echo .include warm.ic >> warm.sp
+  echo .include run.sp >> warm.sp
+  echo .param warm = 1 >> warm.sp
+  source warm.sp
+end
 .endc
 .end

@@ -3,16 +3,23 @@
 * block built from the same cells draws each pulse generator's and the IF buffer's current from a
 * supply source of its own, so that the post script can give each part's share. The copy's RF nodes
 * reach its V_CM through ideal resistors. The post script reads supply.raw.
+*
+* Warm start. A pre-run of 15 ns at a 1 ps step starts from the operating point and ends on a whole
+* period of the tones' grid. wrnodev then writes every node's voltage, the npn13G2 thermal nodes
+* among them, as .ic lines, and the deck sources itself under them with warm = 1, which starts
+* VCTRL at its value. The fine transient runs from that state. signoff and the project's
+* runners both write the deck as run.sp in the run's folder.
 
 .param p_lo = {1e-3*pwr(10, plo_dbm/10)}
 .param e_lo = {sqrt(8*50*p_lo/2)}
-* The conversion bench's step, and the record that its warm-up asks for (runs/conversion_warmup.md)
+.param warm = 0
+* The conversion bench's step and fine record (runs/conversion_warmup.md)
 .param t_max = 0.2p
-.param t_stop = 17n
+.param t_stop = 6.1n
 
-* VCTRL ramps up from zero, because at the fast corner the transient could not take its first
-* step from the operating point (timestep too small in an npn13G2).
-vctrl vctrl 0 pwl(0 0 100p {vctrl})
+* VCTRL ramps up from zero in the pre-run, because at the fast corner the transient could not take
+* its first step from the operating point (timestep too small in an npn13G2).
+vctrl vctrl 0 pwl(0 {warm*vctrl} 100p {vctrl})
 
 * The block
 xdut rfp rfn lop lon vctrl ifp ifn vdd 0 vband_mixer
@@ -54,11 +61,25 @@ rloadp2 loadp2 0 50
 rloadn2 loadn2 0 50
 
 .options method=gear maxord=2
-.tran {t_max} {t_stop} 0 {t_max}
+* ngspice sizes its first step from the print step. With the print step at t_max, a run at 0.1 ps
+* failed that step in an npn13G2 from the warm state (timestep too small), so the print step is
+* 1 ps. The maximum step stays t_max, and every accepted point is written.
+.tran 1p {t_stop} 0 {t_max}
 
 .control
 set filetype=binary
-run
-write supply.raw i(vsup) i(vsupp) i(vsupn) i(vsupb) v(xdut.gatep) v(xdut.gaten)
+if $?warm_start
+  run
+  write supply.raw i(vsup) i(vsupp) i(vsupn) i(vsupb) v(xdut.gatep) v(xdut.gaten)
+else
+  set warm_start
+  tran 1p 15n 0 1p
+  wrnodev warm.ic
+  echo supply bench from its warm state > warm.sp
+  echo .include warm.ic >> warm.sp
+  echo .include run.sp >> warm.sp
+  echo .param warm = 1 >> warm.sp
+  source warm.sp
+end
 .endc
 .end

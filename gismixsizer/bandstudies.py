@@ -15,8 +15,6 @@ WORK = studies.WORK
 WORKERS = studies.WORKERS
 SPREAD_ROW_DB = 3.0
 WARMUP_NS = 30.0
-# The band point whose grid sets the common window
-WARMUP_POINT = 8
 # A longer hold, to find how long each VCTRL step takes to settle
 WARMUP_HOLD_NS = 10.0
 
@@ -49,17 +47,17 @@ def _first_passing(record, starts_ns, measure_at):
 # Warm-up of both benches
 
 def warmup(sizing):
-    """30 ns of the band's last point at tt, and the VCTRL sweep with longer steps at tt."""
+    """30 ns of fine transient at every band point at tt, and the VCTRL sweep with longer steps at tt."""
     design = Design(sizing)
     folder = WORK / "band_warmup"
     band_deck = spice.bench_deck(conversion.BENCHES / "band.sp", "* band warm-up", design.kit, "tt",
                                  netlist.bench_parameters(design), conversion.cells(design),
-                                 replace=[("foreach point 1 2 3 4 5 6 7 8", f"foreach point {WARMUP_POINT}")],
                                  settings={"t_stop": WARMUP_NS * 1e-9})
     vctrl_deck = spice.bench_deck(conversion.BENCHES / "vctrl.sp", "* vctrl warm-up", design.kit, "tt",
                                   netlist.bench_parameters(design), conversion.cells(design),
                                   settings={"t_hold": WARMUP_HOLD_NS * 1e-9})
-    jobs = [(band_deck, folder / "band", f"band_{WARMUP_POINT}.raw"), (vctrl_deck, folder / "vctrl", "vctrl.raw")]
+    count = len(design.band_points)
+    jobs = [(band_deck, folder / "band", f"band_{count}.raw"), (vctrl_deck, folder / "vctrl", "vctrl.raw")]
     with ProcessPoolExecutor(max_workers=WORKERS) as pool:
         list(pool.map(_run_deck, [(deck, path, raw, design.kit, netlist.bench_parameters(design))
                                   for deck, path, raw in jobs]))
@@ -70,35 +68,44 @@ def warmup(sizing):
     # Band
     band = bandpost.points(parameters)
     window = bandpost.common_window(band, parameters["f_if"])
-    f_rf, f_lo = band[WARMUP_POINT - 1]
-    tones = dict(parameters, f_rf=f_rf, f_lo=f_lo)
-    record = pulsepost.load(folder / "band" / f"band_{WARMUP_POINT}.raw", tones, conversionpost.SIGNALS, window)
-    last_start = int(record.time[-1] * 1e9 - pulsepost.WINDOWS * window * 1e9 + 1e-6)
-    first, rows = _first_passing(record, range(1, last_start + 1),
-                                 lambda moved: conversionpost.figures(moved, parameters["r_source"]))
     t_stop = pulse.bench_parameter("t_stop", conversion.BENCHES / "band.sp")
     lines += [
-        f"## Band, RF {f_rf / 1e9:g} GHz",
+        "## Band",
         "",
-        f"The band bench ran its point {WARMUP_POINT} (RF {f_rf / 1e9:g} GHz, LO {f_lo / 1e9:.4g} GHz) for "
-        f"{WARMUP_NS:g} ns at tt on the schematic. Its grid is the coarsest of the band, so every point uses its "
-        f"{window * 1e9:g} ns window. Each row judges three successive windows from the row's start by the post "
-        "script's own rules and gives the figures of the last of the three.",
+        f"The band bench ran its eight points in order at tt on the schematic, each with its pre-run and then "
+        f"{WARMUP_NS:g} ns of fine transient from the warm state. The first point's pre-run starts from the operating "
+        "point and each later one from the point before, as in the bench. Every point uses the "
+        f"{window * 1e9:g} ns window of the band's coarsest grid. For each point the table gives the first start at "
+        "which three successive windows pass the post script's own rules, the gain over those windows, and the gain "
+        "over the last three windows of the run.",
         "",
-        "| windows from (ns) | gain (dB re E) | current (mA) | LOP high (V) | failing |",
-        "|---|---|---|---|---|",
+        "| point | RF (GHz) | first passing (ns) | gain there (dB re E) | gain at the end (dB re E) | fine record (ns) |",
+        "|---|---|---|---|---|---|",
     ]
-    for start, values, failing in rows:
-        lines.append(f"| {start} | {values['gain_db']:.3f} | {values['current_ma']:.3f} | {values['lop_high_v']:.4f} | "
-                     f"{', '.join(failing) if failing else 'none'} |")
-    if first is None:
-        lines += ["", "No three successive windows pass, so the point does not settle in this run.", ""]
+    needs = []
+    for index, (f_rf, f_lo) in enumerate(band, start=1):
+        tones = dict(parameters, f_rf=f_rf, f_lo=f_lo)
+        record = pulsepost.load(folder / "band" / f"band_{index}.raw", tones, conversionpost.SIGNALS, window)
+        last_start = int(record.time[-1] * 1e9 - pulsepost.WINDOWS * window * 1e9 + 1e-6)
+        first, rows = _first_passing(record, range(1, last_start + 1),
+                                     lambda moved: conversionpost.figures(moved, parameters["r_source"]))
+        end_gain = conversionpost.figures(record, parameters["r_source"]).values["gain_db"]
+        if first is None:
+            needs.append(None)
+            lines.append(f"| {index} | {f_rf / 1e9:g} | none | none | {end_gain:.3f} | none |")
+            continue
+        need = math.ceil(round((first + pulsepost.WINDOWS * window * 1e9 + 1e9 / f_lo) * 10, 6)) / 10
+        needs.append(need)
+        gain = next(values["gain_db"] for start, values, _ in rows if start == first)
+        lines.append(f"| {index} | {f_rf / 1e9:g} | {first} | {gain:.3f} | {end_gain:.3f} | {need:g} |")
+        print(f"band-warmup: point {index} first passing at {first} ns")
+    if None in needs:
+        lines += ["", "A point does not settle in this run.", ""]
     else:
-        need = math.ceil(max(first + pulsepost.WINDOWS * window * 1e9, first + THERMAL_NS + window * 1e9) - 1e-6)
-        lines += ["", f"Three successive windows first pass from {first} ns. The record must hold them and start its "
-                  f"last window at least one thermal time constant ({THERMAL_NS:g} ns) after {first} ns, so it needs "
-                  f"{need} ns. The bench runs {_t_stop_text(t_stop)} at every point.", ""]
-    print(f"band-warmup: band first passing at {first} ns")
+        lines += ["", f"Each point's fine transient must hold its warm-up, the three windows that the post script "
+                  "judges and one LO period, rounded up to 0.1 ns, so the band needs "
+                  f"{max(needs):g} ns. The pre-run carries the npn13G2 thermal nodes, so no thermal time constant is "
+                  f"added. The bench runs {_t_stop_text(t_stop)} at every point.", ""]
 
     # VCTRL
     plan = vctrlpost.schedule(folder / "vctrl" / "run.sp", parameters)
@@ -108,9 +115,10 @@ def warmup(sizing):
     lines += [
         "## VCTRL",
         "",
-        f"The VCTRL bench ran at tt on the schematic with each later step held for {WARMUP_HOLD_NS:g} ns instead of "
-        f"its own {hold * 1e9:g} ns. For each step the table gives the first time after the step's ramp at which "
-        "three successive 1 ns windows pass the judge.",
+        f"The VCTRL bench ran at tt on the schematic, its pre-run and then the fine transient from the warm state, "
+        f"with each later step held for {WARMUP_HOLD_NS:g} ns instead of its own {hold * 1e9:g} ns. For each step the "
+        "table gives the first time after the step's ramp at which three successive 1 ns windows pass the judge. "
+        "Only the first step starts from the pre-run's state, so a later step's thermal state is not carried.",
         "",
         "| step | VCTRL (V) | first passing (ns after the step) | gain there (dB re E) |",
         "|---|---|---|---|",
@@ -129,12 +137,13 @@ def warmup(sizing):
         begin_ns = end_ns
     later = [offset for offset in offsets[1:] if offset is not None]
     if len(later) == len(offsets) - 1 and offsets[0] is not None:
-        need_first = math.ceil(max(offsets[0] + pulsepost.WINDOWS, offsets[0] + THERMAL_NS + 1) - 1e-6)
-        need_hold = max(later) + pulsepost.WINDOWS
-        lines += ["", f"Three successive windows of the first step first pass from {offsets[0]} ns. Its last window "
-                  f"must start at least one thermal time constant ({THERMAL_NS:g} ns) after that, so the first step "
-                  f"needs {need_first} ns, against the bench's {first_hold * 1e9:g} ns. Every later step settles within "
-                  f"{max(later)} ns of its ramp, so it needs a hold of {need_hold} ns, against the bench's "
+        need_first = math.ceil(round((offsets[0] + pulsepost.WINDOWS + 1e9 / design.f_lo) * 10, 6)) / 10
+        need_hold = math.ceil(max(max(later) + pulsepost.WINDOWS, max(later) + THERMAL_NS + 1) - 1e-6)
+        lines += ["", f"Three successive windows of the first step first pass from {offsets[0]} ns of the fine "
+                  "transient, so with the three judged windows and one LO period the first step needs "
+                  f"{need_first:g} ns, against the bench's {first_hold * 1e9:g} ns. Every later step settles within "
+                  f"{max(later)} ns of its ramp. Its last window must start at least one thermal time constant "
+                  f"({THERMAL_NS:g} ns) after that, so it needs a hold of {need_hold} ns, against the bench's "
                   f"{hold * 1e9:g} ns."]
     else:
         lines += ["", "Some step does not settle within its longer hold in this run."]

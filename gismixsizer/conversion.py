@@ -27,11 +27,11 @@ def cells(design, quad=None, generator=None):
     ]
 
 
-def _bench(design, bench, corner_name, folder, quad, generator, t_stop, seed=None, t_max=None):
+def _bench(design, bench, corner_name, folder, quad, generator, t_stop, seed=None, t_max=None, replace=()):
     folder = Path(folder)
     parameters = netlist.bench_parameters(design)
     deck = spice.bench_deck(BENCHES / f"{bench}.sp", f"* {bench} bench, corner {corner_name}", design.kit,
-                            corner_name, parameters, cells(design, quad, generator),
+                            corner_name, parameters, cells(design, quad, generator), replace=replace,
                             settings={"t_stop": t_stop, "t_max": t_max}, seed=seed)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "params.spice").write_text(parameters)
@@ -41,9 +41,12 @@ def _bench(design, bench, corner_name, folder, quad, generator, t_stop, seed=Non
     return folder, quadpost.read_parameters(folder / "params.spice")
 
 
-def run(design, corner_name, folder, quad=None, generator=None, t_stop=None):
-    """Run the conversion bench at one corner; return its conversionpost Figures with conduction."""
-    folder, parameters = _bench(design, "conversion", corner_name, folder, quad, generator, t_stop)
+def run(design, corner_name, folder, quad=None, generator=None, t_stop=None, replace=()):
+    """Run the conversion bench at one corner; return its conversionpost Figures with conduction.
+
+    Each (old, new) pair of replace edits one line of the deck.
+    """
+    folder, parameters = _bench(design, "conversion", corner_name, folder, quad, generator, t_stop, replace=replace)
     quad_netlist = cells(design, quad)[0]
     table = pulsepost.conductance_table(design, corner_name, folder / "conductance", quad_netlist)
     record = conversionpost.load(folder / "conversion.raw", parameters)

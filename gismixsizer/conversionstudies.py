@@ -1,8 +1,10 @@
 """Recorded studies of the block's conversion and supply benches"""
 
+from pathlib import Path
+
 from . import conversion, conversionpost, ifbuffer, measure, model, netlist, pulse, spice, studies
 from .design import ROOT, Design
-from .pulsestudies import (GUARD_REPORT, THERMAL_NS, _t_stop_text, guard_bands, largest_guard_band,
+from .pulsestudies import (GUARD_REPORT, _t_stop_text, guard_bands, largest_guard_band,
                            recommended_stop)
 
 WORK = studies.WORK
@@ -20,18 +22,20 @@ def _value(values, name, digits):
 # Warm-up
 
 def warmup(sizing):
-    """30 ns of the conversion bench at tt on the schematic quad and at slow on the extracted quad."""
+    """30 ns of the conversion bench from its warm start, at tt and fast on the schematic quad and at slow extracted."""
     design = Design(sizing)
     extracted = studies.extract_quad("conversion-warmup")
-    cases = [("tt", "schematic", None), ("slow", "extracted", extracted)]
+    cases = [("tt", "schematic", None), ("slow", "extracted", extracted), ("fast", "schematic", None)]
     jobs = [("conversion", design, corner_name, WORK / "conversion_warmup" / f"{corner_name}_{view}",
              {"quad": quad, "t_stop": WARMUP_NS * 1e-9}) for corner_name, view, quad in cases]
     list(conversion.run_many(jobs, WORKERS))
 
     lines = studies._header("Warm-up of the conversion bench", "gismixsizer conversion-warmup", design)
     lines += [
-        f"The conversion bench ran for {WARMUP_NS:g} ns at tt on the schematic quad and at slow on the netlist of "
-        "`signoff extract`. Each row judges three successive 1 ns windows from the row's start by the post "
+        f"The conversion bench ran its pre-run and then {WARMUP_NS:g} ns of fine transient from the warm state, at tt "
+        "and fast on the schematic quad and at slow on the netlist of `signoff extract`. Each row judges three "
+        "successive 1 ns "
+        "windows of the fine transient from the row's start by the post "
         "script's own rules, and gives the figures of the last of the three. The rules cover both generators' "
         "bias and base levels and pulse levels, the supply current, the levels of VCM, the hold nodes and RF, and "
         "the IF tone on the hold nodes and on the loads.",
@@ -49,7 +53,7 @@ def warmup(sizing):
             if first is None and not failing:
                 first = start
             rows.append((start, measured.values, failing))
-        stop = recommended_stop(first, record.window) if first is not None else None
+        stop = recommended_stop(first, record.window, record.f_lo) if first is not None else None
         stops.append(stop)
         lines += [f"## {corner_name}, {view} quad", "",
                   "| windows from (ns) | gain (dB re E) | buffer gain (dB) | current (mA) | hold level (V) | "
@@ -59,8 +63,8 @@ def warmup(sizing):
                          f"{_value(values, 'buffer_gain_db', 3)} | {_value(values, 'current_ma', 3)} | "
                          f"{_value(values, 'hold_level_v', 4)} | {_value(values, 'lop_high_v', 4)} | "
                          f"{', '.join(failing) if failing else 'none'} |")
-        settled_text = (f"Three successive windows first pass from {first * record.window * 1e9:g} ns, so the bench "
-                        f"needs a t_stop of at least {_t_stop_text(stop)}." if first is not None else
+        settled_text = (f"Three successive windows first pass from {first * record.window * 1e9:g} ns, so the fine "
+                        f"transient needs a t_stop of at least {_t_stop_text(stop)}." if first is not None else
                         "No three successive windows pass, so the bench does not settle in this run.")
         lines += ["", settled_text, ""]
         print(f"conversion-warmup: {corner_name}, {view}: first passing window {first}")
@@ -70,13 +74,68 @@ def warmup(sizing):
     lines += [
         "## Record length",
         "",
-        f"A t_stop asks for three passing windows after the first, and for its last window to start at least one "
-        f"thermal time constant ({THERMAL_NS:g} ns) after the first passing window. The bench runs "
-        f"{_t_stop_text(t_stop)}, against the {_t_stop_text(need) if need else 'unknown need'} that these runs ask. "
-        f"The supply bench, which judges only the currents, runs "
+        "The fine transient must hold the warm-up from the warm state, the three windows that the post script "
+        "judges and one LO period, rounded up to 0.1 ns. The pre-run carries the npn13G2 thermal nodes, so no "
+        f"thermal time constant is added. The bench runs {_t_stop_text(t_stop)}, against the "
+        f"{_t_stop_text(need) if need else 'unknown need'} that these runs ask. The supply bench, which runs the "
+        f"same block beside a copy of its parts, runs "
         f"{_t_stop_text(pulse.bench_parameter('t_stop', conversion.BENCHES / 'supply.sp'))}.",
     ]
+    lines += _start_checks(design, jobs[0][3])
     studies._write("conversion_warmup.md", lines)
+
+
+PRE_RUN = "tran 1p 15n 0 1p"
+SHORT_PRE_RUN = "tran 1p 1n 0 1p"
+WARM_INCLUDE = "echo .include warm.ic >> warm.sp"
+
+
+def cold_thermal(warm_ic):
+    """The .ic lines of a warm state with every npn13G2 thermal node set back to 0 K of self-heating."""
+    lines = []
+    for line in Path(warm_ic).read_text().splitlines():
+        if line.startswith(".ic v(") and line.split(")")[0].endswith(".t"):
+            line = line.split("=")[0] + "= 0"
+        lines.append(line)
+    if not any(line.endswith(".t) = 0") for line in lines):
+        raise measure.MeasureError(f"{warm_ic}: no npn13G2 thermal node")
+    return "\n".join(lines) + "\n"
+
+
+def _start_checks(design, warm_folder):
+    """The bench's own record at tt from its warm start, from a 1 ns pre-run and with cold thermal nodes."""
+    folder = WORK / "conversion_warmup" / "starts"
+    cold = folder / "thermal_cold"
+    cold.mkdir(parents=True, exist_ok=True)
+    (cold / "thermal_cold.ic").write_text(cold_thermal(Path(warm_folder) / "warm.ic"))
+    cases = [
+        ("warm start", folder / "bench", ()),
+        ("pre-run of 1 ns in place of 15 ns", folder / "short_pre_run", ((PRE_RUN, SHORT_PRE_RUN),)),
+        ("warm start with every thermal node at 0 K", cold,
+         ((WARM_INCLUDE, WARM_INCLUDE.replace("warm.ic", "thermal_cold.ic")),)),
+    ]
+    jobs = [("conversion", design, "tt", path, {"replace": replace}) for _, path, replace in cases]
+    results = list(conversion.run_many(jobs, WORKERS))
+
+    t_stop = pulse.bench_parameter("t_stop", conversion.BENCHES / "conversion.sp")
+    lines = [
+        "## Starts",
+        "",
+        f"The bench ran its own record of {_t_stop_text(t_stop)} at tt on the schematic quad from three starts: its "
+        "own warm start, a deliberately wrong start whose pre-run lasts 1 ns in place of 15 ns so that the fine "
+        "transient starts nearly cold, and its own warm start with every npn13G2 thermal node set back to 0 K of "
+        "self-heating. A figure stands only where every quantity of the post script's judge passes.",
+        "",
+        "| start | gain (dB re E) | buffer gain (dB) | current (mA) | failing | figure |",
+        "|---|---|---|---|---|---|",
+    ]
+    for (name, _, _), result in zip(cases, results):
+        failing = [quantity for quantity, judged in result.judged.items() if not judged.ok]
+        lines.append(f"| {name} | {_value(result.values, 'gain_db', 3)} | {_value(result.values, 'buffer_gain_db', 3)} | "
+                     f"{_value(result.values, 'current_ma', 3)} | {', '.join(failing) if failing else 'none'} | "
+                     f"{'voided' if failing else 'stands'} |")
+        print(f"conversion-warmup: {name}: {'voided' if failing else 'stands'}")
+    return lines + [""]
 
 
 # Every corner

@@ -8,7 +8,7 @@ from . import (conversion, feedthroughpost, ifbuffer, measure, netlist, pulse, p
                studies)
 from .conversionstudies import _figures, _mark, _value
 from .design import ROOT, Design
-from .pulsestudies import THERMAL_NS, _t_stop_text, recommended_stop
+from .pulsestudies import _t_stop_text, recommended_stop
 
 WORK = studies.WORK / "feedthrough"
 WORKERS = studies.WORKERS
@@ -44,6 +44,12 @@ def _corner_names():
 
 # Warm-up and time step
 
+def step_change(figures):
+    """Feed-through at the finer step less that at the bench's step, in dB."""
+    coarse, fine = STEPS_PS
+    return figures[fine]["lo_dbc"] - figures[coarse]["lo_dbc"]
+
+
 def warmup(sizing):
     """30 ns of one mismatch sample at tt, judged window by window, and the same sample at two steps."""
     design = Design(sizing)
@@ -56,7 +62,8 @@ def warmup(sizing):
 
     lines = studies._header("Warm-up of the feed-through bench", "gismixsizer feedthrough-warmup", design)
     lines += [
-        f"The feed-through bench ran for {WARMUP_NS:g} ns at tt on mismatch sample {WARMUP_SEED} (seed {WARMUP_SEED}), "
+        f"The feed-through bench ran its pre-run and then {WARMUP_NS:g} ns of fine transient from the warm state, at tt "
+        f"on mismatch sample {WARMUP_SEED} (seed {WARMUP_SEED}), "
         "whose fLO in the loads stands well above the settling floor, so that its settling is judged on the figure "
         "itself and not only on the floor. Each row judges three successive 1 ns windows from the row's start by the "
         "post script's own rules and gives the figures of the last of the three. The rules cover both generators' "
@@ -81,12 +88,12 @@ def warmup(sizing):
         lines.append(f"| {start * record.window * 1e9:g} | {values['lo_dbc']:.2f} | {values['differential_dbc']:.2f} | "
                      f"{values['common_dbc']:.2f} | {values['current_ma']:.3f} | {values['lop_high_v']:.4f} | "
                      f"{', '.join(failing) if failing else 'none'} |")
-    stop = recommended_stop(first, record.window) if first is not None else None
+    stop = recommended_stop(first, record.window, record.f_lo) if first is not None else None
     t_stop = pulse.bench_parameter("t_stop", conversion.BENCHES / "feedthrough.sp")
     lines += ["",
-              (f"Three successive windows first pass from {first * record.window * 1e9:g} ns. A t_stop asks for three "
-               f"passing windows after the first, and for its last window to start at least one thermal time "
-               f"constant ({THERMAL_NS:g} ns) after the first passing window, so the bench needs at least "
+              (f"Three successive windows first pass from {first * record.window * 1e9:g} ns. The fine transient "
+               "must hold that warm-up, the three windows that the post script judges and one LO period, rounded "
+               "up to 0.1 ns, so the bench needs at least "
                f"{_t_stop_text(stop)}. It runs {_t_stop_text(t_stop)}." if first is not None else
                "No three successive windows pass, so the bench does not settle in this run."),
               ""]
@@ -106,8 +113,7 @@ def warmup(sizing):
                      f"{_value(values, 'common_dbc', 2)} | {_value(values, 'lop_duty', 3)} | "
                      f"{'yes' if settled else 'no: ' + '; '.join(remarks)} |")
     if all("lo_dbc" in figures[step] for step in STEPS_PS):
-        change = figures[STEPS_PS[0]]["lo_dbc"] - figures[STEPS_PS[1]]["lo_dbc"]
-        lines += ["", f"Halving the step moves the feed-through by {change:+.2f} dB."]
+        lines += ["", f"Halving the step moves the feed-through by {step_change(figures):+.2f} dB."]
     studies._write("feedthrough_warmup.md", lines)
 
 

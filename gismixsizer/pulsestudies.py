@@ -84,14 +84,16 @@ def resistive_current(vdd, low, pull_up, first, duty, base=BASE_V):
     return ((vdd - low) / pull_up + (vdd - base) / first) * (1 - duty)
 
 
-def recommended_stop(first, window, thermal=THERMAL_NS * 1e-9, count=pulsepost.WINDOWS):
-    """t_stop for a bench that settles from window first, rounded up to a whole ns.
+def recommended_stop(first, window, f_lo, count=pulsepost.WINDOWS):
+    """Fine record of a warm-started bench whose windows pass from window first, rounded up to 0.1 ns.
 
-    It ends count windows after the end of window first, and its last window starts
-    at least one thermal time constant after window first starts.
+    It holds the warm-up of first windows, the count windows that the post script judges and
+    one LO period, because each pulse is measured from the gate's minimum in the LO period
+    before its window. The pre-run carries the npn13G2 thermal nodes, so no thermal time
+    constant is added.
     """
-    stop = max((first + 1 + count) * window, first * window + thermal + window)
-    return math.ceil(round(stop * 1e9, 6)) * 1e-9
+    stop = (first + count) * window + 1.0 / f_lo
+    return math.ceil(round(stop * 1e10, 6)) * 1e-10
 
 
 # Inputs of the hand calculation
@@ -474,8 +476,8 @@ def _warmup_section(design, corner_name, view, folder, final):
         lines.append("No three successive windows passed the judge.")
         return lines, None
 
-    stop = recommended_stop(first, window)
-    stop_windows = int(round(stop / window))
+    stop = recommended_stop(first, window, record.f_lo)
+    stop_windows = int(math.floor(round(stop / window, 6)))
     at_stop = None
     if stop_windows <= count:
         at_stop = pulse.judge(pulse.part(series, stop_windows - pulsepost.WINDOWS, pulsepost.WINDOWS), design.rf_emf)
@@ -484,10 +486,9 @@ def _warmup_section(design, corner_name, view, folder, final):
                                                                design.rf_emf).values())]
     lines += [
         f"From the window starting at {first * window * 1e9:g} ns, three successive windows pass the judge. "
-        f"The recommended t_stop is {stop * 1e9:g} ns. It is the end of that window plus three windows, "
-        f"{(first + 1 + pulsepost.WINDOWS) * window * 1e9:g} ns, lengthened where needed so that the bench's last "
-        f"window starts at least one thermal time constant ({THERMAL_NS:g} ns) after the first passing window, "
-        "because three 1 ns windows span less than that time constant. It is rounded up to a whole ns.",
+        f"The recommended t_stop is {stop * 1e9:g} ns: that warm-up, the three windows that the post script "
+        f"judges and one LO period, rounded up to 0.1 ns. The pre-run carries the npn13G2 thermal nodes into "
+        "the fine run, so no thermal time constant is added.",
         "",
     ]
     if at_stop is not None:

@@ -103,3 +103,12 @@ def test_mean_power_and_median_against_hand_calculation(monkeypatch):
     print(statistic(lines, "mean power"), statistic(lines, "median"))
     assert "-32.60 dBc" in statistic(lines, "mean power")
     assert "-35.00 dBc" in statistic(lines, "median")
+
+
+def test_step_change_is_the_finer_step_less_the_bench_step():
+    # -31.47 dBc at 0.2 ps and -31.30 dBc at 0.1 ps: halving the step raises the feed-through by 0.17 dB
+    change = feedthroughstudies.step_change({0.2: {"lo_dbc": -31.47}, 0.1: {"lo_dbc": -31.30}})
+    print(f"step change {change:+.3f} dB")
+    assert change == pytest.approx(0.17, abs=1e-9)
+    assert feedthroughstudies.step_change({0.2: {"lo_dbc": -31.30}, 0.1: {"lo_dbc": -31.47}}) == pytest.approx(
+        -0.17, abs=1e-9)

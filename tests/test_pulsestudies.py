@@ -65,10 +65,15 @@ def test_judge_fails_an_unmeasured_window():
 
 
 def test_recommended_stop():
-    # Settled from 4 ns: the end of that window plus three is 8 ns, and 5 ns after it the last window starts
-    assert pulsestudies.recommended_stop(4, 1e-9) == pytest.approx(10e-9)
-    assert pulsestudies.recommended_stop(1, 1e-9, thermal=2e-9) == pytest.approx(5e-9)
-    print("recommended t_stop rounds and keeps a thermal time constant")
+    # Settled from 1 ns at 19 GHz: 1 + 3 windows + 52.6 ps is 4.0526 ns, rounded up to 4.1 ns
+    assert pulsestudies.recommended_stop(1, 1e-9, 19e9) == pytest.approx(4.1e-9, abs=1e-15)
+
+    # 3 ns windows from 3 ns at 64/3 GHz: 3 + 9 + 0.046875 ns is 12.046875 ns, so 12.1 ns
+    assert pulsestudies.recommended_stop(1, 3e-9, 64e9 / 3) == pytest.approx(12.1e-9, abs=1e-15)
+
+    # Exactly on a tenth of a ns, 2 + 3 windows + 0.1 ns at 10 GHz, it is not rounded up
+    assert pulsestudies.recommended_stop(2, 1e-9, 10e9) == pytest.approx(5.1e-9, abs=1e-15)
+    print("recommended t_stop holds the warm-up, three windows and one LO period")
 
 
 # Guard-band report

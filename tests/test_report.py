@@ -1,6 +1,7 @@
 """Short report of a signoff run"""
 
 import json
+import os
 import shutil
 
 import pytest
@@ -66,6 +67,7 @@ def test_report_gives_check_times_and_the_ci_time(tmp_path):
     run = json.loads(path.read_text())
     run["checks"]["drc"]["seconds"] = 13.4
     path.write_text(json.dumps(run))
+    stamp_run(tmp_path / "run" / "spec" / "quad" / "tt", 100.0, 130.0)
     report.write(tmp_path / "report.md", tmp_path / "run", ci_seconds=2946.0, cores=8)
     text = (tmp_path / "report.md").read_text()
     print(next(line for line in text.splitlines() if line.startswith("The whole CI run")))
@@ -80,3 +82,81 @@ def test_ci_time_without_its_core_count_fails(tmp_path, ci_seconds, cores):
     with pytest.raises(report.ReportError):
         report.write(tmp_path / "report.md", CASE, ci_seconds=ci_seconds, cores=cores)
     print(f"CI time {ci_seconds} on {cores} cores fails")
+
+
+# Cost of each bench
+
+def stamp_run(folder, start, end, post_end=None):
+    """A run folder whose command and log files carry the given times in seconds."""
+    folder.mkdir(parents=True, exist_ok=True)
+    files = [("run.log.cmd", start), ("run.log", end)]
+    if post_end is not None:
+        files += [("post.log.cmd", end), ("post.log", post_end)]
+    for name, moment in files:
+        (folder / name).write_text(name)
+        os.utime(folder / name, (moment, moment))
+
+
+def test_costs_sum_each_bench_and_the_faults(tmp_path):
+    stamp_run(tmp_path / "spec" / "conversion" / "tt", 100.0, 130.0, 135.0)
+    stamp_run(tmp_path / "spec" / "conversion" / "slow", 100.0, 140.0, 142.0)
+    stamp_run(tmp_path / "spec" / "band" / "tt", 200.0, 500.0)
+    stamp_run(tmp_path / "faults" / "bias_short" / "run" / "spec" / "conversion" / "fast", 10.0, 70.0, 71.0)
+
+    # The fault's own log spans its runs, so it is not counted again
+    stamp_run(tmp_path / "faults" / "bias_short", 0.0, 80.0)
+    found = report.costs(tmp_path)
+    print(found)
+
+    # conversion: 30 + 5 and 40 + 2 s; band 300 s; the fault's run 60 + 1 s
+    assert found["conversion"] == (2, pytest.approx(77.0, abs=1e-6))
+    assert found["band"] == (1, pytest.approx(300.0, abs=1e-6))
+    assert found["faults"] == (1, pytest.approx(61.0, abs=1e-6))
+
+
+def test_run_without_its_log_fails(tmp_path):
+    stamp_run(tmp_path / "spec" / "conversion" / "tt", 100.0, 130.0)
+    (tmp_path / "spec" / "conversion" / "tt" / "run.log").unlink()
+    with pytest.raises(report.ReportError, match="never ended"):
+        report.costs(tmp_path)
+
+
+def test_log_older_than_its_command_fails(tmp_path):
+    stamp_run(tmp_path / "spec" / "conversion" / "tt", 130.0, 100.0)
+    with pytest.raises(report.ReportError, match="older"):
+        report.costs(tmp_path)
+
+
+def test_run_outside_a_bench_folder_fails(tmp_path):
+    stamp_run(tmp_path / "spec" / "conversion", 100.0, 130.0)
+    with pytest.raises(report.ReportError, match="outside"):
+        report.costs(tmp_path)
+
+
+def test_folder_without_runs_fails(tmp_path):
+    with pytest.raises(report.ReportError, match="no run"):
+        report.costs(tmp_path)
+
+
+@pytest.mark.parametrize("order", [(2, 8), (8, 2)])
+def test_cost_table_puts_the_most_cores_first(tmp_path, order):
+    for cores in order:
+        seconds = 100.0 * cores
+        (tmp_path / f"signoff_costs_{cores}cores.csv").write_text(
+            "# test\nitem,kind,runs,seconds\n"
+            f"ci,ci,1,{seconds}\nspec,check,1,{seconds / 2}\nquad,bench,3,{cores}\nifbuffer,bench,3,{cores + 1}\n")
+    lines = report.cost_lines(tmp_path)
+    print("\n".join(lines))
+    assert "| item | line ÷ 1.7 (core-s) | 8 cores | 2 cores |" in lines
+
+    # quad and IF buffer share one line of 135 / 1.7 = 79 core-s: 8 + 9 s and 2 + 3 s
+    assert "| quad and IF buffer | 79 | 17 in 6 runs | 5 in 6 runs |" in lines
+    assert "| conversion | 88 | none | none |" in lines
+    assert "| check spec | | 400 | 100 |" in lines
+    assert "| whole CI run | | 800 | 200 |" in lines
+
+
+def test_garbled_cost_file_fails(tmp_path):
+    (tmp_path / "signoff_costs_2cores.csv").write_text("item,kind,runs,seconds\nquad,bench,three,4\n")
+    with pytest.raises(report.ReportError):
+        report.cost_lines(tmp_path)
