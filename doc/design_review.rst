@@ -2,7 +2,7 @@
 Review table
 ============
 
-Every finding of the design review of the plan (R1 to R15) has one row here, and so has every case filed later (C1 and C2 from a second review of the plan, C3 to C10 found in the project's own runs, T1 to T4 from the review of the conduction-window change, U1 to U6 from the review of the phase-held generator, waveform model and budget change, and M1 and M2 from two seeded mutation probes). Each row gives the failing case, its severity, what the project does about it, and the test or run for it now or the step of the order of work that will bring one. A finding whose fix is not built yet is open. Where it belongs to a row of the specification or to a project check, that row stands on ``signoff/pending`` until the step is built.
+Every finding of the design review of the plan (R1 to R15) has one row here, and so has every case filed later (C1 and C2 from a second review of the plan, C3 to C11 found in the project's own runs, T1 to T4 from the review of the conduction-window change, U1 to U6 from the review of the phase-held generator, waveform model and budget change, and M1 and M2 from two seeded mutation probes). Each row gives the failing case, its severity, what the project does about it, and the test or run for it now or the step of the order of work that will bring one. A finding whose fix is not built yet is open. Where it belongs to a row of the specification or to a project check, that row stands on ``signoff/pending`` until the step is built.
 
 The design review gives no severity, so the grades below were set by the project from the effect of each failing case. High means a binding row of the specification could pass or fail wrongly, or the block could miss a limit. Medium means a figure is imprecise or a run costs more than its budget, without a wrong verdict. Low is a matter of planning or of the order of work.
 
@@ -77,8 +77,8 @@ Design review of the architecture
      - Starting from the LO-off operating point leaves the bias moving
      - The class-C base self-biases through its coupling when the LO starts, and a 10 ns tail reads the gain up to 1 dB wrong in 1 ns windows.
      - high
-     - Built for every bench. The quad has no bias network, so 1 ns of warm-up before three 1 ns windows is enough. The conversion, supply, feed-through, band and VCTRL benches start from the operating point and ramp only ``VCTRL``. The conversion and band benches run 22 ns at each point, and the supply and feed-through benches 17 ns. The VCTRL bench warms up for 16 ns on its first step and holds each later step for 8 ns. The pulse bench ramps its supplies and ``VCTRL`` from zero and runs 22 ns, so its bias networks and the npn13G2 self-heating settle before its last three windows. Every judge reads the supply current, the bias and pulse levels and the tone or level that the bench measures.
-     - ``runs/quad_warmup.md`` records 30 ns of the quad bench at tt. ``runs/pulse_warmup.md`` (``gismixsizer pulse-warmup``) records 30 ns of the pulse bench at tt on the schematic quad and at slow on the extracted quad, where three successive windows first pass the judge from 11 ns and from 15 ns, and asks for a t_stop of at least 21 ns. ``tests/test_pulsepost.py::test_unsettled_current_names_it`` shows a drifting supply current named and failing. ``runs/conversion_warmup.md`` (``gismixsizer conversion-warmup``) records 30 ns of the conversion bench at tt on the schematic quad and at slow on the extracted quad, where three successive windows first pass from 9 ns and from 11 ns, and asks for a t_stop of at least 17 ns. ``runs/feedthrough_warmup.md`` (``gismixsizer feedthrough-warmup``) records 30 ns of one mismatch sample of the feed-through bench at tt, which first passes from 9 ns and asks for 15 ns. ``runs/band_warmup.md`` (``gismixsizer band-warmup``) records 30 ns of the band's 65 GHz point at tt, which first passes from 10 ns with 3 ns windows and asks for 19 ns, and the VCTRL bench with 10 ns steps at tt, whose first step passes from 9 ns and whose later steps pass within 2 ns of their ramps. At fast the VCTRL bench's last step, at 0.7 V, did not settle its pulse low level within 8 ns (``runs/band_corners.md``). signoff runs that bench at tt only.
+     - Built for every bench. The quad has no bias network, so 1 ns of warm-up before three 1 ns windows is enough. The pulse, conversion, supply, feed-through, band and VCTRL benches start warm (U1, U3). A pre-run of 15 ns at a 1 ps step from the operating point ramps ``VCTRL``, and on the pulse bench the supplies, and its end state starts the fine transient. The fine transient runs 6.1 ns on the conversion, supply and feed-through benches, 5.1 ns on the pulse bench and 11.1 ns at each band point. The VCTRL bench holds its first step for 6 ns from the warm state and each later one for 8 ns. Every judge reads the supply current, the bias and pulse levels and the tone or level that the bench measures.
+     - ``runs/quad_warmup.md`` records 30 ns of the quad bench at tt. The warm-up runs below each ran the pre-run and then 30 ns of fine transient. ``runs/pulse_warmup.md`` (``gismixsizer pulse-warmup``) records the pulse bench at tt on the schematic quad and at slow on the extracted quad, where three successive windows first pass the judge from 2 ns in both, and asks for 5.1 ns. ``tests/test_pulsepost.py::test_unsettled_current_names_it`` shows a drifting supply current named and failing. ``runs/conversion_warmup.md`` (``gismixsizer conversion-warmup``) records the conversion bench at tt and fast on the schematic quad and at slow on the extracted quad, where three successive windows first pass from 2, 3 and 2 ns, and asks for 6.1 ns. ``runs/feedthrough_warmup.md`` (``gismixsizer feedthrough-warmup``) records one mismatch sample of the feed-through bench at tt, which first passes from 2 ns and asks for 5.1 ns. ``runs/band_warmup.md`` (``gismixsizer band-warmup``) records every band point at tt, each of which first passes from 2 ns with 3 ns windows, and asks for 11.1 ns, and the VCTRL bench with 10 ns steps at tt, whose first step passes from 2 ns and whose later steps pass within 2 ns of their ramps. These runs were made before the CI run of step 9 (U4). Before the warm start, at fast the VCTRL bench's last step, at 0.7 V, did not settle its pulse low level within 8 ns (``runs/band_corners.md``). signoff runs that bench at tt only.
    * - R11
      - No named pulse-generator topology meets the current row
      - A resistive pull-up for a 7 ps rise into 65 to 80 fF needs about 35 Ω and sinks 26 to 31 mA while low, against a floor of about 1.5 mA per generator.
@@ -89,8 +89,8 @@ Design review of the architecture
      - Transients end before the HBTs warm up
      - rth·cth is 4.9 ns, and a class-C test drew 2.98 mA at 1 to 2 ns and 3.22 mA at 29 to 30 ns, while the last two 1 ns windows agreed within 1 %.
      - high
-     - Built for every bench, as R10. The supply current is part of every block bench's judge, and each record's last window starts at least one thermal time constant (5 ns) after the first window that passes in its warm-up run.
-     - ``runs/pulse_warmup.md``. At tt on the schematic quad one generator's mean current rises to 2.41 mA in the window from 3 ns and falls back to 1.73 mA by 16 ns, while the gain moves from −12.5 to −7.6 dB.
+     - Built for every bench, as R10. The supply current is part of every block bench's judge. The npn13G2's thermal node is an ordinary node of the kit's subcircuit, so the warm start carries it into the fine transient (U3). The VCTRL bench's later steps start without a pre-run, so each one's last judged window starts at least one thermal time constant (5 ns) after its first passing window.
+     - ``runs/conversion_warmup.md``, section "Starts": at tt the warm start with every thermal node set back to 0 K of self-heating moves the gain from −7.797 to −7.802 dB. Before the warm start, ``runs/pulse_warmup.md`` showed at tt on the schematic quad one generator's mean current rising to 2.41 mA in the window from 3 ns and falling back to 1.73 mA by 16 ns, while the gain moved from −12.5 to −7.6 dB.
    * - R13
      - The optimiser uses the whole gain margin on the schematic
      - A sizing at −12.0 dB on the schematic loses 1.2 to 2.7 dB when extraction stretches τr from 7 to 8.4 to 9.8 ps.
@@ -191,8 +191,8 @@ Review of the phase-held generator, waveform model and budget change
      - A record of 8 ns voids every band run
      - The 65 GHz point puts the band's tones on a 1/3 GHz grid, so each window is 3 ns, and three windows with one LO period need more than 9 ns. An 8 ns record fails every band point as too short, and the nine VCTRL steps can't fit either.
      - high
-     - Open. The plan sets each bench's record to its measured warm-up from the warm start, then its judged windows, then one LO period, at least about 10 ns for a band point, and gives the band 450 core-seconds a corner on the extracted block. The warm start is not built yet (step 9 of the order of work), and every bench still runs from the operating point with its cold record of 17 to 22 ns.
-     - Not built. The warm-up of each bench from its warm start, measured with a 30 ns run at tt and recorded in ``runs/``, comes with step 9.
+     - Fixed. Each warm-started bench's fine record is its warm-up from the warm start, its three judged windows and one LO period, rounded up to 0.1 ns: 6.1 ns on the conversion, supply and feed-through benches, 5.1 ns on the pulse bench and 11.1 ns at each band point, whose windows are 3 ns. The VCTRL bench holds its first step for 6 ns and each later one for 8 ns, whose nine steps fit in one 70 ns transient. The plan asks for the warm-up at tt. The conversion bench settles later at fast, so its record is set from there.
+     - ``runs/conversion_warmup.md``, ``runs/pulse_warmup.md``, ``runs/feedthrough_warmup.md`` and ``runs/band_warmup.md``, each with 30 ns of fine transient from the warm start (R10). The costs of the benches in CI are in ``runs/signoff_quad.md`` (U4, C10).
    * - U2
      - A conduction rise of 0.06 LO periods costs about ten times a generator's current
      - The conductance rises from 10 % to 90 % over the top part of a rail-to-rail gate swing, so an exponential edge needs a time constant near 1 ps for a 3 ps conduction rise. A resistive pull-up that fast draws tens of milliamps while the gate is low, and an edge-only stage needs about 0.25 V/ps. The block drew 1.25 times its tt current at fast.
@@ -203,8 +203,8 @@ Review of the phase-held generator, waveform model and budget change
      - A warm start can lose two faults and pass a stale thermal state
      - A layout fault reaches only the nets labelled in the top cell, so a fixture's initial conditions for inner bias nodes can't land, the run starts cold and a short record voids the fault. A thermal error that decays with 4.9 ns changes by only about 5 % between 1 ns windows, so a 1.66 dB error passes the settling rules and leaves 0.36 dB in the figure.
      - high
-     - Open. The plan prefers a coarse pre-run inside the same deck, which follows any patched copy, allows a committed warm-state fixture only with a hash of the rendered cells and corner and a cold run at the measured record when the hash differs, and asks that the last judged window start one thermal time constant after the first passing window where the thermal state is not carried. None of it is built yet (step 9).
-     - Not built. A run from a deliberately wrong warm state and the fault runs in CI come with step 9.
+     - Fixed with a pre-run inside the same deck. Each warm-started deck runs 15 ns at a 1 ps step, writes every node of the circuit with ngspice's ``wrnodev`` as ``.ic`` lines, and sources itself under them for the fine transient. The pre-run names no node, so it follows any patched copy, and every mismatch sample and fault run starts from its own pre-run. The npn13G2's self-heating is the VBIC thermal node ``t`` of the kit's ``npn13G2`` subcircuit, so ``wrnodev`` writes it and ``.ic`` carries it. No committed warm-state fixture is used. The pre-run's 1 ps step leaves its own equilibrium, which the fine transient leaves slowly: a 9 ns pre-run left 0.1 dB of gain to move after the judged windows at slow on the extracted quad, and a 15 ns one 0.004 dB, while longer ones at that step moved the tt figures away again (screening runs during step 9, not kept in ``runs/``). The remaining slow mode of the supply current stands as C11.
+     - ``runs/conversion_warmup.md``, section "Starts": a deliberately wrong start, a pre-run of 1 ns in place of 15 ns, voids the bench's figure on ten settling quantities, and a warm start with every thermal node at 0 K moves the gain by 0.005 dB and stands. The fault runs of the CI run of step 9 start from their own pre-runs (``runs/signoff_quad.md``).
    * - U4
      - The budget lines do not add up to 60 minutes on two cores
      - The earlier lines summed to about 3,900 core-seconds on the schematic against a 3,500 line, and to 6,470 on the extracted top before pytest, building, DRC, LVS and extraction were counted.
@@ -295,7 +295,7 @@ Cases found in the project's own runs
      - ``runs/if_buffer_corners.md`` gives the leak at every corner from the bench and from an .ac of the same netlist. ``tests/test_ifbuffer.py::test_buffer_meets_the_sizings_hold_statements`` fails when the buffer's least leak over the corners falls below the sizing's statement, or when its input capacitance at tt lies more than 5 % from ``hold.cap_ff``. With 16 kΩ the device table's run (``doc/devices.md``) gives the sized switch a least γ of 222 (mos_ss at slow), against 278 with 20 kΩ.
    * - C8
      - The LO feed-through over mismatch holds its row by 1.5 dB
-     - Over the 40 mismatch samples at tt the worst sample gives −31.50 dBc against the −30 dBc row, and the median −43.32 dBc. Nearly all of the power is common mode, and the worst samples are those whose two gate pulses differ most in high level (+128 mV for seed 2, +127 mV for seed 7, +114 mV for seed 35). The pmos pull-up sets that level, so its mismatch between the two generators puts fLO in phase on both hold nodes, and the emitter followers pass it to both loads. Halving the time step on seed 2 reads the feed-through 0.16 dB higher.
+     - Over the 40 mismatch samples at tt the worst sample gives −31.50 dBc against the −30 dBc row, and the median −43.32 dBc. Nearly all of the power is common mode, and the worst samples are those whose two gate pulses differ most in high level (+128 mV for seed 2, +127 mV for seed 7, +114 mV for seed 35). The pmos pull-up sets that level, so its mismatch between the two generators puts fLO in phase on both hold nodes, and the emitter followers pass it to both loads. Halving the time step on seed 2 reads the feed-through 0.17 dB higher from the warm start (0.16 dB from the cold start before it).
      - high
      - Found, not fixed, listed. The row holds on every sample, so nothing stands on ``signoff/pending`` for it beyond the missing top layout. A larger margin needs a gate high level that depends less on the pull-up's threshold, larger pull-up devices, or a buffer that rejects the common mode at fLO. The optimiser (step 12) must keep the feed-through's mismatch samples among its finalists' runs.
      - ``runs/feedthrough_spread.md`` (``gismixsizer feedthrough-spread``) gives each sample's figure with its gate duty and high-level differences, and ``runs/feedthrough_warmup.md`` the same sample at 0.2 and 0.1 ps. signoff runs the 40 samples in the row ``lo_feedthrough``.
@@ -311,3 +311,9 @@ Cases found in the project's own runs
      - medium
      - Found, not fixed, listed. Every bench runs the whole block on the schematic at a 0.2 ps step, because the quad's step study asks for it, and the block's warm-up asks for 15 to 19 ns. On this 8-core machine the whole CI run ends in 36.3 minutes. A shorter warm-up through an operating point closer to the warm state, or a supply bench without its copy, would win most of this back.
      - ``runs/signoff_quad.md`` gives each check's time and the whole CI run's time beside its core count. The run times above are the differences between the file times of each run's command and log in that CI run's run folders.
+   * - C11
+     - A slow mode of the block's supply current passes the settling rules
+     - From the warm start the conversion bench's supply current still falls after the windows that the bench judges. In ``runs/conversion_warmup.md`` it reads 6.415 mA over those windows and 6.362 mA after 30 ns of fine transient at tt (0.8 %), and 8.070 against 7.925 mA at fast (1.8 %), while the gain moves by at most 0.013 dB. The current changes by about 0.1 % between 1 ns windows, far inside the rule of 0.1 dB, so the figure stands with that error.
+     - low
+     - Found, not fixed, listed. The mode is slower than the npn13G2's thermal time constant, and its cause is not known yet. The supply row's limit is 20 mA against 8.07 mA at fast, so no verdict changes. A record long enough to remove it would cost several times the bench's line of the closed sum.
+     - ``runs/conversion_warmup.md`` (``gismixsizer conversion-warmup``), the tables at tt and fast.

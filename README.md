@@ -137,12 +137,12 @@ The bench `pulse` (`benches/pulse.sp`, post script `gismixsizer.pulsepost`) driv
 | `pulse.lop_conduction_duty`, `pulse.lop_conduction_rise_ps` (and LON's) | the same figures of the switch's conductance, read from the gate waveform through a DC sweep of the quad's conductance against gate voltage at the same corner |
 | `pulse.trapezoid_gain_db`, `pulse.gain_against_trapezoid_db` | the quad bench's gain under ideal trapezoids of LOP's measured duty, rise, fall and levels, and the pulse bench's gain minus it |
 
-Every figure is taken over whole LO periods of the last 1 ns window. A pulse window starts at the gate's minimum in the LO period before it, so that no edge falls on the window's boundary. A figure stands only when the last three windows agree: both supply currents within 0.1 dB, the replica and base levels within 1 mV, the pulse levels within 2 mV and the IF tone within 0.1 dB, with shrinking changes. A gate that does not pulse, or pulses in no regular train, prints a duty of 0 and the gain, so a stopped generator fails its row instead of voiding the run. The record is 22 ns long, because the warm-up run asks for at least 21 ns (`runs/pulse_warmup.md`).
+Every figure is taken over whole LO periods of the last 1 ns window. A pulse window starts at the gate's minimum in the LO period before it, so that no edge falls on the window's boundary. A figure stands only when the last three windows agree: both supply currents within 0.1 dB, the replica and base levels within 1 mV, the pulse levels within 2 mV and the IF tone within 0.1 dB, with shrinking changes. A gate that does not pulse, or pulses in no regular train, prints a duty of 0 and the gain, so a stopped generator fails its row instead of voiding the run. The bench starts warm, as the block benches do (see "Warm start of the block benches"), and its fine record is 5.1 ns (`runs/pulse_warmup.md`).
 
 | study | command | result |
 |---|---|---|
 | two output stages on the same gate load, hand calculation beside simulation | `gismixsizer pulse-stages` | `runs/pulse_output_stages.md` |
-| warm-up over 30 ns, at tt on the schematic quad and at slow on the extracted quad | `gismixsizer pulse-warmup` | `runs/pulse_warmup.md` |
+| warm-up over 30 ns of fine transient from the warm start, at tt on the schematic quad and at slow on the extracted quad | `gismixsizer pulse-warmup` | `runs/pulse_warmup.md` |
 | `VCTRL` from 0.8 to 1.5 V at tt | `gismixsizer pulse-sweep` | `runs/pulse_vctrl_sweep.md`, `runs/pulse_vctrl_sweep.png` |
 | the sizing's `VCTRL` at every corner, schematic and extracted quad | `gismixsizer pulse-corners` | `runs/pulse_corners.md` |
 | the sizing's `VCTRL` at the crossings slow_cold (slow's sections at −40 °C) and fast_hot (fast's sections at 85 °C), both at 1.425 V, beside the locked corners | `gismixsizer pulse-crossings` | `runs/pulse_crossings.md` |
@@ -203,9 +203,28 @@ The DC levels come from an operating point of the top cell `vband_mixer` at ever
 
 Inner nets that the benches probe are `holdp` and `holdn` (the quad's IF nodes), `gatep` and `gaten` (the gate pulses) and `vcm`.
 
+## Warm start of the block benches
+
+The pulse, conversion, supply, feed-through, band and VCTRL benches start warm. Each deck first runs a pre-run of 15 ns at a 1 ps step from the operating point. The pre-run ends on a whole period of the tones' grid, so every source is back at its phase of time zero. ngspice's `wrnodev` then writes the voltage of every node of the circuit as an `.ic` line, and the deck sources itself under those lines with the parameter `warm` set to 1, which starts `VCTRL`, and on the pulse bench the supplies, at their values instead of ramping them. The fine transient at the 0.2 ps step runs from that state. The pre-run names no node, so it follows any patched copy of the circuit, and each mismatch sample starts from its own pre-run. signoff and the project's runners both write the deck as `run.sp` in the run's folder, and the deck includes that file again. No committed warm-state file is used.
+
+The npn13G2's self-heating is the VBIC model's thermal node `t`, an ordinary node of the kit's `npn13G2` subcircuit (`xdut.xgp.xq1.t`, for example). `wrnodev` writes it with the other nodes and `.ic` sets it, so the thermal state is carried into the fine transient, and no thermal time constant is added to a record.
+
+Each bench's fine record is its warm-up from the warm state, the three windows that its post script judges and one LO period, rounded up to 0.1 ns. The warm-ups were measured in 30 ns of fine transient.
+
+| bench | first passing window of the fine transient | fine record |
+|---|---|---|
+| conversion, supply, feed-through | 2 ns at tt and at slow on the extracted quad, 3 ns at fast (`runs/conversion_warmup.md`), 2 ns for the feed-through bench at tt (`runs/feedthrough_warmup.md`) | 6.1 ns |
+| pulse | 2 ns at tt, and at slow on the extracted quad (`runs/pulse_warmup.md`) | 5.1 ns |
+| band, 3 ns windows | 2 ns at every point at tt (`runs/band_warmup.md`) | 11.1 ns a point |
+| VCTRL | 2 ns on the first step at tt, and within 2 ns of each later step's ramp (`runs/band_warmup.md`) | 6 ns on the first step, 8 ns on each later one |
+
+Only the VCTRL bench's first step starts from the pre-run. A later step's thermal state follows the new bias without a pre-run, so each later step's last judged window starts a thermal time constant (5 ns) after its first passing one. On the band bench the first point's pre-run starts from the operating point and each later one from the warm state of the point before.
+
+The pre-run's own step leaves a small offset that the fine transient removes slowly. In `runs/conversion_warmup.md` the gain over the windows that the bench judges lies within 0.013 dB of the gain after 30 ns of fine transient at tt, slow and fast. The supply current still falls there, by 0.8 % at tt and 1.8 % at fast (8.070 against 7.925 mA), a slow mode that the settling rules pass (review row C11). A deliberately wrong start, a pre-run of 1 ns, voids the bench's figure on ten of its settling quantities, while a warm start with every thermal node at 0 K of self-heating moves the gain by 0.005 dB and stands.
+
 ## Conversion and supply benches
 
-The bench `conversion` (`benches/conversion.sp`, post script `gismixsizer.conversionpost`) feeds the block from a 100 Ω differential RF source of 20 mV EMF at 58 GHz through ideal DC blocks, and from the LO of `plo_dbm` through the ideal 180-degree coupler, with `VCTRL` from the sizing. Each IF output drives 50 Ω through an ideal DC block. The transient starts from the operating point, so every DC block and bias network starts at its bias, and only `VCTRL` ramps up from zero over 100 ps, because at the fast corner the transient could not take its first step with the npn pull-down already biased. The bench runs 22 ns, and the warm-up run asks for at least 17 ns (`runs/conversion_warmup.md`).
+The bench `conversion` (`benches/conversion.sp`, post script `gismixsizer.conversionpost`) feeds the block from a 100 Ω differential RF source of 20 mV EMF at 58 GHz through ideal DC blocks, and from the LO of `plo_dbm` through the ideal 180-degree coupler, with `VCTRL` from the sizing. Each IF output drives 50 Ω through an ideal DC block. The pre-run starts from the operating point, so every DC block and bias network starts at its bias, and only `VCTRL` ramps up from zero over 100 ps, because at the fast corner the transient could not take its first step with the npn pull-down already biased. The fine transient runs 6.1 ns from the warm state.
 
 | figure | meaning |
 |---|---|
@@ -219,11 +238,11 @@ The bench `conversion` (`benches/conversion.sp`, post script `gismixsizer.conver
 
 A figure stands only when the last three windows agree on both generators' bias, base and pulse levels, the supply current, the levels of VCM, the hold nodes and RF, and the IF tone on the hold nodes and on the loads. A gate that stops pulsing prints a duty of 0 and a failing gain, and the post script still exits 0, so that the row fails instead of the run.
 
-The bench `supply` (`benches/supply.sp`, post script `gismixsizer.supplypost`) runs the block with the LO applied and the RF source at zero EMF, for the 17 ns that the conversion bench's warm-up asks for. It prints `supply.current_ma`, the mean VDD current of the block over the last 1 ns window (19 LO periods). Beside the block, a copy of it built from the same cells draws each pulse generator's and the buffer's current from a supply source of its own, so the bench also prints `supply.generator_p_ma`, `supply.generator_n_ma`, `supply.buffer_ma`, their sum and the block's current less that sum. The copy doubles the bench's run time.
+The bench `supply` (`benches/supply.sp`, post script `gismixsizer.supplypost`) runs the block with the LO applied and the RF source at zero EMF, from its own pre-run and for the conversion bench's fine record of 6.1 ns. It prints `supply.current_ma`, the mean VDD current of the block over the last 1 ns window (19 LO periods). Beside the block, a copy of it built from the same cells draws each pulse generator's and the buffer's current from a supply source of its own, so the bench also prints `supply.generator_p_ma`, `supply.generator_n_ma`, `supply.buffer_ma`, their sum and the block's current less that sum. The copy doubles the bench's run time.
 
 | study | command | result |
 |---|---|---|
-| warm-up over 30 ns, at tt on the schematic quad and at slow on the extracted quad | `gismixsizer conversion-warmup` | `runs/conversion_warmup.md` |
+| warm-up over 30 ns of fine transient from the warm start, at tt and fast on the schematic quad and at slow on the extracted quad, and the bench from a wrong start and with cold thermal nodes | `gismixsizer conversion-warmup` | `runs/conversion_warmup.md` |
 | both benches at every corner on the schematic and extracted quad, the bias-short fault at every corner, and the hand sum of the current at tt | `gismixsizer conversion-corners` | `runs/conversion_corners.md` |
 
 | corner | gain, schematic quad (dB) | gain, extracted quad (dB) | total gain, extracted quad (dB) | buffer gain (dB) | block current, extracted quad (mA) |
@@ -238,7 +257,7 @@ The fault `bias_resistor_short` (`tests/faults/bias_resistor_short.patch`) short
 
 ## Feed-through, band and VCTRL benches
 
-The bench `feedthrough` (`benches/feedthrough.sp`, post script `gismixsizer.feedthroughpost`) drives the block with the LO alone, `plo_dbm` available through the ideal coupler, with `VCTRL` from the sizing and the RF source at zero EMF. It starts from the operating point as the conversion bench does and runs 17 ns, because its warm-up run asks for at least 15 ns (`runs/feedthrough_warmup.md`).
+The bench `feedthrough` (`benches/feedthrough.sp`, post script `gismixsizer.feedthroughpost`) drives the block with the LO alone, `plo_dbm` available through the ideal coupler, with `VCTRL` from the sizing and the RF source at zero EMF. It starts warm as the conversion bench does and runs the conversion bench's fine record of 6.1 ns, longer than the 5.1 ns that its own warm-up run asks for at tt (`runs/feedthrough_warmup.md`).
 
 | figure | meaning |
 |---|---|
@@ -250,16 +269,16 @@ The bench `feedthrough` (`benches/feedthrough.sp`, post script `gismixsizer.feed
 
 The bench sums the power of both loads, so that fLO in phase on both outputs, which a mismatch between the two pulse generators causes, counts in full (review row C2). A figure stands when the block's bias, pulse and supply quantities settle as on the conversion bench and the fLO level of each load settles within 0.1 dB, where a change smaller than the level of −70 dBc counts as none. The balanced block without mismatch therefore prints its residue as computed, far below the row. The row `lo_feedthrough` runs the bench on 40 mismatch samples with fixed seeds at tt, and `lo_feedthrough_corners` runs it at every corner without mismatch.
 
-The bench `band` (`benches/band.sp`, post script `gismixsizer.bandpost`) runs the conversion bench's circuit once for each RF point of the band, with the LO at (fRF − 1 GHz)/3, in a control loop that restarts the transient from the operating point at each point. Every point is read over 3 ns windows, whole periods of the coarsest grid in the band (1/3 GHz at 65 GHz). It prints the mixer-only gain, terminal ratio, loading factor, LOP duty and current at each point (`band.gain_46ghz_db` and so on), and `band.spread_db`, the greatest gain less the least. A point without a figure fails the bench and leaves no spread. Each point runs 22 ns, and the warm-up run at 65 GHz asks for at least 19 ns (`runs/band_warmup.md`). In the CI run at commit 6d62228 one run of the eight points took 867 to 892 s of one core (review row C10).
+The bench `band` (`benches/band.sp`, post script `gismixsizer.bandpost`) runs the conversion bench's circuit once for each RF point of the band, with the LO at (fRF − 1 GHz)/3, in a control loop that runs a pre-run and a fine transient at each point. Every point is read over 3 ns windows, whole periods of the coarsest grid in the band (1/3 GHz at 65 GHz). It prints the mixer-only gain, terminal ratio, loading factor, LOP duty and current at each point (`band.gain_46ghz_db` and so on), and `band.spread_db`, the greatest gain less the least. A point without a figure fails the bench and leaves no spread. Each point's fine transient runs 11.1 ns, as the warm-up run of the whole band at tt asks (`runs/band_warmup.md`).
 
-The bench `vctrl` (`benches/vctrl.sp`, post script `gismixsizer.vctrlpost`) runs the conversion bench's circuit at the design point with `VCTRL` held on nine equal steps from 1.5 down to 0.7 V (`bounds.vctrl_v` of the band file) in one transient. The first step lasts 16 ns and each later one 8 ns. Each step is read over the three 1 ns windows that end with it, and gives the gain with the LOP gate's and conduction window's duty and rise time. The bench prints `vctrl.best_vctrl_v`, `vctrl.best_gain_db`, the gain at the sizing's `VCTRL` and the difference. Its warm-up run asks for 15 ns on the first step and 5 ns on each later one at tt (`runs/band_warmup.md`). signoff runs it at tt only.
+The bench `vctrl` (`benches/vctrl.sp`, post script `gismixsizer.vctrlpost`) runs the conversion bench's circuit at the design point with `VCTRL` held on nine equal steps from 1.5 down to 0.7 V (`bounds.vctrl_v` of the band file) in one transient. The first step lasts 6 ns from the warm state and each later one 8 ns. Each step is read over the three 1 ns windows that end with it, and gives the gain with the LOP gate's and conduction window's duty and rise time. The bench prints `vctrl.best_vctrl_v`, `vctrl.best_gain_db`, the gain at the sizing's `VCTRL` and the difference. Its warm-up run asks for 5.1 ns on the first step and, with a thermal time constant, 8 ns on each later one at tt (`runs/band_warmup.md`). signoff runs it at tt only.
 
 | study | command | result |
 |---|---|---|
-| feed-through warm-up over 30 ns on one mismatch sample at tt, and the same sample at 0.2 and 0.1 ps | `gismixsizer feedthrough-warmup` | `runs/feedthrough_warmup.md` |
+| feed-through warm-up over 30 ns of fine transient on one mismatch sample at tt, and the same sample at 0.2 and 0.1 ps | `gismixsizer feedthrough-warmup` | `runs/feedthrough_warmup.md` |
 | feed-through at every corner and on the 40 mismatch samples at tt | `gismixsizer feedthrough-spread` | `runs/feedthrough_spread.md` |
 | the quarter-width switch fault over the optimiser's width and hold-load bounds at every corner | `gismixsizer feedthrough-fault` | `runs/feedthrough_quarter_width.md` |
-| band warm-up at 65 GHz and VCTRL warm-up with longer steps, at tt | `gismixsizer band-warmup` | `runs/band_warmup.md` |
+| band warm-up over 30 ns of fine transient at every point and VCTRL warm-up with longer steps, at tt | `gismixsizer band-warmup` | `runs/band_warmup.md` |
 | band and VCTRL benches at every corner, with the VCTRL plot at tt | `gismixsizer band-corners` | `runs/band_corners.md`, `runs/vctrl_sweep.png` |
 
 | corner | LO feed-through (dBc) | band spread (dB) | least band gain (dB) | best VCTRL (V) | gain there (dB) | gain at the sizing's 1.4 V (dB) |
