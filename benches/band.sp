@@ -16,9 +16,9 @@
 .param e_lo = {sqrt(8*50*p_lo/2)}
 .param warm = 0
 * The conversion bench's 0.2 ps step, and the fine record of 3 ns windows that runs/band_warmup.md
-* asks for
+* asks for at fast, the longer of its two corners
 .param t_max = 0.2p
-.param t_stop = 11.1n
+.param t_stop = 12.1n
 .param f_rf_point = {f_rf}
 .param f_lo_point = {(f_rf_point - f_if)/harmonic}
 

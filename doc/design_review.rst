@@ -77,8 +77,8 @@ Design review of the architecture
      - Starting from the LO-off operating point leaves the bias moving
      - The class-C base self-biases through its coupling when the LO starts, and a 10 ns tail reads the gain up to 1 dB wrong in 1 ns windows.
      - high
-     - Built for every bench. The quad has no bias network, so 1 ns of warm-up before three 1 ns windows is enough. The pulse, conversion, supply, feed-through, band and VCTRL benches start warm (U1, U3). A pre-run of 15 ns at a 1 ps step from the operating point ramps ``VCTRL``, and on the pulse bench the supplies, and its end state starts the fine transient. The fine transient runs 6.1 ns on the conversion, supply and feed-through benches, 5.1 ns on the pulse bench and 11.1 ns at each band point. The VCTRL bench holds its first step for 6 ns from the warm state and each later one for 8 ns. Every judge reads the supply current, the bias and pulse levels and the tone or level that the bench measures.
-     - ``runs/quad_warmup.md`` records 30 ns of the quad bench at tt. The warm-up runs below each ran the pre-run and then 30 ns of fine transient. ``runs/pulse_warmup.md`` (``gismixsizer pulse-warmup``) records the pulse bench at tt on the schematic quad and at slow on the extracted quad, where three successive windows first pass the judge from 2 ns in both, and asks for 5.1 ns. ``tests/test_pulsepost.py::test_unsettled_current_names_it`` shows a drifting supply current named and failing. ``runs/conversion_warmup.md`` (``gismixsizer conversion-warmup``) records the conversion bench at tt and fast on the schematic quad and at slow on the extracted quad, where three successive windows first pass from 2, 3 and 2 ns, and asks for 6.1 ns. ``runs/feedthrough_warmup.md`` (``gismixsizer feedthrough-warmup``) records one mismatch sample of the feed-through bench at tt, which first passes from 2 ns and asks for 5.1 ns. ``runs/band_warmup.md`` (``gismixsizer band-warmup``) records every band point at tt, each of which first passes from 2 ns with 3 ns windows, and asks for 11.1 ns, and the VCTRL bench with 10 ns steps at tt, whose first step passes from 2 ns and whose later steps pass within 2 ns of their ramps. These runs were made before the CI run of step 9 (U4). Before the warm start, at fast the VCTRL bench's last step, at 0.7 V, did not settle its pulse low level within 8 ns (``runs/band_corners.md``). signoff runs that bench at tt only.
+     - Built for every bench. The quad has no bias network, so 1 ns of warm-up before three 1 ns windows is enough. The pulse, conversion, supply, feed-through, band and VCTRL benches start warm (U1, U3). A pre-run of 15 ns at a 1 ps step from the operating point ramps ``VCTRL``, and on the pulse bench the supplies, and its end state starts the fine transient. The fine transient runs 6.1 ns on the conversion, supply and feed-through benches, 5.1 ns on the pulse bench and 12.1 ns at each band point. The VCTRL bench holds its first step for 6 ns from the warm state and each later one for 8 ns. Every judge reads the supply current, the bias and pulse levels and the tone or level that the bench measures.
+     - ``runs/quad_warmup.md`` records 30 ns of the quad bench at tt. The warm-up runs below each ran the pre-run and then 30 ns of fine transient. ``runs/pulse_warmup.md`` (``gismixsizer pulse-warmup``) records the pulse bench at tt on the schematic quad and at slow on the extracted quad, where three successive windows first pass the judge from 2 ns in both, and asks for 5.1 ns. ``tests/test_pulsepost.py::test_unsettled_current_names_it`` shows a drifting supply current named and failing. ``runs/conversion_warmup.md`` (``gismixsizer conversion-warmup``) records the conversion bench at tt and fast on the schematic quad and at slow on the extracted quad, where three successive windows first pass from 2, 3 and 2 ns, and asks for 6.1 ns. ``runs/feedthrough_warmup.md`` (``gismixsizer feedthrough-warmup``) records one mismatch sample of the feed-through bench at tt, which first passes from 2 ns and asks for 5.1 ns. ``runs/band_warmup.md`` (``gismixsizer band-warmup``) records every band point at tt and fast, which first pass from 2 ns at tt and from up to 3 ns at fast with 3 ns windows, and asks for 12.1 ns, and the VCTRL bench with 10 ns steps at tt, whose first step passes from 2 ns and whose later steps pass within 2 ns of their ramps. These runs were made before the CI run of step 9 (U4). Before the warm start, at fast the VCTRL bench's last step, at 0.7 V, did not settle its pulse low level within 8 ns (``runs/band_corners.md``). signoff runs that bench at tt only.
    * - R11
      - No named pulse-generator topology meets the current row
      - A resistive pull-up for a 7 ps rise into 65 to 80 fF needs about 35 Ω and sinks 26 to 31 mA while low, against a floor of about 1.5 mA per generator.
@@ -191,7 +191,7 @@ Review of the phase-held generator, waveform model and budget change
      - A record of 8 ns voids every band run
      - The 65 GHz point puts the band's tones on a 1/3 GHz grid, so each window is 3 ns, and three windows with one LO period need more than 9 ns. An 8 ns record fails every band point as too short, and the nine VCTRL steps can't fit either.
      - high
-     - Fixed. Each warm-started bench's fine record is its warm-up from the warm start, its three judged windows and one LO period, rounded up to 0.1 ns: 6.1 ns on the conversion, supply and feed-through benches, 5.1 ns on the pulse bench and 11.1 ns at each band point, whose windows are 3 ns. The VCTRL bench holds its first step for 6 ns and each later one for 8 ns, whose nine steps fit in one 70 ns transient. The plan asks for the warm-up at tt. The conversion bench settles later at fast, so its record is set from there.
+     - Fixed. Each warm-started bench's fine record is its warm-up from the warm start, its three judged windows and one LO period, rounded up to 0.1 ns: 6.1 ns on the conversion, supply and feed-through benches, 5.1 ns on the pulse bench and 12.1 ns at each band point, whose windows are 3 ns. The VCTRL bench holds its first step for 6 ns and each later one for 8 ns, whose nine steps fit in one 70 ns transient. The plan asks for the warm-up at tt. The conversion and band benches settle later at fast, so their records are set from there. A first CI run with the band's record set from tt alone voided the band at fast, where the pulse high level moved by 2.1 to 2.3 mV between 3 ns windows against 2 mV.
      - ``runs/conversion_warmup.md``, ``runs/pulse_warmup.md``, ``runs/feedthrough_warmup.md`` and ``runs/band_warmup.md``, each with 30 ns of fine transient from the warm start (R10). The costs of the benches in CI are in ``runs/signoff_quad.md`` (U4, C10).
    * - U2
      - A conduction rise of 0.06 LO periods costs about ten times a generator's current

@@ -15,6 +15,8 @@ WORK = studies.WORK
 WORKERS = studies.WORKERS
 SPREAD_ROW_DB = 3.0
 WARMUP_NS = 30.0
+# The band settles later at fast than at tt, as the conversion bench does
+BAND_CORNERS = ("tt", "fast")
 # A longer hold, to find how long each VCTRL step takes to settle
 WARMUP_HOLD_NS = 10.0
 
@@ -47,21 +49,23 @@ def _first_passing(record, starts_ns, measure_at):
 # Warm-up of both benches
 
 def warmup(sizing):
-    """30 ns of fine transient at every band point at tt, and the VCTRL sweep with longer steps at tt."""
+    """30 ns of fine transient at every band point at tt and fast, and the VCTRL sweep with longer steps at tt."""
     design = Design(sizing)
     folder = WORK / "band_warmup"
-    band_deck = spice.bench_deck(conversion.BENCHES / "band.sp", "* band warm-up", design.kit, "tt",
-                                 netlist.bench_parameters(design), conversion.cells(design),
-                                 settings={"t_stop": WARMUP_NS * 1e-9})
+    band_decks = {corner_name: spice.bench_deck(conversion.BENCHES / "band.sp", "* band warm-up", design.kit,
+                                                corner_name, netlist.bench_parameters(design), conversion.cells(design),
+                                                settings={"t_stop": WARMUP_NS * 1e-9})
+                  for corner_name in BAND_CORNERS}
     vctrl_deck = spice.bench_deck(conversion.BENCHES / "vctrl.sp", "* vctrl warm-up", design.kit, "tt",
                                   netlist.bench_parameters(design), conversion.cells(design),
                                   settings={"t_hold": WARMUP_HOLD_NS * 1e-9})
     count = len(design.band_points)
-    jobs = [(band_deck, folder / "band", f"band_{count}.raw"), (vctrl_deck, folder / "vctrl", "vctrl.raw")]
+    jobs = [(deck, folder / f"band_{corner_name}", f"band_{count}.raw") for corner_name, deck in band_decks.items()]
+    jobs.append((vctrl_deck, folder / "vctrl", "vctrl.raw"))
     with ProcessPoolExecutor(max_workers=WORKERS) as pool:
         list(pool.map(_run_deck, [(deck, path, raw, design.kit, netlist.bench_parameters(design))
                                   for deck, path, raw in jobs]))
-    parameters = quadpost.read_parameters(folder / "band" / "params.spice")
+    parameters = quadpost.read_parameters(folder / "vctrl" / "params.spice")
 
     lines = studies._header("Warm-up of the band and VCTRL benches", "gismixsizer band-warmup", design)
 
@@ -72,33 +76,37 @@ def warmup(sizing):
     lines += [
         "## Band",
         "",
-        f"The band bench ran its eight points in order at tt on the schematic, each with its pre-run and then "
+        f"The band bench ran its eight points in order at tt and at fast on the schematic, each with its pre-run and then "
         f"{WARMUP_NS:g} ns of fine transient from the warm state. The first point's pre-run starts from the operating "
         "point and each later one from the point before, as in the bench. Every point uses the "
         f"{window * 1e9:g} ns window of the band's coarsest grid. For each point the table gives the first start at "
         "which three successive windows pass the post script's own rules, the gain over those windows, and the gain "
         "over the last three windows of the run.",
         "",
-        "| point | RF (GHz) | first passing (ns) | gain there (dB re E) | gain at the end (dB re E) | fine record (ns) |",
-        "|---|---|---|---|---|---|",
+        "| corner | point | RF (GHz) | first passing (ns) | gain there (dB re E) | gain at the end (dB re E) | "
+        "fine record (ns) |",
+        "|---|---|---|---|---|---|---|",
     ]
     needs = []
-    for index, (f_rf, f_lo) in enumerate(band, start=1):
+    cases = [(corner_name, index, f_rf, f_lo) for corner_name in BAND_CORNERS
+             for index, (f_rf, f_lo) in enumerate(band, start=1)]
+    for corner_name, index, f_rf, f_lo in cases:
         tones = dict(parameters, f_rf=f_rf, f_lo=f_lo)
-        record = pulsepost.load(folder / "band" / f"band_{index}.raw", tones, conversionpost.SIGNALS, window)
+        record = pulsepost.load(folder / f"band_{corner_name}" / f"band_{index}.raw", tones, conversionpost.SIGNALS,
+                                window)
         last_start = int(record.time[-1] * 1e9 - pulsepost.WINDOWS * window * 1e9 + 1e-6)
         first, rows = _first_passing(record, range(1, last_start + 1),
                                      lambda moved: conversionpost.figures(moved, parameters["r_source"]))
         end_gain = conversionpost.figures(record, parameters["r_source"]).values["gain_db"]
         if first is None:
             needs.append(None)
-            lines.append(f"| {index} | {f_rf / 1e9:g} | none | none | {end_gain:.3f} | none |")
+            lines.append(f"| {corner_name} | {index} | {f_rf / 1e9:g} | none | none | {end_gain:.3f} | none |")
             continue
         need = math.ceil(round((first + pulsepost.WINDOWS * window * 1e9 + 1e9 / f_lo) * 10, 6)) / 10
         needs.append(need)
         gain = next(values["gain_db"] for start, values, _ in rows if start == first)
-        lines.append(f"| {index} | {f_rf / 1e9:g} | {first} | {gain:.3f} | {end_gain:.3f} | {need:g} |")
-        print(f"band-warmup: point {index} first passing at {first} ns")
+        lines.append(f"| {corner_name} | {index} | {f_rf / 1e9:g} | {first} | {gain:.3f} | {end_gain:.3f} | {need:g} |")
+        print(f"band-warmup: {corner_name} point {index} first passing at {first} ns")
     if None in needs:
         lines += ["", "A point does not settle in this run.", ""]
     else:

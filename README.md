@@ -215,7 +215,7 @@ Each bench's fine record is its warm-up from the warm state, the three windows t
 |---|---|---|
 | conversion, supply, feed-through | 2 ns at tt and at slow on the extracted quad, 3 ns at fast (`runs/conversion_warmup.md`), 2 ns for the feed-through bench at tt (`runs/feedthrough_warmup.md`) | 6.1 ns |
 | pulse | 2 ns at tt, and at slow on the extracted quad (`runs/pulse_warmup.md`) | 5.1 ns |
-| band, 3 ns windows | 2 ns at every point at tt (`runs/band_warmup.md`) | 11.1 ns a point |
+| band, 3 ns windows | 2 ns at every point at tt, and up to 3 ns at fast (`runs/band_warmup.md`) | 12.1 ns a point |
 | VCTRL | 2 ns on the first step at tt, and within 2 ns of each later step's ramp (`runs/band_warmup.md`) | 6 ns on the first step, 8 ns on each later one |
 
 Only the VCTRL bench's first step starts from the pre-run. A later step's thermal state follows the new bias without a pre-run, so each later step's last judged window starts a thermal time constant (5 ns) after its first passing one. On the band bench the first point's pre-run starts from the operating point and each later one from the warm state of the point before.
@@ -269,7 +269,7 @@ The bench `feedthrough` (`benches/feedthrough.sp`, post script `gismixsizer.feed
 
 The bench sums the power of both loads, so that fLO in phase on both outputs, which a mismatch between the two pulse generators causes, counts in full (review row C2). A figure stands when the block's bias, pulse and supply quantities settle as on the conversion bench and the fLO level of each load settles within 0.1 dB, where a change smaller than the level of −70 dBc counts as none. The balanced block without mismatch therefore prints its residue as computed, far below the row. The row `lo_feedthrough` runs the bench on 40 mismatch samples with fixed seeds at tt, and `lo_feedthrough_corners` runs it at every corner without mismatch.
 
-The bench `band` (`benches/band.sp`, post script `gismixsizer.bandpost`) runs the conversion bench's circuit once for each RF point of the band, with the LO at (fRF − 1 GHz)/3, in a control loop that runs a pre-run and a fine transient at each point. Every point is read over 3 ns windows, whole periods of the coarsest grid in the band (1/3 GHz at 65 GHz). It prints the mixer-only gain, terminal ratio, loading factor, LOP duty and current at each point (`band.gain_46ghz_db` and so on), and `band.spread_db`, the greatest gain less the least. A point without a figure fails the bench and leaves no spread. Each point's fine transient runs 11.1 ns, as the warm-up run of the whole band at tt asks (`runs/band_warmup.md`).
+The bench `band` (`benches/band.sp`, post script `gismixsizer.bandpost`) runs the conversion bench's circuit once for each RF point of the band, with the LO at (fRF − 1 GHz)/3, in a control loop that runs a pre-run and a fine transient at each point. Every point is read over 3 ns windows, whole periods of the coarsest grid in the band (1/3 GHz at 65 GHz). It prints the mixer-only gain, terminal ratio, loading factor, LOP duty and current at each point (`band.gain_46ghz_db` and so on), and `band.spread_db`, the greatest gain less the least. A point without a figure fails the bench and leaves no spread. Each point's fine transient runs 12.1 ns, as the warm-up run of the whole band at fast asks (`runs/band_warmup.md`).
 
 The bench `vctrl` (`benches/vctrl.sp`, post script `gismixsizer.vctrlpost`) runs the conversion bench's circuit at the design point with `VCTRL` held on nine equal steps from 1.5 down to 0.7 V (`bounds.vctrl_v` of the band file) in one transient. The first step lasts 6 ns from the warm state and each later one 8 ns. Each step is read over the three 1 ns windows that end with it, and gives the gain with the LOP gate's and conduction window's duty and rise time. The bench prints `vctrl.best_vctrl_v`, `vctrl.best_gain_db`, the gain at the sizing's `VCTRL` and the difference. Its warm-up run asks for 5.1 ns on the first step and, with a thermal time constant, 8 ns on each later one at tt (`runs/band_warmup.md`). signoff runs it at tt only.
 
@@ -278,7 +278,7 @@ The bench `vctrl` (`benches/vctrl.sp`, post script `gismixsizer.vctrlpost`) runs
 | feed-through warm-up over 30 ns of fine transient on one mismatch sample at tt, and the same sample at 0.2 and 0.1 ps | `gismixsizer feedthrough-warmup` | `runs/feedthrough_warmup.md` |
 | feed-through at every corner and on the 40 mismatch samples at tt | `gismixsizer feedthrough-spread` | `runs/feedthrough_spread.md` |
 | the quarter-width switch fault over the optimiser's width and hold-load bounds at every corner | `gismixsizer feedthrough-fault` | `runs/feedthrough_quarter_width.md` |
-| band warm-up over 30 ns of fine transient at every point and VCTRL warm-up with longer steps, at tt | `gismixsizer band-warmup` | `runs/band_warmup.md` |
+| band warm-up over 30 ns of fine transient at every point at tt and fast, and VCTRL warm-up with longer steps at tt | `gismixsizer band-warmup` | `runs/band_warmup.md` |
 | band and VCTRL benches at every corner, with the VCTRL plot at tt | `gismixsizer band-corners` | `runs/band_corners.md`, `runs/vctrl_sweep.png` |
 
 | corner | LO feed-through (dBc) | band spread (dB) | least band gain (dB) | best VCTRL (V) | gain there (dB) | gain at the sizing's 1.4 V (dB) |
