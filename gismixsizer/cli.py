@@ -56,7 +56,7 @@ def signoff_report(arguments):
     from . import report
 
     try:
-        report.write(arguments.out, ci_seconds=arguments.ci_seconds, cores=arguments.cores)
+        report.write(arguments.out, ci_seconds=arguments.ci_seconds, cores=arguments.cores, commit=arguments.commit)
     except report.ReportError as error:
         raise DesignError(str(error)) from None
 
@@ -127,6 +127,7 @@ def main(argv=None):
     command.add_argument("--out", default=str(ROOT / "runs" / "signoff_quad.md"))
     command.add_argument("--ci-seconds", type=float, help="time of the whole CI run that made the report")
     command.add_argument("--cores", type=int, help="core count of the machine that ran it")
+    command.add_argument("--commit", help="commit that the CI run built")
     command.set_defaults(run=signoff_report)
 
     arguments = parser.parse_args(argv)

@@ -144,10 +144,12 @@ def test_cost_table_puts_the_most_cores_first(tmp_path, order):
         seconds = 100.0 * cores
         (tmp_path / f"signoff_costs_{cores}cores.csv").write_text(
             "# test\nitem,kind,runs,seconds\n"
-            f"ci,ci,1,{seconds}\nspec,check,1,{seconds / 2}\nquad,bench,3,{cores}\nifbuffer,bench,3,{cores + 1}\n")
+            f"ci,ci,1,{seconds}\nspec,check,1,{seconds / 2}\nquad,bench,3,{cores}\nifbuffer,bench,3,{cores + 1}\n"
+            f"vctrl,bench,1,{cores}\nabc{cores},commit,0,0\n")
     lines = report.cost_lines(tmp_path)
     print("\n".join(lines))
-    assert "| item | line ÷ 1.7 (core-s) | 8 cores | 2 cores |" in lines
+    assert "| item | line ÷ 1.7 (core-s) | 8 cores at abc8 | 2 cores at abc2 |" in lines
+    assert "| VCTRL | 88 | 8 in 1 run | 2 in 1 run |" in lines
 
     # quad and IF buffer share one line of 135 / 1.7 = 79 core-s: 8 + 9 s and 2 + 3 s
     assert "| quad and IF buffer | 79 | 17 in 6 runs | 5 in 6 runs |" in lines
