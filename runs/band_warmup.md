@@ -25,7 +25,7 @@ The band bench ran its eight points in order at tt and at fast on the schematic,
 | fast | 7 | 64 | 3 | -10.081 | -10.100 | 12.1 |
 | fast | 8 | 65 | 3 | -9.665 | -9.685 | 12.1 |
 
-Each point's fine transient must hold its warm-up, the three windows that the post script judges and one LO period, rounded up to 0.1 ns, so the band needs 12.1 ns. The pre-run carries the npn13G2 thermal nodes, so no thermal time constant is added. The bench runs 11.1 ns at every point.
+Each point's fine transient must hold its warm-up, the three windows that the post script judges and one LO period, rounded up to 0.1 ns, so the band needs 12.1 ns. The pre-run carries the npn13G2 thermal nodes, so no thermal time constant is added. The bench runs 12.1 ns at every point.
 
 ## VCTRL
 
