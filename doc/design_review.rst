@@ -72,7 +72,7 @@ Design review of the architecture
      - One switch at a quarter width gave −23.6 dBc with 16 µm on 100 fF but −32.3 dBc with 16 µm on 300 fF.
      - medium
      - Built. ``tests/faults/quarter_width_switch.patch`` draws switch 1 at a quarter of its width in the quad template and in the layout generator, and the feed-through bench prints the fLO level on both quad outputs. The fault was run over the optimiser's bounds before its entry was written. At the sizing (16 µm on 100 fF) it lifts the feed-through to −23.62, −28.38 and −19.13 dBc at tt, slow and fast, so the entry ``quarter_width_switch`` plants it against ``lo_feedthrough_corners``. Within the bounds it is not caught on 400 fF at any width, and not on 100 fF at 4 µm at tt and slow, so a sizing there would leave the fault uncaught. The entry names ``lo_feedthrough_corners`` and not ``lo_feedthrough``, because signoff gives each fault run two jobs, and forty mismatch samples of about 95 s would take some 30 minutes there.
-     - ``runs/feedthrough_quarter_width.md`` (``gismixsizer feedthrough-fault``) holds the fault at 4, 16 and 40 µm on 50, 100 and 400 fF at every corner. ``tests/test_layout.py::test_planted_quarter_width_switch_draws_a_quarter_gate`` applies the patch to a copy and measures 1.56 µm² less gate area in the drawn quad, and ``tests/test_netlist.py::test_quarter_width_patch_narrows_switch_one`` reads 2 µm against 8 µm per half in the netlist. In the sign-off run of ``runs/signoff_quad.md`` (CI at commit 6d62228) the faults check caught it on ``lo_feedthrough_corners/schematic`` at every corner, with −28.38 to −19.13 dBc.
+     - ``runs/feedthrough_quarter_width.md`` (``gismixsizer feedthrough-fault``) holds the fault at 4, 16 and 40 µm on 50, 100 and 400 fF at every corner. ``tests/test_layout.py::test_planted_quarter_width_switch_draws_a_quarter_gate`` applies the patch to a copy and measures 1.56 µm² less gate area in the drawn quad, and ``tests/test_netlist.py::test_quarter_width_patch_narrows_switch_one`` reads 2 µm against 8 µm per half in the netlist. In the sign-off run of ``runs/signoff_quad.md`` (CI at commit 9cd7797) the faults check caught it on ``lo_feedthrough_corners/schematic`` at every corner, with −28.36 to −19.09 dBc.
    * - R10
      - Starting from the LO-off operating point leaves the bias moving
      - The class-C base self-biases through its coupling when the LO starts, and a 10 ns tail reads the gain up to 1 dB wrong in 1 ns windows.
@@ -128,7 +128,7 @@ Cases from a second review of the plan
      - With a lossy or dead IF buffer, the gain and spread rows still read V_IF before the buffer, and the feed-through row improves with the loss.
      - high
      - Built. The sign-off configuration holds the project's own row ``if_buffer_gain``, which is not a stretch row. It requires the buffer's differential gain at fIF, from the hold nodes to the two 50 Ω loads on the ``ifbuffer`` bench, to reach −6.3 dB at every corner. The floor is the least hand-calculated gain over the corners (−5.26 dB at slow) less 1 dB. ``gismixsizer.ifbuffer.floor`` reads the limit from that row, so that the optimiser can refuse a sizing through it. Until the buffer has a layout, the row's extracted item stands on ``signoff/pending``, and its schematic item gates CI with no pending row.
-     - ``runs/if_buffer_floor.md`` (``gismixsizer buffer-floor``) gives the hand calculation beside the bench at every corner, with the bench 0.16 to 0.27 dB below it. The fault ``lossy_if_coupling`` of the configuration shrinks both coupling capacitors to 5 µm square. In the sign-off run of ``runs/signoff_quad.md`` (CI at commit 6d62228) it brought the gain to −9.63 dB at slow and −6.82 dB at fast, and the faults check caught it on ``if_buffer_gain/schematic``. A run of ``signoff run --only spec`` on a copy of the project with the same patch, made while building, ended in SIGNOFF FAIL, so a lossy buffer fails CI. ``tests/test_ifbuffer.py::test_planted_lossy_coupling_fails_the_floor`` applies the same patch to a copy of the templates and requires the tt gain below the floor, and ``test_floor_just_inside_and_just_past`` judges gains 0.01 dB on either side of it. ``runs/quad_lossy_coupling.md`` keeps the case itself: coupling each IF node through 20 fF into a 100 fF follower input raises the gain at the quad's outputs from 2.35 to 4.63 dB, while the follower input receives −10.93 dB.
+     - ``runs/if_buffer_floor.md`` (``gismixsizer buffer-floor``) gives the hand calculation beside the bench at every corner, with the bench 0.16 to 0.27 dB below it. The fault ``lossy_if_coupling`` of the configuration shrinks both coupling capacitors to 5 µm square. In the sign-off run of ``runs/signoff_quad.md`` (CI at commit 9cd7797) it brought the gain to −9.63 dB at slow and −6.82 dB at fast, and the faults check caught it on ``if_buffer_gain/schematic``. A run of ``signoff run --only spec`` on a copy of the project with the same patch, made while building, ended in SIGNOFF FAIL, so a lossy buffer fails CI. ``tests/test_ifbuffer.py::test_planted_lossy_coupling_fails_the_floor`` applies the same patch to a copy of the templates and requires the tt gain below the floor, and ``test_floor_just_inside_and_just_past`` judges gains 0.01 dB on either side of it. ``runs/quad_lossy_coupling.md`` keeps the case itself: coupling each IF node through 20 fF into a 100 fF follower input raises the gain at the quad's outputs from 2.35 to 4.63 dB, while the follower input receives −10.93 dB.
    * - C2
      - A differential feed-through figure cannot see a mismatch between the two pulse generators
      - A mismatch between the two pulse generators puts fLO in phase on both IF nodes, where the differential figure cancels it.
@@ -209,8 +209,8 @@ Review of the phase-held generator, waveform model and budget change
      - The budget lines do not add up to 60 minutes on two cores
      - The earlier lines summed to about 3,900 core-seconds on the schematic against a 3,500 line, and to 6,470 on the extracted top before pytest, building, DRC, LVS and extraction were counted.
      - medium
-     - Open. The plan's budget is now one closed sum on the extracted block, 6,710 of 7,200 core-seconds, with every item, corner and fault. The benches still cost several times their lines (C10), and pytest now carries one more conversion bench run (``tests/test_waveformstudies.py::test_model_against_the_conversion_bench_at_tt``, 100 s at tt in a run of that test alone) beside the bias-short fault's, so pytest took 316 s in the CI run at commit 029c3d6 and 419 s in the one at commit 1570deb, against its 300 core-seconds.
-     - Not built. The 2-core CI run, recorded in ``runs/signoff_quad.md``, comes with step 9.
+     - Measured, not met. The plan's budget is one closed sum on the extracted block, 6,710 of 7,200 core-seconds, with every item, corner and fault. The CI run pinned to 2 cores at commit 9cd7797 took 41.2 minutes (2475 s) with the schematic block, against the plan's target of about 40 minutes, and pytest took 152 s against its 300 core-seconds. Its benches cost 4536 core-seconds against the 2712 that their lines allow on the schematic (C10), so the closed sum does not close yet.
+     - ``runs/signoff_quad.md``, with the 8-core CI run at commit fc5d019 (982 s) beside the 2-core one.
    * - U5
      - The screen's gate-waveform table has no axis for the generator's own bias
      - On the push-pull generator the pull-up's bias, not ``VCTRL``, set the gate's peak (``VCTRL`` moved it by 49 mV), and a fall of 174 mV in the peak moved the gain by 3.95 dB.
@@ -280,7 +280,7 @@ Cases found in the project's own runs
      - Under ideal trapezoids the extracted quad loses 1.38 to 1.62 dB against its schematic. Under the two pulse generators the extracted quad's gain minus the schematic's is +3.95 dB at tt, −4.96 dB at slow and +4.46 dB at fast, because the quad's gate wiring lowers the generator's peak, and the peak sets the conduction window. At fast the schematic quad reads −12.28 dB, or −13.90 dB with the largest guard band taken off, while the extracted quad reads −7.82 dB.
      - medium
      - Found, not fixed, listed. The gain is judged on the extracted quad, which signoff simulates. The optimiser (step 12) must take its guard bands from runs with the generators driving the gates, not from the ideal-trapezoid quad bench.
-     - ``runs/pulse_corners.md`` (``gismixsizer pulse-corners``) runs each corner on both quad netlists and prints the difference. Row ``project:check:pulse_gain_schematic_fast`` of ``signoff/pending`` carries the miss. The conversion bench repeats it on the whole block (``runs/conversion_corners.md``): at fast the schematic quad gives −12.05 dB and the extracted quad −7.70 dB, so the row's schematic item, which signoff judges until the top layout exists, misses by 0.05 dB and stands on ``signoff/pending``. Because that item already fails, signoff can't catch the bias-short fault through it. The same patch planted against the supply row is caught there at fast, where the block draws 30.42 mA (``runs/signoff_quad.md``, CI at commit 6d62228).
+     - ``runs/pulse_corners.md`` (``gismixsizer pulse-corners``) runs each corner on both quad netlists and prints the difference. Row ``project:check:pulse_gain_schematic_fast`` of ``signoff/pending`` carries the miss. The conversion bench repeats it on the whole block (``runs/conversion_corners.md``): at fast the schematic quad gives −12.05 dB and the extracted quad −7.70 dB, so the row's schematic item, which signoff judges until the top layout exists, misses by 0.05 dB and stands on ``signoff/pending``. Because that item already fails, signoff can't catch the bias-short fault through it. The same patch planted against the supply row is caught there at fast, where the block draws 30.36 mA (``runs/signoff_quad.md``, CI at commit 9cd7797).
    * - C6
      - The push-pull generator's gate high level at slow stays below the DC plan's need
      - On the extracted quad at slow the gate's high level is 0.780 V, 0.580 V above V_CM, against the 0.9 V that the DC plan asks. The pmos pull-up follows the LO sine, so the gate reaches its peak only briefly, and the peak falls with the pmos corner. At fast the same cell reaches 1.109 V. The gain still meets −12 dB at every corner on the extracted quad (−7.94 dB at slow), because the switch conducts over a narrow window near the peak.
@@ -309,8 +309,8 @@ Cases found in the project's own runs
      - The block's benches cost several times their budgets
      - In the CI run at commit 6d62228 on 8 cores, one run took a median of 123 s for the conversion bench against a budget of 90 core-seconds, 85 s for one feed-through sample against 25, 368 s for the supply bench against 30 (its copy of the block doubles it), and 883 s for the band's eight points against 360. The VCTRL bench took 326 s at tt. The spec check's runs add up to about 8750 core-seconds, so on the 2-core machine of the budget the spec check alone would take over an hour against 60 minutes for the whole of CI. pytest took 316 s in the CI run on a clean clone at commit 029c3d6 and 419 s in the one at commit 1570deb, both on 8 cores, against its line of 300 core-seconds. Two of its tests run the conversion bench at tt, and in a pytest run with ``--durations`` on the clone of 1570deb (404 s in all) the bias-short fault's test took 119 s and the waveform model's agreement test 111 s.
      - medium
-     - Found, not fixed, listed. Every bench runs the whole block on the schematic at a 0.2 ps step, because the quad's step study asks for it, and the block's warm-up asks for 15 to 19 ns. On this 8-core machine the whole CI run ends in 36.3 minutes. A shorter warm-up through an operating point closer to the warm state, or a supply bench without its copy, would win most of this back.
-     - ``runs/signoff_quad.md`` gives each check's time and the whole CI run's time beside its core count. The run times above are the differences between the file times of each run's command and log in that CI run's run folders.
+     - Partly fixed. The warm start (U3) cut the whole CI run on 8 cores from 2621 s at commit 622eb25 to 982 s at commit fc5d019, the spec check from 1356 to 542 s, the faults check from 819 to 258 s and pytest from 389 to 153 s. The CI run pinned to 2 cores at commit 9cd7797, with the same benches, took 2475 s (41.2 minutes), pytest 152 s of it. In the 8-core and the 2-core run the benches cost 104 and 108 core-seconds for the conversion bench against a line of 88 (the closed sum's line divided by the extraction factor of 1.7), 348 and 425 for the supply bench against 88, 1042 and 1197 for the band against 794, 1180 and 1339 for the feed-through bench's 43 runs against 1138, 196 and 278 for the pulse bench against 141, 189 and 186 for the VCTRL bench against 88, 542 and 939 for the fault runs against 294, and 46 and 64 for the quad and IF buffer benches against 79. Only the quad and IF buffer and pytest (300) stay within their lines, and the benches add up to 3647 and 4536 core-seconds against 2712. On 2 cores the faults check ran 939 s of runs in 402 s, more runs at once than cores, so its figure overstates its core-seconds. The supply bench runs the block twice, both on the extracted quad. The VCTRL bench's later steps have no pre-run and keep a thermal time constant. The band needs 3 ns windows and 12.1 ns at each of eight points. With the extracted top at 1.7 times these costs, CI on 2 cores would still exceed 60 minutes.
+     - ``runs/signoff_quad.md`` (``gismixsizer signoff-report``) gives both CI runs' times, each check's time and each bench's core-seconds beside its line, from ``runs/signoff_costs_8cores.csv`` and ``runs/signoff_costs_2cores.csv``. Each run's time is the difference between the file times of its command and log files, and ``tests/test_report.py::test_costs_sum_each_bench_and_the_faults`` and ``test_cost_table_puts_the_most_cores_first`` check the sums and the table against file times and costs that the tests set. The earlier figures above come from the CI runs at commits 6d62228 and 622eb25.
    * - C11
      - A slow mode of the block's supply current passes the settling rules
      - From the warm start the conversion bench's supply current still falls after the windows that the bench judges. In ``runs/conversion_warmup.md`` it reads 6.415 mA over those windows and 6.362 mA after 30 ns of fine transient at tt (0.8 %), and 8.070 against 7.925 mA at fast (1.8 %), while the gain moves by at most 0.013 dB. The current changes by about 0.1 % between 1 ns windows, far inside the rule of 0.1 dB, so the figure stands with that error.

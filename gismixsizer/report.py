@@ -130,6 +130,7 @@ def cost_lines(directory):
     lines = ["", "## Cost", "",
              "Core-seconds of each bench in each recorded run, from the times of each run's command and log files, "
              f"beside its line of the plan's closed sum divided by the extraction factor of {EXTRACTION_FACTOR:g}. "
+             "Where signoff ran more runs at once than there were cores, these times exceed the core-seconds. "
              "The checks and the whole CI run are given in seconds of wall time.", "",
              f"| item | line ÷ {EXTRACTION_FACTOR:g} (core-s) | {head} |", "|---|---|" + "---|" * len(runs)]
     for label, groups, line in BUDGET_LINES:

@@ -253,7 +253,7 @@ The bench `supply` (`benches/supply.sp`, post script `gismixsizer.supplypost`) r
 
 These figures come from `runs/conversion_corners.md`. signoff judges the rows `conversion_gain` and `supply_current` on the schematic of `vband_mixer` until its layout exists. On the conversion bench that schematic holds the schematic quad, so the row misses at fast by 0.05 dB and stands on `signoff/pending`. On the supply bench it holds the extracted quad, because the bench's copy instantiates the quad itself and signoff then loads the quad's extracted netlist for both.
 
-The fault `bias_resistor_short` (`tests/faults/bias_resistor_short.patch`) shorts the resistor that feeds each generator's pmos replica, so the pull-up's gate bias falls to VSS and the gate pulse grows wider than half an LO period. It must fail the row `conversion_gain`, and it does at tt and slow (−13.57 and −14.32 dB), but at fast the row holds under it (−10.63 dB). signoff can't catch it through that row yet, because the row's schematic item already fails without the fault, so the entry stands on `signoff/pending` and `tests/test_conversion.py::test_planted_bias_short_fails_the_gain_row_at_tt` stands in. The entry `bias_resistor_short_supply` plants the same patch against the row `supply_current`, and signoff catches it there, because under it the block draws 30.42 mA at fast (`runs/signoff_quad.md`, from the CI run at commit 6d62228).
+The fault `bias_resistor_short` (`tests/faults/bias_resistor_short.patch`) shorts the resistor that feeds each generator's pmos replica, so the pull-up's gate bias falls to VSS and the gate pulse grows wider than half an LO period. It must fail the row `conversion_gain`, and it does at tt and slow (−13.57 and −14.32 dB), but at fast the row holds under it (−10.63 dB). signoff can't catch it through that row yet, because the row's schematic item already fails without the fault, so the entry stands on `signoff/pending` and `tests/test_conversion.py::test_planted_bias_short_fails_the_gain_row_at_tt` stands in. The entry `bias_resistor_short_supply` plants the same patch against the row `supply_current`, and signoff catches it there, because under it the block draws 30.36 mA at fast (`runs/signoff_quad.md`, from the CI run at commit 9cd7797).
 
 ## Feed-through, band and VCTRL benches
 
@@ -341,7 +341,14 @@ signoff run signoff/vband_mixer.toml                   # whole run, as CI does
 signoff sim signoff/vband_mixer.toml quad --corner tt  # one bench while working
 ```
 
-`runs/signoff_quad.md` (`gismixsizer signoff-report`) keeps the last CI run's verdict, figures, planted faults and the time of each check. The CI run at commit 6d62228 took 36.3 minutes on this 8-core machine, 20.5 minutes of it in the spec check and 10.9 in the faults check. Its benches' runs add up to about 2.4 core-hours in the spec check alone, so a 2-core machine would need well over an hour (review row C10).
+`runs/signoff_quad.md` (`gismixsizer signoff-report`) keeps the last CI run's verdict, figures, planted faults and the time of each check. After a CI run, give the command the run's time, core count and commit (`--ci-seconds`, `--cores`, `--commit`), and it writes that run's costs to `runs/signoff_costs_Ncores.csv` and shows every recorded run's bench costs beside the plan's lines.
+
+| CI run | cores | whole run | pytest | spec check | faults check | bench runs |
+|---|---|---|---|---|---|---|
+| commit fc5d019 | 8 | 982 s | 153 s | 542 s | 258 s | 3647 core-s |
+| commit 9cd7797, pinned with `taskset -c 0,1` | 2 | 2475 s | 152 s | 1894 s | 402 s | 4536 core-s |
+
+The benches' lines of the plan's closed sum allow 2712 core-seconds on the schematic block, so most benches still cost more than their lines (review rows C10 and U4).
 
 ## Documents
 
