@@ -91,6 +91,8 @@ def main(argv=None):
          "run the pulse bench at every corner on the schematic and extracted quad"),
         ("pulsestudies", "pulse-crossings", "crossings",
          "run the pulse bench at the crossings of the corners beside the locked corners"),
+        ("generatorstudies", "pulse-attempts", "attempts",
+         "screen the pulse-generator attempts at three band points and every corner with the waveform model"),
         ("bufferstudies", "buffer-floor", "floor",
          "derive the IF buffer's gain floor by hand calculation at every corner"),
         ("bufferstudies", "buffer-corners", "corners",

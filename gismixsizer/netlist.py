@@ -16,6 +16,12 @@ def _number(value):
     return f"{value:.6g}"
 
 
+def _exact(value):
+    """A parameter with six digits where they carry it exactly, else with twelve (fLO = 64/3 GHz)."""
+    short = _number(value)
+    return short if float(short) == value else f"{value:.12g}"
+
+
 def _shown(path):
     path = Path(path)
     return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
@@ -142,7 +148,7 @@ def bench_parameters(design):
         "* Bench parameters of the sizing",
         f"* Rendered by gismixsizer.netlist from {_shown(design.sizing_path)} and {_shown(design.band_path)}; do not edit.",
     ]
-    lines += [f".param {name} = {_number(value)}" for name, value in values.items()]
+    lines += [f".param {name} = {_exact(value)}" for name, value in values.items()]
     lines.append("* The band's RF points, for the band bench's control loop")
     lines += [f".csparam band_rf_{index} = {{band_rf_{index}}}" for index in range(1, len(design.band_points) + 1)]
     return "\n".join(lines) + "\n"
