@@ -74,6 +74,7 @@ studies: build
 	$(PYTHON) -m gismixsizer.cli band-corners
 	$(PYTHON) -m gismixsizer.cli band-slope
 	$(PYTHON) -m gismixsizer.cli waveform-targets
+	$(PYTHON) -m gismixsizer.cli pulse-attempts
 
 clean:
 	rm -rf build
