@@ -197,8 +197,8 @@ Review of the phase-held generator, waveform model and budget change
      - A conduction rise of 0.06 LO periods costs about ten times a generator's current
      - The conductance rises from 10 % to 90 % over the top part of a rail-to-rail gate swing, so an exponential edge needs a time constant near 1 ps for a 3 ps conduction rise. A resistive pull-up that fast draws tens of milliamps while the gate is low, and an edge-only stage needs about 0.25 V/ps. The block drew 1.25 times its tt current at fast.
      - high
-     - Partly built. The rise target is gone from the plan, holding the gate waveform in LO phase is the requirement, and every generator's current is judged at fast. ``gismixsizer waveform-targets`` maps the worst gain at 58 GHz and the worst band spread over the locked corners against the conduction duty (0.06 to 0.30) and rise (0.02 to 0.15 LO periods), for windows held in LO phase and in seconds, with each rise's hand current on two sized gates at fast. At fast the conductance passes 10 % and 90 % of its way at 50 % and 92 % of the 1.575 V swing, so a rise of 0.06 LO periods (3.2 ps) needs a pull-up of 23.7 Ω drawing 66.5 mA while the gate is low, or 15.0 mA during the edge of an edge-only stage. No rise of the map lets a resistive pull-up fit the 7 mA budget. An edge-only stage fits it from a rise of 0.13 LO periods, where the best window is d = 0.14, with a worst gain of −1.15 dB and a worst spread of 0.40 dB held in LO phase (5.04 dB held in seconds), all on the schematic quad. The generator attempts and their currents at fast come with step 8.
-     - ``runs/waveform_targets.md`` and ``runs/waveform_targets.png`` (``gismixsizer waveform-targets``). ``tests/test_waveformstudies.py::test_hand_current_against_hand_calculation`` checks the hand currents against the plan's case (53 % and 95 % of a 1.5 V swing, 53 fF, 3 ps: 72.8 mA and 13.8 mA), and ``test_best_window_just_inside_and_just_past_each_limit`` and ``test_best_window_takes_the_greatest_worst_gain_in_both_orders`` the choice of the window.
+     - Partly built. The rise target is gone from the plan, holding the gate waveform in LO phase is the requirement, and every generator's current is judged at fast. ``gismixsizer waveform-targets`` maps the worst gain at 58 GHz and the worst band spread over the locked corners against the conduction duty (0.06 to 0.30) and rise (0.02 to 0.15 LO periods), for windows held in LO phase and in seconds, with each rise's hand current on two sized gates at fast. At fast the conductance passes 10 % and 90 % of its way at 50 % and 92 % of the 1.575 V swing, so a rise of 0.06 LO periods (3.2 ps) needs a pull-up of 23.7 Ω drawing 66.5 mA while the gate is low, or 15.0 mA during the edge of an edge-only stage. No rise of the map lets a resistive pull-up fit the 7 mA budget. An edge-only stage fits it from a rise of 0.13 LO periods, where the best window is d = 0.14, with a worst gain of −1.15 dB and a worst spread of 0.40 dB held in LO phase (5.04 dB held in seconds), all on the schematic quad. ``gismixsizer pulse-attempts`` screened eight generators on the pulse bench. At fast and 58 GHz one generator draws 2.09 mA (P0, the first generator), 4.54 mA (P1), 4.09 mA (P2), 7.34 mA (D1), 7.22 mA (I1), 6.21 mA (I2), 9.67 mA (M1) and 0.91 mA (B1, which does not pulse), and each hand calculation lies 0.62 to 1.07 times the simulation there. The push-pull stages whose gate level holds over the band (P1, D1) draw 4.5 to 7.3 mA with their window past the width term's first null, and the inverter stages that reach the first lobe at tt (I1, I2) stop pulsing at slow. No attempt meets the rows, so the block keeps P0.
+     - ``runs/waveform_targets.md`` and ``runs/waveform_targets.png`` (``gismixsizer waveform-targets``). ``tests/test_waveformstudies.py::test_hand_current_against_hand_calculation`` checks the hand currents against the plan's case (53 % and 95 % of a 1.5 V swing, 53 fF, 3 ps: 72.8 mA and 13.8 mA), and ``test_best_window_just_inside_and_just_past_each_limit`` and ``test_best_window_takes_the_greatest_worst_gain_in_both_orders`` the choice of the window. ``runs/pulse_generator_attempts.md`` (``gismixsizer pulse-attempts``) gives each attempt's current at tt, slow and fast with its hand calculation, and ``tests/test_generatorstudies.py`` checks the hand currents of each kind of stage at one point, the choice in both orders and the rows just past each limit.
    * - U3
      - A warm start can lose two faults and pass a stale thermal state
      - A layout fault reaches only the nets labelled in the top cell, so a fixture's initial conditions for inner bias nodes can't land, the run starts cold and a short record voids the fault. A thermal error that decays with 4.9 ns changes by only about 5 % between 1 ns windows, so a 1.66 dB error passes the settling rules and leaves 0.36 dB in the figure.
@@ -279,13 +279,13 @@ Cases found in the project's own runs
      - The quad's guard band does not carry over to real gate pulses
      - Under ideal trapezoids the extracted quad loses 1.38 to 1.62 dB against its schematic. Under the two pulse generators the extracted quad's gain minus the schematic's is +3.95 dB at tt, −4.96 dB at slow and +4.46 dB at fast, because the quad's gate wiring lowers the generator's peak, and the peak sets the conduction window. At fast the schematic quad reads −12.28 dB, or −13.90 dB with the largest guard band taken off, while the extracted quad reads −7.82 dB.
      - medium
-     - Found, not fixed, listed. The gain is judged on the extracted quad, which signoff simulates. The optimiser (step 12) must take its guard bands from runs with the generators driving the gates, not from the ideal-trapezoid quad bench.
+     - Found, not fixed, listed. The gain is judged on the extracted quad, which signoff simulates. The optimiser (step 12) must take its guard bands from runs with the generators driving the gates, not from the ideal-trapezoid quad bench. None of the generator attempts in ``runs/pulse_generator_attempts.md`` met the rows, so none was put on the block and the difference stands as measured with the first generator.
      - ``runs/pulse_corners.md`` (``gismixsizer pulse-corners``) runs each corner on both quad netlists and prints the difference. Row ``project:check:pulse_gain_schematic_fast`` of ``signoff/pending`` carries the miss. The conversion bench repeats it on the whole block (``runs/conversion_corners.md``): at fast the schematic quad gives −12.05 dB and the extracted quad −7.70 dB, so the row's schematic item, which signoff judges until the top layout exists, misses by 0.05 dB and stands on ``signoff/pending``. Because that item already fails, signoff can't catch the bias-short fault through it. The same patch planted against the supply row is caught there at fast, where the block draws 30.36 mA (``runs/signoff_quad.md``, CI at commit 9cd7797).
    * - C6
      - The push-pull generator's gate high level at slow stays below the DC plan's need
      - On the extracted quad at slow the gate's high level is 0.780 V, 0.580 V above V_CM, against the 0.9 V that the DC plan asks. The pmos pull-up follows the LO sine, so the gate reaches its peak only briefly, and the peak falls with the pmos corner. At fast the same cell reaches 1.109 V. The gain still meets −12 dB at every corner on the extracted quad (−7.94 dB at slow), because the switch conducts over a narrow window near the peak.
      - medium
-     - Found, not fixed, listed. A stronger pull-up raises the peak at every corner, and at fast the conduction window then widens toward the width term's null, where the schematic quad already reads −12.28 dB. A sharper output stage within the budget left (about 5 mA a generator) is the way out, and is not built.
+     - Found, not fixed, listed. A stronger pull-up raises the peak at every corner, and at fast the conduction window then widens toward the width term's null, where the schematic quad already reads −12.28 dB. A sharper output stage within the budget left (about 5 mA a generator) is the way out, and was not found. In ``runs/pulse_generator_attempts.md`` the push-pull stages with a stronger pull-up bias raise the gate's high level at slow and 58 GHz on the schematic quad from 0.945 V (P0) to 1.411 V (P1) and 1.388 V (D1), but their conduction window reaches 0.34 to 0.47 of the LO period, past the width term's first null. The class-C npn with a CMOS inverter (I1) reaches only 0.489 V at slow and does not conduct there.
      - ``runs/pulse_corners.md``, "What must hold" (1). Row ``project:check:pulse_gate_overdrive`` of ``signoff/pending`` carries the miss.
    * - C7
      - The IF buffer leaks the hold node more than the sizing stated
@@ -297,14 +297,14 @@ Cases found in the project's own runs
      - The LO feed-through over mismatch holds its row by 1.5 dB
      - Over the 40 mismatch samples at tt the worst sample gives −31.50 dBc against the −30 dBc row, and the median −43.32 dBc. Nearly all of the power is common mode, and the worst samples are those whose two gate pulses differ most in high level (+128 mV for seed 2, +127 mV for seed 7, +114 mV for seed 35). The pmos pull-up sets that level, so its mismatch between the two generators puts fLO in phase on both hold nodes, and the emitter followers pass it to both loads. Halving the time step on seed 2 reads the feed-through 0.17 dB higher from the warm start (0.16 dB from the cold start before it).
      - high
-     - Found, not fixed, listed. The row holds on every sample, so nothing stands on ``signoff/pending`` for it beyond the missing top layout. A larger margin needs a gate high level that depends less on the pull-up's threshold, larger pull-up devices, or a buffer that rejects the common mode at fLO. The optimiser (step 12) must keep the feed-through's mismatch samples among its finalists' runs.
+     - Found, not fixed, listed. The row holds on every sample, so nothing stands on ``signoff/pending`` for it beyond the missing top layout. A larger margin needs a gate high level that depends less on the pull-up's threshold, larger pull-up devices, or a buffer that rejects the common mode at fLO. The optimiser (step 12) must keep the feed-through's mismatch samples among its finalists' runs. No generator attempt of ``runs/pulse_generator_attempts.md`` was put on the block, so the feed-through bench has not run with one.
      - ``runs/feedthrough_spread.md`` (``gismixsizer feedthrough-spread``) gives each sample's figure with its gate duty and high-level differences, and ``runs/feedthrough_warmup.md`` the same sample at 0.2 and 0.1 ps. signoff runs the 40 samples in the row ``lo_feedthrough``.
    * - C9
      - The mixer-only gain climbs with fRF over the band
      - On the schematic the gain rises from −11.88 dB at 46 GHz to −5.15 dB at 65 GHz at tt, a spread of 6.73 dB against the 3 dB row, and 4.99 dB at slow. At fast the gain dips around 55 GHz and the spread is 2.45 dB. The loading factor adds 1.5 dB of the rise at tt and the terminal ratio the rest. Expression (1) read at each point's conduction window lies 2.7 to 44.8 dB below the bench's terminal ratio at 16 points and refuses the other 8, whose window passes the trapezoid's limit, so it can't tell the cause.
      - high
-     - Found, cause known, not fixed, listed. The cause is the push-pull generator's gate level, not its width. The npn pull-down follows the LO's phase, but the pmos pull-up slews at a rate set in seconds, so the gate's peak falls as fLO rises: at tt from 1.318 V at 46 GHz to 1.009 V at 65 GHz, while the gate duty moves only from 0.445 to 0.421. The peak sets the conduction window, whose duty falls from 0.276 to 0.194, and the width term of expression (1) rises steeply over that range. The waveform model on each point's own gate waveforms follows the bench within 0.47 dB in terminal ratio and 0.62 dB in gain at all 24 points. With the 58 GHz gate waveform held in LO phase at every point, the model's spread is 0.26 dB in terminal ratio and 0.57 dB in gain at tt, 0.01 and 0.34 dB at slow and 0.93 and 1.35 dB at fast. The 58 GHz shape at each point's own levels gives 92 % of the gain's move from 46 to 65 GHz at tt and 75 % at slow, and each point's own shape at the 58 GHz levels leaves a spread of 0.82 dB in gain at tt. A generator whose gate waveform is held in LO phase, with levels that do not depend on fLO, is the fix (step 8 of the order of work). The row ``gain_spread`` stands on ``signoff/pending`` with its figure.
-     - ``runs/band_slope.md`` (``gismixsizer band-slope``) runs the band bench at every locked corner and gives, at each point, the gate duty and levels, the conduction duty and rise, the conductance's \|G3\|/G0, and the bench, expression (1) and the waveform model side by side, then the spreads of the four gate swaps. ``runs/band_corners.md`` (``gismixsizer band-corners``) gives the bench's gain, terminal ratio, loading factor and gate duty at every point and corner. signoff runs the band bench at every corner in the row ``gain_spread``. ``tests/test_waveformstudies.py::test_swaps_keep_each_points_lo_and_take_the_reference_parts`` checks the swaps, and ``test_slope_share`` the share of the move on either side of its 1 dB floor.
+     - Found, cause known, not fixed, listed. The cause is the push-pull generator's gate level, not its width. The npn pull-down follows the LO's phase, but the pmos pull-up slews at a rate set in seconds, so the gate's peak falls as fLO rises: at tt from 1.318 V at 46 GHz to 1.009 V at 65 GHz, while the gate duty moves only from 0.445 to 0.421. The peak sets the conduction window, whose duty falls from 0.276 to 0.194, and the width term of expression (1) rises steeply over that range. The waveform model on each point's own gate waveforms follows the bench within 0.47 dB in terminal ratio and 0.62 dB in gain at all 24 points. With the 58 GHz gate waveform held in LO phase at every point, the model's spread is 0.26 dB in terminal ratio and 0.57 dB in gain at tt, 0.01 and 0.34 dB at slow and 0.93 and 1.35 dB at fast. The 58 GHz shape at each point's own levels gives 92 % of the gain's move from 46 to 65 GHz at tt and 75 % at slow, and each point's own shape at the 58 GHz levels leaves a spread of 0.82 dB in gain at tt. A generator whose gate waveform is held in LO phase, with levels that do not depend on fLO, is the fix (step 8 of the order of work), and eight attempts at one did not find it (``runs/pulse_generator_attempts.md``). A stage whose pull-up reaches the rail before the npn pulls the gate down holds the level: P1's peak moves by 66 mV from 46 to 65 GHz at tt, and its worst model spread is 2.74 dB (slow). Its conduction window then spans 0.32 to 0.47 of the LO period, past the width term's first null at 1/3, so its gain of −10.0 to −11.6 dB at 58 GHz comes from the second lobe, and ``VCTRL`` can't bring the window below 0.39 at tt. A stronger npn that pulls the window back toward the first lobe (P2) brings back a peak that falls by 214 to 279 mV, with a worst spread of 7.59 dB. The CMOS inverter stages reach the first lobe at tt (I1: −4.00 dB at 58 GHz, spread 1.16 dB) but their inverter's pmos can't charge the 51 fF gate load of slow within a conduction window of some 10 ps, so the gate stops at 0.489 V there. No attempt meets the gain, spread and current rows at every corner on the first lobe, so the block keeps the first generator and the row ``gain_spread`` stands on ``signoff/pending`` with its figure and P1's best spread beside it.
+     - ``runs/band_slope.md`` (``gismixsizer band-slope``) runs the band bench at every locked corner and gives, at each point, the gate duty and levels, the conduction duty and rise, the conductance's \|G3\|/G0, and the bench, expression (1) and the waveform model side by side, then the spreads of the four gate swaps. ``runs/band_corners.md`` (``gismixsizer band-corners``) gives the bench's gain, terminal ratio, loading factor and gate duty at every point and corner. signoff runs the band bench at every corner in the row ``gain_spread``. ``tests/test_waveformstudies.py::test_swaps_keep_each_points_lo_and_take_the_reference_parts`` checks the swaps, and ``test_slope_share`` the share of the move on either side of its 1 dB floor. ``runs/pulse_generator_attempts.md`` (``gismixsizer pulse-attempts``) gives each attempt's gate and conduction figures, bench and model gains and expression (1) at 46, 58 and 65 GHz and every locked corner, and its ``VCTRL`` sweep at tt.
    * - C10
      - The block's benches cost several times their budgets
      - In the CI run at commit 6d62228 on 8 cores, one run took a median of 123 s for the conversion bench against a budget of 90 core-seconds, 85 s for one feed-through sample against 25, 368 s for the supply bench against 30 (its copy of the block doubles it), and 883 s for the band's eight points against 360. The VCTRL bench took 326 s at tt. The spec check's runs add up to about 8750 core-seconds, so on the 2-core machine of the budget the spec check alone would take over an hour against 60 minutes for the whole of CI. pytest took 316 s in the CI run on a clean clone at commit 029c3d6 and 419 s in the one at commit 1570deb, both on 8 cores, against its line of 300 core-seconds. Two of its tests run the conversion bench at tt, and in a pytest run with ``--durations`` on the clone of 1570deb (404 s in all) the bias-short fault's test took 119 s and the waveform model's agreement test 111 s.

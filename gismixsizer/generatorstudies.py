@@ -149,8 +149,17 @@ def node_levels(time, values, f_lo):
     return low, float(np.mean(samples < 0.5 * (low + high))), float(np.mean(samples))
 
 
+def _resistor_branch(vdd, node, levels, role, resistance):
+    """Current of a resistor from VDD into a node while the node is low, and its term as text."""
+    low, share, _ = levels
+    current = (vdd - low) / resistance * share
+    text = (f"(VDD − V_{node},low)/R_{role} × d_{node} = ({vdd:.3f} − {low:.3f}) V / {resistance:.0f} Ω × "
+            f"{share:.3f} = {current * 1e3:.3f} mA")
+    return current, text
+
+
 def hand_current(kind, load, vdd, f_lo, high, duty, nodes, resistors, mirror=1.0):
-    """Mean current of one generator by hand; returns the current and its terms as text.
+    """Mean current of one generator from its hand formula; returns the current and its terms as text.
 
     nodes maps an internal node to its (low level, share of the period spent low, mean),
     resistors maps a role to its resistance, and mirror is the pull-up's width over its
@@ -165,27 +174,15 @@ def hand_current(kind, load, vdd, f_lo, high, duty, nodes, resistors, mirror=1.0
         terms.append(f"V_pbias/R_replica × W/W_replica × (1 − d) = {bias:.3f} V / {resistors['replica']:.0f} Ω × "
                      f"{mirror:.1f} × {1 - duty:.3f} = {crowbar * 1e3:.3f} mA")
         return charge + crowbar, terms
-    if kind == "inverter":
-        low, share, _ = nodes["first"]
-        branch = (vdd - low) / resistors["load"] * share
-        terms.append(f"(VDD − V_first,low)/R_load × d_first = ({vdd:.3f} − {low:.3f}) V / {resistors['load']:.0f} Ω × "
-                     f"{share:.3f} = {branch * 1e3:.3f} mA")
-        return charge + branch, terms
+    if kind in ("inverter", "common base"):
+        node = "first" if kind == "inverter" else "drive"
+        branch, text = _resistor_branch(vdd, node, nodes[node], "load", resistors["load"])
+        return charge + branch, terms + [text]
     if kind == "mirror":
-        low, share, _ = nodes["first"]
         output = high / resistors["pull_down"] * duty
-        recovery = (vdd - low) / resistors["recovery"] * share
-        terms = [f"V_high/R_pull-down × d = {high:.3f} V / {resistors['pull_down']:.0f} Ω × {duty:.3f} = "
-                 f"{output * 1e3:.3f} mA",
-                 f"(VDD − V_first,low)/R_recovery × d_first = ({vdd:.3f} − {low:.3f}) V / "
-                 f"{resistors['recovery']:.0f} Ω × {share:.3f} = {recovery * 1e3:.3f} mA"]
-        return output + recovery, terms
-    if kind == "common base":
-        low, share, _ = nodes["drive"]
-        branch = (vdd - low) / resistors["load"] * share
-        terms.append(f"(VDD − V_drive,low)/R_load × d_drive = ({vdd:.3f} − {low:.3f}) V / {resistors['load']:.0f} Ω × "
-                     f"{share:.3f} = {branch * 1e3:.3f} mA")
-        return charge + branch, terms
+        recovery, text = _resistor_branch(vdd, "first", nodes["first"], "recovery", resistors["recovery"])
+        return output + recovery, [f"V_high/R_pull-down × d = {high:.3f} V / {resistors['pull_down']:.0f} Ω × "
+                                   f"{duty:.3f} = {output * 1e3:.3f} mA", text]
     raise StudyError(f"no hand calculation for the kind {kind!r}")
 
 

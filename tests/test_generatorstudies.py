@@ -114,6 +114,15 @@ def test_mirror_current_is_its_two_resistors():
     assert current == pytest.approx(1.0 / 100 * 0.25 + 1.0 / 500 * 0.3)
 
 
+def test_common_base_current_adds_its_load_while_the_drive_is_low():
+    # 1.2 mA of gate charge and (1.5 - 1.0) V / 500 ohm over 0.4 of the period
+    current, terms = generatorstudies.hand_current("common base", 50e-15, 1.5, 20e9, 1.2, 0.4,
+                                                   {"drive": (1.0, 0.4, 1.2)}, {"load": 500.0})
+    print(terms)
+    assert current == pytest.approx(1.2e-3 + 0.4e-3)
+    assert "V_drive,low" in terms[1]
+
+
 def test_an_unknown_kind_has_no_hand_current():
     with pytest.raises(StudyError, match="nokind"):
         generatorstudies.hand_current("nokind", 50e-15, 1.5, 20e9, 1.0, 0.25, {}, {})

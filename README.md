@@ -122,6 +122,13 @@ Raising `VCTRL` strengthens the npn, so the pulse's peak falls and the switch co
 
 These figures come from `runs/pulse_corners.md`, which also holds the schematic quad. Two needs are not met and stand on `signoff/pending`. The gate's high level at slow is 0.58 V above V_CM, against the DC plan's 0.9 V. At fast the schematic quad reads −12.28 dB, because its gates are lighter than the extracted quad's and the higher peak widens the conduction window.
 
+The pmos pull-up slews at a rate fixed in seconds, so the gate's peak falls as fLO rises, by 308 mV from 46 to 65 GHz at tt, and the gain climbs over the band (`runs/band_slope.md`). Eight output stages and bias schemes were screened for a gate held in LO phase, each on the pulse bench at 46, 58 and 65 GHz and every locked corner, with the waveform model on its gate waveforms (`runs/pulse_generator_attempts.md`). None meets the gain, spread and current rows at every corner with its conduction window on the first lobe of the width term. The figures show two groups:
+
+- A push-pull stage whose pull-up is biased hard enough to reach the rail (P1) holds its level within 66 mV over the band at tt and gives a model spread of 2.74 dB at worst. Its conduction window is then 0.32 to 0.47 of the LO period, past the first null at 1/3, so the gain of −10 to −13 dB comes from the second lobe and `VCTRL` can't bring the window below 0.39 at tt. Moving the window back toward the first lobe with a stronger npn (P2) brings back the falling peak, and a wider pull-up (D1) only adds current.
+- A class-C npn with a CMOS inverter to OUT (I1, I2) reaches the first lobe at tt, with a model gain of −4.0 dB at 58 GHz and a model spread of 1.16 dB (I1), and its `VCTRL` sweep at tt runs from no pulse at 0.7 V to a window of 0.29 at 1.5 V. The inverter's pull-up can't charge the gates inside the window at slow, where the gate stops at 0.49 V, and the window widens to 0.38 at fast.
+
+The block keeps the first generator (P0), whose figures are those above.
+
 ## Pulse bench
 
 The bench `pulse` (`benches/pulse.sp`, post script `gismixsizer.pulsepost`) drives the quad's LOP and LON gates from two generators. The LO of `plo_dbm` available from 50 Ω is split by an ideal 180-degree coupler into two 50 Ω sources of half the power each, in antiphase. The RF source, V_CM and holding capacitors are those of the quad bench. Each generator has its own supply source. The supplies and `VCTRL` ramp up from zero over 100 ps, because at the fast corner the transient could not take its first step from the operating point. signoff runs the bench on the extracted quad at every corner, with the generators' schematic until their layout exists.
@@ -146,6 +153,7 @@ Every figure is taken over whole LO periods of the last 1 ns window. A pulse win
 | `VCTRL` from 0.8 to 1.5 V at tt | `gismixsizer pulse-sweep` | `runs/pulse_vctrl_sweep.md`, `runs/pulse_vctrl_sweep.png` |
 | the sizing's `VCTRL` at every corner, schematic and extracted quad | `gismixsizer pulse-corners` | `runs/pulse_corners.md` |
 | the sizing's `VCTRL` at the crossings slow_cold (slow's sections at −40 °C) and fast_hot (fast's sections at 85 °C), both at 1.425 V, beside the locked corners | `gismixsizer pulse-crossings` | `runs/pulse_crossings.md` |
+| eight output stages and bias schemes at 46, 58 and 65 GHz and every corner, with the waveform model, hand currents and a `VCTRL` sweep at tt | `gismixsizer pulse-attempts` | `runs/pulse_generator_attempts.md` |
 
 ## IF buffer
 
