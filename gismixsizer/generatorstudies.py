@@ -525,8 +525,9 @@ def _attempt_section(design, attempt, names, points, reference, found):
                 f"{_number(point.expression_db, 2)} | {'yes' if point.settled else 'no'} |")
             remarks += [f"{corner_name}, {f_rf / 1e9:g} GHz: {remark}" for remark in point.remarks]
     lines += ["", "| corner | model gain at the reference point (dB) | model spread (dB) | expression (1) at the "
-              "reference point (dB) | expression (1) spread (dB) | high level, first point less last (mV) |",
-              "|---|---|---|---|---|---|"]
+              "reference point (dB) | expression (1) spread (dB) | high level, first point less last (mV) | "
+              "conduction window, first and last point (ps) |",
+              "|---|---|---|---|---|---|---|"]
     for corner_name in names:
         band = [found[(attempt.name, corner_name, f_rf)] for f_rf in points]
         centre = found[(attempt.name, corner_name, reference)]
@@ -535,11 +536,17 @@ def _attempt_section(design, attempt, names, points, reference, found):
         lines.append(f"| {corner_name} | {_number(centre.model_gain_db, 2)} | "
                      f"{_number(spread([point.model_gain_db for point in band]), 2)} | "
                      f"{_number(centre.expression_db, 2)} | {_number(spread([point.expression_db for point in band]), 2)} | "
-                     f"{_number(move, 0)} |")
+                     f"{_number(move, 0)} | {_number(window_ps(band[0]), 1)}, {_number(window_ps(band[-1]), 1)} |")
     lines.append("")
     if remarks:
         lines += ["Remarks:", ""] + [f"- {remark}" for remark in remarks] + [""]
     return lines
+
+
+def window_ps(point):
+    """The conduction window of a point in ps, its conduction duty over fLO (nan without one)."""
+    duty = point.values.get("lop_conduction_duty", math.nan)
+    return duty / point.f_lo * 1e12 if math.isfinite(duty) and duty > 0 else math.nan
 
 
 def _sweep_section(attempts, values, swept, reference):

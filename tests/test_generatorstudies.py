@@ -251,3 +251,10 @@ def test_the_block_generator_is_found_among_the_attempts():
     assert kept is not None and kept.vctrl == design.vctrl
     others = [attempt for attempt in attempts if attempt is not kept]
     assert generatorstudies.sized_attempt(others, design) is None
+
+
+def test_conduction_window_in_picoseconds():
+    point = generatorstudies.Point({"lop_conduction_duty": 0.19}, True, [], 58e9, 19e9)
+    assert generatorstudies.window_ps(point) == pytest.approx(10.0)
+    assert math.isnan(generatorstudies.window_ps(generatorstudies.Point({"lop_conduction_duty": 0.0}, True, [], 58e9, 19e9)))
+    assert math.isnan(generatorstudies.window_ps(generatorstudies.Point({}, False, [], 58e9, 19e9)))
