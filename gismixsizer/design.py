@@ -22,6 +22,7 @@ PULSE_KEYS = (
     ("offset_resistor_um", float),
     ("replica_width_um", float),
     ("replica_resistor_um", float),
+    ("clamp_emitters", int),
     ("vctrl_v", float),
 )
 

@@ -228,11 +228,13 @@ class Standing:
 
 
 def choose(standings):
-    """The chosen attempt: among those that meet the rows, the least spread; else the least spread of all.
+    """The chosen attempt, and which rule chose it.
 
-    Meeting the rows includes a greatest conduction duty below the width term's first null, so
-    that the gain stands on the first lobe. Returns the chosen standing and whether it meets the
-    rows. An attempt with a missing figure is never chosen.
+    Among the attempts that meet the rows, the least spread ("rows"). Where none does, the least
+    spread among those that meet the gain and current targets with their window on the first
+    lobe and a VCTRL sweep that covers the duty range ("targets"): such a stage goes on the block
+    although it misses the spread row. Where none of those exists either, the least spread of all
+    ("none"), which the block does not take. An attempt with a missing figure is never chosen.
     """
     complete = [standing for standing in standings
                 if all(math.isfinite(value)
@@ -240,9 +242,10 @@ def choose(standings):
     if not complete:
         raise StudyError("no attempt has every figure, so none can be chosen")
     meeting = [standing for standing in complete if standing.meets(GAIN_ROW_DB, SPREAD_ROW_DB, CURRENT_ROW_MA)]
-    pool = meeting or complete
+    fitting = [standing for standing in complete if standing.meets(GAIN_TARGET_DB, math.inf, CURRENT_TARGET_MA)]
+    rule, pool = ("rows", meeting) if meeting else (("targets", fitting) if fitting else ("none", complete))
     chosen = min(pool, key=lambda standing: (standing.spread_db, -standing.gain_db))
-    return chosen, bool(meeting)
+    return chosen, rule
 
 
 # Runs
@@ -627,16 +630,24 @@ def _comparison(standings, holds, kept):
                      f"{'yes' if standing.covers else 'no'} | {'yes' if rows else 'no'} | {'yes' if targets else 'no'} | "
                      f"{'; '.join(misses(standing)) or 'none'} |")
     lines.append("")
-    chosen, meets = choose(standings)
+    chosen, rule = choose(standings)
     lines += ["## Choice", ""]
-    if meets:
+    kept_text = (f"The block's generator in the sizing file is attempt {kept.name}."
+                 if kept else "No attempt equals the block's generator in the sizing file.")
+    if rule == "rows":
         lines.append(f"Attempt {chosen.name} is chosen, because among the attempts that meet the rows at every corner "
-                     f"on the first lobe it has the least spread, {chosen.spread_db:.2f} dB.")
+                     f"on the first lobe it has the least spread, {chosen.spread_db:.2f} dB. {kept_text}")
+    elif rule == "targets":
+        lines.append(f"No attempt meets the rows at every corner on the first lobe. Among the attempts that meet the "
+                     f"gain and current targets with their window on the first lobe and a VCTRL sweep that covers "
+                     f"{DUTY_RANGE[0]:g} to {DUTY_RANGE[1]:g}, attempt {chosen.name} has the least spread, "
+                     f"{chosen.spread_db:.2f} dB, with a least gain of {chosen.gain_db:.2f} dB and "
+                     f"{chosen.current_ma:.2f} mA at fast, so it is chosen for the block although it misses the spread "
+                     f"row. {kept_text}")
     else:
-        kept_text = (f"The block keeps the generator of the sizing file, which is attempt {kept.name}."
-                     if kept else "No attempt equals the block's generator of the sizing file.")
-        lines.append(f"No attempt meets the rows at every corner on the first lobe. Attempt {chosen.name} has the least "
-                     f"spread, {chosen.spread_db:.2f} dB, with a least gain of {chosen.gain_db:.2f} dB, and misses by "
-                     f"{'; '.join(misses(chosen)) or 'nothing'}. {kept_text}")
+        lines.append(f"No attempt meets the rows at every corner on the first lobe, and none meets the gain and current "
+                     f"targets there with a VCTRL sweep that covers {DUTY_RANGE[0]:g} to {DUTY_RANGE[1]:g}. Attempt "
+                     f"{chosen.name} has the least spread, {chosen.spread_db:.2f} dB, with a least gain of "
+                     f"{chosen.gain_db:.2f} dB, and misses by {'; '.join(misses(chosen)) or 'nothing'}. {kept_text}")
     lines.append("")
     return lines

@@ -60,6 +60,7 @@ def pulse_context(design):
         "offset_resistor": _number(values["offset_resistor_um"]),
         "replica_width": _number(values["replica_width_um"]),
         "replica_resistor": _number(values["replica_resistor_um"]),
+        "clamp_emitters": values["clamp_emitters"],
     }
 
 

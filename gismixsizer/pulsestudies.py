@@ -27,6 +27,8 @@ BASE_V = 0.9
 AGREEMENT = 2.0
 TEST_V = 0.1
 PROBES = ("v(xgn.bias) v(xgn.base)", "v(xgn.bias) v(xgn.base) v(xgp.pgate) v(xgp.pbias)")
+# The output-stage study keeps the first generator, which the block no longer carries
+FIRST_ATTEMPT = "P0"
 
 # What must hold
 GATE_OVERDRIVE_V = 0.9
@@ -154,11 +156,26 @@ def rppd_length(design, corner_name, folder, width_um, ohms):
     return length, offset + slope * length
 
 
-def stage_b(design, pull_up_length, first_length):
-    """The resistive-pull-up generator of the study, as a vband_pulse_generator netlist."""
-    return STAGE_B.format(**netlist.pulse_context(design), first_width=f"{FIRST_WIDTH_UM:g}",
+def stage_b(values, pull_up_length, first_length):
+    """The resistive-pull-up generator of the study, from the first generator's sizes, as a netlist."""
+    context = {name: netlist._number(values[f"{name}_um"]) for name in
+               ("base_cap", "resistor_width", "base_resistor", "control_resistor", "offset_resistor", "decoupling_cap")}
+    return STAGE_B.format(**context, emitters=values["emitters"], first_width=f"{FIRST_WIDTH_UM:g}",
                           first_length=f"{first_length:g}", pull_up_width=f"{PULL_UP_WIDTH_UM:g}",
                           pull_up_length=f"{pull_up_length:g}")
+
+
+def first_generator(design):
+    """The first generator, attempt FIRST_ATTEMPT of the attempts file, as its netlist and a sizing copy that carries it."""
+    from .generatorstudies import load_attempts, render
+
+    found = [attempt for attempt in load_attempts() if attempt.name == FIRST_ATTEMPT]
+    if not found:
+        raise StudyError(f"sizing/pulse_attempts.toml holds no attempt {FIRST_ATTEMPT}, the first generator")
+    attempt = found[0]
+    changed = pulse.with_vctrl(design, attempt.vctrl)
+    changed.pulse = dict(attempt.values, vctrl_v=attempt.vctrl)
+    return render(attempt, design), changed
 
 
 # Reporting helpers
@@ -198,8 +215,8 @@ def _t_stop_text(t_stop):
 # Output stages
 
 def stages(sizing):
-    """Compare the push-pull output stage with a resistive pull-up, in hand calculation and simulation."""
-    design = Design(sizing)
+    """Compare the first generator's push-pull output stage with a resistive pull-up, in hand calculation and simulation."""
+    generator, design = first_generator(Design(sizing))
     entry = spice.corner("tt")
     vdd, period = entry["vdd"], 1 / design.f_lo
     folder = WORK / "pulse_stages"
@@ -208,8 +225,8 @@ def stages(sizing):
     print(f"pulse-stages: gate load {load * 1e15:.2f} fF from the device table")
 
     # Stage A, with its pmos gate probed
-    print("pulse-stages: stage A, the cell as sized")
-    stage_a = pulse.run(design, "tt", folder / "a", replace=(PROBES,))
+    print(f"pulse-stages: stage A, the first generator (attempt {FIRST_ATTEMPT})")
+    stage_a = pulse.run(design, "tt", folder / "a", generator=generator, replace=(PROBES,))
     if "lop_rise_ps" not in stage_a.values:
         raise StudyError("pulse-stages: stage A does not pulse: " + "; ".join(stage_a.faults))
     waves = measure.read_raw(folder / "a" / "pulse.raw", ["v(xgp.pgate)", "v(xgp.pbias)"])
@@ -234,7 +251,7 @@ def stages(sizing):
     pull_up_length, pull_up = rppd_length(design, "tt", folder / "pull_up", PULL_UP_WIDTH_UM, target)
     first_length, first = rppd_length(design, "tt", folder / "first", FIRST_WIDTH_UM, FIRST_OHM)
     print(f"pulse-stages: stage B, R_P {pull_up:.1f} ohm (l = {pull_up_length:g} um), R_1 {first:.1f} ohm")
-    netlist_b = stage_b(design, pull_up_length, first_length)
+    netlist_b = stage_b(design.pulse, pull_up_length, first_length)
     (folder / "stage_b.spice").write_text(netlist_b)
     stage_b_figures = pulse.run(design, "tt", folder / "b", generator=netlist_b,
                                 replace=((PROBES[0], PROBES[0] + " v(xgp.first)"),))
@@ -251,8 +268,9 @@ def stages(sizing):
     lines = studies._header("Output stages of the pulse generator", "gismixsizer pulse-stages", design)
     lines += [
         f"The pulse bench ran at tt on the schematic quad with t_stop = {_t_stop_text(t_stop)} (the bench's own) and "
-        f"VCTRL = {design.vctrl:g} V, once with each output stage on the same gate load. Stage A is the cell "
-        "vband_pulse_generator as sized, an npn pull-down and a 40 um pmos pull-up in push-pull. Stage B keeps the "
+        f"VCTRL = {design.vctrl:g} V, once with each output stage on the same gate load. Stage A is the first "
+        f"vband_pulse_generator, attempt {FIRST_ATTEMPT} of sizing/pulse_attempts.toml, an npn pull-down and a 40 um "
+        "pmos pull-up in push-pull. Stage B keeps that "
         "cell's LO coupling and class-C npn with its VCTRL and replica bias, loads that npn's collector (node "
         f"`first`) with R_1 to VDD, and drives a second npn13G2 (Nx = 2) whose collector pulls OUT down against a "
         f"pull-up R_P. Its netlist is in {(folder / 'stage_b.spice').relative_to(ROOT)}. Every figure is LOP's, and "

@@ -1,8 +1,10 @@
 * vband_pulse_generator
 * Rendered by gismixsizer.netlist from {{ sizing_path }}; edit the template, not this file.
 * The LO drives an npn pull-down and a pmos pull-up in push-pull, each through its own coupling
-* capacitor and each in class C, so OUT rises only near the LO trough. VCTRL sets the npn's base
-* bias above a replica diode, and a diode-connected pmos replica biases the pull-up's gate.
+* capacitor and each in class C, so OUT rises only near the LO trough. A diode-connected npn on OUT
+* limits the gate's high level, so that the level does not depend on how far the pull-up gets
+* before the npn pulls the gate down. VCTRL sets the npn's base bias above a replica diode, and a
+* diode-connected pmos replica biases the pull-up's gate.
 
 .subckt vband_pulse_generator LO VCTRL OUT VDD VSS
 * npn pull-down
@@ -25,4 +27,7 @@ XMP OUT pgate VDD VDD sg13_lv_pmos w={{ pmos_width }}u l={{ length }}u ng={{ pmo
 XMR pbias pbias VDD VDD sg13_lv_pmos w={{ replica_width }}u l={{ length }}u ng=1
 XRR pbias VSS VSS rppd w={{ resistor_width }}u l={{ replica_resistor }}u
 XCE pbias VSS cap_cmim w={{ decoupling_cap }}u l={{ decoupling_cap }}u
+
+* clamp of the gate's high level
+XQC OUT OUT VSS VSS npn13G2 Nx={{ clamp_emitters }}
 .ends vband_pulse_generator

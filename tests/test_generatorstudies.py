@@ -177,8 +177,8 @@ def standing(name, gain, spread, current=15.0):
 @pytest.mark.parametrize("order", [1, -1])
 def test_choice_takes_the_least_spread_among_those_that_meet_the_rows(order):
     standings = [standing("A", -5.0, 2.5), standing("B", -6.0, 1.5), standing("C", -13.0, 0.5)][::order]
-    chosen, meets = generatorstudies.choose(standings)
-    assert (chosen.name, meets) == ("B", True)
+    chosen, rule = generatorstudies.choose(standings)
+    assert (chosen.name, rule) == ("B", "rows")
 
 
 @pytest.mark.parametrize("gain, spread, current, meets", [
@@ -193,8 +193,17 @@ def test_rows_just_past_each_limit(gain, spread, current, meets):
 
 
 def test_choice_without_a_passing_attempt_says_so():
-    chosen, meets = generatorstudies.choose([standing("A", -13.0, 4.0), standing("B", -14.0, 3.5)])
-    assert (chosen.name, meets) == ("B", False)
+    chosen, rule = generatorstudies.choose([standing("A", -13.0, 4.0), standing("B", -14.0, 3.5)])
+    assert (chosen.name, rule) == ("B", "none")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choice_past_the_spread_row_takes_the_least_spread_that_meets_the_targets(order):
+    # A misses the gain target, C the current target, D covers no duty range; B and E meet both
+    standings = [standing("A", -10.01, 3.5), standing("B", -5.0, 6.0, 16.0), standing("C", -5.0, 4.0, 16.01),
+                 generatorstudies.Standing("D", -5.0, 3.2, 12.0, covers=False), standing("E", -10.0, 6.5, 12.0)][::order]
+    chosen, rule = generatorstudies.choose(standings)
+    assert (chosen.name, rule) == ("B", "targets")
 
 
 def test_an_attempt_with_a_missing_figure_is_never_chosen():
@@ -212,8 +221,8 @@ def test_an_attempt_past_the_null_or_without_the_duty_range_does_not_meet_the_ro
     assert inside.meets(*limits)
     assert not past.meets(*limits)
     assert not narrow.meets(*limits)
-    chosen, meets = generatorstudies.choose([past, inside])
-    assert (chosen.name, meets) == ("A", True)
+    chosen, rule = generatorstudies.choose([past, inside])
+    assert (chosen.name, rule) == ("A", "rows")
 
 
 def test_sweep_values_span_the_bounds():

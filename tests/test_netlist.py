@@ -57,6 +57,7 @@ def test_pulse_generator_netlist_follows_sizing(tmp_path):
     pull_up = re.search(r"^XMP OUT pgate VDD VDD sg13_lv_pmos w=(\S+)u l=(\S+)u ng=(\d+)$", text, re.MULTILINE)
     assert pull_up and float(pull_up.group(1)) == pytest.approx(design.pulse["pmos_width_um"])
     assert int(pull_up.group(3)) == design.pulse["pmos_fingers"]
+    assert re.search(rf"^XQC OUT OUT VSS VSS npn13G2 Nx={design.pulse['clamp_emitters']}$", text, re.MULTILINE)
 
     assert_only_kit_devices(text)
 
@@ -123,17 +124,18 @@ def test_parameters_hold_sized_values(tmp_path):
     ("leak_kohm = 16.0\n", "", "missing key 'hold.leak_kohm'"),
     ("leak_kohm = 16.0", "leak_kohm = 0.0", "hold.leak_kohm must be positive"),
     ("leak_kohm = 16.0", "leak_kohm = inf", "hold.leak_kohm must be positive and finite"),
-    ("emitters = 6\n", "", "missing key 'pulse.emitters'"),
-    ("emitters = 6", "emitters = 6.5", "pulse.emitters' must be int"),
+    ("\nemitters = 14\n", "\n", "missing key 'pulse.emitters'"),
+    ("\nemitters = 14", "\nemitters = 14.5", "pulse.emitters' must be int"),
+    ("clamp_emitters = 2\n", "", "missing key 'pulse.clamp_emitters'"),
     ("pmos_width_um = 40.0", "pmos_width_um = 0.0", "pulse.pmos_width_um must be positive"),
-    ("vctrl_v = 1.4", "vctrl_v = 1.6", "pulse.vctrl_v must lie below"),
+    ("vctrl_v = 1.2", "vctrl_v = 1.6", "pulse.vctrl_v must lie below"),
     ("coupling_cap_um = 16.0\n", "", "missing key 'if_buffer.coupling_cap_um'"),
     ("sink_fingers = 6", "sink_fingers = 6.5", "if_buffer.sink_fingers' must be int"),
     ("sink_length_um = 0.5", "sink_length_um = 0.1", "if_buffer.sink_length_um must be at least 0.13"),
     ("divider_top_um = 50.0", "divider_top_um = 0.0", "common_mode.divider_top_um must be positive"),
     ("rf_resistor_um = 40.0", "rf_resistor_um = nan", "common_mode.rf_resistor_um must be positive and finite"),
 ], ids=["missing key", "garbled file", "wrong type", "unknown kit", "finger off grid", "missing leak", "zero leak",
-        "infinite leak", "missing emitters", "fractional emitters", "zero pmos", "vctrl above vdd",
+        "infinite leak", "missing emitters", "fractional emitters", "missing clamp", "zero pmos", "vctrl above vdd",
         "missing coupling", "fractional sink fingers", "short sink", "zero divider", "undefined rf resistor"])
 def test_bad_sizing_fails_with_a_clear_message(tmp_path, old, new, message):
     path = copy_sizing(tmp_path, lambda text: text.replace(old, new))

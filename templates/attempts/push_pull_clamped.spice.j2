@@ -27,6 +27,7 @@ XMP OUT pgate VDD VDD sg13_lv_pmos w={{ pmos_width_um }}u l={{ length }}u ng={{ 
 XMR pbias pbias VDD VDD sg13_lv_pmos w={{ replica_width_um }}u l={{ length }}u ng=1
 XRR pbias VSS VSS rppd w={{ resistor_width_um }}u l={{ replica_resistor_um }}u
 XCE pbias VSS cap_cmim w={{ decoupling_cap_um }}u l={{ decoupling_cap_um }}u
+
 * clamp of the gate's high level
 XQC OUT OUT VSS VSS npn13G2 Nx={{ clamp_emitters }}
 .ends vband_pulse_generator

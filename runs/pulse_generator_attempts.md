@@ -14,6 +14,8 @@ The hand edge current is the current that a stage drawing current only during it
 | P1 | push-pull | templates/attempts/push_pull.spice.j2 | 1.4 | push-pull with the pull-up's replica bias strengthened, so that the gate reaches the rail |
 | P2 | push-pull | templates/attempts/push_pull.spice.j2 | 1.4 | push-pull with a 14-emitter npn and the replica resistor at 10 um, to bring the window back onto the first lobe |
 | D1 | push-pull | templates/attempts/push_pull.spice.j2 | 1.5 | push-pull with a 10-emitter npn and a 60 um pull-up, both conducting at once over part of each period |
+| C1 | push-pull | templates/attempts/push_pull_clamped.spice.j2 | 1.3 | push-pull with a diode-connected npn clamp on OUT, and a 14-emitter npn whose base bias VCTRL sets through low resistances |
+| C2 | push-pull | templates/attempts/push_pull_clamped.spice.j2 | 1.3 | C1 with an 80 um pull-up on a 15 um replica resistor |
 | I1 | inverter | templates/attempts/inverter.spice.j2 | 0.9 | class-C npn with an rppd collector load, and one CMOS inverter to OUT |
 | I2 | inverter | templates/attempts/inverter_tracked.spice.j2 | 1.1 | I1 with a base bias divided from a replica diode that VDD feeds at a higher current density |
 | M1 | mirror | templates/attempts/mirror.spice.j2 | 1.4 | class-C npn into a pmos current mirror, whose output works against an rppd pull-down |
@@ -39,6 +41,12 @@ The hand calculation takes the gate load C_L as the on-state gate capacitance of
 | D1 | tt | 5.155 | 5.496 | 0.94 | yes | C_L·V_high·fLO = 53.4 fF × 1.486 V × 19.00 GHz = 1.507 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.495 V / 2679 Ω × 40.0 × 0.494 = 3.647 mA |
 | D1 | slow | 4.167 | 4.400 | 0.95 | yes | C_L·V_high·fLO = 51.0 fF × 1.388 V × 19.00 GHz = 1.345 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.419 V / 2957 Ω × 40.0 × 0.498 = 2.823 mA |
 | D1 | fast | 6.714 | 7.335 | 0.92 | yes | C_L·V_high·fLO = 56.2 fF × 1.562 V × 19.00 GHz = 1.670 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.581 V / 2412 Ω × 40.0 × 0.523 = 5.044 mA |
+| C1 | tt | 2.993 | 3.578 | 0.84 | yes | C_L·V_high·fLO = 53.4 fF × 0.920 V × 19.00 GHz = 0.933 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.616 V / 5218 Ω × 26.7 × 0.654 = 2.060 mA |
+| C1 | slow | 2.432 | 2.786 | 0.87 | yes | C_L·V_high·fLO = 51.0 fF × 0.835 V × 19.00 GHz = 0.809 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.532 V / 5781 Ω × 26.7 × 0.661 = 1.622 mA |
+| C1 | fast | 3.725 | 4.649 | 0.80 | yes | C_L·V_high·fLO = 56.2 fF × 0.978 V × 19.00 GHz = 1.045 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.706 V / 4675 Ω × 26.7 × 0.665 = 2.680 mA |
+| C2 | tt | 3.912 | 5.288 | 0.74 | yes | C_L·V_high·fLO = 53.4 fF × 0.928 V × 19.00 GHz = 0.942 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.682 V / 7757 Ω × 53.3 × 0.634 = 2.971 mA |
+| C2 | slow | 3.160 | 4.127 | 0.77 | yes | C_L·V_high·fLO = 51.0 fF × 0.872 V × 19.00 GHz = 0.845 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.594 V / 8605 Ω × 53.3 × 0.629 = 2.315 mA |
+| C2 | fast | 4.952 | 6.943 | 0.71 | yes | C_L·V_high·fLO = 56.2 fF × 0.924 V × 19.00 GHz = 0.988 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.773 V / 6939 Ω × 53.3 × 0.667 = 3.964 mA |
 | I1 | tt | 4.567 | 5.024 | 0.91 | yes | C_L·V_high·fLO = 53.4 fF × 0.995 V × 19.00 GHz = 1.009 mA; (VDD − V_first,low)/R_load × d_first = (1.500 − 0.332) V / 127 Ω × 0.386 = 3.558 mA |
 | I1 | slow | 3.163 | 3.402 | 0.93 | yes | C_L·V_high·fLO = 51.0 fF × 0.489 V × 19.00 GHz = 0.474 mA; (VDD − V_first,low)/R_load × d_first = (1.425 − 0.369) V / 135 Ω × 0.344 = 2.689 mA |
 | I1 | fast | 6.455 | 7.216 | 0.89 | yes | C_L·V_high·fLO = 56.2 fF × 1.524 V × 19.00 GHz = 1.629 mA; (VDD − V_first,low)/R_load × d_first = (1.575 − 0.311) V / 119 Ω × 0.455 = 4.826 mA |
@@ -66,11 +74,11 @@ The hand calculation takes the gate load C_L as the on-state gate capacitance of
 | fast | 58 | 0.434 | 1.282 | -0.006 | 21.9 | 10.1 | 0.266 | 12.9 | 2.6 | 2.092 | -12.27 | -11.65 | -23.71 | yes |
 | fast | 65 | 0.427 | 1.172 | -0.008 | 19.2 | 9.2 | 0.238 | 10.9 | 2.5 | 2.121 | -9.92 | -9.85 | -18.64 | yes |
 
-| corner | model gain at the reference point (dB) | model spread (dB) | expression (1) at the reference point (dB) | expression (1) spread (dB) | high level, first point less last (mV) |
-|---|---|---|---|---|---|
-| tt | -7.68 | 6.43 | -15.84 | none | 308 |
-| slow | -3.38 | 4.61 | none | none | 279 |
-| fast | -11.65 | 1.80 | -23.71 | 33.33 | 324 |
+| corner | model gain at the reference point (dB) | model spread (dB) | expression (1) at the reference point (dB) | expression (1) spread (dB) | high level, first point less last (mV) | conduction window, first and last point (ps) |
+|---|---|---|---|---|---|---|
+| tt | -7.68 | 6.43 | -15.84 | none | 308 | 18.3, 9.1 |
+| slow | -3.38 | 4.61 | none | none | 279 | 15.2, 6.9 |
+| fast | -11.65 | 1.80 | -23.71 | 33.33 | 324 | 21.5, 11.2 |
 
 ## P1: push-pull with the pull-up's replica bias strengthened, so that the gate reaches the rail
 
@@ -86,11 +94,11 @@ The hand calculation takes the gate load C_L as the on-state gate capacitance of
 | fast | 58 | 0.513 | 1.599 | 0.078 | 18.4 | 10.9 | 0.420 | 12.6 | 3.7 | 4.537 | -10.27 | -10.01 | -24.19 | yes |
 | fast | 65 | 0.494 | 1.577 | 0.083 | 17.1 | 10.3 | 0.394 | 11.5 | 4.1 | 4.936 | -10.37 | -10.09 | -26.50 | yes |
 
-| corner | model gain at the reference point (dB) | model spread (dB) | expression (1) at the reference point (dB) | expression (1) spread (dB) | high level, first point less last (mV) |
-|---|---|---|---|---|---|
-| tt | -10.43 | 0.47 | -31.22 | 5.94 | 66 |
-| slow | -11.57 | 2.74 | -39.49 | 14.98 | 98 |
-| fast | -10.01 | 1.07 | -24.19 | 5.18 | 40 |
+| corner | model gain at the reference point (dB) | model spread (dB) | expression (1) at the reference point (dB) | expression (1) spread (dB) | high level, first point less last (mV) | conduction window, first and last point (ps) |
+|---|---|---|---|---|---|---|
+| tt | -10.43 | 0.47 | -31.22 | 5.94 | 66 | 29.6, 17.2 |
+| slow | -11.57 | 2.74 | -39.49 | 14.98 | 98 | 26.6, 15.1 |
+| fast | -10.01 | 1.07 | -24.19 | 5.18 | 40 | 31.2, 18.5 |
 
 ## P2: push-pull with a 14-emitter npn and the replica resistor at 10 um, to bring the window back onto the first lobe
 
@@ -106,11 +114,11 @@ The hand calculation takes the gate load C_L as the on-state gate capacitance of
 | fast | 58 | 0.425 | 1.439 | 0.023 | 20.3 | 11.6 | 0.289 | 11.7 | 3.5 | 4.093 | -13.63 | -12.98 | -25.80 | yes |
 | fast | 65 | 0.413 | 1.345 | 0.023 | 18.0 | 10.5 | 0.259 | 9.9 | 3.6 | 4.296 | -13.42 | -12.98 | -19.29 | yes |
 
-| corner | model gain at the reference point (dB) | model spread (dB) | expression (1) at the reference point (dB) | expression (1) spread (dB) | high level, first point less last (mV) |
-|---|---|---|---|---|---|
-| tt | -11.02 | 4.02 | -17.43 | 18.30 | 255 |
-| slow | -5.01 | 7.59 | -10.90 | 10.40 | 279 |
-| fast | -12.98 | 3.17 | -25.80 | 13.57 | 214 |
+| corner | model gain at the reference point (dB) | model spread (dB) | expression (1) at the reference point (dB) | expression (1) spread (dB) | high level, first point less last (mV) | conduction window, first and last point (ps) |
+|---|---|---|---|---|---|---|
+| tt | -11.02 | 4.02 | -17.43 | 18.30 | 255 | 20.1, 10.2 |
+| slow | -5.01 | 7.59 | -10.90 | 10.40 | 279 | 16.6, 8.0 |
+| fast | -12.98 | 3.17 | -25.80 | 13.57 | 214 | 23.2, 12.1 |
 
 ## D1: push-pull with a 10-emitter npn and a 60 um pull-up, both conducting at once over part of each period
 
@@ -126,11 +134,51 @@ The hand calculation takes the gate load C_L as the on-state gate capacitance of
 | fast | 58 | 0.477 | 1.562 | 0.085 | 16.1 | 12.1 | 0.383 | 10.9 | 4.3 | 7.335 | -10.34 | -9.99 | -23.98 | yes |
 | fast | 65 | 0.458 | 1.515 | 0.090 | 14.6 | 11.3 | 0.354 | 9.6 | 4.6 | 8.045 | -11.54 | -11.26 | -29.32 | yes |
 
-| corner | model gain at the reference point (dB) | model spread (dB) | expression (1) at the reference point (dB) | expression (1) spread (dB) | high level, first point less last (mV) |
-|---|---|---|---|---|---|
-| tt | -10.72 | 1.68 | -28.44 | 9.50 | 85 |
-| slow | -12.54 | 4.17 | -40.23 | 11.14 | 109 |
-| fast | -9.99 | 1.79 | -23.98 | 9.79 | 83 |
+| corner | model gain at the reference point (dB) | model spread (dB) | expression (1) at the reference point (dB) | expression (1) spread (dB) | high level, first point less last (mV) | conduction window, first and last point (ps) |
+|---|---|---|---|---|---|---|
+| tt | -10.72 | 1.68 | -28.44 | 9.50 | 85 | 28.5, 16.4 |
+| slow | -12.54 | 4.17 | -40.23 | 11.14 | 109 | 26.1, 14.7 |
+| fast | -9.99 | 1.79 | -23.98 | 9.79 | 83 | 28.9, 16.6 |
+
+## C1: push-pull with a diode-connected npn clamp on OUT, and a 14-emitter npn whose base bias VCTRL sets through low resistances
+
+| corner | fRF (GHz) | gate duty | high (V) | low (V) | rise (ps) | fall (ps) | conduction duty | conduction rise (ps) | hand edge current (mA) | current (mA) | bench gain (dB) | model gain (dB) | expression (1) (dB) | settled |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 46 | 0.383 | 0.962 | 0.012 | 16.3 | 11.4 | 0.226 | 7.5 | 2.1 | 3.529 | -4.72 | -5.01 | -10.48 | yes |
+| tt | 58 | 0.346 | 0.920 | 0.012 | 14.6 | 9.9 | 0.164 | 5.8 | 2.5 | 3.578 | -1.14 | -1.35 | -6.01 | yes |
+| tt | 65 | 0.329 | 0.868 | 0.012 | 13.5 | 9.1 | 0.135 | 4.8 | 2.6 | 3.610 | -0.78 | -0.84 | -4.61 | yes |
+| slow | 46 | 0.373 | 0.906 | 0.007 | 18.8 | 12.6 | 0.185 | 7.5 | 1.7 | 2.745 | -2.30 | -2.80 | -7.65 | yes |
+| slow | 58 | 0.339 | 0.835 | 0.006 | 16.3 | 10.7 | 0.125 | 5.2 | 1.9 | 2.786 | -2.43 | -2.86 | -4.95 | yes |
+| slow | 65 | 0.327 | 0.765 | 0.006 | 14.7 | 9.8 | 0.100 | 4.1 | 1.9 | 2.808 | -7.77 | -7.82 | -5.73 | yes |
+| fast | 46 | 0.373 | 1.012 | 0.015 | 13.6 | 10.5 | 0.244 | 6.9 | 2.9 | 4.597 | -6.44 | -6.62 | -12.03 | yes |
+| fast | 58 | 0.335 | 0.978 | 0.016 | 12.5 | 9.1 | 0.183 | 5.6 | 3.3 | 4.649 | -1.78 | -1.94 | -6.83 | yes |
+| fast | 65 | 0.316 | 0.927 | 0.017 | 11.7 | 8.4 | 0.151 | 4.8 | 3.3 | 4.691 | -0.31 | -0.39 | -5.02 | yes |
+
+| corner | model gain at the reference point (dB) | model spread (dB) | expression (1) at the reference point (dB) | expression (1) spread (dB) | high level, first point less last (mV) | conduction window, first and last point (ps) |
+|---|---|---|---|---|---|---|
+| tt | -1.35 | 4.17 | -6.01 | 5.88 | 93 | 15.0, 6.3 |
+| slow | -2.86 | 5.02 | -4.95 | 2.70 | 141 | 12.3, 4.7 |
+| fast | -1.94 | 6.23 | -6.83 | 7.01 | 85 | 16.3, 7.1 |
+
+## C2: C1 with an 80 um pull-up on a 15 um replica resistor
+
+| corner | fRF (GHz) | gate duty | high (V) | low (V) | rise (ps) | fall (ps) | conduction duty | conduction rise (ps) | hand edge current (mA) | current (mA) | bench gain (dB) | model gain (dB) | expression (1) (dB) | settled |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 46 | 0.401 | 1.003 | 0.020 | 15.7 | 13.5 | 0.242 | 8.1 | 2.2 | 5.204 | -7.10 | -7.36 | -12.48 | yes |
+| tt | 58 | 0.366 | 0.928 | 0.023 | 13.8 | 11.5 | 0.180 | 5.8 | 2.5 | 5.288 | -2.18 | -2.40 | -6.90 | yes |
+| tt | 65 | 0.351 | 0.860 | 0.024 | 12.7 | 10.5 | 0.149 | 4.9 | 2.4 | 5.368 | -1.44 | -1.53 | -5.28 | yes |
+| slow | 46 | 0.403 | 0.952 | 0.016 | 17.9 | 14.6 | 0.216 | 8.0 | 1.8 | 4.065 | -4.53 | -4.98 | -10.04 | yes |
+| slow | 58 | 0.371 | 0.872 | 0.018 | 15.6 | 12.4 | 0.155 | 5.5 | 2.0 | 4.127 | -2.03 | -2.50 | -5.92 | yes |
+| slow | 65 | 0.358 | 0.802 | 0.019 | 14.2 | 11.3 | 0.127 | 4.5 | 1.9 | 4.167 | -4.38 | -4.71 | -5.41 | yes |
+| fast | 46 | 0.374 | 1.041 | 0.023 | 13.5 | 12.7 | 0.238 | 7.5 | 2.8 | 6.790 | -6.55 | -6.63 | -11.65 | yes |
+| fast | 58 | 0.333 | 0.924 | 0.026 | 12.1 | 10.6 | 0.167 | 5.6 | 2.9 | 6.943 | -1.01 | -1.11 | -5.90 | yes |
+| fast | 65 | 0.318 | 0.817 | 0.028 | 10.8 | 9.9 | 0.132 | 4.6 | 2.4 | 7.074 | -0.98 | -0.67 | -4.39 | yes |
+
+| corner | model gain at the reference point (dB) | model spread (dB) | expression (1) at the reference point (dB) | expression (1) spread (dB) | high level, first point less last (mV) | conduction window, first and last point (ps) |
+|---|---|---|---|---|---|---|
+| tt | -2.40 | 5.83 | -6.90 | 7.19 | 144 | 16.1, 7.0 |
+| slow | -2.50 | 2.48 | -5.92 | 4.62 | 150 | 14.4, 5.9 |
+| fast | -1.11 | 5.96 | -5.90 | 7.27 | 223 | 15.9, 6.2 |
 
 ## I1: class-C npn with an rppd collector load, and one CMOS inverter to OUT
 
@@ -146,11 +194,11 @@ The hand calculation takes the gate load C_L as the on-state gate capacitance of
 | fast | 58 | 0.575 | 1.524 | -0.060 | 20.4 | 24.7 | 0.378 | 13.3 | 3.4 | 7.216 | -13.22 | -13.08 | -29.13 | no |
 | fast | 65 | 0.587 | 1.461 | -0.018 | 18.0 | 22.0 | 0.374 | 11.3 | 3.7 | 7.339 | -14.29 | -14.10 | -28.41 | no |
 
-| corner | model gain at the reference point (dB) | model spread (dB) | expression (1) at the reference point (dB) | expression (1) spread (dB) | high level, first point less last (mV) |
-|---|---|---|---|---|---|
-| tt | -4.00 | 1.16 | -6.81 | 1.42 | 220 |
-| slow | -58.95 | 48.77 | none | none | 227 |
-| fast | -13.08 | 3.02 | -29.13 | 3.56 | 156 |
+| corner | model gain at the reference point (dB) | model spread (dB) | expression (1) at the reference point (dB) | expression (1) spread (dB) | high level, first point less last (mV) | conduction window, first and last point (ps) |
+|---|---|---|---|---|---|---|
+| tt | -4.00 | 1.16 | -6.81 | 1.42 | 220 | 12.3, 8.2 |
+| slow | -58.95 | 48.77 | none | none | 227 | 5.0, none |
+| fast | -13.08 | 3.02 | -29.13 | 3.56 | 156 | 26.0, 17.5 |
 
 Remarks:
 
@@ -178,11 +226,11 @@ Remarks:
 | fast | 58 | 0.462 | 1.288 | -0.116 | 14.9 | 29.0 | 0.237 | 7.8 | 4.3 | 6.210 | -16.07 | -15.53 | -12.73 | no |
 | fast | 65 | 0.458 | 1.135 | -0.116 | 12.4 | 26.8 | 0.212 | 5.8 | 4.4 | 6.086 | -9.39 | -8.80 | -9.32 | yes |
 
-| corner | model gain at the reference point (dB) | model spread (dB) | expression (1) at the reference point (dB) | expression (1) spread (dB) | high level, first point less last (mV) |
-|---|---|---|---|---|---|
-| tt | -1.84 | 7.61 | -3.94 | 1.19 | 283 |
-| slow | -86.28 | 56.39 | none | none | 258 |
-| fast | -15.53 | 6.78 | -12.73 | 12.11 | 376 |
+| corner | model gain at the reference point (dB) | model spread (dB) | expression (1) at the reference point (dB) | expression (1) spread (dB) | high level, first point less last (mV) | conduction window, first and last point (ps) |
+|---|---|---|---|---|---|---|
+| tt | -1.84 | 7.61 | -3.94 | 1.19 | 283 | 10.1, 4.9 |
+| slow | -86.28 | 56.39 | none | none | 258 | none, none |
+| fast | -15.53 | 6.78 | -12.73 | 12.11 | 376 | 18.6, 9.9 |
 
 Remarks:
 
@@ -210,11 +258,11 @@ Remarks:
 | fast | 58 | 0.641 | 1.144 | 0.144 | 16.2 | 23.1 | 0.424 | 16.5 | 1.6 | 9.674 | -13.26 | -13.16 | -41.40 | yes |
 | fast | 65 | 0.654 | 1.139 | 0.221 | 15.9 | 20.0 | 0.438 | 15.8 | 1.6 | 10.033 | -15.37 | -15.23 | -45.01 | yes |
 
-| corner | model gain at the reference point (dB) | model spread (dB) | expression (1) at the reference point (dB) | expression (1) spread (dB) | high level, first point less last (mV) |
-|---|---|---|---|---|---|
-| tt | -8.90 | 5.00 | -13.04 | 1.37 | 34 |
-| slow | -16.71 | 6.61 | -10.69 | 3.87 | 42 |
-| fast | -13.16 | 4.39 | -41.40 | 15.89 | 11 |
+| corner | model gain at the reference point (dB) | model spread (dB) | expression (1) at the reference point (dB) | expression (1) spread (dB) | high level, first point less last (mV) | conduction window, first and last point (ps) |
+|---|---|---|---|---|---|---|
+| tt | -8.90 | 5.00 | -13.04 | 1.37 | 34 | 13.5, 10.6 |
+| slow | -16.71 | 6.61 | -10.69 | 3.87 | 42 | 7.0, 5.9 |
+| fast | -13.16 | 4.39 | -41.40 | 15.89 | 11 | 26.6, 20.5 |
 
 Remarks:
 
@@ -234,11 +282,11 @@ Remarks:
 | fast | 58 | 0.572 | 0.092 | -0.154 | 15.8 | 34.9 | 0.000 | none | none | 0.905 | -112.94 | -171.74 | none | no |
 | fast | 65 | 0.588 | 0.063 | -0.151 | 13.7 | 30.9 | 0.000 | none | none | 0.889 | -114.52 | -182.48 | none | no |
 
-| corner | model gain at the reference point (dB) | model spread (dB) | expression (1) at the reference point (dB) | expression (1) spread (dB) | high level, first point less last (mV) |
-|---|---|---|---|---|---|
-| tt | -168.05 | 16.79 | none | none | 52 |
-| slow | -166.30 | 3.26 | none | none | 11 |
-| fast | -171.74 | 35.30 | none | none | 111 |
+| corner | model gain at the reference point (dB) | model spread (dB) | expression (1) at the reference point (dB) | expression (1) spread (dB) | high level, first point less last (mV) | conduction window, first and last point (ps) |
+|---|---|---|---|---|---|---|
+| tt | -168.05 | 16.79 | none | none | 52 | none, none |
+| slow | -166.30 | 3.26 | none | none | 11 | none, none |
+| fast | -171.74 | 35.30 | none | none | 111 | none, none |
 
 Remarks:
 
@@ -271,6 +319,8 @@ Each attempt ran again at tt and 58 GHz with VCTRL over bounds.vctrl_v. A sweep 
 | P1 | 0.598, -20.43* | 0.460, -13.56* | 0.435, -11.99 | 0.423, -11.42 | 0.414, -11.07 | 0.407, -10.83 | 0.400, -10.65 | 0.393, -10.53 | 0.388, -10.46 | no |
 | P2 | 0.502, -22.20* | 0.320, -11.87* | 0.281, -13.32 | 0.271, -13.33 | 0.263, -12.99 | 0.256, -12.44 | 0.250, -11.81 | 0.244, -11.11 | 0.239, -10.42 | no |
 | D1 | 0.665, -30.37* | 0.590, -20.51* | 0.485, -15.45* | 0.432, -11.94 | 0.415, -11.29 | 0.404, -10.99 | 0.394, -10.84 | 0.385, -10.79 | 0.377, -10.82 | no |
+| C1 | 0.320, -25.35 | 0.280, -12.99 | 0.253, -8.37 | 0.228, -5.64 | 0.205, -3.70 | 0.184, -2.24 | 0.164, -1.14 | 0.145, -0.46 | 0.127, -0.45 | no |
+| C2 | 0.429, -12.85 | 0.322, -22.60 | 0.287, -15.67 | 0.258, -9.99 | 0.230, -6.49 | 0.205, -4.01 | 0.180, -2.18 | 0.156, -1.08 | 0.131, -1.45 | no |
 | I1 | 0.000, -50.35* | 0.142, -1.26* | 0.181, -4.16 | 0.199, -6.59 | 0.219, -10.16 | 0.238, -14.71 | 0.256, -20.32 | 0.275, -23.36 | 0.292, -20.21 | yes |
 | I2 | 0.000, -68.81* | 0.000, -41.30* | 0.078, -19.85* | 0.103, -6.13* | 0.125, -1.87 | 0.140, -1.26 | 0.155, -1.72 | 0.169, -2.75 | 0.179, -3.81 | no |
 | M1 | 0.131, -4.20* | 0.153, -3.43 | 0.166, -4.14 | 0.177, -5.03 | 0.187, -5.99 | 0.197, -6.95 | 0.205, -7.86 | 0.213, -8.76 | 0.221, -9.67 | no |
@@ -286,6 +336,8 @@ The current is that of both generators at fast and 58 GHz plus the IF buffer's 3
 | P1 | -11.57 | 2.74 | 12.79 | 0.468 | no | no | no | conduction duty 0.468 past the first null at 0.333; VCTRL does not cover 0.1 to 0.2 |
 | P2 | -12.98 | 7.59 | 11.90 | 0.348 | no | no | no | gain -12.98 dB; spread 7.59 dB; conduction duty 0.348 past the first null at 0.333; VCTRL does not cover 0.1 to 0.2 |
 | D1 | -12.54 | 4.17 | 18.38 | 0.434 | no | no | no | gain -12.54 dB; spread 4.17 dB; conduction duty 0.434 past the first null at 0.333; VCTRL does not cover 0.1 to 0.2 |
+| C1 | -2.86 | 6.23 | 13.01 | 0.244 | no | no | no | spread 6.23 dB; VCTRL does not cover 0.1 to 0.2 |
+| C2 | -2.50 | 5.96 | 17.60 | 0.242 | no | no | no | spread 5.96 dB; VCTRL does not cover 0.1 to 0.2 |
 | I1 | -58.95 | 48.77 | 18.14 | 0.390 | yes | no | no | gain -58.95 dB; spread 48.77 dB; conduction duty 0.390 past the first null at 0.333 |
 | I2 | -86.28 | 56.39 | 16.13 | 0.279 | no | no | no | gain -86.28 dB; spread 56.39 dB; VCTRL does not cover 0.1 to 0.2 |
 | M1 | -16.71 | 6.61 | 23.06 | 0.438 | no | no | no | gain -16.71 dB; spread 6.61 dB; current 23.06 mA; conduction duty 0.438 past the first null at 0.333; VCTRL does not cover 0.1 to 0.2 |
