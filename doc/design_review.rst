@@ -47,8 +47,8 @@ Design review of the architecture
      - The pulse-generator current does not fit the 7 ps rise
      - A differential pair with a 12 mA tail and 58 Ω loads gave an 8.9 ps edge and a 0.4 V swing, and a 7 ps rise needs about 39 mA for both generators.
      - high
-     - Built at step 4 for the pulse generator alone. ``vband_pulse_generator`` is a push-pull of an npn13G2 pull-down and a 40 µm sg13_lv_pmos pull-up, both driven by the LO in class C, so no device draws current while the gate rests and none needs a resistive pull-up. A resistive pull-up after a second inversion was simulated beside it as a study netlist and lost on current. The price is a slow rise, because the pull-up follows the LO sine. The gate pulse rises in about 22 ps, so only the switch's conduction window (a 7.0 to 11.3 ps rise on the extracted quad) comes near the plan's 7 ps. The τr is not fed back into the model study yet.
-     - ``runs/pulse_output_stages.md`` (``gismixsizer pulse-stages``) sets each stage's swing, levels, τr and current from a hand calculation beside the simulation at tt. Every pair lies within a factor of 2 but one, the resistive stage's low level (0.15 V assumed, 0.41 V simulated), which the report lists. ``runs/pulse_corners.md`` (``gismixsizer pulse-corners``) gives both generators' current at every corner, at most 4.44 mA against the 14 mA of the current budget (fast, extracted quad). ``tests/test_pulsestudies.py::test_hand_formulas`` checks the hand formulas at one point. The supply bench gives the block's current at every corner, and at tt on the extracted quad it lies 0.1 % above the sum of the cells' currents from their own benches (``runs/conversion_corners.md``, hand sum).
+     - Built at step 4 for the pulse generator alone, and replaced at step 8. The first generator was a push-pull of an npn13G2 pull-down and a 40 µm sg13_lv_pmos pull-up, both driven by the LO in class C, so no device drew current while the gate rested, and its pull-up followed the LO sine, so its gate rose in about 22 ps. A resistive pull-up after a second inversion was simulated beside it as a study netlist and lost on current (``runs/pulse_output_stages.md``, which keeps that first generator as attempt P0). The generator on the block is attempt C3 of ``runs/pulse_generator_attempts.md``: the same push-pull with a 14-emitter npn, short bias resistors and a diode-connected npn13G2 clamp on OUT. Its gate rises in 12.5 to 16.2 ps on the schematic quad, and its conduction window's rise is 4.4 to 5.4 ps on the extracted quad (``runs/pulse_corners.md``). The τr is not fed back into the model study yet.
+     - ``runs/pulse_output_stages.md`` (``gismixsizer pulse-stages``) sets each stage's swing, levels, τr and current from a hand calculation beside the simulation at tt. Every pair lies within a factor of 2 but one, the resistive stage's low level (0.15 V assumed, 0.41 V simulated), which the report lists. ``runs/pulse_corners.md`` (``gismixsizer pulse-corners``) gives both generators' current at every corner, at most 9.40 mA against the 14 mA of the current budget (fast, extracted quad). ``tests/test_pulsestudies.py::test_hand_formulas`` checks the hand formulas at one point. The supply bench gives the block's current at every corner, and at tt on the extracted quad it lies 0.4 % below the sum of the cells' currents from their own benches (``runs/conversion_corners.md``, hand sum).
    * - R6
      - The settling check voids the clean feed-through run and the bias-short fault
      - On a symmetric netlist the differential fLO level is numerical noise near −290 dBc that jumps by several dB between windows, so the run prints nothing. A stuck gate makes the IF zero.
@@ -77,14 +77,14 @@ Design review of the architecture
      - Starting from the LO-off operating point leaves the bias moving
      - The class-C base self-biases through its coupling when the LO starts, and a 10 ns tail reads the gain up to 1 dB wrong in 1 ns windows.
      - high
-     - Built for every bench. The quad has no bias network, so 1 ns of warm-up before three 1 ns windows is enough. The pulse, conversion, supply, feed-through, band and VCTRL benches start warm (U1, U3). A pre-run of 15 ns at a 1 ps step from the operating point ramps ``VCTRL``, and on the pulse bench the supplies, and its end state starts the fine transient. The fine transient runs 6.1 ns on the conversion, supply and feed-through benches, 5.1 ns on the pulse bench and 12.1 ns at each band point. The VCTRL bench holds its first step for 6 ns from the warm state and each later one for 8 ns. Every judge reads the supply current, the bias and pulse levels and the tone or level that the bench measures.
-     - ``runs/quad_warmup.md`` records 30 ns of the quad bench at tt. The warm-up runs below each ran the pre-run and then 30 ns of fine transient. ``runs/pulse_warmup.md`` (``gismixsizer pulse-warmup``) records the pulse bench at tt on the schematic quad and at slow on the extracted quad, where three successive windows first pass the judge from 2 ns in both, and asks for 5.1 ns. ``tests/test_pulsepost.py::test_unsettled_current_names_it`` shows a drifting supply current named and failing. ``runs/conversion_warmup.md`` (``gismixsizer conversion-warmup``) records the conversion bench at tt and fast on the schematic quad and at slow on the extracted quad, where three successive windows first pass from 2, 3 and 2 ns, and asks for 6.1 ns. ``runs/feedthrough_warmup.md`` (``gismixsizer feedthrough-warmup``) records one mismatch sample of the feed-through bench at tt, which first passes from 2 ns and asks for 5.1 ns. ``runs/band_warmup.md`` (``gismixsizer band-warmup``) records every band point at tt and fast, which first pass from 2 ns at tt and from up to 3 ns at fast with 3 ns windows, and asks for 12.1 ns, and the VCTRL bench with 10 ns steps at tt, whose first step passes from 2 ns and whose later steps pass within 2 ns of their ramps. These runs were made before the CI run of step 9 (U4). Before the warm start, at fast the VCTRL bench's last step, at 0.7 V, did not settle its pulse low level within 8 ns (``runs/band_corners.md``). signoff runs that bench at tt only.
+     - Built for every bench. The quad has no bias network, so 1 ns of warm-up before three 1 ns windows is enough. The pulse, conversion, supply, feed-through, band and VCTRL benches start warm (U1, U3). A pre-run of 15 ns at a 1 ps step from the operating point ramps ``VCTRL``, and on the pulse bench the supplies, and its end state starts the fine transient. The fine transient runs 6.1 ns on the conversion, supply and feed-through benches, 5.1 ns on the pulse bench and 12.1 ns at each band point. The VCTRL bench holds its first step for 6 ns from the warm state and each later one for 9 ns. Every judge reads the supply current, the bias and pulse levels and the tone or level that the bench measures.
+     - ``runs/quad_warmup.md`` records 30 ns of the quad bench at tt. The warm-up runs below each ran the pre-run and then 30 ns of fine transient, with the clamped generator. ``runs/pulse_warmup.md`` (``gismixsizer pulse-warmup``) records the pulse bench at tt on the schematic quad and at slow on the extracted quad, where three successive windows first pass the judge from 1 ns in both, and asks for 4.1 ns against the bench's 5.1 ns. ``tests/test_pulsepost.py::test_unsettled_current_names_it`` shows a drifting supply current named and failing. ``runs/conversion_warmup.md`` (``gismixsizer conversion-warmup``) records the conversion bench at tt and fast on the schematic quad and at slow on the extracted quad, where three successive windows first pass from 1 ns in all three, and asks for 4.1 ns against the bench's 6.1 ns. ``runs/feedthrough_warmup.md`` (``gismixsizer feedthrough-warmup``) records one mismatch sample of the feed-through bench at tt, which first passes from 1 ns and asks for 4.1 ns. ``runs/band_warmup.md`` (``gismixsizer band-warmup``) records every band point at tt and fast, which first pass from 1 ns at tt and from up to 3 ns at fast with 3 ns windows, and asks for the bench's 12.1 ns, and the VCTRL bench with 10 ns steps at tt, whose first step passes from 2 ns and whose later steps pass within 3 ns of their ramps. The benches' records were set from the first generator's warm-up runs, which asked for 5.1, 6.1 and 12.1 ns, and stay at those lengths. Before the warm start, at fast the VCTRL bench's last step, at 0.7 V, did not settle its pulse low level within 8 ns. signoff runs that bench at tt only.
    * - R11
      - No named pulse-generator topology meets the current row
      - A resistive pull-up for a 7 ps rise into 65 to 80 fF needs about 35 Ω and sinks 26 to 31 mA while low, against a floor of about 1.5 mA per generator.
      - high
-     - Built at step 4, as R5. The push-pull generator draws 1.43 to 2.22 mA each over the three corners, and the whole block 5.21 to 8.17 mA on the supply bench with the extracted quad (``runs/conversion_corners.md``), so the current budget has room, but its gate pulse is wider and slower than the plan's, and its peak moves with the corner (C6).
-     - As R5. In ``runs/pulse_output_stages.md`` the resistive pull-up sized for the push-pull's τr draws 5.0 mA against 1.73 mA at tt.
+     - Built at step 4, as R5. The clamped generator draws 2.79 to 4.70 mA each over the three corners, and the whole block 7.90 to 13.06 mA on the supply bench with the extracted quad (``runs/conversion_corners.md``), so the current budget has room, but its gate rise is slower than the plan's 7 ps, and its peak moves with the corner (C6).
+     - As R5. In ``runs/pulse_output_stages.md`` the resistive pull-up sized for the first generator's τr draws 5.0 mA against 1.73 mA at tt.
    * - R12
      - Transients end before the HBTs warm up
      - rth·cth is 4.9 ns, and a class-C test drew 2.98 mA at 1 to 2 ns and 3.22 mA at 29 to 30 ns, while the last two 1 ns windows agreed within 1 %.
@@ -159,14 +159,14 @@ Review of the conduction-window change
      - The bias-short fault can pass the gain row
      - A gate duty of 0.50 to 0.63 conducts over 0.42 to 0.55, the width term's second lobe, and the loading factor lifts the gain above −12 dB.
      - high
-     - Built, with the miss listed. The fault's run prints the conduction duty and gain at every corner. On the extracted quad it conducts over d = 0.494, 0.471 and 0.415 at tt, slow and fast, and the gain is −13.57, −14.32 and −10.63 dB, so the row holds at fast. The design was not made weaker to catch it. The same patch is caught through the supply row.
-     - ``runs/conversion_corners.md`` (``gismixsizer conversion-corners``), "The bias-short fault". Row ``vband_mixer:faults:bias_resistor_short`` of ``signoff/pending`` carries the miss, and ``tests/test_conversion.py::test_planted_bias_short_fails_the_gain_row_at_tt`` stands in at tt.
+     - Built, with the miss listed. The fault's run prints the conduction duty and gain at every corner. On the first generator the fault widened the gate past half an LO period and the gain fell to −13.57 and −14.32 dB at tt and slow. On the clamped generator the clamp holds the high level and the 14-emitter npn still pulls the gate down, so on the extracted quad the gate's duty grows only to 0.404, 0.430 and 0.264 at tt, slow and fast, with a conduction duty of 0.261, 0.253 and 0.114, and the gain holds the row at every corner (−11.08, −10.90 and −3.86 dB, the last not settled). In a probe on the pulse bench at the three corners, run once during the change and not kept in ``runs/``, shorting the npn bias divider's offset resistor instead gave a gate duty of at most 0.44, and shorting its ``VCTRL`` resistor stopped the pulse, so neither is a short that widens the gate past half a period. The design was not made weaker to catch the fault. The same patch is caught through the supply row, where the block draws 27.98 mA at tt and 45.58 mA at fast under it.
+     - ``runs/conversion_corners.md`` (``gismixsizer conversion-corners``), "The bias-short fault". Row ``vband_mixer:faults:bias_resistor_short`` of ``signoff/pending`` carries the miss, and ``tests/test_conversion.py::test_planted_bias_short_fails_the_gain_row_at_tt`` is a listed miss (strict xfail) at tt.
    * - T3
      - The conduction targets are judged at the corners where the window moves least
      - The half-conductance gate level of a 16 µm switch moves more at ss, −40 °C and at ff, 85 °C than at the locked corners, which moves a fixed gate ramp's conduction duty from 0.12 to 0.103 and 0.155.
      - medium
-     - Run once outside CI, with the miss listed. ``spice.crossings`` names slow_cold (slow's sections at −40 °C) and fast_hot (fast's sections at 85 °C), both at 1.425 V. Under the real pulses the gate's peak moves with the condition too, so the conduction duty on the extracted quad is 0.119 at slow_cold against 0.121 at slow, and 0.207 at fast_hot against 0.225 at fast. The extracted quad meets −12 dB at both crossings (−4.92 and −6.10 dB). The schematic quad at fast_hot gives −10.57 dB, −12.19 dB with the largest guard band taken off.
-     - ``runs/pulse_crossings.md`` (``gismixsizer pulse-crossings``). Row ``project:check:pulse_gain_crossing_fast_hot`` of ``signoff/pending`` carries the schematic miss. ``tests/test_pulsestudies.py::test_crossing_schematic_gain_just_past_the_row`` judges gains 0.01 dB on either side of the row, and ``tests/test_spice.py::test_crossings_take_the_other_extreme_temperature_at_the_lowest_supply`` the crossings' conditions.
+     - Run once outside CI, with the miss listed. ``spice.crossings`` names slow_cold (slow's sections at −40 °C) and fast_hot (fast's sections at 85 °C), both at 1.425 V. Under the real pulses the gate's peak moves with the condition too. Under the first generator the schematic quad at fast_hot gave −12.19 dB with the largest guard band taken off. Under the clamped generator the conduction duty on the extracted quad is 0.092 at slow_cold against 0.093 at slow, and 0.143 at fast_hot against 0.166 at fast. The extracted quad meets −12 dB at both crossings (−5.88 and −1.92 dB), and the schematic quad at fast_hot gives −1.11 dB, −2.73 dB with the largest guard band taken off.
+     - ``runs/pulse_crossings.md`` (``gismixsizer pulse-crossings``). The row ``project:check:pulse_gain_crossing_fast_hot`` left ``signoff/pending`` with the clamped generator. ``tests/test_pulsestudies.py::test_crossing_schematic_gain_just_past_the_row`` judges gains 0.01 dB on either side of the row, and ``tests/test_spice.py::test_crossings_take_the_other_extreme_temperature_at_the_lowest_supply`` the crossings' conditions.
    * - T4
      - The optimiser's screen cannot produce the model's new inputs
      - The device table stopped at a 1.0 V gate, so the screen could not read the switch's conductance window.
@@ -191,20 +191,20 @@ Review of the phase-held generator, waveform model and budget change
      - A record of 8 ns voids every band run
      - The 65 GHz point puts the band's tones on a 1/3 GHz grid, so each window is 3 ns, and three windows with one LO period need more than 9 ns. An 8 ns record fails every band point as too short, and the nine VCTRL steps can't fit either.
      - high
-     - Fixed. Each warm-started bench's fine record is its warm-up from the warm start, its three judged windows and one LO period, rounded up to 0.1 ns: 6.1 ns on the conversion, supply and feed-through benches, 5.1 ns on the pulse bench and 12.1 ns at each band point, whose windows are 3 ns. The VCTRL bench holds its first step for 6 ns and each later one for 8 ns, whose nine steps fit in one 70 ns transient. The plan asks for the warm-up at tt. The conversion and band benches settle later at fast, so their records are set from there. A first CI run with the band's record set from tt alone voided the band at fast, where the pulse high level moved by 2.1 to 2.3 mV between 3 ns windows against 2 mV.
+     - Fixed. Each warm-started bench's fine record is its warm-up from the warm start, its three judged windows and one LO period, rounded up to 0.1 ns: 6.1 ns on the conversion, supply and feed-through benches, 5.1 ns on the pulse bench and 12.1 ns at each band point, whose windows are 3 ns. The VCTRL bench holds its first step for 6 ns and each later one for 9 ns, whose nine steps fit in one 78 ns transient. Its later steps held 8 ns under the first generator, and the clamped generator's last step at 0.7 V first passes 3 ns after its ramp, so they were lengthened by 1 ns. The plan asks for the warm-up at tt. The conversion and band benches settle later at fast, so their records are set from there. A first CI run with the band's record set from tt alone voided the band at fast, where the pulse high level moved by 2.1 to 2.3 mV between 3 ns windows against 2 mV.
      - ``runs/conversion_warmup.md``, ``runs/pulse_warmup.md``, ``runs/feedthrough_warmup.md`` and ``runs/band_warmup.md``, each with 30 ns of fine transient from the warm start (R10). The costs of the benches in CI are in ``runs/signoff_quad.md`` (U4, C10).
    * - U2
      - A conduction rise of 0.06 LO periods costs about ten times a generator's current
      - The conductance rises from 10 % to 90 % over the top part of a rail-to-rail gate swing, so an exponential edge needs a time constant near 1 ps for a 3 ps conduction rise. A resistive pull-up that fast draws tens of milliamps while the gate is low, and an edge-only stage needs about 0.25 V/ps. The block drew 1.25 times its tt current at fast.
      - high
-     - Partly built. The rise target is gone from the plan, holding the gate waveform in LO phase is the requirement, and every generator's current is judged at fast. ``gismixsizer waveform-targets`` maps the worst gain at 58 GHz and the worst band spread over the locked corners against the conduction duty (0.06 to 0.30) and rise (0.02 to 0.15 LO periods), for windows held in LO phase and in seconds, with each rise's hand current on two sized gates at fast. At fast the conductance passes 10 % and 90 % of its way at 50 % and 92 % of the 1.575 V swing, so a rise of 0.06 LO periods (3.2 ps) needs a pull-up of 23.7 Ω drawing 66.5 mA while the gate is low, or 15.0 mA during the edge of an edge-only stage. No rise of the map lets a resistive pull-up fit the 7 mA budget. An edge-only stage fits it from a rise of 0.13 LO periods, where the best window is d = 0.14, with a worst gain of −1.15 dB and a worst spread of 0.40 dB held in LO phase (5.04 dB held in seconds), all on the schematic quad. ``gismixsizer pulse-attempts`` screened eight generators on the pulse bench. At fast and 58 GHz one generator draws 2.09 mA (P0, the first generator), 4.54 mA (P1), 4.09 mA (P2), 7.34 mA (D1), 7.22 mA (I1), 6.21 mA (I2), 9.67 mA (M1) and 0.91 mA (B1, which does not pulse), and each hand calculation lies 0.62 to 1.07 times the simulation there. The push-pull stages whose gate level holds over the band (P1, D1) draw 4.5 to 7.3 mA with their window past the width term's first null, and the inverter stages that reach the first lobe at tt (I1, I2) stop pulsing at slow. No attempt meets the rows, so the block keeps P0.
+     - Partly built. The rise target is gone from the plan, holding the gate waveform in LO phase is the requirement, and every generator's current is judged at fast. ``gismixsizer waveform-targets`` maps the worst gain at 58 GHz and the worst band spread over the locked corners against the conduction duty (0.06 to 0.30) and rise (0.02 to 0.15 LO periods), for windows held in LO phase and in seconds, with each rise's hand current on two sized gates at fast. At fast the conductance passes 10 % and 90 % of its way at 50 % and 92 % of the 1.575 V swing, so a rise of 0.06 LO periods (3.2 ps) needs a pull-up of 23.7 Ω drawing 66.5 mA while the gate is low, or 15.0 mA during the edge of an edge-only stage. No rise of the map lets a resistive pull-up fit the 7 mA budget. An edge-only stage fits it from a rise of 0.13 LO periods, where the best window is d = 0.14, with a worst gain of −1.15 dB and a worst spread of 0.40 dB held in LO phase (5.04 dB held in seconds), all on the schematic quad. ``gismixsizer pulse-attempts`` screened eleven generators on the pulse bench. At fast and 58 GHz one generator draws 2.09 mA (P0, the first generator), 4.54 mA (P1), 4.09 mA (P2), 7.34 mA (D1), 4.65 mA (C1), 6.94 mA (C2), 4.64 mA (C3, on the block), 7.22 mA (I1), 6.21 mA (I2), 9.67 mA (M1) and 0.91 mA (B1, which does not pulse), and each hand calculation lies 0.62 to 1.07 times the simulation there. The push-pull stages whose gate level holds over the band (P1, D1) draw 4.5 to 7.3 mA with their window past the width term's first null. The clamped stages reach the first lobe with a conduction rise of 4.0 to 8.1 ps, whose hand edge current is 1.7 to 3.4 mA, and doubling the pull-up (C2) adds 2.3 mA at fast without holding the window over the band. No attempt meets the spread row, and the block takes C3 for its gain and current.
      - ``runs/waveform_targets.md`` and ``runs/waveform_targets.png`` (``gismixsizer waveform-targets``). ``tests/test_waveformstudies.py::test_hand_current_against_hand_calculation`` checks the hand currents against the plan's case (53 % and 95 % of a 1.5 V swing, 53 fF, 3 ps: 72.8 mA and 13.8 mA), and ``test_best_window_just_inside_and_just_past_each_limit`` and ``test_best_window_takes_the_greatest_worst_gain_in_both_orders`` the choice of the window. ``runs/pulse_generator_attempts.md`` (``gismixsizer pulse-attempts``) gives each attempt's current at tt, slow and fast with its hand calculation, and ``tests/test_generatorstudies.py`` checks the hand currents of each kind of stage at one point, the choice in both orders and the rows just past each limit.
    * - U3
      - A warm start can lose two faults and pass a stale thermal state
      - A layout fault reaches only the nets labelled in the top cell, so a fixture's initial conditions for inner bias nodes can't land, the run starts cold and a short record voids the fault. A thermal error that decays with 4.9 ns changes by only about 5 % between 1 ns windows, so a 1.66 dB error passes the settling rules and leaves 0.36 dB in the figure.
      - high
      - Fixed with a pre-run inside the same deck. Each warm-started deck runs 15 ns at a 1 ps step, writes every node of the circuit with ngspice's ``wrnodev`` as ``.ic`` lines, and sources itself under them for the fine transient. The pre-run names no node, so it follows any patched copy, and every mismatch sample and fault run starts from its own pre-run. The npn13G2's self-heating is the VBIC thermal node ``t`` of the kit's ``npn13G2`` subcircuit, so ``wrnodev`` writes it and ``.ic`` carries it. No committed warm-state fixture is used. The pre-run's 1 ps step leaves its own equilibrium, which the fine transient leaves slowly: a 9 ns pre-run left 0.1 dB of gain to move after the judged windows at slow on the extracted quad, and a 15 ns one 0.004 dB, while longer ones at that step moved the tt figures away again (screening runs during step 9, not kept in ``runs/``). The remaining slow mode of the supply current stands as C11.
-     - ``runs/conversion_warmup.md``, section "Starts": a deliberately wrong start, a pre-run of 1 ns in place of 15 ns, voids the bench's figure on ten settling quantities, and a warm start with every thermal node at 0 K moves the gain by 0.005 dB and stands. The fault runs of the CI run of step 9 start from their own pre-runs (``runs/signoff_quad.md``).
+     - ``runs/conversion_warmup.md``, section "Starts": with the first generator a deliberately wrong start, a pre-run of 1 ns in place of 15 ns, voided the bench's figure on ten settling quantities. With the clamped generator the same start stands, 0.029 dB from the warm start's gain, so that run no longer shows the judge refusing a bad start, and a warm start with every thermal node at 0 K moves the gain by 0.002 dB and stands. The fault runs of the CI run of step 9 start from their own pre-runs (``runs/signoff_quad.md``).
    * - U4
      - The budget lines do not add up to 60 minutes on two cores
      - The earlier lines summed to about 3,900 core-seconds on the schematic against a 3,500 line, and to 6,470 on the extracted top before pytest, building, DRC, LVS and extraction were counted.
@@ -277,15 +277,15 @@ Cases found in the project's own runs
      - ``tests/test_buses.py::test_drawn_quad_buses_are_symmetric`` extracts the sized quad, and ``tests/test_buses.py::test_quad_of_two_wide_fingers_keeps_its_buses_symmetric`` a quad of 8 µm in two fingers per half. Each requires each pair's capacitances to VSS within 10 % of each other. In ``runs/quad_guard_band.md`` they are 2.174 and 2.130 fF for RFP and RFN and 2.921 and 2.820 fF for IFP and IFN. fLO at tt reads −93.1 dBV at IFP and −78.4 dBV at IFN, with a differential fLO of −77.3 dBV.
    * - C5
      - The quad's guard band does not carry over to real gate pulses
-     - Under ideal trapezoids the extracted quad loses 1.38 to 1.62 dB against its schematic. Under the two pulse generators the extracted quad's gain minus the schematic's is +3.95 dB at tt, −4.96 dB at slow and +4.46 dB at fast, because the quad's gate wiring lowers the generator's peak, and the peak sets the conduction window. At fast the schematic quad reads −12.28 dB, or −13.90 dB with the largest guard band taken off, while the extracted quad reads −7.82 dB.
+     - Under ideal trapezoids the extracted quad loses 1.38 to 1.62 dB against its schematic. Under the first generator the extracted quad's gain minus the schematic's was +3.95 dB at tt, −4.96 dB at slow and +4.46 dB at fast, because the quad's gate wiring lowered the generator's peak, and the peak set the conduction window. Under the clamped generator the difference is −0.60 dB at tt, −8.71 dB at slow and +0.47 dB at fast: at slow the wiring lowers the gate from 0.830 to 0.750 V and narrows the window from d = 0.122 to 0.093, where the gain falls steeply, so the extracted quad reads −11.37 dB, 0.63 dB inside the row.
      - medium
-     - Found, not fixed, listed. The gain is judged on the extracted quad, which signoff simulates. The optimiser (step 12) must take its guard bands from runs with the generators driving the gates, not from the ideal-trapezoid quad bench. None of the generator attempts in ``runs/pulse_generator_attempts.md`` met the rows, so none was put on the block and the difference stands as measured with the first generator.
-     - ``runs/pulse_corners.md`` (``gismixsizer pulse-corners``) runs each corner on both quad netlists and prints the difference. Row ``project:check:pulse_gain_schematic_fast`` of ``signoff/pending`` carries the miss. The conversion bench repeats it on the whole block (``runs/conversion_corners.md``): at fast the schematic quad gives −12.05 dB and the extracted quad −7.70 dB, so the row's schematic item, which signoff judges until the top layout exists, misses by 0.05 dB and stands on ``signoff/pending``. Because that item already fails, signoff can't catch the bias-short fault through it. The same patch planted against the supply row is caught there at fast, where the block draws 30.36 mA (``runs/signoff_quad.md``, CI at commit 9cd7797).
+     - Found, not fixed, listed. The gain is judged on the extracted quad, which signoff simulates. The optimiser (step 12) must take its guard bands from runs with the generators driving the gates, not from the ideal-trapezoid quad bench. A lower ``VCTRL`` widens the window at slow and narrows the margin at fast's 46 GHz band point, so the sizing's 1.2 V stays until the optimiser trades the two.
+     - ``runs/pulse_corners.md`` (``gismixsizer pulse-corners``) runs each corner on both quad netlists and prints the difference. The row ``project:check:pulse_gain_schematic_fast``, which carried the first generator's miss at fast, left ``signoff/pending`` with the clamped generator. The conversion bench repeats the comparison on the whole block (``runs/conversion_corners.md``): at slow the schematic quad gives −3.13 dB and the extracted quad −10.91 dB, and the row's schematic item, which signoff judges until the top layout exists, holds at every corner.
    * - C6
-     - The push-pull generator's gate high level at slow stays below the DC plan's need
-     - On the extracted quad at slow the gate's high level is 0.780 V, 0.580 V above V_CM, against the 0.9 V that the DC plan asks. The pmos pull-up follows the LO sine, so the gate reaches its peak only briefly, and the peak falls with the pmos corner. At fast the same cell reaches 1.109 V. The gain still meets −12 dB at every corner on the extracted quad (−7.94 dB at slow), because the switch conducts over a narrow window near the peak.
+     - The generator's gate high level at slow stays below the DC plan's need
+     - On the extracted quad at slow the first generator's gate high level was 0.780 V, 0.580 V above V_CM, against the 0.9 V that the DC plan asks, because its pmos pull-up followed the LO sine and the peak fell with the pmos corner. The clamped generator's npn clamp holds the level near its base-emitter voltage, and on the extracted quad the gate reaches 0.873 V at tt, 0.750 V at slow and 0.956 V at fast, 0.550 V above V_CM at slow (``runs/pulse_corners.md``). The gain meets −12 dB at every corner on the extracted quad (−11.37 dB at slow), because the switch conducts over a narrow window near the peak.
      - medium
-     - Found, not fixed, listed. A stronger pull-up raises the peak at every corner, and at fast the conduction window then widens toward the width term's null, where the schematic quad already reads −12.28 dB. A sharper output stage within the budget left (about 5 mA a generator) is the way out, and was not found. In ``runs/pulse_generator_attempts.md`` the push-pull stages with a stronger pull-up bias raise the gate's high level at slow and 58 GHz on the schematic quad from 0.945 V (P0) to 1.411 V (P1) and 1.388 V (D1), but their conduction window reaches 0.34 to 0.47 of the LO period, past the width term's first null. The class-C npn with a CMOS inverter (I1) reaches only 0.489 V at slow and does not conduct there.
+     - Found, not fixed, listed. The clamp sets the level below the DC plan's at every corner, and the pull-up does not reach the clamp at slow within its window. A higher clamp needs a stronger pull-up to reach it, and a stronger pull-up widens the window at fast (P1 and D1 of ``runs/pulse_generator_attempts.md`` reach 1.39 to 1.41 V at slow with a window past the width term's first null). A sharper output stage within the budget left is the way out, and was not found among the attempts.
      - ``runs/pulse_corners.md``, "What must hold" (1). Row ``project:check:pulse_gate_overdrive`` of ``signoff/pending`` carries the miss.
    * - C7
      - The IF buffer leaks the hold node more than the sizing stated
@@ -295,15 +295,15 @@ Cases found in the project's own runs
      - ``runs/if_buffer_corners.md`` gives the leak at every corner from the bench and from an .ac of the same netlist. ``tests/test_ifbuffer.py::test_buffer_meets_the_sizings_hold_statements`` fails when the buffer's least leak over the corners falls below the sizing's statement, or when its input capacitance at tt lies more than 5 % from ``hold.cap_ff``. With 16 kΩ the device table's run (``doc/devices.md``) gives the sized switch a least γ of 222 (mos_ss at slow), against 278 with 20 kΩ.
    * - C8
      - The LO feed-through over mismatch holds its row by 1.5 dB
-     - Over the 40 mismatch samples at tt the worst sample gives −31.50 dBc against the −30 dBc row, and the median −43.32 dBc. Nearly all of the power is common mode, and the worst samples are those whose two gate pulses differ most in high level (+128 mV for seed 2, +127 mV for seed 7, +114 mV for seed 35). The pmos pull-up sets that level, so its mismatch between the two generators puts fLO in phase on both hold nodes, and the emitter followers pass it to both loads. Halving the time step on seed 2 reads the feed-through 0.17 dB higher from the warm start (0.16 dB from the cold start before it).
+     - Over the 40 mismatch samples at tt the first generator's worst sample gave −31.50 dBc against the −30 dBc row, and the median −43.32 dBc. Nearly all of the power was common mode, and the worst samples were those whose two gate pulses differed most in high level (+128 mV for seed 2, +127 mV for seed 7, +114 mV for seed 35). The pmos pull-up set that level, so its mismatch between the two generators put fLO in phase on both hold nodes, and the emitter followers passed it to both loads. Halving the time step on seed 2 read the feed-through 0.17 dB higher from the warm start (0.16 dB from the cold start before it).
      - high
-     - Found, not fixed, listed. The row holds on every sample, so nothing stands on ``signoff/pending`` for it beyond the missing top layout. A larger margin needs a gate high level that depends less on the pull-up's threshold, larger pull-up devices, or a buffer that rejects the common mode at fLO. The optimiser (step 12) must keep the feed-through's mismatch samples among its finalists' runs. No generator attempt of ``runs/pulse_generator_attempts.md`` was put on the block, so the feed-through bench has not run with one.
+     - Fixed by the clamped generator. Its npn clamp sets the gate's high level, so the two generators' high levels now differ by −44.0 to +35.6 mV over the 40 samples, and the worst sample gives −40.82 dBc (seed 2) with a median of −47.77 dBc (``runs/feedthrough_spread.md``), inside the design target of −33 dBc. Nothing stands on ``signoff/pending`` for it beyond the missing top layout. The optimiser (step 12) must keep the feed-through's mismatch samples among its finalists' runs.
      - ``runs/feedthrough_spread.md`` (``gismixsizer feedthrough-spread``) gives each sample's figure with its gate duty and high-level differences, and ``runs/feedthrough_warmup.md`` the same sample at 0.2 and 0.1 ps. signoff runs the 40 samples in the row ``lo_feedthrough``.
    * - C9
      - The mixer-only gain climbs with fRF over the band
-     - On the schematic the gain rises from −11.88 dB at 46 GHz to −5.15 dB at 65 GHz at tt, a spread of 6.73 dB against the 3 dB row, and 4.99 dB at slow. At fast the gain dips around 55 GHz and the spread is 2.45 dB. The loading factor adds 1.5 dB of the rise at tt and the terminal ratio the rest. Expression (1) read at each point's conduction window lies 2.7 to 44.8 dB below the bench's terminal ratio at 16 points and refuses the other 8, whose window passes the trapezoid's limit, so it can't tell the cause.
+     - On the schematic block the first generator's gain rose from −11.88 dB at 46 GHz to −5.15 dB at 65 GHz at tt, a spread of 6.73 dB against the 3 dB row, 4.99 dB at slow and 2.45 dB at fast. With the clamped generator the spread is 3.63 dB at tt, 6.57 dB at slow and 5.88 dB at fast (``runs/band_corners.md``). At tt and fast the gain still climbs with fRF (from −4.76 to −1.24 dB at tt), and at slow it falls above 58 GHz to −8.63 dB at 65 GHz.
      - high
-     - Found, cause known, not fixed, listed. The cause is the push-pull generator's gate level, not its width. The npn pull-down follows the LO's phase, but the pmos pull-up slews at a rate set in seconds, so the gate's peak falls as fLO rises: at tt from 1.318 V at 46 GHz to 1.009 V at 65 GHz, while the gate duty moves only from 0.445 to 0.421. The peak sets the conduction window, whose duty falls from 0.276 to 0.194, and the width term of expression (1) rises steeply over that range. The waveform model on each point's own gate waveforms follows the bench within 0.47 dB in terminal ratio and 0.62 dB in gain at all 24 points. With the 58 GHz gate waveform held in LO phase at every point, the model's spread is 0.26 dB in terminal ratio and 0.57 dB in gain at tt, 0.01 and 0.34 dB at slow and 0.93 and 1.35 dB at fast. The 58 GHz shape at each point's own levels gives 92 % of the gain's move from 46 to 65 GHz at tt and 75 % at slow, and each point's own shape at the 58 GHz levels leaves a spread of 0.82 dB in gain at tt. A generator whose gate waveform is held in LO phase, with levels that do not depend on fLO, is the fix (step 8 of the order of work), and eight attempts at one did not find it (``runs/pulse_generator_attempts.md``). A stage whose pull-up reaches the rail before the npn pulls the gate down holds the level: P1's peak moves by 66 mV from 46 to 65 GHz at tt, and its worst model spread is 2.74 dB (slow). Its conduction window then spans 0.32 to 0.47 of the LO period, past the width term's first null at 1/3, so its gain of −10.0 to −11.6 dB at 58 GHz comes from the second lobe, and ``VCTRL`` can't bring the window below 0.39 at tt. A stronger npn that pulls the window back toward the first lobe (P2) brings back a peak that falls by 214 to 279 mV, with a worst spread of 7.59 dB. The CMOS inverter stages reach the first lobe at tt (I1: −4.00 dB at 58 GHz, spread 1.16 dB) but their inverter's pmos can't charge the 51 fF gate load of slow within a conduction window of some 10 ps, so the gate stops at 0.489 V there. No attempt meets the gain, spread and current rows at every corner on the first lobe, so the block keeps the first generator and the row ``gain_spread`` stands on ``signoff/pending`` with its figure and P1's best spread beside it.
+     - Found, cause known, not fixed, listed. The cause is the generator's gate waveform, which is not held in LO phase. On the first generator the pmos pull-up slewed at a rate set in seconds, so the gate's peak fell from 1.318 V at 46 GHz to 1.009 V at 65 GHz at tt, and the conduction window's duty from 0.276 to 0.194. A generator whose gate waveform is held in LO phase is the fix (step 8 of the order of work), and eleven attempts at one did not find it (``runs/pulse_generator_attempts.md``). A stage whose pull-up reaches the rail holds the level (P1's peak moves by 66 mV over the band at tt, and its worst model spread is 2.74 dB), but its window then spans 0.32 to 0.47 of the LO period, past the width term's first null at 1/3, so its gain comes from the second lobe and ``VCTRL`` can't bring the window below 0.39 at tt. The CMOS inverter stages reach the first lobe at tt but stop at a gate of 0.489 V at slow. The block takes the clamped push-pull stage C3, whose npn clamp holds the level at tt and fast within 96 and 77 mV over the band (``runs/pulse_generator_attempts.md``), but whose window still shrinks as fLO rises, from d = 0.223 at 46 GHz to 0.133 at 65 GHz at tt, because the pull-up's rise is set in seconds. At slow the pull-up does not reach the clamp at high fLO, and the gate's high level falls from 0.904 to 0.756 V. The waveform model on each point's own gate waveforms follows the bench within 1 dB at 21 of 24 points in gain, and within 1.58 dB at all (``runs/band_slope.md``). With the 58 GHz gate waveform held in LO phase at every point the model's gain spread is 0.33 dB at tt, 0.42 dB at slow and 0.37 dB at fast. The 58 GHz shape at each point's own levels leaves 0.18 dB at tt and 5.82 dB at slow, and each point's own shape at the 58 GHz levels 3.77 dB at tt and 0.74 dB at slow, so the edges' timing sets the spread at tt and fast and the high level sets it at slow. The row ``gain_spread`` stands on ``signoff/pending`` with its figure and P1's best model spread beside it.
      - ``runs/band_slope.md`` (``gismixsizer band-slope``) runs the band bench at every locked corner and gives, at each point, the gate duty and levels, the conduction duty and rise, the conductance's \|G3\|/G0, and the bench, expression (1) and the waveform model side by side, then the spreads of the four gate swaps. ``runs/band_corners.md`` (``gismixsizer band-corners``) gives the bench's gain, terminal ratio, loading factor and gate duty at every point and corner. signoff runs the band bench at every corner in the row ``gain_spread``. ``tests/test_waveformstudies.py::test_swaps_keep_each_points_lo_and_take_the_reference_parts`` checks the swaps, and ``test_slope_share`` the share of the move on either side of its 1 dB floor. ``runs/pulse_generator_attempts.md`` (``gismixsizer pulse-attempts``) gives each attempt's gate and conduction figures, bench and model gains and expression (1) at 46, 58 and 65 GHz and every locked corner, and its ``VCTRL`` sweep at tt.
    * - C10
      - The block's benches cost several times their budgets
@@ -313,7 +313,7 @@ Cases found in the project's own runs
      - ``runs/signoff_quad.md`` (``gismixsizer signoff-report``) gives both CI runs' times, each check's time and each bench's core-seconds beside its line, from ``runs/signoff_costs_8cores.csv`` and ``runs/signoff_costs_2cores.csv``. Each run's time is the difference between the file times of its command and log files, and ``tests/test_report.py::test_costs_sum_each_bench_and_the_faults`` and ``test_cost_table_puts_the_most_cores_first`` check the sums and the table against file times and costs that the tests set. The earlier figures above come from the CI runs at commits 6d62228 and 622eb25.
    * - C11
      - A slow mode of the block's supply current passes the settling rules
-     - From the warm start the conversion bench's supply current still falls after the windows that the bench judges. In ``runs/conversion_warmup.md`` it reads 6.415 mA over those windows and 6.362 mA after 30 ns of fine transient at tt (0.8 %), and 8.070 against 7.925 mA at fast (1.8 %), while the gain moves by at most 0.013 dB. The current changes by about 0.1 % between 1 ns windows, far inside the rule of 0.1 dB, so the figure stands with that error.
+     - From the warm start the conversion bench's supply current still moves after the windows that the bench judges. With the first generator it fell by 0.8 % at tt and 1.8 % at fast over 30 ns. With the clamped generator ``runs/conversion_warmup.md`` reads 10.017 mA over those windows and 10.083 mA after 30 ns of fine transient at tt (+0.7 %), and 12.928 against 13.040 mA at fast (+0.9 %), while the gain moves by at most 0.038 dB (slow, extracted quad). The current changes by about 0.1 % between 1 ns windows, far inside the rule of 0.1 dB, so the figure stands with that error.
      - low
-     - Found, not fixed, listed. The mode is slower than the npn13G2's thermal time constant, and its cause is not known yet. The supply row's limit is 20 mA against 8.07 mA at fast, so no verdict changes. A record long enough to remove it would cost several times the bench's line of the closed sum.
+     - Found, not fixed, listed. The mode is slower than the npn13G2's thermal time constant, and its cause is not known yet. The supply row's limit is 20 mA against 13.06 mA at fast, so no verdict changes. A record long enough to remove it would cost several times the bench's line of the closed sum.
      - ``runs/conversion_warmup.md`` (``gismixsizer conversion-warmup``), the tables at tt and fast.

@@ -93,6 +93,8 @@ def main(argv=None):
          "run the pulse bench at the crossings of the corners beside the locked corners"),
         ("generatorstudies", "pulse-attempts", "attempts",
          "screen the pulse-generator attempts at three band points and every corner with the waveform model"),
+        ("generatorstudies", "pulse-step", "steps",
+         "run the pulse bench at tt at four maximum time steps for the block's generator and the first one"),
         ("bufferstudies", "buffer-floor", "floor",
          "derive the IF buffer's gain floor by hand calculation at every corner"),
         ("bufferstudies", "buffer-corners", "corners",

@@ -220,9 +220,10 @@ DC_NODES = {
 
 
 def dc_deck(design, corner_name, quad=None):
-    """Deck of the top cell at DC, with the LO and RF behind DC blocks and the outputs open.
+    """Deck of the top cell at DC, with the LO pins on the LO sources' 50 ohm, the RF behind DC blocks and the outputs open.
 
-    At DC only the block's own network sets the levels. The quad's IF nodes are the hold nodes.
+    At DC only the block's own network sets the levels, because the cell's LO pins meet coupling
+    capacitors alone. The quad's IF nodes are the hold nodes.
     """
     cells = [quad if quad is not None else netlist.render("vband_switch_quad.spice.j2", netlist.quad_context(design)),
              netlist.render("vband_pulse_generator.spice.j2", netlist.pulse_context(design)), cell(design),
@@ -236,8 +237,9 @@ def dc_deck(design, corner_name, quad=None):
         "xdut rfp rfn lop lon vctrl ifp ifn vdd 0 vband_mixer",
         "vsup vdd 0 dc {vdd}",
         "vctrl vctrl 0 dc {vctrl}",
-        "clop lop 0 1p",
-        "clon lon 0 1p",
+        # A floating LO pin left the clamped generator's operating point singular at slow
+        "rlop lop 0 50",
+        "rlon lon 0 50",
         "crfp rfp 0 1p",
         "crfn rfn 0 1p",
         ".control",

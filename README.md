@@ -7,7 +7,7 @@ The top cell `vband_mixer` holds four cells of its own.
 | cell | contents | state |
 |---|---|---|
 | `vband_switch_quad` | four sg13_lv_nmos switches in two halves each, three dummies, a substrate tie ring | netlist, layout and quad bench built |
-| `vband_pulse_generator` | npn13G2 pull-down and sg13_lv_pmos pull-up, both driven by one LO phase in class C, with replica biases and `VCTRL` | netlist and pulse bench built, no layout yet |
+| `vband_pulse_generator` | npn13G2 pull-down and sg13_lv_pmos pull-up, both driven by one LO phase in class C, an npn13G2 clamp on OUT, replica biases and `VCTRL` | netlist and pulse bench built, no layout yet |
 | `vband_if_buffer` | hold capacitors, npn13G2 emitter followers coupled through cap_cmim, nmos current sinks, the V_CM divider | netlist and ifbuffer bench built, no layout yet |
 | `vband_mixer` | one quad, two pulse generators, one IF buffer, two RF common-mode resistors, shield ring | netlist and its conversion, supply, feed-through, band and VCTRL benches built, no layout or shield ring yet |
 
@@ -101,7 +101,7 @@ The maximum time step of 0.2 ps is the largest whose mean gain lies within 0.05 
 
 ## Pulse generator
 
-`vband_pulse_generator` turns one LO phase into positive gate pulses for the quad. The LO reaches two devices through their own cap_cmim coupling capacitors. An npn13G2 of six emitters pulls OUT down while the LO is high, and a 40 µm sg13_lv_pmos pulls OUT up while the LO is near its trough, so OUT is high around each LO trough. Apart from its two bias branches, the cell draws current mainly while the pmos charges the gate. The npn's base bias is the voltage of a replica diode (an npn13G2 of one emitter) raised through a resistive divider from `VCTRL`, so it tracks the npn's base-emitter voltage over corners. The pmos gate is biased from a diode-connected pmos replica fed through an rppd resistor, so the pull-up's overdrive at the LO trough tracks the pmos corner and VDD. The cell holds only kit devices (npn13G2, sg13_lv_pmos, rppd and cap_cmim).
+`vband_pulse_generator` turns one LO phase into positive gate pulses for the quad. The LO reaches two devices through their own cap_cmim coupling capacitors. An npn13G2 of 14 emitters pulls OUT down while the LO is high, and a 40 µm sg13_lv_pmos pulls OUT up while the LO is near its trough, so OUT is high around each LO trough. A diode-connected npn13G2 of two emitters from OUT to VSS limits the gate's high level near its base-emitter voltage, so that the level depends less on how far the pull-up gets before the npn pulls the gate down. The npn's base bias is the voltage of a replica diode (an npn13G2 of one emitter) raised through a resistive divider from `VCTRL`, so it tracks the npn's base-emitter voltage over corners. The divider and the base resistor are short (2.8 µm and 16 µm, and 1 µm, of 0.5 µm rppd), so that `VCTRL` sets the npn's conduction rather than the npn's own base current. The pmos gate is biased from a diode-connected pmos replica fed through an rppd resistor, so the pull-up's overdrive at the LO trough tracks the pmos corner and VDD. The cell holds only kit devices (npn13G2, sg13_lv_pmos, rppd and cap_cmim).
 
 | port | direction | description |
 |---|---|---|
@@ -110,24 +110,23 @@ The maximum time step of 0.2 ps is the largest whose mean gain lies within 0.05 
 | OUT | output | gate pulse of one pair of quad switches |
 | VDD, VSS | supply | 1.5 V nominal |
 
-Raising `VCTRL` strengthens the npn, so the pulse's peak falls and the switch conducts over a shorter window. The pull-up follows the LO sine, so the gate pulse rises in about 22 ps and falls in about 11 ps, and its width at half height stays between d = 0.43 and 0.46 at tt (`runs/pulse_vctrl_sweep.md`). The switch conducts only while its gate stands near its peak, so the conduction window is much narrower than the gate pulse. The pulse bench therefore prints the conduction figures beside the gate figures.
-
-`sizing/vband.toml` sets `VCTRL` to 1.4 V. At tt on the schematic quad the gain rises from −10.98 dB at 0.8 V to −7.14 dB at 1.5 V (`runs/pulse_vctrl_sweep.md`), while the peak falls toward the switch's threshold, which at slow already limits the gain. The value of 1.4 V gives nearly equal gains at slow and fast on the extracted quad.
+Raising `VCTRL` strengthens the npn, so the switch conducts over a shorter window. At tt on the schematic quad the conduction window falls from d = 0.274 at 0.8 V to 0.095 at 1.5 V, and the gain rises from −11.73 dB at 0.8 V to −0.35 dB at 1.3 V and falls again to −5.64 dB at 1.5 V (`runs/pulse_vctrl_sweep.md`). `sizing/vband.toml` sets `VCTRL` to 1.2 V, one step wider than the best gain at tt, because the slow corner and the extracted quad narrow the window further.
 
 | corner, extracted quad | gate d | rise (ps) | high (V) | conduction d | conduction rise (ps) | both generators (mA) | gain (dB re E) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.401 | 21.8 | 0.937 | 0.174 | 9.4 | 3.64 | −3.62 |
-| slow | 0.397 | 21.3 | 0.781 | 0.121 | 7.0 | 2.99 | −7.94 |
-| fast | 0.404 | 21.9 | 1.109 | 0.225 | 11.3 | 4.44 | −7.82 |
+| tt | 0.324 | 15.0 | 0.873 | 0.133 | 5.2 | 7.29 | −1.66 |
+| slow | 0.319 | 16.0 | 0.750 | 0.093 | 4.4 | 5.70 | −11.37 |
+| fast | 0.322 | 13.2 | 0.956 | 0.166 | 5.4 | 9.40 | −1.57 |
 
-These figures come from `runs/pulse_corners.md`, which also holds the schematic quad. Two needs are not met and stand on `signoff/pending`. The gate's high level at slow is 0.58 V above V_CM, against the DC plan's 0.9 V. At fast the schematic quad reads −12.28 dB, because its gates are lighter than the extracted quad's and the higher peak widens the conduction window.
+These figures come from `runs/pulse_corners.md`, which also holds the schematic quad. At slow the extracted quad's wiring lowers the gate to 0.750 V and narrows the window to d = 0.093, so the gain there stands 0.63 dB inside the −12 dB row, against −2.66 dB on the schematic quad. The gate's high level at slow is 0.55 V above V_CM, against the DC plan's 0.9 V, which stands on `signoff/pending`.
 
-The pmos pull-up slews at a rate fixed in seconds, so the gate's peak falls as fLO rises, by 308 mV from 46 to 65 GHz at tt, and the gain climbs over the band (`runs/band_slope.md`). Eight output stages and bias schemes were screened for a gate held in LO phase, each on the pulse bench at 46, 58 and 65 GHz and every locked corner, with the waveform model on its gate waveforms (`runs/pulse_generator_attempts.md`). None meets the gain, spread and current rows at every corner with its conduction window on the first lobe of the width term. The figures show two groups:
+This generator is the third of three clamped stages among eleven attempts, each screened on the pulse bench at 46, 58 and 65 GHz and every locked corner with the waveform model on its gate waveforms (`runs/pulse_generator_attempts.md`). None meets the gain, spread and current rows at every corner with its window on the first lobe of the width term. The figures show three groups:
 
-- A push-pull stage whose pull-up is biased hard enough to reach the rail (P1) holds its level within 66 mV over the band at tt and gives a model spread of 2.74 dB at worst. Its conduction window is then 0.32 to 0.47 of the LO period, past the first null at 1/3, so the gain of −10 to −13 dB comes from the second lobe and `VCTRL` can't bring the window below 0.39 at tt. Moving the window back toward the first lobe with a stronger npn (P2) brings back the falling peak, and a wider pull-up (D1) only adds current.
-- A class-C npn with a CMOS inverter to OUT (I1, I2) reaches the first lobe at tt, with a model gain of −4.0 dB at 58 GHz and a model spread of 1.16 dB (I1), and its `VCTRL` sweep at tt runs from no pulse at 0.7 V to a window of 0.29 at 1.5 V. The inverter's pull-up can't charge the gates inside the window at slow, where the gate stops at 0.49 V, and the window widens to 0.38 at fast.
+- The first generator (P0), whose pull-up follows the LO sine and slews at a rate fixed in seconds, so its peak falls by 279 to 324 mV from 46 to 65 GHz and the model spread reaches 6.43 dB (tt).
+- Push-pull stages whose pull-up is biased hard enough to reach the rail (P1, D1). They hold their level within 40 to 109 mV over the band, and P1's worst model spread is 2.74 dB, but the window spans 0.32 to 0.47 of the LO period, past the first null at 1/3, so the gain comes from the second lobe and `VCTRL` can't bring the window below 0.39 at tt.
+- Stages on the first lobe: the clamped push-pull stages (C1 to C3), and a class-C npn with a CMOS inverter to OUT (I1, I2). The clamped stages give a model gain of −1.11 to −3.07 dB at 58 GHz, but their window still shrinks from 12 to 16 ps at 46 GHz to 5 to 7 ps at 65 GHz, because the pull-up's rise is set in seconds, so the worst model spread stays near 6 dB. The inverter stages' pull-up does not finish inside the window at slow, where I1's gate stops at 0.489 V.
 
-The block keeps the first generator (P0), whose figures are those above.
+The block takes C3, because among the first-lobe attempts that meet the gain and current targets and whose `VCTRL` sweep covers d = 0.10 to 0.20 it has the least spread (6.31 dB). Its model gain at 58 GHz is −1.26, −3.07 and −2.20 dB at tt, slow and fast, against −7.68, −3.38 and −11.65 dB for the first generator, and both generators and the IF buffer draw 13.00 mA at fast. The band row is still missed and stands on `signoff/pending`.
 
 ## Pulse bench
 
@@ -153,7 +152,7 @@ Every figure is taken over whole LO periods of the last 1 ns window. A pulse win
 | `VCTRL` from 0.8 to 1.5 V at tt | `gismixsizer pulse-sweep` | `runs/pulse_vctrl_sweep.md`, `runs/pulse_vctrl_sweep.png` |
 | the sizing's `VCTRL` at every corner, schematic and extracted quad | `gismixsizer pulse-corners` | `runs/pulse_corners.md` |
 | the sizing's `VCTRL` at the crossings slow_cold (slow's sections at −40 °C) and fast_hot (fast's sections at 85 °C), both at 1.425 V, beside the locked corners | `gismixsizer pulse-crossings` | `runs/pulse_crossings.md` |
-| eight output stages and bias schemes at 46, 58 and 65 GHz and every corner, with the waveform model, hand currents and a `VCTRL` sweep at tt | `gismixsizer pulse-attempts` | `runs/pulse_generator_attempts.md` |
+| eleven output stages and bias schemes at 46, 58 and 65 GHz and every corner, with the waveform model, hand currents and a `VCTRL` sweep at tt | `gismixsizer pulse-attempts` | `runs/pulse_generator_attempts.md` |
 
 ## IF buffer
 
@@ -217,18 +216,18 @@ The pulse, conversion, supply, feed-through, band and VCTRL benches start warm. 
 
 The npn13G2's self-heating is the VBIC model's thermal node `t`, an ordinary node of the kit's `npn13G2` subcircuit (`xdut.xgp.xq1.t`, for example). `wrnodev` writes it with the other nodes and `.ic` sets it, so the thermal state is carried into the fine transient, and no thermal time constant is added to a record.
 
-Each bench's fine record is its warm-up from the warm state, the three windows that its post script judges and one LO period, rounded up to 0.1 ns. The warm-ups were measured in 30 ns of fine transient.
+Each bench's fine record is its warm-up from the warm state, the three windows that its post script judges and one LO period, rounded up to 0.1 ns. The warm-ups were measured in 30 ns of fine transient. The records were set from the first generator's runs, and the clamped generator settles sooner, so every record but the VCTRL bench's later steps is longer than its warm-up now asks.
 
 | bench | first passing window of the fine transient | fine record |
 |---|---|---|
-| conversion, supply, feed-through | 2 ns at tt and at slow on the extracted quad, 3 ns at fast (`runs/conversion_warmup.md`), 2 ns for the feed-through bench at tt (`runs/feedthrough_warmup.md`) | 6.1 ns |
-| pulse | 2 ns at tt, and at slow on the extracted quad (`runs/pulse_warmup.md`) | 5.1 ns |
-| band, 3 ns windows | 2 ns at every point at tt, and up to 3 ns at fast (`runs/band_warmup.md`) | 12.1 ns a point |
-| VCTRL | 2 ns on the first step at tt, and within 2 ns of each later step's ramp (`runs/band_warmup.md`) | 6 ns on the first step, 8 ns on each later one |
+| conversion, supply, feed-through | 1 ns at tt, at slow on the extracted quad and at fast (`runs/conversion_warmup.md`), 1 ns for the feed-through bench at tt (`runs/feedthrough_warmup.md`) | 6.1 ns |
+| pulse | 1 ns at tt, and at slow on the extracted quad (`runs/pulse_warmup.md`, which asks for 4.1 ns) | 5.1 ns |
+| band, 3 ns windows | 1 ns at every point at tt, and up to 3 ns at fast (`runs/band_warmup.md`) | 12.1 ns a point |
+| VCTRL | 2 ns on the first step at tt, and within 3 ns of each later step's ramp (`runs/band_warmup.md`) | 6 ns on the first step, 9 ns on each later one |
 
 Only the VCTRL bench's first step starts from the pre-run. A later step's thermal state follows the new bias without a pre-run, so each later step's last judged window starts a thermal time constant (5 ns) after its first passing one. On the band bench the first point's pre-run starts from the operating point and each later one from the warm state of the point before.
 
-The pre-run's own step leaves a small offset that the fine transient removes slowly. In `runs/conversion_warmup.md` the gain over the windows that the bench judges lies within 0.013 dB of the gain after 30 ns of fine transient at tt, slow and fast. The supply current still falls there, by 0.8 % at tt and 1.8 % at fast (8.070 against 7.925 mA), a slow mode that the settling rules pass (review row C11). A deliberately wrong start, a pre-run of 1 ns, voids the bench's figure on ten of its settling quantities, while a warm start with every thermal node at 0 K of self-heating moves the gain by 0.005 dB and stands.
+The pre-run's own step leaves a small offset that the fine transient removes slowly. In `runs/conversion_warmup.md` the gain over the windows that the bench judges lies within 0.038 dB of the gain after 30 ns of fine transient at tt, slow and fast. The supply current still moves there, by +0.7 % at tt and +0.9 % at fast (12.928 against 13.040 mA), a slow mode that the settling rules pass (review row C11). With the first generator a deliberately wrong start, a pre-run of 1 ns, voided the bench's figure on ten of its settling quantities. With the clamped generator the same start stands, 0.029 dB from the warm start's gain, because the block settles from 1 ns of fine transient, and a warm start with every thermal node at 0 K of self-heating moves the gain by 0.002 dB and stands.
 
 ## Conversion and supply benches
 
@@ -255,17 +254,17 @@ The bench `supply` (`benches/supply.sp`, post script `gismixsizer.supplypost`) r
 
 | corner | gain, schematic quad (dB) | gain, extracted quad (dB) | total gain, extracted quad (dB) | buffer gain (dB) | block current, extracted quad (mA) |
 |---|---|---|---|---|---|
-| tt | −7.83 | −4.04 | −8.22 | −4.18 | 6.54 |
-| slow | −3.82 | −7.81 | −13.32 | −5.52 | 5.21 |
-| fast | −12.05 | −7.70 | −10.79 | −3.09 | 8.17 |
+| tt | −1.43 | −2.06 | −6.32 | −4.27 | 10.14 |
+| slow | −3.13 | −10.91 | −16.50 | −5.60 | 7.90 |
+| fast | −2.06 | −1.66 | −4.76 | −3.12 | 13.06 |
 
-These figures come from `runs/conversion_corners.md`. signoff judges the rows `conversion_gain` and `supply_current` on the schematic of `vband_mixer` until its layout exists. On the conversion bench that schematic holds the schematic quad, so the row misses at fast by 0.05 dB and stands on `signoff/pending`. On the supply bench it holds the extracted quad, because the bench's copy instantiates the quad itself and signoff then loads the quad's extracted netlist for both.
+These figures come from `runs/conversion_corners.md`. signoff judges the rows `conversion_gain` and `supply_current` on the schematic of `vband_mixer` until its layout exists. On the conversion bench that schematic holds the schematic quad, where the gain holds the −12 dB row at every corner. On the supply bench it holds the extracted quad, because the bench's copy instantiates the quad itself and signoff then loads the quad's extracted netlist for both. At slow the extracted quad reads −10.91 dB, 1.09 dB inside the row, because its wiring lowers the gate to 0.749 V and narrows the window to d = 0.093.
 
-The fault `bias_resistor_short` (`tests/faults/bias_resistor_short.patch`) shorts the resistor that feeds each generator's pmos replica, so the pull-up's gate bias falls to VSS and the gate pulse grows wider than half an LO period. It must fail the row `conversion_gain`, and it does at tt and slow (−13.57 and −14.32 dB), but at fast the row holds under it (−10.63 dB). signoff can't catch it through that row yet, because the row's schematic item already fails without the fault, so the entry stands on `signoff/pending` and `tests/test_conversion.py::test_planted_bias_short_fails_the_gain_row_at_tt` stands in. The entry `bias_resistor_short_supply` plants the same patch against the row `supply_current`, and signoff catches it there, because under it the block draws 30.36 mA at fast (`runs/signoff_quad.md`, from the CI run at commit 9cd7797).
+The fault `bias_resistor_short` (`tests/faults/bias_resistor_short.patch`) shorts the resistor that feeds each generator's pmos replica, so the pull-up's gate bias falls to VSS and the pmos conducts over most of each LO period. It must fail the row `conversion_gain`. On the first generator it widened the gate pulse past half an LO period. On the clamped generator the gate's duty grows only to 0.40 at tt and 0.43 at slow, because the clamp holds the high level and the 14-emitter npn still pulls the gate down, and the row holds under it at every corner (−11.08 and −10.90 dB at tt and slow, and −3.86 dB at fast, where the run did not settle). The fault therefore stands on `signoff/pending` as a listed miss, and so does `tests/test_conversion.py::test_planted_bias_short_fails_the_gain_row_at_tt`. The entry `bias_resistor_short_supply` plants the same patch against the row `supply_current`, where the block draws 27.98 mA at tt and 45.58 mA at fast under it (`runs/conversion_corners.md`).
 
 ## Feed-through, band and VCTRL benches
 
-The bench `feedthrough` (`benches/feedthrough.sp`, post script `gismixsizer.feedthroughpost`) drives the block with the LO alone, `plo_dbm` available through the ideal coupler, with `VCTRL` from the sizing and the RF source at zero EMF. It starts warm as the conversion bench does and runs the conversion bench's fine record of 6.1 ns, longer than the 5.1 ns that its own warm-up run asks for at tt (`runs/feedthrough_warmup.md`).
+The bench `feedthrough` (`benches/feedthrough.sp`, post script `gismixsizer.feedthroughpost`) drives the block with the LO alone, `plo_dbm` available through the ideal coupler, with `VCTRL` from the sizing and the RF source at zero EMF. It starts warm as the conversion bench does and runs the conversion bench's fine record of 6.1 ns, longer than the 4.1 ns that its own warm-up run asks for at tt (`runs/feedthrough_warmup.md`).
 
 | figure | meaning |
 |---|---|
@@ -279,7 +278,7 @@ The bench sums the power of both loads, so that fLO in phase on both outputs, wh
 
 The bench `band` (`benches/band.sp`, post script `gismixsizer.bandpost`) runs the conversion bench's circuit once for each RF point of the band, with the LO at (fRF − 1 GHz)/3, in a control loop that runs a pre-run and a fine transient at each point. Every point is read over 3 ns windows, whole periods of the coarsest grid in the band (1/3 GHz at 65 GHz). It prints the mixer-only gain, terminal ratio, loading factor, LOP duty and current at each point (`band.gain_46ghz_db` and so on), and `band.spread_db`, the greatest gain less the least. A point without a figure fails the bench and leaves no spread. Each point's fine transient runs 12.1 ns, as the warm-up run of the whole band at fast asks (`runs/band_warmup.md`).
 
-The bench `vctrl` (`benches/vctrl.sp`, post script `gismixsizer.vctrlpost`) runs the conversion bench's circuit at the design point with `VCTRL` held on nine equal steps from 1.5 down to 0.7 V (`bounds.vctrl_v` of the band file) in one transient. The first step lasts 6 ns from the warm state and each later one 8 ns. Each step is read over the three 1 ns windows that end with it, and gives the gain with the LOP gate's and conduction window's duty and rise time. The bench prints `vctrl.best_vctrl_v`, `vctrl.best_gain_db`, the gain at the sizing's `VCTRL` and the difference. Its warm-up run asks for 5.1 ns on the first step and, with a thermal time constant, 8 ns on each later one at tt (`runs/band_warmup.md`). signoff runs it at tt only.
+The bench `vctrl` (`benches/vctrl.sp`, post script `gismixsizer.vctrlpost`) runs the conversion bench's circuit at the design point with `VCTRL` held on nine equal steps from 1.5 down to 0.7 V (`bounds.vctrl_v` of the band file) in one transient. The first step lasts 6 ns from the warm state and each later one 9 ns. Each step is read over the three 1 ns windows that end with it, and gives the gain with the LOP gate's and conduction window's duty and rise time. The bench prints `vctrl.best_vctrl_v`, `vctrl.best_gain_db`, the gain at the sizing's `VCTRL` and the difference. Its warm-up run asks for 5.1 ns on the first step and, with a thermal time constant, 9 ns on each later one at tt (`runs/band_warmup.md`), because under the clamped generator the last step, at 0.7 V, first passes 3 ns after its ramp. signoff runs it at tt only.
 
 | study | command | result |
 |---|---|---|
@@ -289,13 +288,13 @@ The bench `vctrl` (`benches/vctrl.sp`, post script `gismixsizer.vctrlpost`) runs
 | band warm-up over 30 ns of fine transient at every point at tt and fast, and VCTRL warm-up with longer steps at tt | `gismixsizer band-warmup` | `runs/band_warmup.md` |
 | band and VCTRL benches at every corner, with the VCTRL plot at tt | `gismixsizer band-corners` | `runs/band_corners.md`, `runs/vctrl_sweep.png` |
 
-| corner | LO feed-through (dBc) | band spread (dB) | least band gain (dB) | best VCTRL (V) | gain there (dB) | gain at the sizing's 1.4 V (dB) |
+| corner | LO feed-through (dBc) | band spread (dB) | least band gain (dB) | best VCTRL (V) | gain there (dB) | gain at the sizing's 1.2 V (dB) |
 |---|---|---|---|---|---|---|
-| tt | −103.88 without mismatch, −31.50 worst of 40 samples | 6.73 | −11.88 (46 GHz) | 1.5 | −7.41 | −7.82 |
-| slow | −108.07 | 4.99 | −8.42 (46 GHz) | 1.5 | −3.65 | −3.82 |
-| fast | −102.20 | 2.45 | −12.25 (55 GHz) | 0.7 | −10.99 | −12.05 |
+| tt | −91.74 without mismatch, −40.82 worst of 40 samples | 3.63 | −4.76 (46 GHz) | 1.3 | −0.76 | −1.43 |
+| slow | −104.43 | 6.57 | −8.63 (65 GHz) | 1.1 | −2.56 | −3.14 |
+| fast | −86.90 | 5.88 | −6.48 (46 GHz) | 1.3 | 0.14 (not settled) | −2.04 |
 
-These figures are on the schematic of the block, as signoff judges it until the top layout exists (`runs/feedthrough_spread.md`, `runs/band_corners.md`). Over the 40 samples the feed-through holds its −30 dBc row by 1.5 dB, and nearly all of it is common mode, which follows the difference between the two gates' high levels (review row C8). The band misses its 3 dB row at tt and slow, because the gain climbs with fRF. The cause is the generator's gate peak, which falls as fLO rises (`runs/band_slope.md`, review row C9, and the waveform model below). Section 4 of *Subsampling resistive mixer in the 46–65 GHz band integrated in 0.13 µm BiCMOS technology* (figure 6) finds the optimum Vctrl of its own block from the same sweep. Here the best `VCTRL` lies at the top of the range at tt and slow, 0.41 and 0.17 dB above the sizing's 1.4 V, but at the bottom at fast. There a lower `VCTRL` widens the conduction window from d = 0.267 at 1.4 V to 0.330 at 0.7 V and the gain rises by 1.06 dB, although the width term of expression (1) has its null at d = fLO/fRF = 0.328. That disagreement is not studied here. signoff runs the VCTRL bench at tt only.
+These figures are on the schematic of the block, as signoff judges it until the top layout exists (`runs/feedthrough_spread.md`, `runs/band_corners.md`). Over the 40 samples the feed-through holds its −30 dBc row by 10.8 dB, and nearly all of it is common mode, which follows the difference between the two gates' high levels; the generators' npn clamps keep that difference within 44 mV (review row C8). The band misses its 3 dB row at every corner, because the gate's conduction window shrinks as fLO rises, and at slow the gate's high level falls with it (`runs/band_slope.md`, review row C9, and the waveform model below). Section 4 of *Subsampling resistive mixer in the 46–65 GHz band integrated in 0.13 µm BiCMOS technology* (figure 6) finds the optimum Vctrl of its own block from the same sweep. Here the best `VCTRL` is 1.3 V at tt and fast and 1.1 V at slow, 0.67, 2.19 and 0.58 dB above the sizing's 1.2 V, which keeps the window wide enough for slow and for the extracted quad (see "Pulse generator"). The fast sweep did not settle at every step. signoff runs the VCTRL bench at tt only.
 
 The fault `quarter_width_switch` (`tests/faults/quarter_width_switch.patch`) draws switch 1 of the quad at a quarter of its width in the quad template and in the layout generator. At the sizing it lifts the feed-through to −23.62, −28.38 and −19.13 dBc at tt, slow and fast, so its entry plants it against `lo_feedthrough_corners`. Within the optimiser's bounds it stays under −30 dBc on a 400 fF hold load and on 4 µm switches with 100 fF at tt and slow (`runs/feedthrough_quarter_width.md`), so a sizing there would leave it uncaught. The entry names `lo_feedthrough_corners` rather than `lo_feedthrough`, because signoff runs each fault on two jobs and forty mismatch samples would take some 30 minutes there.
 
@@ -334,11 +333,11 @@ The model refuses a waveform that does not cover one LO period, a corner or widt
 | the band bench at every corner, the model on each point's gate waveforms, and the model with the gate's shape and levels swapped | `gismixsizer band-slope` | `runs/band_slope.md` |
 | worst gain and band spread against the conduction window, held in LO phase and held in seconds, with each rise's hand current | `gismixsizer waveform-targets` | `runs/waveform_targets.md`, `runs/waveform_targets.png` |
 
-On the 27 quad runs the model lies within 1 dB of the bench's terminal ratio at 25 runs and within 2 dB at all of them (`doc/model.md`). On the 24 band points of the three corners it lies within 0.47 dB of the bench in terminal ratio and 0.62 dB in gain (`runs/band_slope.md`). `tests/test_waveformstudies.py::test_model_against_the_conversion_bench_at_tt` runs the conversion bench at 58 GHz and tt in CI and fails when the model on that run's gate waveforms lies more than 1 dB from it.
+On the 27 quad runs the model lies within 1 dB of the bench's terminal ratio at 25 runs and within 2 dB at all of them (`doc/model.md`). On the 24 band points of the three corners under the clamped generator it lies within 1 dB of the bench in gain at 21 points and within 1.58 dB at all of them, the largest differences at slow above 58 GHz, where the window is narrowest (`runs/band_slope.md`). `tests/test_waveformstudies.py::test_model_against_the_conversion_bench_at_tt` runs the conversion bench at 58 GHz and tt in CI and fails when the model on that run's gate waveforms lies more than 1 dB from it.
 
-The same report finds the cause of the band's slope. The pmos pull-up slews at a rate set in seconds, so the gate's peak falls from 1.318 V at 46 GHz to 1.009 V at 65 GHz at tt, and the conduction window narrows with it. With the 58 GHz gate waveform held in LO phase at every point, the model's gain spread at tt falls from 6.22 dB to 0.57 dB. The next generator must therefore hold its gate waveform in LO phase. In `runs/waveform_targets.md` no rise of the map (up to 0.15 LO periods) lets a resistive pull-up fit the 7 mA budget of one generator at fast, while a stage that draws current only during its edge fits that budget from a rise of 0.13 LO periods (6.8 ps), where a window of d = 0.14 gives a worst gain of −1.15 dB and a worst spread of 0.40 dB on the schematic quad.
+The same report finds the cause of the band's slope. The first generator's pmos pull-up slewed at a rate set in seconds, so the gate's peak fell from 1.318 V at 46 GHz to 1.009 V at 65 GHz at tt, and the conduction window narrowed with it. The clamped generator holds the level at tt and fast, but its window still shrinks from d = 0.223 at 46 GHz to 0.133 at 65 GHz at tt, because the pull-up's rise is still set in seconds. With the 58 GHz gate waveform held in LO phase at every point, the model's gain spread falls from 4.37 to 0.33 dB at tt, from 5.14 to 0.42 dB at slow and from 6.40 to 0.37 dB at fast. In `runs/waveform_targets.md` no rise of the map (up to 0.15 LO periods) lets a resistive pull-up fit the 7 mA budget of one generator at fast, while a stage that draws current only during its edge fits that budget from a rise of 0.13 LO periods (6.8 ps), where a window of d = 0.14 gives a worst gain of −1.15 dB and a worst spread of 0.40 dB on the schematic quad.
 
-One evaluation took 13.4 ms of processor time in the run of `gismixsizer model` that wrote `doc/model.md`, 18.7 ms in that of `runs/waveform_targets.md` and 27.5 ms in that of `runs/band_slope.md`, against the plan's budget of 50 ms. The first two runs shared the machine with a CI run. `tests/test_waveform.py::test_one_evaluation_within_its_budget` times 40 evaluations and fails when one takes more than that budget.
+One evaluation took 13.4 ms of processor time in the run of `gismixsizer model` that wrote `doc/model.md`, 18.7 ms in that of `runs/waveform_targets.md` and 13.0 ms in that of `runs/band_slope.md`, against the plan's budget of 50 ms. The first two runs shared the machine with a CI run. `tests/test_waveform.py::test_one_evaluation_within_its_budget` times 40 evaluations and fails when one takes more than that budget.
 
 ## Sign-off
 

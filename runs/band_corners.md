@@ -8,92 +8,94 @@ The band bench ran the conversion bench's circuit at each RF point with the LO a
 
 | corner | 46 GHz | 49 GHz | 52 GHz | 55 GHz | 58 GHz | 61 GHz | 64 GHz | 65 GHz | spread (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | -11.88 | -11.51 | -10.51 | -9.19 | -7.83 | -6.56 | -5.47 | -5.15 | 6.73 |
-| slow | -8.42 | -6.90 | -5.60 | -4.56 | -3.82 | -3.43 | -3.45 | -3.57 | 4.99 |
-| fast | -10.57 | -11.29 | -11.93 | -12.25 | -12.05 | -11.31 | -10.21 | -9.81 | 2.45 |
+| tt | -4.76 | -3.63 | -2.70 | -1.96 | -1.42 | -1.13 | -1.14 | -1.24 | 3.63 |
+| slow | -2.77 | -2.25 | -2.06 | -2.32 | -3.17 | -4.82 | -7.49 | -8.63 | 6.57 |
+| fast | -6.48 | -5.13 | -3.93 | -2.90 | -2.03 | -1.30 | -0.75 | -0.60 | 5.88 |
 
 The quad's terminal ratio, 20·log10(|V_IF| / |V_RF|), in dB, at each point:
 
 | corner | 46 GHz | 49 GHz | 52 GHz | 55 GHz | 58 GHz | 61 GHz | 64 GHz | 65 GHz |
 |---|---|---|---|---|---|---|---|---|
-| tt | -14.31 | -14.20 | -13.46 | -12.40 | -11.28 | -10.23 | -9.31 | -9.04 |
-| slow | -12.15 | -10.89 | -9.81 | -8.94 | -8.32 | -8.00 | -8.06 | -8.18 |
-| fast | -11.94 | -12.83 | -13.66 | -14.20 | -14.22 | -13.70 | -12.83 | -12.51 |
+| tt | -9.18 | -8.12 | -7.25 | -6.56 | -6.06 | -5.78 | -5.80 | -5.90 |
+| slow | -7.68 | -7.17 | -7.00 | -7.26 | -8.10 | -9.74 | -12.40 | -13.53 |
+| fast | -10.41 | -9.14 | -8.04 | -7.10 | -6.31 | -5.66 | -5.16 | -5.03 |
 
 The loading factor, 20·log10(2·|V_RF| / E), in dB, at each point:
 
 | corner | 46 GHz | 49 GHz | 52 GHz | 55 GHz | 58 GHz | 61 GHz | 64 GHz | 65 GHz |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.43 | 2.69 | 2.96 | 3.21 | 3.45 | 3.67 | 3.85 | 3.89 |
-| slow | 3.73 | 3.99 | 4.21 | 4.37 | 4.49 | 4.57 | 4.61 | 4.61 |
-| fast | 1.38 | 1.54 | 1.73 | 1.94 | 2.17 | 2.40 | 2.63 | 2.70 |
+| tt | 4.42 | 4.49 | 4.55 | 4.60 | 4.63 | 4.65 | 4.66 | 4.65 |
+| slow | 4.90 | 4.93 | 4.94 | 4.94 | 4.93 | 4.92 | 4.90 | 4.90 |
+| fast | 3.93 | 4.02 | 4.11 | 4.20 | 4.28 | 4.35 | 4.41 | 4.42 |
 
 The LOP gate duty, at each point:
 
 | corner | 46 GHz | 49 GHz | 52 GHz | 55 GHz | 58 GHz | 61 GHz | 64 GHz | 65 GHz |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.445 | 0.441 | 0.437 | 0.433 | 0.429 | 0.426 | 0.422 | 0.421 |
-| slow | 0.437 | 0.432 | 0.428 | 0.424 | 0.421 | 0.417 | 0.414 | 0.413 |
-| fast | 0.449 | 0.444 | 0.440 | 0.437 | 0.434 | 0.431 | 0.427 | 0.426 |
+| tt | 0.380 | 0.371 | 0.361 | 0.352 | 0.344 | 0.336 | 0.330 | 0.328 |
+| slow | 0.369 | 0.359 | 0.350 | 0.342 | 0.335 | 0.330 | 0.325 | 0.324 |
+| fast | 0.375 | 0.366 | 0.357 | 0.347 | 0.339 | 0.330 | 0.323 | 0.320 |
 
-- tt: greatest gain at 65ghz, least at 46ghz
-- slow: greatest gain at 61ghz, least at 46ghz
-- fast: greatest gain at 65ghz, least at 55ghz
+- tt: greatest gain at 61ghz, least at 46ghz
+- slow: greatest gain at 52ghz, least at 65ghz
+- fast: greatest gain at 65ghz, least at 46ghz
 
-The largest spread is 6.73 dB at tt, against the row's 3 dB, so the row gain_spread does not hold on the schematic.
+The largest spread is 6.57 dB at slow, against the row's 3 dB, so the row gain_spread does not hold on the schematic.
 
 ## VCTRL
 
-The VCTRL bench held VCTRL on nine equal steps from 0.7 to 1.5 V in one transient and read the mixer-only gain at 58 GHz with the LOP gate's and conduction window's duty and rise time at each step. The sizing's VCTRL is 1.4 V. Section 4 of *Subsampling resistive mixer in the 46–65 GHz band integrated in 0.13 µm BiCMOS technology* (figure 6) finds its optimal Vctrl the same way, from the conversion gain against Vctrl at 0 dBm of LO, 58 GHz RF and 19 GHz LO.
+The VCTRL bench held VCTRL on nine equal steps from 0.7 to 1.5 V in one transient and read the mixer-only gain at 58 GHz with the LOP gate's and conduction window's duty and rise time at each step. The sizing's VCTRL is 1.2 V. Section 4 of *Subsampling resistive mixer in the 46–65 GHz band integrated in 0.13 µm BiCMOS technology* (figure 6) finds its optimal Vctrl the same way, from the conversion gain against Vctrl at 0 dBm of LO, 58 GHz RF and 19 GHz LO.
 
 ### tt
 
 | VCTRL (V) | gain (dB re E) | LOP d | rise (ps) | conduction d | conduction rise (ps) | current (mA) |
 |---|---|---|---|---|---|---|
-| 1.500 | -7.41 | 0.426 | 21.5 | 0.218 | 11.4 | 6.351 |
-| 1.400 | -7.82 | 0.429 | 21.7 | 0.221 | 11.5 | 6.374 |
-| 1.300 | -8.26 | 0.434 | 21.8 | 0.225 | 11.7 | 6.379 |
-| 1.200 | -8.72 | 0.438 | 22.0 | 0.228 | 11.8 | 6.378 |
-| 1.100 | -9.22 | 0.443 | 22.2 | 0.233 | 12.0 | 6.379 |
-| 1.000 | -9.78 | 0.448 | 22.4 | 0.237 | 12.1 | 6.380 |
-| 0.900 | -10.41 | 0.455 | 22.7 | 0.242 | 12.3 | 6.381 |
-| 0.800 | -11.16 | 0.462 | 23.0 | 0.249 | 12.6 | 6.382 |
-| 0.700 | -12.25 | 0.472 | 23.3 | 0.262 | 13.1 | 6.371 |
+| 1.500 | -6.09 | 0.277 | 12.4 | 0.095 | 4.0 | 10.227 |
+| 1.400 | -1.46 | 0.297 | 13.4 | 0.117 | 4.7 | 10.205 |
+| 1.300 | -0.76 | 0.320 | 14.1 | 0.140 | 5.2 | 10.144 |
+| 1.200 | -1.43 | 0.344 | 14.6 | 0.163 | 5.7 | 10.084 |
+| 1.100 | -2.76 | 0.370 | 15.1 | 0.187 | 6.2 | 10.029 |
+| 1.000 | -4.66 | 0.398 | 15.5 | 0.214 | 6.6 | 9.979 |
+| 0.900 | -7.40 | 0.429 | 16.0 | 0.243 | 6.8 | 9.931 |
+| 0.800 | -11.97 | 0.465 | 16.7 | 0.274 | 6.9 | 9.880 |
+| 0.700 | -24.84 | 0.517 | 17.6 | 0.318 | 7.2 | 9.798 |
 
-The best gain is -7.41 dB at VCTRL = 1.500 V, and the sizing's 1.4 V gives -7.82 dB, 0.41 dB less.
+The best gain is -0.76 dB at VCTRL = 1.300 V, and the sizing's 1.2 V gives -1.43 dB, 0.67 dB less.
 
 ### slow
 
 | VCTRL (V) | gain (dB re E) | LOP d | rise (ps) | conduction d | conduction rise (ps) | current (mA) |
 |---|---|---|---|---|---|---|
-| 1.500 | -3.65 | 0.417 | 20.9 | 0.170 | 9.2 | 5.076 |
-| 1.400 | -3.82 | 0.421 | 21.0 | 0.173 | 9.3 | 5.088 |
-| 1.300 | -4.03 | 0.424 | 21.2 | 0.176 | 9.5 | 5.092 |
-| 1.200 | -4.27 | 0.428 | 21.3 | 0.179 | 9.6 | 5.094 |
-| 1.100 | -4.55 | 0.433 | 21.5 | 0.182 | 9.8 | 5.097 |
-| 1.000 | -4.89 | 0.438 | 21.7 | 0.186 | 9.9 | 5.099 |
-| 0.900 | -5.34 | 0.443 | 21.8 | 0.191 | 10.2 | 5.101 |
-| 0.800 | -6.04 | 0.450 | 22.1 | 0.197 | 10.5 | 5.101 |
-| 0.700 | -7.89 | 0.460 | 22.4 | 0.214 | 11.2 | 5.086 |
+| 1.500 | -11.63 | 0.296 | 14.6 | 0.087 | 4.0 | 7.847 |
+| 1.400 | -7.26 | 0.308 | 15.2 | 0.097 | 4.3 | 7.852 |
+| 1.300 | -4.58 | 0.321 | 15.7 | 0.109 | 4.7 | 7.834 |
+| 1.200 | -3.14 | 0.335 | 16.2 | 0.122 | 5.1 | 7.811 |
+| 1.100 | -2.56 | 0.352 | 16.7 | 0.136 | 5.5 | 7.789 |
+| 1.000 | -2.60 | 0.371 | 17.1 | 0.152 | 5.9 | 7.767 |
+| 0.900 | -3.18 | 0.392 | 17.5 | 0.171 | 6.4 | 7.746 |
+| 0.800 | -4.41 | 0.419 | 17.9 | 0.194 | 6.8 | 7.724 |
+| 0.700 | -7.14 | 0.456 | 18.4 | 0.226 | 7.1 | 7.690 |
 
-The best gain is -3.65 dB at VCTRL = 1.500 V, and the sizing's 1.4 V gives -3.82 dB, 0.17 dB less.
+The best gain is -2.56 dB at VCTRL = 1.100 V, and the sizing's 1.2 V gives -3.14 dB, 0.58 dB less.
 
 ### fast (not settled)
 
 | VCTRL (V) | gain (dB re E) | LOP d | rise (ps) | conduction d | conduction rise (ps) | current (mA) |
 |---|---|---|---|---|---|---|
-| 1.500 | -11.80 | 0.429 | 21.7 | 0.262 | 12.8 | 7.936 |
-| 1.400 | -12.05 | 0.434 | 21.9 | 0.267 | 12.9 | 7.960 |
-| 1.300 | -12.22 | 0.438 | 22.2 | 0.272 | 13.1 | 7.956 |
-| 1.200 | -12.31 | 0.444 | 22.4 | 0.277 | 13.2 | 7.947 |
-| 1.100 | -12.29 | 0.449 | 22.7 | 0.282 | 13.4 | 7.940 |
-| 1.000 | -12.19 | 0.456 | 23.1 | 0.288 | 13.6 | 7.938 |
-| 0.900 | -11.98 | 0.464 | 23.4 | 0.295 | 13.8 | 7.936 |
-| 0.800 | -11.69 | 0.473 | 23.8 | 0.304 | 14.1 | 7.935 |
-| 0.700 | -10.99 | 0.486 | 24.5 | 0.330 | 15.0 | 7.878 |
+| 1.500 | -37.39 | 0.226 | 9.1 | 0.000 | none | 13.654 |
+| 1.400 | -3.10 | 0.262 | 10.3 | 0.100 | 4.0 | 13.342 |
+| 1.300 | 0.14 | 0.298 | 11.8 | 0.145 | 5.0 | 13.194 |
+| 1.200 | -2.04 | 0.339 | 12.5 | 0.188 | 5.6 | 13.053 |
+| 1.100 | -5.30 | 0.380 | 12.9 | 0.228 | 6.1 | 12.930 |
+| 1.000 | -9.95 | 0.420 | 13.4 | 0.268 | 6.4 | 12.823 |
+| 0.900 | -17.46 | 0.463 | 14.3 | 0.308 | 6.5 | 12.724 |
+| 0.800 | -17.34 | 0.514 | 15.5 | 0.349 | 6.7 | 12.620 |
+| 0.700 | -11.75 | 0.601 | 15.9 | 0.456 | 8.7 | 12.334 |
 
-- not settled in step 9 lop pulse low level, step 9 lon pulse low level
-The best gain is -10.99 dB at VCTRL = 0.700 V, and the sizing's 1.4 V gives -12.05 dB, 1.07 dB less.
+- not settled in step 1 hold level
+- step 1: LOP switches do not conduct in pulses (conductance 5.378e-12 to 7.254e-05 S in the last window)
+- step 1: LON switches do not conduct in pulses (conductance 5.378e-12 to 7.253e-05 S in the last window)
+The best gain is 0.14 dB at VCTRL = 1.300 V, and the sizing's 1.2 V gives -2.04 dB, 2.18 dB less.
 
 ![Gain and duty against VCTRL at tt](vctrl_sweep.png)
 

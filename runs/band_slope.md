@@ -22,44 +22,52 @@ The gate figures are LOP's over the bench's last window. |G3|/G0 is the third ha
 
 | fRF (GHz) | gate d | gate high (V) | gate low (V) | conduction d | conduction rise (ps) | \|G3\|/G0 | bench ratio (dB) | expression (1) (dB) | model ratio (dB) | bench gain (dB) | model gain (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 46 | 0.445 | 1.318 | -0.012 | 0.276 | 16.6 | 0.137 | -14.31 | -26.17 | -14.03 | -11.88 | -11.47 |
-| 49 | 0.441 | 1.261 | -0.013 | 0.261 | 15.1 | 0.167 | -14.20 | -22.77 | -14.11 | -11.51 | -11.28 |
-| 52 | 0.437 | 1.206 | -0.014 | 0.247 | 13.8 | 0.200 | -13.46 | -20.04 | -13.58 | -10.51 | -10.47 |
-| 55 | 0.433 | 1.155 | -0.016 | 0.234 | 12.6 | 0.234 | -12.40 | -17.76 | -12.67 | -9.19 | -9.29 |
-| 58 | 0.429 | 1.108 | -0.017 | 0.221 | 11.5 | 0.270 | -11.28 | -15.79 | -11.62 | -7.83 | -7.98 |
-| 61 | 0.426 | 1.063 | -0.018 | 0.209 | 10.5 | 0.306 | -10.23 | none | -10.59 | -6.56 | -6.72 |
-| 64 | 0.422 | 1.022 | -0.020 | 0.198 | 9.6 | 0.344 | -9.31 | none | -9.66 | -5.47 | -5.59 |
-| 65 | 0.421 | 1.009 | -0.020 | 0.194 | 9.3 | 0.356 | -9.04 | none | -9.38 | -5.15 | -5.25 |
+| 46 | 0.380 | 0.960 | 0.012 | 0.223 | 7.5 | 0.342 | -9.18 | -10.25 | -9.65 | -4.76 | -5.14 |
+| 49 | 0.371 | 0.954 | 0.012 | 0.208 | 7.1 | 0.392 | -8.12 | -8.91 | -8.53 | -3.64 | -3.94 |
+| 52 | 0.361 | 0.945 | 0.012 | 0.192 | 6.6 | 0.441 | -7.26 | -7.75 | -7.60 | -2.71 | -2.93 |
+| 55 | 0.352 | 0.934 | 0.012 | 0.177 | 6.2 | 0.489 | -6.57 | -6.75 | -6.83 | -1.97 | -2.09 |
+| 58 | 0.344 | 0.918 | 0.012 | 0.163 | 5.7 | 0.536 | -6.06 | -5.91 | -6.23 | -1.43 | -1.43 |
+| 61 | 0.336 | 0.898 | 0.012 | 0.149 | 5.3 | 0.580 | -5.78 | -5.22 | -5.83 | -1.13 | -0.97 |
+| 64 | 0.330 | 0.874 | 0.012 | 0.137 | 4.9 | 0.622 | -5.78 | -4.70 | -5.66 | -1.13 | -0.77 |
+| 65 | 0.328 | 0.866 | 0.012 | 0.133 | 4.7 | 0.636 | -5.88 | -4.55 | -5.68 | -1.22 | -0.77 |
 
 ### slow
 
 | fRF (GHz) | gate d | gate high (V) | gate low (V) | conduction d | conduction rise (ps) | \|G3\|/G0 | bench ratio (dB) | expression (1) (dB) | model ratio (dB) | bench gain (dB) | model gain (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 46 | 0.437 | 1.134 | -0.026 | 0.227 | 14.6 | 0.246 | -12.15 | -16.63 | -12.34 | -8.42 | -8.48 |
-| 49 | 0.432 | 1.079 | -0.028 | 0.212 | 13.1 | 0.289 | -10.89 | -14.42 | -11.13 | -6.90 | -6.99 |
-| 52 | 0.428 | 1.030 | -0.030 | 0.198 | 11.7 | 0.334 | -9.81 | -12.55 | -10.03 | -5.60 | -5.66 |
-| 55 | 0.424 | 0.984 | -0.031 | 0.185 | 10.4 | 0.379 | -8.94 | none | -9.13 | -4.56 | -4.56 |
-| 58 | 0.421 | 0.942 | -0.033 | 0.173 | 9.3 | 0.424 | -8.32 | none | -8.45 | -3.82 | -3.74 |
-| 61 | 0.417 | 0.903 | -0.035 | 0.161 | 8.3 | 0.469 | -8.00 | none | -8.05 | -3.43 | -3.24 |
-| 64 | 0.414 | 0.868 | -0.036 | 0.150 | 7.4 | 0.513 | -8.06 | none | -7.99 | -3.45 | -3.11 |
-| 65 | 0.413 | 0.856 | -0.036 | 0.146 | 7.1 | 0.527 | -8.18 | none | -8.07 | -3.57 | -3.18 |
+| 46 | 0.369 | 0.904 | 0.007 | 0.181 | 7.5 | 0.469 | -7.68 | -7.38 | -7.81 | -2.77 | -2.79 |
+| 49 | 0.359 | 0.892 | 0.007 | 0.164 | 6.8 | 0.522 | -7.17 | -6.42 | -7.20 | -2.25 | -2.13 |
+| 52 | 0.350 | 0.875 | 0.006 | 0.149 | 6.2 | 0.573 | -7.00 | -5.67 | -6.89 | -2.06 | -1.78 |
+| 55 | 0.342 | 0.854 | 0.006 | 0.134 | 5.6 | 0.620 | -7.24 | -5.15 | -6.94 | -2.30 | -1.81 |
+| 58 | 0.335 | 0.829 | 0.006 | 0.122 | 5.1 | 0.664 | -8.06 | -4.91 | -7.51 | -3.13 | -2.37 |
+| 61 | 0.330 | 0.800 | 0.006 | 0.111 | 4.6 | 0.703 | -9.67 | -5.02 | -8.80 | -4.75 | -3.65 |
+| 64 | 0.325 | 0.767 | 0.006 | 0.101 | 4.2 | 0.736 | -12.28 | -5.66 | -11.06 | -7.38 | -5.91 |
+| 65 | 0.324 | 0.756 | 0.006 | 0.098 | 4.0 | 0.746 | -13.39 | -6.05 | -12.07 | -8.50 | -6.92 |
 
 ### fast
 
 | fRF (GHz) | gate d | gate high (V) | gate low (V) | conduction d | conduction rise (ps) | \|G3\|/G0 | bench ratio (dB) | expression (1) (dB) | model ratio (dB) | bench gain (dB) | model gain (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 46 | 0.449 | 1.501 | -0.004 | 0.324 | 17.2 | 0.081 | -11.94 | -56.70 | -11.48 | -10.57 | -9.96 |
-| 49 | 0.444 | 1.448 | -0.004 | 0.308 | 16.0 | 0.093 | -12.83 | -36.65 | -12.36 | -11.29 | -10.67 |
-| 52 | 0.440 | 1.393 | -0.005 | 0.293 | 14.9 | 0.112 | -13.66 | -30.63 | -13.21 | -11.93 | -11.32 |
-| 55 | 0.437 | 1.340 | -0.005 | 0.280 | 13.9 | 0.135 | -14.20 | -26.80 | -13.83 | -12.25 | -11.72 |
-| 58 | 0.434 | 1.288 | -0.006 | 0.267 | 12.9 | 0.160 | -14.22 | -23.87 | -14.04 | -12.05 | -11.70 |
-| 61 | 0.431 | 1.239 | -0.006 | 0.255 | 12.0 | 0.188 | -13.70 | -21.46 | -13.78 | -11.31 | -11.20 |
-| 64 | 0.427 | 1.192 | -0.007 | 0.243 | 11.2 | 0.217 | -12.83 | -19.38 | -13.13 | -10.21 | -10.30 |
-| 65 | 0.426 | 1.178 | -0.007 | 0.239 | 10.9 | 0.227 | -12.51 | -18.75 | -12.86 | -9.81 | -9.96 |
+| 46 | 0.375 | 1.011 | 0.015 | 0.246 | 6.9 | 0.278 | -10.41 | -12.34 | -11.10 | -6.48 | -7.12 |
+| 49 | 0.366 | 1.006 | 0.016 | 0.232 | 6.6 | 0.324 | -9.15 | -10.75 | -9.80 | -5.13 | -5.72 |
+| 52 | 0.357 | 1.000 | 0.016 | 0.217 | 6.3 | 0.372 | -8.05 | -9.37 | -8.65 | -3.95 | -4.47 |
+| 55 | 0.347 | 0.992 | 0.016 | 0.202 | 6.0 | 0.420 | -7.11 | -8.17 | -7.65 | -2.92 | -3.36 |
+| 58 | 0.339 | 0.981 | 0.016 | 0.188 | 5.6 | 0.466 | -6.33 | -7.14 | -6.81 | -2.05 | -2.42 |
+| 61 | 0.330 | 0.965 | 0.017 | 0.174 | 5.3 | 0.512 | -5.67 | -6.24 | -6.08 | -1.32 | -1.59 |
+| 64 | 0.323 | 0.944 | 0.017 | 0.161 | 5.0 | 0.556 | -5.17 | -5.50 | -5.50 | -0.77 | -0.92 |
+| 65 | 0.320 | 0.936 | 0.017 | 0.156 | 4.8 | 0.571 | -5.04 | -5.28 | -5.34 | -0.62 | -0.72 |
 
 ## Agreement
 
-Of the 24 points, the model lies within 1 dB of the bench at 24 in terminal ratio and at 24 in gain. The largest differences, model less bench, are +0.47 dB in terminal ratio and +0.62 dB in gain.
+Of the 24 points, the model lies within 1 dB of the bench at 22 in terminal ratio and at 21 in gain. The largest differences, model less bench, are +1.33 dB in terminal ratio and +1.58 dB in gain.
+
+Points past that band:
+
+- slow, 61 GHz: gain, model less bench +1.10 dB
+- slow, 64 GHz: ratio, model less bench +1.22 dB
+- slow, 64 GHz: gain, model less bench +1.46 dB
+- slow, 65 GHz: ratio, model less bench +1.33 dB
+- slow, 65 GHz: gain, model less bench +1.58 dB
 
 ## Gate swaps
 
@@ -67,46 +75,46 @@ The model ran again with the gate waveforms swapped: 'own' takes each point's ow
 
 | corner | bench gain spread (dB) | own: ratio spread (dB) | own: gain spread (dB) | held: ratio spread (dB) | held: gain spread (dB) | shape: ratio spread (dB) | shape: gain spread (dB) | levels: ratio spread (dB) | levels: gain spread (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 6.73 | 4.73 | 6.22 | 0.26 | 0.57 | 4.30 | 5.72 | 0.99 | 0.82 |
-| slow | 4.99 | 4.35 | 5.37 | 0.01 | 0.34 | 3.17 | 4.04 | 1.02 | 0.76 |
-| fast | 2.45 | 2.56 | 1.76 | 0.93 | 1.35 | 1.92 | 1.33 | 0.70 | 0.87 |
+| tt | 3.63 | 3.99 | 4.37 | 0.01 | 0.33 | 0.22 | 0.18 | 3.73 | 3.77 |
+| slow | 6.44 | 5.18 | 5.14 | 0.08 | 0.42 | 5.76 | 5.82 | 0.88 | 0.74 |
+| fast | 5.87 | 5.77 | 6.40 | 0.05 | 0.37 | 0.56 | 0.58 | 5.10 | 5.40 |
 
 Model gain at each point at tt (dB):
 
 | case | 46 GHz | 49 GHz | 52 GHz | 55 GHz | 58 GHz | 61 GHz | 64 GHz | 65 GHz |
 |---|---|---|---|---|---|---|---|---|
-| own | -11.47 | -11.28 | -10.47 | -9.29 | -7.98 | -6.72 | -5.59 | -5.25 |
-| held | -7.58 | -7.70 | -7.80 | -7.90 | -7.98 | -8.06 | -8.13 | -8.15 |
-| shape | -11.35 | -10.94 | -10.13 | -9.09 | -7.98 | -6.90 | -5.93 | -5.63 |
-| levels | -8.49 | -8.33 | -8.21 | -8.09 | -7.98 | -7.86 | -7.72 | -7.68 |
+| own | -5.14 | -3.94 | -2.93 | -2.09 | -1.43 | -0.97 | -0.77 | -0.77 |
+| held | -1.21 | -1.27 | -1.32 | -1.38 | -1.43 | -1.48 | -1.53 | -1.54 |
+| shape | -1.55 | -1.55 | -1.53 | -1.49 | -1.43 | -1.38 | -1.38 | -1.42 |
+| levels | -4.45 | -3.44 | -2.62 | -1.95 | -1.43 | -1.04 | -0.76 | -0.68 |
 
 Model gain at each point at slow (dB):
 
 | case | 46 GHz | 49 GHz | 52 GHz | 55 GHz | 58 GHz | 61 GHz | 64 GHz | 65 GHz |
 |---|---|---|---|---|---|---|---|---|
-| own | -8.48 | -6.99 | -5.66 | -4.56 | -3.74 | -3.24 | -3.11 | -3.18 |
-| held | -3.53 | -3.58 | -3.64 | -3.69 | -3.74 | -3.80 | -3.85 | -3.87 |
-| shape | -7.41 | -6.23 | -5.20 | -4.36 | -3.74 | -3.39 | -3.37 | -3.45 |
-| levels | -4.19 | -4.08 | -3.97 | -3.86 | -3.74 | -3.61 | -3.47 | -3.43 |
+| own | -2.79 | -2.13 | -1.78 | -1.81 | -2.37 | -3.65 | -5.91 | -6.92 |
+| held | -2.14 | -2.18 | -2.23 | -2.30 | -2.37 | -2.45 | -2.53 | -2.56 |
+| shape | -0.92 | -1.04 | -1.26 | -1.65 | -2.37 | -3.64 | -5.78 | -6.73 |
+| levels | -3.11 | -2.73 | -2.50 | -2.40 | -2.37 | -2.39 | -2.45 | -2.47 |
 
 Model gain at each point at fast (dB):
 
 | case | 46 GHz | 49 GHz | 52 GHz | 55 GHz | 58 GHz | 61 GHz | 64 GHz | 65 GHz |
 |---|---|---|---|---|---|---|---|---|
-| own | -9.96 | -10.67 | -11.32 | -11.72 | -11.70 | -11.20 | -10.30 | -9.96 |
-| held | -10.78 | -11.04 | -11.28 | -11.50 | -11.70 | -11.89 | -12.07 | -12.12 |
-| shape | -10.41 | -10.95 | -11.43 | -11.71 | -11.70 | -11.34 | -10.66 | -10.39 |
-| levels | -11.06 | -11.27 | -11.43 | -11.58 | -11.70 | -11.82 | -11.91 | -11.94 |
+| own | -7.12 | -5.72 | -4.47 | -3.36 | -2.42 | -1.59 | -0.92 | -0.72 |
+| held | -2.16 | -2.23 | -2.30 | -2.36 | -2.42 | -2.47 | -2.52 | -2.53 |
+| shape | -2.55 | -2.56 | -2.55 | -2.51 | -2.42 | -2.27 | -2.06 | -1.99 |
+| levels | -6.53 | -5.27 | -4.15 | -3.20 | -2.42 | -1.77 | -1.28 | -1.14 |
 
 ## Cause
 
-At tt the LOP gate's high level moves from 1.318 V at 46 GHz to 1.009 V at 65 GHz while its duty moves from 0.445 to 0.421, and the conduction duty from 0.276 to 0.194. From the first point to the last, the model's gain moves by +6.22 dB on the points' own gates and by -0.57 dB with the reference gate held in LO phase. The reference shape at each point's own levels gives 92 % of the first move.
+At tt the LOP gate's high level moves from 0.960 V at 46 GHz to 0.866 V at 65 GHz while its duty moves from 0.380 to 0.328, and the conduction duty from 0.223 to 0.133. From the first point to the last, the model's gain moves by +4.36 dB on the points' own gates and by -0.33 dB with the reference gate held in LO phase. The reference shape at each point's own levels gives 3 % of the first move.
 
-At slow the LOP gate's high level moves from 1.134 V at 46 GHz to 0.856 V at 65 GHz while its duty moves from 0.437 to 0.413, and the conduction duty from 0.227 to 0.146. From the first point to the last, the model's gain moves by +5.31 dB on the points' own gates and by -0.34 dB with the reference gate held in LO phase. The reference shape at each point's own levels gives 75 % of the first move.
+At slow the LOP gate's high level moves from 0.904 V at 46 GHz to 0.756 V at 65 GHz while its duty moves from 0.369 to 0.324, and the conduction duty from 0.181 to 0.098. From the first point to the last, the model's gain moves by -4.13 dB on the points' own gates and by -0.42 dB with the reference gate held in LO phase. The reference shape at each point's own levels gives 141 % of the first move.
 
-At fast the LOP gate's high level moves from 1.501 V at 46 GHz to 1.178 V at 65 GHz while its duty moves from 0.449 to 0.426, and the conduction duty from 0.324 to 0.239. From the first point to the last, the model's gain moves by -0.00 dB on the points' own gates and by -1.35 dB with the reference gate held in LO phase. The first move is smaller than 1 dB, so no share of it is given.
+At fast the LOP gate's high level moves from 1.011 V at 46 GHz to 0.936 V at 65 GHz while its duty moves from 0.375 to 0.320, and the conduction duty from 0.246 to 0.156. From the first point to the last, the model's gain moves by +6.40 dB on the points' own gates and by -0.37 dB with the reference gate held in LO phase. The reference shape at each point's own levels gives 9 % of the first move.
 
 ## Cost
 
-The 96 evaluations of the waveform model took 27.5 ms of processor time each, against the plan's budget of 50 ms for one evaluation.
+The 96 evaluations of the waveform model took 13.0 ms of processor time each, against the plan's budget of 50 ms for one evaluation.
 

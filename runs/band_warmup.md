@@ -8,22 +8,22 @@ The band bench ran its eight points in order at tt and at fast on the schematic,
 
 | corner | point | RF (GHz) | first passing (ns) | gain there (dB re E) | gain at the end (dB re E) | fine record (ns) |
 |---|---|---|---|---|---|---|
-| tt | 1 | 46 | 2 | -11.880 | -11.881 | 11.1 |
-| tt | 2 | 49 | 2 | -11.494 | -11.496 | 11.1 |
-| tt | 3 | 52 | 2 | -10.465 | -10.469 | 11.1 |
-| tt | 4 | 55 | 2 | -9.127 | -9.132 | 11.1 |
-| tt | 5 | 58 | 2 | -7.753 | -7.757 | 11.1 |
-| tt | 6 | 61 | 2 | -6.483 | -6.482 | 11.1 |
-| tt | 7 | 64 | 2 | -5.389 | -5.384 | 11.1 |
-| tt | 8 | 65 | 2 | -5.066 | -5.062 | 11.1 |
-| fast | 1 | 46 | 2 | -10.574 | -10.573 | 11.1 |
-| fast | 2 | 49 | 3 | -11.305 | -11.302 | 12.1 |
-| fast | 3 | 52 | 3 | -11.945 | -11.944 | 12.1 |
-| fast | 4 | 55 | 3 | -12.249 | -12.250 | 12.1 |
-| fast | 5 | 58 | 3 | -12.008 | -12.012 | 12.1 |
-| fast | 6 | 61 | 3 | -11.216 | -11.231 | 12.1 |
-| fast | 7 | 64 | 3 | -10.081 | -10.100 | 12.1 |
-| fast | 8 | 65 | 3 | -9.665 | -9.685 | 12.1 |
+| tt | 1 | 46 | 1 | -4.758 | -4.748 | 10.1 |
+| tt | 2 | 49 | 1 | -3.628 | -3.622 | 10.1 |
+| tt | 3 | 52 | 1 | -2.701 | -2.697 | 10.1 |
+| tt | 4 | 55 | 1 | -1.960 | -1.958 | 10.1 |
+| tt | 5 | 58 | 1 | -1.423 | -1.423 | 10.1 |
+| tt | 6 | 61 | 1 | -1.126 | -1.128 | 10.1 |
+| tt | 7 | 64 | 1 | -1.144 | -1.149 | 10.1 |
+| tt | 8 | 65 | 1 | -1.242 | -1.249 | 10.1 |
+| fast | 1 | 46 | 2 | -6.488 | -6.464 | 11.1 |
+| fast | 2 | 49 | 2 | -5.127 | -5.108 | 11.1 |
+| fast | 3 | 52 | 2 | -3.932 | -3.917 | 11.1 |
+| fast | 4 | 55 | 2 | -2.902 | -2.888 | 11.1 |
+| fast | 5 | 58 | 2 | -2.035 | -2.026 | 11.1 |
+| fast | 6 | 61 | 2 | -1.304 | -1.298 | 11.1 |
+| fast | 7 | 64 | 3 | -0.754 | -0.749 | 12.1 |
+| fast | 8 | 65 | 3 | -0.605 | -0.600 | 12.1 |
 
 Each point's fine transient must hold its warm-up, the three windows that the post script judges and one LO period, rounded up to 0.1 ns, so the band needs 12.1 ns. The pre-run carries the npn13G2 thermal nodes, so no thermal time constant is added. The bench runs 12.1 ns at every point.
 
@@ -33,14 +33,14 @@ The VCTRL bench ran at tt on the schematic, its pre-run and then the fine transi
 
 | step | VCTRL (V) | first passing (ns after the step) | gain there (dB re E) |
 |---|---|---|---|
-| 1 | 1.500 | 2 | -7.360 |
-| 2 | 1.400 | 1 | -7.800 |
-| 3 | 1.300 | 1 | -8.241 |
-| 4 | 1.200 | 1 | -8.706 |
-| 5 | 1.100 | 1 | -9.208 |
-| 6 | 1.000 | 1 | -9.762 |
-| 7 | 0.900 | 1 | -10.389 |
-| 8 | 0.800 | 1 | -11.140 |
-| 9 | 0.700 | 2 | -12.239 |
+| 1 | 1.500 | 2 | -6.101 |
+| 2 | 1.400 | 1 | -1.458 |
+| 3 | 1.300 | 1 | -0.757 |
+| 4 | 1.200 | 1 | -1.427 |
+| 5 | 1.100 | 1 | -2.758 |
+| 6 | 1.000 | 1 | -4.659 |
+| 7 | 0.900 | 1 | -7.385 |
+| 8 | 0.800 | 2 | -11.956 |
+| 9 | 0.700 | 3 | -24.825 |
 
-Three successive windows of the first step first pass from 2 ns of the fine transient, so with the three judged windows and one LO period the first step needs 5.1 ns, against the bench's 6 ns. Every later step settles within 2 ns of its ramp. Its last window must start at least one thermal time constant (5 ns) after that, so it needs a hold of 8 ns, against the bench's 8 ns.
+Three successive windows of the first step first pass from 2 ns of the fine transient, so with the three judged windows and one LO period the first step needs 5.1 ns, against the bench's 6 ns. Every later step settles within 3 ns of its ramp. Its last window must start at least one thermal time constant (5 ns) after that, so it needs a hold of 9 ns, against the bench's 8 ns.

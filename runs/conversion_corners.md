@@ -6,12 +6,12 @@ The conversion bench fed the block with 20 mV of RF EMF at 58 GHz and the LO of 
 
 | corner | quad | gain (dB) | total gain (dB) | buffer gain (dB) | ratio (dB) | LOP d | LON d | rise (ps) | high (V) | conduction d | conduction rise (ps) | hold level (V) | current (mA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | schematic | -7.83 | -12.07 | -4.24 | -11.28 | 0.429 | 0.429 | 21.7 | 1.108 | 0.221 | 11.5 | 0.1911 | 6.370 |
-| tt | extracted | -4.04 | -8.22 | -4.18 | -7.85 | 0.401 | 0.401 | 21.8 | 0.937 | 0.174 | 9.4 | 0.1919 | 6.553 |
-| slow | schematic | -3.82 | -9.35 | -5.53 | -8.32 | 0.421 | 0.421 | 21.0 | 0.942 | 0.173 | 9.3 | 0.1823 | 5.086 |
-| slow | extracted | -7.81 | -13.32 | -5.52 | -12.06 | 0.398 | 0.398 | 21.3 | 0.779 | 0.121 | 7.0 | 0.1831 | 5.215 |
-| fast | schematic | -12.05 | -15.43 | -3.38 | -14.22 | 0.434 | 0.434 | 21.9 | 1.288 | 0.267 | 12.9 | 0.2001 | 7.954 |
-| fast | extracted | -7.70 | -10.79 | -3.09 | -10.61 | 0.404 | 0.403 | 21.9 | 1.113 | 0.225 | 11.3 | 0.2003 | 8.194 |
+| tt | schematic | -1.43 | -5.70 | -4.27 | -6.06 | 0.344 | 0.344 | 14.6 | 0.918 | 0.163 | 5.7 | 0.1862 | 10.019 |
+| tt | extracted | -2.06 | -6.32 | -4.27 | -6.17 | 0.324 | 0.324 | 15.0 | 0.873 | 0.133 | 5.2 | 0.1868 | 10.144 |
+| slow | schematic | -3.13 | -8.69 | -5.56 | -8.06 | 0.335 | 0.335 | 16.2 | 0.829 | 0.122 | 5.1 | 0.1795 | 7.799 |
+| slow | extracted | -10.91 | -16.50 | -5.60 | -15.24 | 0.319 | 0.319 | 16.0 | 0.749 | 0.093 | 4.4 | 0.1802 | 7.899 |
+| fast | schematic | -2.06 | -5.18 | -3.15 | -6.33 | 0.339 | 0.339 | 12.5 | 0.981 | 0.188 | 5.6 | 0.1914 | 12.931 |
+| fast | extracted | -1.66 | -4.76 | -3.12 | -5.52 | 0.323 | 0.323 | 13.1 | 0.957 | 0.167 | 5.4 | 0.1928 | 13.056 |
 
 ## Supply bench
 
@@ -19,12 +19,12 @@ The supply bench ran the block with the LO applied and no RF, and beside it a co
 
 | corner | quad | block (mA) | LOP generator (mA) | LON generator (mA) | IF buffer (mA) | parts (mA) | block - parts (mA) |
 |---|---|---|---|---|---|---|---|
-| tt | schematic | 6.363 | 1.729 | 1.729 | 2.905 | 6.363 | -0.0001 |
-| tt | extracted | 6.542 | 1.818 | 1.819 | 2.905 | 6.542 | -0.0001 |
-| slow | schematic | 5.081 | 1.428 | 1.428 | 2.224 | 5.081 | -0.0001 |
-| slow | extracted | 5.213 | 1.494 | 1.494 | 2.225 | 5.213 | -0.0001 |
-| fast | schematic | 7.914 | 2.090 | 2.090 | 3.736 | 7.915 | -0.0002 |
-| fast | extracted | 8.172 | 2.217 | 2.218 | 3.737 | 8.172 | -0.0002 |
+| tt | schematic | 10.018 | 3.581 | 3.582 | 2.853 | 10.016 | 0.0012 |
+| tt | extracted | 10.144 | 3.646 | 3.647 | 2.850 | 10.142 | 0.0018 |
+| slow | schematic | 7.798 | 2.789 | 2.789 | 2.220 | 7.798 | 0.0001 |
+| slow | extracted | 7.899 | 2.847 | 2.848 | 2.203 | 7.898 | 0.0008 |
+| fast | schematic | 12.931 | 4.645 | 4.645 | 3.639 | 12.928 | 0.0029 |
+| fast | extracted | 13.056 | 4.700 | 4.701 | 3.653 | 13.053 | 0.0028 |
 
 ## The bias-short fault
 
@@ -32,9 +32,9 @@ The patch `tests/faults/bias_resistor_short.patch` shorts the resistor that feed
 
 | corner | LOP d | LON d | conduction d | high (V) | low (V) | gain (dB) | current (mA) | against -12 dB |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.571 | 0.571 | 0.494 | 1.523 | 0.248 | -13.57 | 17.96 | fails |
-| slow | 0.591 | 0.591 | 0.471 | 1.455 | 0.239 | -14.32 | 12.74 | fails |
-| fast | 0.455 | 0.454 | 0.415 | 1.572 | 0.301 | -10.63 | 30.27 | holds, so the fault passes here |
+| tt | 0.404 | 0.404 | 0.261 | 1.033 | 0.095 | -11.08 | 27.98 | holds, so the fault passes here |
+| slow | 0.430 | 0.430 | 0.253 | 0.989 | 0.077 | -10.90 | 19.45 | holds, so the fault passes here |
+| fast (not settled) | 0.264 | 0.264 | 0.114 | 0.785 | 0.117 | -3.86 | 45.58 | holds, so the fault passes here |
 
 ## Hand sum of the current at tt
 
@@ -42,25 +42,23 @@ Each cell's current comes from its own bench at tt: both pulse generators from t
 
 | part | current (mA) | bench |
 |---|---|---|
-| both pulse generators | 3.640 | pulse |
+| both pulse generators | 7.291 | pulse |
 | IF buffer | 2.896 | ifbuffer |
-| sum | 6.536 | |
-| block | 6.542 | supply |
+| sum | 10.187 | |
+| block | 10.144 | supply |
 
-The block draws +0.006 mA (+0.1 %) against the sum of its cells.
+The block draws -0.043 mA (-0.4 %) against the sum of its cells.
 
 ## What must hold
 
 | requirement | figure | need | verdict |
 |---|---|---|---|
-| mixer-only gain at tt, extracted quad | -4.04 dB | at least -12 dB | met |
-| mixer-only gain at tt, schematic quad less the largest guard band | -7.83 - 1.621 = -9.45 dB | at least -12 dB | met |
-| mixer-only gain at slow, extracted quad | -7.81 dB | at least -12 dB | met |
-| mixer-only gain at slow, schematic quad less the largest guard band | -3.82 - 1.621 = -5.44 dB | at least -12 dB | met |
-| mixer-only gain at fast, extracted quad | -7.70 dB | at least -12 dB | met |
-| mixer-only gain at fast, schematic quad less the largest guard band | -12.05 - 1.621 = -13.67 dB | at least -12 dB | not met, by 1.67 dB |
-| block current at every corner | at most 8.172 mA (fast, extracted) | at most 20 mA | met |
+| mixer-only gain at tt, extracted quad | -2.06 dB | at least -12 dB | met |
+| mixer-only gain at tt, schematic quad less the largest guard band | -1.43 - 1.621 = -3.05 dB | at least -12 dB | met |
+| mixer-only gain at slow, extracted quad | -10.91 dB | at least -12 dB | met |
+| mixer-only gain at slow, schematic quad less the largest guard band | -3.13 - 1.621 = -4.75 dB | at least -12 dB | met |
+| mixer-only gain at fast, extracted quad | -1.66 dB | at least -12 dB | met |
+| mixer-only gain at fast, schematic quad less the largest guard band | -2.06 - 1.621 = -3.68 dB | at least -12 dB | met |
+| block current at every corner | at most 13.056 mA (fast, extracted) | at most 20 mA | met |
 
 The guard band is the largest of the quad's schematic-to-extracted differences under ideal trapezoids (runs/quad_guard_band.md), which review row C5 shows does not carry over to real gate pulses.
-
-At fast the schematic quad's gates peak at 1.288 V, so its switches conduct over d = 0.267, where the width term sinc(π·d·fRF/fLO) of expression (1) costs 13.36 dB. The null of that term lies at d = fLO/fRF = 0.328. On the extracted quad the gate wiring lowers the peak to 1.113 V, d to 0.225 and the cost to 8.31 dB. The optimiser must narrow the conduction window at fast without lowering the gate's peak at slow, where it already stands below the DC plan's overdrive (review row C6): a pull-up whose peak follows the corner less, a lighter gate load, or a V_CM that rises with the corner. VCTRL is a weak lever here: from 0.8 to 1.5 V it moves the peak at tt by only 49 mV (runs/pulse_vctrl_sweep.md), because the pull-up and not the npn sets it.

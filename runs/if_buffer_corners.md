@@ -18,9 +18,9 @@ The top cell `vband_mixer` on its schematic (the quad, both pulse generators at 
 
 | corner | VCM (V) | RFP (V) | RFN (V) | IFP (V) | IFN (V) | LOP (V) | LON (V) | OUTP (V) | OUTN (V) | gate high - V_CM (V) | in range |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.2009 | 0.2009 | 0.2009 | 0.2011 | 0.2011 | 0.0409 | 0.0409 | 0.5746 | 0.5746 | 0.999 | yes |
-| slow | 0.1901 | 0.1901 | 0.1901 | 0.1899 | 0.1899 | 0.0413 | 0.0413 | 0.4300 | 0.4300 | 1.010 | yes |
-| fast | 0.2120 | 0.2120 | 0.2120 | 0.2121 | 0.2121 | 0.0369 | 0.0369 | 0.6645 | 0.6645 | 0.988 | yes |
+| tt | 0.2009 | 0.2009 | 0.2009 | 0.2009 | 0.2009 | 0.0372 | 0.0372 | 0.5744 | 0.5744 | 0.999 | yes |
+| slow | 0.1901 | 0.1901 | 0.1901 | 0.1901 | 0.1901 | 0.0374 | 0.0374 | 0.4302 | 0.4302 | 1.010 | yes |
+| fast | 0.2120 | 0.2120 | 0.2120 | 0.2120 | 0.2120 | 0.0361 | 0.0361 | 0.6644 | 0.6644 | 0.988 | yes |
 
 ## Supply current
 
@@ -28,6 +28,6 @@ The plan gives the buffer 4 mA, with the V_CM divider and the current reference 
 
 | corner | buffer (mA) | within the buffer's budget | generators (mA) | block total (mA) | within the row |
 |---|---|---|---|---|---|
-| tt | 2.896 | yes | 3.468 | 6.364 | yes |
-| slow | 2.222 | yes | 2.857 | 5.080 | yes |
-| fast | 3.712 | yes | 4.190 | 7.903 | yes |
+| tt | 2.896 | yes | 7.160 | 10.056 | yes |
+| slow | 2.222 | yes | 5.577 | 7.799 | yes |
+| fast | 3.712 | yes | 9.287 | 12.999 | yes |

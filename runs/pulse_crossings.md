@@ -16,31 +16,31 @@ The conduction figures are read through the switch's conductance at the same con
 
 | corner | quad | LOP d | LON d | LOP high (V) | LON high (V) | LOP low (V) | LOP conduction d | LON conduction d | conduction rise (ps) | both generators (mA) | gain (dB re E) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | schematic | 0.429 | 0.429 | 1.111 | 1.111 | -0.017 | 0.222 | 0.222 | 11.5 | 3.468 | -7.57 |
-| tt | extracted | 0.401 | 0.401 | 0.937 | 0.937 | -0.006 | 0.174 | 0.174 | 9.4 | 3.640 | -3.62 |
-| slow | schematic | 0.420 | 0.420 | 0.946 | 0.946 | -0.033 | 0.174 | 0.174 | 9.3 | 2.857 | -2.98 |
-| slow | extracted | 0.397 | 0.397 | 0.781 | 0.780 | -0.014 | 0.121 | 0.121 | 7.0 | 2.987 | -7.94 |
-| fast | schematic | 0.434 | 0.434 | 1.283 | 1.283 | -0.006 | 0.266 | 0.266 | 12.9 | 4.190 | -12.28 |
-| fast | extracted | 0.404 | 0.404 | 1.109 | 1.109 | 0.000 | 0.225 | 0.225 | 11.3 | 4.435 | -7.82 |
-| slow_cold | schematic | 0.430 | 0.430 | 1.038 | 1.038 | -0.035 | 0.176 | 0.176 | 10.1 | 3.045 | -2.93 |
-| slow_cold | extracted | 0.404 | 0.404 | 0.870 | 0.870 | -0.018 | 0.119 | 0.118 | 7.1 | 3.225 | -4.92 |
-| fast_hot | schematic | 0.422 | 0.422 | 1.105 | 1.105 | -0.014 | 0.250 | 0.250 | 12.3 | 3.628 | -10.57 |
-| fast_hot | extracted | 0.394 | 0.394 | 0.941 | 0.941 | -0.005 | 0.207 | 0.207 | 10.5 | 3.822 | -6.10 |
+| tt | schematic | 0.344 | 0.344 | 0.918 | 0.918 | 0.012 | 0.162 | 0.162 | 5.7 | 7.160 | -1.06 |
+| tt | extracted | 0.324 | 0.324 | 0.873 | 0.873 | 0.008 | 0.133 | 0.133 | 5.2 | 7.291 | -1.66 |
+| slow | schematic | 0.335 | 0.335 | 0.830 | 0.830 | 0.006 | 0.122 | 0.122 | 5.1 | 5.577 | -2.66 |
+| slow | extracted | 0.319 | 0.319 | 0.750 | 0.750 | 0.001 | 0.093 | 0.093 | 4.4 | 5.695 | -11.37 |
+| fast | schematic | 0.338 | 0.338 | 0.981 | 0.981 | 0.016 | 0.187 | 0.187 | 5.6 | 9.287 | -2.04 |
+| fast | extracted | 0.322 | 0.322 | 0.956 | 0.957 | 0.013 | 0.166 | 0.166 | 5.4 | 9.398 | -1.57 |
+| slow_cold | schematic | 0.346 | 0.346 | 0.943 | 0.943 | 0.006 | 0.127 | 0.127 | 5.3 | 5.677 | -0.25 |
+| slow_cold | extracted | 0.325 | 0.325 | 0.860 | 0.859 | -0.001 | 0.092 | 0.092 | 4.2 | 5.854 | -5.88 |
+| fast_hot | schematic | 0.316 | 0.316 | 0.837 | 0.837 | 0.012 | 0.161 | 0.161 | 5.7 | 7.865 | -1.11 |
+| fast_hot | extracted | 0.305 | 0.305 | 0.801 | 0.801 | 0.008 | 0.143 | 0.143 | 5.5 | 7.953 | -1.92 |
 
 ## Against the gain row
 
 | corner | quad | gain judged | need | verdict |
 |---|---|---|---|---|
-| tt | schematic | -7.57 - 1.621 = -9.19 dB | at least -12 dB | met |
-| tt | extracted | -3.62 dB | at least -12 dB | met |
-| slow | schematic | -2.98 - 1.621 = -4.60 dB | at least -12 dB | met |
-| slow | extracted | -7.94 dB | at least -12 dB | met |
-| fast | schematic | -12.28 - 1.621 = -13.90 dB | at least -12 dB | not met, by 1.90 dB |
-| fast | extracted | -7.82 dB | at least -12 dB | met |
-| slow_cold | schematic | -2.93 - 1.621 = -4.55 dB | at least -12 dB | met |
-| slow_cold | extracted | -4.92 dB | at least -12 dB | met |
-| fast_hot | schematic | -10.57 - 1.621 = -12.19 dB | at least -12 dB | not met, by 0.19 dB |
-| fast_hot | extracted | -6.10 dB | at least -12 dB | met |
+| tt | schematic | -1.06 - 1.621 = -2.68 dB | at least -12 dB | met |
+| tt | extracted | -1.66 dB | at least -12 dB | met |
+| slow | schematic | -2.66 - 1.621 = -4.28 dB | at least -12 dB | met |
+| slow | extracted | -11.37 dB | at least -12 dB | met |
+| fast | schematic | -2.04 - 1.621 = -3.66 dB | at least -12 dB | met |
+| fast | extracted | -1.57 dB | at least -12 dB | met |
+| slow_cold | schematic | -0.25 - 1.621 = -1.87 dB | at least -12 dB | met |
+| slow_cold | extracted | -5.88 dB | at least -12 dB | met |
+| fast_hot | schematic | -1.11 - 1.621 = -2.74 dB | at least -12 dB | met |
+| fast_hot | extracted | -1.92 dB | at least -12 dB | met |
 
 The schematic's gain is judged less the largest guard band, 1.621 dB, from runs/quad_guard_band.md, and the extracted quad's as it is.
-At the crossings the row is missed at fast_hot on the schematic quad (-10.57 - 1.621 = -12.19 dB).
+At both crossings the row is met on both quad netlists.

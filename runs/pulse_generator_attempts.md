@@ -16,6 +16,7 @@ The hand edge current is the current that a stage drawing current only during it
 | D1 | push-pull | templates/attempts/push_pull.spice.j2 | 1.5 | push-pull with a 10-emitter npn and a 60 um pull-up, both conducting at once over part of each period |
 | C1 | push-pull | templates/attempts/push_pull_clamped.spice.j2 | 1.3 | push-pull with a diode-connected npn clamp on OUT, and a 14-emitter npn whose base bias VCTRL sets through low resistances |
 | C2 | push-pull | templates/attempts/push_pull_clamped.spice.j2 | 1.3 | C1 with an 80 um pull-up on a 15 um replica resistor |
+| C3 | push-pull | templates/attempts/push_pull_clamped.spice.j2 | 1.2 | C1 with the VCTRL resistor at 2.8 um, so that VCTRL covers the duty range, run at 1.2 V |
 | I1 | inverter | templates/attempts/inverter.spice.j2 | 0.9 | class-C npn with an rppd collector load, and one CMOS inverter to OUT |
 | I2 | inverter | templates/attempts/inverter_tracked.spice.j2 | 1.1 | I1 with a base bias divided from a replica diode that VDD feeds at a higher current density |
 | M1 | mirror | templates/attempts/mirror.spice.j2 | 1.4 | class-C npn into a pmos current mirror, whose output works against an rppd pull-down |
@@ -47,6 +48,9 @@ The hand calculation takes the gate load C_L as the on-state gate capacitance of
 | C2 | tt | 3.912 | 5.288 | 0.74 | yes | C_L·V_high·fLO = 53.4 fF × 0.928 V × 19.00 GHz = 0.942 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.682 V / 7757 Ω × 53.3 × 0.634 = 2.971 mA |
 | C2 | slow | 3.160 | 4.127 | 0.77 | yes | C_L·V_high·fLO = 51.0 fF × 0.872 V × 19.00 GHz = 0.845 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.594 V / 8605 Ω × 53.3 × 0.629 = 2.315 mA |
 | C2 | fast | 4.952 | 6.943 | 0.71 | yes | C_L·V_high·fLO = 56.2 fF × 0.924 V × 19.00 GHz = 0.988 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.773 V / 6939 Ω × 53.3 × 0.667 = 3.964 mA |
+| C3 | tt | 2.997 | 3.580 | 0.84 | yes | C_L·V_high·fLO = 53.4 fF × 0.918 V × 19.00 GHz = 0.932 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.616 V / 5218 Ω × 26.7 × 0.656 = 2.066 mA |
+| C3 | slow | 2.435 | 2.788 | 0.87 | yes | C_L·V_high·fLO = 51.0 fF × 0.830 V × 19.00 GHz = 0.804 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.532 V / 5781 Ω × 26.7 × 0.665 = 1.631 mA |
+| C3 | fast | 3.714 | 4.643 | 0.80 | yes | C_L·V_high·fLO = 56.2 fF × 0.981 V × 19.00 GHz = 1.048 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.706 V / 4675 Ω × 26.7 × 0.662 = 2.665 mA |
 | I1 | tt | 4.567 | 5.024 | 0.91 | yes | C_L·V_high·fLO = 53.4 fF × 0.995 V × 19.00 GHz = 1.009 mA; (VDD − V_first,low)/R_load × d_first = (1.500 − 0.332) V / 127 Ω × 0.386 = 3.558 mA |
 | I1 | slow | 3.163 | 3.402 | 0.93 | yes | C_L·V_high·fLO = 51.0 fF × 0.489 V × 19.00 GHz = 0.474 mA; (VDD − V_first,low)/R_load × d_first = (1.425 − 0.369) V / 135 Ω × 0.344 = 2.689 mA |
 | I1 | fast | 6.455 | 7.216 | 0.89 | yes | C_L·V_high·fLO = 56.2 fF × 1.524 V × 19.00 GHz = 1.629 mA; (VDD − V_first,low)/R_load × d_first = (1.575 − 0.311) V / 119 Ω × 0.455 = 4.826 mA |
@@ -179,6 +183,26 @@ The hand calculation takes the gate load C_L as the on-state gate capacitance of
 | tt | -2.40 | 5.83 | -6.90 | 7.19 | 144 | 16.1, 7.0 |
 | slow | -2.50 | 2.48 | -5.92 | 4.62 | 150 | 14.4, 5.9 |
 | fast | -1.11 | 5.96 | -5.90 | 7.27 | 223 | 15.9, 6.2 |
+
+## C3: C1 with the VCTRL resistor at 2.8 um, so that VCTRL covers the duty range, run at 1.2 V
+
+| corner | fRF (GHz) | gate duty | high (V) | low (V) | rise (ps) | fall (ps) | conduction duty | conduction rise (ps) | hand edge current (mA) | current (mA) | bench gain (dB) | model gain (dB) | expression (1) (dB) | settled |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 46 | 0.380 | 0.961 | 0.012 | 16.3 | 11.4 | 0.223 | 7.5 | 2.1 | 3.531 | -4.49 | -4.78 | -10.24 | yes |
+| tt | 58 | 0.344 | 0.918 | 0.012 | 14.6 | 9.9 | 0.162 | 5.7 | 2.5 | 3.580 | -1.06 | -1.26 | -5.90 | yes |
+| tt | 65 | 0.328 | 0.865 | 0.012 | 13.5 | 9.1 | 0.133 | 4.7 | 2.6 | 3.612 | -0.79 | -0.84 | -4.55 | yes |
+| slow | 46 | 0.369 | 0.904 | 0.007 | 18.7 | 12.5 | 0.181 | 7.4 | 1.7 | 2.747 | -2.09 | -2.60 | -7.38 | yes |
+| slow | 58 | 0.335 | 0.830 | 0.006 | 16.2 | 10.6 | 0.122 | 5.1 | 1.9 | 2.788 | -2.66 | -3.07 | -4.89 | yes |
+| slow | 65 | 0.323 | 0.757 | 0.006 | 14.6 | 9.8 | 0.098 | 4.0 | 1.9 | 2.810 | -8.64 | -8.65 | -6.00 | yes |
+| fast | 46 | 0.375 | 1.012 | 0.015 | 13.6 | 10.5 | 0.246 | 6.9 | 2.9 | 4.594 | -6.73 | -6.90 | -12.33 | yes |
+| fast | 58 | 0.338 | 0.981 | 0.016 | 12.5 | 9.2 | 0.187 | 5.6 | 3.3 | 4.643 | -2.04 | -2.20 | -7.10 | yes |
+| fast | 65 | 0.320 | 0.935 | 0.017 | 11.8 | 8.4 | 0.156 | 4.9 | 3.4 | 4.683 | -0.50 | -0.59 | -5.25 | yes |
+
+| corner | model gain at the reference point (dB) | model spread (dB) | expression (1) at the reference point (dB) | expression (1) spread (dB) | high level, first point less last (mV) | conduction window, first and last point (ps) |
+|---|---|---|---|---|---|---|
+| tt | -1.26 | 3.94 | -5.90 | 5.69 | 96 | 14.9, 6.2 |
+| slow | -3.07 | 6.05 | -4.89 | 2.48 | 147 | 12.1, 4.6 |
+| fast | -2.20 | 6.31 | -7.10 | 7.08 | 77 | 16.4, 7.3 |
 
 ## I1: class-C npn with an rppd collector load, and one CMOS inverter to OUT
 
@@ -321,6 +345,7 @@ Each attempt ran again at tt and 58 GHz with VCTRL over bounds.vctrl_v. A sweep 
 | D1 | 0.665, -30.37* | 0.590, -20.51* | 0.485, -15.45* | 0.432, -11.94 | 0.415, -11.29 | 0.404, -10.99 | 0.394, -10.84 | 0.385, -10.79 | 0.377, -10.82 | no |
 | C1 | 0.320, -25.35 | 0.280, -12.99 | 0.253, -8.37 | 0.228, -5.64 | 0.205, -3.70 | 0.184, -2.24 | 0.164, -1.14 | 0.145, -0.46 | 0.127, -0.45 | no |
 | C2 | 0.429, -12.85 | 0.322, -22.60 | 0.287, -15.67 | 0.258, -9.99 | 0.230, -6.49 | 0.205, -4.01 | 0.180, -2.18 | 0.156, -1.08 | 0.131, -1.45 | no |
+| C3 | 0.317, -24.91 | 0.274, -11.73 | 0.242, -7.11 | 0.214, -4.35 | 0.187, -2.43 | 0.162, -1.06 | 0.139, -0.35 | 0.117, -1.05 | 0.095, -5.64 | yes |
 | I1 | 0.000, -50.35* | 0.142, -1.26* | 0.181, -4.16 | 0.199, -6.59 | 0.219, -10.16 | 0.238, -14.71 | 0.256, -20.32 | 0.275, -23.36 | 0.292, -20.21 | yes |
 | I2 | 0.000, -68.81* | 0.000, -41.30* | 0.078, -19.85* | 0.103, -6.13* | 0.125, -1.87 | 0.140, -1.26 | 0.155, -1.72 | 0.169, -2.75 | 0.179, -3.81 | no |
 | M1 | 0.131, -4.20* | 0.153, -3.43 | 0.166, -4.14 | 0.177, -5.03 | 0.187, -5.99 | 0.197, -6.95 | 0.205, -7.86 | 0.213, -8.76 | 0.221, -9.67 | no |
@@ -338,6 +363,7 @@ The current is that of both generators at fast and 58 GHz plus the IF buffer's 3
 | D1 | -12.54 | 4.17 | 18.38 | 0.434 | no | no | no | gain -12.54 dB; spread 4.17 dB; conduction duty 0.434 past the first null at 0.333; VCTRL does not cover 0.1 to 0.2 |
 | C1 | -2.86 | 6.23 | 13.01 | 0.244 | no | no | no | spread 6.23 dB; VCTRL does not cover 0.1 to 0.2 |
 | C2 | -2.50 | 5.96 | 17.60 | 0.242 | no | no | no | spread 5.96 dB; VCTRL does not cover 0.1 to 0.2 |
+| C3 | -3.07 | 6.31 | 13.00 | 0.246 | yes | no | no | spread 6.31 dB |
 | I1 | -58.95 | 48.77 | 18.14 | 0.390 | yes | no | no | gain -58.95 dB; spread 48.77 dB; conduction duty 0.390 past the first null at 0.333 |
 | I2 | -86.28 | 56.39 | 16.13 | 0.279 | no | no | no | gain -86.28 dB; spread 56.39 dB; VCTRL does not cover 0.1 to 0.2 |
 | M1 | -16.71 | 6.61 | 23.06 | 0.438 | no | no | no | gain -16.71 dB; spread 6.61 dB; current 23.06 mA; conduction duty 0.438 past the first null at 0.333; VCTRL does not cover 0.1 to 0.2 |
@@ -345,5 +371,5 @@ The current is that of both generators at fast and 58 GHz plus the IF buffer's 3
 
 ## Choice
 
-No attempt meets the rows at every corner on the first lobe. Attempt P1 has the least spread, 2.74 dB, with a least gain of -11.57 dB, and misses by conduction duty 0.468 past the first null at 0.333; VCTRL does not cover 0.1 to 0.2. The block keeps the generator of the sizing file, which is attempt P0.
+No attempt meets the rows at every corner on the first lobe. Among the attempts that meet the gain and current targets with their window on the first lobe and a VCTRL sweep that covers 0.1 to 0.2, attempt C3 has the least spread, 6.31 dB, with a least gain of -3.07 dB and 13.00 mA at fast, so it is chosen for the block although it misses the spread row. The block's generator in the sizing file is attempt C3.
 
