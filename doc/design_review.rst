@@ -2,7 +2,7 @@
 Review table
 ============
 
-Every finding of the design review of the plan (R1 to R15) has one row here, and so has every case filed later (C1 and C2 from a second review of the plan, C3 to C11 found in the project's own runs, T1 to T4 from the review of the conduction-window change, U1 to U6 from the review of the phase-held generator, waveform model and budget change, and M1 and M2 from two seeded mutation probes). Each row gives the failing case, its severity, what the project does about it, and the test or run for it now or the step of the order of work that will bring one. A finding whose fix is not built yet is open. Where it belongs to a row of the specification or to a project check, that row stands on ``signoff/pending`` until the step is built.
+Every finding of the design review of the plan (R1 to R15) has one row here, and so has every case filed later (C1 and C2 from a second review of the plan, C3 to C12 found in the project's own runs, T1 to T4 from the review of the conduction-window change, U1 to U6 from the review of the phase-held generator, waveform model and budget change, and M1 and M2 from two seeded mutation probes). Each row gives the failing case, its severity, what the project does about it, and the test or run for it now or the step of the order of work that will bring one. A finding whose fix is not built yet is open. Where it belongs to a row of the specification or to a project check, that row stands on ``signoff/pending`` until the step is built.
 
 The design review gives no severity, so the grades below were set by the project from the effect of each failing case. High means a binding row of the specification could pass or fail wrongly, or the block could miss a limit. Medium means a figure is imprecise or a run costs more than its budget, without a wrong verdict. Low is a matter of planning or of the order of work.
 
@@ -317,3 +317,9 @@ Cases found in the project's own runs
      - low
      - Found, not fixed, listed. The mode is slower than the npn13G2's thermal time constant, and its cause is not known yet. The supply row's limit is 20 mA against 13.06 mA at fast, so no verdict changes. A record long enough to remove it would cost several times the bench's line of the closed sum.
      - ``runs/conversion_warmup.md`` (``gismixsizer conversion-warmup``), the tables at tt and fast.
+   * - C12
+     - The pulse-driven benches are not converged in the time step
+     - On the pulse bench at tt, halving the maximum step from the bench's 0.2 ps to 0.1 ps moves the gain by −2.68 dB for the clamped generator and −1.52 dB for the first one, and 0.025 ps moves it by −9.13 and −3.41 dB (``runs/pulse_step.md``). The conduction window widens as the step shrinks, from d = 0.162 to 0.266 for the clamped generator, and the mean of its npn base falls from 0.816 to 0.735 V. The quad bench's own step study, under ideal trapezoids, allows 0.05 dB for that halving.
+     - high
+     - Found, not fixed, listed. Every figure of the pulse, conversion, supply, feed-through, band and VCTRL benches runs at 0.2 ps, so each carries this error, and the choice of the clamped generator over the first one in ``runs/pulse_generator_attempts.md`` rests on 0.2 ps runs: at 0.025 ps the two lie 0.75 dB apart at tt (−10.19 and −10.94 dB). The npn's base level moves with the step, which points at the integration of the npn13G2's nonlinear charges, whose rectified base current sets the class-C bias. A trapezoidal integration and a reltol ten times tighter did not bring the 0.2 ps figures to the 0.025 ps ones in probe runs made during the change and not kept in ``runs/``. A bench step of 0.025 ps costs about eight times the benches' core-seconds, beyond the plan's closed sum, so the cause must be found before the step is set.
+     - ``runs/pulse_step.md`` (``gismixsizer pulse-step``). ``tests/test_generatorstudies.py::test_pulse_bench_gain_holds_when_the_step_is_halved`` runs the pulse bench at 0.2 and 0.1 ps at tt and fails when the gains differ by more than 0.05 dB. It is a listed miss (strict xfail).

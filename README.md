@@ -128,6 +128,8 @@ This generator is the third of three clamped stages among eleven attempts, each 
 
 The block takes C3, because among the first-lobe attempts that meet the gain and current targets and whose `VCTRL` sweep covers d = 0.10 to 0.20 it has the least spread (6.31 dB). Its model gain at 58 GHz is −1.26, −3.07 and −2.20 dB at tt, slow and fast, against −7.68, −3.38 and −11.65 dB for the first generator, and both generators and the IF buffer draw 13.00 mA at fast. The band row is still missed and stands on `signoff/pending`.
 
+Every figure above comes from benches at their maximum time step of 0.2 ps, and the pulse-driven benches are not converged there. Halving the step moves the gain at tt by −2.68 dB for the clamped generator and −1.52 dB for the first one, and 0.025 ps by −9.13 and −3.41 dB, because the conduction window widens as the step shrinks (`runs/pulse_step.md`, review row C12). The cause is not found yet, and until it is, the gains and the choice between generators hold only at the benches' step.
+
 ## Pulse bench
 
 The bench `pulse` (`benches/pulse.sp`, post script `gismixsizer.pulsepost`) drives the quad's LOP and LON gates from two generators. The LO of `plo_dbm` available from 50 Ω is split by an ideal 180-degree coupler into two 50 Ω sources of half the power each, in antiphase. The RF source, V_CM and holding capacitors are those of the quad bench. Each generator has its own supply source. The supplies and `VCTRL` ramp up from zero over 100 ps, because at the fast corner the transient could not take its first step from the operating point. signoff runs the bench on the extracted quad at every corner, with the generators' schematic until their layout exists.
@@ -153,6 +155,7 @@ Every figure is taken over whole LO periods of the last 1 ns window. A pulse win
 | the sizing's `VCTRL` at every corner, schematic and extracted quad | `gismixsizer pulse-corners` | `runs/pulse_corners.md` |
 | the sizing's `VCTRL` at the crossings slow_cold (slow's sections at −40 °C) and fast_hot (fast's sections at 85 °C), both at 1.425 V, beside the locked corners | `gismixsizer pulse-crossings` | `runs/pulse_crossings.md` |
 | eleven output stages and bias schemes at 46, 58 and 65 GHz and every corner, with the waveform model, hand currents and a `VCTRL` sweep at tt | `gismixsizer pulse-attempts` | `runs/pulse_generator_attempts.md` |
+| the bench at tt at maximum steps of 0.2, 0.1, 0.05 and 0.025 ps, for the block's generator and the first one | `gismixsizer pulse-step` | `runs/pulse_step.md` |
 
 ## IF buffer
 
@@ -294,7 +297,7 @@ The bench `vctrl` (`benches/vctrl.sp`, post script `gismixsizer.vctrlpost`) runs
 | slow | −104.43 | 6.57 | −8.63 (65 GHz) | 1.1 | −2.56 | −3.14 |
 | fast | −86.90 | 5.88 | −6.48 (46 GHz) | 1.3 | 0.14 (not settled) | −2.04 |
 
-These figures are on the schematic of the block, as signoff judges it until the top layout exists (`runs/feedthrough_spread.md`, `runs/band_corners.md`). Over the 40 samples the feed-through holds its −30 dBc row by 10.8 dB, and nearly all of it is common mode, which follows the difference between the two gates' high levels; the generators' npn clamps keep that difference within 44 mV (review row C8). The band misses its 3 dB row at every corner, because the gate's conduction window shrinks as fLO rises, and at slow the gate's high level falls with it (`runs/band_slope.md`, review row C9, and the waveform model below). Section 4 of *Subsampling resistive mixer in the 46–65 GHz band integrated in 0.13 µm BiCMOS technology* (figure 6) finds the optimum Vctrl of its own block from the same sweep. Here the best `VCTRL` is 1.3 V at tt and fast and 1.1 V at slow, 0.67, 2.19 and 0.58 dB above the sizing's 1.2 V, which keeps the window wide enough for slow and for the extracted quad (see "Pulse generator"). The fast sweep did not settle at every step. signoff runs the VCTRL bench at tt only.
+These figures are on the schematic of the block, as signoff judges it until the top layout exists (`runs/feedthrough_spread.md`, `runs/band_corners.md`). Over the 40 samples the feed-through holds its −30 dBc row by 10.8 dB, and nearly all of it is common mode, which follows the difference between the two gates' high levels; the generators' npn clamps keep that difference within 44 mV (review row C8). The band misses its 3 dB row at every corner, because the gate's conduction window shrinks as fLO rises, and at slow the gate's high level falls with it (`runs/band_slope.md`, review row C9, and the waveform model below). Section 4 of *Subsampling resistive mixer in the 46–65 GHz band integrated in 0.13 µm BiCMOS technology* (figure 6) finds the optimum Vctrl of its own block from the same sweep. Here the best `VCTRL` is 1.3 V at tt and fast and 1.1 V at slow, 0.67, 2.18 and 0.58 dB above the sizing's 1.2 V, which keeps the window wide enough for slow and for the extracted quad (see "Pulse generator"). The fast sweep did not settle at every step. signoff runs the VCTRL bench at tt only.
 
 The fault `quarter_width_switch` (`tests/faults/quarter_width_switch.patch`) draws switch 1 of the quad at a quarter of its width in the quad template and in the layout generator. At the sizing it lifts the feed-through to −23.62, −28.38 and −19.13 dBc at tt, slow and fast, so its entry plants it against `lo_feedthrough_corners`. Within the optimiser's bounds it stays under −30 dBc on a 400 fF hold load and on 4 µm switches with 100 fF at tt and slow (`runs/feedthrough_quarter_width.md`), so a sizing there would leave it uncaught. The entry names `lo_feedthrough_corners` rather than `lo_feedthrough`, because signoff runs each fault on two jobs and forty mismatch samples would take some 30 minutes there.
 

@@ -29,7 +29,7 @@ Each point's fine transient must hold its warm-up, the three windows that the po
 
 ## VCTRL
 
-The VCTRL bench ran at tt on the schematic, its pre-run and then the fine transient from the warm state, with each later step held for 10 ns instead of its own 8 ns. For each step the table gives the first time after the step's ramp at which three successive 1 ns windows pass the judge. Only the first step starts from the pre-run's state, so a later step's thermal state is not carried.
+The VCTRL bench ran at tt on the schematic, its pre-run and then the fine transient from the warm state, with each later step held for 10 ns instead of its own 9 ns. For each step the table gives the first time after the step's ramp at which three successive 1 ns windows pass the judge. Only the first step starts from the pre-run's state, so a later step's thermal state is not carried.
 
 | step | VCTRL (V) | first passing (ns after the step) | gain there (dB re E) |
 |---|---|---|---|
@@ -43,4 +43,4 @@ The VCTRL bench ran at tt on the schematic, its pre-run and then the fine transi
 | 8 | 0.800 | 2 | -11.956 |
 | 9 | 0.700 | 3 | -24.825 |
 
-Three successive windows of the first step first pass from 2 ns of the fine transient, so with the three judged windows and one LO period the first step needs 5.1 ns, against the bench's 6 ns. Every later step settles within 3 ns of its ramp. Its last window must start at least one thermal time constant (5 ns) after that, so it needs a hold of 9 ns, against the bench's 8 ns.
+Three successive windows of the first step first pass from 2 ns of the fine transient, so with the three judged windows and one LO period the first step needs 5.1 ns, against the bench's 6 ns. Every later step settles within 3 ns of its ramp. Its last window must start at least one thermal time constant (5 ns) after that, so it needs a hold of 9 ns, against the bench's 9 ns.
