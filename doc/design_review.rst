@@ -71,8 +71,8 @@ Design review of the architecture
      - The quarter-width fault may stay under −30 dBc
      - One switch at a quarter width gave −23.6 dBc with 16 µm on 100 fF but −32.3 dBc with 16 µm on 300 fF.
      - medium
-     - Built. ``tests/faults/quarter_width_switch.patch`` draws switch 1 at a quarter of its width in the quad template and in the layout generator, and the feed-through bench prints the fLO level on both quad outputs. The fault was run over the optimiser's bounds before its entry was written. At the sizing (16 µm on 100 fF) it lifts the feed-through to −23.62, −28.38 and −19.13 dBc at tt, slow and fast, so the entry ``quarter_width_switch`` plants it against ``lo_feedthrough_corners``. Within the bounds it is not caught on 400 fF at any width, and not on 100 fF at 4 µm at tt and slow, so a sizing there would leave the fault uncaught. The entry names ``lo_feedthrough_corners`` and not ``lo_feedthrough``, because signoff gives each fault run two jobs, and forty mismatch samples of about 95 s would take some 30 minutes there.
-     - ``runs/feedthrough_quarter_width.md`` (``gismixsizer feedthrough-fault``) holds the fault at 4, 16 and 40 µm on 50, 100 and 400 fF at every corner. ``tests/test_layout.py::test_planted_quarter_width_switch_draws_a_quarter_gate`` applies the patch to a copy and measures 1.56 µm² less gate area in the drawn quad, and ``tests/test_netlist.py::test_quarter_width_patch_narrows_switch_one`` reads 2 µm against 8 µm per half in the netlist. In the sign-off run of ``runs/signoff_quad.md`` (CI at commit 9cd7797) the faults check caught it on ``lo_feedthrough_corners/schematic`` at every corner, with −28.36 to −19.09 dBc.
+     - Built. ``tests/faults/quarter_width_switch.patch`` draws switch 1 at a quarter of its width in the quad template and in the layout generator, and the feed-through bench prints the fLO level on both quad outputs. The fault was run over the optimiser's bounds before its entry was written. At the sizing (16 µm on 100 fF) it lifted the feed-through under the first generator to −23.62, −28.38 and −19.13 dBc at tt, slow and fast, so the entry ``quarter_width_switch`` plants it against ``lo_feedthrough_corners``. Under the clamped generator it gives −26.54, −30.62 and −23.10 dBc, so the row still fails at tt and fast and signoff catches the fault, but at slow the row holds under it by 0.62 dB, so the fault is no longer caught at every corner, which stands as a listed miss. The design was not made weaker to catch it. Within the bounds it is not caught on 400 fF at any width, and not on 100 fF at 4 µm at any corner, so a sizing there would leave the fault uncaught. The entry names ``lo_feedthrough_corners`` and not ``lo_feedthrough``, because signoff gives each fault run two jobs, and forty mismatch samples of about 95 s would take some 30 minutes there.
+     - ``runs/feedthrough_quarter_width.md`` (``gismixsizer feedthrough-fault``) holds the fault at 4, 16 and 40 µm on 50, 100 and 400 fF at every corner. ``tests/test_layout.py::test_planted_quarter_width_switch_draws_a_quarter_gate`` applies the patch to a copy and measures 1.56 µm² less gate area in the drawn quad, and ``tests/test_netlist.py::test_quarter_width_patch_narrows_switch_one`` reads 2 µm against 8 µm per half in the netlist. In the sign-off run of the first generator (CI at commit 9cd7797) the faults check caught it on ``lo_feedthrough_corners/schematic`` at every corner, with −28.36 to −19.09 dBc. In that of ``runs/signoff_quad.md`` (CI at commit 37958bb, clamped generator) it caught it at two of the three corners, with −30.63 to −23.10 dBc.
    * - R10
      - Starting from the LO-off operating point leaves the bias moving
      - The class-C base self-biases through its coupling when the LO starts, and a 10 ns tail reads the gain up to 1 dB wrong in 1 ns windows.
@@ -128,7 +128,7 @@ Cases from a second review of the plan
      - With a lossy or dead IF buffer, the gain and spread rows still read V_IF before the buffer, and the feed-through row improves with the loss.
      - high
      - Built. The sign-off configuration holds the project's own row ``if_buffer_gain``, which is not a stretch row. It requires the buffer's differential gain at fIF, from the hold nodes to the two 50 Ω loads on the ``ifbuffer`` bench, to reach −6.3 dB at every corner. The floor is the least hand-calculated gain over the corners (−5.26 dB at slow) less 1 dB. ``gismixsizer.ifbuffer.floor`` reads the limit from that row, so that the optimiser can refuse a sizing through it. Until the buffer has a layout, the row's extracted item stands on ``signoff/pending``, and its schematic item gates CI with no pending row.
-     - ``runs/if_buffer_floor.md`` (``gismixsizer buffer-floor``) gives the hand calculation beside the bench at every corner, with the bench 0.16 to 0.27 dB below it. The fault ``lossy_if_coupling`` of the configuration shrinks both coupling capacitors to 5 µm square. In the sign-off run of ``runs/signoff_quad.md`` (CI at commit 9cd7797) it brought the gain to −9.63 dB at slow and −6.82 dB at fast, and the faults check caught it on ``if_buffer_gain/schematic``. A run of ``signoff run --only spec`` on a copy of the project with the same patch, made while building, ended in SIGNOFF FAIL, so a lossy buffer fails CI. ``tests/test_ifbuffer.py::test_planted_lossy_coupling_fails_the_floor`` applies the same patch to a copy of the templates and requires the tt gain below the floor, and ``test_floor_just_inside_and_just_past`` judges gains 0.01 dB on either side of it. ``runs/quad_lossy_coupling.md`` keeps the case itself: coupling each IF node through 20 fF into a 100 fF follower input raises the gain at the quad's outputs from 2.35 to 4.63 dB, while the follower input receives −10.93 dB.
+     - ``runs/if_buffer_floor.md`` (``gismixsizer buffer-floor``) gives the hand calculation beside the bench at every corner, with the bench 0.16 to 0.27 dB below it. The fault ``lossy_if_coupling`` of the configuration shrinks both coupling capacitors to 5 µm square. In the sign-off run of ``runs/signoff_quad.md`` (CI at commit 37958bb) it brought the gain to −9.63 dB at slow and −6.82 dB at fast, and the faults check caught it on ``if_buffer_gain/schematic``. A run of ``signoff run --only spec`` on a copy of the project with the same patch, made while building, ended in SIGNOFF FAIL, so a lossy buffer fails CI. ``tests/test_ifbuffer.py::test_planted_lossy_coupling_fails_the_floor`` applies the same patch to a copy of the templates and requires the tt gain below the floor, and ``test_floor_just_inside_and_just_past`` judges gains 0.01 dB on either side of it. ``runs/quad_lossy_coupling.md`` keeps the case itself: coupling each IF node through 20 fF into a 100 fF follower input raises the gain at the quad's outputs from 2.35 to 4.63 dB, while the follower input receives −10.93 dB.
    * - C2
      - A differential feed-through figure cannot see a mismatch between the two pulse generators
      - A mismatch between the two pulse generators puts fLO in phase on both IF nodes, where the differential figure cancels it.
@@ -204,13 +204,13 @@ Review of the phase-held generator, waveform model and budget change
      - A layout fault reaches only the nets labelled in the top cell, so a fixture's initial conditions for inner bias nodes can't land, the run starts cold and a short record voids the fault. A thermal error that decays with 4.9 ns changes by only about 5 % between 1 ns windows, so a 1.66 dB error passes the settling rules and leaves 0.36 dB in the figure.
      - high
      - Fixed with a pre-run inside the same deck. Each warm-started deck runs 15 ns at a 1 ps step, writes every node of the circuit with ngspice's ``wrnodev`` as ``.ic`` lines, and sources itself under them for the fine transient. The pre-run names no node, so it follows any patched copy, and every mismatch sample and fault run starts from its own pre-run. The npn13G2's self-heating is the VBIC thermal node ``t`` of the kit's ``npn13G2`` subcircuit, so ``wrnodev`` writes it and ``.ic`` carries it. No committed warm-state fixture is used. The pre-run's 1 ps step leaves its own equilibrium, which the fine transient leaves slowly: a 9 ns pre-run left 0.1 dB of gain to move after the judged windows at slow on the extracted quad, and a 15 ns one 0.004 dB, while longer ones at that step moved the tt figures away again (screening runs during step 9, not kept in ``runs/``). The remaining slow mode of the supply current stands as C11.
-     - ``runs/conversion_warmup.md``, section "Starts": with the first generator a deliberately wrong start, a pre-run of 1 ns in place of 15 ns, voided the bench's figure on ten settling quantities. With the clamped generator the same start stands, 0.029 dB from the warm start's gain, so that run no longer shows the judge refusing a bad start, and a warm start with every thermal node at 0 K moves the gain by 0.002 dB and stands. The fault runs of the CI run of step 9 start from their own pre-runs (``runs/signoff_quad.md``).
+     - ``runs/conversion_warmup.md``, section "Starts": with the first generator a deliberately wrong start, a pre-run of 1 ns in place of 15 ns, voided the bench's figure on ten settling quantities. With the clamped generator the same start stands, 0.029 dB from the warm start's gain, so that run no longer shows the judge refusing a bad start, and a warm start with every thermal node at 0 K moves the gain by 0.002 dB and stands. The fault runs of the CI run at commit 37958bb start from their own pre-runs (``runs/signoff_quad.md``).
    * - U4
      - The budget lines do not add up to 60 minutes on two cores
      - The earlier lines summed to about 3,900 core-seconds on the schematic against a 3,500 line, and to 6,470 on the extracted top before pytest, building, DRC, LVS and extraction were counted.
      - medium
      - Measured, not met. The plan's budget is one closed sum on the extracted block, 6,710 of 7,200 core-seconds, with every item, corner and fault. The CI run pinned to 2 cores at commit 9cd7797 took 41.2 minutes (2475 s) with the schematic block, against the plan's target of about 40 minutes, and pytest took 152 s against its 300 core-seconds. Its benches cost 4536 core-seconds against the 2712 that their lines allow on the schematic (C10), so the closed sum does not close yet.
-     - ``runs/signoff_quad.md``, with the 8-core CI run at commit fc5d019 (982 s) beside the 2-core one.
+     - ``runs/signoff_quad.md``, with the 8-core CI run at commit 37958bb (931 s, clamped generator) beside the 2-core one at commit 9cd7797 (first generator).
    * - U5
      - The screen's gate-waveform table has no axis for the generator's own bias
      - On the push-pull generator the pull-up's bias, not ``VCTRL``, set the gate's peak (``VCTRL`` moved it by 49 mV), and a fall of 174 mV in the peak moved the gain by 3.95 dB.
@@ -309,7 +309,7 @@ Cases found in the project's own runs
      - The block's benches cost several times their budgets
      - In the CI run at commit 6d62228 on 8 cores, one run took a median of 123 s for the conversion bench against a budget of 90 core-seconds, 85 s for one feed-through sample against 25, 368 s for the supply bench against 30 (its copy of the block doubles it), and 883 s for the band's eight points against 360. The VCTRL bench took 326 s at tt. The spec check's runs add up to about 8750 core-seconds, so on the 2-core machine of the budget the spec check alone would take over an hour against 60 minutes for the whole of CI. pytest took 316 s in the CI run on a clean clone at commit 029c3d6 and 419 s in the one at commit 1570deb, both on 8 cores, against its line of 300 core-seconds. Two of its tests run the conversion bench at tt, and in a pytest run with ``--durations`` on the clone of 1570deb (404 s in all) the bias-short fault's test took 119 s and the waveform model's agreement test 111 s.
      - medium
-     - Partly fixed. The warm start (U3) cut the whole CI run on 8 cores from 2621 s at commit 622eb25 to 982 s at commit fc5d019, the spec check from 1356 to 542 s, the faults check from 819 to 258 s and pytest from 389 to 153 s. The CI run pinned to 2 cores at commit 9cd7797, with the same benches, took 2475 s (41.2 minutes), pytest 152 s of it. In the 8-core and the 2-core run the benches cost 104 and 108 core-seconds for the conversion bench against a line of 88 (the closed sum's line divided by the extraction factor of 1.7), 348 and 425 for the supply bench against 88, 1042 and 1197 for the band against 794, 1180 and 1339 for the feed-through bench's 43 runs against 1138, 196 and 278 for the pulse bench against 141, 189 and 186 for the VCTRL bench against 88, 542 and 939 for the fault runs against 294, and 46 and 64 for the quad and IF buffer benches against 79. Only the quad and IF buffer and pytest (300) stay within their lines, and the benches add up to 3647 and 4536 core-seconds against 2712. On 2 cores the faults check ran 939 s of runs in 402 s, more runs at once than cores, so its figure overstates its core-seconds. The supply bench runs the block twice, both on the extracted quad. The VCTRL bench's later steps have no pre-run and keep a thermal time constant. The band needs 3 ns windows and 12.1 ns at each of eight points. With the extracted top at 1.7 times these costs, CI on 2 cores would still exceed 60 minutes.
+     - Partly fixed. The warm start (U3) cut the whole CI run on 8 cores from 2621 s at commit 622eb25 to 982 s at commit fc5d019, the spec check from 1356 to 542 s, the faults check from 819 to 258 s and pytest from 389 to 153 s. The CI run pinned to 2 cores at commit 9cd7797, with the same benches, took 2475 s (41.2 minutes), pytest 152 s of it. In the 8-core and the 2-core run the benches cost 104 and 108 core-seconds for the conversion bench against a line of 88 (the closed sum's line divided by the extraction factor of 1.7), 348 and 425 for the supply bench against 88, 1042 and 1197 for the band against 794, 1180 and 1339 for the feed-through bench's 43 runs against 1138, 196 and 278 for the pulse bench against 141, 189 and 186 for the VCTRL bench against 88, 542 and 939 for the fault runs against 294, and 46 and 64 for the quad and IF buffer benches against 79. Only the quad and IF buffer and pytest (300) stay within their lines, and the benches add up to 3647 and 4536 core-seconds against 2712. On 2 cores the faults check ran 939 s of runs in 402 s, more runs at once than cores, so its figure overstates its core-seconds. The 8-core CI run at commit 37958bb, with the clamped generator and the VCTRL bench's 9 ns steps, took 931 s, pytest 155 s of it, and its benches cost 90 core-seconds for the conversion bench, 393 for the supply bench, 1016 for the band, 1140 for the feed-through bench, 211 for the pulse bench, 186 for the VCTRL bench, 511 for the fault runs and 42 for the quad and IF buffer benches, 3589 in all against 2712. The supply bench runs the block twice, both on the extracted quad. The VCTRL bench's later steps have no pre-run and keep a thermal time constant. The band needs 3 ns windows and 12.1 ns at each of eight points. With the extracted top at 1.7 times these costs, CI on 2 cores would still exceed 60 minutes.
      - ``runs/signoff_quad.md`` (``gismixsizer signoff-report``) gives both CI runs' times, each check's time and each bench's core-seconds beside its line, from ``runs/signoff_costs_8cores.csv`` and ``runs/signoff_costs_2cores.csv``. Each run's time is the difference between the file times of its command and log files, and ``tests/test_report.py::test_costs_sum_each_bench_and_the_faults`` and ``test_cost_table_puts_the_most_cores_first`` check the sums and the table against file times and costs that the tests set. The earlier figures above come from the CI runs at commits 6d62228 and 622eb25.
    * - C11
      - A slow mode of the block's supply current passes the settling rules

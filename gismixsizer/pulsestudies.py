@@ -167,6 +167,7 @@ def stage_b(values, pull_up_length, first_length):
 
 def first_generator(design):
     """The first generator, attempt FIRST_ATTEMPT of the attempts file, as its netlist and a sizing copy that carries it."""
+    # Imported here, because generatorstudies imports this module
     from .generatorstudies import load_attempts, render
 
     found = [attempt for attempt in load_attempts() if attempt.name == FIRST_ATTEMPT]

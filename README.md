@@ -101,7 +101,7 @@ The maximum time step of 0.2 ps is the largest whose mean gain lies within 0.05 
 
 ## Pulse generator
 
-`vband_pulse_generator` turns one LO phase into positive gate pulses for the quad. The LO reaches two devices through their own cap_cmim coupling capacitors. An npn13G2 of 14 emitters pulls OUT down while the LO is high, and a 40 µm sg13_lv_pmos pulls OUT up while the LO is near its trough, so OUT is high around each LO trough. A diode-connected npn13G2 of two emitters from OUT to VSS limits the gate's high level near its base-emitter voltage, so that the level depends less on how far the pull-up gets before the npn pulls the gate down. The npn's base bias is the voltage of a replica diode (an npn13G2 of one emitter) raised through a resistive divider from `VCTRL`, so it tracks the npn's base-emitter voltage over corners. The divider and the base resistor are short (2.8 µm and 16 µm, and 1 µm, of 0.5 µm rppd), so that `VCTRL` sets the npn's conduction rather than the npn's own base current. The pmos gate is biased from a diode-connected pmos replica fed through an rppd resistor, so the pull-up's overdrive at the LO trough tracks the pmos corner and VDD. The cell holds only kit devices (npn13G2, sg13_lv_pmos, rppd and cap_cmim).
+`vband_pulse_generator` turns one LO phase into positive gate pulses for the quad. The LO reaches two devices through their own cap_cmim coupling capacitors. An npn13G2 of 14 emitters pulls OUT down while the LO is high, and a 40 µm sg13_lv_pmos pulls OUT up while the LO is near its trough, so OUT is high around each LO trough. A diode-connected npn13G2 of two emitters from OUT to VSS limits the gate's high level near its base-emitter voltage, so that the level depends less on how far the pull-up gets before the npn pulls the gate down. The npn's base bias is the voltage of a replica diode (an npn13G2 of one emitter) raised through a resistive divider from `VCTRL`, so it tracks the npn's base-emitter voltage over corners. The divider and the base resistor are short (2.8 µm and 16 µm, and 1 µm, of 0.5 µm rppd), and over `bounds.vctrl_v` they move the conduction window from d = 0.317 to 0.095 at tt, where the first generator's longer ones moved it only from 0.263 to 0.218 (`runs/pulse_generator_attempts.md`). The pmos gate is biased from a diode-connected pmos replica fed through an rppd resistor, so the pull-up's overdrive at the LO trough tracks the pmos corner and VDD. The cell holds only kit devices (npn13G2, sg13_lv_pmos, rppd and cap_cmim).
 
 | port | direction | description |
 |---|---|---|
@@ -299,7 +299,7 @@ The bench `vctrl` (`benches/vctrl.sp`, post script `gismixsizer.vctrlpost`) runs
 
 These figures are on the schematic of the block, as signoff judges it until the top layout exists (`runs/feedthrough_spread.md`, `runs/band_corners.md`). Over the 40 samples the feed-through holds its −30 dBc row by 10.8 dB, and nearly all of it is common mode, which follows the difference between the two gates' high levels; the generators' npn clamps keep that difference within 44 mV (review row C8). The band misses its 3 dB row at every corner, because the gate's conduction window shrinks as fLO rises, and at slow the gate's high level falls with it (`runs/band_slope.md`, review row C9, and the waveform model below). Section 4 of *Subsampling resistive mixer in the 46–65 GHz band integrated in 0.13 µm BiCMOS technology* (figure 6) finds the optimum Vctrl of its own block from the same sweep. Here the best `VCTRL` is 1.3 V at tt and fast and 1.1 V at slow, 0.67, 2.18 and 0.58 dB above the sizing's 1.2 V, which keeps the window wide enough for slow and for the extracted quad (see "Pulse generator"). The fast sweep did not settle at every step. signoff runs the VCTRL bench at tt only.
 
-The fault `quarter_width_switch` (`tests/faults/quarter_width_switch.patch`) draws switch 1 of the quad at a quarter of its width in the quad template and in the layout generator. At the sizing it lifts the feed-through to −23.62, −28.38 and −19.13 dBc at tt, slow and fast, so its entry plants it against `lo_feedthrough_corners`. Within the optimiser's bounds it stays under −30 dBc on a 400 fF hold load and on 4 µm switches with 100 fF at tt and slow (`runs/feedthrough_quarter_width.md`), so a sizing there would leave it uncaught. The entry names `lo_feedthrough_corners` rather than `lo_feedthrough`, because signoff runs each fault on two jobs and forty mismatch samples would take some 30 minutes there.
+The fault `quarter_width_switch` (`tests/faults/quarter_width_switch.patch`) draws switch 1 of the quad at a quarter of its width in the quad template and in the layout generator. At the sizing it lifts the feed-through to −26.54 and −23.10 dBc at tt and fast, so its entry plants it against `lo_feedthrough_corners`, which fails there. At slow it reaches only −30.62 dBc, so the fault is not caught at that corner (review row R9). Within the optimiser's bounds it stays under −30 dBc on a 400 fF hold load and on 4 µm switches with 100 fF at every corner (`runs/feedthrough_quarter_width.md`), so a sizing there would leave it uncaught. The entry names `lo_feedthrough_corners` rather than `lo_feedthrough`, because signoff runs each fault on two jobs and forty mismatch samples would take some 30 minutes there.
 
 ## Device table
 
@@ -355,8 +355,8 @@ signoff sim signoff/vband_mixer.toml quad --corner tt  # one bench while working
 
 | CI run | cores | whole run | pytest | spec check | faults check | bench runs |
 |---|---|---|---|---|---|---|
-| commit fc5d019 | 8 | 982 s | 153 s | 542 s | 258 s | 3647 core-s |
-| commit 9cd7797, pinned with `taskset -c 0,1` | 2 | 2475 s | 152 s | 1894 s | 402 s | 4536 core-s |
+| commit 37958bb, clamped generator | 8 | 931 s | 155 s | 530 s | 217 s | 3589 core-s |
+| commit 9cd7797, first generator, pinned with `taskset -c 0,1` | 2 | 2475 s | 152 s | 1894 s | 402 s | 4536 core-s |
 
 The benches' lines of the plan's closed sum allow 2712 core-seconds on the schematic block, so most benches still cost more than their lines (review rows C10 and U4).
 
