@@ -349,6 +349,11 @@ def covers(duties, wanted=DUTY_RANGE):
     return bool(found) and min(found) <= wanted[0] and max(found) >= wanted[1]
 
 
+def settled_duties(swept, name, values):
+    """An attempt's sweep duties, with nan wherever the run did not settle, so that only settled runs count."""
+    return [swept[(name, vctrl)][0] if swept[(name, vctrl)][2] else math.nan for vctrl in values]
+
+
 def sweep(design, attempts, reference):
     """Each attempt at tt and the reference point over VCTRL; returns its conduction duties and gains."""
     values = sweep_values(design.vctrl_bounds)
@@ -409,7 +414,7 @@ def attempts(sizing):
     lines += _intro(design, chosen_list, names, points, holds)
     standings, current_lines = _currents(design, chosen_list, names, reference, found, loads, resistances, holds)
     for standing in standings:
-        standing.covers = covers([swept[(standing.name, vctrl)][0] for vctrl in sweep_points])
+        standing.covers = covers(settled_duties(swept, standing.name, sweep_points))
     lines += current_lines
     for attempt in chosen_list:
         lines += _attempt_section(design, attempt, names, points, reference, found)
@@ -557,7 +562,7 @@ def _sweep_section(attempts, values, swept, reference):
         "## VCTRL at tt",
         "",
         f"Each attempt ran again at tt and {reference / 1e9:g} GHz with VCTRL over bounds.vctrl_v. A sweep covers "
-        f"the range when its conduction duty reaches {DUTY_RANGE[0]:g} or less and {DUTY_RANGE[1]:g} or more. "
+        f"the range when its settled runs reach a conduction duty of {DUTY_RANGE[0]:g} or less and {DUTY_RANGE[1]:g} or more. "
         "Each cell gives the conduction duty and the bench's gain in dB, with an asterisk where the run did not settle.",
         "",
         "| attempt | " + " | ".join(f"{vctrl:g} V" for vctrl in values) + " | covers |",
@@ -568,7 +573,7 @@ def _sweep_section(attempts, values, swept, reference):
         for vctrl in values:
             duty, gain, settled = swept[(attempt.name, vctrl)]
             cells.append(f"{_number(duty, 3)}, {_number(gain, 2)}{'' if settled else '*'}")
-        duties = [swept[(attempt.name, vctrl)][0] for vctrl in values]
+        duties = settled_duties(swept, attempt.name, values)
         lines.append(f"| {attempt.name} | " + " | ".join(cells) + f" | {'yes' if covers(duties) else 'no'} |")
     lines.append("")
     return lines

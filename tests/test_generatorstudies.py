@@ -298,3 +298,13 @@ def test_pulse_bench_gain_holds_when_the_step_is_halved(tmp_path):
         gains.append(figures.values["gain_db"])
         print(f"pulse bench at tt, {step_ps:g} ps: gain {gains[-1]:.2f} dB")
     assert abs(gains[1] - gains[0]) <= generatorstudies.STEP_AGREEMENT_DB
+
+
+def test_an_unsettled_sweep_run_does_not_count_toward_the_duty_range():
+    swept = {("A", 0.7): (0.05, -20.0, False), ("A", 1.0): (0.15, -3.0, True), ("A", 1.5): (0.25, -9.0, True)}
+    duties = generatorstudies.settled_duties(swept, "A", [0.7, 1.0, 1.5])
+    print(duties)
+    assert math.isnan(duties[0]) and duties[1:] == [0.15, 0.25]
+    assert not generatorstudies.covers(duties)
+    swept[("A", 0.7)] = (0.05, -20.0, True)
+    assert generatorstudies.covers(generatorstudies.settled_duties(swept, "A", [0.7, 1.0, 1.5]))
