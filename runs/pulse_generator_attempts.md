@@ -335,7 +335,7 @@ Remarks:
 
 ## VCTRL at tt
 
-Each attempt ran again at tt and 58 GHz with VCTRL over bounds.vctrl_v. A sweep covers the range when its conduction duty reaches 0.1 or less and 0.2 or more. Each cell gives the conduction duty and the bench's gain in dB, with an asterisk where the run did not settle.
+Each attempt ran again at tt and 58 GHz with VCTRL over bounds.vctrl_v. A sweep covers the range when its settled runs reach a conduction duty of 0.1 or less and 0.2 or more. Each cell gives the conduction duty and the bench's gain in dB, with an asterisk where the run did not settle.
 
 | attempt | 0.7 V | 0.8 V | 0.9 V | 1 V | 1.1 V | 1.2 V | 1.3 V | 1.4 V | 1.5 V | covers |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -346,7 +346,7 @@ Each attempt ran again at tt and 58 GHz with VCTRL over bounds.vctrl_v. A sweep 
 | C1 | 0.320, -25.35 | 0.280, -12.99 | 0.253, -8.37 | 0.228, -5.64 | 0.205, -3.70 | 0.184, -2.24 | 0.164, -1.14 | 0.145, -0.46 | 0.127, -0.45 | no |
 | C2 | 0.429, -12.85 | 0.322, -22.60 | 0.287, -15.67 | 0.258, -9.99 | 0.230, -6.49 | 0.205, -4.01 | 0.180, -2.18 | 0.156, -1.08 | 0.131, -1.45 | no |
 | C3 | 0.317, -24.91 | 0.274, -11.73 | 0.242, -7.11 | 0.214, -4.35 | 0.187, -2.43 | 0.162, -1.06 | 0.139, -0.35 | 0.117, -1.05 | 0.095, -5.64 | yes |
-| I1 | 0.000, -50.35* | 0.142, -1.26* | 0.181, -4.16 | 0.199, -6.59 | 0.219, -10.16 | 0.238, -14.71 | 0.256, -20.32 | 0.275, -23.36 | 0.292, -20.21 | yes |
+| I1 | 0.000, -50.35* | 0.142, -1.26* | 0.181, -4.16 | 0.199, -6.59 | 0.219, -10.16 | 0.238, -14.71 | 0.256, -20.32 | 0.275, -23.36 | 0.292, -20.21 | no |
 | I2 | 0.000, -68.81* | 0.000, -41.30* | 0.078, -19.85* | 0.103, -6.13* | 0.125, -1.87 | 0.140, -1.26 | 0.155, -1.72 | 0.169, -2.75 | 0.179, -3.81 | no |
 | M1 | 0.131, -4.20* | 0.153, -3.43 | 0.166, -4.14 | 0.177, -5.03 | 0.187, -5.99 | 0.197, -6.95 | 0.205, -7.86 | 0.213, -8.76 | 0.221, -9.67 | no |
 | B1 | 0.000, -110.22* | 0.000, -111.38* | 0.000, -106.79* | 0.000, -106.79* | 0.000, -106.06* | 0.000, -110.23* | 0.000, -113.39* | 0.000, -114.29* | 0.000, -116.93* | no |
@@ -364,7 +364,7 @@ The current is that of both generators at fast and 58 GHz plus the IF buffer's 3
 | C1 | -2.86 | 6.23 | 13.01 | 0.244 | no | no | no | spread 6.23 dB; VCTRL does not cover 0.1 to 0.2 |
 | C2 | -2.50 | 5.96 | 17.60 | 0.242 | no | no | no | spread 5.96 dB; VCTRL does not cover 0.1 to 0.2 |
 | C3 | -3.07 | 6.31 | 13.00 | 0.246 | yes | no | no | spread 6.31 dB |
-| I1 | -58.95 | 48.77 | 18.14 | 0.390 | yes | no | no | gain -58.95 dB; spread 48.77 dB; conduction duty 0.390 past the first null at 0.333 |
+| I1 | -58.95 | 48.77 | 18.14 | 0.390 | no | no | no | gain -58.95 dB; spread 48.77 dB; conduction duty 0.390 past the first null at 0.333; VCTRL does not cover 0.1 to 0.2 |
 | I2 | -86.28 | 56.39 | 16.13 | 0.279 | no | no | no | gain -86.28 dB; spread 56.39 dB; VCTRL does not cover 0.1 to 0.2 |
 | M1 | -16.71 | 6.61 | 23.06 | 0.438 | no | no | no | gain -16.71 dB; spread 6.61 dB; current 23.06 mA; conduction duty 0.438 past the first null at 0.333; VCTRL does not cover 0.1 to 0.2 |
 | B1 | -171.74 | 35.30 | 5.52 | 0.000 | no | no | no | gain -171.74 dB; spread 35.30 dB; VCTRL does not cover 0.1 to 0.2 |
