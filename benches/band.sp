@@ -13,7 +13,7 @@
 * runners both write the deck as run.sp in the run's folder.
 
 .param p_lo = {1e-3*pwr(10, plo_dbm/10)}
-.param e_lo = {sqrt(8*50*p_lo/2)}
+.param e_lo = {sqrt(8*50*p_lo)}
 .param warm = 0
 * The conversion bench's 0.2 ps step, and the fine record of 3 ns windows that runs/band_warmup.md
 * asks for at fast, the longer of its two corners
@@ -43,13 +43,17 @@ coutn ifn loadn 100p
 rloadp loadp 0 50
 rloadn loadn 0 50
 
-.options method=gear maxord=2
+.options method=gear maxord=2 reltol=1e-5 vntol=1e-9 abstol=1e-15
 * ngspice sizes its first step from the print step. With the print step at t_max, a run at 0.1 ps
 * failed that step in an npn13G2 from the warm state (timestep too small), so the print step is
 * 1 ps. The maximum step stays t_max, and every accepted point is written.
 .tran 1p {t_stop} 0 {t_max}
 
 .control
+* Zero qco on every npn13G2 model of the netlist that this run simulates, after every load
+shell $ROOT/.venv/bin/python -m gismixsizer.npnmodels run.sp npn_qco.cmd
+alias npn_qco source npn_qco.cmd
+npn_qco
 set filetype=binary
 if $?warm_start
   run
@@ -61,6 +65,7 @@ else
     let frequency = band_rf_$point
     alterparam f_rf_point = $&frequency
     reset
+    npn_qco
     tran 1p 15n 0 1p
     wrnodev warm.ic
     set band_point = $point

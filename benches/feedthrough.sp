@@ -1,8 +1,8 @@
 * feedthrough: the block with the LO alone, between the LO coupler and two 50 ohm IF loads
-* The LO of plo_dbm available from 50 ohm is split by an ideal 180-degree coupler into two 50 ohm
-* sources of half the power each, in antiphase. The RF port sees its 100 ohm differential source at
-* zero EMF through the DC blocks. Each IF output drives 50 ohm through an ideal DC block. The post
-* script reads feedthrough.raw, where the LO sources' EMF gives the available LO power.
+* An ideal 180-degree coupler, fed 3 dB above plo_dbm, drives the two LO inputs from 50 ohm sources
+* in antiphase, each of plo_dbm available. The RF port sees its 100 ohm differential source at zero
+* EMF through the DC blocks. Each IF output drives 50 ohm through an ideal DC block. The post script
+* reads feedthrough.raw, where the LO sources' EMF gives the LO power available at one generator.
 *
 * Warm start. A pre-run of 15 ns at a 1 ps step starts from the operating point and ends on a whole
 * period of the tones' grid. wrnodev then writes every node's voltage, the npn13G2 thermal nodes
@@ -11,7 +11,7 @@
 * runners both write the deck as run.sp in the run's folder.
 
 .param p_lo = {1e-3*pwr(10, plo_dbm/10)}
-.param e_lo = {sqrt(8*50*p_lo/2)}
+.param e_lo = {sqrt(8*50*p_lo)}
 .param warm = 0
 * The 0.2 ps step of the step study, and the conversion bench's fine record, which is longer than
 * the one that runs/feedthrough_warmup.md asks for at tt
@@ -37,13 +37,17 @@ coutn ifn loadn 100p
 rloadp loadp 0 50
 rloadn loadn 0 50
 
-.options method=gear maxord=2
+.options method=gear maxord=2 reltol=1e-5 vntol=1e-9 abstol=1e-15
 * ngspice sizes its first step from the print step. With the print step at t_max, a run at 0.1 ps
 * failed that step in an npn13G2 from the warm state (timestep too small), so the print step is
 * 1 ps. The maximum step stays t_max, and every accepted point is written.
 .tran 1p {t_stop} 0 {t_max}
 
 .control
+* Zero qco on every npn13G2 model of the netlist that this run simulates, after every load
+shell $ROOT/.venv/bin/python -m gismixsizer.npnmodels run.sp npn_qco.cmd
+alias npn_qco source npn_qco.cmd
+npn_qco
 set filetype=binary
 if $?warm_start
   run

@@ -22,10 +22,14 @@ coutn outn loadn 100p
 rloadp loadp 0 50
 rloadn loadn 0 50
 
-.options method=gear maxord=2
+.options method=gear maxord=2 reltol=1e-5 vntol=1e-9 abstol=1e-15
 .tran {t_max} {t_stop} 0 {t_max}
 
 .control
+* Zero qco on every npn13G2 model of the netlist that this run simulates, after every load
+shell $ROOT/.venv/bin/python -m gismixsizer.npnmodels run.sp npn_qco.cmd
+alias npn_qco source npn_qco.cmd
+npn_qco
 set filetype=binary
 run
 write ifbuffer.raw v(inp) v(inn) v(loadp) v(loadn) v(outp) v(outn) v(vcm) i(vsup) i(vinp) i(vinn)

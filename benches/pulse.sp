@@ -1,6 +1,6 @@
 * pulse: two pulse generators on the switch quad's gates
-* The LO of plo_dbm available from 50 ohm is split by an ideal 180-degree coupler into two 50 ohm
-* sources of half the power each, in antiphase. Each generator has its own supply source so that
+* An ideal 180-degree coupler, fed 3 dB above plo_dbm, drives the two generators from 50 ohm sources
+* in antiphase, each of plo_dbm available. Each generator has its own supply source so that
 * its current is measured apart, and both share the duty control vctrl. The quad, RF source and
 * holding capacitors are those of the quad bench. The post script reads pulse.raw.
 *
@@ -11,7 +11,7 @@
 * the project's runners both write the deck as run.sp in the run's folder.
 
 .param p_lo = {1e-3*pwr(10, plo_dbm/10)}
-.param e_lo = {sqrt(8*50*p_lo/2)}
+.param e_lo = {sqrt(8*50*p_lo)}
 .param warm = 0
 * The quad bench's 0.2 ps step, and the fine record that runs/pulse_warmup.md asks for
 .param t_max = 0.2p
@@ -42,13 +42,17 @@ rsn srcn rfn {r_source/2}
 choldp ifp 0 {c_hold}
 choldn ifn 0 {c_hold}
 
-.options method=gear maxord=2
+.options method=gear maxord=2 reltol=1e-5 vntol=1e-9 abstol=1e-15
 * ngspice sizes its first step from the print step. With the print step at t_max, a run at 0.1 ps
 * failed that step in an npn13G2 from the warm state (timestep too small), so the print step is
 * 1 ps. The maximum step stays t_max, and every accepted point is written.
 .tran 1p {t_stop} 0 {t_max}
 
 .control
+* Zero qco on every npn13G2 model of the netlist that this run simulates, after every load
+shell $ROOT/.venv/bin/python -m gismixsizer.npnmodels run.sp npn_qco.cmd
+alias npn_qco source npn_qco.cmd
+npn_qco
 set filetype=binary
 if $?warm_start
   run

@@ -15,7 +15,7 @@
 * folder.
 
 .param p_lo = {1e-3*pwr(10, plo_dbm/10)}
-.param e_lo = {sqrt(8*50*p_lo/2)}
+.param e_lo = {sqrt(8*50*p_lo)}
 .param warm = 0
 .param t_max = 0.2p
 .param vctrl_steps = 9
@@ -58,13 +58,17 @@ coutn ifn loadn 100p
 rloadp loadp 0 50
 rloadn loadn 0 50
 
-.options method=gear maxord=2
+.options method=gear maxord=2 reltol=1e-5 vntol=1e-9 abstol=1e-15
 * ngspice sizes its first step from the print step. With the print step at t_max, a run at 0.1 ps
 * failed that step in an npn13G2 from the warm state (timestep too small), so the print step is
 * 1 ps. The maximum step stays t_max, and every accepted point is written.
 .tran 1p {t_stop} 0 {t_max}
 
 .control
+* Zero qco on every npn13G2 model of the netlist that this run simulates, after every load
+shell $ROOT/.venv/bin/python -m gismixsizer.npnmodels run.sp npn_qco.cmd
+alias npn_qco source npn_qco.cmd
+npn_qco
 set filetype=binary
 if $?warm_start
   run

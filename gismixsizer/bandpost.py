@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import conversionpost, measure, pulsepost
+from . import conversionpost, measure, npnmodels, pulsepost
 from .design import ROOT
 from .quadpost import read_parameters
 
@@ -100,9 +100,10 @@ def figures(folder, parameters):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
+        npnmodels.check_run(folder)
         parameters = read_parameters(ROOT / "build" / "params" / "vband.spice")
         measured, missing = figures(folder, parameters)
-    except measure.MeasureError as error:
+    except (measure.MeasureError, npnmodels.NpnError) as error:
         print(f"band: {error}", file=sys.stderr)
         return 1
     status = conversionpost.print_figures("band", measured)

@@ -93,8 +93,6 @@ def main(argv=None):
          "run the pulse bench at the crossings of the corners beside the locked corners"),
         ("generatorstudies", "pulse-attempts", "attempts",
          "screen the pulse-generator attempts at three band points and every corner with the waveform model"),
-        ("generatorstudies", "pulse-step", "steps",
-         "run the pulse bench at tt at four maximum time steps for the block's generator and the first one"),
         ("bufferstudies", "buffer-floor", "floor",
          "derive the IF buffer's gain floor by hand calculation at every corner"),
         ("bufferstudies", "buffer-corners", "corners",
@@ -114,6 +112,9 @@ def main(argv=None):
          "compare the waveform model with the band bench at every corner and swap the gate's shape and levels"),
         ("waveformstudies", "waveform-targets", "targets",
          "map gain and band spread against the conduction window with each rise's hand current"),
+        ("npnstudies", "npn-qco", "qco", "hold one npn13G2 with the kit's qco and with qco zeroed, in transient and .ac"),
+        ("stepstudies", "step-convergence", "convergence",
+         "halve each bench's maximum time step at its corners until the figures hold"),
     ):
         command = commands.add_parser(name, help=text)
         command.add_argument("--sizing", default=str(ROOT / "sizing" / "vband.toml"))

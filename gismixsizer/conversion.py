@@ -41,21 +41,22 @@ def _bench(design, bench, corner_name, folder, quad, generator, t_stop, seed=Non
     return folder, quadpost.read_parameters(folder / "params.spice")
 
 
-def run(design, corner_name, folder, quad=None, generator=None, t_stop=None, replace=()):
+def run(design, corner_name, folder, quad=None, generator=None, t_stop=None, replace=(), t_max=None):
     """Run the conversion bench at one corner; return its conversionpost Figures with conduction.
 
     Each (old, new) pair of replace edits one line of the deck.
     """
-    folder, parameters = _bench(design, "conversion", corner_name, folder, quad, generator, t_stop, replace=replace)
+    folder, parameters = _bench(design, "conversion", corner_name, folder, quad, generator, t_stop, t_max=t_max,
+                                replace=replace)
     quad_netlist = cells(design, quad)[0]
     table = pulsepost.conductance_table(design, corner_name, folder / "conductance", quad_netlist)
     record = conversionpost.load(folder / "conversion.raw", parameters)
     return conversionpost.figures(record, design.rf_source_ohm, table)
 
 
-def run_supply(design, corner_name, folder, quad=None, generator=None, t_stop=None):
+def run_supply(design, corner_name, folder, quad=None, generator=None, t_stop=None, t_max=None):
     """Run the supply bench at one corner; return its figures and settling."""
-    folder, parameters = _bench(design, "supply", corner_name, folder, quad, generator, t_stop)
+    folder, parameters = _bench(design, "supply", corner_name, folder, quad, generator, t_stop, t_max=t_max)
     return supplypost.figures(folder / "supply.raw", parameters)
 
 
@@ -65,15 +66,15 @@ def run_feedthrough(design, corner_name, folder, quad=None, generator=None, t_st
     return feedthroughpost.figures(feedthroughpost.load(folder / "feedthrough.raw", parameters))
 
 
-def run_band(design, corner_name, folder, quad=None, generator=None, t_stop=None):
+def run_band(design, corner_name, folder, quad=None, generator=None, t_stop=None, t_max=None):
     """Run the band bench at one corner; return its Figures and the points without a figure."""
-    folder, parameters = _bench(design, "band", corner_name, folder, quad, generator, t_stop)
+    folder, parameters = _bench(design, "band", corner_name, folder, quad, generator, t_stop, t_max=t_max)
     return bandpost.figures(folder, parameters)
 
 
-def run_vctrl(design, corner_name, folder, quad=None, generator=None):
+def run_vctrl(design, corner_name, folder, quad=None, generator=None, t_max=None):
     """Run the VCTRL bench at one corner; return its Figures with the conduction figures of each step."""
-    folder, parameters = _bench(design, "vctrl", corner_name, folder, quad, generator, None)
+    folder, parameters = _bench(design, "vctrl", corner_name, folder, quad, generator, None, t_max=t_max)
     plan = vctrlpost.schedule(folder / "run.sp", parameters)
     record = pulsepost.load(folder / "vctrl.raw", parameters, vctrlpost.SIGNALS)
     table = pulsepost.conductance_table(design, corner_name, folder / "conductance", cells(design, quad)[0])

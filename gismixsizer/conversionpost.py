@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import measure, pulsepost, quadpost, spice
+from . import measure, npnmodels, pulsepost, quadpost, spice
 from .design import ROOT, DesignError
 from .modelstudy import StudyError
 from .quadpost import LEVEL_RESOLUTION_V, LEVEL_TOLERANCE_V, TONE_RESOLUTION_DB, read_parameters
@@ -123,13 +123,14 @@ def main():
 
     # Record and conductance sweep
     try:
+        npnmodels.check_run(folder)
         parameters = read_parameters(ROOT / "build" / "params" / "vband.spice")
         record = load(folder / "conversion.raw", parameters)
         cells = pulsepost.quad_cells(folder / "cells.spice")
         design = pulsepost.sizing(parameters)
         table = pulsepost.conductance_table(design, corner_name, folder / "conductance", cells)
         measured = figures(record, design.rf_source_ohm, table)
-    except (measure.MeasureError, spice.SpiceError, DesignError, StudyError) as error:
+    except (measure.MeasureError, spice.SpiceError, DesignError, StudyError, npnmodels.NpnError) as error:
         print(f"conversion: {error}", file=sys.stderr)
         return 1
 

@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import conversionpost, measure, pulsepost
+from . import conversionpost, measure, npnmodels, pulsepost
 from .conversionpost import HOLD, LOAD_OHM, LOADS
 from .design import ROOT
 from .quadpost import TONE_RESOLUTION_DB, read_parameters
@@ -35,8 +35,9 @@ def figures(record):
     lo_dbc sums the power at fLO delivered to both 50 ohm loads, so that fLO in phase on both
     outputs counts as much as fLO in antiphase. differential_dbc and common_dbc split the same
     power between the differential mode (the 100 ohm of both loads in series) and the common
-    mode (both loads in parallel), and add up to lo_dbc. The available power comes from the
-    EMF of the two LO sources behind their 50 ohm.
+    mode (both loads in parallel), and add up to lo_dbc. The reference is the LO power available
+    at one generator's input, the mean of the two LO sources' EMF behind their 50 ohm, and
+    leak_dbm gives the summed power itself.
     """
     time, waves, window = record.time, record.waves, record.window
     starts, last = record.tone_starts, record.tone_starts[-1]
@@ -46,8 +47,8 @@ def figures(record):
     def lo_tone(vector, start):
         return measure.tone(time, waves[vector], record.f_lo, start, window)
 
-    # Available LO power
-    available = sum(abs(lo_tone(source, last)) ** 2 for source in SOURCES) / (8 * SOURCE_OHM)
+    # LO power available at one generator
+    available = sum(abs(lo_tone(source, last)) ** 2 for source in SOURCES) / (8 * SOURCE_OHM) / len(SOURCES)
     if not available > 0:
         raise measure.MeasureError("the LO sources carry no power at fLO")
     values["available_dbm"] = 10.0 * math.log10(available / 1e-3)
@@ -66,6 +67,7 @@ def figures(record):
     common = (loads["loadp"] + loads["loadn"]) / 2
     total = sum(abs(tone) ** 2 for tone in loads.values()) / (2 * LOAD_OHM)
     values["lo_dbc"] = dbc(total, available)
+    values["leak_dbm"] = 10.0 * math.log10(max(total / 1e-3, NUMERICAL_FLOOR))
     values["differential_dbc"] = dbc(abs(differential) ** 2 / (2 * 2 * LOAD_OHM), available)
     values["common_dbc"] = dbc(abs(common) ** 2 / (2 * LOAD_OHM / 2), available)
 
@@ -78,9 +80,10 @@ def figures(record):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
+        npnmodels.check_run(folder)
         parameters = read_parameters(ROOT / "build" / "params" / "vband.spice")
         measured = figures(load(folder / "feedthrough.raw", parameters))
-    except measure.MeasureError as error:
+    except (measure.MeasureError, npnmodels.NpnError) as error:
         print(f"feedthrough: {error}", file=sys.stderr)
         return 1
     return conversionpost.print_figures("feedthrough", measured)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import devices, measure, model, netlist, pulse, pulsepost, spice, studies, waveform, waveformstudies
+from . import devices, measure, netlist, pulse, spice, studies, waveform, waveformstudies
 from .design import ROOT, Design, DesignError, load_toml
 from .modelstudy import StudyError
 from .pulsestudies import operating_currents
@@ -656,87 +656,3 @@ def _comparison(standings, holds, kept):
                      f"{chosen.gain_db:.2f} dB, and misses by {'; '.join(misses(chosen)) or 'nothing'}. {kept_text}")
     lines.append("")
     return lines
-
-
-# Maximum time step
-
-STEPS_PS = (0.2, 0.1, 0.05, 0.025)
-STEP_REPORT = "pulse_step.md"
-STEP_LINE = ".param t_max = 0.2p\n"
-# The quad bench's step study takes a step whose gain lies within this of the halved step's
-STEP_AGREEMENT_DB = 0.05
-STEP_FIGURES = (("lop_duty", "gate duty", 3), ("lop_high_v", "high (V)", 3), ("lop_conduction_duty", "conduction duty", 3),
-                ("gain_db", "gain (dB)", 2))
-
-
-def step_replace(step_ps):
-    """The bench edit that sets the maximum time step, in ps."""
-    if not step_ps > 0 or not math.isfinite(step_ps):
-        raise StudyError(f"a maximum time step must be positive, not {step_ps!r}")
-    return (STEP_LINE, f".param t_max = {step_ps:g}p\n")
-
-
-def base_level(folder, f_lo):
-    """Mean of LOP's generator base over the last LO period of a pulse run."""
-    waves = measure.read_raw(Path(folder) / "pulse.raw", ["v(xgp.base)"])
-    return node_levels(waves["time"], waves["v(xgp.base)"], f_lo)[2]
-
-
-def steps(sizing):
-    """The pulse bench at tt for the block's generator and the first one at four maximum time steps."""
-    design = Design(sizing)
-    found_attempts = load_attempts()
-    kept = sized_attempt(found_attempts, design)
-    if kept is None:
-        raise StudyError("no attempt equals the block's generator, so the step study can't name it")
-    first = next((attempt for attempt in found_attempts if attempt.name == "P0"), None)
-    if first is None:
-        raise StudyError(f"{ATTEMPTS}: no attempt P0, the first generator")
-    chosen = [kept] if kept is first else [kept, first]
-    jobs, keys = [], []
-    for attempt in chosen:
-        generator = render(attempt, design)
-        for step_ps in STEPS_PS:
-            jobs.append((pulse.with_vctrl(design, attempt.vctrl), "tt", WORK / "step" / f"{attempt.name}_{step_ps:g}",
-                         {"generator": generator, "replace": [step_replace(step_ps)]}))
-            keys.append((attempt.name, step_ps))
-    found = {}
-    for key, (_, _, folder, _), result in zip(keys, jobs, pulse.run_many(jobs, WORKERS, keep_going=True)):
-        if isinstance(result, pulse.Failure):
-            raise StudyError(f"pulse-step: {key[0]} at {key[1]:g} ps: {result.reason}")
-        values = dict(result.values)
-        values["base_v"] = base_level(folder, design.f_lo)
-        values["settled"] = all(judged.ok for judged in result.judged.values()) and not result.faults
-        found[key] = values
-        print(f"pulse-step: {key[0]} at {key[1]:g} ps: gain {values.get('gain_db', math.nan):.2f} dB", flush=True)
-
-    lines = studies._header("Maximum time step of the pulse bench", "gismixsizer pulse-step", design)
-    lines += [
-        f"The pulse bench ran at tt on the schematic quad with its own record, once at each maximum time step below "
-        f"in place of the bench's 0.2 ps, for the block's generator (attempt {kept.name}) and the first generator "
-        f"(attempt {first.name}), each at its own VCTRL. The figures are LOP's, and the base level is the mean of "
-        "LOP's generator npn base over the last LO period.",
-        "",
-        "| attempt | maximum step (ps) | " + " | ".join(title for _, title, _ in STEP_FIGURES) +
-        " | base level (V) | gain less the 0.2 ps run's (dB) | settled |",
-        "|---|---|" + "---|" * (len(STEP_FIGURES) + 3),
-    ]
-    for attempt in chosen:
-        reference = found[(attempt.name, STEPS_PS[0])].get("gain_db", math.nan)
-        for step_ps in STEPS_PS:
-            values = found[(attempt.name, step_ps)]
-            cells = [_number(values.get(key), digits) for key, _, digits in STEP_FIGURES]
-            lines.append(f"| {attempt.name} | {step_ps:g} | " + " | ".join(cells) +
-                         f" | {_number(values['base_v'], 3)} | {_number(values.get('gain_db', math.nan) - reference, 2)} | "
-                         f"{'yes' if values['settled'] else 'no'} |")
-    lines.append("")
-    moves = {attempt.name: found[(attempt.name, STEPS_PS[1])].get("gain_db", math.nan)
-             - found[(attempt.name, STEPS_PS[0])].get("gain_db", math.nan) for attempt in chosen}
-    converged = all(abs(move) <= STEP_AGREEMENT_DB for move in moves.values())
-    lines.append("Halving the bench's step moves the gain by " +
-                 ", ".join(f"{_number(move, 2)} dB for {name}" for name, move in moves.items()) +
-                 f", against the {STEP_AGREEMENT_DB:g} dB that the quad bench's own step study allows for that "
-                 f"halving, so the pulse-driven figures {'are' if converged else 'are not'} converged in the time step.")
-    lines.append("")
-    studies._write(STEP_REPORT, lines)
-    return found

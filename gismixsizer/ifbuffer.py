@@ -51,6 +51,7 @@ def run(design, corner_name, folder, buffer=None, replace=(), settings=None):
 # Second simulation: .ac of the same bench
 
 AC_CONTROL = """.control
+{npn}
 ac lin 1 {f} {f}
 let vin = v(inp) - v(inn)
 let gain = mag((v(loadp) - v(loadn)) / vin)
@@ -84,7 +85,7 @@ def bench_variant(design, corner_name, title, control, buffer=None, sources=()):
 def run_ac(design, corner_name, folder, buffer=None):
     """Run the bench's netlist as an .ac at fIF with an operating point; return gain, C, leak, current."""
     sources = [("sin(0 {e_if/2} {f_if} 0 0 0)", "ac {e_if/2}"), ("sin(0 {e_if/2} {f_if} 0 0 180)", "ac {e_if/2} 180")]
-    deck = bench_variant(design, corner_name, "ifbuffer bench as .ac", AC_CONTROL.format(f=f"{design.f_if:.9g}"),
+    deck = bench_variant(design, corner_name, "ifbuffer bench as .ac", AC_CONTROL.format(npn=spice.NPN_CONTROL, f=f"{design.f_if:.9g}"),
                          buffer, sources)
     log = spice.run(deck, folder, design.kit)
     values = printed(log, ["gain", "real(admittance)", "imag(admittance)", "i(vsup)"])
@@ -143,7 +144,7 @@ FOLLOWER_PARAMETERS = {"collector_a": "ic", "transconductance_s": "gm", "beta": 
 def follower_point(design, corner_name, folder, buffer=None):
     """Operating point of the INP follower on the bench at one corner."""
     names = " ".join(f"@{FOLLOWER}[{name}]" for name in FOLLOWER_PARAMETERS.values())
-    deck = bench_variant(design, corner_name, "ifbuffer operating point", f".control\nop\nprint {names}\n.endc\n",
+    deck = bench_variant(design, corner_name, "ifbuffer operating point", f".control\n{spice.NPN_CONTROL}\nop\nprint {names}\n.endc\n",
                          buffer)
     log = spice.run(deck, folder, design.kit)
     values = printed(log, [f"@{FOLLOWER}[{name}]" for name in FOLLOWER_PARAMETERS.values()])
@@ -243,6 +244,7 @@ def dc_deck(design, corner_name, quad=None):
         "crfp rfp 0 1p",
         "crfn rfn 0 1p",
         ".control",
+        spice.NPN_CONTROL,
         "op",
         f"print {prints}",
         ".endc",

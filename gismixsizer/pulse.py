@@ -16,7 +16,8 @@ BENCH = ROOT / "benches" / "pulse.sp"
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
-def run(design, corner_name, folder, cells=None, generator=None, t_stop=None, replace=(), reference=False):
+def run(design, corner_name, folder, cells=None, generator=None, t_stop=None, replace=(), reference=False,
+        t_max=None):
     """Run the pulse bench for one sizing at one corner; return its pulsepost Figures.
 
     cells replaces the rendered schematic quad and generator the rendered pulse generator,
@@ -30,7 +31,7 @@ def run(design, corner_name, folder, cells=None, generator=None, t_stop=None, re
     if generator is None:
         generator = netlist.render("vband_pulse_generator.spice.j2", netlist.pulse_context(design))
     deck = spice.bench_deck(BENCH, f"* pulse bench, corner {corner_name}", design.kit, corner_name, parameters,
-                            [cells, generator], replace, {"t_stop": t_stop})
+                            [cells, generator], replace, {"t_stop": t_stop, "t_max": t_max})
 
     # Bench
     folder.mkdir(parents=True, exist_ok=True)

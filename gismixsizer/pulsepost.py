@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, modelstudy, quad, quadpost, spice
+from . import measure, modelstudy, npnmodels, quad, quadpost, spice
 from .design import ROOT, Design, DesignError
 from .modelstudy import StudyError
 from .quadpost import LEVEL_RESOLUTION_V, LEVEL_TOLERANCE_V, TONE_RESOLUTION_DB, read_parameters
@@ -323,6 +323,7 @@ def main():
 
     # Record, conductance sweep and trapezoid reference
     try:
+        npnmodels.check_run(folder)
         parameters = read_parameters(ROOT / "build" / "params" / "vband.spice")
         record = load(folder / "pulse.raw", parameters)
         cells = quad_cells(folder / "cells.spice")
@@ -330,7 +331,7 @@ def main():
         table = conductance_table(design, corner_name, folder / "conductance", cells)
         measured = figures(record, table)
         trapezoid, reason = reference(design, corner_name, folder / "trapezoid", cells, measured.values)
-    except (measure.MeasureError, spice.SpiceError, DesignError, StudyError) as error:
+    except (measure.MeasureError, spice.SpiceError, DesignError, StudyError, npnmodels.NpnError) as error:
         print(f"pulse: {error}", file=sys.stderr)
         return 1
 

@@ -113,6 +113,7 @@ def operating_currents(design, corner_name, folder, elements, sources):
         spice.header(design.kit, spice.corner(corner_name)),
         *elements,
         ".control",
+        spice.NPN_CONTROL,
         "op",
         "print " + " ".join(f"{source}#branch" for source in sources),
         ".endc",

@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import measure
+from . import measure, npnmodels
 from .design import ROOT
 
 WINDOWS = 3
@@ -105,9 +105,10 @@ def run_post(bench, raw_name, measure_figures):
     """Print a bench's figures from the raw file in SIGNOFF_DIR; return 1 when none stands."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
+        npnmodels.check_run(folder)
         parameters = read_parameters(ROOT / "build" / "params" / "vband.spice")
         values, judged = measure_figures(folder / raw_name, parameters)
-    except measure.MeasureError as error:
+    except (measure.MeasureError, npnmodels.NpnError) as error:
         print(f"{bench}: {error}", file=sys.stderr)
         return 1
     for name, value in values.items():

@@ -6,6 +6,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from . import npnmodels
 from .design import ROOT, DesignError, load_toml, pdk_root
 
 LIMITS = ROOT / "signoff" / "vband_mixer.limits.toml"
@@ -21,6 +22,8 @@ LIBRARIES = (
 # Libraries with a mismatch section beside each corner section; the diodes have none
 MISMATCH_LIBRARIES = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib")
 DIODE_SECTION = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "tt", "fs": "tt"}
+# The qco change of every npn13G2, for a control block that the package writes itself
+NPN_CONTROL = "\n".join(line.replace("$ROOT", str(ROOT)) for line in npnmodels.CONTROL)
 
 
 class SpiceError(Exception):
@@ -133,11 +136,16 @@ def bench_deck(bench, title, kit, corner_name, parameters, netlists, replace=(),
     for name, value in (settings or {}).items():
         if value is not None:
             body = set_parameter(body, name, f"{value:.6g}")
+    body = body.replace("$ROOT", str(ROOT))
     return "\n".join([title, header(kit, corner(corner_name), seed), parameters, *netlists, body, ".end"]) + "\n"
 
 
-def run(deck, folder, kit, outputs=()):
-    """Run one deck in its own folder on one thread and return the log."""
+def run(deck, folder, kit, outputs=(), kit_qco=False):
+    """Run one deck in its own folder on one thread and return the log.
+
+    A deck that holds an npn13G2 must zero its qco after every load, and the log must show it.
+    kit_qco runs the kit's card unchanged instead, for a study of the simulator's fault.
+    """
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
     folder = Path(folder)
@@ -147,7 +155,7 @@ def run(deck, folder, kit, outputs=()):
         raise SpiceError(f"{init}: no such file")
     (folder / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
     (folder / "run.sp").write_text(deck)
-    for name in outputs:
+    for name in (*outputs, npnmodels.SCRIPT):
         (folder / name).unlink(missing_ok=True)
 
     environment = dict(os.environ, PDK=kit, OMP_NUM_THREADS="1")
@@ -167,4 +175,10 @@ def run(deck, folder, kit, outputs=()):
     for name in outputs:
         if not (folder / name).is_file():
             raise SpiceError(f"{folder}/run.sp: ngspice wrote no {name}")
+    if kit_qco:
+        return log
+    try:
+        npnmodels.check_run(folder)
+    except npnmodels.NpnError as error:
+        raise SpiceError(f"{folder}/run.sp: {error}") from error
     return log

@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import conversionpost, measure, pulse, pulsepost, spice
+from . import conversionpost, measure, npnmodels, pulse, pulsepost, spice
 from .design import ROOT, DesignError
 from .modelstudy import StudyError
 from .quadpost import read_parameters
@@ -93,6 +93,7 @@ def main():
         return 1
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
+        npnmodels.check_run(folder)
         parameters = read_parameters(ROOT / "build" / "params" / "vband.spice")
         plan = schedule(folder / "run.sp", parameters)
         record = pulsepost.load(folder / "vctrl.raw", parameters, SIGNALS)
@@ -100,7 +101,7 @@ def main():
         design = pulsepost.sizing(parameters)
         table = pulsepost.conductance_table(design, corner_name, folder / "conductance", cells)
         measured = figures(record, design.rf_source_ohm, plan, parameters["vctrl"], table)
-    except (measure.MeasureError, spice.SpiceError, DesignError, StudyError) as error:
+    except (measure.MeasureError, spice.SpiceError, DesignError, StudyError, npnmodels.NpnError) as error:
         print(f"vctrl: {error}", file=sys.stderr)
         return 1
     return conversionpost.print_figures("vctrl", measured)

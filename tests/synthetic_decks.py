@@ -25,10 +25,21 @@ def run_case(case, folder, raw, changes=(), replace=()):
         text = text.replace(old, new)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{case}.cir").write_text(text)
-    subprocess.run(["ngspice", "-b", f"{case}.cir"], cwd=folder, check=True, capture_output=True,
-                   env=dict(os.environ, OMP_NUM_THREADS="1"))
+    completed = subprocess.run(["ngspice", "-b", f"{case}.cir"], cwd=folder, check=True, capture_output=True,
+                               text=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
+
+    # A post script checks the run's deck and log for npn13G2 models, as signoff leaves them
+    (folder / "run.sp").write_text(text)
+    (folder / "run.log").write_text(completed.stdout)
     print(f"synthetic waveforms of {case} in {folder}")
     return folder / raw
+
+
+def empty_run(folder):
+    """A run folder whose deck holds no npn13G2, for a post script that must fail on something else."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text("* a deck without devices\n.end\n")
+    return folder
 
 
 def rendered_root(folder):

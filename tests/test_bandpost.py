@@ -163,7 +163,7 @@ def test_garbled_point_voids_the_spread(tmp_path, band_folder):
 
 def test_post_script_fails_without_its_raw_files(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(bandpost, "ROOT", synthetic_decks.rendered_root(tmp_path / "root"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(synthetic_decks.empty_run(tmp_path)))
     assert bandpost.main() == 1
     error = capsys.readouterr().err
     assert "band_1.raw" in error and "fails the band" in error

@@ -48,3 +48,32 @@ def test_planted_bias_short_fails_the_gain_row_at_tt(tmp_path):
     assert all(result.ok for result in measured.judged.values())
     assert values["lop_duty"] > 0.5
     assert values["gain_db"] < limit
+
+
+# The row at the sizing's VCTRL, on the extracted quad
+
+@pytest.fixture(scope="module")
+def sized_corners(tmp_path_factory):
+    """The conversion bench at every corner on the extracted quad, run once for the tests below."""
+    from gismixsizer import studies
+    design = Design(SIZING)
+    quad = studies.extract_quad("test-conversion")
+    folder = tmp_path_factory.mktemp("sized_corners")
+    jobs = [("conversion", design, corner_name, folder / corner_name, {"quad": quad})
+            for corner_name in CORNERS]
+    return dict(zip(CORNERS, conversion.run_many(jobs, len(CORNERS), keep_going=True)))
+
+
+CORNERS = ("tt", "slow", "fast")
+
+
+@pytest.mark.parametrize("corner_name", CORNERS)
+def test_block_meets_the_gain_row_at_the_sized_vctrl(sized_corners, corner_name):
+    limit = modelstudy.row_minimum("conversion_gain")
+    measured = sized_corners[corner_name]
+    assert hasattr(measured, "values"), measured
+    values = measured.values
+    print(f"{corner_name}, extracted quad: gain {values['gain_db']:.2f} dB, LOP high {values['lop_high_v']:.3f} V, "
+          f"conduction duty {values['lop_conduction_duty']:.3f}, against {limit:g} dB")
+    assert all(result.ok for result in measured.judged.values())
+    assert values["gain_db"] >= limit

@@ -194,7 +194,7 @@ def test_short_record_fails(tmp_path):
 # Post script
 
 def test_missing_corner_fails(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(synthetic_decks.empty_run(tmp_path)))
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     assert conversionpost.main() == 1
     assert "SIGNOFF_CORNER is not set" in capsys.readouterr().err
@@ -203,7 +203,7 @@ def test_missing_corner_fails(tmp_path, monkeypatch, capsys):
 
 def test_post_script_fails_without_its_raw_file(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(conversionpost, "ROOT", synthetic_decks.rendered_root(tmp_path / "root"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(synthetic_decks.empty_run(tmp_path)))
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     assert conversionpost.main() == 1
     assert "no such raw file" in capsys.readouterr().err

@@ -43,7 +43,7 @@ def test_figures_against_hand_calculation(measured):
           f"common {values['common_dbc']:.4f} dBc, available {values['available_dbm']:.4f} dBm")
     loadp, loadn = cmath.rect(3e-3, 0.0), cmath.rect(1e-3, math.radians(60))
 
-    # Two EMFs of 0.4472 V behind 50 ohm: 2 * 0.2 V^2 / 400 ohm = 1 mW, 0 dBm
+    # Each EMF of 0.6325 V behind 50 ohm: 0.4 V^2 / 400 ohm = 1 mW, 0 dBm at one generator's input
     assert values["available_dbm"] == pytest.approx(0.0, abs=0.01)
 
     # (3 mV)^2 / 100 ohm = 90 nW, -40.458 dBc, and (1 mV)^2 / 100 ohm = 10 nW, -50.000 dBc
@@ -52,9 +52,10 @@ def test_figures_against_hand_calculation(measured):
     assert values["loadp_dbc"] == pytest.approx(-40.458, abs=0.01)
     assert values["loadn_dbc"] == pytest.approx(-50.0, abs=0.01)
 
-    # Both loads together: 100 nW, -40.000 dBc
+    # Both loads together: 100 nW, -40.000 dBc and -40.000 dBm
     assert values["lo_dbc"] == pytest.approx(hand_dbc((abs(loadp) ** 2 + abs(loadn) ** 2) / 100), abs=0.01)
     assert values["lo_dbc"] == pytest.approx(-40.0, abs=0.01)
+    assert values["leak_dbm"] == pytest.approx(-40.0, abs=0.01)
 
     # |3 - 1 at 60 deg|^2 = 9 + 1 - 3 = 7 mV^2 over 200 ohm = 35 nW, -44.559 dBc; LOADN with its
     # sign swapped would give 13 mV^2, -41.871 dBc
@@ -203,7 +204,7 @@ def test_short_record_fails(tmp_path):
 
 def test_post_script_fails_without_its_raw_file(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(feedthroughpost, "ROOT", synthetic_decks.rendered_root(tmp_path / "root"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(synthetic_decks.empty_run(tmp_path)))
     assert feedthroughpost.main() == 1
     error = capsys.readouterr().err
     assert "feedthrough.raw" in error and "no such raw file" in error

@@ -5,9 +5,8 @@ import math
 import numpy as np
 import pytest
 
-from gismixsizer import generatorstudies, netlist, pulse
+from gismixsizer import generatorstudies, netlist
 from gismixsizer.design import ROOT, Design
-from gismixsizer.measure import MeasureError
 from gismixsizer.modelstudy import StudyError
 
 ATTEMPT = """
@@ -268,36 +267,6 @@ def test_conduction_window_in_picoseconds():
     assert generatorstudies.window_ps(point) == pytest.approx(10.0)
     assert math.isnan(generatorstudies.window_ps(generatorstudies.Point({"lop_conduction_duty": 0.0}, True, [], 58e9, 19e9)))
     assert math.isnan(generatorstudies.window_ps(generatorstudies.Point({}, False, [], 58e9, 19e9)))
-
-
-# Maximum time step
-
-def test_step_replace_sets_the_bench_step():
-    assert generatorstudies.step_replace(0.05) == (".param t_max = 0.2p\n", ".param t_max = 0.05p\n")
-    assert generatorstudies.STEP_LINE in (ROOT / "benches" / "pulse.sp").read_text()
-    for bad in (0.0, -0.1, math.nan):
-        with pytest.raises(StudyError, match="positive"):
-            generatorstudies.step_replace(bad)
-
-
-def test_base_level_needs_a_run(tmp_path):
-    with pytest.raises(MeasureError, match="no such raw file"):
-        generatorstudies.base_level(tmp_path, 19e9)
-    (tmp_path / "pulse.raw").write_text("garbled\n")
-    with pytest.raises(MeasureError, match="pulse.raw"):
-        generatorstudies.base_level(tmp_path, 19e9)
-
-
-@pytest.mark.xfail(strict=True, reason="listed miss: halving the pulse bench's 0.2 ps step moves the gain of the "
-                   "block's generator by 2.68 dB at tt (runs/pulse_step.md)")
-def test_pulse_bench_gain_holds_when_the_step_is_halved(tmp_path):
-    design = Design(ROOT / "sizing" / "vband.toml")
-    gains = []
-    for step_ps in (0.2, 0.1):
-        figures = pulse.run(design, "tt", tmp_path / f"{step_ps:g}", replace=[generatorstudies.step_replace(step_ps)])
-        gains.append(figures.values["gain_db"])
-        print(f"pulse bench at tt, {step_ps:g} ps: gain {gains[-1]:.2f} dB")
-    assert abs(gains[1] - gains[0]) <= generatorstudies.STEP_AGREEMENT_DB
 
 
 def test_an_unsettled_sweep_run_does_not_count_toward_the_duty_range():

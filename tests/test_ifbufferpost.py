@@ -131,6 +131,6 @@ def test_undriven_hold_nodes_fail(tmp_path):
 
 def test_post_script_fails_without_its_raw_file(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(quadpost, "ROOT", synthetic_decks.rendered_root(tmp_path / "root"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(synthetic_decks.empty_run(tmp_path)))
     assert ifbufferpost.main() == 1
     assert "no such raw file" in capsys.readouterr().err

@@ -29,6 +29,8 @@ def signoff_folder(folder, raw, root):
     folder.mkdir(parents=True, exist_ok=True)
     if raw.parent != folder:
         shutil.copy(raw, folder / "pulse.raw")
+        for name in ("run.sp", "run.log"):
+            shutil.copy(raw.parent / name, folder / name)
     shutil.copy(schematic(root), folder / "cells.spice")
     return folder
 
@@ -122,7 +124,7 @@ def test_generator_current_comes_from_the_last_window(synthetic):
 def test_missing_raw_fails(tmp_path, root):
     with pytest.raises(measure.MeasureError, match="no such raw file"):
         pulsepost.load(tmp_path / "pulse.raw", PARAMETERS)
-    status, _, errors = run_post(tmp_path, root)
+    status, _, errors = run_post(synthetic_decks.empty_run(tmp_path), root)
     assert status == 1
     assert "pulse.raw" in errors and "no such raw file" in errors
     print("missing raw fails")
@@ -150,7 +152,7 @@ def test_garbled_parameter_file_fails(tmp_path):
 
 
 def test_missing_corner_fails(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(synthetic_decks.empty_run(tmp_path)))
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     assert pulsepost.main() == 1
     assert "SIGNOFF_CORNER is not set" in capsys.readouterr().err

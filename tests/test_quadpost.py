@@ -20,6 +20,7 @@ def synthetic(tmp_path_factory):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     folder = tmp_path_factory.mktemp("synthetic")
     shutil.copy(CASES / "quad_synthetic.cir", folder)
+    shutil.copy(CASES / "quad_synthetic.cir", folder / "run.sp")
     subprocess.run(["ngspice", "-b", "quad_synthetic.cir"], cwd=folder, check=True,
                    capture_output=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
     print(f"synthetic quad waveforms in {folder}")
@@ -66,7 +67,7 @@ def test_garbled_parameter_file_fails(tmp_path):
 
 def test_post_exits_nonzero_without_raw(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(quadpost, "ROOT", synthetic_decks.rendered_root(tmp_path / "root"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(synthetic_decks.empty_run(tmp_path)))
     assert quadpost.main() == 1
     error = capsys.readouterr().err
     assert "quad.raw" in error and "no such raw file" in error

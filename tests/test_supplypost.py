@@ -131,7 +131,7 @@ def test_short_record_fails(tmp_path):
 
 def test_post_script_fails_without_its_raw_file(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(quadpost, "ROOT", synthetic_decks.rendered_root(tmp_path / "root"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(synthetic_decks.empty_run(tmp_path)))
     assert supplypost.main() == 1
     assert "no such raw file" in capsys.readouterr().err
     print("post script fails without its raw file")
@@ -141,7 +141,7 @@ def test_post_script_prints_the_figures(tmp_path, monkeypatch, capsys, synthetic
     # The bench parameters come from the parameter file that make netlists writes, rendered here
     monkeypatch.setattr(quadpost, "ROOT", synthetic_decks.rendered_root(tmp_path / "root"))
     shutil.copy(synthetic, tmp_path / "supply.raw")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(synthetic_decks.empty_run(tmp_path)))
     status = supplypost.main()
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     print(f"post script returned {status} with {len(printed)} figures")

@@ -216,7 +216,7 @@ def test_windows_before_the_record_fail(record):
 # Post script
 
 def test_missing_corner_fails(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(synthetic_decks.empty_run(tmp_path)))
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     assert vctrlpost.main() == 1
     assert "SIGNOFF_CORNER is not set" in capsys.readouterr().err

@@ -1,10 +1,11 @@
 * feedthrough_synthetic: known waveforms on the feed-through bench's vectors
-* SLOP and SLON carry the LO sources' EMF of 0.4472 V in antiphase at 19 GHz, 1 mW available in all.
+* SLOP and SLON carry the LO sources' EMF of 0.6325 V in antiphase at 19 GHz, 1 mW available from
+* each, which is the power at one generator's input.
 * LOADP carries 3 mV of fLO at 0 degrees and LOADN 1 mV at 60 degrees, and either can grow by a set
 * amount each nanosecond. HOLDP carries 0.5 mV of fLO around 0.2 V, HOLDN sits at 0.21 V. The gates,
 * bias nodes, VCM, RF nodes and supply are as on the conversion synthetic deck.
 .param t_lo = {1/19g}
-.param e_lo = {sqrt(8*50*0.5m)}
+.param e_lo = {sqrt(8*50*1m)}
 .param loadp_amplitude = 3m
 .param loadp_phase = 0
 .param loadp_growth = 0
