@@ -50,6 +50,7 @@ test: pytest
 	signoff run $(CONFIG)
 
 studies: build
+	$(PYTHON) -m gismixsizer.cli npn-qco
 	$(PYTHON) -m gismixsizer.cli quad-step
 	$(PYTHON) -m gismixsizer.cli quad-warmup
 	$(PYTHON) -m gismixsizer.cli quad-sweep
@@ -58,6 +59,7 @@ studies: build
 	$(PYTHON) -m gismixsizer.cli quad-guard
 	$(PYTHON) -m gismixsizer.cli table
 	$(PYTHON) -m gismixsizer.cli model
+	$(PYTHON) -m gismixsizer.cli step-convergence
 	$(PYTHON) -m gismixsizer.cli pulse-stages
 	$(PYTHON) -m gismixsizer.cli pulse-warmup
 	$(PYTHON) -m gismixsizer.cli pulse-sweep

@@ -15,10 +15,10 @@
 .param p_lo = {1e-3*pwr(10, plo_dbm/10)}
 .param e_lo = {sqrt(8*50*p_lo)}
 .param warm = 0
-* The conversion bench's 0.2 ps step, and the fine record of 3 ns windows that runs/band_warmup.md
-* asks for at fast, the longer of its two corners
+* The step that runs/step_convergence.md holds, and the fine record of 3 ns windows that
+* runs/band_warmup.md asks for at fast, the longer of its two corners
 .param t_max = 0.2p
-.param t_stop = 12.1n
+.param t_stop = 14.1n
 .param f_rf_point = {f_rf}
 .param f_lo_point = {(f_rf_point - f_if)/harmonic}
 
@@ -66,6 +66,8 @@ else
     alterparam f_rf_point = $&frequency
     reset
     npn_qco
+    * The pre-run only seeds the fine transient, so it runs at looser tolerances
+    option reltol=1e-3 vntol=1e-6 abstol=1e-12
     tran 1p 15n 0 1p
     wrnodev warm.ic
     set band_point = $point

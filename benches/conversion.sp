@@ -14,10 +14,10 @@
 .param p_lo = {1e-3*pwr(10, plo_dbm/10)}
 .param e_lo = {sqrt(8*50*p_lo)}
 .param warm = 0
-* The 0.2 ps step of the step study, and the fine record that runs/conversion_warmup.md asks for
-* at fast, the longest of its three runs
+* The step that runs/step_convergence.md holds, and the fine record that runs/conversion_warmup.md
+* asks for at fast, the longest of its three runs
 .param t_max = 0.2p
-.param t_stop = 6.1n
+.param t_stop = 8.1n
 
 xdut rfp rfn lop lon vctrl ifp ifn vdd 0 vband_mixer
 vsup vdd 0 dc {vdd}
@@ -57,6 +57,8 @@ if $?warm_start
   write conversion.raw v(rfp) v(rfn) v(xdut.holdp) v(xdut.holdn) v(loadp) v(loadn) v(xdut.gatep) v(xdut.gaten) v(xdut.vcm) i(vsup) v(xdut.xgp.bias) v(xdut.xgp.base) v(xdut.xgn.bias) v(xdut.xgn.base)
 else
   set warm_start
+  * The pre-run only seeds the fine transient, so it runs at looser tolerances
+  option reltol=1e-3 vntol=1e-6 abstol=1e-12
   tran 1p 15n 0 1p
   wrnodev warm.ic
   echo conversion bench from its warm state > warm.sp

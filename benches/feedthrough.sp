@@ -13,10 +13,10 @@
 .param p_lo = {1e-3*pwr(10, plo_dbm/10)}
 .param e_lo = {sqrt(8*50*p_lo)}
 .param warm = 0
-* The 0.2 ps step of the step study, and the conversion bench's fine record, which is longer than
-* the one that runs/feedthrough_warmup.md asks for at tt
+* The step that runs/step_convergence.md holds, and the conversion bench's fine record, which is
+* longer than the one that runs/feedthrough_warmup.md asks for at tt
 .param t_max = 0.2p
-.param t_stop = 6.1n
+.param t_stop = 8.1n
 
 xdut rfp rfn lop lon vctrl ifp ifn vdd 0 vband_mixer
 vsup vdd 0 dc {vdd}
@@ -54,6 +54,8 @@ if $?warm_start
   write feedthrough.raw v(slop) v(slon) v(loadp) v(loadn) v(xdut.holdp) v(xdut.holdn) v(rfp) v(rfn) v(xdut.gatep) v(xdut.gaten) v(xdut.vcm) i(vsup) v(xdut.xgp.bias) v(xdut.xgp.base) v(xdut.xgn.bias) v(xdut.xgn.base)
 else
   set warm_start
+  * The pre-run only seeds the fine transient, so it runs at looser tolerances
+  option reltol=1e-3 vntol=1e-6 abstol=1e-12
   tran 1p 15n 0 1p
   wrnodev warm.ic
   echo feed-through bench from its warm state > warm.sp

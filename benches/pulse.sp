@@ -13,9 +13,10 @@
 .param p_lo = {1e-3*pwr(10, plo_dbm/10)}
 .param e_lo = {sqrt(8*50*p_lo)}
 .param warm = 0
-* The quad bench's 0.2 ps step, and the fine record that runs/pulse_warmup.md asks for
+* The step that runs/step_convergence.md holds, and the fine record that runs/pulse_warmup.md asks
+* for at fast, the longest of its three runs
 .param t_max = 0.2p
-.param t_stop = 5.1n
+.param t_stop = 8.1n
 
 xgp lop_in vctrl lop vddp 0 vband_pulse_generator
 xgn lon_in vctrl lon vddn 0 vband_pulse_generator
@@ -59,6 +60,8 @@ if $?warm_start
   write pulse.raw v(lop) v(lon) v(ifp) v(ifn) v(rfp) v(rfn) i(vsupp) i(vsupn) v(xgp.bias) v(xgp.base) v(xgn.bias) v(xgn.base)
 else
   set warm_start
+  * The pre-run only seeds the fine transient, so it runs at looser tolerances
+  option reltol=1e-3 vntol=1e-6 abstol=1e-12
   tran 1p 15n 0 1p
   wrnodev warm.ic
   echo pulse bench from its warm state > warm.sp

@@ -13,9 +13,9 @@
 .param p_lo = {1e-3*pwr(10, plo_dbm/10)}
 .param e_lo = {sqrt(8*50*p_lo)}
 .param warm = 0
-* The conversion bench's step and fine record (runs/conversion_warmup.md)
+* The conversion bench's step and fine record
 .param t_max = 0.2p
-.param t_stop = 6.1n
+.param t_stop = 8.1n
 
 * VCTRL ramps up from zero in the pre-run, because at the fast corner the transient could not take
 * its first step from the operating point (timestep too small in an npn13G2).
@@ -77,6 +77,8 @@ if $?warm_start
   write supply.raw i(vsup) i(vsupp) i(vsupn) i(vsupb) v(xdut.gatep) v(xdut.gaten)
 else
   set warm_start
+  * The pre-run only seeds the fine transient, so it runs at looser tolerances
+  option reltol=1e-3 vntol=1e-6 abstol=1e-12
   tran 1p 15n 0 1p
   wrnodev warm.ic
   echo supply bench from its warm state > warm.sp

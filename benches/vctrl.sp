@@ -22,7 +22,7 @@
 * The first step holds the fine record that runs/band_warmup.md asks for, rounded up to a whole
 * ns, and each later one a thermal time constant after its first passing window
 .param t_first = 6n
-.param t_hold = 9n
+.param t_hold = 15n
 .param t_ramp = 100p
 .param t_stop = {t_first + (vctrl_steps - 1)*t_hold}
 * In the pre-run the steps start after its end
@@ -75,6 +75,8 @@ if $?warm_start
   write vctrl.raw v(vctrl) v(rfp) v(rfn) v(xdut.holdp) v(xdut.holdn) v(loadp) v(loadn) v(xdut.gatep) v(xdut.gaten) v(xdut.vcm) i(vsup) v(xdut.xgp.bias) v(xdut.xgp.base) v(xdut.xgn.bias) v(xdut.xgn.base)
 else
   set warm_start
+  * The pre-run only seeds the fine transient, so it runs at looser tolerances
+  option reltol=1e-3 vntol=1e-6 abstol=1e-12
   tran 1p 15n 0 1p
   wrnodev warm.ic
   echo VCTRL bench from its warm state > warm.sp

@@ -2,7 +2,7 @@
 Review table
 ============
 
-Every finding of the design review of the plan (R1 to R15) has one row here, and so has every case filed later (C1 and C2 from a second review of the plan, C3 to C12 found in the project's own runs, T1 to T4 from the review of the conduction-window change, U1 to U6 from the review of the phase-held generator, waveform model and budget change, and M1 and M2 from two seeded mutation probes). Each row gives the failing case, its severity, what the project does about it, and the test or run for it now or the step of the order of work that will bring one. A finding whose fix is not built yet is open. Where it belongs to a row of the specification or to a project check, that row stands on ``signoff/pending`` until the step is built.
+Every finding of the design review of the plan (R1 to R15) has one row here, and so has every case filed later (C1 and C2 from a second review of the plan, C3 to C12 found in the project's own runs, T1 to T4 from the review of the conduction-window change, U1 to U6 from the review of the phase-held generator, waveform model and budget change, V1 to V5 from the review of the npn13G2 simulation change, W1 to W3 from the review of the LO-drive change, and M1 and M2 from two seeded mutation probes). Each row gives the failing case, its severity, what the project does about it, and the test or run for it now or the step of the order of work that will bring one. A finding whose fix is not built yet is open. Where it belongs to a row of the specification or to a project check, that row stands on ``signoff/pending`` until the step is built.
 
 The design review gives no severity, so the grades below were set by the project from the effect of each failing case. High means a binding row of the specification could pass or fail wrongly, or the block could miss a limit. Medium means a figure is imprecise or a run costs more than its budget, without a wrong verdict. Low is a matter of planning or of the order of work.
 
@@ -223,6 +223,82 @@ Review of the phase-held generator, waveform model and budget change
      - low
      - Open. The plan puts the optimiser and the command line above the benches and studies, with nothing importing them. The package still has its flat modules, and ``gismixsizer.waveform`` sits in the core, importing only the device table, the measurements, the corners and the design files. The move comes with step 11.
      - Not built. A test of the import direction comes with the package move (step 11).
+
+Review of the npn13G2 simulation change
+=======================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 22 7 25 27
+
+   * - Id
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - V1
+     - ``reset`` undoes the change before the judged run
+     - The warm start loads the circuit again, and ``reset`` does too, so a change made once before the pre-run leaves the fine transient at qco = 1e-18 while the log shows a stale table of zeros.
+     - high
+     - Built. The changes and the table sit in the ng_script that the alias ``npn_qco`` sources, and every bench calls it at the start of its control block, which runs again after each load, and after each ``reset`` of the band loop. The runner and every post script require a full table of zeros after the last load and before each analysis.
+     - ``tests/test_npnmodels.py::test_change_follows_the_warm_start_reload`` runs a deck with the warm start's reload and refuses a copy that changes the models only before it. ``test_stale_partial_or_garbled_table_fails`` covers a stale, partial, garbled or unended table, and ``test_post_script_refuses_a_run_that_kept_qco`` each bench's post script.
+   * - V2
+     - Extracted netlists do not have the schematic's paths
+     - signoff renumbers devices, and a device of more than ten emitters is drawn as parallel PCells, so a fixed list of schematic paths finds no model in an extracted cell.
+     - high
+     - Built. ``gismixsizer.npnmodels`` takes the paths from ``run.sp`` and the files it includes, which is the netlist that signoff or the runner simulates, through every level of subcircuit. A wrong path is an ngspice error, which voids the run. No generator is extracted yet, so the extracted case is shown on a test netlist only.
+     - ``tests/test_npnmodels.py::test_nested_netlist_gives_every_renumbered_and_parallel_device`` and ``test_nested_netlist_runs_with_the_change`` read and run nested cells with renumbered and parallel devices, and ``test_wrong_path_is_an_ngspice_error`` shows the loud failure.
+   * - V3
+     - Convergence measured on a generator that never switches passes any step
+     - With the change, the clamped generator at its sized VCTRL never conducted, so its figures did not move with the step.
+     - high
+     - Built. ``gismixsizer step-convergence`` counts a halving only where both runs settle and the switches conduct, and records the hash of the cells and of the rendered parameter file with the kind of netlist. It must run again when the generator, the LO drive or the netlist kind changes.
+     - ``runs/step_convergence.md``. ``tests/test_stepstudies.py::test_run_without_conduction_does_not_count`` and the tolerance tests beside it.
+   * - V4
+     - The convergence rule has no floor, so the feed-through bench never converges
+     - The balanced schematic's differential fLO residue is numerical noise near −290 dBc that jumps by several dB between steps.
+     - medium
+     - Built. A feed-through below −70 dBc at both steps counts as unmoved, as in the bench's settling rule, and the bench is measured on mismatch sample 1.
+     - ``tests/test_stepstudies.py::test_residue_below_its_floor_counts_as_unmoved``, and the feed-through section of ``runs/step_convergence.md``.
+   * - V5
+     - The closed sum no longer closes
+     - The tolerances that the npn13G2 needs cost about twice as much per simulated nanosecond, and most of the closed sum runs npn13G2 decks.
+     - medium
+     - Partly built. Every pre-run runs at looser tolerances. The sum is measured again bench by bench in CI and recorded. A supply figure that shares the conversion run and packing on two cores are not built.
+     - ``runs/signoff_quad.md`` and row C10.
+
+Review of the LO-drive change
+=============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 22 7 25 27
+
+   * - Id
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - W1
+     - Referring the feed-through to the coupler's input eases the row by up to 3 dB in effect
+     - A gate-coupled leak that does not grow with drive reads 3 dB lower against the coupler's +3 dBm than against one generator's 0 dBm.
+     - high
+     - Built. Each generator sees ``plo_dbm`` from its own 50 Ω source, and ``feedthrough.lo_dbc`` is referred to the power available at one generator's input, with the summed leak in dBm beside it (``feedthrough.leak_dbm``).
+     - ``tests/test_feedthroughpost.py::test_figures_against_hand_calculation`` checks the reference and the leak against a hand calculation, and ``runs/feedthrough_quarter_width.md`` holds the quarter-width fault at the new drive.
+   * - W2
+     - The definition dropped "differential" without saying what replaces it
+     - A quarter-width leak sits on IFP only, and two mismatched generators give pure common mode.
+     - medium
+     - Built, as C2. The figure sums the fLO power of both loads and prints its differential and common-mode parts.
+     - As C2.
+   * - W3
+     - Nothing that keys a stored record sees the LO drive
+     - A step record or warm-state fixture made at the old drive still matches after ``plo_dbm`` changes.
+     - medium
+     - Built. ``runs/step_convergence.md`` records the hash of the rendered parameter file, which holds ``plo_dbm``, and the project uses no warm-state fixture.
+     - ``runs/step_convergence.md``.
 
 Mutation probe
 ==============

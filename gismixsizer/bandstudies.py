@@ -18,7 +18,7 @@ WARMUP_NS = 30.0
 # The band settles later at fast than at tt, as the conversion bench does
 BAND_CORNERS = ("tt", "fast")
 # A longer hold, to find how long each VCTRL step takes to settle
-WARMUP_HOLD_NS = 10.0
+WARMUP_HOLD_NS = 20.0
 
 
 def _run_deck(arguments):

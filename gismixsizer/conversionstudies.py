@@ -206,8 +206,9 @@ def _mark(settled):
 
 def _conversion_table(names, views, results):
     lines = [
-        "The conversion bench fed the block with 20 mV of RF EMF at 58 GHz and the LO of `plo_dbm` through the ideal "
-        "coupler, at the sizing's VCTRL, on the schematic quad and on the netlist of `signoff extract`. The gain is "
+        "The conversion bench fed the block with 20 mV of RF EMF at 58 GHz and each generator with `plo_dbm` through "
+        "the ideal coupler, at the sizing's VCTRL, on the schematic quad and on the netlist of `signoff extract`. The "
+        "gain is "
         "mixer-only (hold nodes, re the EMF), the total gain the transducer gain to the two 50 Ω loads, and the "
         "buffer gain the loads' IF over the hold nodes' IF in the same run. The pulse figures are LOP's unless "
         "named, and the conduction figures come from a DC sweep of the same quad at the same corner.",

@@ -22,7 +22,9 @@ PULSE_KEYS = (
     ("offset_resistor_um", float),
     ("replica_width_um", float),
     ("replica_resistor_um", float),
-    ("clamp_emitters", int),
+    ("floor_width_um", float),
+    ("floor_resistor_um", float),
+    ("floor_cap_um", float),
     ("vctrl_v", float),
 )
 

@@ -134,8 +134,9 @@ def spread(sizing):
     lines = studies._header("LO feed-through at every corner and over mismatch", "gismixsizer feedthrough-spread",
                             design)
     lines += [
-        "The feed-through bench drove the block with the LO alone, `plo_dbm` available through the ideal coupler, at "
-        "the sizing's VCTRL, and read the fLO power that both 50 Ω loads take against the available LO power. The "
+        "The feed-through bench drove the block with the LO alone, `plo_dbm` available at each generator through the "
+        "ideal coupler, at the sizing's VCTRL, and read the fLO power that both 50 Ω loads take against the LO power "
+        "available at one generator. The "
         "differential and common-mode parts split that power and add up to it. The hold levels are the fLO on the "
         "quad's outputs, before the buffer.",
         "",

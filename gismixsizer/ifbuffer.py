@@ -238,7 +238,7 @@ def dc_deck(design, corner_name, quad=None):
         "xdut rfp rfn lop lon vctrl ifp ifn vdd 0 vband_mixer",
         "vsup vdd 0 dc {vdd}",
         "vctrl vctrl 0 dc {vctrl}",
-        # A floating LO pin left the clamped generator's operating point singular at slow
+        # LO pins on the LO sources' 50 ohm, as on the benches, so that no node floats at DC
         "rlop lop 0 50",
         "rlon lon 0 50",
         "crfp rfp 0 1p",

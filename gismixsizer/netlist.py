@@ -60,7 +60,9 @@ def pulse_context(design):
         "offset_resistor": _number(values["offset_resistor_um"]),
         "replica_width": _number(values["replica_width_um"]),
         "replica_resistor": _number(values["replica_resistor_um"]),
-        "clamp_emitters": values["clamp_emitters"],
+        "floor_width": _number(values["floor_width_um"]),
+        "floor_resistor": _number(values["floor_resistor_um"]),
+        "floor_cap": _number(values["floor_cap_um"]),
     }
 
 

@@ -410,11 +410,11 @@ def window_series(record):
     return series
 
 
-WARMUP_CASES = (("tt", "schematic"), ("slow", "extracted"))
+WARMUP_CASES = (("tt", "schematic"), ("slow", "extracted"), ("fast", "extracted"))
 
 
 def warmup(sizing):
-    """Record how the pulse bench settles over 30 ns, at tt on the schematic and at slow on the extracted quad.
+    """Record how the pulse bench settles over 30 ns, at tt on the schematic and at slow and fast on the extracted quad.
 
     The slow corner on the extracted quad is the case that settles last, because its npn13G2
     self-heating moves the gate's peak and so the conduction window.
@@ -433,15 +433,15 @@ def warmup(sizing):
 
     workers = min(WORKERS, len(jobs))
     if workers == len(jobs):
-        pace = (f"The two runs went side by side, one core each, and took {cost:.0f} s, {cost / WARMUP_NS:.1f} s per "
-                "simulated ns of the slower one with its conductance sweep.")
+        pace = (f"The {len(jobs)} runs went side by side, one core each, and took {cost:.0f} s, {cost / WARMUP_NS:.1f} s "
+                "per simulated ns of the slowest one with its conductance sweep.")
     else:
-        pace = f"The two runs went one after the other on one core and took {cost:.0f} s with their conductance sweeps."
+        pace = f"The {len(jobs)} runs shared {workers} cores and took {cost:.0f} s with their conductance sweeps."
     lines = studies._header("Warm-up of the pulse bench", "gismixsizer pulse-warmup", design)
     lines += [
         f"The pulse bench ran for {WARMUP_NS:g} ns with VCTRL = {design.vctrl:g} V (t_stop = {WARMUP_NS:g} ns in place "
-        f"of the bench's {_t_stop_text(bench_stop)}), at tt on the schematic quad and at slow on the netlist of "
-        f"`signoff extract`. {pace} Each row is one "
+        f"of the bench's {_t_stop_text(bench_stop)}), at tt on the schematic quad and at slow and fast on the "
+        f"netlist of `signoff extract`. {pace} Each row is one "
         "window. The currents and levels are window means, and each pulse is measured over whole LO periods from the "
         "gate's minimum in the LO period before its window, as the bench's figures are. A pulse that cannot be "
         "measured in its window, such as the first one from the supply ramp, shows none and fails the judge.",
@@ -458,7 +458,7 @@ def warmup(sizing):
             stops.append(stop)
     lines += ["", "## Recommendation", ""]
     if len(stops) == len(WARMUP_CASES):
-        lines.append(f"The bench's t_stop must be at least {max(stops) * 1e9:g} ns, the longer of the two cases.")
+        lines.append(f"The bench's t_stop must be at least {max(stops) * 1e9:g} ns, the longest of the cases.")
         print(f"pulse-warmup: recommended t_stop {max(stops) * 1e9:g} ns")
     else:
         lines.append("A case never settled, so no t_stop is recommended.")

@@ -28,27 +28,31 @@ BLOCK_FIGURES = (("gain_db", "dB"), ("lop_duty", "duty"), ("lop_conduction_duty"
 
 @dataclass
 class Bench:
-    """One bench kind of the study: its first step, corners, netlist kind and judged figures."""
+    """One bench kind of the study: its corners, netlist kind and judged figures."""
 
     name: str
-    first_ps: float
     corners: tuple
     view: str
     figures: tuple
     options: dict = field(default_factory=dict)
 
+    @property
+    def first_ps(self):
+        """The bench deck's own maximum step, where the study starts."""
+        return pulse.bench_parameter("t_max", conversion.BENCHES / f"{self.name}.sp") * 1e12
+
 
 BENCHES = (
-    Bench("pulse", 0.4, ("tt", "slow", "fast"), "extracted quad", BLOCK_FIGURES),
-    Bench("conversion", 0.4, ("tt", "slow", "fast"), "schematic",
+    Bench("pulse", ("tt", "slow", "fast"), "extracted quad", BLOCK_FIGURES),
+    Bench("conversion", ("tt", "slow", "fast"), "schematic",
           BLOCK_FIGURES + (("buffer_gain_db", "dB"), ("hold_level_v", "level"))),
-    Bench("supply", 0.4, ("tt", "slow", "fast"), "schematic",
+    Bench("supply", ("tt", "slow", "fast"), "schematic",
           (("current_ma", "current"), ("generator_p_ma", "current"), ("buffer_ma", "current"))),
-    Bench("feedthrough", 0.4, ("tt",), "schematic, mismatch sample of seed 1",
+    Bench("feedthrough", ("tt",), "schematic, mismatch sample of seed 1",
           (("lo_dbc", "dB"), ("lop_high_v", "level"), ("current_ma", "current")), {"seed": 1}),
-    Bench("vctrl", 0.4, ("tt",), "schematic", (("best_gain_db", "dB"), ("sizing_gain_db", "dB"))),
-    Bench("band", 0.4, ("tt", "fast"), "schematic", (("spread_db", "dB"), ("least_gain_db", "dB"))),
-    Bench("ifbuffer", 4.0, ("tt", "slow", "fast"), "schematic", (("gain_db", "dB"), ("current_ma", "current"))),
+    Bench("vctrl", ("tt",), "schematic", (("best_gain_db", "dB"), ("sizing_gain_db", "dB"))),
+    Bench("band", ("tt", "fast"), "schematic", (("spread_db", "dB"), ("least_gain_db", "dB"))),
+    Bench("ifbuffer", ("tt", "slow", "fast"), "schematic", (("gain_db", "dB"), ("current_ma", "current"))),
 )
 
 
@@ -161,7 +165,7 @@ def convergence(sizing):
 
     lines = studies._header("Maximum time step of every bench", "gismixsizer step-convergence", design)
     lines += [
-        "Each bench ran at each corner below from its first maximum time step, halved until one halving moved "
+        "Each bench ran at each corner below from its own maximum time step, halved until one halving moved "
         "every judged figure by less than its tolerance, at most "
         f"{MOST_HALVINGS} times. The tolerances are {TOLERANCES['dB']:g} dB for a gain, spread or feed-through, "
         f"{TOLERANCES['duty']:g} for a duty, {TOLERANCES['level'] * 1e3:g} mV for a level and "

@@ -1,22 +1,26 @@
 * vband_pulse_generator
 * Rendered by gismixsizer.netlist from {{ sizing_path }}; edit the template, not this file.
 * The LO drives an npn pull-down and a pmos pull-up in push-pull, each through its own coupling
-* capacitor and each in class C, so OUT rises only near the LO trough. A diode-connected npn on OUT
-* limits the gate's high level, so that the level does not depend on how far the pull-up gets
-* before the npn pulls the gate down. VCTRL sets the npn's base bias above a replica diode, and a
-* diode-connected pmos replica biases the pull-up's gate.
+* capacitor and each in class C, so OUT rises only near the LO trough. The npn and its replica diode
+* stand on a shared emitter floor, a resistor to VSS decoupled by a capacitor, which raises the
+* gate's low level, so that the gate starts its rise nearer the switch's threshold. VCTRL sets the
+* npn's base bias above the replica, and a diode-connected pmos replica biases the pull-up's gate.
 
 .subckt vband_pulse_generator LO VCTRL OUT VDD VSS
 * npn pull-down
 XCB LO base cap_cmim w={{ base_cap }}u l={{ base_cap }}u
 XRB bias base VSS rppd w={{ resistor_width }}u l={{ base_resistor }}u
-XQ1 OUT base VSS VSS npn13G2 Nx={{ emitters }}
+XQ1 OUT base floor VSS npn13G2 Nx={{ emitters }}
 
 * npn bias from VCTRL over a replica diode
 XRC VCTRL bias VSS rppd w={{ resistor_width }}u l={{ control_resistor }}u
 XRS bias replica VSS rppd w={{ resistor_width }}u l={{ offset_resistor }}u
-XQR replica replica VSS VSS npn13G2 Nx=1
+XQR replica replica floor VSS npn13G2 Nx=1
 XCD bias VSS cap_cmim w={{ decoupling_cap }}u l={{ decoupling_cap }}u
+
+* emitter floor
+XRF floor VSS VSS rppd w={{ floor_width }}u l={{ floor_resistor }}u
+XCF floor VSS cap_cmim w={{ floor_cap }}u l={{ floor_cap }}u
 
 * pmos pull-up
 XCP LO pgate cap_cmim w={{ gate_cap }}u l={{ gate_cap }}u
@@ -27,7 +31,4 @@ XMP OUT pgate VDD VDD sg13_lv_pmos w={{ pmos_width }}u l={{ length }}u ng={{ pmo
 XMR pbias pbias VDD VDD sg13_lv_pmos w={{ replica_width }}u l={{ length }}u ng=1
 XRR pbias VSS VSS rppd w={{ resistor_width }}u l={{ replica_resistor }}u
 XCE pbias VSS cap_cmim w={{ decoupling_cap }}u l={{ decoupling_cap }}u
-
-* clamp of the gate's high level
-XQC OUT OUT VSS VSS npn13G2 Nx={{ clamp_emitters }}
 .ends vband_pulse_generator

@@ -36,8 +36,6 @@ def test_planted_bias_short_renders_from_a_copy():
     assert "XRR pbias VSS VSS rppd" in (ROOT / "templates" / "vband_pulse_generator.spice.j2").read_text()
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: on the clamped generator the bias short widens the gate only to "
-                   "d = 0.40 at tt, and the gain holds the row at -11.08 dB (runs/conversion_corners.md)")
 def test_planted_bias_short_fails_the_gain_row_at_tt(tmp_path):
     design = Design(SIZING)
     limit = modelstudy.row_minimum("conversion_gain")

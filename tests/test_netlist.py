@@ -53,11 +53,13 @@ def test_pulse_generator_netlist_follows_sizing(tmp_path):
     print(f"pulse generator with {design.pulse['emitters']} emitters and a {design.pulse['pmos_width_um']:g} um pmos")
 
     assert ".subckt vband_pulse_generator LO VCTRL OUT VDD VSS" in text
-    assert re.search(rf"^XQ1 OUT base VSS VSS npn13G2 Nx={design.pulse['emitters']}$", text, re.MULTILINE)
+    assert re.search(rf"^XQ1 OUT base floor VSS npn13G2 Nx={design.pulse['emitters']}$", text, re.MULTILINE)
     pull_up = re.search(r"^XMP OUT pgate VDD VDD sg13_lv_pmos w=(\S+)u l=(\S+)u ng=(\d+)$", text, re.MULTILINE)
     assert pull_up and float(pull_up.group(1)) == pytest.approx(design.pulse["pmos_width_um"])
     assert int(pull_up.group(3)) == design.pulse["pmos_fingers"]
-    assert re.search(rf"^XQC OUT OUT VSS VSS npn13G2 Nx={design.pulse['clamp_emitters']}$", text, re.MULTILINE)
+    assert re.search(r"^XQR replica replica floor VSS npn13G2 Nx=1$", text, re.MULTILINE)
+    floor = re.search(r"^XRF floor VSS VSS rppd w=(\S+)u l=(\S+)u$", text, re.MULTILINE)
+    assert floor and float(floor.group(2)) == pytest.approx(design.pulse["floor_resistor_um"])
 
     assert_only_kit_devices(text)
 
@@ -124,9 +126,9 @@ def test_parameters_hold_sized_values(tmp_path):
     ("leak_kohm = 16.0\n", "", "missing key 'hold.leak_kohm'"),
     ("leak_kohm = 16.0", "leak_kohm = 0.0", "hold.leak_kohm must be positive"),
     ("leak_kohm = 16.0", "leak_kohm = inf", "hold.leak_kohm must be positive and finite"),
-    ("\nemitters = 14\n", "\n", "missing key 'pulse.emitters'"),
-    ("\nemitters = 14", "\nemitters = 14.5", "pulse.emitters' must be int"),
-    ("clamp_emitters = 2\n", "", "missing key 'pulse.clamp_emitters'"),
+    ("\nemitters = 10\n", "\n", "missing key 'pulse.emitters'"),
+    ("\nemitters = 10", "\nemitters = 10.5", "pulse.emitters' must be int"),
+    ("floor_cap_um = 30.0\n", "", "missing key 'pulse.floor_cap_um'"),
     ("pmos_width_um = 40.0", "pmos_width_um = 0.0", "pulse.pmos_width_um must be positive"),
     ("vctrl_v = 1.2", "vctrl_v = 1.6", "pulse.vctrl_v must lie below"),
     ("coupling_cap_um = 16.0\n", "", "missing key 'if_buffer.coupling_cap_um'"),
@@ -135,7 +137,7 @@ def test_parameters_hold_sized_values(tmp_path):
     ("divider_top_um = 50.0", "divider_top_um = 0.0", "common_mode.divider_top_um must be positive"),
     ("rf_resistor_um = 40.0", "rf_resistor_um = nan", "common_mode.rf_resistor_um must be positive and finite"),
 ], ids=["missing key", "garbled file", "wrong type", "unknown kit", "finger off grid", "missing leak", "zero leak",
-        "infinite leak", "missing emitters", "fractional emitters", "missing clamp", "zero pmos", "vctrl above vdd",
+        "infinite leak", "missing emitters", "fractional emitters", "missing floor cap", "zero pmos", "vctrl above vdd",
         "missing coupling", "fractional sink fingers", "short sink", "zero divider", "undefined rf resistor"])
 def test_bad_sizing_fails_with_a_clear_message(tmp_path, old, new, message):
     path = copy_sizing(tmp_path, lambda text: text.replace(old, new))

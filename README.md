@@ -213,6 +213,31 @@ The DC levels come from an operating point of the top cell `vband_mixer` at ever
 
 Inner nets that the benches probe are `holdp` and `holdn` (the quad's IF nodes), `gatep` and `gaten` (the gate pulses) and `vcm`.
 
+## The npn13G2 in ngspice
+
+ngspice 45's VBIC transient stamps the extrinsic base-collector epi charge without its correction term, and the kit's npn13G2 card switches that charge on with qco = 1e-18. An npn13G2 in a transient therefore draws a spurious base current that grows as the time step shrinks, and most where the device saturates, as a class-C pull-down does. Every deck that holds an npn13G2 sets qco to zero on each instance's own model at run time. No kit file is copied or edited.
+
+The first lines of each bench's control block do it:
+
+```
+shell $ROOT/.venv/bin/python -m gismixsizer.npnmodels run.sp npn_qco.cmd
+alias npn_qco source npn_qco.cmd
+npn_qco
+```
+
+`gismixsizer.npnmodels` reads the netlist that the run simulates (`run.sp` and every file it includes, so the netlist that signoff supplies, schematic or extracted, with its own instance names), finds every instance of the kit's npn13G2 subcircuits through the hierarchy, and writes an ngspice script of `altermod <path>:npn13g2_nx_vbic qco=0` lines followed by a table of every VBIC model's qco. `reset`, `source` and the warm start load the circuit again and undo every `altermod`, so a deck calls `npn_qco` after every load and before each analysis. A wrong path is an ngspice error, which voids the run.
+
+The project's runner and every bench's post script refuse a run whose log holds an analysis without a full table of zeros since the circuit was last loaded, a table whose count of VBIC models differs from the netlist's npn13G2 instances, or a missing or garbled table. Decks that the package writes itself (the IF buffer's .ac and operating points, the hand-current operating points) carry the same lines.
+
+| test or study | shows |
+|---|---|
+| `tests/test_npnmodels.py::test_transient_base_current_equals_the_operating_point_at_two_steps` | one 14-emitter device at Vbe 0.85 V and Vce 0.05 V draws the operating point's base current within 0.1 % at 0.2 and 0.05 ps, and the same deck without the change does not |
+| `tests/test_npnmodels.py::test_change_follows_the_warm_start_reload` | the change and its table follow the warm start's reload, and a deck that changes the models only before it is refused |
+| `tests/test_npnmodels.py::test_nested_netlist_runs_with_the_change` | nested cells with renumbered and parallel devices, as an extraction writes them |
+| `gismixsizer npn-qco` (`runs/npn_qco.md`) | the held device's base current at three steps with and without the change, and its .ac admittances at 1, 19 and 58 GHz, which the change moves by at most 0.01 % |
+
+Every bench deck runs with `.options method=gear maxord=2 reltol=1e-5 vntol=1e-9 abstol=1e-15`. Its pre-run, whose end state only seeds the fine transient, runs at `reltol=1e-3 vntol=1e-6 abstol=1e-12`, and the warm-up runs below judge the fine transient that starts from it. Each bench's maximum time step is checked by halving it at its corners (`gismixsizer step-convergence`, `runs/step_convergence.md`).
+
 ## Warm start of the block benches
 
 The pulse, conversion, supply, feed-through, band and VCTRL benches start warm. Each deck first runs a pre-run of 15 ns at a 1 ps step from the operating point. The pre-run ends on a whole period of the tones' grid, so every source is back at its phase of time zero. ngspice's `wrnodev` then writes the voltage of every node of the circuit as an `.ic` line, and the deck sources itself under those lines with the parameter `warm` set to 1, which starts `VCTRL`, and on the pulse bench the supplies, at their values instead of ramping them. The fine transient at the 0.2 ps step runs from that state. The pre-run names no node, so it follows any patched copy of the circuit, and each mismatch sample starts from its own pre-run. signoff and the project's runners both write the deck as `run.sp` in the run's folder, and the deck includes that file again. No committed warm-state file is used.

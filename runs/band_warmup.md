@@ -8,24 +8,24 @@ The band bench ran its eight points in order at tt and at fast on the schematic,
 
 | corner | point | RF (GHz) | first passing (ns) | gain there (dB re E) | gain at the end (dB re E) | fine record (ns) |
 |---|---|---|---|---|---|---|
-| tt | 1 | 46 | 1 | -4.758 | -4.748 | 10.1 |
-| tt | 2 | 49 | 1 | -3.628 | -3.622 | 10.1 |
-| tt | 3 | 52 | 1 | -2.701 | -2.697 | 10.1 |
-| tt | 4 | 55 | 1 | -1.960 | -1.958 | 10.1 |
-| tt | 5 | 58 | 1 | -1.423 | -1.423 | 10.1 |
-| tt | 6 | 61 | 1 | -1.126 | -1.128 | 10.1 |
-| tt | 7 | 64 | 1 | -1.144 | -1.149 | 10.1 |
-| tt | 8 | 65 | 1 | -1.242 | -1.249 | 10.1 |
-| fast | 1 | 46 | 2 | -6.488 | -6.464 | 11.1 |
-| fast | 2 | 49 | 2 | -5.127 | -5.108 | 11.1 |
-| fast | 3 | 52 | 2 | -3.932 | -3.917 | 11.1 |
-| fast | 4 | 55 | 2 | -2.902 | -2.888 | 11.1 |
-| fast | 5 | 58 | 2 | -2.035 | -2.026 | 11.1 |
-| fast | 6 | 61 | 2 | -1.304 | -1.298 | 11.1 |
-| fast | 7 | 64 | 3 | -0.754 | -0.749 | 12.1 |
-| fast | 8 | 65 | 3 | -0.605 | -0.600 | 12.1 |
+| tt | 1 | 46 | 2 | -7.025 | -7.000 | 11.1 |
+| tt | 2 | 49 | 2 | -5.842 | -5.821 | 11.1 |
+| tt | 3 | 52 | 2 | -4.762 | -4.745 | 11.1 |
+| tt | 4 | 55 | 2 | -3.811 | -3.797 | 11.1 |
+| tt | 5 | 58 | 2 | -2.998 | -2.986 | 11.1 |
+| tt | 6 | 61 | 2 | -2.328 | -2.319 | 11.1 |
+| tt | 7 | 64 | 2 | -1.810 | -1.803 | 11.1 |
+| tt | 8 | 65 | 2 | -1.671 | -1.665 | 11.1 |
+| fast | 1 | 46 | 5 | -6.798 | -6.772 | 14.1 |
+| fast | 2 | 49 | 5 | -5.661 | -5.639 | 14.1 |
+| fast | 3 | 52 | 5 | -4.587 | -4.568 | 14.1 |
+| fast | 4 | 55 | 5 | -3.609 | -3.594 | 14.1 |
+| fast | 5 | 58 | 5 | -2.745 | -2.732 | 14.1 |
+| fast | 6 | 61 | 5 | -1.998 | -1.988 | 14.1 |
+| fast | 7 | 64 | 5 | -1.370 | -1.362 | 14.1 |
+| fast | 8 | 65 | 5 | -1.185 | -1.177 | 14.1 |
 
-Each point's fine transient must hold its warm-up, the three windows that the post script judges and one LO period, rounded up to 0.1 ns, so the band needs 12.1 ns. The pre-run carries the npn13G2 thermal nodes, so no thermal time constant is added. The bench runs 12.1 ns at every point.
+Each point's fine transient must hold its warm-up, the three windows that the post script judges and one LO period, rounded up to 0.1 ns, so the band needs 14.1 ns. The pre-run carries the npn13G2 thermal nodes, so no thermal time constant is added. The bench runs 12.1 ns at every point.
 
 ## VCTRL
 
@@ -33,14 +33,14 @@ The VCTRL bench ran at tt on the schematic, its pre-run and then the fine transi
 
 | step | VCTRL (V) | first passing (ns after the step) | gain there (dB re E) |
 |---|---|---|---|
-| 1 | 1.500 | 2 | -6.101 |
-| 2 | 1.400 | 1 | -1.458 |
-| 3 | 1.300 | 1 | -0.757 |
-| 4 | 1.200 | 1 | -1.427 |
-| 5 | 1.100 | 1 | -2.758 |
-| 6 | 1.000 | 1 | -4.659 |
-| 7 | 0.900 | 1 | -7.385 |
-| 8 | 0.800 | 2 | -11.956 |
-| 9 | 0.700 | 3 | -24.825 |
+| 1 | 1.500 | 2 | -0.881 |
+| 2 | 1.400 | 2 | -1.451 |
+| 3 | 1.300 | 2 | -2.152 |
+| 4 | 1.200 | 2 | -3.011 |
+| 5 | 1.100 | 2 | -4.073 |
+| 6 | 1.000 | 3 | -5.472 |
+| 7 | 0.900 | 4 | -7.466 |
+| 8 | 0.800 | 6 | -10.601 |
+| 9 | 0.700 | none | none |
 
-Three successive windows of the first step first pass from 2 ns of the fine transient, so with the three judged windows and one LO period the first step needs 5.1 ns, against the bench's 6 ns. Every later step settles within 3 ns of its ramp. Its last window must start at least one thermal time constant (5 ns) after that, so it needs a hold of 9 ns, against the bench's 9 ns.
+Some step does not settle within its longer hold in this run.
