@@ -22,7 +22,7 @@
 * The first step holds the fine record that runs/band_warmup.md asks for, rounded up to a whole
 * ns, and each later one a thermal time constant after its first passing window
 .param t_first = 6n
-.param t_hold = 15n
+.param t_hold = 23n
 .param t_ramp = 100p
 .param t_stop = {t_first + (vctrl_steps - 1)*t_hold}
 * In the pre-run the steps start after its end

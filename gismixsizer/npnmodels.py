@@ -1,16 +1,12 @@
-"""npn13G2 model changes at run time
-
-ngspice 45's VBIC transient stamps the extrinsic base-collector epi charge without its correction
-term, and the kit's npn13G2 card switches that charge on with qco = 1e-18. Every deck that holds an
-npn13G2 therefore sets qco to zero on each instance's own model while it runs. The kit's files
-stay as they are.
-"""
+"""npn13G2 model changes at run time"""
 
 import re
 import sys
 from pathlib import Path
 
-# Model card inside each of the kit's npn13G2 subcircuits
+# ngspice 45's VBIC transient stamps the extrinsic base-collector epi charge without its correction
+# term, and the kit's card switches that charge on with qco = 1e-18. Zero qco on the model card that
+# each of the kit's npn13G2 subcircuits holds, per instance, and leave the kit's files alone.
 MODELS = {
     "npn13g2": "npn13g2_nx_vbic",
     "npn13g2_5t": "npn13g2_nx_vbic",

@@ -21,6 +21,8 @@ MOST_HALVINGS = 3
 # Levels below this change count as the simulator's residue, as the feed-through's settling floor does
 RESIDUE_DBC = -70.0
 CONDUCTS_DB = -60.0
+# A gate above V_CM and the switch's threshold, at every corner
+GATE_CONDUCTS_V = 0.7
 
 BLOCK_FIGURES = (("gain_db", "dB"), ("lop_duty", "duty"), ("lop_conduction_duty", "duty"), ("lop_high_v", "level"),
                  ("lop_low_v", "level"), ("current_ma", "current"))
@@ -28,12 +30,18 @@ BLOCK_FIGURES = (("gain_db", "dB"), ("lop_duty", "duty"), ("lop_conduction_duty"
 
 @dataclass
 class Bench:
-    """One bench kind of the study: its corners, netlist kind and judged figures."""
+    """One bench kind of the study: its corners, netlist kind, judged figures and sign of conduction.
+
+    conduction names the figure that shows the switches conduct, "conversion" where the bench
+    prints none and runs the conversion bench's circuit, whose run at the same corner and step
+    then stands for it, and None where the bench holds no switch.
+    """
 
     name: str
     corners: tuple
     view: str
     figures: tuple
+    conduction: str = None
     options: dict = field(default_factory=dict)
 
     @property
@@ -43,15 +51,15 @@ class Bench:
 
 
 BENCHES = (
-    Bench("pulse", ("tt", "slow", "fast"), "extracted quad", BLOCK_FIGURES),
+    Bench("pulse", ("tt", "slow", "fast"), "extracted quad", BLOCK_FIGURES, "lop_conduction_duty"),
     Bench("conversion", ("tt", "slow", "fast"), "schematic",
-          BLOCK_FIGURES + (("buffer_gain_db", "dB"), ("hold_level_v", "level"))),
+          BLOCK_FIGURES + (("buffer_gain_db", "dB"), ("hold_level_v", "level")), "lop_conduction_duty"),
     Bench("supply", ("tt", "slow", "fast"), "schematic",
-          (("current_ma", "current"), ("generator_p_ma", "current"), ("buffer_ma", "current"))),
+          (("current_ma", "current"), ("generator_p_ma", "current"), ("buffer_ma", "current")), "conversion"),
     Bench("feedthrough", ("tt",), "schematic, mismatch sample of seed 1",
-          (("lo_dbc", "dB"), ("lop_high_v", "level"), ("current_ma", "current")), {"seed": 1}),
-    Bench("vctrl", ("tt",), "schematic", (("best_gain_db", "dB"), ("sizing_gain_db", "dB"))),
-    Bench("band", ("tt", "fast"), "schematic", (("spread_db", "dB"), ("least_gain_db", "dB"))),
+          (("lo_dbc", "dB"), ("lop_high_v", "level"), ("current_ma", "current")), "lop_high_v", {"seed": 1}),
+    Bench("vctrl", ("tt",), "schematic", (("best_gain_db", "dB"), ("sizing_gain_db", "dB")), "sizing_gain_db"),
+    Bench("band", ("tt", "fast"), "schematic", (("spread_db", "dB"), ("least_gain_db", "dB")), "least_gain_db"),
     Bench("ifbuffer", ("tt", "slow", "fast"), "schematic", (("gain_db", "dB"), ("current_ma", "current"))),
 )
 
@@ -91,13 +99,24 @@ def largest_step(bench_figures, runs):
     return None
 
 
-def conducts(values):
-    """Whether a run's switches conduct, which a convergence record needs."""
-    if "lop_conduction_duty" in values:
-        return values["lop_conduction_duty"] > 0 and values.get("gain_db", 0.0) > CONDUCTS_DB
-    if "gain_db" in values:
-        return values["gain_db"] > CONDUCTS_DB
-    return "lop_high_v" in values and values["lop_high_v"] > 0.5
+def conducts(values, figure):
+    """Whether a run's switches conduct, which a convergence record needs.
+
+    figure names the run's own sign of conduction: a gain that lies above CONDUCTS_DB, the
+    conduction duty with its gain, or the gate's high level above GATE_CONDUCTS_V. None means
+    that the bench holds no switch. A missing figure counts as no conduction.
+    """
+    if figure is None:
+        return True
+    value = values.get(figure)
+    if not isinstance(value, (int, float)) or not math.isfinite(value):
+        return False
+    if figure == "lop_conduction_duty":
+        gain = values.get("gain_db")
+        return value > 0 and isinstance(gain, (int, float)) and gain > CONDUCTS_DB
+    if figure == "lop_high_v":
+        return value > GATE_CONDUCTS_V
+    return value > CONDUCTS_DB
 
 
 def _digest(text):
@@ -159,7 +178,10 @@ def convergence(sizing):
             for corner_name in bench.corners:
                 found = runs[(bench.name, corner_name)]
                 figures = {step: values for step, (values, _, _) in found.items()}
-                if largest_step(bench.figures, figures) is None and halvings < MOST_HALVINGS:
+
+                # Halve again only where the finest run settled, because an unsettled run judges no step
+                finest_settled = found[min(found)][1]
+                if largest_step(bench.figures, figures) is None and finest_settled and halvings < MOST_HALVINGS:
                     pending.append((bench, corner_name, min(found) / 2))
         halvings += 1
 
@@ -172,7 +194,9 @@ def convergence(sizing):
         f"{TOLERANCES['current'] * 100:g} % for a current. A feed-through below {RESIDUE_DBC:g} dBc at both steps "
         "is a residue and counts as unmoved. Every deck zeroes qco on each npn13G2 and runs with "
         "`.options method=gear maxord=2 reltol=1e-5 vntol=1e-9 abstol=1e-15`. A run whose switches do not "
-        "conduct does not count. A bench's step is the least of its corners' steps.",
+        "conduct does not count. The supply bench prints no gate figure, so the conversion bench's run at the same "
+        "corner and step, the same circuit with its RF applied, stands for its conduction. A bench's step is the "
+        "least of its corners' steps.",
         "",
         f"Parameter file hash: {_digest(netlist.bench_parameters(design))}.",
         "",
@@ -187,6 +211,13 @@ def convergence(sizing):
         steps_found = []
         for corner_name in bench.corners:
             found = runs[(bench.name, corner_name)]
+
+            def conducting(step):
+                if bench.conduction == "conversion":
+                    stand_in = runs.get(("conversion", corner_name), {}).get(step)
+                    return stand_in is not None and conducts(stand_in[0], "lop_conduction_duty")
+                return conducts(found[step][0], bench.conduction)
+
             figures = {step: values for step, (values, _, _) in found.items()}
             for step in sorted(found, reverse=True):
                 values, settled, reason = found[step]
@@ -194,12 +225,12 @@ def convergence(sizing):
                 failing = halving_holds(bench.figures, values, finer)[1] if finer is not None else None
                 cells = [_number(values.get(name)) for name, _ in bench.figures]
                 lines.append(f"| {corner_name} | {step:g} | " + " | ".join(cells) +
-                             f" | {'yes' if settled else 'no'} | {'yes' if conducts(values) else 'no'} | " +
+                             f" | {'yes' if settled else 'no'} | {'yes' if conducting(step) else 'no'} | " +
                              ("not run" if failing is None else ", ".join(failing) or "none") + " |")
                 if reason:
                     notes.setdefault(bench.name, []).append(f"{corner_name} at {step:g} ps: {reason}")
             step = largest_step(bench.figures, figures)
-            counted = step is not None and all(found[key][1] and conducts(found[key][0]) for key in (step, step / 2))
+            counted = step is not None and all(found[key][1] and conducting(key) for key in (step, step / 2))
             steps_found.append(step if counted else None)
         lines.append("")
         for note in notes.get(bench.name, []):

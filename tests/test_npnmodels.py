@@ -1,6 +1,7 @@
 """Tests of the npn13G2 qco change"""
 
 import importlib
+import os
 import re
 import shutil
 import subprocess
@@ -50,7 +51,7 @@ def run_deck(text, folder):
     (folder / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
     (folder / "run.sp").write_text(text.replace("$ROOT", str(ROOT)))
     completed = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                               env={**__import__("os").environ, "PDK": KIT, "OMP_NUM_THREADS": "1"})
+                               env={**os.environ, "PDK": KIT, "OMP_NUM_THREADS": "1"})
     (folder / "run.log").write_text(completed.stdout + completed.stderr)
     print(f"ran {folder / 'run.sp'}")
     return completed.stdout + completed.stderr

@@ -67,10 +67,27 @@ def test_steps_not_one_halving_apart_fail():
 
 
 def test_run_without_conduction_does_not_count():
-    assert stepstudies.conducts({"lop_conduction_duty": 0.1, "gain_db": -5.0})
-    assert not stepstudies.conducts({"lop_conduction_duty": 0.0, "gain_db": -5.0})
-    assert not stepstudies.conducts({"lop_conduction_duty": 0.1, "gain_db": -101.6})
-    assert not stepstudies.conducts({"lop_high_v": 0.29})
+    duty = "lop_conduction_duty"
+    assert stepstudies.conducts({duty: 0.1, "gain_db": -5.0}, duty)
+    assert not stepstudies.conducts({duty: 0.0, "gain_db": -5.0}, duty)
+    assert not stepstudies.conducts({duty: 0.1, "gain_db": -101.6}, duty)
+    assert not stepstudies.conducts({duty: 0.1}, duty)
+    assert not stepstudies.conducts({"lop_high_v": 0.29}, "lop_high_v")
+    assert stepstudies.conducts({"lop_high_v": 0.71}, "lop_high_v")
+    assert not stepstudies.conducts({"lop_high_v": 0.69}, "lop_high_v")
+    assert stepstudies.conducts({"least_gain_db": -59.9}, "least_gain_db")
+    assert not stepstudies.conducts({"least_gain_db": -60.1}, "least_gain_db")
+    assert not stepstudies.conducts({}, "least_gain_db")
+    assert not stepstudies.conducts({"least_gain_db": math.nan}, "least_gain_db")
+    assert stepstudies.conducts({}, None)
+
+
+def test_every_bench_names_a_conduction_figure_that_it_judges_or_prints():
+    for bench in stepstudies.BENCHES:
+        print(f"{bench.name}: conduction from {bench.conduction}")
+        assert bench.conduction in (None, "conversion", "lop_conduction_duty", "lop_high_v", "least_gain_db",
+                                    "sizing_gain_db")
+    assert {bench.name: bench.conduction for bench in stepstudies.BENCHES}["ifbuffer"] is None
 
 
 def test_study_log_is_read():

@@ -7,7 +7,7 @@ The top cell `vband_mixer` holds four cells of its own.
 | cell | contents | state |
 |---|---|---|
 | `vband_switch_quad` | four sg13_lv_nmos switches in two halves each, three dummies, a substrate tie ring | netlist, layout and quad bench built |
-| `vband_pulse_generator` | npn13G2 pull-down and sg13_lv_pmos pull-up, both driven by one LO phase in class C, an npn13G2 clamp on OUT, replica biases and `VCTRL` | netlist and pulse bench built, no layout yet |
+| `vband_pulse_generator` | npn13G2 pull-down on an emitter floor and sg13_lv_pmos pull-up, both driven by one LO phase in class C, replica biases and `VCTRL` | netlist and pulse bench built, no layout yet |
 | `vband_if_buffer` | hold capacitors, npn13G2 emitter followers coupled through cap_cmim, nmos current sinks, the V_CM divider | netlist and ifbuffer bench built, no layout yet |
 | `vband_mixer` | one quad, two pulse generators, one IF buffer, two RF common-mode resistors, shield ring | netlist and its conversion, supply, feed-through, band and VCTRL benches built, no layout or shield ring yet |
 
@@ -101,7 +101,7 @@ The maximum time step of 0.2 ps is the largest whose mean gain lies within 0.05 
 
 ## Pulse generator
 
-`vband_pulse_generator` turns one LO phase into positive gate pulses for the quad. The LO reaches two devices through their own cap_cmim coupling capacitors. An npn13G2 of 14 emitters pulls OUT down while the LO is high, and a 40 µm sg13_lv_pmos pulls OUT up while the LO is near its trough, so OUT is high around each LO trough. A diode-connected npn13G2 of two emitters from OUT to VSS limits the gate's high level near its base-emitter voltage, so that the level depends less on how far the pull-up gets before the npn pulls the gate down. The npn's base bias is the voltage of a replica diode (an npn13G2 of one emitter) raised through a resistive divider from `VCTRL`, so it tracks the npn's base-emitter voltage over corners. The divider and the base resistor are short (2.8 µm and 16 µm, and 1 µm, of 0.5 µm rppd), and over `bounds.vctrl_v` they move the conduction window from d = 0.317 to 0.095 at tt, where the first generator's longer ones moved it only from 0.263 to 0.218 (`runs/pulse_generator_attempts.md`). The pmos gate is biased from a diode-connected pmos replica fed through an rppd resistor, so the pull-up's overdrive at the LO trough tracks the pmos corner and VDD. The cell holds only kit devices (npn13G2, sg13_lv_pmos, rppd and cap_cmim).
+`vband_pulse_generator` turns one LO phase into positive gate pulses for the quad. The LO reaches two devices through their own cap_cmim coupling capacitors. An npn13G2 of 10 emitters pulls OUT down while the LO is high, and a 40 µm sg13_lv_pmos pulls OUT up while the LO is near its trough, so OUT is high around each LO trough. The npn's emitter and that of its replica diode (an npn13G2 of one emitter) stand on an emitter floor, an rppd of 4 by 2 µm to VSS decoupled by a 30 µm cap_cmim. The floor carries the npn's mean current and holds the gate's low level near 0.1 V, so the gate starts its rise nearer the switch's threshold. The npn's base bias is the replica's voltage raised through a resistive divider from `VCTRL`, so it tracks the npn's base-emitter voltage and the floor over corners. The pmos gate is biased from a diode-connected pmos replica fed through a 100 µm rppd. That bias is weak, so the pull-up conducts only late in the LO trough and the window stays narrow. The cell holds only kit devices (npn13G2, sg13_lv_pmos, rppd and cap_cmim).
 
 | port | direction | description |
 |---|---|---|
@@ -110,29 +110,29 @@ The maximum time step of 0.2 ps is the largest whose mean gain lies within 0.05 
 | OUT | output | gate pulse of one pair of quad switches |
 | VDD, VSS | supply | 1.5 V nominal |
 
-Raising `VCTRL` strengthens the npn, so the switch conducts over a shorter window. At tt on the schematic quad the conduction window falls from d = 0.274 at 0.8 V to 0.095 at 1.5 V, and the gain rises from −11.73 dB at 0.8 V to −0.35 dB at 1.3 V and falls again to −5.64 dB at 1.5 V (`runs/pulse_vctrl_sweep.md`). `sizing/vband.toml` sets `VCTRL` to 1.2 V, one step wider than the best gain at tt, because the slow corner and the extracted quad narrow the window further.
+Raising `VCTRL` strengthens the npn, so the switch conducts over a shorter window. At tt on the schematic quad the conduction window falls from d = 0.242 at 0.8 V to 0.143 at 1.5 V, and the gain rises from −10.57 dB at 0.8 V to −0.52 dB at 1.5 V (`runs/pulse_generator_attempts.md`, section "VCTRL at tt"). At 0.7 V the window jumps to d = 0.414 and the run does not settle. `sizing/vband.toml` sets `VCTRL` to 1.2 V, in the middle of the range where the gain changes slowly, because the slow corner and the extracted quad narrow the window.
 
-| corner, extracted quad | gate d | rise (ps) | high (V) | conduction d | conduction rise (ps) | both generators (mA) | gain (dB re E) |
-|---|---|---|---|---|---|---|---|
-| tt | 0.324 | 15.0 | 0.873 | 0.133 | 5.2 | 7.29 | −1.66 |
-| slow | 0.319 | 16.0 | 0.750 | 0.093 | 4.4 | 5.70 | −11.37 |
-| fast | 0.322 | 13.2 | 0.956 | 0.166 | 5.4 | 9.40 | −1.57 |
+| corner, extracted quad | gate d | rise (ps) | high (V) | low (V) | conduction d | conduction rise (ps) | both generators (mA) | gain (dB re E) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.328 | 17.3 | 0.957 | 0.103 | 0.149 | 8.6 | 3.14 | −1.98 |
+| slow | 0.344 | 17.7 | 0.840 | 0.085 | 0.123 | 7.4 | 2.70 | −3.92 |
+| fast | 0.297 | 16.0 | 1.064 | 0.144 | 0.163 | 8.8 | 3.58 | −2.18 |
 
-These figures come from `runs/pulse_corners.md`, which also holds the schematic quad. At slow the extracted quad's wiring lowers the gate to 0.750 V and narrows the window to d = 0.093, so the gain there stands 0.63 dB inside the −12 dB row, against −2.66 dB on the schematic quad. The gate's high level at slow is 0.55 V above V_CM, against the DC plan's 0.9 V, which stands on `signoff/pending`.
+These figures come from the pulse bench in `runs/pulse_corners.md`, which also holds the schematic quad. The extracted quad's wiring lowers the gate's high level at every corner, most at slow, where it stands 0.639 V above V_CM against the DC plan's 0.9 V, which stands on `signoff/pending`. The low level at fast, 0.144 V, leaves the off switch 3.8·10⁻⁹ of its on conductance, far below the hold node's leak.
 
-This generator is the third of three clamped stages among eleven attempts, each screened on the pulse bench at 46, 58 and 65 GHz and every locked corner with the waveform model on its gate waveforms (`runs/pulse_generator_attempts.md`). None meets the gain, spread and current rows at every corner with its window on the first lobe of the width term. The figures show three groups:
+The generator is attempt F2 of thirteen, each screened on the pulse bench at 46, 58 and 65 GHz and every locked corner with the waveform model on its gate waveforms, in the corrected simulation (`runs/pulse_generator_attempts.md`). No attempt meets the gain, spread and current rows at every corner with its window on the first lobe of the width term, so the study's rule takes none of them for the block, and the block takes F2 on its own figures. Of the attempts whose window stays on the first lobe, F2 has the highest least model gain at 58 GHz over the corners (−2.82 dB), the least model spread over 46, 58 and 65 GHz (5.11 dB) and, with the IF buffer, 7.13 mA at fast. It misses the rule's spread target and its `VCTRL` sweep at tt does not reach a conduction duty of 0.10. The other attempts fall into these groups:
 
-- The first generator (P0), whose pull-up follows the LO sine and slews at a rate fixed in seconds, so its peak falls by 279 to 324 mV from 46 to 65 GHz and the model spread reaches 6.43 dB (tt).
-- Push-pull stages whose pull-up is biased hard enough to reach the rail (P1, D1). They hold their level within 40 to 109 mV over the band, and P1's worst model spread is 2.74 dB, but the window spans 0.32 to 0.47 of the LO period, past the first null at 1/3, so the gain comes from the second lobe and `VCTRL` can't bring the window below 0.39 at tt.
-- Stages on the first lobe: the clamped push-pull stages (C1 to C3), and a class-C npn with a CMOS inverter to OUT (I1, I2). The clamped stages give a model gain of −1.11 to −3.07 dB at 58 GHz, but their window still shrinks from 12 to 16 ps at 46 GHz to 5 to 7 ps at 65 GHz, because the pull-up's rise is set in seconds, so the worst model spread stays near 6 dB. The inverter stages' pull-up does not finish inside the window at slow, where I1's gate stops at 0.489 V.
+- Push-pull stages without a floor (P0, P2) keep a wider window and a least gain of −5.50 and −8.15 dB, with spreads above 7 dB.
+- Stages whose pull-up is biased to reach the rail (P1, D1) put the window past the first null at d = 1/3, so their gain comes from the second lobe and lies near the −12 dB row.
+- The clamped push-pull stages (C1 to C3) hold their npn on at their sized `VCTRL` at fast, where the gate peaks at 0.08 to 0.12 V and the switches never conduct.
+- The inverter, mirror and common-base stages (I1, I2, M1, B1) miss the gain row at some corner.
+- F1, the floor with a weaker npn, keeps a window near d = 0.27 and a least gain of −8.37 dB.
 
-The block takes C3, because among the first-lobe attempts that meet the gain and current targets and whose `VCTRL` sweep covers d = 0.10 to 0.20 it has the least spread (6.31 dB). Its model gain at 58 GHz is −1.26, −3.07 and −2.20 dB at tt, slow and fast, against −7.68, −3.38 and −11.65 dB for the first generator, and both generators and the IF buffer draw 13.00 mA at fast. The band row is still missed and stands on `signoff/pending`.
-
-Every figure above comes from benches at their maximum time step of 0.2 ps, and the pulse-driven benches are not converged there. Halving the step moves the gain at tt by −2.68 dB for the clamped generator and −1.52 dB for the first one, and 0.025 ps by −9.13 and −3.41 dB, because the conduction window widens as the step shrinks (`runs/pulse_step.md`, review row C12). The cause is not found yet, and until it is, the gains and the choice between generators hold only at the benches' step.
+F2's window still shrinks as fLO rises, from about 14 ps at 46 GHz to 7 ps at 65 GHz, because the pull-up's rise is set in seconds, so the band row is still missed and stands on `signoff/pending`.
 
 ## Pulse bench
 
-The bench `pulse` (`benches/pulse.sp`, post script `gismixsizer.pulsepost`) drives the quad's LOP and LON gates from two generators. The LO of `plo_dbm` available from 50 Ω is split by an ideal 180-degree coupler into two 50 Ω sources of half the power each, in antiphase. The RF source, V_CM and holding capacitors are those of the quad bench. Each generator has its own supply source. The supplies and `VCTRL` ramp up from zero over 100 ps, because at the fast corner the transient could not take its first step from the operating point. signoff runs the bench on the extracted quad at every corner, with the generators' schematic until their layout exists.
+The bench `pulse` (`benches/pulse.sp`, post script `gismixsizer.pulsepost`) drives the quad's LOP and LON gates from two generators. An ideal 180-degree coupler, fed 3 dB above `plo_dbm`, drives the two generators from 50 Ω sources in antiphase, so each generator's input sees `plo_dbm` available, as the generator of *Subsampling resistive mixer in the 46–65 GHz band integrated in 0.13 µm BiCMOS technology* (sections 3 and 4) is characterised. The RF source, V_CM and holding capacitors are those of the quad bench. Each generator has its own supply source. The supplies and `VCTRL` ramp up from zero over 100 ps, because at the fast corner the transient could not take its first step from the operating point. signoff runs the bench on the extracted quad at every corner, with the generators' schematic until their layout exists.
 
 | figure | meaning |
 |---|---|
@@ -145,17 +145,16 @@ The bench `pulse` (`benches/pulse.sp`, post script `gismixsizer.pulsepost`) driv
 | `pulse.lop_conduction_duty`, `pulse.lop_conduction_rise_ps` (and LON's) | the same figures of the switch's conductance, read from the gate waveform through a DC sweep of the quad's conductance against gate voltage at the same corner |
 | `pulse.trapezoid_gain_db`, `pulse.gain_against_trapezoid_db` | the quad bench's gain under ideal trapezoids of LOP's measured duty, rise, fall and levels, and the pulse bench's gain minus it |
 
-Every figure is taken over whole LO periods of the last 1 ns window. A pulse window starts at the gate's minimum in the LO period before it, so that no edge falls on the window's boundary. A figure stands only when the last three windows agree: both supply currents within 0.1 dB, the replica and base levels within 1 mV, the pulse levels within 2 mV and the IF tone within 0.1 dB, with shrinking changes. A gate that does not pulse, or pulses in no regular train, prints a duty of 0 and the gain, so a stopped generator fails its row instead of voiding the run. The bench starts warm, as the block benches do (see "Warm start of the block benches"), and its fine record is 5.1 ns (`runs/pulse_warmup.md`).
+Every figure is taken over whole LO periods of the last 1 ns window. A pulse window starts at the gate's minimum in the LO period before it, so that no edge falls on the window's boundary. A figure stands only when the last three windows agree: both supply currents within 0.1 dB, the replica and base levels within 1 mV, the pulse levels within 2 mV and the IF tone within 0.1 dB, with shrinking changes. A gate that does not pulse, or pulses in no regular train, prints a duty of 0 and the gain, so a stopped generator fails its row instead of voiding the run. The bench starts warm, as the block benches do (see "Warm start of the block benches"), and its fine record is 8.1 ns (`runs/pulse_warmup.md`).
 
 | study | command | result |
 |---|---|---|
 | two output stages on the same gate load, hand calculation beside simulation | `gismixsizer pulse-stages` | `runs/pulse_output_stages.md` |
-| warm-up over 30 ns of fine transient from the warm start, at tt on the schematic quad and at slow on the extracted quad | `gismixsizer pulse-warmup` | `runs/pulse_warmup.md` |
+| warm-up over 30 ns of fine transient from the warm start, at tt on the schematic quad and at slow and fast on the extracted quad | `gismixsizer pulse-warmup` | `runs/pulse_warmup.md` |
 | `VCTRL` from 0.8 to 1.5 V at tt | `gismixsizer pulse-sweep` | `runs/pulse_vctrl_sweep.md`, `runs/pulse_vctrl_sweep.png` |
 | the sizing's `VCTRL` at every corner, schematic and extracted quad | `gismixsizer pulse-corners` | `runs/pulse_corners.md` |
 | the sizing's `VCTRL` at the crossings slow_cold (slow's sections at −40 °C) and fast_hot (fast's sections at 85 °C), both at 1.425 V, beside the locked corners | `gismixsizer pulse-crossings` | `runs/pulse_crossings.md` |
-| eleven output stages and bias schemes at 46, 58 and 65 GHz and every corner, with the waveform model, hand currents and a `VCTRL` sweep at tt | `gismixsizer pulse-attempts` | `runs/pulse_generator_attempts.md` |
-| the bench at tt at maximum steps of 0.2, 0.1, 0.05 and 0.025 ps, for the block's generator and the first one | `gismixsizer pulse-step` | `runs/pulse_step.md` |
+| thirteen output stages and bias schemes at 46, 58 and 65 GHz and every corner, with the waveform model, hand currents and a `VCTRL` sweep at tt | `gismixsizer pulse-attempts` | `runs/pulse_generator_attempts.md` |
 
 ## IF buffer
 
@@ -176,7 +175,7 @@ The buffer's input capacitance at fIF is the hold capacitance of expression (1),
 | slow | −5.53 | 110.9 | 16.7 | 2.22 | 0.190 |
 | fast | −3.06 | 89.8 | 25.6 | 3.71 | 0.212 |
 
-These figures come from `runs/if_buffer_corners.md`. The buffer stays within its 4 mA budget at every corner, and with both pulse generators the block draws at most 7.9 mA (fast).
+These figures come from `runs/if_buffer_corners.md`. The buffer stays within its 4 mA budget at every corner, and with both pulse generators the block draws at most 7.13 mA (fast).
 
 The gain rows of the specification read the quad's outputs, so a lossy or dead buffer would pass them. The buffer's own row `if_buffer_gain` therefore requires a gain of at least −6.3 dB at every corner. This floor is the least hand-calculated gain over the corners (−5.26 dB at slow) less 1 dB, from `runs/if_buffer_floor.md`. A test checks that the row and the report state the same floor, and `ifbuffer.floor()` reads the limit from the row for the optimiser. The fault `lossy_if_coupling` (`tests/faults/lossy_if_coupling.patch`) shrinks the coupling capacitors to 5 µm square and must fail that row.
 
@@ -240,26 +239,26 @@ Every bench deck runs with `.options method=gear maxord=2 reltol=1e-5 vntol=1e-9
 
 ## Warm start of the block benches
 
-The pulse, conversion, supply, feed-through, band and VCTRL benches start warm. Each deck first runs a pre-run of 15 ns at a 1 ps step from the operating point. The pre-run ends on a whole period of the tones' grid, so every source is back at its phase of time zero. ngspice's `wrnodev` then writes the voltage of every node of the circuit as an `.ic` line, and the deck sources itself under those lines with the parameter `warm` set to 1, which starts `VCTRL`, and on the pulse bench the supplies, at their values instead of ramping them. The fine transient at the 0.2 ps step runs from that state. The pre-run names no node, so it follows any patched copy of the circuit, and each mismatch sample starts from its own pre-run. signoff and the project's runners both write the deck as `run.sp` in the run's folder, and the deck includes that file again. No committed warm-state file is used.
+The pulse, conversion, supply, feed-through, band and VCTRL benches start warm. Each deck first runs a pre-run of 15 ns at a 1 ps step from the operating point. The pre-run ends on a whole period of the tones' grid, so every source is back at its phase of time zero. ngspice's `wrnodev` then writes the voltage of every node of the circuit as an `.ic` line, and the deck sources itself under those lines with the parameter `warm` set to 1, which starts `VCTRL`, and on the pulse bench the supplies, at their values instead of ramping them. The fine transient at the 0.2 ps step runs from that state, and the reload runs the qco change again (see "The npn13G2 in ngspice"). The pre-run names no node, so it follows any patched copy of the circuit, and each mismatch sample starts from its own pre-run. signoff and the project's runners both write the deck as `run.sp` in the run's folder, and the deck includes that file again. No committed warm-state file is used.
 
 The npn13G2's self-heating is the VBIC model's thermal node `t`, an ordinary node of the kit's `npn13G2` subcircuit (`xdut.xgp.xq1.t`, for example). `wrnodev` writes it with the other nodes and `.ic` sets it, so the thermal state is carried into the fine transient, and no thermal time constant is added to a record.
 
-Each bench's fine record is its warm-up from the warm state, the three windows that its post script judges and one LO period, rounded up to 0.1 ns. The warm-ups were measured in 30 ns of fine transient. The records were set from the first generator's runs, and the clamped generator settles sooner, so every record but the VCTRL bench's later steps is longer than its warm-up now asks.
+Each bench's fine record is its warm-up from the warm state, the three windows that its post script judges and one LO period, rounded up to 0.1 ns. The warm-ups were measured in 30 ns of fine transient.
 
 | bench | first passing window of the fine transient | fine record |
 |---|---|---|
-| conversion, supply, feed-through | 1 ns at tt, at slow on the extracted quad and at fast (`runs/conversion_warmup.md`), 1 ns for the feed-through bench at tt (`runs/feedthrough_warmup.md`) | 6.1 ns |
-| pulse | 1 ns at tt, and at slow on the extracted quad (`runs/pulse_warmup.md`, which asks for 4.1 ns) | 5.1 ns |
-| band, 3 ns windows | 1 ns at every point at tt, and up to 3 ns at fast (`runs/band_warmup.md`) | 12.1 ns a point |
-| VCTRL | 2 ns on the first step at tt, and within 3 ns of each later step's ramp (`runs/band_warmup.md`) | 6 ns on the first step, 9 ns on each later one |
+| conversion, supply, feed-through | 2 ns at tt, 1 ns at slow on the extracted quad and 5 ns at fast (`runs/conversion_warmup.md`), 2 ns for the feed-through bench at tt (`runs/feedthrough_warmup.md`) | 8.1 ns |
+| pulse | 2 ns at tt and at slow on the extracted quad, 5 ns at fast on the extracted quad (`runs/pulse_warmup.md`) | 8.1 ns |
+| band, 3 ns windows | 2 ns at every point at tt, and 5 ns at every point at fast (`runs/band_warmup.md`) | 14.1 ns a point |
+| VCTRL | 2 ns on the first step at tt, within 6 ns of each later step's ramp down to 0.8 V, and 17 ns at 0.7 V (`runs/band_warmup.md`) | 6 ns on the first step, 23 ns on each later one |
 
-Only the VCTRL bench's first step starts from the pre-run. A later step's thermal state follows the new bias without a pre-run, so each later step's last judged window starts a thermal time constant (5 ns) after its first passing one. On the band bench the first point's pre-run starts from the operating point and each later one from the warm state of the point before.
+Only the VCTRL bench's first step starts from the pre-run. A later step's thermal state follows the new bias without a pre-run, so each later step's last judged window starts a thermal time constant (5 ns) after its first passing one. At 0.7 V the generator's window jumps past d = 0.4, and its levels settle with a time constant of about 3.5 ns, which sets the later steps' hold. On the band bench the first point's pre-run starts from the operating point and each later one from the warm state of the point before. The fast corner's first VCTRL step does not settle within 6 ns (`runs/band_corners.md`), and signoff runs that bench at tt only.
 
-The pre-run's own step leaves a small offset that the fine transient removes slowly. In `runs/conversion_warmup.md` the gain over the windows that the bench judges lies within 0.038 dB of the gain after 30 ns of fine transient at tt, slow and fast. The supply current still moves there, by +0.7 % at tt and +0.9 % at fast (12.928 against 13.040 mA), a slow mode that the settling rules pass (review row C11). With the first generator a deliberately wrong start, a pre-run of 1 ns, voided the bench's figure on ten of its settling quantities. With the clamped generator the same start stands, 0.029 dB from the warm start's gain, because the block settles from 1 ns of fine transient, and a warm start with every thermal node at 0 K of self-heating moves the gain by 0.002 dB and stands.
+The pre-run's own step and looser tolerances leave a small offset that the fine transient removes slowly. In `runs/conversion_warmup.md` the gain over the windows that the bench judges lies within 0.034 dB of the gain after 30 ns of fine transient at tt, slow and fast, and the supply current within 0.5 % (7.212 against 7.177 mA at fast). A deliberately wrong start, a pre-run of 1 ns, voids the bench's figure on ten of its settling quantities, and a warm start with every thermal node at 0 K of self-heating moves the gain by 0.006 dB and stands.
 
 ## Conversion and supply benches
 
-The bench `conversion` (`benches/conversion.sp`, post script `gismixsizer.conversionpost`) feeds the block from a 100 Ω differential RF source of 20 mV EMF at 58 GHz through ideal DC blocks, and from the LO of `plo_dbm` through the ideal 180-degree coupler, with `VCTRL` from the sizing. Each IF output drives 50 Ω through an ideal DC block. The pre-run starts from the operating point, so every DC block and bias network starts at its bias, and only `VCTRL` ramps up from zero over 100 ps, because at the fast corner the transient could not take its first step with the npn pull-down already biased. The fine transient runs 6.1 ns from the warm state.
+The bench `conversion` (`benches/conversion.sp`, post script `gismixsizer.conversionpost`) feeds the block from a 100 Ω differential RF source of 20 mV EMF at 58 GHz through ideal DC blocks, and each pulse generator from `plo_dbm` through the ideal 180-degree coupler, with `VCTRL` from the sizing. Each IF output drives 50 Ω through an ideal DC block. The pre-run starts from the operating point, so every DC block and bias network starts at its bias, and only `VCTRL` ramps up from zero over 100 ps, because at the fast corner the transient could not take its first step with the npn pull-down already biased. The fine transient runs 8.1 ns from the warm state.
 
 | figure | meaning |
 |---|---|
@@ -273,7 +272,7 @@ The bench `conversion` (`benches/conversion.sp`, post script `gismixsizer.conver
 
 A figure stands only when the last three windows agree on both generators' bias, base and pulse levels, the supply current, the levels of VCM, the hold nodes and RF, and the IF tone on the hold nodes and on the loads. A gate that stops pulsing prints a duty of 0 and a failing gain, and the post script still exits 0, so that the row fails instead of the run.
 
-The bench `supply` (`benches/supply.sp`, post script `gismixsizer.supplypost`) runs the block with the LO applied and the RF source at zero EMF, from its own pre-run and for the conversion bench's fine record of 6.1 ns. It prints `supply.current_ma`, the mean VDD current of the block over the last 1 ns window (19 LO periods). Beside the block, a copy of it built from the same cells draws each pulse generator's and the buffer's current from a supply source of its own, so the bench also prints `supply.generator_p_ma`, `supply.generator_n_ma`, `supply.buffer_ma`, their sum and the block's current less that sum. The copy doubles the bench's run time.
+The bench `supply` (`benches/supply.sp`, post script `gismixsizer.supplypost`) runs the block with the LO applied and the RF source at zero EMF, from its own pre-run and for the conversion bench's fine record of 8.1 ns. It prints `supply.current_ma`, the mean VDD current of the block over the last 1 ns window (19 LO periods). Beside the block, a copy of it built from the same cells draws each pulse generator's and the buffer's current from a supply source of its own, so the bench also prints `supply.generator_p_ma`, `supply.generator_n_ma`, `supply.buffer_ma`, their sum and the block's current less that sum. The copy doubles the bench's run time.
 
 | study | command | result |
 |---|---|---|
@@ -282,31 +281,32 @@ The bench `supply` (`benches/supply.sp`, post script `gismixsizer.supplypost`) r
 
 | corner | gain, schematic quad (dB) | gain, extracted quad (dB) | total gain, extracted quad (dB) | buffer gain (dB) | block current, extracted quad (mA) |
 |---|---|---|---|---|---|
-| tt | −1.43 | −2.06 | −6.32 | −4.27 | 10.14 |
-| slow | −3.13 | −10.91 | −16.50 | −5.60 | 7.90 |
-| fast | −2.06 | −1.66 | −4.76 | −3.12 | 13.06 |
+| tt | −3.05 | −2.36 | −6.55 | −4.19 | 6.07 |
+| slow | −2.14 | −4.38 | −9.90 | −5.52 | 4.93 |
+| fast | −2.82 | −2.21 | −5.29 | −3.09 | 7.36 |
 
-These figures come from `runs/conversion_corners.md`. signoff judges the rows `conversion_gain` and `supply_current` on the schematic of `vband_mixer` until its layout exists. On the conversion bench that schematic holds the schematic quad, where the gain holds the −12 dB row at every corner. On the supply bench it holds the extracted quad, because the bench's copy instantiates the quad itself and signoff then loads the quad's extracted netlist for both. At slow the extracted quad reads −10.91 dB, 1.09 dB inside the row, because its wiring lowers the gate to 0.749 V and narrows the window to d = 0.093.
+These figures come from `runs/conversion_corners.md`. signoff judges the rows `conversion_gain` and `supply_current` on the schematic of `vband_mixer` until its layout exists. On the conversion bench that schematic holds the schematic quad, where the gain holds the −12 dB row at every corner. On the supply bench it holds the extracted quad, because the bench's copy instantiates the quad itself and signoff then loads the quad's extracted netlist for both. The extracted quad's wiring lowers the gate's high level at slow from 0.956 to 0.837 V and narrows the conduction window from d = 0.148 to 0.122, so slow is the corner with the least margin, 7.62 dB inside the row. Each gain holds when the bench's step is halved (`runs/step_convergence.md`).
 
-The fault `bias_resistor_short` (`tests/faults/bias_resistor_short.patch`) shorts the resistor that feeds each generator's pmos replica, so the pull-up's gate bias falls to VSS and the pmos conducts over most of each LO period. It must fail the row `conversion_gain`. On the first generator it widened the gate pulse past half an LO period. On the clamped generator the gate's duty grows only to 0.40 at tt and 0.43 at slow, because the clamp holds the high level and the 14-emitter npn still pulls the gate down, and the row holds under it at every corner (−11.08 and −10.90 dB at tt and slow, and −3.86 dB at fast, where the run did not settle). The fault therefore stands on `signoff/pending` as a listed miss, and so does `tests/test_conversion.py::test_planted_bias_short_fails_the_gain_row_at_tt`. The entry `bias_resistor_short_supply` plants the same patch against the row `supply_current`, where the block draws 27.98 mA at tt and 45.58 mA at fast under it (`runs/conversion_corners.md`).
+The fault `bias_resistor_short` (`tests/faults/bias_resistor_short.patch`) shorts the resistor that feeds each generator's pmos replica, so the pull-up's gate bias falls to VSS and the pmos conducts over most of each LO period. It must fail the row `conversion_gain`, and it does at every corner on the extracted quad: the gate's duty grows to 0.64, 0.58 and 0.71 at tt, slow and fast, and the gain falls to −21.85, −21.99 and −25.34 dB (`runs/conversion_corners.md`). The entry `bias_resistor_short_supply` plants the same patch against the row `supply_current`. Under it the block draws 11.28 mA at tt and 13.56 mA at fast, within the 20 mA row, so that entry is not caught and stands on `signoff/pending` as a listed miss.
 
 ## Feed-through, band and VCTRL benches
 
-The bench `feedthrough` (`benches/feedthrough.sp`, post script `gismixsizer.feedthroughpost`) drives the block with the LO alone, `plo_dbm` available through the ideal coupler, with `VCTRL` from the sizing and the RF source at zero EMF. It starts warm as the conversion bench does and runs the conversion bench's fine record of 6.1 ns, longer than the 4.1 ns that its own warm-up run asks for at tt (`runs/feedthrough_warmup.md`).
+The bench `feedthrough` (`benches/feedthrough.sp`, post script `gismixsizer.feedthroughpost`) drives the block with the LO alone, `plo_dbm` available at each generator through the ideal coupler, with `VCTRL` from the sizing and the RF source at zero EMF. It starts warm as the conversion bench does and runs the conversion bench's fine record of 8.1 ns, longer than the 5.1 ns that its own warm-up run asks for at tt (`runs/feedthrough_warmup.md`).
 
 | figure | meaning |
 |---|---|
-| `feedthrough.lo_dbc` | power at fLO that both 50 Ω loads take, relative to the available LO power |
+| `feedthrough.lo_dbc` | power at fLO that both 50 Ω loads take, relative to the LO power available at one generator's input |
+| `feedthrough.leak_dbm` | the same power in dBm |
 | `feedthrough.differential_dbc`, `feedthrough.common_dbc` | the same power split between the two loads' differential and common modes, which add up to `lo_dbc` |
 | `feedthrough.loadp_dbc`, `feedthrough.loadn_dbc` | each load's share |
 | `feedthrough.holdp_lo_dbv`, `feedthrough.holdn_lo_dbv` | fLO amplitude on the quad's outputs, before the buffer |
-| `feedthrough.available_dbm` | available LO power, from the EMF of the two LO sources |
+| `feedthrough.available_dbm` | LO power available at one generator, from the mean EMF of the two LO sources |
 
 The bench sums the power of both loads, so that fLO in phase on both outputs, which a mismatch between the two pulse generators causes, counts in full (review row C2). A figure stands when the block's bias, pulse and supply quantities settle as on the conversion bench and the fLO level of each load settles within 0.1 dB, where a change smaller than the level of −70 dBc counts as none. The balanced block without mismatch therefore prints its residue as computed, far below the row. The row `lo_feedthrough` runs the bench on 40 mismatch samples with fixed seeds at tt, and `lo_feedthrough_corners` runs it at every corner without mismatch.
 
-The bench `band` (`benches/band.sp`, post script `gismixsizer.bandpost`) runs the conversion bench's circuit once for each RF point of the band, with the LO at (fRF − 1 GHz)/3, in a control loop that runs a pre-run and a fine transient at each point. Every point is read over 3 ns windows, whole periods of the coarsest grid in the band (1/3 GHz at 65 GHz). It prints the mixer-only gain, terminal ratio, loading factor, LOP duty and current at each point (`band.gain_46ghz_db` and so on), and `band.spread_db`, the greatest gain less the least. A point without a figure fails the bench and leaves no spread. Each point's fine transient runs 12.1 ns, as the warm-up run of the whole band at fast asks (`runs/band_warmup.md`).
+The bench `band` (`benches/band.sp`, post script `gismixsizer.bandpost`) runs the conversion bench's circuit once for each RF point of the band, with the LO at (fRF − 1 GHz)/3, in a control loop that runs a pre-run and a fine transient at each point. Every point is read over 3 ns windows, whole periods of the coarsest grid in the band (1/3 GHz at 65 GHz). It prints the mixer-only gain, terminal ratio, loading factor, LOP duty and current at each point (`band.gain_46ghz_db` and so on), and `band.spread_db`, the greatest gain less the least. A point without a figure fails the bench and leaves no spread. Each point's fine transient runs 14.1 ns, as the warm-up run of the whole band at fast asks (`runs/band_warmup.md`).
 
-The bench `vctrl` (`benches/vctrl.sp`, post script `gismixsizer.vctrlpost`) runs the conversion bench's circuit at the design point with `VCTRL` held on nine equal steps from 1.5 down to 0.7 V (`bounds.vctrl_v` of the band file) in one transient. The first step lasts 6 ns from the warm state and each later one 9 ns. Each step is read over the three 1 ns windows that end with it, and gives the gain with the LOP gate's and conduction window's duty and rise time. The bench prints `vctrl.best_vctrl_v`, `vctrl.best_gain_db`, the gain at the sizing's `VCTRL` and the difference. Its warm-up run asks for 5.1 ns on the first step and, with a thermal time constant, 9 ns on each later one at tt (`runs/band_warmup.md`), because under the clamped generator the last step, at 0.7 V, first passes 3 ns after its ramp. signoff runs it at tt only.
+The bench `vctrl` (`benches/vctrl.sp`, post script `gismixsizer.vctrlpost`) runs the conversion bench's circuit at the design point with `VCTRL` held on nine equal steps from 1.5 down to 0.7 V (`bounds.vctrl_v` of the band file) in one transient. The first step lasts 6 ns from the warm state and each later one 23 ns. Each step is read over the three 1 ns windows that end with it, and gives the gain with the LOP gate's and conduction window's duty and rise time. The bench prints `vctrl.best_vctrl_v`, `vctrl.best_gain_db`, the gain at the sizing's `VCTRL` and the difference. Its warm-up run asks for 5.1 ns on the first step and, with a thermal time constant, 23 ns on each later one at tt (`runs/band_warmup.md`), because the last step, at 0.7 V, first passes 17 ns after its ramp. signoff runs it at tt only.
 
 | study | command | result |
 |---|---|---|
@@ -318,13 +318,13 @@ The bench `vctrl` (`benches/vctrl.sp`, post script `gismixsizer.vctrlpost`) runs
 
 | corner | LO feed-through (dBc) | band spread (dB) | least band gain (dB) | best VCTRL (V) | gain there (dB) | gain at the sizing's 1.2 V (dB) |
 |---|---|---|---|---|---|---|
-| tt | −91.74 without mismatch, −40.82 worst of 40 samples | 3.63 | −4.76 (46 GHz) | 1.3 | −0.76 | −1.43 |
-| slow | −104.43 | 6.57 | −8.63 (65 GHz) | 1.1 | −2.56 | −3.14 |
-| fast | −86.90 | 5.88 | −6.48 (46 GHz) | 1.3 | 0.14 (not settled) | −2.04 |
+| tt | −95.22 without mismatch, −32.18 worst of 40 samples | 5.35 | −7.02 (46 GHz) | 1.5 | −0.88 | −2.99 |
+| slow | −108.37 | 3.06 | −5.04 (46 GHz) | 1.5 | −1.55 | −2.12 |
+| fast | −72.64 | 5.61 | −6.80 (46 GHz) | 1.4 | 0.98 (not settled) | −2.74 |
 
-These figures are on the schematic of the block, as signoff judges it until the top layout exists (`runs/feedthrough_spread.md`, `runs/band_corners.md`). Over the 40 samples the feed-through holds its −30 dBc row by 10.8 dB, and nearly all of it is common mode, which follows the difference between the two gates' high levels; the generators' npn clamps keep that difference within 44 mV (review row C8). The band misses its 3 dB row at every corner, because the gate's conduction window shrinks as fLO rises, and at slow the gate's high level falls with it (`runs/band_slope.md`, review row C9, and the waveform model below). Section 4 of *Subsampling resistive mixer in the 46–65 GHz band integrated in 0.13 µm BiCMOS technology* (figure 6) finds the optimum Vctrl of its own block from the same sweep. Here the best `VCTRL` is 1.3 V at tt and fast and 1.1 V at slow, 0.67, 2.18 and 0.58 dB above the sizing's 1.2 V, which keeps the window wide enough for slow and for the extracted quad (see "Pulse generator"). The fast sweep did not settle at every step. signoff runs the VCTRL bench at tt only.
+These figures are on the schematic of the block, as signoff judges it until the top layout exists (`runs/feedthrough_spread.md`, `runs/band_corners.md`). Over the 40 samples the feed-through holds its −30 dBc row by 2.18 dB (seed 3), with a median of −40.95 dBc. Nearly all of it is common mode, which follows the difference between the two gates' high levels, up to 131 mV over the samples, because each generator's pmos pull-up and its replica set that level (review row C8). The band misses its 3 dB row at every corner, because the gate's conduction window shrinks as fLO rises, so the gain climbs from 46 to 65 GHz at tt and fast (review row C9, and the waveform model below). Section 4 of *Subsampling resistive mixer in the 46–65 GHz band integrated in 0.13 µm BiCMOS technology* (figure 6) finds the optimum Vctrl of its own block from the same sweep. Here the gain rises up to the top of the sweep at tt and slow, and the best `VCTRL` is 1.5 V there and 1.4 V at fast, 2.11, 0.56 and 3.72 dB above the sizing's 1.2 V. The sizing keeps 1.2 V, at which every other bench of this README ran. The sweep runs at 58 GHz on the schematic quad only, so it does not show what a higher `VCTRL` does to the band or to the extracted quad. The fast sweep did not settle on its first step. signoff runs the VCTRL bench at tt only.
 
-The fault `quarter_width_switch` (`tests/faults/quarter_width_switch.patch`) draws switch 1 of the quad at a quarter of its width in the quad template and in the layout generator. At the sizing it lifts the feed-through to −26.54 and −23.10 dBc at tt and fast, so its entry plants it against `lo_feedthrough_corners`, which fails there. At slow it reaches only −30.62 dBc, so the fault is not caught at that corner (review row R9). Within the optimiser's bounds it stays under −30 dBc on a 400 fF hold load and on 4 µm switches with 100 fF at every corner (`runs/feedthrough_quarter_width.md`), so a sizing there would leave it uncaught. The entry names `lo_feedthrough_corners` rather than `lo_feedthrough`, because signoff runs each fault on two jobs and forty mismatch samples would take some 30 minutes there.
+The fault `quarter_width_switch` (`tests/faults/quarter_width_switch.patch`) draws switch 1 of the quad at a quarter of its width in the quad template and in the layout generator. At the sizing it lifts the feed-through to −26.08 dBc at tt and −23.18 dBc at fast (where that run did not settle), so its entry plants it against `lo_feedthrough_corners`, which fails at tt. At slow it reaches only −30.07 dBc, so the fault is not caught at that corner (review row R9). Within the optimiser's bounds it stays under −30 dBc on a 400 fF hold load and on 4 µm switches with 100 fF at every corner (`runs/feedthrough_quarter_width.md`), so a sizing there would leave it uncaught. The entry names `lo_feedthrough_corners` rather than `lo_feedthrough`, because signoff runs each fault on two jobs and forty mismatch samples would take some 30 minutes there.
 
 ## Device table
 
@@ -340,7 +340,7 @@ The quad bench's own pulse (d = 0.12 with a 7 ps ramp) lies just past that limit
 
 ## Waveform model
 
-Expression (1) describes a trapezoidal conduction pulse into a hold node that only samples, and the first generator's conduction pulses are neither. `gismixsizer.waveform` therefore computes the quad's periodic steady state as a linear periodically switched RC network from the LOP and LON gate waveforms of one LO period. Each switch is a conductance read from `doc/devices_conductance.csv` at the gate's voltage, with its gate, junction and channel capacitances from `doc/devices.csv`. The hold nodes carry the capacitance and leak that you give, and the RF nodes are driven through the source resistance, with the bench's DC block where it has one. The one-period map gives the steady state directly, so one evaluation costs milliseconds.
+Expression (1) describes a trapezoidal conduction pulse into a hold node that only samples, and the generator's conduction pulses are neither. `gismixsizer.waveform` therefore computes the quad's periodic steady state as a linear periodically switched RC network from the LOP and LON gate waveforms of one LO period. Each switch is a conductance read from `doc/devices_conductance.csv` at the gate's voltage, with its gate, junction and channel capacitances from `doc/devices.csv`. The hold nodes carry the capacitance and leak that you give, and the RF nodes are driven through the source resistance, with the bench's DC block where it has one. The one-period map gives the steady state directly, so one evaluation costs milliseconds.
 
 ```
 from gismixsizer import waveform
@@ -361,11 +361,11 @@ The model refuses a waveform that does not cover one LO period, a corner or widt
 | the band bench at every corner, the model on each point's gate waveforms, and the model with the gate's shape and levels swapped | `gismixsizer band-slope` | `runs/band_slope.md` |
 | worst gain and band spread against the conduction window, held in LO phase and held in seconds, with each rise's hand current | `gismixsizer waveform-targets` | `runs/waveform_targets.md`, `runs/waveform_targets.png` |
 
-On the 27 quad runs the model lies within 1 dB of the bench's terminal ratio at 25 runs and within 2 dB at all of them (`doc/model.md`). On the 24 band points of the three corners under the clamped generator it lies within 1 dB of the bench in gain at 21 points and within 1.58 dB at all of them, the largest differences at slow above 58 GHz, where the window is narrowest (`runs/band_slope.md`). `tests/test_waveformstudies.py::test_model_against_the_conversion_bench_at_tt` runs the conversion bench at 58 GHz and tt in CI and fails when the model on that run's gate waveforms lies more than 1 dB from it.
+On the 27 quad runs the model lies within 1 dB of the bench's terminal ratio at 25 runs and within 2 dB at all of them (`doc/model.md`). On the 24 band points of the three corners under the block's generator it lies within 1 dB of the bench at every point, within 0.54 dB in terminal ratio and 0.46 dB in gain (`runs/band_slope.md`). `tests/test_waveformstudies.py::test_model_against_the_conversion_bench_at_tt` runs the conversion bench at 58 GHz and tt in CI and fails when the model on that run's gate waveforms lies more than 1 dB from it.
 
-The same report finds the cause of the band's slope. The first generator's pmos pull-up slewed at a rate set in seconds, so the gate's peak fell from 1.318 V at 46 GHz to 1.009 V at 65 GHz at tt, and the conduction window narrowed with it. The clamped generator holds the level at tt and fast, but its window still shrinks from d = 0.223 at 46 GHz to 0.133 at 65 GHz at tt, because the pull-up's rise is still set in seconds. With the 58 GHz gate waveform held in LO phase at every point, the model's gain spread falls from 4.37 to 0.33 dB at tt, from 5.14 to 0.42 dB at slow and from 6.40 to 0.37 dB at fast. In `runs/waveform_targets.md` no rise of the map (up to 0.15 LO periods) lets a resistive pull-up fit the 7 mA budget of one generator at fast, while a stage that draws current only during its edge fits that budget from a rise of 0.13 LO periods (6.8 ps), where a window of d = 0.14 gives a worst gain of −1.15 dB and a worst spread of 0.40 dB on the schematic quad.
+The same report finds the cause of the band's slope. At tt the gate's high level falls from 1.275 V at 46 GHz to 0.980 V at 65 GHz while its duty moves only from 0.352 to 0.330, and the conduction window from d = 0.216 to 0.149, because the pull-up's rise is set in seconds and it gets less far in a shorter period. With the 58 GHz gate waveform held in LO phase at every point, the model's gain spread falls from 5.45 to 0.33 dB at tt, from 3.42 to 0.34 dB at slow and from 5.44 to 0.28 dB at fast, and the 58 GHz shape at each point's own levels gives 68 to 78 % of the move. In `runs/waveform_targets.md` no rise of the map (up to 0.15 LO periods) lets a resistive pull-up fit the 7 mA budget of one generator at fast, while a stage that draws current only during its edge fits that budget from a rise of 0.13 LO periods (6.8 ps), where a window of d = 0.14 gives a worst gain of −1.15 dB and a worst spread of 0.40 dB on the schematic quad.
 
-One evaluation took 13.4 ms of processor time in the run of `gismixsizer model` that wrote `doc/model.md`, 18.7 ms in that of `runs/waveform_targets.md` and 13.0 ms in that of `runs/band_slope.md`, against the plan's budget of 50 ms. The first two runs shared the machine with a CI run. `tests/test_waveform.py::test_one_evaluation_within_its_budget` times 40 evaluations and fails when one takes more than that budget.
+One evaluation took 13.4 ms of processor time in the run of `gismixsizer model` that wrote `doc/model.md`, 18.7 ms in that of `runs/waveform_targets.md` and 12.5 ms in that of `runs/band_slope.md`, against the plan's budget of 50 ms. The first two runs shared the machine with a CI run. `tests/test_waveform.py::test_one_evaluation_within_its_budget` times 40 evaluations and fails when one takes more than that budget.
 
 ## Sign-off
 

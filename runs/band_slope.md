@@ -22,52 +22,44 @@ The gate figures are LOP's over the bench's last window. |G3|/G0 is the third ha
 
 | fRF (GHz) | gate d | gate high (V) | gate low (V) | conduction d | conduction rise (ps) | \|G3\|/G0 | bench ratio (dB) | expression (1) (dB) | model ratio (dB) | bench gain (dB) | model gain (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 46 | 0.380 | 0.960 | 0.012 | 0.223 | 7.5 | 0.342 | -9.18 | -10.25 | -9.65 | -4.76 | -5.14 |
-| 49 | 0.371 | 0.954 | 0.012 | 0.208 | 7.1 | 0.392 | -8.12 | -8.91 | -8.53 | -3.64 | -3.94 |
-| 52 | 0.361 | 0.945 | 0.012 | 0.192 | 6.6 | 0.441 | -7.26 | -7.75 | -7.60 | -2.71 | -2.93 |
-| 55 | 0.352 | 0.934 | 0.012 | 0.177 | 6.2 | 0.489 | -6.57 | -6.75 | -6.83 | -1.97 | -2.09 |
-| 58 | 0.344 | 0.918 | 0.012 | 0.163 | 5.7 | 0.536 | -6.06 | -5.91 | -6.23 | -1.43 | -1.43 |
-| 61 | 0.336 | 0.898 | 0.012 | 0.149 | 5.3 | 0.580 | -5.78 | -5.22 | -5.83 | -1.13 | -0.97 |
-| 64 | 0.330 | 0.874 | 0.012 | 0.137 | 4.9 | 0.622 | -5.78 | -4.70 | -5.66 | -1.13 | -0.77 |
-| 65 | 0.328 | 0.866 | 0.012 | 0.133 | 4.7 | 0.636 | -5.88 | -4.55 | -5.68 | -1.22 | -0.77 |
+| 46 | 0.352 | 1.275 | 0.116 | 0.216 | 14.4 | 0.287 | -10.30 | none | -10.58 | -7.02 | -7.24 |
+| 49 | 0.349 | 1.220 | 0.113 | 0.204 | 13.1 | 0.323 | -9.35 | none | -9.74 | -5.86 | -6.17 |
+| 52 | 0.345 | 1.168 | 0.110 | 0.193 | 11.9 | 0.358 | -8.50 | none | -8.93 | -4.79 | -5.13 |
+| 55 | 0.342 | 1.119 | 0.106 | 0.182 | 10.8 | 0.394 | -7.75 | none | -8.19 | -3.85 | -4.17 |
+| 58 | 0.339 | 1.074 | 0.103 | 0.172 | 9.8 | 0.431 | -7.10 | none | -7.52 | -3.04 | -3.32 |
+| 61 | 0.335 | 1.032 | 0.100 | 0.162 | 8.9 | 0.467 | -6.56 | none | -6.94 | -2.37 | -2.58 |
+| 64 | 0.332 | 0.993 | 0.097 | 0.152 | 8.1 | 0.503 | -6.13 | none | -6.45 | -1.85 | -1.97 |
+| 65 | 0.330 | 0.980 | 0.096 | 0.149 | 7.8 | 0.515 | -6.01 | none | -6.31 | -1.72 | -1.79 |
 
 ### slow
 
 | fRF (GHz) | gate d | gate high (V) | gate low (V) | conduction d | conduction rise (ps) | \|G3\|/G0 | bench ratio (dB) | expression (1) (dB) | model ratio (dB) | bench gain (dB) | model gain (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 46 | 0.369 | 0.904 | 0.007 | 0.181 | 7.5 | 0.469 | -7.68 | -7.38 | -7.81 | -2.77 | -2.79 |
-| 49 | 0.359 | 0.892 | 0.007 | 0.164 | 6.8 | 0.522 | -7.17 | -6.42 | -7.20 | -2.25 | -2.13 |
-| 52 | 0.350 | 0.875 | 0.006 | 0.149 | 6.2 | 0.573 | -7.00 | -5.67 | -6.89 | -2.06 | -1.78 |
-| 55 | 0.342 | 0.854 | 0.006 | 0.134 | 5.6 | 0.620 | -7.24 | -5.15 | -6.94 | -2.30 | -1.81 |
-| 58 | 0.335 | 0.829 | 0.006 | 0.122 | 5.1 | 0.664 | -8.06 | -4.91 | -7.51 | -3.13 | -2.37 |
-| 61 | 0.330 | 0.800 | 0.006 | 0.111 | 4.6 | 0.703 | -9.67 | -5.02 | -8.80 | -4.75 | -3.65 |
-| 64 | 0.325 | 0.767 | 0.006 | 0.101 | 4.2 | 0.736 | -12.28 | -5.66 | -11.06 | -7.38 | -5.91 |
-| 65 | 0.324 | 0.756 | 0.006 | 0.098 | 4.0 | 0.746 | -13.39 | -6.05 | -12.07 | -8.50 | -6.92 |
+| 46 | 0.368 | 1.139 | 0.076 | 0.194 | 13.7 | 0.344 | -9.07 | none | -9.42 | -5.04 | -5.30 |
+| 49 | 0.365 | 1.087 | 0.072 | 0.182 | 12.2 | 0.385 | -8.25 | none | -8.60 | -4.02 | -4.26 |
+| 52 | 0.361 | 1.040 | 0.068 | 0.170 | 10.9 | 0.426 | -7.57 | none | -7.90 | -3.19 | -3.38 |
+| 55 | 0.358 | 0.996 | 0.064 | 0.159 | 9.8 | 0.467 | -7.05 | none | -7.33 | -2.55 | -2.67 |
+| 58 | 0.354 | 0.956 | 0.060 | 0.148 | 8.7 | 0.507 | -6.71 | none | -6.93 | -2.14 | -2.15 |
+| 61 | 0.351 | 0.919 | 0.057 | 0.138 | 7.8 | 0.546 | -6.60 | none | -6.72 | -1.99 | -1.88 |
+| 64 | 0.348 | 0.884 | 0.053 | 0.128 | 6.9 | 0.585 | -6.79 | none | -6.78 | -2.16 | -1.89 |
+| 65 | 0.347 | 0.873 | 0.052 | 0.125 | 6.7 | 0.597 | -6.93 | none | -6.87 | -2.30 | -1.97 |
 
 ### fast
 
 | fRF (GHz) | gate d | gate high (V) | gate low (V) | conduction d | conduction rise (ps) | \|G3\|/G0 | bench ratio (dB) | expression (1) (dB) | model ratio (dB) | bench gain (dB) | model gain (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 46 | 0.375 | 1.011 | 0.015 | 0.246 | 6.9 | 0.278 | -10.41 | -12.34 | -11.10 | -6.48 | -7.12 |
-| 49 | 0.366 | 1.006 | 0.016 | 0.232 | 6.6 | 0.324 | -9.15 | -10.75 | -9.80 | -5.13 | -5.72 |
-| 52 | 0.357 | 1.000 | 0.016 | 0.217 | 6.3 | 0.372 | -8.05 | -9.37 | -8.65 | -3.95 | -4.47 |
-| 55 | 0.347 | 0.992 | 0.016 | 0.202 | 6.0 | 0.420 | -7.11 | -8.17 | -7.65 | -2.92 | -3.36 |
-| 58 | 0.339 | 0.981 | 0.016 | 0.188 | 5.6 | 0.466 | -6.33 | -7.14 | -6.81 | -2.05 | -2.42 |
-| 61 | 0.330 | 0.965 | 0.017 | 0.174 | 5.3 | 0.512 | -5.67 | -6.24 | -6.08 | -1.32 | -1.59 |
-| 64 | 0.323 | 0.944 | 0.017 | 0.161 | 5.0 | 0.556 | -5.17 | -5.50 | -5.50 | -0.77 | -0.92 |
-| 65 | 0.320 | 0.936 | 0.017 | 0.156 | 4.8 | 0.571 | -5.04 | -5.28 | -5.34 | -0.62 | -0.72 |
+| 46 | 0.315 | 1.377 | 0.165 | 0.218 | 13.5 | 0.300 | -9.77 | -14.28 | -10.00 | -6.80 | -7.00 |
+| 49 | 0.312 | 1.320 | 0.164 | 0.206 | 12.4 | 0.334 | -8.85 | -12.96 | -9.24 | -5.68 | -6.03 |
+| 52 | 0.309 | 1.264 | 0.164 | 0.195 | 11.4 | 0.369 | -8.00 | -11.74 | -8.48 | -4.63 | -5.05 |
+| 55 | 0.305 | 1.210 | 0.163 | 0.185 | 10.4 | 0.404 | -7.24 | none | -7.76 | -3.66 | -4.12 |
+| 58 | 0.302 | 1.160 | 0.163 | 0.175 | 9.5 | 0.439 | -6.57 | none | -7.10 | -2.80 | -3.25 |
+| 61 | 0.298 | 1.112 | 0.163 | 0.165 | 8.7 | 0.474 | -5.98 | none | -6.51 | -2.06 | -2.47 |
+| 64 | 0.294 | 1.067 | 0.163 | 0.156 | 8.0 | 0.509 | -5.49 | none | -5.98 | -1.43 | -1.77 |
+| 65 | 0.292 | 1.052 | 0.162 | 0.153 | 7.7 | 0.520 | -5.34 | none | -5.82 | -1.25 | -1.56 |
 
 ## Agreement
 
-Of the 24 points, the model lies within 1 dB of the bench at 22 in terminal ratio and at 21 in gain. The largest differences, model less bench, are +1.33 dB in terminal ratio and +1.58 dB in gain.
-
-Points past that band:
-
-- slow, 61 GHz: gain, model less bench +1.10 dB
-- slow, 64 GHz: ratio, model less bench +1.22 dB
-- slow, 64 GHz: gain, model less bench +1.46 dB
-- slow, 65 GHz: ratio, model less bench +1.33 dB
-- slow, 65 GHz: gain, model less bench +1.58 dB
+Of the 24 points, the model lies within 1 dB of the bench at 24 in terminal ratio and at 24 in gain. The largest differences, model less bench, are -0.54 dB in terminal ratio and -0.46 dB in gain.
 
 ## Gate swaps
 
@@ -75,46 +67,46 @@ The model ran again with the gate waveforms swapped: 'own' takes each point's ow
 
 | corner | bench gain spread (dB) | own: ratio spread (dB) | own: gain spread (dB) | held: ratio spread (dB) | held: gain spread (dB) | shape: ratio spread (dB) | shape: gain spread (dB) | levels: ratio spread (dB) | levels: gain spread (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 3.63 | 3.99 | 4.37 | 0.01 | 0.33 | 0.22 | 0.18 | 3.73 | 3.77 |
-| slow | 6.44 | 5.18 | 5.14 | 0.08 | 0.42 | 5.76 | 5.82 | 0.88 | 0.74 |
-| fast | 5.87 | 5.77 | 6.40 | 0.05 | 0.37 | 0.56 | 0.58 | 5.10 | 5.40 |
+| tt | 5.31 | 4.27 | 5.45 | 0.03 | 0.33 | 3.20 | 4.23 | 0.93 | 0.76 |
+| slow | 3.05 | 2.70 | 3.42 | 0.01 | 0.34 | 1.82 | 2.44 | 0.79 | 0.53 |
+| fast | 5.55 | 4.18 | 5.44 | 0.03 | 0.28 | 2.82 | 3.83 | 1.25 | 1.18 |
 
 Model gain at each point at tt (dB):
 
 | case | 46 GHz | 49 GHz | 52 GHz | 55 GHz | 58 GHz | 61 GHz | 64 GHz | 65 GHz |
 |---|---|---|---|---|---|---|---|---|
-| own | -5.14 | -3.94 | -2.93 | -2.09 | -1.43 | -0.97 | -0.77 | -0.77 |
-| held | -1.21 | -1.27 | -1.32 | -1.38 | -1.43 | -1.48 | -1.53 | -1.54 |
-| shape | -1.55 | -1.55 | -1.53 | -1.49 | -1.43 | -1.38 | -1.38 | -1.42 |
-| levels | -4.45 | -3.44 | -2.62 | -1.95 | -1.43 | -1.04 | -0.76 | -0.68 |
+| own | -7.24 | -6.17 | -5.13 | -4.17 | -3.32 | -2.58 | -1.97 | -1.79 |
+| held | -3.10 | -3.16 | -3.22 | -3.27 | -3.32 | -3.37 | -3.42 | -3.43 |
+| shape | -6.33 | -5.52 | -4.73 | -3.99 | -3.32 | -2.73 | -2.24 | -2.10 |
+| levels | -3.77 | -3.65 | -3.54 | -3.43 | -3.32 | -3.20 | -3.06 | -3.02 |
 
 Model gain at each point at slow (dB):
 
 | case | 46 GHz | 49 GHz | 52 GHz | 55 GHz | 58 GHz | 61 GHz | 64 GHz | 65 GHz |
 |---|---|---|---|---|---|---|---|---|
-| own | -2.79 | -2.13 | -1.78 | -1.81 | -2.37 | -3.65 | -5.91 | -6.92 |
-| held | -2.14 | -2.18 | -2.23 | -2.30 | -2.37 | -2.45 | -2.53 | -2.56 |
-| shape | -0.92 | -1.04 | -1.26 | -1.65 | -2.37 | -3.64 | -5.78 | -6.73 |
-| levels | -3.11 | -2.73 | -2.50 | -2.40 | -2.37 | -2.39 | -2.45 | -2.47 |
+| own | -5.30 | -4.26 | -3.38 | -2.67 | -2.15 | -1.88 | -1.89 | -1.97 |
+| held | -1.95 | -2.00 | -2.05 | -2.10 | -2.15 | -2.21 | -2.27 | -2.29 |
+| shape | -4.44 | -3.67 | -3.02 | -2.51 | -2.15 | -2.00 | -2.09 | -2.19 |
+| levels | -2.47 | -2.39 | -2.32 | -2.24 | -2.15 | -2.06 | -1.97 | -1.94 |
 
 Model gain at each point at fast (dB):
 
 | case | 46 GHz | 49 GHz | 52 GHz | 55 GHz | 58 GHz | 61 GHz | 64 GHz | 65 GHz |
 |---|---|---|---|---|---|---|---|---|
-| own | -7.12 | -5.72 | -4.47 | -3.36 | -2.42 | -1.59 | -0.92 | -0.72 |
-| held | -2.16 | -2.23 | -2.30 | -2.36 | -2.42 | -2.47 | -2.52 | -2.53 |
-| shape | -2.55 | -2.56 | -2.55 | -2.51 | -2.42 | -2.27 | -2.06 | -1.99 |
-| levels | -6.53 | -5.27 | -4.15 | -3.20 | -2.42 | -1.77 | -1.28 | -1.14 |
+| own | -7.00 | -6.03 | -5.05 | -4.12 | -3.25 | -2.47 | -1.77 | -1.56 |
+| held | -3.06 | -3.11 | -3.17 | -3.21 | -3.25 | -3.29 | -3.32 | -3.33 |
+| shape | -5.80 | -5.18 | -4.52 | -3.87 | -3.25 | -2.67 | -2.14 | -1.97 |
+| levels | -3.99 | -3.79 | -3.61 | -3.43 | -3.25 | -3.06 | -2.87 | -2.80 |
 
 ## Cause
 
-At tt the LOP gate's high level moves from 0.960 V at 46 GHz to 0.866 V at 65 GHz while its duty moves from 0.380 to 0.328, and the conduction duty from 0.223 to 0.133. From the first point to the last, the model's gain moves by +4.36 dB on the points' own gates and by -0.33 dB with the reference gate held in LO phase. The reference shape at each point's own levels gives 3 % of the first move.
+At tt the LOP gate's high level moves from 1.275 V at 46 GHz to 0.980 V at 65 GHz while its duty moves from 0.352 to 0.330, and the conduction duty from 0.216 to 0.149. From the first point to the last, the model's gain moves by +5.45 dB on the points' own gates and by -0.33 dB with the reference gate held in LO phase. The reference shape at each point's own levels gives 78 % of the first move.
 
-At slow the LOP gate's high level moves from 0.904 V at 46 GHz to 0.756 V at 65 GHz while its duty moves from 0.369 to 0.324, and the conduction duty from 0.181 to 0.098. From the first point to the last, the model's gain moves by -4.13 dB on the points' own gates and by -0.42 dB with the reference gate held in LO phase. The reference shape at each point's own levels gives 141 % of the first move.
+At slow the LOP gate's high level moves from 1.139 V at 46 GHz to 0.873 V at 65 GHz while its duty moves from 0.368 to 0.347, and the conduction duty from 0.194 to 0.125. From the first point to the last, the model's gain moves by +3.32 dB on the points' own gates and by -0.34 dB with the reference gate held in LO phase. The reference shape at each point's own levels gives 68 % of the first move.
 
-At fast the LOP gate's high level moves from 1.011 V at 46 GHz to 0.936 V at 65 GHz while its duty moves from 0.375 to 0.320, and the conduction duty from 0.246 to 0.156. From the first point to the last, the model's gain moves by +6.40 dB on the points' own gates and by -0.37 dB with the reference gate held in LO phase. The reference shape at each point's own levels gives 9 % of the first move.
+At fast the LOP gate's high level moves from 1.377 V at 46 GHz to 1.052 V at 65 GHz while its duty moves from 0.315 to 0.292, and the conduction duty from 0.218 to 0.153. From the first point to the last, the model's gain moves by +5.44 dB on the points' own gates and by -0.28 dB with the reference gate held in LO phase. The reference shape at each point's own levels gives 70 % of the first move.
 
 ## Cost
 
-The 96 evaluations of the waveform model took 13.0 ms of processor time each, against the plan's budget of 50 ms for one evaluation.
+The 96 evaluations of the waveform model took 12.5 ms of processor time each, against the plan's budget of 50 ms for one evaluation.
 

@@ -25,22 +25,22 @@ The band bench ran its eight points in order at tt and at fast on the schematic,
 | fast | 7 | 64 | 5 | -1.370 | -1.362 | 14.1 |
 | fast | 8 | 65 | 5 | -1.185 | -1.177 | 14.1 |
 
-Each point's fine transient must hold its warm-up, the three windows that the post script judges and one LO period, rounded up to 0.1 ns, so the band needs 14.1 ns. The pre-run carries the npn13G2 thermal nodes, so no thermal time constant is added. The bench runs 12.1 ns at every point.
+Each point's fine transient must hold its warm-up, the three windows that the post script judges and one LO period, rounded up to 0.1 ns, so the band needs 14.1 ns. The pre-run carries the npn13G2 thermal nodes, so no thermal time constant is added. The bench runs 14.1 ns at every point.
 
 ## VCTRL
 
-The VCTRL bench ran at tt on the schematic, its pre-run and then the fine transient from the warm state, with each later step held for 10 ns instead of its own 9 ns. For each step the table gives the first time after the step's ramp at which three successive 1 ns windows pass the judge. Only the first step starts from the pre-run's state, so a later step's thermal state is not carried.
+The VCTRL bench ran at tt on the schematic, its pre-run and then the fine transient from the warm state, with each later step held for 20 ns instead of its own 15 ns. For each step the table gives the first time after the step's ramp at which three successive 1 ns windows pass the judge. Only the first step starts from the pre-run's state, so a later step's thermal state is not carried.
 
 | step | VCTRL (V) | first passing (ns after the step) | gain there (dB re E) |
 |---|---|---|---|
 | 1 | 1.500 | 2 | -0.881 |
 | 2 | 1.400 | 2 | -1.451 |
-| 3 | 1.300 | 2 | -2.152 |
-| 4 | 1.200 | 2 | -3.011 |
-| 5 | 1.100 | 2 | -4.073 |
-| 6 | 1.000 | 3 | -5.472 |
-| 7 | 0.900 | 4 | -7.466 |
-| 8 | 0.800 | 6 | -10.601 |
-| 9 | 0.700 | none | none |
+| 3 | 1.300 | 2 | -2.144 |
+| 4 | 1.200 | 2 | -2.995 |
+| 5 | 1.100 | 2 | -4.049 |
+| 6 | 1.000 | 3 | -5.439 |
+| 7 | 0.900 | 4 | -7.424 |
+| 8 | 0.800 | 6 | -10.558 |
+| 9 | 0.700 | 17 | -21.634 |
 
-Some step does not settle within its longer hold in this run.
+Three successive windows of the first step first pass from 2 ns of the fine transient, so with the three judged windows and one LO period the first step needs 5.1 ns, against the bench's 6 ns. Every later step settles within 17 ns of its ramp. Its last window must start at least one thermal time constant (5 ns) after that, so it needs a hold of 23 ns, against the bench's 15 ns.

@@ -108,14 +108,14 @@ Three successive windows first pass from 5 ns, so the fine transient needs a t_s
 
 ## Record length
 
-The fine transient must hold the warm-up from the warm state, the three windows that the post script judges and one LO period, rounded up to 0.1 ns. The pre-run carries the npn13G2 thermal nodes, so no thermal time constant is added. The bench runs 6.1 ns, against the 8.1 ns that these runs ask. The supply bench, which runs the same block beside a copy of its parts, runs 6.1 ns.
+The fine transient must hold the warm-up from the warm state, the three windows that the post script judges and one LO period, rounded up to 0.1 ns. The pre-run carries the npn13G2 thermal nodes, so no thermal time constant is added. The bench runs 8.1 ns, against the 8.1 ns that these runs ask. The supply bench, which runs the same block beside a copy of its parts, runs 8.1 ns.
 ## Starts
 
-The bench ran its own record of 6.1 ns at tt on the schematic quad from three starts: its own warm start, a deliberately wrong start whose pre-run lasts 1 ns in place of 15 ns so that the fine transient starts nearly cold, and its own warm start with every npn13G2 thermal node set back to 0 K of self-heating. A figure stands only where every quantity of the post script's judge passes.
+The bench ran its own record of 8.1 ns at tt on the schematic quad from three starts: its own warm start, a deliberately wrong start whose pre-run lasts 1 ns in place of 15 ns so that the fine transient starts nearly cold, and its own warm start with every npn13G2 thermal node set back to 0 K of self-heating. A figure stands only where every quantity of the post script's judge passes.
 
 | start | gain (dB re E) | buffer gain (dB) | current (mA) | failing | figure |
 |---|---|---|---|---|---|
-| warm start | -3.052 | -4.235 | 5.913 | none | stands |
-| pre-run of 1 ns in place of 15 ns | -3.747 | -4.526 | 5.713 | lop bias level, lop base level, lop pulse high level, lop pulse low level, lon bias level, lon base level, lon pulse high level, lon pulse low level, hold level, IF tone, load tone | voided |
-| warm start with every thermal node at 0 K | -3.043 | -4.225 | 5.916 | none | stands |
+| warm start | -3.047 | -4.230 | 5.919 | none | stands |
+| pre-run of 1 ns in place of 15 ns | -3.344 | -4.417 | 5.765 | lop bias level, lop base level, lop pulse high level, lop pulse low level, lon bias level, lon base level, lon pulse high level, lon pulse low level, IF tone, load tone | voided |
+| warm start with every thermal node at 0 K | -3.041 | -4.217 | 5.928 | none | stands |
 

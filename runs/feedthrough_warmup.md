@@ -34,7 +34,7 @@ The feed-through bench ran its pre-run and then 30 ns of fine transient from the
 | 26 | -34.47 | -70.16 | -34.47 | 5.935 | 1.1134 | none |
 | 27 | -34.47 | -70.16 | -34.47 | 5.934 | 1.1134 | none |
 
-Three successive windows first pass from 2 ns. The fine transient must hold that warm-up, the three windows that the post script judges and one LO period, rounded up to 0.1 ns, so the bench needs at least 5.1 ns. It runs 6.1 ns.
+Three successive windows first pass from 2 ns. The fine transient must hold that warm-up, the three windows that the post script judges and one LO period, rounded up to 0.1 ns, so the bench needs at least 5.1 ns. It runs 8.1 ns.
 
 ## Time step
 
@@ -42,7 +42,7 @@ The same sample ran the bench's own record at two maximum steps. The bench runs 
 
 | maximum step (ps) | LO feed-through (dBc) | differential (dBc) | common mode (dBc) | LOP d | settled |
 |---|---|---|---|---|---|
-| 0.2 | -34.47 | -70.11 | -34.47 | 0.345 | yes |
-| 0.1 | -34.47 | -70.11 | -34.47 | 0.345 | yes |
+| 0.2 | -34.46 | -70.12 | -34.46 | 0.345 | yes |
+| 0.1 | -34.46 | -70.12 | -34.46 | 0.345 | yes |
 
 Halving the step moves the feed-through by +0.00 dB.

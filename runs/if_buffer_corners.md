@@ -6,11 +6,11 @@ The `ifbuffer` bench drove the buffer's hold nodes with a differential tone at f
 
 | corner | gain, DFT (dB) | gain, .ac (dB) | DFT - .ac (dB) | input C, DFT (fF) | input C, .ac (fF) | leak, DFT (kΩ) | leak, .ac (kΩ) | current (mA) | V_CM (V) | OUTP (V) | OUTN (V) | settled |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -4.184 | -4.175 | -0.009 | 100.2 | 100.2 | 21.95 | 21.89 | 2.896 | 0.2009 | 0.5744 | 0.5744 | yes |
-| slow | -5.532 | -5.521 | -0.011 | 110.9 | 110.9 | 16.70 | 16.66 | 2.222 | 0.1901 | 0.4302 | 0.4302 | yes |
-| fast | -3.057 | -3.048 | -0.009 | 89.8 | 89.8 | 25.56 | 25.48 | 3.712 | 0.2120 | 0.6644 | 0.6645 | yes |
+| tt | -4.184 | -4.175 | -0.009 | 100.2 | 100.2 | 21.92 | 21.89 | 2.896 | 0.2009 | 0.5744 | 0.5744 | yes |
+| slow | -5.531 | -5.521 | -0.010 | 110.9 | 110.9 | 16.68 | 16.66 | 2.222 | 0.1901 | 0.4302 | 0.4302 | yes |
+| fast | -3.057 | -3.048 | -0.009 | 89.8 | 89.8 | 25.51 | 25.48 | 3.712 | 0.2120 | 0.6644 | 0.6645 | yes |
 
-The sizing states a hold capacitance of 100 fF, and the buffer presents 100.2 fF at tt. It states a hold-node leak of 16 kΩ, and the least leak that the buffer gives is 16.70 kΩ at slow, where the follower's input (about β times 50 Ω, seen through the coupling capacitor) lies in parallel with the common-mode and base resistors.
+The sizing states a hold capacitance of 100 fF, and the buffer presents 100.2 fF at tt. It states a hold-node leak of 16 kΩ, and the least leak that the buffer gives is 16.68 kΩ at slow, where the follower's input (about β times 50 Ω, seen through the coupling capacitor) lies in parallel with the common-mode and base resistors.
 
 ## DC levels of the block
 
@@ -18,9 +18,9 @@ The top cell `vband_mixer` on its schematic (the quad, both pulse generators at 
 
 | corner | VCM (V) | RFP (V) | RFN (V) | IFP (V) | IFN (V) | LOP (V) | LON (V) | OUTP (V) | OUTN (V) | gate high - V_CM (V) | in range |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.2009 | 0.2009 | 0.2009 | 0.2009 | 0.2009 | 0.0372 | 0.0372 | 0.5744 | 0.5744 | 0.999 | yes |
-| slow | 0.1901 | 0.1901 | 0.1901 | 0.1901 | 0.1901 | 0.0374 | 0.0374 | 0.4302 | 0.4302 | 1.010 | yes |
-| fast | 0.2120 | 0.2120 | 0.2120 | 0.2120 | 0.2120 | 0.0361 | 0.0361 | 0.6644 | 0.6644 | 0.988 | yes |
+| tt | 0.2009 | 0.2009 | 0.2009 | 0.2009 | 0.2009 | 0.1251 | 0.1251 | 0.5744 | 0.5744 | 0.999 | yes |
+| slow | 0.1901 | 0.1901 | 0.1901 | 0.1901 | 0.1901 | 0.1116 | 0.1116 | 0.4302 | 0.4302 | 1.010 | yes |
+| fast | 0.2120 | 0.2120 | 0.2120 | 0.2120 | 0.2120 | 0.1413 | 0.1413 | 0.6644 | 0.6644 | 0.988 | yes |
 
 ## Supply current
 
@@ -28,6 +28,6 @@ The plan gives the buffer 4 mA, with the V_CM divider and the current reference 
 
 | corner | buffer (mA) | within the buffer's budget | generators (mA) | block total (mA) | within the row |
 |---|---|---|---|---|---|
-| tt | 2.896 | yes | 7.160 | 10.056 | yes |
-| slow | 2.222 | yes | 5.577 | 7.799 | yes |
-| fast | 3.712 | yes | 9.287 | 12.999 | yes |
+| tt | 2.896 | yes | 2.985 | 5.882 | yes |
+| slow | 2.222 | yes | 2.585 | 4.807 | yes |
+| fast | 3.712 | yes | 3.422 | 7.134 | yes |

@@ -16,31 +16,31 @@ The conduction figures are read through the switch's conductance at the same con
 
 | corner | quad | LOP d | LON d | LOP high (V) | LON high (V) | LOP low (V) | LOP conduction d | LON conduction d | conduction rise (ps) | both generators (mA) | gain (dB re E) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | schematic | 0.344 | 0.344 | 0.918 | 0.918 | 0.012 | 0.162 | 0.162 | 5.7 | 7.160 | -1.06 |
-| tt | extracted | 0.324 | 0.324 | 0.873 | 0.873 | 0.008 | 0.133 | 0.133 | 5.2 | 7.291 | -1.66 |
-| slow | schematic | 0.335 | 0.335 | 0.830 | 0.830 | 0.006 | 0.122 | 0.122 | 5.1 | 5.577 | -2.66 |
-| slow | extracted | 0.319 | 0.319 | 0.750 | 0.750 | 0.001 | 0.093 | 0.093 | 4.4 | 5.695 | -11.37 |
-| fast | schematic | 0.338 | 0.338 | 0.981 | 0.981 | 0.016 | 0.187 | 0.187 | 5.6 | 9.287 | -2.04 |
-| fast | extracted | 0.322 | 0.322 | 0.956 | 0.957 | 0.013 | 0.166 | 0.166 | 5.4 | 9.398 | -1.57 |
-| slow_cold | schematic | 0.346 | 0.346 | 0.943 | 0.943 | 0.006 | 0.127 | 0.127 | 5.3 | 5.677 | -0.25 |
-| slow_cold | extracted | 0.325 | 0.325 | 0.860 | 0.859 | -0.001 | 0.092 | 0.092 | 4.2 | 5.854 | -5.88 |
-| fast_hot | schematic | 0.316 | 0.316 | 0.837 | 0.837 | 0.012 | 0.161 | 0.161 | 5.7 | 7.865 | -1.11 |
-| fast_hot | extracted | 0.305 | 0.305 | 0.801 | 0.801 | 0.008 | 0.143 | 0.143 | 5.5 | 7.953 | -1.92 |
+| tt | schematic | 0.339 | 0.339 | 1.075 | 1.075 | 0.103 | 0.172 | 0.172 | 9.8 | 2.985 | -2.72 |
+| tt | extracted | 0.328 | 0.328 | 0.957 | 0.956 | 0.103 | 0.149 | 0.149 | 8.6 | 3.141 | -1.98 |
+| slow | schematic | 0.354 | 0.354 | 0.960 | 0.960 | 0.061 | 0.149 | 0.149 | 8.8 | 2.585 | -1.40 |
+| slow | extracted | 0.344 | 0.344 | 0.840 | 0.839 | 0.085 | 0.123 | 0.123 | 7.4 | 2.695 | -3.92 |
+| fast | schematic | 0.302 | 0.302 | 1.157 | 1.158 | 0.164 | 0.174 | 0.175 | 9.5 | 3.422 | -2.84 |
+| fast | extracted | 0.297 | 0.297 | 1.064 | 1.064 | 0.144 | 0.163 | 0.163 | 8.8 | 3.583 | -2.18 |
+| slow_cold | schematic | 0.335 | 0.335 | 1.051 | 1.051 | 0.096 | 0.139 | 0.140 | 8.6 | 2.813 | -0.48 |
+| slow_cold | extracted | 0.326 | 0.326 | 0.936 | 0.936 | 0.098 | 0.114 | 0.114 | 7.1 | 2.977 | -1.80 |
+| fast_hot | schematic | 0.332 | 0.332 | 1.050 | 1.050 | 0.097 | 0.192 | 0.192 | 10.4 | 3.050 | -4.50 |
+| fast_hot | extracted | 0.322 | 0.322 | 0.938 | 0.938 | 0.089 | 0.172 | 0.172 | 9.4 | 3.202 | -3.33 |
 
 ## Against the gain row
 
 | corner | quad | gain judged | need | verdict |
 |---|---|---|---|---|
-| tt | schematic | -1.06 - 1.621 = -2.68 dB | at least -12 dB | met |
-| tt | extracted | -1.66 dB | at least -12 dB | met |
-| slow | schematic | -2.66 - 1.621 = -4.28 dB | at least -12 dB | met |
-| slow | extracted | -11.37 dB | at least -12 dB | met |
-| fast | schematic | -2.04 - 1.621 = -3.66 dB | at least -12 dB | met |
-| fast | extracted | -1.57 dB | at least -12 dB | met |
-| slow_cold | schematic | -0.25 - 1.621 = -1.87 dB | at least -12 dB | met |
-| slow_cold | extracted | -5.88 dB | at least -12 dB | met |
-| fast_hot | schematic | -1.11 - 1.621 = -2.74 dB | at least -12 dB | met |
-| fast_hot | extracted | -1.92 dB | at least -12 dB | met |
+| tt | schematic | -2.72 - 1.621 = -4.34 dB | at least -12 dB | met |
+| tt | extracted | -1.98 dB | at least -12 dB | met |
+| slow | schematic | -1.40 - 1.621 = -3.03 dB | at least -12 dB | met |
+| slow | extracted | -3.92 dB | at least -12 dB | met |
+| fast | schematic | -2.84 - 1.621 = -4.46 dB | at least -12 dB | met |
+| fast | extracted | -2.18 dB | at least -12 dB | met |
+| slow_cold | schematic | -0.48 - 1.621 = -2.10 dB | at least -12 dB | met |
+| slow_cold | extracted | -1.80 dB | at least -12 dB | met |
+| fast_hot | schematic | -4.50 - 1.621 = -6.12 dB | at least -12 dB | met |
+| fast_hot | extracted | -3.33 dB | at least -12 dB | met |
 
 The schematic's gain is judged less the largest guard band, 1.621 dB, from runs/quad_guard_band.md, and the extracted quad's as it is.
 At both crossings the row is met on both quad netlists.

@@ -21,6 +21,8 @@ The hand edge current is the current that a stage drawing current only during it
 | I2 | inverter | templates/attempts/inverter_tracked.spice.j2 | 1.1 | I1 with a base bias divided from a replica diode that VDD feeds at a higher current density |
 | M1 | mirror | templates/attempts/mirror.spice.j2 | 1.4 | class-C npn into a pmos current mirror, whose output works against an rppd pull-down |
 | B1 | common base | templates/attempts/common_base.spice.j2 | 1.4 | npn pull-down, and a pmos pull-up whose gate a common-base npn drives from the LO |
+| F1 | push-pull | templates/attempts/push_pull_floor.spice.j2 | 1.3 | the first generator on an emitter floor under the npn and its replica, with a weaker pull-up bias |
+| F2 | push-pull | templates/attempts/push_pull_floor.spice.j2 | 1.2 | F1 with a 10-emitter npn and a weaker pull-up bias still, to narrow the window |
 
 Each attempt's sizes are in sizing/pulse_attempts.toml.
 
@@ -30,308 +32,398 @@ The hand calculation takes the gate load C_L as the on-state gate capacitance of
 
 | attempt | corner | hand (mA) | simulation (mA) | hand / simulation | within a factor of 2 | terms |
 |---|---|---|---|---|---|---|
-| P0 | tt | 1.731 | 1.731 | 1.00 | yes | C_L·V_high·fLO = 53.4 fF × 1.109 V × 19.00 GHz = 1.126 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.814 V / 20452 Ω × 26.7 × 0.571 = 0.606 mA |
-| P0 | slow | 1.407 | 1.427 | 0.99 | yes | C_L·V_high·fLO = 51.0 fF × 0.945 V × 19.00 GHz = 0.915 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.722 V / 22726 Ω × 26.7 × 0.580 = 0.492 mA |
-| P0 | fast | 2.120 | 2.092 | 1.01 | yes | C_L·V_high·fLO = 56.2 fF × 1.282 V × 19.00 GHz = 1.370 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.907 V / 18255 Ω × 26.7 × 0.566 = 0.750 mA |
-| P1 | tt | 3.884 | 3.605 | 1.08 | yes | C_L·V_high·fLO = 53.4 fF × 1.515 V × 19.00 GHz = 1.537 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.495 V / 2679 Ω × 26.7 × 0.476 = 2.347 mA |
-| P1 | slow | 3.213 | 2.996 | 1.07 | yes | C_L·V_high·fLO = 51.0 fF × 1.411 V × 19.00 GHz = 1.367 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.419 V / 2957 Ω × 26.7 × 0.489 = 1.846 mA |
-| P1 | fast | 4.835 | 4.537 | 1.07 | yes | C_L·V_high·fLO = 56.2 fF × 1.599 V × 19.00 GHz = 1.709 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.581 V / 2412 Ω × 26.7 × 0.487 = 3.126 mA |
-| P2 | tt | 3.123 | 3.324 | 0.94 | yes | C_L·V_high·fLO = 53.4 fF × 1.279 V × 19.00 GHz = 1.298 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.616 V / 5218 Ω × 26.7 × 0.580 = 1.825 mA |
-| P2 | slow | 2.527 | 2.683 | 0.94 | yes | C_L·V_high·fLO = 51.0 fF × 1.102 V × 19.00 GHz = 1.068 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.531 V / 5781 Ω × 26.7 × 0.595 = 1.460 mA |
-| P2 | fast | 3.855 | 4.093 | 0.94 | yes | C_L·V_high·fLO = 56.2 fF × 1.439 V × 19.00 GHz = 1.538 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.706 V / 4675 Ω × 26.7 × 0.575 = 2.317 mA |
-| D1 | tt | 5.155 | 5.496 | 0.94 | yes | C_L·V_high·fLO = 53.4 fF × 1.486 V × 19.00 GHz = 1.507 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.495 V / 2679 Ω × 40.0 × 0.494 = 3.647 mA |
-| D1 | slow | 4.167 | 4.400 | 0.95 | yes | C_L·V_high·fLO = 51.0 fF × 1.388 V × 19.00 GHz = 1.345 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.419 V / 2957 Ω × 40.0 × 0.498 = 2.823 mA |
-| D1 | fast | 6.714 | 7.335 | 0.92 | yes | C_L·V_high·fLO = 56.2 fF × 1.562 V × 19.00 GHz = 1.670 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.581 V / 2412 Ω × 40.0 × 0.523 = 5.044 mA |
-| C1 | tt | 2.993 | 3.578 | 0.84 | yes | C_L·V_high·fLO = 53.4 fF × 0.920 V × 19.00 GHz = 0.933 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.616 V / 5218 Ω × 26.7 × 0.654 = 2.060 mA |
-| C1 | slow | 2.432 | 2.786 | 0.87 | yes | C_L·V_high·fLO = 51.0 fF × 0.835 V × 19.00 GHz = 0.809 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.532 V / 5781 Ω × 26.7 × 0.661 = 1.622 mA |
-| C1 | fast | 3.725 | 4.649 | 0.80 | yes | C_L·V_high·fLO = 56.2 fF × 0.978 V × 19.00 GHz = 1.045 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.706 V / 4675 Ω × 26.7 × 0.665 = 2.680 mA |
-| C2 | tt | 3.912 | 5.288 | 0.74 | yes | C_L·V_high·fLO = 53.4 fF × 0.928 V × 19.00 GHz = 0.942 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.682 V / 7757 Ω × 53.3 × 0.634 = 2.971 mA |
-| C2 | slow | 3.160 | 4.127 | 0.77 | yes | C_L·V_high·fLO = 51.0 fF × 0.872 V × 19.00 GHz = 0.845 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.594 V / 8605 Ω × 53.3 × 0.629 = 2.315 mA |
-| C2 | fast | 4.952 | 6.943 | 0.71 | yes | C_L·V_high·fLO = 56.2 fF × 0.924 V × 19.00 GHz = 0.988 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.773 V / 6939 Ω × 53.3 × 0.667 = 3.964 mA |
-| C3 | tt | 2.997 | 3.580 | 0.84 | yes | C_L·V_high·fLO = 53.4 fF × 0.918 V × 19.00 GHz = 0.932 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.616 V / 5218 Ω × 26.7 × 0.656 = 2.066 mA |
-| C3 | slow | 2.435 | 2.788 | 0.87 | yes | C_L·V_high·fLO = 51.0 fF × 0.830 V × 19.00 GHz = 0.804 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.532 V / 5781 Ω × 26.7 × 0.665 = 1.631 mA |
-| C3 | fast | 3.714 | 4.643 | 0.80 | yes | C_L·V_high·fLO = 56.2 fF × 0.981 V × 19.00 GHz = 1.048 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.706 V / 4675 Ω × 26.7 × 0.662 = 2.665 mA |
-| I1 | tt | 4.567 | 5.024 | 0.91 | yes | C_L·V_high·fLO = 53.4 fF × 0.995 V × 19.00 GHz = 1.009 mA; (VDD − V_first,low)/R_load × d_first = (1.500 − 0.332) V / 127 Ω × 0.386 = 3.558 mA |
-| I1 | slow | 3.163 | 3.402 | 0.93 | yes | C_L·V_high·fLO = 51.0 fF × 0.489 V × 19.00 GHz = 0.474 mA; (VDD − V_first,low)/R_load × d_first = (1.425 − 0.369) V / 135 Ω × 0.344 = 2.689 mA |
-| I1 | fast | 6.455 | 7.216 | 0.89 | yes | C_L·V_high·fLO = 56.2 fF × 1.524 V × 19.00 GHz = 1.629 mA; (VDD − V_first,low)/R_load × d_first = (1.575 − 0.311) V / 119 Ω × 0.455 = 4.826 mA |
-| I2 | tt | 3.910 | 4.615 | 0.85 | yes | C_L·V_high·fLO = 53.4 fF × 0.818 V × 19.00 GHz = 0.829 mA; (VDD − V_first,low)/R_load × d_first = (1.500 − 0.358) V / 127 Ω × 0.342 = 3.081 mA |
-| I2 | slow | 2.778 | 3.284 | 0.85 | yes | C_L·V_high·fLO = 51.0 fF × 0.367 V × 19.00 GHz = 0.355 mA; (VDD − V_first,low)/R_load × d_first = (1.425 − 0.413) V / 135 Ω × 0.324 = 2.423 mA |
-| I2 | fast | 5.172 | 6.210 | 0.83 | yes | C_L·V_high·fLO = 56.2 fF × 1.288 V × 19.00 GHz = 1.377 mA; (VDD − V_first,low)/R_load × d_first = (1.575 − 0.341) V / 119 Ω × 0.366 = 3.795 mA |
-| M1 | tt | 4.727 | 6.219 | 0.76 | yes | V_high/R_pull-down × d = 0.908 V / 147 Ω × 0.542 = 3.348 mA; (VDD − V_first,low)/R_recovery × d_first = (1.500 − 0.159) V / 495 Ω × 0.509 = 1.379 mA |
-| M1 | slow | 3.391 | 4.392 | 0.77 | yes | V_high/R_pull-down × d = 0.692 V / 161 Ω × 0.507 = 2.182 mA; (VDD − V_first,low)/R_recovery × d_first = (1.425 − 0.163) V / 528 Ω × 0.505 = 1.209 mA |
-| M1 | fast | 7.201 | 9.674 | 0.74 | yes | V_high/R_pull-down × d = 1.144 V / 134 Ω × 0.641 = 5.464 mA; (VDD − V_first,low)/R_recovery × d_first = (1.575 − 0.156) V / 466 Ω × 0.570 = 1.736 mA |
-| B1 | tt | 0.454 | 0.747 | 0.61 | yes | C_L·V_high·fLO = 53.4 fF × 0.039 V × 19.00 GHz = 0.039 mA; (VDD − V_drive,low)/R_load × d_drive = (1.500 − 0.962) V / 501 Ω × 0.386 = 0.415 mA |
-| B1 | slow | 0.389 | 0.625 | 0.62 | yes | C_L·V_high·fLO = 51.0 fF × 0.027 V × 19.00 GHz = 0.027 mA; (VDD − V_drive,low)/R_load × d_drive = (1.425 − 0.913) V / 533 Ω × 0.378 = 0.363 mA |
-| B1 | fast | 0.564 | 0.905 | 0.62 | yes | C_L·V_high·fLO = 56.2 fF × 0.092 V × 19.00 GHz = 0.098 mA; (VDD − V_drive,low)/R_load × d_drive = (1.575 − 1.013) V / 470 Ω × 0.390 = 0.465 mA |
+| P0 | tt | 1.934 | 2.008 | 0.96 | yes | C_L·V_high·fLO = 53.4 fF × 1.242 V × 19.00 GHz = 1.260 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.815 V / 20452 Ω × 26.7 × 0.634 = 0.674 mA |
+| P0 | slow | 1.612 | 1.747 | 0.92 | yes | C_L·V_high·fLO = 51.0 fF × 1.133 V × 19.00 GHz = 1.097 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.722 V / 22726 Ω × 26.7 × 0.607 = 0.515 mA |
+| P0 | fast | 2.207 | 2.346 | 0.94 | yes | C_L·V_high·fLO = 56.2 fF × 1.177 V × 19.00 GHz = 1.258 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.907 V / 18255 Ω × 26.7 × 0.717 = 0.950 mA |
+| P1 | tt | 4.282 | 3.708 | 1.15 | yes | C_L·V_high·fLO = 53.4 fF × 1.531 V × 19.00 GHz = 1.553 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.495 V / 2679 Ω × 26.7 × 0.554 = 2.729 mA |
+| P1 | slow | 3.410 | 2.947 | 1.16 | yes | C_L·V_high·fLO = 51.0 fF × 1.465 V × 19.00 GHz = 1.419 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.419 V / 2957 Ω × 26.7 × 0.527 = 1.991 mA |
+| P1 | fast | 5.796 | 5.502 | 1.05 | yes | C_L·V_high·fLO = 56.2 fF × 1.545 V × 19.00 GHz = 1.651 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.582 V / 2412 Ω × 26.7 × 0.645 = 4.145 mA |
+| P2 | tt | 3.360 | 3.416 | 0.98 | yes | C_L·V_high·fLO = 53.4 fF × 1.353 V × 19.00 GHz = 1.372 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.616 V / 5218 Ω × 26.7 × 0.631 = 1.987 mA |
+| P2 | slow | 2.722 | 2.795 | 0.97 | yes | C_L·V_high·fLO = 51.0 fF × 1.244 V × 19.00 GHz = 1.205 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.532 V / 5781 Ω × 26.7 × 0.618 = 1.517 mA |
+| P2 | fast | 4.180 | 4.641 | 0.90 | yes | C_L·V_high·fLO = 56.2 fF × 1.274 V × 19.00 GHz = 1.362 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.707 V / 4675 Ω × 26.7 × 0.699 = 2.819 mA |
+| D1 | tt | 5.621 | 5.446 | 1.03 | yes | C_L·V_high·fLO = 53.4 fF × 1.515 V × 19.00 GHz = 1.537 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.495 V / 2679 Ω × 40.0 × 0.553 = 4.084 mA |
+| D1 | slow | 4.383 | 4.165 | 1.05 | yes | C_L·V_high·fLO = 51.0 fF × 1.453 V × 19.00 GHz = 1.407 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.419 V / 2957 Ω × 40.0 × 0.525 = 2.975 mA |
+| D1 | fast | 7.924 | 8.831 | 0.90 | yes | C_L·V_high·fLO = 56.2 fF × 1.449 V × 19.00 GHz = 1.548 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.581 V / 2412 Ω × 40.0 × 0.661 = 6.375 mA |
+| C1 | tt | 3.203 | 3.887 | 0.82 | yes | C_L·V_high·fLO = 53.4 fF × 0.790 V × 19.00 GHz = 0.802 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.616 V / 5218 Ω × 26.7 × 0.763 = 2.401 mA |
+| C1 | slow | 2.572 | 2.940 | 0.87 | yes | C_L·V_high·fLO = 51.0 fF × 0.890 V × 19.00 GHz = 0.862 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.532 V / 5781 Ω × 26.7 × 0.697 = 1.710 mA |
+| C1 | fast | 2.331 | 5.431 | 0.43 | no | C_L·V_high·fLO = 56.2 fF × 0.084 V × 19.00 GHz = 0.090 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.707 V / 4675 Ω × 26.7 × 0.556 = 2.242 mA |
+| C2 | tt | 4.241 | 5.883 | 0.72 | yes | C_L·V_high·fLO = 53.4 fF × 0.744 V × 19.00 GHz = 0.755 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.681 V / 7757 Ω × 53.3 × 0.744 = 3.486 mA |
+| C2 | slow | 3.349 | 4.347 | 0.77 | yes | C_L·V_high·fLO = 51.0 fF × 0.936 V × 19.00 GHz = 0.907 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.594 V / 8605 Ω × 53.3 × 0.664 = 2.442 mA |
+| C2 | fast | 3.563 | 8.213 | 0.43 | no | C_L·V_high·fLO = 56.2 fF × 0.123 V × 19.00 GHz = 0.132 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.773 V / 6939 Ω × 53.3 × 0.578 = 3.431 mA |
+| C3 | tt | 3.206 | 3.883 | 0.83 | yes | C_L·V_high·fLO = 53.4 fF × 0.797 V × 19.00 GHz = 0.809 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.616 V / 5218 Ω × 26.7 × 0.761 = 2.397 mA |
+| C3 | slow | 2.577 | 2.942 | 0.88 | yes | C_L·V_high·fLO = 51.0 fF × 0.886 V × 19.00 GHz = 0.858 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.532 V / 5781 Ω × 26.7 × 0.701 = 1.719 mA |
+| C3 | fast | 2.364 | 5.431 | 0.44 | no | C_L·V_high·fLO = 56.2 fF × 0.087 V × 19.00 GHz = 0.093 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.707 V / 4675 Ω × 26.7 × 0.564 = 2.271 mA |
+| I1 | tt | 5.072 | 5.536 | 0.92 | yes | C_L·V_high·fLO = 53.4 fF × 1.132 V × 19.00 GHz = 1.148 mA; (VDD − V_first,low)/R_load × d_first = (1.500 − 0.294) V / 127 Ω × 0.412 = 3.924 mA |
+| I1 | slow | 3.482 | 3.721 | 0.94 | yes | C_L·V_high·fLO = 51.0 fF × 0.613 V × 19.00 GHz = 0.594 mA; (VDD − V_first,low)/R_load × d_first = (1.425 − 0.321) V / 135 Ω × 0.353 = 2.888 mA |
+| I1 | fast | 7.271 | 7.872 | 0.92 | yes | C_L·V_high·fLO = 56.2 fF × 1.601 V × 19.00 GHz = 1.711 mA; (VDD − V_first,low)/R_load × d_first = (1.575 − 0.275) V / 119 Ω × 0.509 = 5.560 mA |
+| I2 | tt | 5.095 | 5.907 | 0.86 | yes | C_L·V_high·fLO = 53.4 fF × 1.138 V × 19.00 GHz = 1.154 mA; (VDD − V_first,low)/R_load × d_first = (1.500 − 0.293) V / 127 Ω × 0.414 = 3.941 mA |
+| I2 | slow | 3.759 | 4.314 | 0.87 | yes | C_L·V_high·fLO = 51.0 fF × 0.692 V × 19.00 GHz = 0.670 mA; (VDD − V_first,low)/R_load × d_first = (1.425 − 0.308) V / 135 Ω × 0.373 = 3.089 mA |
+| I2 | fast | 6.634 | 7.730 | 0.86 | yes | C_L·V_high·fLO = 56.2 fF × 1.545 V × 19.00 GHz = 1.652 mA; (VDD − V_first,low)/R_load × d_first = (1.575 − 0.291) V / 119 Ω × 0.462 = 4.983 mA |
+| M1 | tt | 6.049 | 7.906 | 0.77 | yes | V_high/R_pull-down × d = 0.980 V / 147 Ω × 0.649 = 4.325 mA; (VDD − V_first,low)/R_recovery × d_first = (1.500 − 0.106) V / 495 Ω × 0.613 = 1.725 mA |
+| M1 | slow | 4.149 | 5.274 | 0.79 | yes | V_high/R_pull-down × d = 0.769 V / 161 Ω × 0.571 = 2.734 mA; (VDD − V_first,low)/R_recovery × d_first = (1.425 − 0.113) V / 528 Ω × 0.569 = 1.414 mA |
+| M1 | fast | 8.992 | 12.450 | 0.72 | yes | V_high/R_pull-down × d = 1.184 V / 134 Ω × 0.759 = 6.704 mA; (VDD − V_first,low)/R_recovery × d_first = (1.575 − 0.112) V / 466 Ω × 0.729 = 2.288 mA |
+| B1 | tt | 0.777 | 1.312 | 0.59 | yes | C_L·V_high·fLO = 53.4 fF × 0.202 V × 19.00 GHz = 0.205 mA; (VDD − V_drive,low)/R_load × d_drive = (1.500 − 0.763) V / 501 Ω × 0.389 = 0.572 mA |
+| B1 | slow | 0.617 | 1.076 | 0.57 | yes | C_L·V_high·fLO = 51.0 fF × 0.109 V × 19.00 GHz = 0.105 mA; (VDD − V_drive,low)/R_load × d_drive = (1.425 − 0.710) V / 533 Ω × 0.382 = 0.512 mA |
+| B1 | fast | 0.892 | 1.408 | 0.63 | yes | C_L·V_high·fLO = 56.2 fF × 0.234 V × 19.00 GHz = 0.250 mA; (VDD − V_drive,low)/R_load × d_drive = (1.575 − 0.854) V / 470 Ω × 0.418 = 0.642 mA |
+| F1 | tt | 1.786 | 1.704 | 1.05 | yes | C_L·V_high·fLO = 53.4 fF × 1.285 V × 19.00 GHz = 1.304 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.861 V / 30609 Ω × 26.7 × 0.643 = 0.482 mA |
+| F1 | slow | 1.511 | 1.487 | 1.02 | yes | C_L·V_high·fLO = 51.0 fF × 1.177 V × 19.00 GHz = 1.140 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.767 V / 34023 Ω × 26.7 × 0.618 = 0.371 mA |
+| F1 | fast | 2.070 | 1.950 | 1.06 | yes | C_L·V_high·fLO = 56.2 fF × 1.331 V × 19.00 GHz = 1.422 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.953 V / 27308 Ω × 26.7 × 0.697 = 0.648 mA |
+| F2 | tt | 1.406 | 1.493 | 0.94 | yes | C_L·V_high·fLO = 53.4 fF × 1.075 V × 19.00 GHz = 1.090 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.911 V / 50921 Ω × 26.7 × 0.661 = 0.315 mA |
+| F2 | slow | 1.178 | 1.292 | 0.91 | yes | C_L·V_high·fLO = 51.0 fF × 0.960 V × 19.00 GHz = 0.930 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 0.815 V / 56618 Ω × 26.7 × 0.646 = 0.248 mA |
+| F2 | fast | 1.648 | 1.710 | 0.96 | yes | C_L·V_high·fLO = 56.2 fF × 1.157 V × 19.00 GHz = 1.237 mA; V_pbias/R_replica × W/W_replica × (1 − d) = 1.002 V / 45413 Ω × 26.7 × 0.698 = 0.411 mA |
 
 ## P0: the first generator as sized: npn pull-down and pmos pull-up, both driven by the LO
 
 | corner | fRF (GHz) | gate duty | high (V) | low (V) | rise (ps) | fall (ps) | conduction duty | conduction rise (ps) | hand edge current (mA) | current (mA) | bench gain (dB) | model gain (dB) | expression (1) (dB) | settled |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 46 | 0.445 | 1.317 | -0.012 | 28.1 | 13.0 | 0.275 | 16.6 | 1.9 | 1.666 | -11.89 | -11.43 | -26.09 | yes |
-| tt | 58 | 0.429 | 1.109 | -0.017 | 21.6 | 10.9 | 0.222 | 11.5 | 2.0 | 1.731 | -7.53 | -7.68 | -15.84 | yes |
-| tt | 65 | 0.421 | 1.010 | -0.020 | 19.0 | 10.1 | 0.195 | 9.3 | 1.9 | 1.741 | -4.74 | -5.00 | none | yes |
-| slow | 46 | 0.436 | 1.138 | -0.025 | 27.4 | 14.1 | 0.228 | 14.6 | 1.5 | 1.399 | -7.64 | -7.87 | -16.74 | yes |
-| slow | 58 | 0.420 | 0.945 | -0.033 | 21.0 | 12.3 | 0.173 | 9.3 | 1.5 | 1.427 | -2.97 | -3.38 | none | yes |
-| slow | 65 | 0.412 | 0.859 | -0.036 | 18.5 | 11.7 | 0.146 | 7.1 | 1.5 | 1.435 | -2.84 | -3.25 | none | yes |
-| fast | 46 | 0.449 | 1.496 | -0.004 | 28.1 | 12.2 | 0.323 | 17.2 | 2.5 | 1.973 | -10.68 | -9.96 | -51.97 | yes |
-| fast | 58 | 0.434 | 1.282 | -0.006 | 21.9 | 10.1 | 0.266 | 12.9 | 2.6 | 2.092 | -12.27 | -11.65 | -23.71 | yes |
-| fast | 65 | 0.427 | 1.172 | -0.008 | 19.2 | 9.2 | 0.238 | 10.9 | 2.5 | 2.121 | -9.92 | -9.85 | -18.64 | yes |
+| tt | 46 | 0.387 | 1.452 | -0.054 | 23.3 | 10.8 | 0.260 | 15.2 | 2.5 | 1.893 | -10.91 | -10.24 | -21.31 | yes |
+| tt | 58 | 0.366 | 1.242 | -0.063 | 18.1 | 10.3 | 0.205 | 10.6 | 2.7 | 2.008 | -5.44 | -5.50 | -12.93 | yes |
+| tt | 65 | 0.356 | 1.124 | -0.067 | 15.9 | 10.7 | 0.178 | 8.5 | 2.7 | 2.019 | -2.99 | -3.17 | none | yes |
+| slow | 46 | 0.412 | 1.347 | -0.080 | 25.6 | 13.2 | 0.250 | 15.7 | 2.0 | 1.683 | -9.78 | -9.76 | -20.59 | yes |
+| slow | 58 | 0.393 | 1.133 | -0.089 | 19.6 | 13.5 | 0.196 | 10.4 | 2.1 | 1.747 | -4.35 | -4.68 | none | yes |
+| slow | 65 | 0.383 | 1.026 | -0.093 | 17.1 | 14.0 | 0.169 | 8.2 | 2.1 | 1.752 | -2.31 | -2.70 | none | yes |
+| fast | 46 | 0.307 | 1.440 | -0.021 | 18.4 | 9.3 | 0.209 | 11.6 | 3.5 | 2.261 | -4.94 | -4.60 | -11.59 | no |
+| fast | 58 | 0.283 | 1.177 | -0.024 | 14.1 | 8.4 | 0.155 | 7.7 | 3.6 | 2.346 | -0.59 | -0.69 | -6.67 | no |
+| fast | 65 | 0.271 | 1.039 | -0.025 | 12.1 | 8.4 | 0.130 | 5.9 | 3.6 | 2.340 | 0.79 | 0.64 | -4.81 | no |
 
 | corner | model gain at the reference point (dB) | model spread (dB) | expression (1) at the reference point (dB) | expression (1) spread (dB) | high level, first point less last (mV) | conduction window, first and last point (ps) |
 |---|---|---|---|---|---|---|
-| tt | -7.68 | 6.43 | -15.84 | none | 308 | 18.3, 9.1 |
-| slow | -3.38 | 4.61 | none | none | 279 | 15.2, 6.9 |
-| fast | -11.65 | 1.80 | -23.71 | 33.33 | 324 | 21.5, 11.2 |
+| tt | -5.50 | 7.07 | -12.93 | none | 329 | 17.4, 8.4 |
+| slow | -4.68 | 7.06 | none | none | 321 | 16.6, 7.9 |
+| fast | -0.69 | 5.24 | -6.67 | 6.79 | 401 | 14.0, 6.1 |
+
+Remarks:
+
+- fast, 46 GHz: not settled in lon pulse high level
+- fast, 58 GHz: not settled in lon pulse high level
+- fast, 65 GHz: not settled in lon pulse high level
 
 ## P1: push-pull with the pull-up's replica bias strengthened, so that the gate reaches the rail
 
 | corner | fRF (GHz) | gate duty | high (V) | low (V) | rise (ps) | fall (ps) | conduction duty | conduction rise (ps) | hand edge current (mA) | current (mA) | bench gain (dB) | model gain (dB) | expression (1) (dB) | settled |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 46 | 0.559 | 1.548 | 0.064 | 25.2 | 13.8 | 0.444 | 18.1 | 2.3 | 3.017 | -10.83 | -10.85 | -27.85 | yes |
-| tt | 58 | 0.524 | 1.515 | 0.072 | 21.6 | 12.0 | 0.393 | 14.6 | 2.8 | 3.605 | -10.53 | -10.43 | -31.22 | yes |
-| tt | 65 | 0.507 | 1.482 | 0.077 | 19.7 | 11.2 | 0.368 | 12.8 | 3.1 | 3.916 | -10.90 | -10.90 | -33.79 | yes |
-| slow | 46 | 0.544 | 1.464 | 0.059 | 27.7 | 14.9 | 0.399 | 19.1 | 1.8 | 2.526 | -10.23 | -10.26 | -32.82 | yes |
-| slow | 58 | 0.511 | 1.411 | 0.068 | 23.2 | 12.9 | 0.348 | 14.5 | 2.4 | 2.996 | -11.28 | -11.57 | -39.49 | yes |
-| slow | 65 | 0.497 | 1.366 | 0.074 | 20.9 | 11.9 | 0.322 | 12.4 | 2.6 | 3.217 | -12.38 | -12.99 | -47.80 | yes |
-| fast | 46 | 0.550 | 1.618 | 0.070 | 20.9 | 12.4 | 0.468 | 14.7 | 3.2 | 3.789 | -11.00 | -11.08 | -21.32 | yes |
-| fast | 58 | 0.513 | 1.599 | 0.078 | 18.4 | 10.9 | 0.420 | 12.6 | 3.7 | 4.537 | -10.27 | -10.01 | -24.19 | yes |
-| fast | 65 | 0.494 | 1.577 | 0.083 | 17.1 | 10.3 | 0.394 | 11.5 | 4.1 | 4.936 | -10.37 | -10.09 | -26.50 | yes |
+| tt | 46 | 0.472 | 1.559 | 0.023 | 20.9 | 10.7 | 0.383 | 15.5 | 2.6 | 3.088 | -9.29 | -9.04 | -26.26 | yes |
+| tt | 58 | 0.446 | 1.531 | 0.029 | 18.1 | 9.6 | 0.341 | 12.8 | 3.2 | 3.708 | -11.18 | -10.94 | -38.14 | yes |
+| tt | 65 | 0.434 | 1.501 | 0.032 | 16.6 | 9.1 | 0.319 | 11.3 | 3.6 | 4.028 | -12.55 | -12.30 | -40.50 | yes |
+| slow | 46 | 0.501 | 1.501 | 0.013 | 25.1 | 11.8 | 0.381 | 18.4 | 1.9 | 2.436 | -9.45 | -9.55 | -32.61 | yes |
+| slow | 58 | 0.473 | 1.465 | 0.018 | 21.1 | 10.5 | 0.336 | 14.1 | 2.5 | 2.947 | -11.14 | -11.47 | -46.29 | yes |
+| slow | 65 | 0.460 | 1.430 | 0.021 | 19.1 | 9.9 | 0.312 | 12.2 | 2.9 | 3.200 | -12.35 | -12.80 | -37.98 | yes |
+| fast | 46 | 0.377 | 1.594 | 0.030 | 15.0 | 11.0 | 0.312 | 10.9 | 4.3 | 4.757 | -13.69 | -12.19 | -31.16 | yes |
+| fast | 58 | 0.355 | 1.545 | 0.036 | 13.3 | 9.8 | 0.276 | 9.2 | 5.0 | 5.502 | -13.62 | -12.52 | -19.59 | yes |
+| fast | 65 | 0.344 | 1.492 | 0.039 | 12.2 | 9.3 | 0.256 | 8.2 | 5.3 | 5.883 | -11.40 | -10.91 | -16.18 | no |
 
 | corner | model gain at the reference point (dB) | model spread (dB) | expression (1) at the reference point (dB) | expression (1) spread (dB) | high level, first point less last (mV) | conduction window, first and last point (ps) |
 |---|---|---|---|---|---|---|
-| tt | -10.43 | 0.47 | -31.22 | 5.94 | 66 | 29.6, 17.2 |
-| slow | -11.57 | 2.74 | -39.49 | 14.98 | 98 | 26.6, 15.1 |
-| fast | -10.01 | 1.07 | -24.19 | 5.18 | 40 | 31.2, 18.5 |
+| tt | -10.94 | 3.26 | -38.14 | 14.24 | 57 | 25.5, 14.9 |
+| slow | -11.47 | 3.25 | -46.29 | 13.69 | 71 | 25.4, 14.6 |
+| fast | -12.52 | 1.61 | -19.59 | 14.98 | 102 | 20.8, 12.0 |
+
+Remarks:
+
+- fast, 65 GHz: not settled in lon pulse high level
 
 ## P2: push-pull with a 14-emitter npn and the replica resistor at 10 um, to bring the window back onto the first lobe
 
 | corner | fRF (GHz) | gate duty | high (V) | low (V) | rise (ps) | fall (ps) | conduction duty | conduction rise (ps) | hand edge current (mA) | current (mA) | bench gain (dB) | model gain (dB) | expression (1) (dB) | settled |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 46 | 0.446 | 1.436 | 0.018 | 26.8 | 14.5 | 0.302 | 15.7 | 2.4 | 2.976 | -12.29 | -11.93 | -31.69 | yes |
-| tt | 58 | 0.420 | 1.279 | 0.019 | 21.2 | 12.0 | 0.244 | 11.1 | 2.7 | 3.324 | -11.11 | -11.02 | -17.43 | yes |
-| tt | 65 | 0.410 | 1.181 | 0.020 | 18.6 | 10.9 | 0.217 | 9.1 | 2.8 | 3.435 | -7.81 | -7.91 | -13.40 | yes |
-| slow | 46 | 0.428 | 1.284 | 0.014 | 27.1 | 15.2 | 0.249 | 14.4 | 2.0 | 2.498 | -10.61 | -10.64 | -18.68 | yes |
-| slow | 58 | 0.405 | 1.102 | 0.014 | 20.8 | 12.5 | 0.195 | 9.4 | 2.2 | 2.683 | -4.76 | -5.01 | -10.90 | yes |
-| slow | 65 | 0.395 | 1.005 | 0.014 | 18.1 | 11.4 | 0.171 | 7.4 | 2.2 | 2.735 | -2.75 | -3.04 | -8.28 | yes |
-| fast | 46 | 0.456 | 1.559 | 0.021 | 24.9 | 13.7 | 0.348 | 15.3 | 3.1 | 3.518 | -10.38 | -9.82 | -32.86 | yes |
-| fast | 58 | 0.425 | 1.439 | 0.023 | 20.3 | 11.6 | 0.289 | 11.7 | 3.5 | 4.093 | -13.63 | -12.98 | -25.80 | yes |
-| fast | 65 | 0.413 | 1.345 | 0.023 | 18.0 | 10.5 | 0.259 | 9.9 | 3.6 | 4.296 | -13.42 | -12.98 | -19.29 | yes |
+| tt | 46 | 0.398 | 1.485 | -0.001 | 22.6 | 10.9 | 0.282 | 14.8 | 2.7 | 2.971 | -12.72 | -11.78 | -24.50 | yes |
+| tt | 58 | 0.369 | 1.353 | -0.004 | 18.0 | 9.4 | 0.226 | 10.5 | 3.2 | 3.416 | -8.26 | -8.15 | -14.67 | yes |
+| tt | 65 | 0.357 | 1.255 | -0.005 | 15.9 | 8.6 | 0.199 | 8.6 | 3.4 | 3.560 | -5.33 | -5.42 | -11.24 | yes |
+| slow | 46 | 0.409 | 1.397 | -0.019 | 24.9 | 12.3 | 0.262 | 15.3 | 2.2 | 2.501 | -11.25 | -11.10 | -21.66 | yes |
+| slow | 58 | 0.382 | 1.244 | -0.024 | 19.4 | 10.6 | 0.206 | 10.3 | 2.6 | 2.795 | -5.81 | -6.03 | -12.71 | yes |
+| slow | 65 | 0.371 | 1.144 | -0.028 | 17.0 | 9.8 | 0.181 | 8.2 | 2.7 | 2.873 | -3.37 | -3.66 | -9.59 | yes |
+| fast | 46 | 0.326 | 1.481 | 0.004 | 17.1 | 10.1 | 0.235 | 10.8 | 4.0 | 4.143 | -7.97 | -7.32 | -13.35 | no |
+| fast | 58 | 0.301 | 1.274 | 0.005 | 13.3 | 8.4 | 0.182 | 7.3 | 4.5 | 4.641 | -2.75 | -2.71 | -7.86 | no |
+| fast | 65 | 0.289 | 1.140 | 0.005 | 11.5 | 7.7 | 0.157 | 5.8 | 4.5 | 4.773 | -0.70 | -0.82 | -5.81 | no |
 
 | corner | model gain at the reference point (dB) | model spread (dB) | expression (1) at the reference point (dB) | expression (1) spread (dB) | high level, first point less last (mV) | conduction window, first and last point (ps) |
 |---|---|---|---|---|---|---|
-| tt | -11.02 | 4.02 | -17.43 | 18.30 | 255 | 20.1, 10.2 |
-| slow | -5.01 | 7.59 | -10.90 | 10.40 | 279 | 16.6, 8.0 |
-| fast | -12.98 | 3.17 | -25.80 | 13.57 | 214 | 23.2, 12.1 |
+| tt | -8.15 | 6.36 | -14.67 | 13.26 | 230 | 18.8, 9.3 |
+| slow | -6.03 | 7.43 | -12.71 | 12.07 | 253 | 17.5, 8.5 |
+| fast | -2.71 | 6.51 | -7.86 | 7.54 | 341 | 15.7, 7.3 |
+
+Remarks:
+
+- fast, 46 GHz: not settled in lon pulse high level
+- fast, 58 GHz: not settled in lon pulse high level
+- fast, 65 GHz: not settled in lon pulse high level
 
 ## D1: push-pull with a 10-emitter npn and a 60 um pull-up, both conducting at once over part of each period
 
 | corner | fRF (GHz) | gate duty | high (V) | low (V) | rise (ps) | fall (ps) | conduction duty | conduction rise (ps) | hand edge current (mA) | current (mA) | bench gain (dB) | model gain (dB) | expression (1) (dB) | settled |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 46 | 0.540 | 1.528 | 0.073 | 22.8 | 15.0 | 0.428 | 16.2 | 2.5 | 4.640 | -10.28 | -10.16 | -24.23 | yes |
-| tt | 58 | 0.506 | 1.486 | 0.082 | 19.5 | 13.1 | 0.377 | 12.9 | 3.1 | 5.496 | -10.82 | -10.72 | -28.44 | yes |
-| tt | 65 | 0.491 | 1.443 | 0.086 | 17.7 | 12.2 | 0.350 | 11.2 | 3.4 | 5.942 | -11.78 | -11.84 | -33.73 | yes |
-| slow | 46 | 0.533 | 1.448 | 0.069 | 25.8 | 16.2 | 0.391 | 17.5 | 2.0 | 3.730 | -10.35 | -10.36 | -29.09 | yes |
-| slow | 58 | 0.502 | 1.388 | 0.080 | 21.5 | 14.0 | 0.339 | 13.1 | 2.5 | 4.400 | -12.20 | -12.54 | -40.23 | yes |
-| slow | 65 | 0.489 | 1.339 | 0.087 | 19.4 | 12.9 | 0.314 | 11.2 | 2.8 | 4.712 | -13.81 | -14.53 | -36.82 | yes |
-| fast | 46 | 0.514 | 1.598 | 0.077 | 18.4 | 13.7 | 0.434 | 12.9 | 3.7 | 6.189 | -9.74 | -9.47 | -19.53 | yes |
-| fast | 58 | 0.477 | 1.562 | 0.085 | 16.1 | 12.1 | 0.383 | 10.9 | 4.3 | 7.335 | -10.34 | -9.99 | -23.98 | yes |
-| fast | 65 | 0.458 | 1.515 | 0.090 | 14.6 | 11.3 | 0.354 | 9.6 | 4.6 | 8.045 | -11.54 | -11.26 | -29.32 | yes |
+| tt | 46 | 0.473 | 1.546 | 0.035 | 19.9 | 11.5 | 0.383 | 14.8 | 2.8 | 4.566 | -9.46 | -9.21 | -25.18 | yes |
+| tt | 58 | 0.447 | 1.515 | 0.043 | 17.3 | 10.3 | 0.340 | 12.0 | 3.4 | 5.446 | -11.61 | -11.40 | -37.10 | yes |
+| tt | 65 | 0.435 | 1.481 | 0.047 | 15.9 | 9.8 | 0.317 | 10.5 | 3.8 | 5.903 | -13.27 | -13.11 | -37.45 | yes |
+| slow | 46 | 0.503 | 1.489 | 0.028 | 24.3 | 12.7 | 0.382 | 17.7 | 2.0 | 3.451 | -9.60 | -9.68 | -30.40 | yes |
+| slow | 58 | 0.475 | 1.453 | 0.036 | 20.5 | 11.3 | 0.337 | 13.5 | 2.6 | 4.165 | -11.52 | -11.84 | -43.13 | yes |
+| slow | 65 | 0.462 | 1.418 | 0.040 | 18.7 | 10.6 | 0.313 | 11.6 | 3.0 | 4.522 | -12.92 | -13.47 | -36.92 | yes |
+| fast | 46 | 0.363 | 1.564 | 0.039 | 13.9 | 11.7 | 0.295 | 9.7 | 4.8 | 7.604 | -14.57 | -12.90 | -22.69 | yes |
+| fast | 58 | 0.339 | 1.449 | 0.045 | 11.7 | 10.3 | 0.251 | 7.6 | 5.4 | 8.831 | -10.44 | -9.97 | -14.19 | no |
+| fast | 65 | 0.327 | 1.344 | 0.048 | 10.4 | 9.5 | 0.226 | 6.5 | 5.6 | 9.405 | -7.00 | -6.94 | -11.07 | no |
 
 | corner | model gain at the reference point (dB) | model spread (dB) | expression (1) at the reference point (dB) | expression (1) spread (dB) | high level, first point less last (mV) | conduction window, first and last point (ps) |
 |---|---|---|---|---|---|---|
-| tt | -10.72 | 1.68 | -28.44 | 9.50 | 85 | 28.5, 16.4 |
-| slow | -12.54 | 4.17 | -40.23 | 11.14 | 109 | 26.1, 14.7 |
-| fast | -9.99 | 1.79 | -23.98 | 9.79 | 83 | 28.9, 16.6 |
+| tt | -11.40 | 3.91 | -37.10 | 12.27 | 66 | 25.5, 14.9 |
+| slow | -11.84 | 3.79 | -43.13 | 12.73 | 71 | 25.5, 14.7 |
+| fast | -9.97 | 5.96 | -14.19 | 11.62 | 220 | 19.6, 10.6 |
+
+Remarks:
+
+- fast, 58 GHz: not settled in lon pulse high level, IF tone
+- fast, 65 GHz: not settled in lon pulse high level
 
 ## C1: push-pull with a diode-connected npn clamp on OUT, and a 14-emitter npn whose base bias VCTRL sets through low resistances
 
 | corner | fRF (GHz) | gate duty | high (V) | low (V) | rise (ps) | fall (ps) | conduction duty | conduction rise (ps) | hand edge current (mA) | current (mA) | bench gain (dB) | model gain (dB) | expression (1) (dB) | settled |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 46 | 0.383 | 0.962 | 0.012 | 16.3 | 11.4 | 0.226 | 7.5 | 2.1 | 3.529 | -4.72 | -5.01 | -10.48 | yes |
-| tt | 58 | 0.346 | 0.920 | 0.012 | 14.6 | 9.9 | 0.164 | 5.8 | 2.5 | 3.578 | -1.14 | -1.35 | -6.01 | yes |
-| tt | 65 | 0.329 | 0.868 | 0.012 | 13.5 | 9.1 | 0.135 | 4.8 | 2.6 | 3.610 | -0.78 | -0.84 | -4.61 | yes |
-| slow | 46 | 0.373 | 0.906 | 0.007 | 18.8 | 12.6 | 0.185 | 7.5 | 1.7 | 2.745 | -2.30 | -2.80 | -7.65 | yes |
-| slow | 58 | 0.339 | 0.835 | 0.006 | 16.3 | 10.7 | 0.125 | 5.2 | 1.9 | 2.786 | -2.43 | -2.86 | -4.95 | yes |
-| slow | 65 | 0.327 | 0.765 | 0.006 | 14.7 | 9.8 | 0.100 | 4.1 | 1.9 | 2.808 | -7.77 | -7.82 | -5.73 | yes |
-| fast | 46 | 0.373 | 1.012 | 0.015 | 13.6 | 10.5 | 0.244 | 6.9 | 2.9 | 4.597 | -6.44 | -6.62 | -12.03 | yes |
-| fast | 58 | 0.335 | 0.978 | 0.016 | 12.5 | 9.1 | 0.183 | 5.6 | 3.3 | 4.649 | -1.78 | -1.94 | -6.83 | yes |
-| fast | 65 | 0.316 | 0.927 | 0.017 | 11.7 | 8.4 | 0.151 | 4.8 | 3.3 | 4.691 | -0.31 | -0.39 | -5.02 | yes |
+| tt | 46 | 0.273 | 0.956 | -0.001 | 12.6 | 10.2 | 0.145 | 5.6 | 2.8 | 3.837 | 0.78 | 0.53 | -4.41 | yes |
+| tt | 58 | 0.237 | 0.790 | 0.000 | 10.4 | 9.1 | 0.087 | 3.5 | 2.6 | 3.887 | -3.80 | -3.24 | -3.36 | yes |
+| tt | 65 | 0.224 | 0.651 | 0.000 | 9.0 | 9.6 | 0.062 | 2.6 | 2.3 | 3.906 | -23.44 | -21.55 | -12.61 | yes |
+| slow | 46 | 0.342 | 0.941 | -0.007 | 15.7 | 10.8 | 0.189 | 7.1 | 1.9 | 2.917 | -1.78 | -2.26 | -7.58 | yes |
+| slow | 58 | 0.303 | 0.890 | -0.008 | 14.0 | 9.6 | 0.127 | 5.0 | 2.4 | 2.940 | -0.58 | -1.03 | -4.47 | yes |
+| slow | 65 | 0.287 | 0.827 | -0.008 | 12.8 | 9.0 | 0.099 | 3.9 | 2.5 | 2.950 | -3.24 | -3.43 | -4.15 | yes |
+| fast | 46 | 0.415 | 0.094 | 0.005 | 20.2 | 30.7 | 0.000 | none | none | 5.623 | -137.43 | -174.08 | none | no |
+| fast | 58 | 0.444 | 0.084 | 0.006 | 16.2 | 24.1 | 0.000 | none | none | 5.431 | -134.52 | -179.43 | none | no |
+| fast | 65 | 0.457 | 0.080 | 0.006 | 14.6 | 21.2 | 0.000 | none | none | 5.345 | -135.89 | -183.36 | none | no |
 
 | corner | model gain at the reference point (dB) | model spread (dB) | expression (1) at the reference point (dB) | expression (1) spread (dB) | high level, first point less last (mV) | conduction window, first and last point (ps) |
 |---|---|---|---|---|---|---|
-| tt | -1.35 | 4.17 | -6.01 | 5.88 | 93 | 15.0, 6.3 |
-| slow | -2.86 | 5.02 | -4.95 | 2.70 | 141 | 12.3, 4.7 |
-| fast | -1.94 | 6.23 | -6.83 | 7.01 | 85 | 16.3, 7.1 |
+| tt | -3.24 | 22.08 | -3.36 | 9.25 | 305 | 9.7, 2.9 |
+| slow | -1.03 | 2.39 | -4.47 | 3.43 | 114 | 12.6, 4.7 |
+| fast | -179.43 | 9.29 | none | none | 14 | none, none |
+
+Remarks:
+
+- fast, 46 GHz: LOP switches do not conduct in pulses (conductance 5.339e-12 to 1.242e-11 S in the last window)
+- fast, 46 GHz: LON switches do not conduct in pulses (conductance 5.339e-12 to 1.244e-11 S in the last window)
+- fast, 58 GHz: LOP switches do not conduct in pulses (conductance 5.34e-12 to 1.011e-11 S in the last window)
+- fast, 58 GHz: LON switches do not conduct in pulses (conductance 5.34e-12 to 1.012e-11 S in the last window)
+- fast, 65 GHz: LOP switches do not conduct in pulses (conductance 5.34e-12 to 9.288e-12 S in the last window)
+- fast, 65 GHz: LON switches do not conduct in pulses (conductance 5.34e-12 to 9.289e-12 S in the last window)
 
 ## C2: C1 with an 80 um pull-up on a 15 um replica resistor
 
 | corner | fRF (GHz) | gate duty | high (V) | low (V) | rise (ps) | fall (ps) | conduction duty | conduction rise (ps) | hand edge current (mA) | current (mA) | bench gain (dB) | model gain (dB) | expression (1) (dB) | settled |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 46 | 0.401 | 1.003 | 0.020 | 15.7 | 13.5 | 0.242 | 8.1 | 2.2 | 5.204 | -7.10 | -7.36 | -12.48 | yes |
-| tt | 58 | 0.366 | 0.928 | 0.023 | 13.8 | 11.5 | 0.180 | 5.8 | 2.5 | 5.288 | -2.18 | -2.40 | -6.90 | yes |
-| tt | 65 | 0.351 | 0.860 | 0.024 | 12.7 | 10.5 | 0.149 | 4.9 | 2.4 | 5.368 | -1.44 | -1.53 | -5.28 | yes |
-| slow | 46 | 0.403 | 0.952 | 0.016 | 17.9 | 14.6 | 0.216 | 8.0 | 1.8 | 4.065 | -4.53 | -4.98 | -10.04 | yes |
-| slow | 58 | 0.371 | 0.872 | 0.018 | 15.6 | 12.4 | 0.155 | 5.5 | 2.0 | 4.127 | -2.03 | -2.50 | -5.92 | yes |
-| slow | 65 | 0.358 | 0.802 | 0.019 | 14.2 | 11.3 | 0.127 | 4.5 | 1.9 | 4.167 | -4.38 | -4.71 | -5.41 | yes |
-| fast | 46 | 0.374 | 1.041 | 0.023 | 13.5 | 12.7 | 0.238 | 7.5 | 2.8 | 6.790 | -6.55 | -6.63 | -11.65 | yes |
-| fast | 58 | 0.333 | 0.924 | 0.026 | 12.1 | 10.6 | 0.167 | 5.6 | 2.9 | 6.943 | -1.01 | -1.11 | -5.90 | yes |
-| fast | 65 | 0.318 | 0.817 | 0.028 | 10.8 | 9.9 | 0.132 | 4.6 | 2.4 | 7.074 | -0.98 | -0.67 | -4.39 | yes |
+| tt | 46 | 0.292 | 0.968 | 0.005 | 12.5 | 12.4 | 0.158 | 5.9 | 2.8 | 5.786 | 0.12 | -0.13 | -5.08 | yes |
+| tt | 58 | 0.256 | 0.744 | 0.007 | 10.7 | 11.7 | 0.088 | 3.7 | 2.1 | 5.883 | -7.40 | -6.68 | -4.43 | yes |
+| tt | 65 | 0.241 | 0.594 | 0.008 | 9.8 | 12.5 | 0.000 | none | none | 5.917 | -34.29 | -32.61 | none | no |
+| slow | 46 | 0.372 | 0.998 | -0.000 | 15.2 | 12.6 | 0.219 | 7.8 | 2.1 | 4.318 | -4.16 | -4.56 | -10.11 | yes |
+| slow | 58 | 0.336 | 0.936 | 0.001 | 13.4 | 11.2 | 0.158 | 5.4 | 2.5 | 4.347 | -1.00 | -1.43 | -5.70 | yes |
+| slow | 65 | 0.320 | 0.872 | 0.002 | 12.4 | 10.4 | 0.129 | 4.3 | 2.6 | 4.365 | -1.35 | -1.74 | -4.53 | yes |
+| fast | 46 | 0.397 | 0.142 | 0.007 | 20.5 | 28.4 | 0.000 | none | none | 8.557 | -131.68 | -156.98 | none | no |
+| fast | 58 | 0.422 | 0.123 | 0.010 | 16.5 | 22.8 | 0.000 | none | none | 8.213 | -129.64 | -165.11 | none | no |
+| fast | 65 | 0.435 | 0.116 | 0.012 | 14.8 | 20.4 | 0.000 | none | none | 8.067 | -131.34 | -167.81 | none | no |
 
 | corner | model gain at the reference point (dB) | model spread (dB) | expression (1) at the reference point (dB) | expression (1) spread (dB) | high level, first point less last (mV) | conduction window, first and last point (ps) |
 |---|---|---|---|---|---|---|
-| tt | -2.40 | 5.83 | -6.90 | 7.19 | 144 | 16.1, 7.0 |
-| slow | -2.50 | 2.48 | -5.92 | 4.62 | 150 | 14.4, 5.9 |
-| fast | -1.11 | 5.96 | -5.90 | 7.27 | 223 | 15.9, 6.2 |
+| tt | -6.68 | 32.48 | -4.43 | none | 373 | 10.5, none |
+| slow | -1.43 | 3.13 | -5.70 | 5.58 | 127 | 14.6, 6.0 |
+| fast | -165.11 | 10.83 | none | none | 26 | none, none |
+
+Remarks:
+
+- tt, 65 GHz: not settled in IF tone
+- tt, 65 GHz: LOP switches do not conduct in pulses (conductance 1.762e-11 to 7.651e-05 S in the last window)
+- tt, 65 GHz: LON switches do not conduct in pulses (conductance 1.762e-11 to 7.665e-05 S in the last window)
+- fast, 46 GHz: LOP switches do not conduct in pulses (conductance 5.341e-12 to 4.434e-11 S in the last window)
+- fast, 46 GHz: LON switches do not conduct in pulses (conductance 5.341e-12 to 4.45e-11 S in the last window)
+- fast, 58 GHz: LOP switches do not conduct in pulses (conductance 5.344e-12 to 2.598e-11 S in the last window)
+- fast, 58 GHz: LON switches do not conduct in pulses (conductance 5.344e-12 to 2.602e-11 S in the last window)
+- fast, 65 GHz: LOP switches do not conduct in pulses (conductance 5.355e-12 to 2.105e-11 S in the last window)
+- fast, 65 GHz: LON switches do not conduct in pulses (conductance 5.355e-12 to 2.105e-11 S in the last window)
 
 ## C3: C1 with the VCTRL resistor at 2.8 um, so that VCTRL covers the duty range, run at 1.2 V
 
 | corner | fRF (GHz) | gate duty | high (V) | low (V) | rise (ps) | fall (ps) | conduction duty | conduction rise (ps) | hand edge current (mA) | current (mA) | bench gain (dB) | model gain (dB) | expression (1) (dB) | settled |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 46 | 0.380 | 0.961 | 0.012 | 16.3 | 11.4 | 0.223 | 7.5 | 2.1 | 3.531 | -4.49 | -4.78 | -10.24 | yes |
-| tt | 58 | 0.344 | 0.918 | 0.012 | 14.6 | 9.9 | 0.162 | 5.7 | 2.5 | 3.580 | -1.06 | -1.26 | -5.90 | yes |
-| tt | 65 | 0.328 | 0.865 | 0.012 | 13.5 | 9.1 | 0.133 | 4.7 | 2.6 | 3.612 | -0.79 | -0.84 | -4.55 | yes |
-| slow | 46 | 0.369 | 0.904 | 0.007 | 18.7 | 12.5 | 0.181 | 7.4 | 1.7 | 2.747 | -2.09 | -2.60 | -7.38 | yes |
-| slow | 58 | 0.335 | 0.830 | 0.006 | 16.2 | 10.6 | 0.122 | 5.1 | 1.9 | 2.788 | -2.66 | -3.07 | -4.89 | yes |
-| slow | 65 | 0.323 | 0.757 | 0.006 | 14.6 | 9.8 | 0.098 | 4.0 | 1.9 | 2.810 | -8.64 | -8.65 | -6.00 | yes |
-| fast | 46 | 0.375 | 1.012 | 0.015 | 13.6 | 10.5 | 0.246 | 6.9 | 2.9 | 4.594 | -6.73 | -6.90 | -12.33 | yes |
-| fast | 58 | 0.338 | 0.981 | 0.016 | 12.5 | 9.2 | 0.187 | 5.6 | 3.3 | 4.643 | -2.04 | -2.20 | -7.10 | yes |
-| fast | 65 | 0.320 | 0.935 | 0.017 | 11.8 | 8.4 | 0.156 | 4.9 | 3.4 | 4.683 | -0.50 | -0.59 | -5.25 | yes |
+| tt | 46 | 0.273 | 0.956 | -0.001 | 12.6 | 10.2 | 0.146 | 5.6 | 2.8 | 3.836 | 0.76 | 0.51 | -4.44 | yes |
+| tt | 58 | 0.239 | 0.797 | 0.000 | 10.5 | 9.1 | 0.088 | 3.6 | 2.7 | 3.883 | -3.31 | -2.81 | -3.30 | yes |
+| tt | 65 | 0.225 | 0.660 | 0.000 | 9.0 | 9.5 | 0.064 | 2.6 | 2.3 | 3.902 | -21.61 | -19.74 | -10.98 | yes |
+| slow | 46 | 0.338 | 0.940 | -0.007 | 15.7 | 10.8 | 0.184 | 7.1 | 1.9 | 2.919 | -1.55 | -2.02 | -7.29 | yes |
+| slow | 58 | 0.299 | 0.886 | -0.008 | 13.9 | 9.5 | 0.123 | 4.9 | 2.4 | 2.942 | -0.64 | -1.09 | -4.35 | yes |
+| slow | 65 | 0.283 | 0.819 | -0.008 | 12.7 | 9.0 | 0.097 | 3.8 | 2.5 | 2.952 | -3.78 | -3.92 | -4.21 | yes |
+| fast | 46 | 0.405 | 0.098 | 0.005 | 20.1 | 30.9 | 0.000 | none | none | 5.623 | -132.12 | -172.62 | none | no |
+| fast | 58 | 0.436 | 0.087 | 0.006 | 16.2 | 24.2 | 0.000 | none | none | 5.431 | -133.72 | -177.61 | none | no |
+| fast | 65 | 0.451 | 0.082 | 0.006 | 14.5 | 21.4 | 0.000 | none | none | 5.346 | -134.36 | -181.15 | none | no |
 
 | corner | model gain at the reference point (dB) | model spread (dB) | expression (1) at the reference point (dB) | expression (1) spread (dB) | high level, first point less last (mV) | conduction window, first and last point (ps) |
 |---|---|---|---|---|---|---|
-| tt | -1.26 | 3.94 | -5.90 | 5.69 | 96 | 14.9, 6.2 |
-| slow | -3.07 | 6.05 | -4.89 | 2.48 | 147 | 12.1, 4.6 |
-| fast | -2.20 | 6.31 | -7.10 | 7.08 | 77 | 16.4, 7.3 |
+| tt | -2.81 | 20.25 | -3.30 | 7.69 | 296 | 9.7, 3.0 |
+| slow | -1.09 | 2.83 | -4.35 | 3.08 | 121 | 12.3, 4.5 |
+| fast | -177.61 | 8.53 | none | none | 16 | none, none |
+
+Remarks:
+
+- fast, 46 GHz: LOP switches do not conduct in pulses (conductance 5.339e-12 to 1.358e-11 S in the last window)
+- fast, 46 GHz: LON switches do not conduct in pulses (conductance 5.339e-12 to 1.361e-11 S in the last window)
+- fast, 58 GHz: LOP switches do not conduct in pulses (conductance 5.34e-12 to 1.066e-11 S in the last window)
+- fast, 58 GHz: LON switches do not conduct in pulses (conductance 5.34e-12 to 1.067e-11 S in the last window)
+- fast, 65 GHz: LOP switches do not conduct in pulses (conductance 5.34e-12 to 9.714e-12 S in the last window)
+- fast, 65 GHz: LON switches do not conduct in pulses (conductance 5.34e-12 to 9.714e-12 S in the last window)
 
 ## I1: class-C npn with an rppd collector load, and one CMOS inverter to OUT
 
 | corner | fRF (GHz) | gate duty | high (V) | low (V) | rise (ps) | fall (ps) | conduction duty | conduction rise (ps) | hand edge current (mA) | current (mA) | bench gain (dB) | model gain (dB) | expression (1) (dB) | settled |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 46 | 0.420 | 1.136 | -0.119 | 18.6 | 37.1 | 0.185 | 8.3 | 2.8 | 4.647 | -4.98 | -4.60 | -7.61 | yes |
-| tt | 58 | 0.461 | 0.995 | -0.119 | 15.3 | 29.2 | 0.181 | 5.7 | 3.1 | 5.024 | -4.16 | -4.00 | -6.81 | yes |
-| tt | 65 | 0.477 | 0.915 | -0.114 | 13.6 | 25.8 | 0.175 | 4.5 | 3.1 | 5.137 | -3.47 | -3.43 | -6.19 | yes |
-| slow | 46 | 0.345 | 0.643 | -0.121 | 15.3 | 45.1 | 0.075 | 4.0 | 1.4 | 3.282 | -26.13 | -26.26 | -20.11 | no |
-| slow | 58 | 0.390 | 0.489 | -0.128 | 12.2 | 35.2 | 0.000 | none | none | 3.402 | -58.66 | -58.95 | none | no |
-| slow | 65 | 0.423 | 0.417 | -0.129 | 10.9 | 31.0 | 0.000 | none | none | 3.439 | -74.36 | -75.03 | none | no |
-| fast | 46 | 0.547 | 1.616 | -0.101 | 24.6 | 29.7 | 0.390 | 18.5 | 2.6 | 6.878 | -11.26 | -11.08 | -31.97 | yes |
-| fast | 58 | 0.575 | 1.524 | -0.060 | 20.4 | 24.7 | 0.378 | 13.3 | 3.4 | 7.216 | -13.22 | -13.08 | -29.13 | no |
-| fast | 65 | 0.587 | 1.461 | -0.018 | 18.0 | 22.0 | 0.374 | 11.3 | 3.7 | 7.339 | -14.29 | -14.10 | -28.41 | no |
+| tt | 46 | 0.488 | 1.307 | -0.138 | 22.1 | 36.7 | 0.241 | 11.2 | 2.8 | 5.279 | -16.37 | -16.55 | -14.41 | yes |
+| tt | 58 | 0.520 | 1.132 | -0.124 | 17.4 | 28.2 | 0.229 | 7.4 | 3.2 | 5.536 | -12.63 | -13.15 | -11.63 | yes |
+| tt | 65 | 0.536 | 1.050 | -0.108 | 15.4 | 24.5 | 0.229 | 6.0 | 3.3 | 5.645 | -10.73 | -11.40 | -11.10 | yes |
+| slow | 46 | 0.387 | 0.774 | -0.143 | 16.6 | 44.2 | 0.105 | 4.2 | 1.9 | 3.587 | -6.00 | -6.55 | -5.01 | yes |
+| slow | 58 | 0.426 | 0.613 | -0.147 | 13.3 | 34.2 | 0.000 | none | none | 3.721 | -31.24 | -31.68 | none | no |
+| slow | 65 | 0.455 | 0.536 | -0.146 | 11.9 | 29.9 | 0.000 | none | none | 3.782 | -47.58 | -48.32 | none | no |
+| fast | 46 | 0.601 | 1.644 | -0.100 | 26.3 | 28.4 | 0.449 | 20.8 | 2.3 | 7.398 | -13.38 | -13.47 | -40.71 | yes |
+| fast | 58 | 0.636 | 1.601 | 0.025 | 23.6 | 22.0 | 0.473 | 17.5 | 2.7 | 7.872 | -18.34 | -18.42 | -50.97 | no |
+| fast | 65 | 0.641 | 1.583 | 0.165 | 21.7 | 19.1 | 0.497 | 16.2 | 2.9 | 8.013 | -22.60 | -22.28 | -39.99 | no |
 
 | corner | model gain at the reference point (dB) | model spread (dB) | expression (1) at the reference point (dB) | expression (1) spread (dB) | high level, first point less last (mV) | conduction window, first and last point (ps) |
 |---|---|---|---|---|---|---|
-| tt | -4.00 | 1.16 | -6.81 | 1.42 | 220 | 12.3, 8.2 |
-| slow | -58.95 | 48.77 | none | none | 227 | 5.0, none |
-| fast | -13.08 | 3.02 | -29.13 | 3.56 | 156 | 26.0, 17.5 |
+| tt | -13.15 | 5.15 | -11.63 | 3.31 | 257 | 16.1, 10.7 |
+| slow | -31.68 | 41.77 | none | none | 238 | 7.0, none |
+| fast | -18.42 | 8.81 | -50.97 | 10.98 | 60 | 29.9, 23.3 |
 
 Remarks:
 
-- slow, 46 GHz: not settled in lon pulse high level, IF tone
-- slow, 58 GHz: not settled in lop pulse high level, lon pulse high level, IF tone
-- slow, 58 GHz: LOP switches do not conduct in pulses (conductance 1.767e-11 to 3.335e-06 S in the last window)
-- slow, 58 GHz: LON switches do not conduct in pulses (conductance 1.767e-11 to 3.287e-06 S in the last window)
-- slow, 65 GHz: not settled in lon pulse high level, IF tone
-- slow, 65 GHz: LOP switches do not conduct in pulses (conductance 1.765e-11 to 5.152e-07 S in the last window)
-- slow, 65 GHz: LON switches do not conduct in pulses (conductance 1.765e-11 to 5.162e-07 S in the last window)
-- fast, 58 GHz: not settled in lop pulse high level, lon pulse high level
-- fast, 65 GHz: not settled in lop base level, lop pulse high level, lop pulse low level, lon pulse high level, lon pulse low level
+- slow, 58 GHz: LOP switches do not conduct in pulses (conductance 1.752e-11 to 7.713e-05 S in the last window)
+- slow, 58 GHz: LON switches do not conduct in pulses (conductance 1.752e-11 to 7.709e-05 S in the last window)
+- slow, 65 GHz: LOP switches do not conduct in pulses (conductance 1.752e-11 to 1.112e-05 S in the last window)
+- slow, 65 GHz: LON switches do not conduct in pulses (conductance 1.752e-11 to 1.112e-05 S in the last window)
+- fast, 58 GHz: not settled in lon pulse low level
+- fast, 65 GHz: not settled in lop pulse low level, lon base level, lon pulse high level, lon pulse low level
 
 ## I2: I1 with a base bias divided from a replica diode that VDD feeds at a higher current density
 
 | corner | fRF (GHz) | gate duty | high (V) | low (V) | rise (ps) | fall (ps) | conduction duty | conduction rise (ps) | hand edge current (mA) | current (mA) | bench gain (dB) | model gain (dB) | expression (1) (dB) | settled |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 46 | 0.372 | 1.005 | -0.113 | 16.1 | 39.4 | 0.151 | 6.4 | 2.8 | 4.503 | -0.86 | -0.82 | -4.93 | yes |
-| tt | 58 | 0.389 | 0.818 | -0.120 | 12.5 | 32.7 | 0.125 | 3.9 | 2.6 | 4.615 | -1.87 | -1.84 | -3.94 | yes |
-| tt | 65 | 0.397 | 0.722 | -0.121 | 11.1 | 29.5 | 0.105 | 3.1 | 2.3 | 4.628 | -8.68 | -8.44 | -5.13 | yes |
-| slow | 46 | 0.323 | 0.549 | -0.116 | 14.1 | 47.5 | 0.000 | none | none | 3.314 | -46.64 | -46.67 | none | no |
-| slow | 58 | 0.369 | 0.367 | -0.123 | 10.9 | 37.8 | 0.000 | none | none | 3.284 | -87.00 | -86.28 | none | no |
-| slow | 65 | 0.418 | 0.291 | -0.124 | 9.6 | 33.4 | 0.000 | none | none | 3.262 | -91.95 | -103.06 | none | no |
-| fast | 46 | 0.451 | 1.511 | -0.116 | 20.1 | 31.8 | 0.279 | 12.6 | 3.5 | 6.158 | -16.59 | -15.58 | -21.43 | no |
-| fast | 58 | 0.462 | 1.288 | -0.116 | 14.9 | 29.0 | 0.237 | 7.8 | 4.3 | 6.210 | -16.07 | -15.53 | -12.73 | no |
-| fast | 65 | 0.458 | 1.135 | -0.116 | 12.4 | 26.8 | 0.212 | 5.8 | 4.4 | 6.086 | -9.39 | -8.80 | -9.32 | yes |
+| tt | 46 | 0.496 | 1.324 | -0.137 | 22.6 | 36.2 | 0.250 | 11.7 | 2.8 | 5.710 | -17.88 | -18.27 | -15.83 | yes |
+| tt | 58 | 0.522 | 1.138 | -0.122 | 17.5 | 28.1 | 0.232 | 7.5 | 3.2 | 5.907 | -13.24 | -13.83 | -11.95 | yes |
+| tt | 65 | 0.535 | 1.048 | -0.109 | 15.4 | 24.5 | 0.228 | 6.0 | 3.3 | 5.981 | -10.55 | -11.19 | -10.98 | yes |
+| slow | 46 | 0.421 | 0.857 | -0.145 | 18.2 | 41.5 | 0.132 | 4.9 | 2.2 | 4.200 | -1.63 | -2.13 | -4.39 | yes |
+| slow | 58 | 0.451 | 0.692 | -0.145 | 14.5 | 32.2 | 0.105 | 3.6 | 1.7 | 4.314 | -15.75 | -16.60 | -10.14 | yes |
+| slow | 65 | 0.473 | 0.610 | -0.142 | 12.9 | 28.3 | 0.000 | none | none | 4.362 | -30.86 | -32.12 | none | no |
+| fast | 46 | 0.558 | 1.623 | -0.122 | 24.8 | 31.5 | 0.397 | 18.9 | 2.5 | 7.299 | -11.42 | -11.25 | -32.25 | yes |
+| fast | 58 | 0.594 | 1.545 | -0.070 | 21.1 | 24.8 | 0.399 | 13.9 | 3.3 | 7.730 | -13.74 | -13.69 | -28.54 | yes |
+| fast | 65 | 0.608 | 1.494 | -0.014 | 18.8 | 21.7 | 0.402 | 12.0 | 3.6 | 7.886 | -15.09 | -15.02 | -27.24 | yes |
 
 | corner | model gain at the reference point (dB) | model spread (dB) | expression (1) at the reference point (dB) | expression (1) spread (dB) | high level, first point less last (mV) | conduction window, first and last point (ps) |
 |---|---|---|---|---|---|---|
-| tt | -1.84 | 7.61 | -3.94 | 1.19 | 283 | 10.1, 4.9 |
-| slow | -86.28 | 56.39 | none | none | 258 | none, none |
-| fast | -15.53 | 6.78 | -12.73 | 12.11 | 376 | 18.6, 9.9 |
+| tt | -13.83 | 7.08 | -11.95 | 4.85 | 277 | 16.7, 10.7 |
+| slow | -16.60 | 29.99 | -10.14 | none | 247 | 8.8, none |
+| fast | -13.69 | 3.76 | -28.54 | 5.01 | 130 | 26.5, 18.9 |
 
 Remarks:
 
-- slow, 46 GHz: not settled in IF tone
-- slow, 46 GHz: LOP switches do not conduct in pulses (conductance 1.782e-11 to 1.532e-05 S in the last window)
-- slow, 46 GHz: LON switches do not conduct in pulses (conductance 1.782e-11 to 1.532e-05 S in the last window)
-- slow, 58 GHz: LOP switches do not conduct in pulses (conductance 1.773e-11 to 1.426e-07 S in the last window)
-- slow, 58 GHz: LON switches do not conduct in pulses (conductance 1.773e-11 to 1.424e-07 S in the last window)
-- slow, 65 GHz: LOP switches do not conduct in pulses (conductance 1.771e-11 to 2.004e-08 S in the last window)
-- slow, 65 GHz: LON switches do not conduct in pulses (conductance 1.771e-11 to 1.966e-08 S in the last window)
-- fast, 46 GHz: not settled in lop pulse high level
-- fast, 58 GHz: not settled in lop pulse high level, lon pulse high level, IF tone
+- slow, 65 GHz: LOP switches do not conduct in pulses (conductance 1.755e-11 to 7.135e-05 S in the last window)
+- slow, 65 GHz: LON switches do not conduct in pulses (conductance 1.755e-11 to 7.136e-05 S in the last window)
 
 ## M1: class-C npn into a pmos current mirror, whose output works against an rppd pull-down
 
 | corner | fRF (GHz) | gate duty | high (V) | low (V) | rise (ps) | fall (ps) | conduction duty | conduction rise (ps) | hand edge current (mA) | current (mA) | bench gain (dB) | model gain (dB) | expression (1) (dB) | settled |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 46 | 0.494 | 0.931 | -0.038 | 17.0 | 39.2 | 0.203 | 13.1 | 1.1 | 5.657 | -6.54 | -6.25 | -12.78 | yes |
-| tt | 58 | 0.542 | 0.908 | 0.029 | 15.3 | 29.3 | 0.213 | 10.0 | 1.4 | 6.219 | -8.76 | -8.90 | -13.04 | yes |
-| tt | 65 | 0.565 | 0.897 | 0.079 | 14.5 | 25.0 | 0.225 | 9.0 | 1.5 | 6.534 | -10.43 | -11.25 | -14.16 | yes |
-| slow | 46 | 0.454 | 0.720 | -0.048 | 16.3 | 42.9 | 0.105 | 6.8 | 1.0 | 4.009 | -11.77 | -12.56 | -8.49 | yes |
-| slow | 58 | 0.507 | 0.692 | -0.002 | 14.3 | 31.8 | 0.116 | 5.2 | 1.2 | 4.392 | -15.51 | -16.71 | -10.69 | no |
-| slow | 65 | 0.531 | 0.678 | 0.031 | 13.3 | 27.2 | 0.125 | 4.7 | 1.3 | 4.590 | -17.61 | -19.17 | -12.35 | yes |
-| fast | 46 | 0.601 | 1.150 | 0.018 | 16.6 | 31.2 | 0.399 | 17.8 | 1.5 | 8.886 | -10.94 | -10.84 | -29.12 | yes |
-| fast | 58 | 0.641 | 1.144 | 0.144 | 16.2 | 23.1 | 0.424 | 16.5 | 1.6 | 9.674 | -13.26 | -13.16 | -41.40 | yes |
-| fast | 65 | 0.654 | 1.139 | 0.221 | 15.9 | 20.0 | 0.438 | 15.8 | 1.6 | 10.033 | -15.37 | -15.23 | -45.01 | yes |
+| tt | 46 | 0.616 | 0.987 | 0.014 | 20.6 | 30.9 | 0.334 | 22.6 | 0.8 | 7.334 | -12.56 | -12.35 | none | yes |
+| tt | 58 | 0.649 | 0.980 | 0.128 | 19.8 | 22.4 | 0.341 | 18.6 | 0.9 | 7.906 | -14.03 | -13.30 | none | yes |
+| tt | 65 | 0.660 | 0.977 | 0.198 | 19.4 | 19.2 | 0.346 | 16.8 | 1.0 | 8.183 | -15.20 | -14.25 | none | yes |
+| slow | 46 | 0.528 | 0.790 | -0.044 | 19.5 | 39.2 | 0.145 | 11.2 | 0.8 | 4.853 | -6.17 | -6.87 | none | yes |
+| slow | 58 | 0.571 | 0.769 | 0.022 | 17.4 | 28.3 | 0.153 | 8.0 | 1.0 | 5.274 | -7.58 | -8.93 | -8.96 | yes |
+| slow | 65 | 0.589 | 0.758 | 0.066 | 16.2 | 23.7 | 0.166 | 7.0 | 1.1 | 5.485 | -8.55 | -10.39 | -9.53 | yes |
+| fast | 46 | 0.757 | 1.184 | 0.254 | 21.7 | 20.1 | 0.612 | 30.1 | 0.9 | 11.834 | -21.44 | -20.35 | -37.22 | no |
+| fast | 58 | 0.759 | 1.184 | 0.465 | 24.4 | 14.9 | 0.649 | 27.6 | 1.0 | 12.450 | -20.57 | -19.72 | -55.57 | no |
+| fast | 65 | 0.751 | 1.183 | 0.576 | 25.7 | 12.7 | 0.675 | 26.0 | 1.1 | 12.727 | -20.89 | -19.94 | -47.68 | no |
 
 | corner | model gain at the reference point (dB) | model spread (dB) | expression (1) at the reference point (dB) | expression (1) spread (dB) | high level, first point less last (mV) | conduction window, first and last point (ps) |
 |---|---|---|---|---|---|---|
-| tt | -8.90 | 5.00 | -13.04 | 1.37 | 34 | 13.5, 10.6 |
-| slow | -16.71 | 6.61 | -10.69 | 3.87 | 42 | 7.0, 5.9 |
-| fast | -13.16 | 4.39 | -41.40 | 15.89 | 11 | 26.6, 20.5 |
+| tt | -13.30 | 1.89 | none | none | 10 | 22.3, 16.2 |
+| slow | -8.93 | 3.52 | -8.96 | none | 32 | 9.7, 7.8 |
+| fast | -19.72 | 0.63 | -55.57 | 18.36 | 0 | 40.8, 31.6 |
 
 Remarks:
 
-- slow, 58 GHz: not settled in IF tone
+- fast, 46 GHz: not settled in lon bias level, lon base level, lon pulse low level
+- fast, 58 GHz: not settled in lon bias level, lon base level, lon pulse low level
+- fast, 65 GHz: not settled in lon base level, lon pulse low level
 
 ## B1: npn pull-down, and a pmos pull-up whose gate a common-base npn drives from the LO
 
 | corner | fRF (GHz) | gate duty | high (V) | low (V) | rise (ps) | fall (ps) | conduction duty | conduction rise (ps) | hand edge current (mA) | current (mA) | bench gain (dB) | model gain (dB) | expression (1) (dB) | settled |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 46 | 0.591 | 0.082 | -0.171 | 20.4 | 43.3 | 0.000 | none | none | 0.770 | -117.25 | -154.21 | none | no |
-| tt | 58 | 0.598 | 0.039 | -0.167 | 15.5 | 27.8 | 0.000 | none | none | 0.747 | -114.29 | -168.05 | none | no |
-| tt | 65 | 0.586 | 0.030 | -0.163 | 13.9 | 21.8 | 0.000 | none | none | 0.735 | -117.78 | -171.01 | none | no |
-| slow | 46 | 0.593 | 0.037 | -0.187 | 20.2 | 33.6 | 0.000 | none | none | 0.642 | -109.88 | -163.45 | none | no |
-| slow | 58 | 0.561 | 0.027 | -0.179 | 16.0 | 23.8 | 0.000 | none | none | 0.625 | -111.60 | -166.30 | none | no |
-| slow | 65 | 0.544 | 0.026 | -0.174 | 14.2 | 21.1 | 0.000 | none | none | 0.618 | -113.47 | -166.71 | none | no |
-| fast | 46 | 0.476 | 0.174 | -0.157 | 21.2 | 42.5 | 0.000 | none | none | 0.932 | -110.61 | -147.18 | none | no |
-| fast | 58 | 0.572 | 0.092 | -0.154 | 15.8 | 34.9 | 0.000 | none | none | 0.905 | -112.94 | -171.74 | none | no |
-| fast | 65 | 0.588 | 0.063 | -0.151 | 13.7 | 30.9 | 0.000 | none | none | 0.889 | -114.52 | -182.48 | none | no |
+| tt | 46 | 0.272 | 0.367 | -0.203 | 17.9 | 46.0 | 0.000 | none | none | 1.382 | -74.52 | -87.08 | none | no |
+| tt | 58 | 0.523 | 0.202 | -0.203 | 13.4 | 38.4 | 0.000 | none | none | 1.312 | -104.75 | -126.55 | none | no |
+| tt | 65 | 0.626 | 0.139 | -0.202 | 11.5 | 34.8 | 0.000 | none | none | 1.269 | -107.59 | -141.52 | none | no |
+| slow | 46 | 0.528 | 0.218 | -0.235 | 19.3 | 44.5 | 0.000 | none | none | 1.133 | -104.87 | -120.42 | none | no |
+| slow | 58 | 0.597 | 0.109 | -0.232 | 14.5 | 35.6 | 0.000 | none | none | 1.076 | -120.74 | -145.19 | none | no |
+| slow | 65 | 0.599 | 0.073 | -0.229 | 12.7 | 29.3 | 0.000 | none | none | 1.045 | -120.83 | -154.62 | none | no |
+| fast | 46 | 0.196 | 0.475 | -0.118 | 13.6 | 54.8 | 0.000 | none | none | 1.549 | -66.78 | -65.21 | none | no |
+| fast | 58 | 0.211 | 0.234 | -0.131 | 9.6 | 45.8 | 0.000 | none | none | 1.408 | -96.66 | -133.41 | none | no |
+| fast | 65 | 0.525 | 0.143 | -0.133 | 8.0 | 41.8 | 0.000 | none | none | 1.318 | -98.39 | -159.03 | none | no |
 
 | corner | model gain at the reference point (dB) | model spread (dB) | expression (1) at the reference point (dB) | expression (1) spread (dB) | high level, first point less last (mV) | conduction window, first and last point (ps) |
 |---|---|---|---|---|---|---|
-| tt | -168.05 | 16.79 | none | none | 52 | none, none |
-| slow | -166.30 | 3.26 | none | none | 11 | none, none |
-| fast | -171.74 | 35.30 | none | none | 111 | none, none |
+| tt | -126.55 | 54.44 | none | none | 228 | none, none |
+| slow | -145.19 | 34.20 | none | none | 144 | none, none |
+| fast | -133.41 | 93.82 | none | none | 332 | none, none |
 
 Remarks:
 
-- tt, 46 GHz: LOP switches do not conduct in pulses (conductance 1.049e-11 to 7.112e-11 S in the last window)
-- tt, 46 GHz: LON switches do not conduct in pulses (conductance 1.049e-11 to 7.112e-11 S in the last window)
-- tt, 58 GHz: LOP switches do not conduct in pulses (conductance 1.049e-11 to 2.831e-11 S in the last window)
-- tt, 58 GHz: LON switches do not conduct in pulses (conductance 1.049e-11 to 2.831e-11 S in the last window)
-- tt, 65 GHz: LOP switches do not conduct in pulses (conductance 1.049e-11 to 2.426e-11 S in the last window)
-- tt, 65 GHz: LON switches do not conduct in pulses (conductance 1.049e-11 to 2.426e-11 S in the last window)
-- slow, 46 GHz: LOP switches do not conduct in pulses (conductance 1.746e-11 to 5.098e-11 S in the last window)
-- slow, 46 GHz: LON switches do not conduct in pulses (conductance 1.746e-11 to 5.098e-11 S in the last window)
-- slow, 58 GHz: LOP switches do not conduct in pulses (conductance 1.746e-11 to 4.37e-11 S in the last window)
-- slow, 58 GHz: LON switches do not conduct in pulses (conductance 1.746e-11 to 4.37e-11 S in the last window)
-- slow, 65 GHz: LOP switches do not conduct in pulses (conductance 1.746e-11 to 4.286e-11 S in the last window)
-- slow, 65 GHz: LON switches do not conduct in pulses (conductance 1.746e-11 to 4.286e-11 S in the last window)
-- fast, 46 GHz: LOP switches do not conduct in pulses (conductance 5.336e-12 to 1.171e-10 S in the last window)
-- fast, 46 GHz: LON switches do not conduct in pulses (conductance 5.336e-12 to 1.171e-10 S in the last window)
-- fast, 58 GHz: LOP switches do not conduct in pulses (conductance 5.336e-12 to 1.187e-11 S in the last window)
-- fast, 58 GHz: LON switches do not conduct in pulses (conductance 5.336e-12 to 1.187e-11 S in the last window)
-- fast, 65 GHz: LOP switches do not conduct in pulses (conductance 5.336e-12 to 7.743e-12 S in the last window)
-- fast, 65 GHz: LON switches do not conduct in pulses (conductance 5.336e-12 to 7.743e-12 S in the last window)
+- tt, 46 GHz: LOP switches do not conduct in pulses (conductance 1.049e-11 to 1.513e-07 S in the last window)
+- tt, 46 GHz: LON switches do not conduct in pulses (conductance 1.049e-11 to 1.513e-07 S in the last window)
+- tt, 58 GHz: LOP switches do not conduct in pulses (conductance 1.049e-11 to 1.599e-09 S in the last window)
+- tt, 58 GHz: LON switches do not conduct in pulses (conductance 1.049e-11 to 1.599e-09 S in the last window)
+- tt, 65 GHz: LOP switches do not conduct in pulses (conductance 1.049e-11 to 2.963e-10 S in the last window)
+- tt, 65 GHz: LON switches do not conduct in pulses (conductance 1.049e-11 to 2.963e-10 S in the last window)
+- slow, 46 GHz: LOP switches do not conduct in pulses (conductance 1.746e-11 to 3.141e-09 S in the last window)
+- slow, 46 GHz: LON switches do not conduct in pulses (conductance 1.746e-11 to 3.141e-09 S in the last window)
+- slow, 58 GHz: LOP switches do not conduct in pulses (conductance 1.746e-11 to 2.2e-10 S in the last window)
+- slow, 58 GHz: LON switches do not conduct in pulses (conductance 1.746e-11 to 2.2e-10 S in the last window)
+- slow, 65 GHz: LOP switches do not conduct in pulses (conductance 1.746e-11 to 1.008e-10 S in the last window)
+- slow, 65 GHz: LON switches do not conduct in pulses (conductance 1.746e-11 to 1.009e-10 S in the last window)
+- fast, 46 GHz: not settled in IF tone
+- fast, 46 GHz: LOP switches do not conduct in pulses (conductance 5.336e-12 to 2.298e-06 S in the last window)
+- fast, 46 GHz: LON switches do not conduct in pulses (conductance 5.336e-12 to 2.351e-06 S in the last window)
+- fast, 58 GHz: LOP switches do not conduct in pulses (conductance 5.336e-12 to 8.078e-10 S in the last window)
+- fast, 58 GHz: LON switches do not conduct in pulses (conductance 5.336e-12 to 8.261e-10 S in the last window)
+- fast, 65 GHz: LOP switches do not conduct in pulses (conductance 5.336e-12 to 4.574e-11 S in the last window)
+- fast, 65 GHz: LON switches do not conduct in pulses (conductance 5.336e-12 to 4.578e-11 S in the last window)
+
+## F1: the first generator on an emitter floor under the npn and its replica, with a weaker pull-up bias
+
+| corner | fRF (GHz) | gate duty | high (V) | low (V) | rise (ps) | fall (ps) | conduction duty | conduction rise (ps) | hand edge current (mA) | current (mA) | bench gain (dB) | model gain (dB) | expression (1) (dB) | settled |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 46 | 0.372 | 1.456 | 0.166 | 23.2 | 23.0 | 0.271 | 16.1 | 2.4 | 1.616 | -11.85 | -10.90 | -24.41 | yes |
+| tt | 58 | 0.357 | 1.285 | 0.166 | 18.2 | 22.4 | 0.228 | 11.8 | 2.6 | 1.704 | -8.58 | -8.37 | -16.86 | yes |
+| tt | 65 | 0.351 | 1.185 | 0.162 | 16.0 | 21.6 | 0.206 | 9.9 | 2.6 | 1.710 | -6.22 | -6.23 | none | yes |
+| slow | 46 | 0.394 | 1.355 | 0.140 | 25.0 | 24.5 | 0.259 | 16.5 | 1.9 | 1.439 | -10.97 | -10.73 | -23.45 | yes |
+| slow | 58 | 0.382 | 1.177 | 0.134 | 19.2 | 22.7 | 0.216 | 11.6 | 2.1 | 1.487 | -6.94 | -7.14 | none | yes |
+| slow | 65 | 0.376 | 1.085 | 0.128 | 16.9 | 21.5 | 0.194 | 9.5 | 2.1 | 1.487 | -4.79 | -5.07 | none | yes |
+| fast | 46 | 0.319 | 1.503 | 0.216 | 19.6 | 11.6 | 0.250 | 13.5 | 3.2 | 1.848 | -10.25 | -9.11 | -17.69 | yes |
+| fast | 58 | 0.303 | 1.331 | 0.226 | 15.6 | 17.4 | 0.211 | 10.4 | 3.4 | 1.950 | -6.47 | -6.15 | -13.08 | yes |
+| fast | 65 | 0.296 | 1.221 | 0.226 | 13.6 | 17.8 | 0.189 | 8.7 | 3.5 | 1.951 | -4.29 | -4.24 | -10.70 | yes |
+
+| corner | model gain at the reference point (dB) | model spread (dB) | expression (1) at the reference point (dB) | expression (1) spread (dB) | high level, first point less last (mV) | conduction window, first and last point (ps) |
+|---|---|---|---|---|---|---|
+| tt | -8.37 | 4.68 | -16.86 | none | 270 | 18.1, 9.6 |
+| slow | -7.14 | 5.66 | none | none | 270 | 17.3, 9.1 |
+| fast | -6.15 | 4.88 | -13.08 | 6.99 | 283 | 16.7, 8.9 |
+
+## F2: F1 with a 10-emitter npn and a weaker pull-up bias still, to narrow the window
+
+| corner | fRF (GHz) | gate duty | high (V) | low (V) | rise (ps) | fall (ps) | conduction duty | conduction rise (ps) | hand edge current (mA) | current (mA) | bench gain (dB) | model gain (dB) | expression (1) (dB) | settled |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 46 | 0.352 | 1.276 | 0.116 | 23.2 | 32.5 | 0.216 | 14.4 | 2.1 | 1.493 | -6.82 | -6.56 | none | yes |
+| tt | 58 | 0.339 | 1.075 | 0.103 | 18.0 | 29.0 | 0.172 | 9.8 | 2.1 | 1.493 | -2.72 | -2.81 | none | yes |
+| tt | 65 | 0.330 | 0.980 | 0.096 | 15.8 | 26.8 | 0.149 | 7.8 | 2.1 | 1.475 | -1.33 | -1.45 | none | yes |
+| slow | 46 | 0.368 | 1.143 | 0.077 | 24.0 | 32.6 | 0.195 | 13.7 | 1.6 | 1.300 | -4.38 | -4.56 | none | yes |
+| slow | 58 | 0.354 | 0.960 | 0.061 | 18.6 | 27.2 | 0.149 | 8.8 | 1.7 | 1.292 | -1.40 | -1.83 | none | yes |
+| slow | 65 | 0.347 | 0.876 | 0.052 | 16.4 | 24.8 | 0.126 | 6.7 | 1.7 | 1.276 | -1.61 | -2.20 | none | yes |
+| fast | 46 | 0.315 | 1.375 | 0.165 | 21.0 | 28.9 | 0.217 | 13.5 | 2.8 | 1.708 | -7.00 | -6.39 | -14.25 | yes |
+| fast | 58 | 0.302 | 1.157 | 0.164 | 16.1 | 26.3 | 0.174 | 9.5 | 2.8 | 1.710 | -2.84 | -2.82 | none | yes |
+| fast | 65 | 0.292 | 1.050 | 0.163 | 14.0 | 24.3 | 0.153 | 7.7 | 2.8 | 1.686 | -1.20 | -1.28 | none | yes |
+
+| corner | model gain at the reference point (dB) | model spread (dB) | expression (1) at the reference point (dB) | expression (1) spread (dB) | high level, first point less last (mV) | conduction window, first and last point (ps) |
+|---|---|---|---|---|---|---|
+| tt | -2.81 | 5.11 | none | none | 295 | 14.4, 7.0 |
+| slow | -1.83 | 2.73 | none | none | 267 | 13.0, 5.9 |
+| fast | -2.82 | 5.11 | none | none | 325 | 14.5, 7.2 |
 
 ## VCTRL at tt
 
@@ -339,17 +431,19 @@ Each attempt ran again at tt and 58 GHz with VCTRL over bounds.vctrl_v. A sweep 
 
 | attempt | 0.7 V | 0.8 V | 0.9 V | 1 V | 1.1 V | 1.2 V | 1.3 V | 1.4 V | 1.5 V | covers |
 |---|---|---|---|---|---|---|---|---|---|---|
-| P0 | 0.263, -12.16 | 0.249, -10.97 | 0.243, -10.20 | 0.238, -9.56 | 0.233, -8.99 | 0.229, -8.46 | 0.225, -7.98 | 0.222, -7.53 | 0.218, -7.10 | no |
-| P1 | 0.598, -20.43* | 0.460, -13.56* | 0.435, -11.99 | 0.423, -11.42 | 0.414, -11.07 | 0.407, -10.83 | 0.400, -10.65 | 0.393, -10.53 | 0.388, -10.46 | no |
-| P2 | 0.502, -22.20* | 0.320, -11.87* | 0.281, -13.32 | 0.271, -13.33 | 0.263, -12.99 | 0.256, -12.44 | 0.250, -11.81 | 0.244, -11.11 | 0.239, -10.42 | no |
-| D1 | 0.665, -30.37* | 0.590, -20.51* | 0.485, -15.45* | 0.432, -11.94 | 0.415, -11.29 | 0.404, -10.99 | 0.394, -10.84 | 0.385, -10.79 | 0.377, -10.82 | no |
-| C1 | 0.320, -25.35 | 0.280, -12.99 | 0.253, -8.37 | 0.228, -5.64 | 0.205, -3.70 | 0.184, -2.24 | 0.164, -1.14 | 0.145, -0.46 | 0.127, -0.45 | no |
-| C2 | 0.429, -12.85 | 0.322, -22.60 | 0.287, -15.67 | 0.258, -9.99 | 0.230, -6.49 | 0.205, -4.01 | 0.180, -2.18 | 0.156, -1.08 | 0.131, -1.45 | no |
-| C3 | 0.317, -24.91 | 0.274, -11.73 | 0.242, -7.11 | 0.214, -4.35 | 0.187, -2.43 | 0.162, -1.06 | 0.139, -0.35 | 0.117, -1.05 | 0.095, -5.64 | yes |
-| I1 | 0.000, -50.35* | 0.142, -1.26* | 0.181, -4.16 | 0.199, -6.59 | 0.219, -10.16 | 0.238, -14.71 | 0.256, -20.32 | 0.275, -23.36 | 0.292, -20.21 | no |
-| I2 | 0.000, -68.81* | 0.000, -41.30* | 0.078, -19.85* | 0.103, -6.13* | 0.125, -1.87 | 0.140, -1.26 | 0.155, -1.72 | 0.169, -2.75 | 0.179, -3.81 | no |
-| M1 | 0.131, -4.20* | 0.153, -3.43 | 0.166, -4.14 | 0.177, -5.03 | 0.187, -5.99 | 0.197, -6.95 | 0.205, -7.86 | 0.213, -8.76 | 0.221, -9.67 | no |
-| B1 | 0.000, -110.22* | 0.000, -111.38* | 0.000, -106.79* | 0.000, -106.79* | 0.000, -106.06* | 0.000, -110.23* | 0.000, -113.39* | 0.000, -114.29* | 0.000, -116.93* | no |
+| P0 | 0.281, -12.46 | 0.264, -11.96 | 0.251, -10.80 | 0.240, -9.53 | 0.230, -8.35 | 0.221, -7.28 | 0.212, -6.31 | 0.205, -5.44 | 0.197, -4.65 | no |
+| P1 | 0.449, -11.54 | 0.421, -10.24 | 0.402, -9.81 | 0.388, -9.73 | 0.375, -9.86 | 0.363, -10.16 | 0.352, -10.61 | 0.341, -11.18 | 0.331, -11.85 | no |
+| P2 | 0.331, -10.97* | 0.300, -12.38 | 0.282, -13.03 | 0.268, -12.79 | 0.256, -11.87 | 0.245, -10.67 | 0.235, -9.43 | 0.226, -8.26 | 0.218, -7.18 | no |
+| D1 | 0.534, -17.80* | 0.456, -11.90 | 0.427, -10.53 | 0.407, -10.04 | 0.391, -9.92 | 0.377, -10.06 | 0.364, -10.40 | 0.352, -10.92 | 0.340, -11.61 | no |
+| C1 | 0.300, -16.11 | 0.262, -8.91 | 0.227, -4.90 | 0.192, -2.13 | 0.156, -0.18 | 0.121, 0.62 | 0.087, -3.80 | 0.000, -34.98* | 0.000, -81.29* | yes |
+| C2 | 0.350, -17.18 | 0.307, -18.88 | 0.266, -10.38 | 0.225, -5.32 | 0.184, -1.86 | 0.139, 0.12 | 0.088, -7.40 | 0.000, -47.98* | 0.000, -92.50* | yes |
+| C3 | 0.296, -15.21 | 0.255, -7.93 | 0.214, -3.78 | 0.172, -0.98 | 0.130, 0.60 | 0.088, -3.31 | 0.000, -44.28* | 0.000, -119.63* | 0.000, -118.85* | yes |
+| I1 | 0.143, -1.20 | 0.189, -5.11 | 0.229, -12.63 | 0.269, -24.87 | 0.308, -17.95 | 0.346, -15.60 | 0.386, -16.46 | 0.425, -19.42 | 0.462, -23.16 | no |
+| I2 | 0.188, -5.08 | 0.198, -6.62 | 0.209, -8.42 | 0.220, -10.59 | 0.232, -13.24 | 0.244, -16.61 | 0.256, -20.89 | 0.268, -24.77 | 0.281, -23.29 | no |
+| M1 | 0.188, -6.15 | 0.219, -9.80 | 0.249, -13.35 | 0.277, -15.86 | 0.298, -16.36 | 0.315, -15.63 | 0.329, -14.73 | 0.341, -14.03 | 0.350, -13.58 | no |
+| B1 | 0.000, -97.30* | 0.000, -101.77* | 0.000, -102.94* | 0.000, -110.66* | 0.000, -103.70* | 0.000, -108.86* | 0.000, -104.30* | 0.000, -104.75* | 0.000, -105.58* | no |
+| F1 | 0.465, -24.89 | 0.342, -11.04 | 0.299, -12.09 | 0.275, -12.53 | 0.257, -11.67 | 0.241, -10.18 | 0.228, -8.58 | 0.215, -7.09 | 0.204, -5.74 | no |
+| F2 | 0.414, -22.38* | 0.242, -10.57 | 0.216, -7.30 | 0.198, -5.25 | 0.184, -3.82 | 0.172, -2.72 | 0.161, -1.84 | 0.152, -1.11 | 0.143, -0.52 | no |
 
 ## Comparison
 
@@ -357,19 +451,21 @@ The current is that of both generators at fast and 58 GHz plus the IF buffer's 3
 
 | attempt | least gain (dB) | greatest spread (dB) | current at fast (mA) | greatest conduction duty | VCTRL covers | meets the rows | meets the targets | misses the rows by |
 |---|---|---|---|---|---|---|---|---|
-| P0 | -11.65 | 6.43 | 7.90 | 0.323 | no | no | no | spread 6.43 dB; VCTRL does not cover 0.1 to 0.2 |
-| P1 | -11.57 | 2.74 | 12.79 | 0.468 | no | no | no | conduction duty 0.468 past the first null at 0.333; VCTRL does not cover 0.1 to 0.2 |
-| P2 | -12.98 | 7.59 | 11.90 | 0.348 | no | no | no | gain -12.98 dB; spread 7.59 dB; conduction duty 0.348 past the first null at 0.333; VCTRL does not cover 0.1 to 0.2 |
-| D1 | -12.54 | 4.17 | 18.38 | 0.434 | no | no | no | gain -12.54 dB; spread 4.17 dB; conduction duty 0.434 past the first null at 0.333; VCTRL does not cover 0.1 to 0.2 |
-| C1 | -2.86 | 6.23 | 13.01 | 0.244 | no | no | no | spread 6.23 dB; VCTRL does not cover 0.1 to 0.2 |
-| C2 | -2.50 | 5.96 | 17.60 | 0.242 | no | no | no | spread 5.96 dB; VCTRL does not cover 0.1 to 0.2 |
-| C3 | -3.07 | 6.31 | 13.00 | 0.246 | yes | no | no | spread 6.31 dB |
-| I1 | -58.95 | 48.77 | 18.14 | 0.390 | no | no | no | gain -58.95 dB; spread 48.77 dB; conduction duty 0.390 past the first null at 0.333; VCTRL does not cover 0.1 to 0.2 |
-| I2 | -86.28 | 56.39 | 16.13 | 0.279 | no | no | no | gain -86.28 dB; spread 56.39 dB; VCTRL does not cover 0.1 to 0.2 |
-| M1 | -16.71 | 6.61 | 23.06 | 0.438 | no | no | no | gain -16.71 dB; spread 6.61 dB; current 23.06 mA; conduction duty 0.438 past the first null at 0.333; VCTRL does not cover 0.1 to 0.2 |
-| B1 | -171.74 | 35.30 | 5.52 | 0.000 | no | no | no | gain -171.74 dB; spread 35.30 dB; VCTRL does not cover 0.1 to 0.2 |
+| P0 | -5.50 | 7.07 | 8.40 | 0.260 | no | no | no | spread 7.07 dB; VCTRL does not cover 0.1 to 0.2 |
+| P1 | -12.52 | 3.26 | 14.72 | 0.383 | no | no | no | gain -12.52 dB; spread 3.26 dB; conduction duty 0.383 past the first null at 0.333; VCTRL does not cover 0.1 to 0.2 |
+| P2 | -8.15 | 7.43 | 12.99 | 0.282 | no | no | no | spread 7.43 dB; VCTRL does not cover 0.1 to 0.2 |
+| D1 | -11.84 | 5.96 | 21.37 | 0.383 | no | no | no | spread 5.96 dB; current 21.37 mA; conduction duty 0.383 past the first null at 0.333; VCTRL does not cover 0.1 to 0.2 |
+| C1 | -179.43 | 22.08 | 14.57 | 0.189 | yes | no | no | gain -179.43 dB; spread 22.08 dB |
+| C2 | -165.11 | 32.48 | 20.14 | 0.219 | yes | no | no | gain -165.11 dB; spread 32.48 dB; current 20.14 mA |
+| C3 | -177.61 | 20.25 | 14.57 | 0.184 | yes | no | no | gain -177.61 dB; spread 20.25 dB |
+| I1 | -31.68 | 41.77 | 19.46 | 0.497 | no | no | no | gain -31.68 dB; spread 41.77 dB; conduction duty 0.497 past the first null at 0.333; VCTRL does not cover 0.1 to 0.2 |
+| I2 | -16.60 | 29.99 | 19.17 | 0.402 | no | no | no | gain -16.60 dB; spread 29.99 dB; conduction duty 0.402 past the first null at 0.333; VCTRL does not cover 0.1 to 0.2 |
+| M1 | -19.72 | 3.52 | 28.61 | 0.675 | no | no | no | gain -19.72 dB; spread 3.52 dB; current 28.61 mA; conduction duty 0.675 past the first null at 0.333; VCTRL does not cover 0.1 to 0.2 |
+| B1 | -145.19 | 93.82 | 6.53 | 0.000 | no | no | no | gain -145.19 dB; spread 93.82 dB; VCTRL does not cover 0.1 to 0.2 |
+| F1 | -8.37 | 5.66 | 7.61 | 0.271 | no | no | no | spread 5.66 dB; VCTRL does not cover 0.1 to 0.2 |
+| F2 | -2.82 | 5.11 | 7.13 | 0.217 | no | no | no | spread 5.11 dB; VCTRL does not cover 0.1 to 0.2 |
 
 ## Choice
 
-No attempt meets the rows at every corner on the first lobe. Among the attempts that meet the gain and current targets with their window on the first lobe and a VCTRL sweep that covers 0.1 to 0.2, attempt C3 has the least spread, 6.31 dB, with a least gain of -3.07 dB and 13.00 mA at fast, so it is chosen for the block although it misses the spread row. The block's generator in the sizing file is attempt C3.
+No attempt meets the rows at every corner on the first lobe, and none meets the gain and current targets there with a VCTRL sweep that covers 0.1 to 0.2. Attempt P1 has the least spread, 3.26 dB, with a least gain of -12.52 dB, and misses by gain -12.52 dB; spread 3.26 dB; conduction duty 0.383 past the first null at 0.333; VCTRL does not cover 0.1 to 0.2. The block's generator in the sizing file is attempt F2.
 
