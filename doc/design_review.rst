@@ -47,14 +47,14 @@ Design review of the architecture
      - The pulse-generator current does not fit the 7 ps rise
      - A differential pair with a 12 mA tail and 58 Ω loads gave an 8.9 ps edge and a 0.4 V swing, and a 7 ps rise needs about 39 mA for both generators.
      - high
-     - Built at step 4 for the pulse generator alone, and replaced at step 8. The first generator was a push-pull of an npn13G2 pull-down and a 40 µm sg13_lv_pmos pull-up, both driven by the LO in class C, so no device drew current while the gate rested, and its pull-up followed the LO sine, so its gate rose in about 22 ps. A resistive pull-up after a second inversion was simulated beside it as a study netlist and lost on current (``runs/pulse_output_stages.md``, which keeps that first generator as attempt P0). The generator on the block is attempt C3 of ``runs/pulse_generator_attempts.md``: the same push-pull with a 14-emitter npn, short bias resistors and a diode-connected npn13G2 clamp on OUT. Its gate rises in 12.5 to 16.2 ps on the schematic quad, and its conduction window's rise is 4.4 to 5.4 ps on the extracted quad (``runs/pulse_corners.md``). The τr is not fed back into the model study yet.
-     - ``runs/pulse_output_stages.md`` (``gismixsizer pulse-stages``) sets each stage's swing, levels, τr and current from a hand calculation beside the simulation at tt. Every pair lies within a factor of 2 but one, the resistive stage's low level (0.15 V assumed, 0.41 V simulated), which the report lists. ``runs/pulse_corners.md`` (``gismixsizer pulse-corners``) gives both generators' current at every corner, at most 9.40 mA against the 14 mA of the current budget (fast, extracted quad). ``tests/test_pulsestudies.py::test_hand_formulas`` checks the hand formulas at one point. The supply bench gives the block's current at every corner, and at tt on the extracted quad it lies 0.4 % below the sum of the cells' currents from their own benches (``runs/conversion_corners.md``, hand sum).
+     - Built at step 4 for the pulse generator alone, and replaced since. The first generator was a push-pull of an npn13G2 pull-down and a 40 µm sg13_lv_pmos pull-up, both driven by the LO in class C, so no device draws current while the gate rests. A resistive pull-up after a second inversion was simulated beside it as a study netlist and lost on current (``runs/pulse_output_stages.md``, which keeps that first generator as attempt P0). The generator on the block is attempt F2 of ``runs/pulse_generator_attempts.md``: the same push-pull with a 10-emitter npn on an emitter floor and a weaker pull-up bias. Its gate rises in 16.0 to 17.7 ps on the extracted quad, and its conduction window's rise is 7.4 to 8.8 ps (``runs/pulse_corners.md``). The τr is not fed back into the model study yet.
+     - ``runs/pulse_output_stages.md`` (``gismixsizer pulse-stages``) sets each stage's swing, levels, τr and current from a hand calculation beside the simulation at tt, and lists the pairs that miss a factor of 2. ``runs/pulse_corners.md`` (``gismixsizer pulse-corners``) gives both generators' current at every corner, at most 3.58 mA against the 14 mA of the current budget (fast, extracted quad). ``tests/test_pulsestudies.py::test_hand_formulas`` checks the hand formulas at one point. The supply bench gives the block's current at every corner, and at tt on the extracted quad it lies 0.5 % above the sum of the cells' currents from their own benches (``runs/conversion_corners.md``, hand sum).
    * - R6
      - The settling check voids the clean feed-through run and the bias-short fault
      - On a symmetric netlist the differential fLO level is numerical noise near −290 dBc that jumps by several dB between windows, so the run prints nothing. A stuck gate makes the IF zero.
      - high
      - Built for the quad, pulse, conversion, feed-through, band and VCTRL benches. Settling is judged on large quantities: the IF tone, the 2fLO level on IFP and the IF DC levels on the quad bench, and on the block's benches both generators' bias, base and pulse levels, the supply current, the VCM, hold and RF levels and the IF tone on the hold nodes and on the loads. The feed-through bench judges the fLO level of each load on its own, and a change smaller than the level of −70 dBc counts as none. Differential residues are printed as computed with a floor, and a figure is printed even when the circuit fails. A run whose gate stops pulsing prints a duty of 0 and its failing figures and exits 0, so the row fails instead of the run.
-     - ``tests/test_quadpost.py::test_balanced_residue_still_prints`` and ``tests/test_feedthroughpost.py::test_balanced_case_still_prints`` show a perfectly balanced residue printed with its floor. ``tests/test_quadpost.py::test_stuck_gate_prints_failing_gain``, ``tests/test_conversionpost.py::test_stuck_gate_prints_failing_gain`` and ``tests/test_feedthroughpost.py::test_stuck_gate_still_prints`` show a stuck gate printing its failing figures, and ``test_settling_floor_of_a_load`` judges a load's fLO just inside and just past the floor. In ``runs/conversion_corners.md`` (``gismixsizer conversion-corners``) the bias-short fault settles and prints its gain at every corner. In ``runs/feedthrough_spread.md`` (``gismixsizer feedthrough-spread``) the balanced block without mismatch settles at every corner and prints its residue of −102 to −108 dBc, which still falls from window to window.
+     - ``tests/test_quadpost.py::test_balanced_residue_still_prints`` and ``tests/test_feedthroughpost.py::test_balanced_case_still_prints`` show a perfectly balanced residue printed with its floor. ``tests/test_quadpost.py::test_stuck_gate_prints_failing_gain``, ``tests/test_conversionpost.py::test_stuck_gate_prints_failing_gain`` and ``tests/test_feedthroughpost.py::test_stuck_gate_still_prints`` show a stuck gate printing its failing figures, and ``test_settling_floor_of_a_load`` judges a load's fLO just inside and just past the floor. In ``runs/conversion_corners.md`` (``gismixsizer conversion-corners``) the bias-short fault settles and prints its gain at every corner. In ``runs/feedthrough_spread.md`` (``gismixsizer feedthrough-spread``) the balanced block without mismatch settles at every corner and prints its residue of −72.6 to −108.4 dBc, which still falls from window to window.
    * - R7
      - The optimiser works at conditions signoff never judges
      - At ss, 85 °C and 1.425 V, ron is 25 % above ss at 27 °C, and one extra picosecond of gate ramp from wiring costs 0.56 dB.
@@ -77,20 +77,20 @@ Design review of the architecture
      - Starting from the LO-off operating point leaves the bias moving
      - The class-C base self-biases through its coupling when the LO starts, and a 10 ns tail reads the gain up to 1 dB wrong in 1 ns windows.
      - high
-     - Built for every bench. The quad has no bias network, so 1 ns of warm-up before three 1 ns windows is enough. The pulse, conversion, supply, feed-through, band and VCTRL benches start warm (U1, U3). A pre-run of 15 ns at a 1 ps step from the operating point ramps ``VCTRL``, and on the pulse bench the supplies, and its end state starts the fine transient. The fine transient runs 6.1 ns on the conversion, supply and feed-through benches, 5.1 ns on the pulse bench and 12.1 ns at each band point. The VCTRL bench holds its first step for 6 ns from the warm state and each later one for 9 ns. Every judge reads the supply current, the bias and pulse levels and the tone or level that the bench measures.
-     - ``runs/quad_warmup.md`` records 30 ns of the quad bench at tt. The warm-up runs below each ran the pre-run and then 30 ns of fine transient, with the clamped generator. ``runs/pulse_warmup.md`` (``gismixsizer pulse-warmup``) records the pulse bench at tt on the schematic quad and at slow on the extracted quad, where three successive windows first pass the judge from 1 ns in both, and asks for 4.1 ns against the bench's 5.1 ns. ``tests/test_pulsepost.py::test_unsettled_current_names_it`` shows a drifting supply current named and failing. ``runs/conversion_warmup.md`` (``gismixsizer conversion-warmup``) records the conversion bench at tt and fast on the schematic quad and at slow on the extracted quad, where three successive windows first pass from 1 ns in all three, and asks for 4.1 ns against the bench's 6.1 ns. ``runs/feedthrough_warmup.md`` (``gismixsizer feedthrough-warmup``) records one mismatch sample of the feed-through bench at tt, which first passes from 1 ns and asks for 4.1 ns. ``runs/band_warmup.md`` (``gismixsizer band-warmup``) records every band point at tt and fast, which first pass from 1 ns at tt and from up to 3 ns at fast with 3 ns windows, and asks for the bench's 12.1 ns, and the VCTRL bench with 10 ns steps at tt, whose first step passes from 2 ns and whose later steps pass within 3 ns of their ramps. The benches' records were set from the first generator's warm-up runs, which asked for 5.1, 6.1 and 12.1 ns, and stay at those lengths. Before the warm start, at fast the VCTRL bench's last step, at 0.7 V, did not settle its pulse low level within 8 ns. signoff runs that bench at tt only.
+     - Built for every bench. The quad has no bias network, so 1 ns of warm-up before three 1 ns windows is enough. The pulse, conversion, supply, feed-through, band and VCTRL benches start warm (U1, U3). A pre-run of 15 ns at a 1 ps step and looser tolerances from the operating point ramps ``VCTRL``, and on the pulse bench the supplies, and its end state starts the fine transient. The fine transient runs 8.1 ns on the pulse, conversion, supply and feed-through benches and 14.1 ns at each band point. The VCTRL bench holds its first step for 6 ns from the warm state and each later one for 23 ns. Every judge reads the supply current, the bias and pulse levels and the tone or level that the bench measures.
+     - ``runs/quad_warmup.md`` records 30 ns of the quad bench at tt. The warm-up runs below each ran the pre-run and then 30 ns of fine transient with the block's generator. ``runs/pulse_warmup.md`` (``gismixsizer pulse-warmup``) records the pulse bench at tt on the schematic quad and at slow and fast on the extracted quad, which first pass from 2, 2 and 5 ns and ask for 8.1 ns. ``runs/conversion_warmup.md`` (``gismixsizer conversion-warmup``) records the conversion bench at tt and fast on the schematic quad and at slow on the extracted quad, which first pass from 2, 5 and 1 ns and ask for 8.1 ns. ``runs/feedthrough_warmup.md`` (``gismixsizer feedthrough-warmup``) records one mismatch sample of the feed-through bench at tt, which first passes from 2 ns. ``runs/band_warmup.md`` (``gismixsizer band-warmup``) records every band point at tt and fast, which first pass from 2 and 5 ns with 3 ns windows and ask for 14.1 ns, and the VCTRL bench with 20 ns steps at tt, whose later steps pass within 6 ns of their ramps down to 0.8 V and within 17 ns at 0.7 V. ``tests/test_pulsepost.py::test_unsettled_current_names_it`` shows a drifting supply current named and failing. The VCTRL bench at fast does not settle on its first step (``runs/band_corners.md``), and signoff runs it at tt only.
    * - R11
      - No named pulse-generator topology meets the current row
      - A resistive pull-up for a 7 ps rise into 65 to 80 fF needs about 35 Ω and sinks 26 to 31 mA while low, against a floor of about 1.5 mA per generator.
      - high
-     - Built at step 4, as R5. The clamped generator draws 2.79 to 4.70 mA each over the three corners, and the whole block 7.90 to 13.06 mA on the supply bench with the extracted quad (``runs/conversion_corners.md``), so the current budget has room, but its gate rise is slower than the plan's 7 ps, and its peak moves with the corner (C6).
+     - Built at step 4, as R5. The block's generator draws 1.35 to 1.79 mA each over the three corners on the extracted quad (``runs/pulse_corners.md``), and the whole block 4.93 to 7.36 mA on the supply bench with the extracted quad (``runs/conversion_corners.md``), so the current budget has room, but the gate rises in about 17 ps, slower than the plan's 7 ps, and its high level moves with the corner and with fLO (C6, C9).
      - As R5. In ``runs/pulse_output_stages.md`` the resistive pull-up sized for the first generator's τr draws 5.0 mA against 1.73 mA at tt.
    * - R12
      - Transients end before the HBTs warm up
      - rth·cth is 4.9 ns, and a class-C test drew 2.98 mA at 1 to 2 ns and 3.22 mA at 29 to 30 ns, while the last two 1 ns windows agreed within 1 %.
      - high
      - Built for every bench, as R10. The supply current is part of every block bench's judge. The npn13G2's thermal node is an ordinary node of the kit's subcircuit, so the warm start carries it into the fine transient (U3). The VCTRL bench's later steps start without a pre-run, so each one's last judged window starts at least one thermal time constant (5 ns) after its first passing window.
-     - ``runs/conversion_warmup.md``, section "Starts": at tt the warm start with every thermal node set back to 0 K of self-heating moves the gain from −7.797 to −7.802 dB. Before the warm start, ``runs/pulse_warmup.md`` showed at tt on the schematic quad one generator's mean current rising to 2.41 mA in the window from 3 ns and falling back to 1.73 mA by 16 ns, while the gain moved from −12.5 to −7.6 dB.
+     - ``runs/conversion_warmup.md``, section "Starts": at tt the warm start with every thermal node set back to 0 K of self-heating moves the gain from −3.047 to −3.041 dB and stands.
    * - R13
      - The optimiser uses the whole gain margin on the schematic
      - A sizing at −12.0 dB on the schematic loses 1.2 to 2.7 dB when extraction stretches τr from 7 to 8.4 to 9.8 ps.
@@ -159,13 +159,13 @@ Review of the conduction-window change
      - The bias-short fault can pass the gain row
      - A gate duty of 0.50 to 0.63 conducts over 0.42 to 0.55, the width term's second lobe, and the loading factor lifts the gain above −12 dB.
      - high
-     - Built, with the miss listed. The fault's run prints the conduction duty and gain at every corner. On the first generator the fault widened the gate past half an LO period and the gain fell to −13.57 and −14.32 dB at tt and slow. On the clamped generator the clamp holds the high level and the 14-emitter npn still pulls the gate down, so on the extracted quad the gate's duty grows only to 0.404, 0.430 and 0.264 at tt, slow and fast, with a conduction duty of 0.261, 0.253 and 0.114, and the gain holds the row at every corner (−11.08, −10.90 and −3.86 dB, the last not settled). In a probe on the pulse bench at the three corners, run once during the change and not kept in ``runs/``, shorting the npn bias divider's offset resistor instead gave a gate duty of at most 0.44, and shorting its ``VCTRL`` resistor stopped the pulse, so neither is a short that widens the gate past half a period. The design was not made weaker to catch the fault. The same patch is caught through the supply row, where the block draws 27.98 mA at tt and 45.58 mA at fast under it.
-     - ``runs/conversion_corners.md`` (``gismixsizer conversion-corners``), "The bias-short fault". Row ``vband_mixer:faults:bias_resistor_short`` of ``signoff/pending`` carries the miss, and ``tests/test_conversion.py::test_planted_bias_short_fails_the_gain_row_at_tt`` is a listed miss (strict xfail) at tt.
+     - Built. The fault's run prints the conduction duty and gain at every corner. On the block's generator the fault widens the gate past half an LO period at every corner on the extracted quad (duty 0.641, 0.581 and 0.706 at tt, slow and fast), and the gain falls to −21.85, −21.99 and −25.34 dB, so the gain row catches it. The same patch planted against the supply row is not caught, because the block then draws at most 13.56 mA (fast), and that entry stands on ``signoff/pending``.
+     - ``runs/conversion_corners.md`` (``gismixsizer conversion-corners``), "The bias-short fault". ``tests/test_conversion.py::test_planted_bias_short_fails_the_gain_row_at_tt`` applies the patch to a copy and requires a gate duty above 0.5 and a gain below the row at tt.
    * - T3
      - The conduction targets are judged at the corners where the window moves least
      - The half-conductance gate level of a 16 µm switch moves more at ss, −40 °C and at ff, 85 °C than at the locked corners, which moves a fixed gate ramp's conduction duty from 0.12 to 0.103 and 0.155.
      - medium
-     - Run once outside CI, with the miss listed. ``spice.crossings`` names slow_cold (slow's sections at −40 °C) and fast_hot (fast's sections at 85 °C), both at 1.425 V. Under the real pulses the gate's peak moves with the condition too. Under the first generator the schematic quad at fast_hot gave −12.19 dB with the largest guard band taken off. Under the clamped generator the conduction duty on the extracted quad is 0.092 at slow_cold against 0.093 at slow, and 0.143 at fast_hot against 0.166 at fast. The extracted quad meets −12 dB at both crossings (−5.88 and −1.92 dB), and the schematic quad at fast_hot gives −1.11 dB, −2.73 dB with the largest guard band taken off.
+     - Run once outside CI. ``spice.crossings`` names slow_cold (slow's sections at −40 °C) and fast_hot (fast's sections at 85 °C), both at 1.425 V. Under the real pulses the gate's peak moves with the condition too. Under the block's generator the conduction duty on the extracted quad is 0.114 at slow_cold against 0.123 at slow, and 0.172 at fast_hot against 0.163 at fast. The extracted quad meets −12 dB at both crossings (−1.80 and −3.33 dB), and the schematic quad at fast_hot gives −4.50 dB, −6.12 dB with the largest guard band taken off.
      - ``runs/pulse_crossings.md`` (``gismixsizer pulse-crossings``). The row ``project:check:pulse_gain_crossing_fast_hot`` left ``signoff/pending`` with the clamped generator. ``tests/test_pulsestudies.py::test_crossing_schematic_gain_just_past_the_row`` judges gains 0.01 dB on either side of the row, and ``tests/test_spice.py::test_crossings_take_the_other_extreme_temperature_at_the_lowest_supply`` the crossings' conditions.
    * - T4
      - The optimiser's screen cannot produce the model's new inputs
@@ -203,8 +203,8 @@ Review of the phase-held generator, waveform model and budget change
      - A warm start can lose two faults and pass a stale thermal state
      - A layout fault reaches only the nets labelled in the top cell, so a fixture's initial conditions for inner bias nodes can't land, the run starts cold and a short record voids the fault. A thermal error that decays with 4.9 ns changes by only about 5 % between 1 ns windows, so a 1.66 dB error passes the settling rules and leaves 0.36 dB in the figure.
      - high
-     - Fixed with a pre-run inside the same deck. Each warm-started deck runs 15 ns at a 1 ps step, writes every node of the circuit with ngspice's ``wrnodev`` as ``.ic`` lines, and sources itself under them for the fine transient. The pre-run names no node, so it follows any patched copy, and every mismatch sample and fault run starts from its own pre-run. The npn13G2's self-heating is the VBIC thermal node ``t`` of the kit's ``npn13G2`` subcircuit, so ``wrnodev`` writes it and ``.ic`` carries it. No committed warm-state fixture is used. The pre-run's 1 ps step leaves its own equilibrium, which the fine transient leaves slowly: a 9 ns pre-run left 0.1 dB of gain to move after the judged windows at slow on the extracted quad, and a 15 ns one 0.004 dB, while longer ones at that step moved the tt figures away again (screening runs during step 9, not kept in ``runs/``). The remaining slow mode of the supply current stands as C11.
-     - ``runs/conversion_warmup.md``, section "Starts": with the first generator a deliberately wrong start, a pre-run of 1 ns in place of 15 ns, voided the bench's figure on ten settling quantities. With the clamped generator the same start stands, 0.029 dB from the warm start's gain, so that run no longer shows the judge refusing a bad start, and a warm start with every thermal node at 0 K moves the gain by 0.002 dB and stands. The fault runs of the CI run at commit 37958bb start from their own pre-runs (``runs/signoff_quad.md``).
+     - Fixed with a pre-run inside the same deck. Each warm-started deck runs 15 ns at a 1 ps step and looser tolerances, writes every node of the circuit with ngspice's ``wrnodev`` as ``.ic`` lines, and sources itself under them for the fine transient, which zeroes qco again (V1). The pre-run names no node, so it follows any patched copy, and every mismatch sample and fault run starts from its own pre-run. The npn13G2's self-heating is the VBIC thermal node ``t`` of the kit's ``npn13G2`` subcircuit, so ``wrnodev`` writes it and ``.ic`` carries it. No committed warm-state fixture is used. The remaining slow mode of the supply current stands as C11.
+     - ``runs/conversion_warmup.md``, section "Starts": a deliberately wrong start, a pre-run of 1 ns in place of 15 ns, voids the bench's figure on ten settling quantities, and a warm start with every thermal node at 0 K moves the gain by 0.006 dB and stands. The fault runs of each CI run start from their own pre-runs (``runs/signoff_quad.md``).
    * - U4
      - The budget lines do not add up to 60 minutes on two cores
      - The earlier lines summed to about 3,900 core-seconds on the schematic against a 3,500 line, and to 6,470 on the extracted top before pytest, building, DRC, LVS and extraction were counted.
@@ -353,15 +353,15 @@ Cases found in the project's own runs
      - ``tests/test_buses.py::test_drawn_quad_buses_are_symmetric`` extracts the sized quad, and ``tests/test_buses.py::test_quad_of_two_wide_fingers_keeps_its_buses_symmetric`` a quad of 8 µm in two fingers per half. Each requires each pair's capacitances to VSS within 10 % of each other. In ``runs/quad_guard_band.md`` they are 2.174 and 2.130 fF for RFP and RFN and 2.921 and 2.820 fF for IFP and IFN. fLO at tt reads −93.1 dBV at IFP and −78.4 dBV at IFN, with a differential fLO of −77.3 dBV.
    * - C5
      - The quad's guard band does not carry over to real gate pulses
-     - Under ideal trapezoids the extracted quad loses 1.38 to 1.62 dB against its schematic. Under the first generator the extracted quad's gain minus the schematic's was +3.95 dB at tt, −4.96 dB at slow and +4.46 dB at fast, because the quad's gate wiring lowered the generator's peak, and the peak set the conduction window. Under the clamped generator the difference is −0.60 dB at tt, −8.71 dB at slow and +0.47 dB at fast: at slow the wiring lowers the gate from 0.830 to 0.750 V and narrows the window from d = 0.122 to 0.093, where the gain falls steeply, so the extracted quad reads −11.37 dB, 0.63 dB inside the row.
+     - Under ideal trapezoids the extracted quad loses 1.38 to 1.62 dB against its schematic. With the generators driving the gates the difference follows the gate's high level instead, because the quad's gate wiring lowers it. Under the block's generator the extracted quad's gain less the schematic's is +0.74 dB at tt, −2.51 dB at slow and +0.66 dB at fast on the pulse bench, where at slow the wiring lowers the gate from 0.960 to 0.840 V and narrows the window from d = 0.149 to 0.123.
      - medium
-     - Found, not fixed, listed. The gain is judged on the extracted quad, which signoff simulates. The optimiser (step 12) must take its guard bands from runs with the generators driving the gates, not from the ideal-trapezoid quad bench. A lower ``VCTRL`` widens the window at slow and narrows the margin at fast's 46 GHz band point, so the sizing's 1.2 V stays until the optimiser trades the two.
-     - ``runs/pulse_corners.md`` (``gismixsizer pulse-corners``) runs each corner on both quad netlists and prints the difference. The row ``project:check:pulse_gain_schematic_fast``, which carried the first generator's miss at fast, left ``signoff/pending`` with the clamped generator. The conversion bench repeats the comparison on the whole block (``runs/conversion_corners.md``): at slow the schematic quad gives −3.13 dB and the extracted quad −10.91 dB, and the row's schematic item, which signoff judges until the top layout exists, holds at every corner.
+     - Found, not fixed, listed. The gain is judged on the extracted quad, which signoff simulates, and it holds the row there by 7.62 dB at slow. The optimiser (step 12) must take its guard bands from runs with the generators driving the gates, not from the ideal-trapezoid quad bench.
+     - ``runs/pulse_corners.md`` (``gismixsizer pulse-corners``) runs each corner on both quad netlists and prints the difference. The conversion bench repeats the comparison on the whole block (``runs/conversion_corners.md``): at slow the schematic quad gives −2.14 dB and the extracted quad −4.38 dB, and the row's schematic item, which signoff judges until the top layout exists, holds at every corner.
    * - C6
      - The generator's gate high level at slow stays below the DC plan's need
-     - On the extracted quad at slow the first generator's gate high level was 0.780 V, 0.580 V above V_CM, against the 0.9 V that the DC plan asks, because its pmos pull-up followed the LO sine and the peak fell with the pmos corner. The clamped generator's npn clamp holds the level near its base-emitter voltage, and on the extracted quad the gate reaches 0.873 V at tt, 0.750 V at slow and 0.956 V at fast, 0.550 V above V_CM at slow (``runs/pulse_corners.md``). The gain meets −12 dB at every corner on the extracted quad (−11.37 dB at slow), because the switch conducts over a narrow window near the peak.
+     - The generator's pmos pull-up rises at a rate set in seconds and does not reach the rail within the window, and the extracted quad's gate wiring lowers the level further. Under the block's generator the gate reaches 0.957 V at tt, 0.840 V at slow and 1.064 V at fast on the extracted quad, 0.639 V above V_CM at slow against the 0.9 V that the DC plan asks (``runs/pulse_corners.md``). The gain meets −12 dB at every corner on the extracted quad (−3.92 dB at slow on the pulse bench), because the switch conducts over a narrow window near the peak.
      - medium
-     - Found, not fixed, listed. The clamp sets the level below the DC plan's at every corner, and the pull-up does not reach the clamp at slow within its window. A higher clamp needs a stronger pull-up to reach it, and a stronger pull-up widens the window at fast (P1 and D1 of ``runs/pulse_generator_attempts.md`` reach 1.39 to 1.41 V at slow with a window past the width term's first null). A sharper output stage within the budget left is the way out, and was not found among the attempts.
+     - Found, not fixed, listed. A stronger pull-up raises the level but widens the window past the width term's first null (P1 and D1 of ``runs/pulse_generator_attempts.md``). A sharper output stage within the budget left is the way out, and was not found among the thirteen attempts.
      - ``runs/pulse_corners.md``, "What must hold" (1). Row ``project:check:pulse_gate_overdrive`` of ``signoff/pending`` carries the miss.
    * - C7
      - The IF buffer leaks the hold node more than the sizing stated
@@ -373,13 +373,13 @@ Cases found in the project's own runs
      - The LO feed-through over mismatch holds its row by 1.5 dB
      - Over the 40 mismatch samples at tt the first generator's worst sample gave −31.50 dBc against the −30 dBc row, and the median −43.32 dBc. Nearly all of the power was common mode, and the worst samples were those whose two gate pulses differed most in high level (+128 mV for seed 2, +127 mV for seed 7, +114 mV for seed 35). The pmos pull-up set that level, so its mismatch between the two generators put fLO in phase on both hold nodes, and the emitter followers passed it to both loads. Halving the time step on seed 2 read the feed-through 0.17 dB higher from the warm start (0.16 dB from the cold start before it).
      - high
-     - Fixed by the clamped generator. Its npn clamp sets the gate's high level, so the two generators' high levels now differ by −44.0 to +35.6 mV over the 40 samples, and the worst sample gives −40.82 dBc (seed 2) with a median of −47.77 dBc (``runs/feedthrough_spread.md``), inside the design target of −33 dBc. Nothing stands on ``signoff/pending`` for it beyond the missing top layout. The optimiser (step 12) must keep the feed-through's mismatch samples among its finalists' runs.
-     - ``runs/feedthrough_spread.md`` (``gismixsizer feedthrough-spread``) gives each sample's figure with its gate duty and high-level differences, and ``runs/feedthrough_warmup.md`` the same sample at 0.2 and 0.1 ps. signoff runs the 40 samples in the row ``lo_feedthrough``.
+     - Open, the row holds. The clamped generator held the two gates' high levels within 44 mV of each other, but it did not pulse in the corrected simulation. Without the clamp the pmos pull-up and its replica set the level again, so the two generators' high levels differ by up to 131 mV over the 40 samples, and the worst sample gives −32.18 dBc (seed 3) with a median of −40.95 dBc (``runs/feedthrough_spread.md``), 2.18 dB inside the row and outside the design target of −33 dBc. The optimiser (step 12) must keep the feed-through's mismatch samples among its finalists' runs.
+     - ``runs/feedthrough_spread.md`` (``gismixsizer feedthrough-spread``) gives each sample's figure with its gate duty and high-level differences, and ``runs/feedthrough_warmup.md`` sample 2 at 0.2 and 0.1 ps, 0.00 dB apart. signoff runs the 40 samples in the row ``lo_feedthrough``.
    * - C9
      - The mixer-only gain climbs with fRF over the band
-     - On the schematic block the first generator's gain rose from −11.88 dB at 46 GHz to −5.15 dB at 65 GHz at tt, a spread of 6.73 dB against the 3 dB row, 4.99 dB at slow and 2.45 dB at fast. With the clamped generator the spread is 3.63 dB at tt, 6.57 dB at slow and 5.88 dB at fast (``runs/band_corners.md``). At tt and fast the gain still climbs with fRF (from −4.76 to −1.24 dB at tt), and at slow it falls above 58 GHz to −8.63 dB at 65 GHz.
+     - On the schematic block the first generator's gain rose from −11.88 dB at 46 GHz to −5.15 dB at 65 GHz at tt, a spread of 6.73 dB against the 3 dB row. Under the block's generator the spread is 5.35 dB at tt, 3.06 dB at slow and 5.61 dB at fast (``runs/band_corners.md``), and the gain climbs with fRF (from −7.02 to −1.67 dB at tt).
      - high
-     - Found, cause known, not fixed, listed. The cause is the generator's gate waveform, which is not held in LO phase. On the first generator the pmos pull-up slewed at a rate set in seconds, so the gate's peak fell from 1.318 V at 46 GHz to 1.009 V at 65 GHz at tt, and the conduction window's duty from 0.276 to 0.194. A generator whose gate waveform is held in LO phase is the fix (step 8 of the order of work), and eleven attempts at one did not find it (``runs/pulse_generator_attempts.md``). A stage whose pull-up reaches the rail holds the level (P1's peak moves by 66 mV over the band at tt, and its worst model spread is 2.74 dB), but its window then spans 0.32 to 0.47 of the LO period, past the width term's first null at 1/3, so its gain comes from the second lobe and ``VCTRL`` can't bring the window below 0.39 at tt. The CMOS inverter stages reach the first lobe at tt but stop at a gate of 0.489 V at slow. The block takes the clamped push-pull stage C3, whose npn clamp holds the level at tt and fast within 96 and 77 mV over the band (``runs/pulse_generator_attempts.md``), but whose window still shrinks as fLO rises, from d = 0.223 at 46 GHz to 0.133 at 65 GHz at tt, because the pull-up's rise is set in seconds. At slow the pull-up does not reach the clamp at high fLO, and the gate's high level falls from 0.904 to 0.756 V. The waveform model on each point's own gate waveforms follows the bench within 1 dB at 21 of 24 points in gain, and within 1.58 dB at all (``runs/band_slope.md``). With the 58 GHz gate waveform held in LO phase at every point the model's gain spread is 0.33 dB at tt, 0.42 dB at slow and 0.37 dB at fast. The 58 GHz shape at each point's own levels leaves 0.18 dB at tt and 5.82 dB at slow, and each point's own shape at the 58 GHz levels 3.77 dB at tt and 0.74 dB at slow, so the edges' timing sets the spread at tt and fast and the high level sets it at slow. The row ``gain_spread`` stands on ``signoff/pending`` with its figure and P1's best model spread beside it.
+     - Found, cause known, not fixed, listed. The cause is the generator's gate waveform, which is not held in LO phase. The pmos pull-up rises at a rate set in seconds, so at tt the gate's high level falls from 1.275 V at 46 GHz to 0.980 V at 65 GHz and the conduction window's duty from 0.216 to 0.149. A generator whose gate waveform is held in LO phase is the fix, and thirteen attempts at one did not find it (``runs/pulse_generator_attempts.md``). The waveform model on each point's own gate waveforms follows the bench within 0.46 dB in gain at all 24 points (``runs/band_slope.md``). With the 58 GHz gate waveform held in LO phase at every point the model's gain spread is 0.33 dB at tt, 0.34 dB at slow and 0.28 dB at fast, and the 58 GHz shape at each point's own levels gives 68 to 78 % of the move, so the edges' timing sets most of the spread. The row ``gain_spread`` stands on ``signoff/pending`` with its figure.
      - ``runs/band_slope.md`` (``gismixsizer band-slope``) runs the band bench at every locked corner and gives, at each point, the gate duty and levels, the conduction duty and rise, the conductance's \|G3\|/G0, and the bench, expression (1) and the waveform model side by side, then the spreads of the four gate swaps. ``runs/band_corners.md`` (``gismixsizer band-corners``) gives the bench's gain, terminal ratio, loading factor and gate duty at every point and corner. signoff runs the band bench at every corner in the row ``gain_spread``. ``tests/test_waveformstudies.py::test_swaps_keep_each_points_lo_and_take_the_reference_parts`` checks the swaps, and ``test_slope_share`` the share of the move on either side of its 1 dB floor. ``runs/pulse_generator_attempts.md`` (``gismixsizer pulse-attempts``) gives each attempt's gate and conduction figures, bench and model gains and expression (1) at 46, 58 and 65 GHz and every locked corner, and its ``VCTRL`` sweep at tt.
    * - C10
      - The block's benches cost several times their budgets
@@ -389,13 +389,13 @@ Cases found in the project's own runs
      - ``runs/signoff_quad.md`` (``gismixsizer signoff-report``) gives both CI runs' times, each check's time and each bench's core-seconds beside its line, from ``runs/signoff_costs_8cores.csv`` and ``runs/signoff_costs_2cores.csv``. Each run's time is the difference between the file times of its command and log files, and ``tests/test_report.py::test_costs_sum_each_bench_and_the_faults`` and ``test_cost_table_puts_the_most_cores_first`` check the sums and the table against file times and costs that the tests set. The earlier figures above come from the CI runs at commits 6d62228 and 622eb25.
    * - C11
      - A slow mode of the block's supply current passes the settling rules
-     - From the warm start the conversion bench's supply current still moves after the windows that the bench judges. With the first generator it fell by 0.8 % at tt and 1.8 % at fast over 30 ns. With the clamped generator ``runs/conversion_warmup.md`` reads 10.017 mA over those windows and 10.083 mA after 30 ns of fine transient at tt (+0.7 %), and 12.928 against 13.040 mA at fast (+0.9 %), while the gain moves by at most 0.038 dB (slow, extracted quad). The current changes by about 0.1 % between 1 ns windows, far inside the rule of 0.1 dB, so the figure stands with that error.
+     - From the warm start the conversion bench's supply current still moves after the windows that the bench judges. ``runs/conversion_warmup.md`` reads 7.212 mA over those windows and 7.177 mA after 30 ns of fine transient at fast (−0.5 %), and 5.919 against 5.910 mA at tt, while the gain moves by at most 0.034 dB (fast). The current changes by about 0.1 % between 1 ns windows, far inside the rule of 0.1 dB, so the figure stands with that error.
      - low
-     - Found, not fixed, listed. The mode is slower than the npn13G2's thermal time constant, and its cause is not known yet. The supply row's limit is 20 mA against 13.06 mA at fast, so no verdict changes. A record long enough to remove it would cost several times the bench's line of the closed sum.
+     - Found, not fixed, listed. The mode is slower than the npn13G2's thermal time constant, and its cause is not known yet. The supply row's limit is 20 mA against 7.36 mA at fast, so no verdict changes.
      - ``runs/conversion_warmup.md`` (``gismixsizer conversion-warmup``), the tables at tt and fast.
    * - C12
-     - The pulse-driven benches are not converged in the time step
-     - On the pulse bench at tt, halving the maximum step from the bench's 0.2 ps to 0.1 ps moves the gain by −2.68 dB for the clamped generator and −1.52 dB for the first one, and 0.025 ps moves it by −9.13 and −3.41 dB (``runs/pulse_step.md``). The conduction window widens as the step shrinks, from d = 0.162 to 0.266 for the clamped generator, and the mean of its npn base falls from 0.816 to 0.735 V. The quad bench's own step study, under ideal trapezoids, allows 0.05 dB for that halving.
+     - The pulse-driven benches were not converged in the time step
+     - Halving the pulse bench's 0.2 ps step moved the tt gain by 2.68 dB, because ngspice 45's VBIC transient mis-stamps the kit card's qco charge.
      - high
-     - Found, not fixed, listed. Every figure of the pulse, conversion, supply, feed-through, band and VCTRL benches runs at 0.2 ps, so each carries this error, and the choice of the clamped generator over the first one in ``runs/pulse_generator_attempts.md`` rests on 0.2 ps runs: at 0.025 ps the two lie 0.75 dB apart at tt (−10.19 and −10.94 dB). The npn's base level moves with the step, which points at the integration of the npn13G2's nonlinear charges, whose rectified base current sets the class-C bias. A trapezoidal integration and a reltol ten times tighter did not bring the 0.2 ps figures to the 0.025 ps ones in probe runs made during the change and not kept in ``runs/``. A bench step of 0.025 ps costs about eight times the benches' core-seconds, beyond the plan's closed sum, so the cause must be found before the step is set.
-     - ``runs/pulse_step.md`` (``gismixsizer pulse-step``). ``tests/test_generatorstudies.py::test_pulse_bench_gain_holds_when_the_step_is_halved`` runs the pulse bench at 0.2 and 0.1 ps at tt and fails when the gains differ by more than 0.05 dB. It is a listed miss (strict xfail).
+     - Fixed by zeroing qco at run time (V1, V2).
+     - ``runs/step_convergence.md``

@@ -63,10 +63,10 @@ def test_schedule_of_the_bench_holds_the_sizing():
     plan = vctrlpost.schedule(BENCH, PARAMETERS | {"vctrl": 1.2})
     print(f"bench plan of {len(plan)} steps, last ending at {plan[-1][0]:.3g} s")
 
-    # Nine steps of 0.1 V down from 1.5 V, ending at 6 + 8 * 9 = 78 ns of the fine transient, so 1.2 V is step 4
+    # Nine steps of 0.1 V down from 1.5 V, ending at 6 + 8 * 23 = 190 ns of the fine transient, so 1.2 V is step 4
     assert len(plan) == 9
     assert plan[0][0] == pytest.approx(6e-9, rel=1e-9)
-    assert plan[-1][0] == pytest.approx(78e-9, rel=1e-9)
+    assert plan[-1][0] == pytest.approx(190e-9, rel=1e-9)
     assert [vctrl for _, vctrl in plan] == pytest.approx([1.5 - 0.1 * index for index in range(9)], abs=1e-12)
     assert plan[3][1] == pytest.approx(1.2, abs=1e-12)
 

@@ -110,7 +110,7 @@ The maximum time step of 0.2 ps is the largest whose mean gain lies within 0.05 
 | OUT | output | gate pulse of one pair of quad switches |
 | VDD, VSS | supply | 1.5 V nominal |
 
-Raising `VCTRL` strengthens the npn, so the switch conducts over a shorter window. At tt on the schematic quad the conduction window falls from d = 0.242 at 0.8 V to 0.143 at 1.5 V, and the gain rises from −10.57 dB at 0.8 V to −0.52 dB at 1.5 V (`runs/pulse_generator_attempts.md`, section "VCTRL at tt"). At 0.7 V the window jumps to d = 0.414 and the run does not settle. `sizing/vband.toml` sets `VCTRL` to 1.2 V, in the middle of the range where the gain changes slowly, because the slow corner and the extracted quad narrow the window.
+Raising `VCTRL` strengthens the npn, so the switch conducts over a shorter window. At tt on the schematic quad the conduction window falls from d = 0.242 at 0.8 V to 0.143 at 1.5 V, and the gain rises from −10.57 dB at 0.8 V to −0.52 dB at 1.5 V (`runs/pulse_vctrl_sweep.md`). At 0.7 V the window jumps to d = 0.414 and the run does not settle within the bench's record (`runs/pulse_generator_attempts.md`, section "VCTRL at tt"). At the crossings slow_cold and fast_hot the pulse bench gives −1.80 and −3.33 dB on the extracted quad (`runs/pulse_crossings.md`). `sizing/vband.toml` sets `VCTRL` to 1.2 V, in the middle of the range where the gain changes slowly, because the slow corner and the extracted quad narrow the window.
 
 | corner, extracted quad | gate d | rise (ps) | high (V) | low (V) | conduction d | conduction rise (ps) | both generators (mA) | gain (dB re E) |
 |---|---|---|---|---|---|---|---|---|

@@ -274,5 +274,5 @@ These figures are on the schematic quad, with no guard band for extraction.
 
 ## Cost
 
-The 7065 evaluations of the waveform model took 18.7 ms of processor time each, against the plan's budget of 50 ms for one evaluation.
+The 7065 evaluations of the waveform model took 8.9 ms of processor time each, against the plan's budget of 50 ms for one evaluation.
 
