@@ -385,7 +385,7 @@ Cases found in the project's own runs
      - The block's benches cost several times their budgets
      - In the CI run at commit 6d62228 on 8 cores, one run took a median of 123 s for the conversion bench against a budget of 90 core-seconds, 85 s for one feed-through sample against 25, 368 s for the supply bench against 30 (its copy of the block doubles it), and 883 s for the band's eight points against 360. The VCTRL bench took 326 s at tt. The spec check's runs add up to about 8750 core-seconds, so on the 2-core machine of the budget the spec check alone would take over an hour against 60 minutes for the whole of CI. pytest took 316 s in the CI run on a clean clone at commit 029c3d6 and 419 s in the one at commit 1570deb, both on 8 cores, against its line of 300 core-seconds. Two of its tests run the conversion bench at tt, and in a pytest run with ``--durations`` on the clone of 1570deb (404 s in all) the bias-short fault's test took 119 s and the waveform model's agreement test 111 s.
      - medium
-     - Partly fixed. The warm start (U3) cut the whole CI run on 8 cores from 2621 s at commit 622eb25 to 982 s at commit fc5d019, the spec check from 1356 to 542 s, the faults check from 819 to 258 s and pytest from 389 to 153 s. The CI run pinned to 2 cores at commit 9cd7797, with the same benches, took 2475 s (41.2 minutes), pytest 152 s of it. In the 8-core and the 2-core run the benches cost 104 and 108 core-seconds for the conversion bench against a line of 88 (the closed sum's line divided by the extraction factor of 1.7), 348 and 425 for the supply bench against 88, 1042 and 1197 for the band against 794, 1180 and 1339 for the feed-through bench's 43 runs against 1138, 196 and 278 for the pulse bench against 141, 189 and 186 for the VCTRL bench against 88, 542 and 939 for the fault runs against 294, and 46 and 64 for the quad and IF buffer benches against 79. Only the quad and IF buffer and pytest (300) stay within their lines, and the benches add up to 3647 and 4536 core-seconds against 2712. On 2 cores the faults check ran 939 s of runs in 402 s, more runs at once than cores, so its figure overstates its core-seconds. The 8-core CI run at commit 37958bb, with the clamped generator and the VCTRL bench's 9 ns steps, took 931 s, pytest 155 s of it, and its benches cost 90 core-seconds for the conversion bench, 393 for the supply bench, 1016 for the band, 1140 for the feed-through bench, 211 for the pulse bench, 186 for the VCTRL bench, 511 for the fault runs and 42 for the quad and IF buffer benches, 3589 in all against 2712. The supply bench runs the block twice, both on the extracted quad. The VCTRL bench's later steps have no pre-run and keep a thermal time constant. The band needs 3 ns windows and 12.1 ns at each of eight points. With the extracted top at 1.7 times these costs, CI on 2 cores would still exceed 60 minutes.
+     - Partly fixed. The warm start (U3) cut the whole CI run on 8 cores from 2621 s at commit 622eb25 to 982 s at commit fc5d019, the spec check from 1356 to 542 s, the faults check from 819 to 258 s and pytest from 389 to 153 s. The CI run pinned to 2 cores at commit 9cd7797, with the same benches, took 2475 s (41.2 minutes), pytest 152 s of it. In the 8-core and the 2-core run the benches cost 104 and 108 core-seconds for the conversion bench against a line of 88 (the closed sum's line divided by the extraction factor of 1.7), 348 and 425 for the supply bench against 88, 1042 and 1197 for the band against 794, 1180 and 1339 for the feed-through bench's 43 runs against 1138, 196 and 278 for the pulse bench against 141, 189 and 186 for the VCTRL bench against 88, 542 and 939 for the fault runs against 294, and 46 and 64 for the quad and IF buffer benches against 79. Only the quad and IF buffer and pytest (300) stay within their lines, and the benches add up to 3647 and 4536 core-seconds against 2712. On 2 cores the faults check ran 939 s of runs in 402 s, more runs at once than cores, so its figure overstates its core-seconds. The 8-core CI run at commit 37958bb, with the clamped generator and the VCTRL bench's 9 ns steps, took 931 s, pytest 155 s of it, and its benches cost 90 core-seconds for the conversion bench, 393 for the supply bench, 1016 for the band, 1140 for the feed-through bench, 211 for the pulse bench, 186 for the VCTRL bench, 511 for the fault runs and 42 for the quad and IF buffer benches, 3589 in all against 2712. The supply bench runs the block twice, both on the extracted quad. The VCTRL bench's later steps have no pre-run and keep a thermal time constant. The band needs 3 ns windows and 12.1 ns at each of eight points. With the extracted top at 1.7 times these costs, CI on 2 cores would still exceed 60 minutes. In the 8-core CI run at commit 0ae52a9, with the npn13G2 simulated correctly, generator F2 and the longer records, the whole run took 2166 s and the benches 7301 core-seconds (conversion 215, supply 826, band 1975, feed-through 2341, pulse 313, VCTRL 728, quad and IF buffer 94, faults 809), so the closed sum is further from closing (V5).
      - ``runs/signoff_quad.md`` (``gismixsizer signoff-report``) gives both CI runs' times, each check's time and each bench's core-seconds beside its line, from ``runs/signoff_costs_8cores.csv`` and ``runs/signoff_costs_2cores.csv``. Each run's time is the difference between the file times of its command and log files, and ``tests/test_report.py::test_costs_sum_each_bench_and_the_faults`` and ``test_cost_table_puts_the_most_cores_first`` check the sums and the table against file times and costs that the tests set. The earlier figures above come from the CI runs at commits 6d62228 and 622eb25.
    * - C11
      - A slow mode of the block's supply current passes the settling rules

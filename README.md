@@ -380,10 +380,10 @@ signoff sim signoff/vband_mixer.toml quad --corner tt  # one bench while working
 
 | CI run | cores | whole run | pytest | spec check | faults check | bench runs |
 |---|---|---|---|---|---|---|
-| commit 37958bb, clamped generator | 8 | 931 s | 155 s | 530 s | 217 s | 3589 core-s |
+| commit 0ae52a9, generator F2, corrected simulation | 8 | 2166 s | 352 s | 1391 s | 377 s | 7301 core-s |
 | commit 9cd7797, first generator, pinned with `taskset -c 0,1` | 2 | 2475 s | 152 s | 1894 s | 402 s | 4536 core-s |
 
-The benches' lines of the plan's closed sum allow 2712 core-seconds on the schematic block, so most benches still cost more than their lines (review rows C10 and U4).
+The benches' lines of the plan's closed sum allow 2712 core-seconds on the schematic block, so most benches cost more than their lines, about twice as much as before the npn13G2 was simulated correctly, with the VCTRL bench's 190 ns of fine transient the largest step up (review rows C10, U4 and V5). The run at 0ae52a9 ended in SIGNOFF FAIL, because the quarter-width fault's run at fast did not settle, which now stands on `signoff/pending`.
 
 ## Documents
 
