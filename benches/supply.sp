@@ -1,8 +1,9 @@
-* supply: the block's VDD current with the LO applied, and each part's share
+* supply: the block's VDD and VCTRL currents with the LO applied, and each part's share
 * The block runs as on the conversion bench with its RF source at zero EMF. Beside it, a copy of the
 * block built from the same cells draws each pulse generator's and the IF buffer's current from a
-* supply source of its own, so that the post script can give each part's share. The copy's RF nodes
-* reach its V_CM through ideal resistors. The post script reads supply.raw.
+* supply source of its own, and each pulse generator's VCTRL current from a VCTRL source of its own,
+* so that the post script can give each part's share. The copy's RF nodes reach its V_CM through
+* ideal resistors. The post script reads supply.raw.
 *
 * Warm start. A pre-run of 15 ns at a 1 ps step starts from the operating point and ends on a whole
 * period of the tones' grid. wrnodev then writes every node's voltage, the npn13G2 thermal nodes
@@ -17,9 +18,11 @@
 .param t_max = 0.2p
 .param t_stop = 8.1n
 
-* VCTRL ramps up from zero in the pre-run, because at the fast corner the transient could not take
-* its first step from the operating point (timestep too small in an npn13G2).
+* The VCTRL sources ramp up from zero in the pre-run, because at the fast corner the transient could
+* not take its first step from the operating point (timestep too small in an npn13G2).
 vctrl vctrl 0 pwl(0 {warm*vctrl} 100p {vctrl})
+vctrlp vctrlp 0 pwl(0 {warm*vctrl} 100p {vctrl})
+vctrln vctrln 0 pwl(0 {warm*vctrl} 100p {vctrl})
 
 * The block
 xdut rfp rfn lop lon vctrl ifp ifn vdd 0 vband_mixer
@@ -39,8 +42,8 @@ rloadn loadn 0 50
 
 * The copy, part by part
 xquad rfp2 rfn2 holdp2 holdn2 gatep2 gaten2 0 vband_switch_quad
-xgp lop2 vctrl gatep2 vddp 0 vband_pulse_generator
-xgn lon2 vctrl gaten2 vddn 0 vband_pulse_generator
+xgp lop2 vctrlp gatep2 vddp 0 vband_pulse_generator
+xgn lon2 vctrln gaten2 vddn 0 vband_pulse_generator
 xbuf holdp2 holdn2 ifp2 ifn2 vcm2 vddb 0 vband_if_buffer
 vsupp vddp 0 dc {vdd}
 vsupn vddn 0 dc {vdd}
@@ -74,7 +77,7 @@ npn_qco
 set filetype=binary
 if $?warm_start
   run
-  write supply.raw i(vsup) i(vsupp) i(vsupn) i(vsupb) v(xdut.gatep) v(xdut.gaten)
+  write supply.raw i(vsup) i(vsupp) i(vsupn) i(vsupb) i(vctrl) i(vctrlp) i(vctrln) v(xdut.gatep) v(xdut.gaten)
 else
   set warm_start
   * The pre-run only seeds the fine transient, so it runs at looser tolerances

@@ -399,3 +399,9 @@ Cases found in the project's own runs
      - high
      - Fixed by zeroing qco at run time (V1, V2).
      - ``runs/step_convergence.md``
+   * - C13
+     - The port tables gave no figure for VCTRL's current
+     - The generator's row said "some tens of µA"; the block's said nothing.
+     - low
+     - Both rows give the supply bench's currents and their corner ranges.
+     - ``runs/conversion_corners.md``, ``runs/if_buffer_corners.md``

@@ -5,7 +5,7 @@ import re
 
 from . import ifbuffer, pulse, spice, studies
 from .design import Design
-from .pulsestudies import outcome
+from .pulsestudies import outcome, vctrl_current_at_rest
 
 WORK = studies.WORK
 WORKERS = studies.WORKERS
@@ -106,11 +106,12 @@ def corners(sizing):
     """The buffer's figures at every corner, their .ac check, the block's DC levels and the current budget."""
     design = Design(sizing)
     names = [entry["name"] for entry in spice.corners()]
-    bench, ac, dc = {}, {}, {}
+    bench, ac, dc, alone = {}, {}, {}, {}
     for name in names:
         bench[name] = ifbuffer.run(design, name, WORK / "if_buffer_corners" / f"{name}_bench")
         ac[name] = ifbuffer.run_ac(design, name, WORK / "if_buffer_corners" / f"{name}_ac")
         dc[name] = ifbuffer.run_dc(design, name, WORK / "if_buffer_corners" / f"{name}_dc")
+        alone[name] = vctrl_current_at_rest(design, name, WORK / "if_buffer_corners" / f"{name}_generator_dc")
         print(f"buffer-corners: {name}: gain {bench[name][0]['gain_db']:.3f} dB, .ac {ac[name]['gain_db']:.3f} dB, "
               f"V_CM {dc[name][0]['vcm']:.3f} V")
 
@@ -173,7 +174,22 @@ def corners(sizing):
         lines.append(
             f"| {name} | " + " | ".join(f"{levels[node]:.4f}" for node in ifbuffer.DC_NODES) +
             f" | {figures['gate_high_minus_vcm_v']:.3f} | {'yes' if ok else 'no: ' + '; '.join(reasons)} |")
-
+    lines += [
+        "",
+        "### VCTRL current without LO",
+        "",
+        f"The same operating point gives the current that the block's `VCTRL` pin draws at {design.vctrl:g} V, that "
+        "of both pulse generators' bias networks. A second operating point ran one pulse generator alone with its "
+        "own `VCTRL` source, its LO pin on 50 Ω and OUT open. The block's current less twice that generator's shows "
+        "a connection to `VCTRL` that the top cell lacks or adds.",
+        "",
+        "| corner | block (µA) | one generator alone (µA) | block - 2 × one generator (µA) |",
+        "|---|---|---|---|",
+    ]
+    for name in names:
+        block = dc[name][0]["vctrl_ma"] * 1e3
+        single = alone[name] * 1e3
+        lines.append(f"| {name} | {block:.1f} | {single:.1f} | {block - 2 * single:+.3f} |")
     lines += [
         "",
         "## Supply current",

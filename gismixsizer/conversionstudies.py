@@ -238,7 +238,8 @@ def _supply_table(names, views, results):
         "## Supply bench",
         "",
         "The supply bench ran the block with the LO applied and no RF, and beside it a copy of the block built "
-        "from the same cells, with each pulse generator and the IF buffer on its own supply source.",
+        "from the same cells, with each pulse generator and the IF buffer on its own supply source and each pulse "
+        "generator on its own `VCTRL` source.",
         "",
         "| corner | quad | block (mA) | LOP generator (mA) | LON generator (mA) | IF buffer (mA) | parts (mA) | "
         "block - parts (mA) |",
@@ -252,6 +253,24 @@ def _supply_table(names, views, results):
                 f"{_value(values, 'generator_p_ma', 3)} | {_value(values, 'generator_n_ma', 3)} | "
                 f"{_value(values, 'buffer_ma', 3)} | {_value(values, 'parts_ma', 3)} | "
                 f"{_value(values, 'parts_difference_ma', 4)} |")
+    lines += [
+        "",
+        "The same runs give the current that the block's `VCTRL` pin draws with the LO applied, and that of each "
+        "generator of the copy from its own `VCTRL` source, in µA.",
+        "",
+        "| corner | quad | block VCTRL (µA) | LOP generator (µA) | LON generator (µA) | generators (µA) | "
+        "block - generators (µA) |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for corner_name in names:
+        for view, _ in views:
+            values, settled, _ = _figures(results[("supply", corner_name, view)])
+            micro = {name: values[name] * 1e3 for name in
+                     ("vctrl_ma", "vctrl_p_ma", "vctrl_n_ma", "vctrl_parts_ma", "vctrl_difference_ma") if name in values}
+            lines.append(
+                f"| {corner_name} | {view}{_mark(settled)} | {_value(micro, 'vctrl_ma', 1)} | "
+                f"{_value(micro, 'vctrl_p_ma', 1)} | {_value(micro, 'vctrl_n_ma', 1)} | "
+                f"{_value(micro, 'vctrl_parts_ma', 1)} | {_value(micro, 'vctrl_difference_ma', 3)} |")
     return lines + [""]
 
 

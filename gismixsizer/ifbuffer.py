@@ -218,6 +218,8 @@ DC_NODES = {
     "outp": "v(ifp)",
     "outn": "v(ifn)",
 }
+# The VCTRL source's current flows into its positive node, so the current that VCTRL supplies is its opposite
+DC_VCTRL = "i(vctrl)"
 
 
 def dc_deck(design, corner_name, quad=None):
@@ -229,7 +231,7 @@ def dc_deck(design, corner_name, quad=None):
     cells = [quad if quad is not None else netlist.render("vband_switch_quad.spice.j2", netlist.quad_context(design)),
              netlist.render("vband_pulse_generator.spice.j2", netlist.pulse_context(design)), cell(design),
              netlist.render("vband_mixer.spice.j2", netlist.mixer_context(design))]
-    prints = " ".join(DC_NODES.values())
+    prints = " ".join([*DC_NODES.values(), DC_VCTRL])
     lines = [
         f"* vband_mixer at DC, corner {corner_name}",
         spice.header(design.kit, spice.corner(corner_name)),
@@ -254,9 +256,11 @@ def dc_deck(design, corner_name, quad=None):
 
 
 def dc_levels(log):
-    """Node levels of the DC deck's log, by node name."""
-    values = printed(log, list(DC_NODES.values()))
-    return {node: values[vector] for node, vector in DC_NODES.items()}
+    """Node levels of the DC deck's log, by node name, and the current that VCTRL supplies (vctrl_ma)."""
+    values = printed(log, [*DC_NODES.values(), DC_VCTRL])
+    levels = {node: values[vector] for node, vector in DC_NODES.items()}
+    levels["vctrl_ma"] = -values[DC_VCTRL] * 1e3
+    return levels
 
 
 def check_dc(levels, gate_high, v_cm_range=V_CM_RANGE):

@@ -141,6 +141,24 @@ def pmos_current(design, corner_name, folder, gate, drain):
     return abs(operating_currents(design, corner_name, folder, elements, ["vd"])["vd"])
 
 
+def vctrl_current_at_rest(design, corner_name, folder):
+    """Current in mA that one pulse generator alone draws from VCTRL at the sizing's VCTRL, without LO.
+
+    The LO pin stands on the LO source's 50 ohm and OUT is open, as the quad's gates draw no DC
+    current. The block's two generators draw twice this from its VCTRL pin.
+    """
+    elements = [
+        netlist.bench_parameters(design),
+        netlist.render("vband_pulse_generator.spice.j2", netlist.pulse_context(design)),
+        "xgen lo vctrl out vdd 0 vband_pulse_generator",
+        "vsup vdd 0 dc {vdd}",
+        "vctrl vctrl 0 dc {vctrl}",
+        "rlo lo 0 50",
+    ]
+    # The source's current flows into its positive node, so the current that VCTRL supplies is its opposite
+    return -operating_currents(design, corner_name, folder, elements, ["vctrl"])["vctrl"] * 1e3
+
+
 def rppd_length(design, corner_name, folder, width_um, ohms):
     """Length of an rppd of one width for a resistance; return it and the resistance it gives."""
     lengths = (1.0, 5.0)

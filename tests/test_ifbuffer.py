@@ -7,7 +7,7 @@ import subprocess
 import jinja2
 import pytest
 
-from gismixsizer import bufferstudies, ifbuffer, netlist, spice
+from gismixsizer import bufferstudies, ifbuffer, netlist, pulsestudies, spice
 from gismixsizer.design import ROOT, Design
 
 SIZING = ROOT / "sizing" / "vband.toml"
@@ -160,7 +160,7 @@ def test_buffer_meets_the_sizings_hold_statements(design, tmp_path):
 @pytest.mark.parametrize("corner_name", CORNERS)
 def test_dc_levels_hold_the_plan(design, tmp_path, corner_name):
     levels, ok, reasons, figures = ifbuffer.run_dc(design, corner_name, tmp_path)
-    print(f"{corner_name}: " + ", ".join(f"{node} {value:.4f} V" for node, value in levels.items()) +
+    print(f"{corner_name}: " + ", ".join(f"{node} {value:.4f}" for node, value in levels.items()) +
           f"; gate high - V_CM {figures['gate_high_minus_vcm_v']:.3f} V")
     assert ok, reasons
 
@@ -184,7 +184,7 @@ def test_dc_check_refuses_missing_levels(levels):
         ifbuffer.check_dc(levels, gate_high=1.2)
 
 
-LOG = "\n".join(f"{vector} = 2.000000e-01" for vector in ifbuffer.DC_NODES.values()) + "\n"
+LOG = "\n".join(f"{vector} = 2.000000e-01" for vector in ifbuffer.DC_NODES.values()) + "\ni(vctrl) = -2.900000e-04\n"
 
 
 @pytest.mark.parametrize("log, message", [
@@ -193,6 +193,8 @@ LOG = "\n".join(f"{vector} = 2.000000e-01" for vector in ifbuffer.DC_NODES.value
     (LOG.replace("v(xdut.vcm) = 2.000000e-01", "v(xdut.vcm) = 2.0e-01x"), "unparsed value"),
     (LOG.replace("v(xdut.vcm) = 2.000000e-01", "v(xdut.vcm) = nan"), "not finite"),
     (LOG + "v(rfp) = 2.000000e-01\n", "printed twice"),
+    (LOG.replace("i(vctrl) = -2.900000e-04\n", ""), "no printed value of i\\(vctrl\\)"),
+    (LOG.replace("i(vctrl) = -2.900000e-04", "i(vctrl) = -2.9e-04mA"), "unparsed value"),
 ])
 def test_dc_levels_refuse_missing_or_garbled_output(log, message):
     with pytest.raises(ifbuffer.BufferError, match=message):
@@ -203,6 +205,18 @@ def test_dc_levels_read_a_whole_log():
     levels = ifbuffer.dc_levels("Circuit: dc\n" + LOG.replace("v(ifn) = 2.000000e-01", "v(ifn) = 5.7e-01"))
     assert levels["outn"] == pytest.approx(0.57)
     assert levels["vcm"] == pytest.approx(0.2)
+    # The source's -0.29 mA flows into its positive node, so VCTRL supplies 0.29 mA
+    assert levels["vctrl_ma"] == pytest.approx(0.29)
+
+
+def test_vctrl_current_at_rest_is_twice_one_generator(design, tmp_path):
+    # Second simulation of the block's VCTRL current: one pulse generator alone at its own operating point.
+    # The two generators are alike and VCTRL feeds nothing else, so the block draws twice one generator's.
+    levels, _, _, _ = ifbuffer.run_dc(design, "tt", tmp_path / "block")
+    alone = pulsestudies.vctrl_current_at_rest(design, "tt", tmp_path / "generator")
+    print(f"tt: block {levels['vctrl_ma']:.4f} mA, one generator alone {alone:.4f} mA")
+    assert alone > 0.01
+    assert levels["vctrl_ma"] == pytest.approx(2 * alone, rel=1e-3)
 
 
 def test_bench_variant_refuses_a_source_it_can_not_find(design):

@@ -1,5 +1,6 @@
 """Figures of the supply bench"""
 
+import re
 import shutil
 
 import numpy as np
@@ -37,11 +38,19 @@ def test_figures_against_hand_calculation(synthetic):
     assert values["parts_ma"] == pytest.approx(4.4, abs=1e-6)
     assert values["parts_difference_ma"] == pytest.approx(0.2, abs=1e-6)
 
+    # VCTRL loads of 0.31, 0.14 and 0.16 mA, supplied by the sources and so positive; the generators'
+    # 0.14 + 0.16 = 0.30 mA fall 0.01 mA short of the block's
+    assert values["vctrl_ma"] == pytest.approx(0.31, abs=1e-7)
+    assert values["vctrl_p_ma"] == pytest.approx(0.14, abs=1e-7)
+    assert values["vctrl_n_ma"] == pytest.approx(0.16, abs=1e-7)
+    assert values["vctrl_parts_ma"] == pytest.approx(0.30, abs=1e-7)
+    assert values["vctrl_difference_ma"] == pytest.approx(0.01, abs=1e-7)
+
     # GATEP from -0.05 to 1.25 V, GATEN from 0.02 to 1.2 V
     assert values["lop_swing_v"] == pytest.approx(1.3, abs=1e-6)
     assert values["lon_swing_v"] == pytest.approx(1.18, abs=1e-6)
 
-    assert len(judged) == 4
+    assert len(judged) == 7
     assert all(result.ok for result in judged.values())
 
 
@@ -76,9 +85,19 @@ def test_drifting_current_is_unsettled(tmp_path):
     values, judged = supplypost.figures(raw, PARAMETERS)
     print("; ".join(f"{name}: {result.reason}" for name, result in judged.items()))
 
-    # Judgements follow the block, generator p, generator n and buffer
-    assert [result.ok for result in judged.values()] == [False, True, True, True]
+    # Judgements follow the block, generator p, generator n and buffer, then the three VCTRL sources
+    assert [result.ok for result in judged.values()] == [False, True, True, True, True, True, True]
     assert values["generator_p_ma"] == pytest.approx(1.1, abs=1e-6)
+
+
+def test_drifting_vctrl_current_is_unsettled(tmp_path):
+    # The block's VCTRL current grows 5 % a nanosecond, about 0.4 dB a window
+    raw = synthesize(tmp_path, changes=[("vctrl_slope", "0.05")])
+    values, judged = supplypost.figures(raw, PARAMETERS)
+    print("; ".join(f"{name}: {result.reason}" for name, result in judged.items()))
+    assert not judged["block VCTRL current"].ok
+    assert [name for name, result in judged.items() if not result.ok] == ["block VCTRL current"]
+    assert values["vctrl_p_ma"] == pytest.approx(0.14, abs=1e-7)
 
 
 def test_judged_names_do_not_repeat_a_word(synthetic):
@@ -97,11 +116,12 @@ def test_missing_raw_fails(tmp_path):
     print("missing raw fails")
 
 
-def test_missing_vector_fails(tmp_path):
-    raw = synthesize(tmp_path, replace=[("i(vsupn) i(vsupb)", "i(vsupn)")])
-    with pytest.raises(measure.MeasureError, match=r"no vector 'i\(vsupb\)'"):
+@pytest.mark.parametrize("written, missing", [("i(vsupn) i(vsupb)", "i(vsupb)"), ("i(vctrl) i(vctrlp)", "i(vctrlp)")])
+def test_missing_vector_fails(tmp_path, written, missing):
+    raw = synthesize(tmp_path, replace=[(written, written.split()[0])])
+    with pytest.raises(measure.MeasureError, match=f"no vector '{re.escape(missing)}'"):
         supplypost.figures(raw, PARAMETERS)
-    print("missing vector fails")
+    print(f"missing {missing} fails")
 
 
 def test_garbled_raw_fails(tmp_path, synthetic):
@@ -148,3 +168,4 @@ def test_post_script_prints_the_figures(tmp_path, monkeypatch, capsys, synthetic
     assert status == 0
     assert float(printed["current_ma"]) == pytest.approx(4.6, abs=1e-5)
     assert float(printed["parts_difference_ma"]) == pytest.approx(0.2, abs=1e-5)
+    assert float(printed["vctrl_ma"]) == pytest.approx(0.31, abs=1e-5)

@@ -106,9 +106,11 @@ The maximum time step of 0.2 ps is the largest whose mean gain lies within 0.05 
 | port | direction | description |
 |---|---|---|
 | LO | input | one LO phase, AC-coupled inside the cell |
-| VCTRL | input | npn bias control; it sinks the current of each generator's bias divider, some tens of µA |
+| VCTRL | input | npn bias control; one generator draws 35.0 µA from it at tt with the LO applied and 22.4 to 43.0 µA over the corners |
 | OUT | output | gate pulse of one pair of quad switches |
 | VDD, VSS | supply | 1.5 V nominal |
+
+The `VCTRL` current with the LO applied is that of one generator in the supply bench's copy of the block, on the extracted quad (`runs/conversion_corners.md`). Without LO, one generator alone draws 33.9 µA at tt and 26.4 to 39.1 µA over the corners (`runs/if_buffer_corners.md`).
 
 Raising `VCTRL` strengthens the npn, so the switch conducts over a shorter window. At tt on the schematic quad the conduction window falls from d = 0.242 at 0.8 V to 0.143 at 1.5 V, and the gain rises from −10.57 dB at 0.8 V to −0.52 dB at 1.5 V (`runs/pulse_vctrl_sweep.md`). At 0.7 V the window jumps to d = 0.414 and the run does not settle within the bench's record (`runs/pulse_generator_attempts.md`, section "VCTRL at tt"). At the crossings slow_cold and fast_hot the pulse bench gives −1.80 and −3.33 dB on the extracted quad (`runs/pulse_crossings.md`). `sizing/vband.toml` sets `VCTRL` to 1.2 V, in the middle of the range where the gain changes slowly, because the slow corner and the extracted quad narrow the window.
 
@@ -196,7 +198,7 @@ The bench `ifbuffer` (`benches/ifbuffer.sp`, post script `gismixsizer.ifbufferpo
 | the gain floor by hand calculation at every corner, beside the bench | `gismixsizer buffer-floor` | `runs/if_buffer_floor.md` |
 | the bench at every corner against an .ac of the same netlist, the DC levels of the block, and the supply current against the budget | `gismixsizer buffer-corners` | `runs/if_buffer_corners.md` |
 
-The DC levels come from an operating point of the top cell `vband_mixer` at every corner. `tests/test_ifbuffer.py` runs the same operating point and fails when V_CM or any of the quad's RF and IF nodes leaves the DC plan's range of 0 to 0.5 V, or when a level is missing from the output. It also compares the bench with the .ac at tt.
+The DC levels come from an operating point of the top cell `vband_mixer` at every corner, which also gives the current that `VCTRL` draws without LO. `tests/test_ifbuffer.py` runs the same operating point and fails when V_CM or any of the quad's RF and IF nodes leaves the DC plan's range of 0 to 0.5 V, or when a level or the `VCTRL` current is missing from the output. It compares the block's `VCTRL` current at tt with twice that of one pulse generator alone in an operating point of its own, and the bench with the .ac at tt.
 
 ## Block
 
@@ -206,9 +208,11 @@ The DC levels come from an operating point of the top cell `vband_mixer` at ever
 |---|---|---|
 | RFP, RFN | input | differential RF, held at V_CM by the block |
 | LOP, LON | input | LO phases 180 degrees apart, AC-coupled inside the pulse generators |
-| VCTRL | input | class-C bias control of both pulse generators |
+| VCTRL | input | class-C bias control of both pulse generators; draws 70.1 µA at tt with the LO applied and 44.8 to 86.1 µA over the corners, from a source that must hold its voltage at that current |
 | IFP, IFN | output | the IF buffer's outputs, each for a DC-blocked 50 Ω load |
 | VDD, VSS | supply | 1.5 V nominal |
+
+The `VCTRL` current with the LO applied comes from the supply bench on the extracted quad (`runs/conversion_corners.md`). Without LO the block draws 67.8 µA at tt and 52.7 to 78.2 µA over the corners (`runs/if_buffer_corners.md`). `VCTRL` sets the gain directly: on the VCTRL bench at tt the gain falls from −2.99 dB at 1.2 V to −4.05 dB at 1.1 V (`runs/band_corners.md`). A source resistance of 1 kΩ, such as that of a resistive divider, would lower `VCTRL` by 86 mV at slow's 86.1 µA.
 
 Inner nets that the benches probe are `holdp` and `holdn` (the quad's IF nodes), `gatep` and `gaten` (the gate pulses) and `vcm`.
 
@@ -272,7 +276,7 @@ The bench `conversion` (`benches/conversion.sp`, post script `gismixsizer.conver
 
 A figure stands only when the last three windows agree on both generators' bias, base and pulse levels, the supply current, the levels of VCM, the hold nodes and RF, and the IF tone on the hold nodes and on the loads. A gate that stops pulsing prints a duty of 0 and a failing gain, and the post script still exits 0, so that the row fails instead of the run.
 
-The bench `supply` (`benches/supply.sp`, post script `gismixsizer.supplypost`) runs the block with the LO applied and the RF source at zero EMF, from its own pre-run and for the conversion bench's fine record of 8.1 ns. It prints `supply.current_ma`, the mean VDD current of the block over the last 1 ns window (19 LO periods). Beside the block, a copy of it built from the same cells draws each pulse generator's and the buffer's current from a supply source of its own, so the bench also prints `supply.generator_p_ma`, `supply.generator_n_ma`, `supply.buffer_ma`, their sum and the block's current less that sum. The copy doubles the bench's run time.
+The bench `supply` (`benches/supply.sp`, post script `gismixsizer.supplypost`) runs the block with the LO applied and the RF source at zero EMF, from its own pre-run and for the conversion bench's fine record of 8.1 ns. It prints `supply.current_ma`, the mean VDD current of the block over the last 1 ns window (19 LO periods), and `supply.vctrl_ma`, the mean current that the block's `VCTRL` pin draws. Beside the block, a copy of it built from the same cells draws each pulse generator's and the buffer's current from a supply source of its own, and each pulse generator's `VCTRL` current from a `VCTRL` source of its own, so the bench also prints `supply.generator_p_ma`, `supply.generator_n_ma`, `supply.buffer_ma`, their sum and the block's current less that sum, and `supply.vctrl_p_ma`, `supply.vctrl_n_ma`, their sum `supply.vctrl_parts_ma` and the block's `VCTRL` current less that sum. A figure stands only when the last three windows agree on each of the seven sources' currents. The copy doubles the bench's run time.
 
 | study | command | result |
 |---|---|---|

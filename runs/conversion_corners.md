@@ -15,7 +15,7 @@ The conversion bench fed the block with 20 mV of RF EMF at 58 GHz and each gener
 
 ## Supply bench
 
-The supply bench ran the block with the LO applied and no RF, and beside it a copy of the block built from the same cells, with each pulse generator and the IF buffer on its own supply source.
+The supply bench ran the block with the LO applied and no RF, and beside it a copy of the block built from the same cells, with each pulse generator and the IF buffer on its own supply source and each pulse generator on its own `VCTRL` source.
 
 | corner | quad | block (mA) | LOP generator (mA) | LON generator (mA) | IF buffer (mA) | parts (mA) | block - parts (mA) |
 |---|---|---|---|---|---|---|---|
@@ -25,6 +25,17 @@ The supply bench ran the block with the LO applied and no RF, and beside it a co
 | slow | extracted | 4.926 | 1.345 | 1.345 | 2.236 | 4.926 | -0.0002 |
 | fast | schematic | 7.212 | 1.709 | 1.710 | 3.794 | 7.213 | -0.0014 |
 | fast | extracted | 7.364 | 1.790 | 1.792 | 3.783 | 7.365 | -0.0010 |
+
+The same runs give the current that the block's `VCTRL` pin draws with the LO applied, and that of each generator of the copy from its own `VCTRL` source, in µA.
+
+| corner | quad | block VCTRL (µA) | LOP generator (µA) | LON generator (µA) | generators (µA) | block - generators (µA) |
+|---|---|---|---|---|---|---|
+| tt | schematic | 71.2 | 35.6 | 35.6 | 71.2 | -0.001 |
+| tt | extracted | 70.1 | 35.0 | 35.0 | 70.1 | -0.001 |
+| slow | schematic | 86.4 | 43.2 | 43.2 | 86.4 | -0.001 |
+| slow | extracted | 86.1 | 43.0 | 43.0 | 86.1 | -0.000 |
+| fast | schematic | 46.5 | 23.2 | 23.2 | 46.5 | -0.002 |
+| fast | extracted | 44.8 | 22.4 | 22.4 | 44.8 | -0.002 |
 
 ## The bias-short fault
 

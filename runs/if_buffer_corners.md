@@ -22,6 +22,16 @@ The top cell `vband_mixer` on its schematic (the quad, both pulse generators at 
 | slow | 0.1901 | 0.1901 | 0.1901 | 0.1901 | 0.1901 | 0.1116 | 0.1116 | 0.4302 | 0.4302 | 1.010 | yes |
 | fast | 0.2120 | 0.2120 | 0.2120 | 0.2120 | 0.2120 | 0.1413 | 0.1413 | 0.6644 | 0.6644 | 0.988 | yes |
 
+### VCTRL current without LO
+
+The same operating point gives the current that the block's `VCTRL` pin draws at 1.2 V, that of both pulse generators' bias networks. A second operating point ran one pulse generator alone with its own `VCTRL` source, its LO pin on 50 Ω and OUT open. The block's current less twice that generator's shows a connection to `VCTRL` that the top cell lacks or adds.
+
+| corner | block (µA) | one generator alone (µA) | block - 2 × one generator (µA) |
+|---|---|---|---|
+| tt | 67.8 | 33.9 | +0.000 |
+| slow | 78.2 | 39.1 | +0.000 |
+| fast | 52.7 | 26.4 | +0.000 |
+
 ## Supply current
 
 The plan gives the buffer 4 mA, with the V_CM divider and the current reference inside it. The generators' current is that of both pulse generators on the pulse bench at the same corner, on the schematic quad. The block total is the sum, against the specification's 20 mA and the plan's total of 19 mA.
