@@ -233,6 +233,23 @@ def _conversion_table(names, views, results):
     return lines
 
 
+SUPPLY_COLUMNS = [("current_ma", 3), ("generator_p_ma", 3), ("generator_n_ma", 3), ("buffer_ma", 3), ("parts_ma", 3),
+                  ("parts_difference_ma", 4)]
+VCTRL_COLUMNS = [("vctrl_ma", 1), ("vctrl_p_ma", 1), ("vctrl_n_ma", 1), ("vctrl_parts_ma", 1), ("vctrl_difference_ma", 3)]
+
+
+def _supply_rows(names, views, results, columns, scale):
+    """One row of the supply bench's figures, times scale, for each corner and quad."""
+    rows = []
+    for corner_name in names:
+        for view, _ in views:
+            values, settled, _ = _figures(results[("supply", corner_name, view)])
+            scaled = {name: values[name] * scale for name, _ in columns if name in values}
+            rows.append(f"| {corner_name} | {view}{_mark(settled)} | " +
+                        " | ".join(_value(scaled, name, digits) for name, digits in columns) + " |")
+    return rows
+
+
 def _supply_table(names, views, results):
     lines = [
         "## Supply bench",
@@ -244,16 +261,7 @@ def _supply_table(names, views, results):
         "| corner | quad | block (mA) | LOP generator (mA) | LON generator (mA) | IF buffer (mA) | parts (mA) | "
         "block - parts (mA) |",
         "|---|---|---|---|---|---|---|---|",
-    ]
-    for corner_name in names:
-        for view, _ in views:
-            values, settled, _ = _figures(results[("supply", corner_name, view)])
-            lines.append(
-                f"| {corner_name} | {view}{_mark(settled)} | {_value(values, 'current_ma', 3)} | "
-                f"{_value(values, 'generator_p_ma', 3)} | {_value(values, 'generator_n_ma', 3)} | "
-                f"{_value(values, 'buffer_ma', 3)} | {_value(values, 'parts_ma', 3)} | "
-                f"{_value(values, 'parts_difference_ma', 4)} |")
-    lines += [
+        *_supply_rows(names, views, results, SUPPLY_COLUMNS, 1.0),
         "",
         "The same runs give the current that the block's `VCTRL` pin draws with the LO applied, and that of each "
         "generator of the copy from its own `VCTRL` source, in µA.",
@@ -261,16 +269,8 @@ def _supply_table(names, views, results):
         "| corner | quad | block VCTRL (µA) | LOP generator (µA) | LON generator (µA) | generators (µA) | "
         "block - generators (µA) |",
         "|---|---|---|---|---|---|---|",
+        *_supply_rows(names, views, results, VCTRL_COLUMNS, 1e3),
     ]
-    for corner_name in names:
-        for view, _ in views:
-            values, settled, _ = _figures(results[("supply", corner_name, view)])
-            micro = {name: values[name] * 1e3 for name in
-                     ("vctrl_ma", "vctrl_p_ma", "vctrl_n_ma", "vctrl_parts_ma", "vctrl_difference_ma") if name in values}
-            lines.append(
-                f"| {corner_name} | {view}{_mark(settled)} | {_value(micro, 'vctrl_ma', 1)} | "
-                f"{_value(micro, 'vctrl_p_ma', 1)} | {_value(micro, 'vctrl_n_ma', 1)} | "
-                f"{_value(micro, 'vctrl_parts_ma', 1)} | {_value(micro, 'vctrl_difference_ma', 3)} |")
     return lines + [""]
 
 

@@ -75,3 +75,16 @@ def test_block_meets_the_gain_row_at_the_sized_vctrl(sized_corners, corner_name)
           f"conduction duty {values['lop_conduction_duty']:.3f}, against {limit:g} dB")
     assert all(result.ok for result in measured.judged.values())
     assert values["gain_db"] >= limit
+
+
+def test_supply_rows_scale_each_figure_and_mark_what_is_missing():
+    # One settled run, and one whose LOP generator's VCTRL current is missing: µA rows, 'none' for the gap
+    values = {"vctrl_ma": 0.0712, "vctrl_p_ma": 0.0356, "vctrl_n_ma": 0.0357, "vctrl_parts_ma": 0.0713,
+              "vctrl_difference_ma": -0.0001}
+    results = {("supply", "tt", "schematic"): (values, {}),
+               ("supply", "slow", "schematic"): ({k: v for k, v in values.items() if k != "vctrl_p_ma"}, {})}
+    rows = conversionstudies._supply_rows(["tt", "slow"], [("schematic", None)], results,
+                                          conversionstudies.VCTRL_COLUMNS, 1e3)
+    print("\n".join(rows))
+    assert rows == ["| tt | schematic | 71.2 | 35.6 | 35.7 | 71.3 | -0.100 |",
+                    "| slow | schematic | 71.2 | none | 35.7 | 71.3 | -0.100 |"]
