@@ -2,7 +2,7 @@
 Review table
 ============
 
-Every finding of the design review of the plan (R1 to R15) has one row here, and so has every case filed later (C1 and C2 from a second review of the plan, C3 to C12 found in the project's own runs, T1 to T4 from the review of the conduction-window change, U1 to U6 from the review of the phase-held generator, waveform model and budget change, V1 to V5 from the review of the npn13G2 simulation change, W1 to W3 from the review of the LO-drive change, and M1 and M2 from two seeded mutation probes). Each row gives the failing case, its severity, what the project does about it, and the test or run for it now or the step of the order of work that will bring one. A finding whose fix is not built yet is open. Where it belongs to a row of the specification or to a project check, that row stands on ``signoff/pending`` until the step is built.
+Every finding of the design review of the plan (R1 to R15) has one row here, and so has every case filed later (C1 and C2 from a second review of the plan, C3 to C12 found in the project's own runs, C13 and C14 filed as issues on the documents, T1 to T4 from the review of the conduction-window change, U1 to U6 from the review of the phase-held generator, waveform model and budget change, V1 to V5 from the review of the npn13G2 simulation change, W1 to W3 from the review of the LO-drive change, and M1 and M2 from two seeded mutation probes). Each row gives the failing case, its severity, what the project does about it, and the test or run for it now or the step of the order of work that will bring one. A finding whose fix is not built yet is open. Where it belongs to a row of the specification or to a project check, that row stands on ``signoff/pending`` until the step is built.
 
 The design review gives no severity, so the grades below were set by the project from the effect of each failing case. High means a binding row of the specification could pass or fail wrongly, or the block could miss a limit. Medium means a figure is imprecise or a run costs more than its budget, without a wrong verdict. Low is a matter of planning or of the order of work.
 
@@ -326,8 +326,8 @@ Mutation probe
      - Fixed by tests. No product bug was found. The IF buffer's refusal of an infinite fIF now says that fIF must be finite and positive, where it said only positive. The probe is a score, not a gate, so it is not part of CI. Each new test was run against a hand-made mutant of the line it guards, on a copy of the project, and failed there. The post-script tests now render the parameter file and the cell netlists they read into their own temporary folder, because 14 of them failed without the ``build/params/vband.spice`` that ``make build`` writes.
      - ``tests/test_conversionpost.py::test_figures_come_from_the_last_window``, ``tests/test_feedthroughpost.py::test_figures_come_from_the_last_window``, ``tests/test_pulsepost.py::test_generator_current_comes_from_the_last_window``, ``tests/test_ifbufferpost.py::test_settling_figure_of_a_current_that_steps_in_the_last_window`` and ``test_frequency_outside_its_domain_fails_with_its_own_message``, ``tests/test_vctrlpost.py::test_post_script_past_its_schedule_names_the_missing_cells``, ``tests/test_measure.py::test_pulse_judges_its_edge_rule_on_the_shortest_edge``, ``test_pulse_refuses_too_few_points_a_period`` and ``test_pulse_judges_edges_that_reach_past_a_one_period_window``, ``tests/test_model.py::test_conduction_window_takes_a_table_of_two_rows``, ``tests/test_devices.py::test_conductance_sweep_takes_two_rows_and_refuses_one``, ``tests/test_pulsepost.py::test_table_that_spans_the_gate_exactly_adds_no_note`` and ``tests/test_supplypost.py::test_swing_counts_a_sample_on_the_last_window_start``.
 
-Cases found in the project's own runs
-=====================================
+Cases found in the project's own runs or filed as issues
+========================================================
 
 .. list-table::
    :header-rows: 1
@@ -405,3 +405,9 @@ Cases found in the project's own runs
      - low
      - Both rows give the supply bench's currents and their corner ranges.
      - ``runs/conversion_corners.md``, ``runs/if_buffer_corners.md``
+   * - C14
+     - The LO power's reference plane was unstated
+     - 0 dBm into the coupler, 3 dB less at each input, fails the gain row at tt and slow.
+     - high
+     - Port row and band file state 0 dBm at each input.
+     - ``tests/test_spice.py::test_lo_drive_of_band_file_is_the_benches``

@@ -1,9 +1,11 @@
 """ngspice runner and corner headers"""
 
+import re
+
 import pytest
 
 from gismixsizer import spice
-from gismixsizer.design import ROOT, DesignError
+from gismixsizer.design import ROOT, DesignError, load_toml
 
 
 def test_corners_follow_the_locked_file():
@@ -140,3 +142,17 @@ def test_crossings_need_both_extremes(tmp_path):
     with pytest.raises(DesignError, match="no corner named 'fast' to cross"):
         spice.crossings(limits)
     print("a limits file without a fast corner has no crossings")
+
+
+def test_lo_drive_of_band_file_is_the_benches():
+    """The band file's LO power is plo_dbm at every corner, and every LO bench drives each LO input from its source_ohm."""
+    lo = load_toml(ROOT / "bands" / "vband.toml")["lo"]
+    assert [entry["params"]["plo_dbm"] for entry in spice.corners()] == [lo["power_dbm"]] * 3
+    source = f"{lo['source_ohm']:g}"
+    benches = [path for path in sorted((ROOT / "benches").glob("*.sp")) if "plo_dbm" in path.read_text()]
+    assert len(benches) == 6
+    for path in benches:
+        text = path.read_text()
+        assert f".param e_lo = {{sqrt(8*{source}*p_lo)}}" in text, path.name
+        resistors = re.findall(r"^rlo[pn]\d*\s+slo[pn]\d*\s+\S+\s+(\S+)$", text, re.MULTILINE)
+        assert len(resistors) >= 2 and set(resistors) == {source}, path.name

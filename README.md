@@ -46,7 +46,7 @@ The first of them creates `.venv` from the system's `/usr/bin/python3` and insta
 
 ## Design point and sizing
 
-`bands/vband.toml` holds the frequencies, the harmonic number, the band, the LO power, the RF source, V_CM and the optimiser's bounds. `sizing/vband.toml` holds the chosen sizing and names the run that made it. The renderer (`gismixsizer build`) writes every cell netlist from its template in `templates/` and writes the bench values into `build/params/vband.spice`, which the sign-off configuration loads through `[spice] include`. No bench deck holds a sized value of its own, and a test checks that.
+`bands/vband.toml` holds the frequencies, the harmonic number, the band, the LO power, the RF source, V_CM and the optimiser's bounds. Its LO power is the power available at each of LOP and LON from 50 Ω, not the power into the coupler that splits the LO. The benches take that power as `plo_dbm` from the specification's corners, and `tests/test_spice.py` checks that the two agree and that every bench drives each LO input from the band file's 50 Ω. `sizing/vband.toml` holds the chosen sizing and names the run that made it. The renderer (`gismixsizer build`) writes every cell netlist from its template in `templates/` and writes the bench values into `build/params/vband.spice`, which the sign-off configuration loads through `[spice] include`. No bench deck holds a sized value of its own, and a test checks that.
 
 | value | where | now |
 |---|---|---|
@@ -207,7 +207,7 @@ The DC levels come from an operating point of the top cell `vband_mixer` at ever
 | port | direction | description |
 |---|---|---|
 | RFP, RFN | input | differential RF, held at V_CM by the block |
-| LOP, LON | input | LO phases 180 degrees apart, AC-coupled inside the pulse generators |
+| LOP, LON | input | LO phases 180 degrees apart, AC-coupled inside the pulse generators; each driven from 50 Ω with 0 dBm available, in antiphase, as from an ideal 180-degree coupler fed 3 dBm. With 0 dBm into the coupler, 3 dB less at each input, the block fails the gain row at tt and slow |
 | VCTRL | input | class-C bias control of both pulse generators; draws 70.1 µA at tt with the LO applied and 44.8 to 86.1 µA over the corners, from a source that must hold its voltage at that current |
 | IFP, IFN | output | the IF buffer's outputs, each for a DC-blocked 50 Ω load |
 | VDD, VSS | supply | 1.5 V nominal |
