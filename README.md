@@ -46,7 +46,7 @@ The first of them creates `.venv` from the system's `/usr/bin/python3` and insta
 
 ## Design point and sizing
 
-`bands/vband.toml` holds the frequencies, the harmonic number, the band, the LO power, the RF source, V_CM and the optimiser's bounds. Its LO power is the power available at each of LOP and LON from 50 Ω, not the power into the coupler that splits the LO. The benches take that power as `plo_dbm` from the specification's corners, and `tests/test_spice.py` checks that the two agree and that every bench drives each LO input from the band file's 50 Ω. `sizing/vband.toml` holds the chosen sizing and names the run that made it. The renderer (`gismixsizer build`) writes every cell netlist from its template in `templates/` and writes the bench values into `build/params/vband.spice`, which the sign-off configuration loads through `[spice] include`. No bench deck holds a sized value of its own, and a test checks that.
+`bands/vband.toml` holds the frequencies, the harmonic number, the band, the LO power, the RF source, V_CM and the optimiser's bounds. Its LO power is the power available at each of LOP and LON from 50 Ω, not the power into the coupler that splits the LO. The benches take that power as `plo_dbm` from the specification's corners, and `tests/test_spice.py` checks that the two agree and that every bench with an LO source drives each LO input from the band file's 50 Ω. `sizing/vband.toml` holds the chosen sizing and names the run that made it. The renderer (`gismixsizer build`) writes every cell netlist from its template in `templates/` and writes the bench values into `build/params/vband.spice`, which the sign-off configuration loads through `[spice] include`. No bench deck holds a sized value of its own, and a test checks that.
 
 | value | where | now |
 |---|---|---|
