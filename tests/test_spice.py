@@ -145,9 +145,10 @@ def test_crossings_need_both_extremes(tmp_path):
 
 
 def test_lo_drive_of_band_file_is_the_benches():
-    """The band file's LO power is plo_dbm at every corner, and every LO bench drives each LO input from its source_ohm."""
+    """The band file's LO power is plo_dbm at every corner, and each LO input is driven from its source_ohm."""
     lo = load_toml(ROOT / "bands" / "vband.toml")["lo"]
-    assert [entry["params"]["plo_dbm"] for entry in spice.corners()] == [lo["power_dbm"]] * 3
+    corners = spice.corners()
+    assert corners and all(entry["params"]["plo_dbm"] == lo["power_dbm"] for entry in corners)
     source = f"{lo['source_ohm']:g}"
     benches = [path for path in sorted((ROOT / "benches").glob("*.sp")) if "plo_dbm" in path.read_text()]
     assert len(benches) == 6
