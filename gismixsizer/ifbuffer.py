@@ -218,7 +218,6 @@ DC_NODES = {
     "outp": "v(ifp)",
     "outn": "v(ifn)",
 }
-# The VCTRL source's current flows into its positive node, so the current that VCTRL supplies is its opposite
 DC_VCTRL = "i(vctrl)"
 
 
@@ -259,6 +258,7 @@ def dc_levels(log):
     """Node levels of the DC deck's log, by node name, and the current that VCTRL supplies (vctrl_ma)."""
     values = printed(log, [*DC_NODES.values(), DC_VCTRL])
     levels = {node: values[vector] for node, vector in DC_NODES.items()}
+    # The VCTRL source's current flows into its positive node, so the current that VCTRL supplies is its opposite
     levels["vctrl_ma"] = -values[DC_VCTRL] * 1e3
     return levels
 

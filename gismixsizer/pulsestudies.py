@@ -125,7 +125,10 @@ def operating_currents(design, corner_name, folder, elements, sources):
         match = re.search(rf"^{source}#branch\s*=\s*(\S+)", log, re.IGNORECASE | re.MULTILINE)
         if not match:
             raise spice.SpiceError(f"{folder}/run.sp: no current of {source} in the log")
-        currents[source] = float(match.group(1))
+        try:
+            currents[source] = float(match.group(1))
+        except ValueError:
+            raise spice.SpiceError(f"{folder}/run.sp: current of {source} '{match.group(1)}' is not a number") from None
     return currents
 
 

@@ -223,3 +223,19 @@ def test_crossing_with_a_stopped_gate_or_no_settling_fails():
     assert rows["slow_cold"][3] == "not met, a gate does not pulse"
     assert rows["fast_hot"][3].startswith("undecided")
     assert rows["tt"][2:] == ("no figure", "not met")
+
+
+@pytest.mark.parametrize("log, message", [("Circuit: operating point\n", "no current of vctrl"),
+                                          ("vctrl#branch = -3.4e-0x5\n", "is not a number")])
+def test_vctrl_current_at_rest_fails_on_a_missing_or_garbled_log(tmp_path, monkeypatch, log, message):
+    design = Design(ROOT / "sizing" / "vband.toml")
+    monkeypatch.setattr(pulsestudies.spice, "run", lambda deck, folder, kit: log)
+    with pytest.raises(spice.SpiceError, match=message):
+        pulsestudies.vctrl_current_at_rest(design, "tt", tmp_path)
+    print(f"log {log!r} fails")
+
+
+def test_vctrl_current_at_rest_is_the_sources_opposite(tmp_path, monkeypatch):
+    design = Design(ROOT / "sizing" / "vband.toml")
+    monkeypatch.setattr(pulsestudies.spice, "run", lambda deck, folder, kit: "vctrl#branch = -3.39e-05\n")
+    assert pulsestudies.vctrl_current_at_rest(design, "tt", tmp_path) == pytest.approx(0.0339)
